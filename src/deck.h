@@ -1,0 +1,19 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+
+namespace uvt {
+
+using Fields = std::map<std::string, std::string>;
+
+// Replaces every {name} in the text. A placeholder without a field, or a
+// field that the text does not use, is an error naming the template.
+std::string fill_template(const std::string& text, const Fields& fields, const std::string& template_name);
+
+std::string read_template(const std::string& name);
+
+std::filesystem::path decks_folder();
+
+}

@@ -1,0 +1,43 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+
+namespace uvt {
+
+struct LibertyHeader {
+    std::filesystem::path path;
+    std::string library;
+
+    double nominal_voltage = 0;
+    double nominal_temperature = 0;
+    double nominal_process = 0;
+
+    std::string operating_conditions;
+    double operating_voltage = 0;
+    double operating_temperature = 0;
+    double operating_process = 0;
+
+    double input_threshold_pct_rise = 0;
+    double input_threshold_pct_fall = 0;
+    double output_threshold_pct_rise = 0;
+    double output_threshold_pct_fall = 0;
+    double slew_lower_threshold_pct_rise = 0;
+    double slew_lower_threshold_pct_fall = 0;
+    double slew_upper_threshold_pct_rise = 0;
+    double slew_upper_threshold_pct_fall = 0;
+    double slew_derate_from_library = 0;
+
+    // units in SI: seconds, volts, farads
+    double time_unit = 0;
+    double voltage_unit = 0;
+    double capacitive_load_unit = 0;
+};
+
+// Reads the library group's attributes up to the first cell group. Throws
+// InputError naming the file and line for a missing, repeated or garbled
+// attribute, and when the operating_conditions group named by
+// default_operating_conditions disagrees with nom_voltage or nom_temperature.
+LibertyHeader read_liberty_header(const std::filesystem::path& file);
+
+}

@@ -1,0 +1,69 @@
+#include "error.h"
+#include "run.h"
+
+#include <CLI/CLI.hpp>
+
+#include <iostream>
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"uvt-kitcheck: MOS threshold voltage on the open kits, measured with ngspice"};
+    app.require_subcommand(1);
+
+    std::string command_line;
+    for (int k = 0; k < argc; ++k)
+        command_line += (k ? " " : "") + std::string(argv[k]);
+
+    app.add_subcommand("kits", "list kits, classes, corners and each corner's Liberty header");
+
+    uvt::RunOptions run_options;
+    run_options.command_line = command_line;
+    auto* run = app.add_subcommand("run", "the whole flow for a kit, one worker process per corner");
+    run->add_option("--kit", run_options.kit, "kit name or kit file")->required();
+    run->add_option("--corner", run_options.corners, "corner; repeat for more (default: all)");
+    run->add_option("--jobs", run_options.jobs, "worker processes at once (default: cores)")
+        ->check(CLI::PositiveNumber);
+    run->add_option("--out", run_options.out, "run folder (default: runs/KIT-CORNER-COMMIT-NNN)");
+    run->add_option("--ratio", run_options.ratio, "current ratio n of the two-current method")
+        ->check(CLI::Range(1.5, 100.0));
+
+    std::string worker_kit, worker_corner, worker_folder;
+    double worker_ratio = 4;
+    auto* worker = app.add_subcommand("worker", "one kit and corner in this process (started by run)");
+    worker->add_option("--kit", worker_kit)->required();
+    worker->add_option("--corner", worker_corner)->required();
+    worker->add_option("--folder", worker_folder)->required();
+    worker->add_option("--ratio", worker_ratio)->check(CLI::Range(1.5, 100.0));
+    worker->group("");
+
+    std::string bench_name, bench_kit = "sky130";
+    double bench_ratio = 4;
+    auto* bench = app.add_subcommand("bench", "a stage as a signoff bench, from the SIGNOFF_* variables");
+    bench->add_option("name", bench_name, "bench: threshold")->required();
+    bench->add_option("--kit", bench_kit, "kit name or kit file");
+    bench->add_option("--ratio", bench_ratio)->check(CLI::Range(1.5, 100.0));
+
+    std::string report_run, report_out;
+    auto* report = app.add_subcommand("report", "the reStructuredText report of a run folder");
+    report->add_option("--run", report_run, "run folder")->required();
+    report->add_option("--out", report_out, "report file (default: standard output)");
+
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        if (app.got_subcommand("kits"))
+            return uvt::list_kits();
+        if (app.got_subcommand(run))
+            return uvt::run_kit(run_options);
+        if (app.got_subcommand(worker))
+            return uvt::run_worker_process(worker_kit, worker_corner, worker_folder, worker_ratio);
+        if (app.got_subcommand(bench))
+            return uvt::run_bench(bench_name, bench_kit, bench_ratio);
+        if (app.got_subcommand(report))
+            return uvt::write_report(report_run, report_out);
+    } catch (const std::exception& error) {
+        std::cerr << "uvt-kitcheck: " << error.what() << std::endl;
+        return 2;
+    }
+    return 2;
+}

@@ -1,0 +1,47 @@
+#pragma once
+
+#include "two_current.h"
+
+#include <filesystem>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace uvt {
+
+// One device at one corner and temperature. Voltages in the record are
+// magnitudes; the CSV gives p-channel V_GS, vth and V_T negative.
+struct ResultRow {
+    std::string kit;
+    std::string device_class;
+    std::string polarity;
+    double width = 0;
+    double length = 0;
+    std::string sets;
+    std::string corner;
+    std::string role;
+    double temperature = 0;
+    bool ok = false;
+    std::string reason;
+    TwoCurrentResult two_current;
+};
+
+void write_results(const std::filesystem::path& file, const std::vector<ResultRow>& rows);
+std::vector<ResultRow> read_results(const std::filesystem::path& file);
+
+double signed_error_mv(const ResultRow& row);
+
+// Index of the greatest magnitude; the first of equal magnitudes wins.
+// Throws std::invalid_argument on an empty list or a value that is not finite.
+std::size_t worst_index(const std::vector<double>& values);
+
+struct Worst {
+    std::size_t row = 0;
+    double error_mv = 0;
+};
+
+// worst abs(V_T - V_THav) over the rows that match; rows that failed are an error
+std::optional<Worst> worst_error(const std::vector<ResultRow>& rows, const std::string& device_class,
+                                 const std::string& corner, const std::string& role);
+
+}

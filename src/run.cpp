@@ -1,0 +1,351 @@
+#include "run.h"
+#include "error.h"
+#include "kit.h"
+#include "results.h"
+#include "session.h"
+#include "worker.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iomanip>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <thread>
+
+#include <spawn.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+extern char** environ;
+
+namespace fs = std::filesystem;
+
+namespace uvt {
+
+namespace {
+
+std::string format(double value, int digits = 6)
+{
+    std::ostringstream out;
+    out << std::setprecision(digits) << value;
+    return out.str();
+}
+
+std::string fixed(double value, int decimals)
+{
+    std::ostringstream out;
+    out << std::fixed << std::setprecision(decimals) << value;
+    return out.str();
+}
+
+std::string capture(const std::string& command)
+{
+    std::string output;
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        return output;
+    char buffer[256];
+    while (fgets(buffer, sizeof buffer, pipe))
+        output += buffer;
+    if (pclose(pipe) != 0)
+        return "";
+    while (!output.empty() && (output.back() == '\n' || output.back() == ' '))
+        output.pop_back();
+    return output;
+}
+
+fs::path run_folder(const RunOptions& options)
+{
+    if (!options.out.empty())
+        return fs::absolute(options.out);
+    std::string corner = options.corners.size() == 1 ? options.corners[0] : "all";
+    std::string stem = options.kit + "-" + corner + "-" + project_commit();
+    fs::path runs = fs::absolute("runs");
+    fs::create_directories(runs);
+    for (int counter = 1;; ++counter) {
+        std::ostringstream name;
+        name << stem << "-" << std::setw(3) << std::setfill('0') << counter;
+        if (!fs::exists(runs / name.str()))
+            return runs / name.str();
+    }
+}
+
+fs::path self_executable()
+{
+    return fs::read_symlink("/proc/self/exe");
+}
+
+pid_t start_worker(const std::string& kit, const std::string& corner, const fs::path& folder, double ratio)
+{
+    std::string program = self_executable().string();
+    std::vector<std::string> arguments = {program, "worker", "--kit", kit, "--corner", corner,
+                                          "--folder", folder.string(), "--ratio", format(ratio, 10)};
+    std::vector<char*> argv;
+    for (auto& argument : arguments)
+        argv.push_back(argument.data());
+    argv.push_back(nullptr);
+    pid_t pid = 0;
+    int status = posix_spawn(&pid, program.c_str(), nullptr, nullptr, argv.data(), environ);
+    if (status != 0)
+        throw InputError("cannot start a worker for " + kit + "/" + corner);
+    return pid;
+}
+
+void print_summary(const std::vector<ResultRow>& rows, std::ostream& out)
+{
+    std::vector<std::string> classes, corners;
+    for (const auto& row : rows) {
+        if (std::find(classes.begin(), classes.end(), row.device_class) == classes.end())
+            classes.push_back(row.device_class);
+        if (std::find(corners.begin(), corners.end(), row.corner) == corners.end())
+            corners.push_back(row.corner);
+    }
+    out << "worst V_T - V_THav in mV over geometries (two-current, n = " << format(rows.empty() ? 4 : rows[0].two_current.ratio)
+        << ")\n";
+    for (const auto& device : classes) {
+        for (const auto& corner : corners) {
+            for (const char* role : {"liberty", "25C"}) {
+                auto worst = worst_error(rows, device, corner, role);
+                if (!worst)
+                    continue;
+                const auto& row = rows[worst->row];
+                out << "  " << std::left << std::setw(16) << device << std::setw(4) << corner << std::setw(9) << role
+                    << std::right << std::setw(9) << fixed(worst->error_mv, 2) << "  W=" << format(row.width)
+                    << " L=" << format(row.length) << "\n";
+            }
+        }
+    }
+}
+
+}
+
+std::string project_commit()
+{
+    std::string commit = capture("git rev-parse --short=10 HEAD 2>/dev/null");
+    if (commit.empty())
+        return "nocommit";
+    std::string status = capture("git status --porcelain --untracked-files=no 2>/dev/null");
+    return status.empty() ? commit : commit + "+changes";
+}
+
+int run_worker_process(const std::string& kit_name, const std::string& corner, const fs::path& folder, double ratio)
+{
+    Kit kit = load_kit(kit_name);
+    WorkerOptions options;
+    options.corner = corner;
+    options.folder = folder;
+    options.ratio = ratio;
+    try {
+        auto rows = run_worker(kit, options);
+        bool failed = std::any_of(rows.begin(), rows.end(), [](const ResultRow& row) { return !row.ok; });
+        for (const auto& row : rows) {
+            if (!row.ok)
+                std::cerr << kit.name << "/" << corner << ": " << row.device_class << " W=" << format(row.width)
+                          << " L=" << format(row.length) << " " << row.role << ": " << row.reason << "\n";
+        }
+        return failed ? 1 : 0;
+    } catch (const std::exception& error) {
+        std::cerr << kit.name << "/" << corner << ": " << error.what() << "\n";
+        std::cerr << kit.name << "/" << corner << ": deck and log in " << fs::absolute(folder).string() << "\n";
+        return Session::instance().exited() ? 3 : 2;
+    }
+}
+
+int run_kit(const RunOptions& options)
+{
+    Kit kit = load_kit(options.kit);
+    std::vector<std::string> corners = options.corners;
+    if (corners.empty()) {
+        for (const auto& corner : kit.corners)
+            corners.push_back(corner.name);
+    }
+    for (const auto& corner : corners)
+        kit.corner(corner);
+
+    fs::path folder = run_folder(options);
+    if (fs::exists(folder / "results.csv"))
+        throw InputError("the run folder " + folder.string() + " already holds results; give another --out");
+    fs::create_directories(folder);
+    std::ofstream about(folder / "run.txt");
+    about << "command: " << options.command_line << "\n"
+          << "commit: " << project_commit() << "\n"
+          << "kit file: " << kit.file.string() << "\n"
+          << "corners: ";
+    for (const auto& corner : corners)
+        about << corner << " ";
+    about << "\nratio n: " << format(options.ratio) << "\n";
+    about.close();
+
+    int jobs = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    std::cerr << "run " << folder.filename().string() << ": kit " << kit.name << ", " << corners.size()
+              << " corners, " << jobs << " jobs, folder " << folder.string() << std::endl;
+
+    std::map<pid_t, std::string> running;
+    std::map<std::string, int> status;
+    std::size_t next = 0;
+    while (next < corners.size() || !running.empty()) {
+        while (next < corners.size() && static_cast<int>(running.size()) < jobs) {
+            const std::string& corner = corners[next++];
+            fs::path worker_folder = folder / (kit.name + "_" + corner);
+            pid_t pid = start_worker(kit.name, corner, worker_folder, options.ratio);
+            running[pid] = corner;
+            std::cerr << kit.name << "/" << corner << ": worker " << pid << " started" << std::endl;
+        }
+        int wait_status = 0;
+        pid_t done = waitpid(-1, &wait_status, 0);
+        if (done < 0)
+            throw InputError("waiting for workers failed");
+        auto it = running.find(done);
+        if (it == running.end())
+            continue;
+        int code = WIFEXITED(wait_status) ? WEXITSTATUS(wait_status) : 128 + WTERMSIG(wait_status);
+        status[it->second] = code;
+        std::cerr << kit.name << "/" << it->second << ": worker " << done << " ended with status " << code
+                  << std::endl;
+        running.erase(it);
+    }
+
+    std::vector<ResultRow> rows;
+    std::vector<std::string> missing;
+    for (const auto& corner : corners) {
+        fs::path file = folder / (kit.name + "_" + corner) / "results.csv";
+        if (!fs::exists(file)) {
+            missing.push_back(corner);
+            continue;
+        }
+        auto part = read_results(file);
+        rows.insert(rows.end(), part.begin(), part.end());
+    }
+    write_results(folder / "results.csv", rows);
+
+    std::size_t failed = std::count_if(rows.begin(), rows.end(), [](const ResultRow& row) { return !row.ok; });
+    bool all_ok = missing.empty() && failed == 0;
+    for (const auto& [corner, code] : status)
+        all_ok = all_ok && code == 0;
+    if (failed == 0 && !rows.empty())
+        print_summary(rows, std::cerr);
+    for (const auto& corner : missing)
+        std::cerr << kit.name << "/" << corner << ": no results; see " << (folder / (kit.name + "_" + corner)).string()
+                  << "\n";
+    std::cerr << "run " << folder.filename().string() << ": " << rows.size() << " rows, " << failed << " failed, "
+              << missing.size() << " corners without results: " << (all_ok ? "complete" : "INCOMPLETE") << std::endl;
+    std::cout << folder.string() << std::endl;
+    return all_ok ? 0 : 1;
+}
+
+int run_bench(const std::string& name, const std::string& kit_name, double ratio)
+{
+    if (name != "threshold")
+        throw InputError("unknown bench '" + name + "' (benches: threshold)");
+    auto variable = [](const char* key) {
+        const char* value = std::getenv(key);
+        if (!value || !*value)
+            throw InputError(std::string("bench mode needs ") + key + " in the environment");
+        return std::string(value);
+    };
+    auto number = [&](const char* key) {
+        std::string text = variable(key);
+        char* end = nullptr;
+        double value = std::strtod(text.c_str(), &end);
+        if (*end)
+            throw InputError(std::string(key) + " is '" + text + "', not a number");
+        return value;
+    };
+
+    Kit kit = load_kit(kit_name);
+    std::string corner_name = variable("SIGNOFF_CORNER");
+    const Corner& corner = kit.corner(corner_name);
+    double vdd = number("SIGNOFF_VDD");
+    double temperature = number("SIGNOFF_TEMP");
+    fs::path header = variable("SIGNOFF_HEADER");
+    fs::path folder = variable("SIGNOFF_DIR");
+    if (std::fabs(vdd - corner.header.nominal_voltage) > 1e-6)
+        throw InputError("SIGNOFF_VDD is " + format(vdd) + " V but " + corner.liberty.filename().string() +
+                         " gives nom_voltage " + format(corner.header.nominal_voltage) + " V for corner " +
+                         corner.name);
+    if (std::fabs(temperature - corner.header.nominal_temperature) > 1e-6)
+        throw InputError("SIGNOFF_TEMP is " + format(temperature) + " C but " + corner.liberty.filename().string() +
+                         " gives nom_temperature " + format(corner.header.nominal_temperature) + " C for corner " +
+                         corner.name);
+    if (!fs::is_regular_file(header))
+        throw InputError("SIGNOFF_HEADER " + header.string() + " does not exist");
+
+    WorkerOptions options;
+    options.corner = corner.name;
+    options.folder = folder / "worker";
+    options.ratio = ratio;
+    options.models = ".include " + fs::absolute(header).string();
+    options.progress_prefix = "bench threshold " + kit.name + "/" + corner.name + ": ";
+    auto rows = run_worker(kit, options);
+
+    bool failed = false;
+    for (const auto& row : rows) {
+        if (!row.ok) {
+            failed = true;
+            std::cerr << row.device_class << " W=" << format(row.width) << " L=" << format(row.length) << " "
+                      << row.role << ": " << row.reason << "\n";
+        }
+    }
+    if (failed)
+        return 1;
+
+    double landing = 0;
+    for (const auto& row : rows)
+        landing = std::max(landing, std::fabs(row.two_current.landing) * 1e3);
+    for (const auto& device : kit.classes) {
+        double worst_all = 0;
+        for (const char* role : {"liberty", "25C"}) {
+            auto worst = worst_error(rows, device.name, corner.name, role);
+            if (!worst)
+                throw InputError("no results for class " + device.name + " at " + role);
+            std::cout << device.name << "_vt_error_" << (std::string(role) == "liberty" ? "liberty" : "25c")
+                      << "_mv = " << fixed(std::fabs(worst->error_mv), 3) << "\n";
+            worst_all = std::max(worst_all, std::fabs(worst->error_mv));
+        }
+        std::cout << device.name << "_vt_error_mv = " << fixed(worst_all, 3) << "\n";
+    }
+    double margin = 1e9;
+    for (const auto& device : kit.classes)
+        margin = std::min(margin, sweep_end(device, corner) - vdd);
+    std::cout << "landing_mv = " << fixed(landing, 3) << "\n";
+    std::cout << "sweep_margin_v = " << fixed(margin, 3) << "\n";
+    return 0;
+}
+
+int list_kits()
+{
+    for (const auto& name : known_kits()) {
+        Kit kit = load_kit(name);
+        std::cout << "kit " << kit.name << " (" << kit.file.string() << ")\n";
+        for (const auto& device : kit.classes) {
+            std::cout << "  class " << std::left << std::setw(16) << device.name << std::right
+                      << (device.polarity == Polarity::p ? " p" : " n") << "  rated supply " << format(device.rated_supply)
+                      << " V, " << device.geometries.size() << " geometries, " << device.bins.size()
+                      << " model bins\n";
+        }
+        for (const auto& corner : kit.corners) {
+            const auto& h = corner.header;
+            std::cout << "  corner " << corner.name << ": " << corner.liberty.filename().string() << "\n"
+                      << "    nom_voltage " << format(h.nominal_voltage) << " V, nom_temperature "
+                      << format(h.nominal_temperature) << " C, operating_conditions " << h.operating_conditions
+                      << "\n"
+                      << "    input_threshold_pct rise/fall " << format(h.input_threshold_pct_rise) << "/"
+                      << format(h.input_threshold_pct_fall) << ", output_threshold_pct rise/fall "
+                      << format(h.output_threshold_pct_rise) << "/" << format(h.output_threshold_pct_fall) << "\n"
+                      << "    slew thresholds lower/upper rise " << format(h.slew_lower_threshold_pct_rise) << "/"
+                      << format(h.slew_upper_threshold_pct_rise) << ", fall " << format(h.slew_lower_threshold_pct_fall)
+                      << "/" << format(h.slew_upper_threshold_pct_fall) << ", slew_derate_from_library "
+                      << format(h.slew_derate_from_library) << "\n"
+                      << "    time_unit " << format(h.time_unit) << " s, voltage_unit " << format(h.voltage_unit)
+                      << " V, capacitive_load_unit " << format(h.capacitive_load_unit) << " F\n";
+        }
+    }
+    return 0;
+}
+
+}

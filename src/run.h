@@ -1,0 +1,33 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace uvt {
+
+struct RunOptions {
+    std::string kit;
+    std::vector<std::string> corners;
+    int jobs = 0;
+    std::filesystem::path out;
+    double ratio = 4;
+    std::string command_line;
+};
+
+// Starts one worker process per kit and corner, at most jobs at a time, and
+// merges their results. Returns the process exit status.
+int run_kit(const RunOptions& options);
+
+int run_worker_process(const std::string& kit, const std::string& corner, const std::filesystem::path& folder,
+                       double ratio);
+
+int run_bench(const std::string& name, const std::string& kit, double ratio);
+
+int list_kits();
+
+int write_report(const std::filesystem::path& run, const std::filesystem::path& out);
+
+std::string project_commit();
+
+}

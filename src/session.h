@@ -1,0 +1,57 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace uvt {
+
+// The libngspice session of this process. libngspice keeps one circuit state
+// per process, so there is one session and a worker owns it.
+class Session {
+public:
+    static Session& instance();
+
+    // Call from the run folder, with HOME set to it: ngSpice_Init reads
+    // .spiceinit only from there.
+    void initialize(const std::filesystem::path& log_file);
+
+    // Throws SimulationError on any error line, a file that could not be
+    // loaded, a failed measure or a controlled exit.
+    void command(const std::string& line);
+
+    void load(const std::filesystem::path& deck);
+
+    // Runs one analysis and returns the named vectors of the plot it made.
+    // The plot must be new and every vector must have the expected length.
+    std::map<std::string, std::vector<double>> analysis(const std::string& line, std::size_t expected_length,
+                                                        const std::vector<std::string>& vectors);
+
+    std::string version() const { return version_; }
+    bool exited() const { return exited_; }
+
+    // called from the ngspice callbacks
+    void output(const std::string& line);
+    void controlled_exit(int status, bool quit);
+    void data_point() { ++points_; }
+    void new_plot(const std::string& name) { initialized_plot_ = name; }
+
+private:
+    Session() = default;
+    void check(const std::string& what);
+    std::string current_plot() const;
+
+    bool initialized_ = false;
+    bool exited_ = false;
+    std::string version_;
+    std::vector<std::string> errors_;
+    std::vector<std::string> recent_;
+    std::size_t points_ = 0;
+    std::string initialized_plot_;
+    std::filesystem::path log_file_;
+};
+
+bool is_error_line(const std::string& line);
+
+}

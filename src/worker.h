@@ -1,0 +1,35 @@
+#pragma once
+
+#include "kit.h"
+#include "results.h"
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace uvt {
+
+struct WorkerOptions {
+    std::string corner;
+    std::filesystem::path folder;
+    double ratio = 4;
+    double excess = 0.3;
+
+    // bench mode: this include replaces the corner's own model line
+    std::string models;
+    std::string progress_prefix;
+};
+
+constexpr double sweep_step = 0.005;
+constexpr double room_temperature = 25;
+
+// The sweep runs to the larger of the class's rated supply and the corner's
+// Liberty supply, so that the top of the corner's operating range is covered.
+double sweep_end(const DeviceClass& device, const Corner& corner);
+
+// Runs in this process: prepares the folder, changes into it, sets HOME and
+// the kit's environment, initialises libngspice and extracts every device.
+// Rows of devices whose extraction failed are returned with their reason.
+std::vector<ResultRow> run_worker(const Kit& kit, const WorkerOptions& options);
+
+}

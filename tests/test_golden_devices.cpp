@@ -1,0 +1,81 @@
+#include "kit.h"
+#include "worker.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+
+namespace fs = std::filesystem;
+
+namespace {
+
+constexpr double golden_vto = 0.5;
+
+std::vector<uvt::ResultRow> run_golden()
+{
+    static std::vector<uvt::ResultRow> rows;
+    static std::string failure;
+    static bool done = false;
+    if (!done) {
+        done = true;
+        try {
+            uvt::Kit kit = uvt::load_kit(std::string(UVT_CASES) + "/golden/golden.toml");
+            uvt::WorkerOptions options;
+            options.corner = "typical";
+            options.folder = fs::temp_directory_path() / ("uvt_golden_" + std::to_string(::getpid()));
+            fs::remove_all(options.folder);
+            rows = uvt::run_worker(kit, options);
+        } catch (const std::exception& error) {
+            failure = error.what();
+        }
+    }
+    if (!failure.empty())
+        throw std::runtime_error("the golden run failed: " + failure);
+    return rows;
+}
+
+}
+
+TEST(GoldenDevices, EveryDeviceIsExtracted)
+{
+    auto rows = run_golden();
+    ASSERT_EQ(rows.size(), 20u);
+    for (const auto& row : rows)
+        EXPECT_TRUE(row.ok) << row.device_class << " W=" << row.width << " L=" << row.length << ": " << row.reason;
+}
+
+TEST(GoldenDevices, TwoCurrentThresholdEqualsVto)
+{
+    for (const auto& row : run_golden()) {
+        ASSERT_TRUE(row.ok) << row.reason;
+        double sign = row.polarity == "p" ? -1 : 1;
+        double reported = sign * row.two_current.threshold;
+        EXPECT_NEAR(reported, sign * golden_vto, 1e-3)
+            << "two-current V_T of " << row.device_class << " W=" << row.width << " L=" << row.length;
+        EXPECT_NEAR(uvt::signed_error_mv(row), 0.0, 1.0)
+            << "two-current V_T - V_THav of " << row.device_class << " W=" << row.width << " L=" << row.length;
+    }
+}
+
+TEST(GoldenDevices, PChannelThresholdIsNegative)
+{
+    bool seen = false;
+    for (const auto& row : run_golden()) {
+        if (row.polarity != "p")
+            continue;
+        seen = true;
+        EXPECT_LT(-row.two_current.threshold, 0.0) << "reported two-current V_T of a p-channel device";
+        EXPECT_LT(-row.two_current.mean_vth, 0.0);
+    }
+    EXPECT_TRUE(seen);
+}
+
+TEST(GoldenDevices, SecondBiasLandsWithinFiveMillivolts)
+{
+    for (const auto& row : run_golden()) {
+        ASSERT_TRUE(row.ok) << row.reason;
+        EXPECT_LE(std::fabs(row.two_current.landing), uvt::landing_limit);
+        EXPECT_NEAR(row.two_current.high_excess, 0.3, uvt::landing_limit);
+    }
+}
