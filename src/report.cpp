@@ -148,20 +148,20 @@ int write_report(const fs::path& run, const fs::path& out_file)
             std::vector<std::vector<std::string>> lines;
             for (std::size_t k = 0; k < liberty.size(); ++k) {
                 const ResultRow& a = *liberty[k];
-                double sign = a.polarity == "p" ? -1 : 1;
+                double sign = polarity_sign(a);
                 std::vector<std::string> line = {plain(a.width), plain(a.length), a.sets,
                                                  fixed(sign * a.two_current.low_gate_voltage, 4),
                                                  fixed(sign * a.two_current.high_gate_voltage, 4),
                                                  fixed(a.two_current.high_excess, 4),
-                                                 fixed(sign * a.two_current.threshold, 4),
-                                                 fixed(sign * a.two_current.mean_vth, 4),
+                                                 fixed(reported_threshold(a), 4),
+                                                 fixed(reported_mean_vth(a), 4),
                                                  fixed(signed_error_mv(a), 2)};
                 const ResultRow* b = nullptr;
                 for (const ResultRow* candidate : room) {
                     if (candidate->width == a.width && candidate->length == a.length)
                         b = candidate;
                 }
-                line.push_back(b ? fixed(sign * b->two_current.threshold, 4) : "not run");
+                line.push_back(b ? fixed(reported_threshold(*b), 4) : "not run");
                 line.push_back(b ? fixed(signed_error_mv(*b), 2) : "");
                 lines.push_back(line);
             }

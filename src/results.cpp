@@ -80,10 +80,24 @@ double parse_number(const std::string& text, const fs::path& file, int line, con
 
 }
 
+double polarity_sign(const ResultRow& row)
+{
+    return row.polarity == "p" ? -1 : 1;
+}
+
+double reported_threshold(const ResultRow& row)
+{
+    return polarity_sign(row) * row.two_current.threshold;
+}
+
+double reported_mean_vth(const ResultRow& row)
+{
+    return polarity_sign(row) * row.two_current.mean_vth;
+}
+
 double signed_error_mv(const ResultRow& row)
 {
-    double sign = row.polarity == "p" ? -1 : 1;
-    return sign * row.two_current.error * 1e3;
+    return (reported_threshold(row) - reported_mean_vth(row)) * 1e3;
 }
 
 void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
@@ -101,7 +115,7 @@ void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
         }
         out << '\n';
         for (const auto& row : rows) {
-            double sign = row.polarity == "p" ? -1 : 1;
+            double sign = polarity_sign(row);
             const auto& t = row.two_current;
             out << row.kit << ',' << row.device_class << ',' << row.polarity << ',' << number(row.width) << ','
                 << number(row.length) << ',' << quote(row.sets) << ',' << row.corner << ',' << row.role << ','
@@ -111,8 +125,8 @@ void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
                     << number(sign * t.target_gate_voltage) << ',' << number(sign * t.low_gate_voltage) << ','
                     << number(sign * t.high_gate_voltage) << ',' << number(t.landing * 1e3, 4) << ','
                     << number(sign * t.low_vth) << ',' << number(sign * t.high_vth) << ',' << number(t.low_excess)
-                    << ',' << number(t.high_excess) << ',' << number(sign * t.threshold) << ','
-                    << number(sign * t.mean_vth) << ',' << number(signed_error_mv(row), 5) << ',';
+                    << ',' << number(t.high_excess) << ',' << number(reported_threshold(row)) << ','
+                    << number(reported_mean_vth(row)) << ',' << number(signed_error_mv(row), 5) << ',';
             } else {
                 out << ",,,,,,,,,,,,,,";
             }
@@ -171,7 +185,7 @@ std::vector<ResultRow> read_results(const fs::path& file)
         row.ok = f[9] == "ok";
         row.reason = f[24];
         if (row.ok) {
-            double sign = row.polarity == "p" ? -1 : 1;
+            double sign = polarity_sign(row);
             auto& t = row.two_current;
             t.ratio = value(10);
             t.low_current = value(11);

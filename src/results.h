@@ -29,6 +29,11 @@ struct ResultRow {
 void write_results(const std::filesystem::path& file, const std::vector<ResultRow>& rows);
 std::vector<ResultRow> read_results(const std::filesystem::path& file);
 
+// +1 for n-channel rows, -1 for p-channel rows, whose V_T is reported negative
+double polarity_sign(const ResultRow& row);
+
+double reported_threshold(const ResultRow& row);
+double reported_mean_vth(const ResultRow& row);
 double signed_error_mv(const ResultRow& row);
 
 // Index of the greatest magnitude; the first of equal magnitudes wins.

@@ -10,7 +10,11 @@ namespace fs = std::filesystem;
 
 namespace {
 
-constexpr double golden_vto = 0.5;
+// VTO of the cards in tests/cases/golden/models.sp
+double golden_vto(const std::string& device_class)
+{
+    return device_class == "golden_pmos" ? -0.5 : 0.5;
+}
 
 std::vector<uvt::ResultRow> run_golden()
 {
@@ -49,9 +53,7 @@ TEST(GoldenDevices, TwoCurrentThresholdEqualsVto)
 {
     for (const auto& row : run_golden()) {
         ASSERT_TRUE(row.ok) << row.reason;
-        double sign = row.polarity == "p" ? -1 : 1;
-        double reported = sign * row.two_current.threshold;
-        EXPECT_NEAR(reported, sign * golden_vto, 1e-3)
+        EXPECT_NEAR(uvt::reported_threshold(row), golden_vto(row.device_class), 1e-3)
             << "two-current V_T of " << row.device_class << " W=" << row.width << " L=" << row.length;
         EXPECT_NEAR(uvt::signed_error_mv(row), 0.0, 1.0)
             << "two-current V_T - V_THav of " << row.device_class << " W=" << row.width << " L=" << row.length;
@@ -65,8 +67,8 @@ TEST(GoldenDevices, PChannelThresholdIsNegative)
         if (row.polarity != "p")
             continue;
         seen = true;
-        EXPECT_LT(-row.two_current.threshold, 0.0) << "reported two-current V_T of a p-channel device";
-        EXPECT_LT(-row.two_current.mean_vth, 0.0);
+        EXPECT_LT(uvt::reported_threshold(row), 0.0) << "reported two-current V_T of a p-channel device";
+        EXPECT_LT(uvt::reported_mean_vth(row), 0.0);
     }
     EXPECT_TRUE(seen);
 }
