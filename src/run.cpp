@@ -238,6 +238,80 @@ int run_kit(const RunOptions& options)
     return all_ok ? 0 : 1;
 }
 
+std::map<std::string, std::vector<std::pair<double, double>>> read_cell_devices(const fs::path& netlist,
+                                                                                const Kit& kit)
+{
+    std::ifstream in(netlist);
+    if (!in)
+        throw InputError("cannot read the cell netlist " + netlist.string());
+    std::map<std::string, std::vector<std::pair<double, double>>> devices;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::string first;
+        words >> first;
+        if (first.empty() || (first[0] != 'X' && first[0] != 'x' && first[0] != 'M' && first[0] != 'm'))
+            continue;
+        std::vector<std::string> tokens;
+        for (std::string word; words >> word;)
+            tokens.push_back(word);
+        std::string model;
+        double width = -1, length = -1;
+        for (const auto& token : tokens) {
+            auto equals = token.find('=');
+            if (equals == std::string::npos) {
+                model = token;
+                continue;
+            }
+            std::string key = token.substr(0, equals);
+            for (auto& c : key)
+                c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+            if (key == "w" || key == "l") {
+                double value = parse_spice_number(token.substr(equals + 1));
+                if (!std::isfinite(value))
+                    throw InputError(netlist.string() + ":" + std::to_string(number) + ": cannot read " + token);
+                (key == "w" ? width : length) = value;
+            }
+        }
+        const DeviceClass* match = nullptr;
+        for (const auto& device : kit.classes) {
+            if (!device.bin_subcircuit.empty() && device.bin_subcircuit == model)
+                match = &device;
+        }
+        if (!match)
+            throw InputError(netlist.string() + ":" + std::to_string(number) + ": the cells use model " + model +
+                             ", which is no device class of kit " + kit.name);
+        if (width <= 0 || length <= 0)
+            throw InputError(netlist.string() + ":" + std::to_string(number) + ": the device has no w and l");
+        devices[match->name].push_back({width, length});
+    }
+    return devices;
+}
+
+double parse_spice_number(const std::string& text)
+{
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str())
+        return NAN;
+    std::string suffix = end;
+    for (auto& c : suffix)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    static const std::pair<const char*, double> scales[] = {
+        {"meg", 1e6}, {"mil", 25.4e-6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3},
+        {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}, {"a", 1e-18},
+    };
+    if (suffix.empty())
+        return value;
+    for (const auto& [name, scale] : scales) {
+        if (suffix.rfind(name, 0) == 0)
+            return value * scale;
+    }
+    return NAN;
+}
+
 int run_bench(const std::string& name, const std::string& kit_name, double ratio)
 {
     if (name != "threshold")
@@ -275,11 +349,34 @@ int run_bench(const std::string& name, const std::string& kit_name, double ratio
     if (!fs::is_regular_file(header))
         throw InputError("SIGNOFF_HEADER " + header.string() + " does not exist");
 
+    // cell geometries: every device of the cells must be a listed cell geometry of its class
+    fs::path netlist = variable("SIGNOFF_NETLIST");
+    auto cell_devices = read_cell_devices(netlist, kit);
+    for (const auto& [class_name, sizes] : cell_devices) {
+        const DeviceClass* device = nullptr;
+        for (const auto& item : kit.classes) {
+            if (item.name == class_name)
+                device = &item;
+        }
+        for (const auto& [width, length] : sizes) {
+            bool listed = false;
+            for (const auto& geometry : device->geometries) {
+                bool cell = std::find(geometry.sets.begin(), geometry.sets.end(), "cell") != geometry.sets.end();
+                if (cell && std::fabs(geometry.width - width) < 1e-9 && std::fabs(geometry.length - length) < 1e-9)
+                    listed = true;
+            }
+            if (!listed)
+                throw InputError("the cells in " + netlist.string() + " use " + class_name + " W=" + format(width) +
+                                 " L=" + format(length) + ", which " + kit.file.string() +
+                                 " does not list among the cell geometries");
+        }
+    }
+
     WorkerOptions options;
     options.corner = corner.name;
     options.folder = folder / "worker";
     options.ratio = ratio;
-    options.models = ".include " + fs::absolute(header).string();
+    options.models = ".include " + fs::absolute(header).string() + "\n.include " + fs::absolute(netlist).string();
     options.progress_prefix = "bench threshold " + kit.name + "/" + corner.name + ": ";
     auto rows = run_worker(kit, options);
 
