@@ -1,6 +1,7 @@
 #include "deck.h"
 #include "error.h"
 
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <set>
@@ -56,6 +57,28 @@ std::string fill_template(const std::string& text, const Fields& fields, const s
             throw InputError("template " + template_name + " does not use the field {" + name + "}");
     }
     return result;
+}
+
+double parse_spice_number(const std::string& text)
+{
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str())
+        return NAN;
+    std::string suffix = end;
+    for (auto& c : suffix)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    static const std::pair<const char*, double> scales[] = {
+        {"meg", 1e6}, {"mil", 25.4e-6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3},
+        {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}, {"a", 1e-18},
+    };
+    if (suffix.empty())
+        return value;
+    for (const auto& [name, scale] : scales) {
+        if (suffix.rfind(name, 0) == 0)
+            return value * scale;
+    }
+    return NAN;
 }
 
 }

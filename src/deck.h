@@ -16,4 +16,7 @@ std::string read_template(const std::string& name);
 
 std::filesystem::path decks_folder();
 
+// a SPICE number with its scale suffix; NaN when it does not parse
+double parse_spice_number(const std::string& text);
+
 }

@@ -1,4 +1,5 @@
 #include "kit.h"
+#include "deck.h"
 #include "error.h"
 
 #include <toml++/toml.hpp>
@@ -274,7 +275,7 @@ std::vector<ModelBin> read_model_bins(const fs::path& file, const std::string& s
     std::vector<ModelBin> bins;
     bool inside = false;
     bool found = false;
-    static const std::regex limit(R"((?:^|\s)(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+))");
+    static const std::regex limit(R"((?:^|\s)(lmin|lmax|wmin|wmax)\s*=\s*(\S+))");
     for (const auto& [card_line, card] : cards) {
         std::istringstream words(card);
         std::string keyword, name;
@@ -298,10 +299,8 @@ std::vector<ModelBin> read_model_bins(const fs::path& file, const std::string& s
         std::set<std::string> seen;
         for (auto it = std::sregex_iterator(text.begin(), text.end(), limit); it != std::sregex_iterator(); ++it) {
             std::string key = (*it)[1];
-            char* end = nullptr;
-            std::string number_text = (*it)[2];
-            double value = std::strtod(number_text.c_str(), &end);
-            if (*end)
+            double value = parse_spice_number((*it)[2]);
+            if (!std::isfinite(value))
                 throw InputError(file.string() + ":" + std::to_string(card_line) + ": " + key + " of model " +
                                  name + " is not a number");
             if (key == "lmin") bin.lmin = value;

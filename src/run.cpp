@@ -1,4 +1,5 @@
 #include "run.h"
+#include "deck.h"
 #include "error.h"
 #include "kit.h"
 #include "results.h"
@@ -288,28 +289,6 @@ std::map<std::string, std::vector<std::pair<double, double>>> read_cell_devices(
         devices[match->name].push_back({width, length});
     }
     return devices;
-}
-
-double parse_spice_number(const std::string& text)
-{
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (end == text.c_str())
-        return NAN;
-    std::string suffix = end;
-    for (auto& c : suffix)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    static const std::pair<const char*, double> scales[] = {
-        {"meg", 1e6}, {"mil", 25.4e-6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3},
-        {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}, {"a", 1e-18},
-    };
-    if (suffix.empty())
-        return value;
-    for (const auto& [name, scale] : scales) {
-        if (suffix.rfind(name, 0) == 0)
-            return value * scale;
-    }
-    return NAN;
 }
 
 int run_bench(const std::string& name, const std::string& kit_name, double ratio)

@@ -30,7 +30,4 @@ int write_report(const std::filesystem::path& run, const std::filesystem::path& 
 
 std::string project_commit();
 
-// a SPICE number with its scale suffix; NaN when it does not parse
-double parse_spice_number(const std::string& text);
-
 }

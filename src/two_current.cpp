@@ -49,7 +49,8 @@ double two_current_threshold(double low_gate_voltage, double high_gate_voltage, 
 
 bool landed(double gate_voltage, double target)
 {
-    return std::fabs(gate_voltage - target) <= landing_limit;
+    // a difference of exactly 5 mV in decimal can come out a few 1e-18 V over in binary
+    return std::fabs(gate_voltage - target) <= landing_limit + 1e-12;
 }
 
 TwoCurrentResult two_current(const BiasChoice& bias, double ratio, double low_gate_voltage, double low_vth,

@@ -137,19 +137,14 @@ std::string build_deck(const Kit& kit, const Corner& corner, const std::string& 
                          "diode_circuit");
 }
 
-// Every analysis sends the whole bias state first, so that nothing left on
-// the shared circuit by an earlier analysis carries over.
 void set_state(Session& session, const std::vector<Instance>& instances, double temperature, double supply,
                double drive, const std::vector<double>& currents)
 {
-    session.command("option temp=" + format(temperature));
-    session.command("alter vforce dc = 0");
-    session.command("alter vsupply dc = " + format(supply));
-    for (std::size_t k = 0; k < instances.size(); ++k) {
-        std::string index = std::to_string(instances[k].index);
-        session.command("alter rdrive" + index + " resistance = " + format(drive));
-        session.command("alter ibias" + index + " dc = " + format(currents[k]));
-    }
+    std::vector<int> indices;
+    for (const auto& instance : instances)
+        indices.push_back(instance.index);
+    for (const auto& line : state_commands(indices, temperature, supply, drive, currents))
+        session.command(line);
 }
 
 double magnitude_vth(const Instance& instance, double value)
@@ -213,6 +208,25 @@ Operating operating_point(Session& session, const std::vector<Instance>& instanc
     return result;
 }
 
+}
+
+std::vector<std::string> state_commands(const std::vector<int>& indices, double temperature, double supply,
+                                        double drive, const std::vector<double>& currents)
+{
+    if (currents.size() != indices.size())
+        throw InputError("the bias state has " + std::to_string(currents.size()) + " currents for " +
+                         std::to_string(indices.size()) + " instances");
+    std::vector<std::string> lines = {
+        "option temp=" + format(temperature),
+        "alter vforce dc = 0",
+        "alter vsupply dc = " + format(supply),
+    };
+    for (std::size_t k = 0; k < indices.size(); ++k) {
+        std::string index = std::to_string(indices[k]);
+        lines.push_back("alter rdrive" + index + " resistance = " + format(drive));
+        lines.push_back("alter ibias" + index + " dc = " + format(currents[k]));
+    }
+    return lines;
 }
 
 double sweep_end(const DeviceClass& device, const Corner& corner)

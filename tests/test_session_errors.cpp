@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <cstdlib>
 #include <fstream>
 
 namespace fs = std::filesystem;
@@ -27,10 +28,20 @@ uvt::Session& session()
     auto& instance = uvt::Session::instance();
     if (!ready) {
         fs::current_path(folder());
+        ::setenv("HOME", folder().c_str(), 1);
         instance.initialize(folder() / "ngspice.log");
         ready = true;
     }
     return instance;
+}
+
+uvt::Session& divider()
+{
+    auto& spice = session();
+    fs::path deck = folder() / "divider.sp";
+    std::ofstream(deck) << "* divider\nV1 top 0 1\nR1 top mid 1k\nR2 mid 0 1k\n.end\n";
+    spice.load(deck);
+    return spice;
 }
 
 }
@@ -49,10 +60,7 @@ TEST(SessionErrors, ErrorLinesAreRecognised)
 
 TEST(SessionErrors, FailedAnalysisAfterGoodOneIsReported)
 {
-    auto& spice = session();
-    fs::path deck = folder() / "divider.sp";
-    std::ofstream(deck) << "* divider\nV1 top 0 1\nR1 top mid 1k\nR2 mid 0 1k\n.end\n";
-    spice.load(deck);
+    auto& spice = divider();
     auto good = spice.analysis("op", 1, {"mid"});
     EXPECT_NEAR(good["mid"][0], 0.5, 1e-9);
 
@@ -65,13 +73,13 @@ TEST(SessionErrors, FailedAnalysisAfterGoodOneIsReported)
 
 TEST(SessionErrors, WrongLengthIsReported)
 {
-    auto& spice = session();
+    auto& spice = divider();
     EXPECT_THROW(spice.analysis("dc v1 0 1 0.1", 12, {"mid"}), uvt::SimulationError);
 }
 
 TEST(SessionErrors, MissingVectorIsReported)
 {
-    auto& spice = session();
+    auto& spice = divider();
     EXPECT_THROW(spice.analysis("op", 1, {"nowhere"}), uvt::SimulationError);
 }
 

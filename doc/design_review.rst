@@ -1,0 +1,178 @@
+Design review
+=============
+
+This table follows the findings R1 to R12 of the design review of the architecture into the first release, which builds the two-current method on sky130.
+Each row gives the failing case with the figures of the reviewers' own ngspice 45 runs (tt and 25 C unless stated), the severity, the fix or the reason there is none, and the test or signoff row that covers it.
+A part that is not built yet says so and names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - On sky130 nfet_01v8 W=0.65 L=0.15 the maximum-gm V_TH is 762 mV at ff (-40 C), 736 mV at tt (25 C) and 706 mV at ss (100 C), the reverse of the shipped delay order ff < tt < ss.
+       At 25 C the same device gives 713, 736 and 761 mV in the expected order.
+       Temperature moves V_TH by about 1 mV/K, more than the process split, so the corner-ordering rule fired on every class and buried a real case (ASAP7 pmos_rvt at 25 C, 329.9, 322.8 and 318.2 mV at ff, tt and ss).
+     - high
+     - Built in part.
+       Every corner runs at its Liberty temperature and again at 25 C (run_worker in src/worker.cpp), and results.csv marks the rows with the roles liberty and 25C.
+       The corner-ordering finding, which ranks the 25 C values and prints the Liberty-temperature values beside them, is not built yet.
+     - Signoff rows nfet_01v8_vt_error, nfet_01v8_lvt_vt_error and pfet_01v8_hvt_vt_error, which take the worst error over both temperatures.
+       Pending row uvt-kitcheck:findings:corner_ordering.
+   * - R2
+     - A level-3 card with GAMMA and PHI but no NSUB gives 6.298 uA at both XJ = 0.05 um and XJ = 0.5 um (W/L 1/0.5 um, V_GS 1 V, V_DS 0.1 V, V_BS -0.5 V).
+       With NSUB = 5e17 it gives 7.18 and 7.98 uA.
+       KAPPA had no effect either, so the golden-card test could not recover XJ.
+     - high
+     - Not built (cards).
+       The plan writes NSUB into every card from GAMMA and TOX, and the golden card carries NSUB.
+     - Pending row uvt-kitcheck:card:class_cards.
+       The golden-card test, which shows that XJ and KAPPA each move the current, comes with the cards.
+   * - R3
+     - On sky130 nfet_01v8 W=0.42 at the L edge 0.18 um, probes at 0.179 and 0.181 um differ by 2.78 mV, but each side extrapolated from a second probe gives a step of 0.06 mV.
+       A probe at 0.149 um, below the lowest lmin of 0.15 um, has no bin.
+       ngspice then stops with "could not find a valid modelname", and the whole kit circuit of that corner is lost.
+     - high
+     - Built in part.
+       Every geometry of the kit file is checked against the model bins when the file is read (find_bin and read_model_bins in src/kit.cpp), and a geometry that no bin covers is an error that names it.
+       The bin-edge probes and the bin-jump finding are not built yet.
+     - LoadKit.RefusesGeometryOutsideEveryBin, LoadKit.RefusesGeometryOneNanometrePastEdge, LoadKit.AcceptsGeometriesOnBinEdges, FindBin.* and ReadModelBins.*.
+       Pending row uvt-kitcheck:findings:bin_jump.
+   * - R4
+     - The ASAP7 line "M0 ... nmos_rvt L=2e-08 W=8.1e-08 nfin=3" with bsimcmg.osdi gives "incorrect model type", and renamed to N0 it gives "unknown parameter (w)".
+       Only an N line with L and nfin runs, so the kit-model reference of INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_SL never ran.
+       Rewritten, INVx1_ASAP7_75t_R at TT matched its Liberty tables with a median error of 2.2%.
+     - high
+     - Not built (asap7 kit).
+       The plan rewrites every ASAP7 netlist that runs on the kit models to N instances without W.
+     - Pending row uvt-kitcheck:kit:asap7.
+   * - R5
+     - On sky130 nfet_01v8 W=0.65 L=0.15 the current read at V_TH + 0.3 V from the 100 mV transfer sweep is 21.2 uA, while the diode needs 51.0 uA to sit there.
+       Fed 21.2 uA it settles at V_ex2 = 166 mV.
+       V_ex was measured from the maximum-gm V_TH, which on ASAP7 nmos_slvt sits 80 mV below the SPICE vth that the reference document uses.
+       The 0.6 V ladder rung needs V_GS2 of 0.75 to 0.88 V on ASAP7 against a 0.70 V supply, and the hv classes were swept only to the 1.08 V core supply although their gm peaks at 1.085 to 1.12 V.
+     - high
+     - Built for the two-current method.
+       The diode_transfer sweep chooses I_D by interpolating log I_D so that V_ex2 = V_GS2 - vth is 0.3 V with ngspice's vth, and the op at n I_D must land within 5 mV of the target V_GS2 (src/two_current.cpp).
+       Each class is swept to the larger of its rated supply and the corner's Liberty supply (sweep_end in src/worker.cpp).
+       The V_ex2 ladder is not built yet.
+     - GoldenDevices.SecondBiasLandsWithinFiveMillivolts, ChooseBias.InterpolatesOffGridInLastInterval, Landing.LandedHoldsFiveMillivoltsEitherSide, Landing.TwoCurrentHoldsFiveMillivoltsEitherSide, and the signoff rows landing and sweep_margin.
+       Pending row uvt-kitcheck:ladder:vex2.
+   * - R6
+     - libngspice reads .spiceinit only in ngSpice_Init, from the working folder or else from HOME.
+       Initialised elsewhere, an ASAP7 deck with its .spiceinit beside it fails with "Error on line 5" because bsimcmg is not loaded, and a developer's own .spiceinit can be read instead.
+       Signoff starts its benches in the project root, so every SG13G2 and ASAP7 bench would fail.
+       After a fatal error libngspice still runs the next op on the previous circuit, and ngSpice_Command returns 0.
+     - high
+     - Built.
+       The worker copies the kit's .spiceinit into its run folder, changes into it, and sets HOME to it and the kit's environment before ngSpice_Init (prepare_folder in src/worker.cpp, src/session.cpp).
+       An error line, a line saying a file could not be loaded, or a controlled exit fails the run, and after a controlled exit the worker exits with status 3.
+       A result is accepted only from a new plot of the expected length (Session::analysis).
+     - SessionErrors.FailedAnalysisAfterGoodOneIsReported, SessionErrors.MissingModelFileIsReported, SessionErrors.ErrorLinesAreRecognised, SessionErrors.WrongLengthIsReported and LoadKit.RefusesMissingSpiceinit.
+       The missing-OSDI test comes with the kits that need OSDI, pending rows uvt-kitcheck:kit:ihp-sg13g2 and uvt-kitcheck:kit:asap7.
+   * - R7
+     - All sweeps of a worker share one deck and so shared one cache key.
+       The SG13G2 ss sweep at 25 C would be served the 125 C entry (sg13_lv_nmos 1/0.13 reads 540 mV instead of 608 mV), and the op at 4 I_D would be served the I_D entry, giving V_T = V_GS1.
+       A worker killed while writing left an entry that failed every later run.
+     - medium
+     - Not built (cache).
+       The plan keys each entry on every line and command sent for the result, the kit's model files, the ngspice version and the format number.
+       Entries are written to a temporary file and renamed, and they carry their key and payload hash.
+     - Pending row uvt-kitcheck:cache:sweep_results.
+   * - R8
+     - A sky130 nfet_01v8 card at tt fitted over nine geometries has a check-set current error of 15.1% rms and 95.5% at worst, with 62% at V_DS = 0.1 V on the inv_1 device.
+       Fitted on the inv_1 device alone, its worst is 5.8%.
+       In playback of inv_1 on the 7 by 7 Liberty grid, 14 to 18 of 49 points missed 5% or 2 ps, and at a 1.5 ns input slew 2 ps is 1.4 mV of switching threshold.
+     - high
+     - Not built (cards).
+       The plan fits a class card over all geometries for the trend terms and a cell card at each cell geometry that starts from it, and plays back only cell cards.
+       A card or arc that misses its bound is not written and is listed by name with its measured error.
+     - Pending rows uvt-kitcheck:card:class_cards and uvt-kitcheck:card:cell_cards.
+   * - R9
+     - The CI sample of the first plan came to about 70 to 85 minutes of wall time on 2 cores against a limit of 60, mostly 39 class-card fits (49 to 78 CPU-minutes) and 11,760 playback transients (about 39 CPU-minutes).
+       In a copied tree "cmake --build build" fails with "CMakeCache.txt directory is different" and rebuilds the original tree, so a planted bug is never compiled.
+     - high
+     - Built for what exists.
+       CI runs the extraction of every sky130 class at every corner through signoff, and each fault builds golden_devices in a fresh relative folder build/fault inside the copy.
+       The card fits and playback of the CI sample come with the cards and playback.
+     - The signoff run in CI and the [[fault]] entries of signoff/sky130.toml.
+       The stage times of the CI log are recorded in doc/results/ci_times.rst.
+       Pending rows uvt-kitcheck:card:class_cards, uvt-kitcheck:card:cell_cards and uvt-kitcheck:playback:sky130.
+   * - R10
+     - The inv_1 nfet gives 736 mV by maximum gm at V_DS = 0.1 V, and 661 and 662 mV by the two diode methods at V_DS of about 0.9 V.
+       The 75 mV gap is mostly DIBL, so the 25 mV method-disagreement rule fired on every short device.
+     - medium
+     - Not built.
+       The plan applies the 25 mV rule to the two diode methods only.
+       Maximum gm, moved to the diode's mean V_DS by the device's measured DIBL, is compared with a per-class limit set from a measured run.
+     - Pending row uvt-kitcheck:findings:method_disagreement.
+   * - R11
+     - Level-1 and level-3 instances answer "no such parameter vth", and their von is signed.
+     - medium
+     - Built.
+       The golden kit tests/cases/golden/golden.toml names @m{name}[von] as the vth vector with vth_sign = "signed".
+     - GoldenDevices.*
+   * - R12
+     - On kit devices a planted fault can reduce the error against vth.
+       Dropping V_DS/2 moves ASAP7 nmos_rvt maximum gm less vth from about -75 mV to -25 mV, and p = n moves the sky130 5/0.15 two-current error from -66 mV to +57 mV.
+       No [[spec]] row of a kit is therefore a reliable catch.
+     - medium
+     - Built for three of the four faults.
+       swapped_gate_voltages, ratio_for_root and p_channel_sign have their patches in tests/faults/ and their [[fault]] entries in signoff/sky130.toml, and each builds golden_devices in build/fault and runs it.
+       The fault that drops V_DS/2 needs the maximum-gm method, which is not built yet.
+     - The [[fault]] entries swapped_gate_voltages, ratio_for_root and p_channel_sign.
+       Pending row uvt-kitcheck:fault:dropped_vds_half.
+
+Second review
+-------------
+
+A second review read the revised plan and ran no simulation.
+It found the four cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 15 30 18
+
+   * - No.
+     - Case
+     - Where
+     - What was done
+     - Covered by
+   * - S1
+     - CI fitted class cards only at tt, so a cell card at ff or ss would start from the tt class card in CI but from the ff or ss class card in the main job.
+       CI would then sign off ff and ss cell cards that differ from the ones the main job writes.
+     - Card fits of the CI sample
+     - Not built yet (cards).
+       The plan now has CI fit the class cards of the cells' classes at all three corners, so that CI and the main job write the same cell cards.
+     - Pending row uvt-kitcheck:card:cell_cards.
+   * - S2
+     - Playback passes or fails single arcs, but one card serves several arcs.
+       The three inputs of sky130 nand3_2 use the same n and p cell cards.
+     - Playback and the card library
+     - Not built yet (playback).
+       A cell card is written only when every arc that uses it passes.
+       The timed-path limit always runs on the fitted cards, and the report names every card that was not written.
+     - Pending row uvt-kitcheck:playback:sky130.
+   * - S3
+     - A cache key that leaves out the bias left on the shared circuit by earlier sweeps would serve a wrong entry, and temperature and options carry over as well.
+       A short ngspice run on this machine showed the carry-over.
+       After ``option temp=100`` and an op, a second op with no temperature command also ran at 100 C.
+     - Sweeps on the shared worker circuit, and the cache
+     - Handled in the sweep code.
+       Every analysis first sends the whole bias state, which is option temp, both sweep sources, and the drive resistor and bias current of every instance (set_state in src/worker.cpp).
+       The cache, whose key must cover that whole state, is not built yet.
+     - WorkerState.EveryAnalysisSendsTheWholeState.
+       Pending row uvt-kitcheck:cache:sweep_results.
+   * - S4
+     - Cards for ff would be fitted and checked only below the ff supply.
+       sky130 ff runs at 1.95 V and SG13G2 lv at ff at 1.32 V, above the rated 1.8 V and 1.2 V.
+     - Sweep end, and the check set of the cards at ff
+     - Fixed for the sweeps by the sweep end of R5.
+       For the cards, the plan now puts the end point at the corner's supply into the check set, and this is not built yet.
+     - The signoff row sweep_margin, which holds the sweep end at or above the corner's supply at every corner.
+       Pending row uvt-kitcheck:card:cell_cards.

@@ -1,0 +1,2 @@
+name = "missing_spiceinit"
+spiceinit = "no_such_spiceinit"

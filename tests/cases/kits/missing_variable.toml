@@ -1,0 +1,2 @@
+name = "missing_variable"
+spiceinit = "$UVT_NOKIT_ROOT/spiceinit"
