@@ -133,6 +133,15 @@ DeviceClass read_class(const fs::path& file, const toml::table& table, double sc
 
     device.instance = require_string(file, table, "instance");
     device.vth_vector = require_string(file, table, "vth");
+    try {
+        fill_template(device.instance,
+                      {{"name", "x"}, {"drain", "x"}, {"gate", "x"}, {"source", "x"}, {"bulk", "x"}, {"width", "1"},
+                       {"length", "1"}},
+                      "instance");
+        fill_template(device.vth_vector, {{"name", "x"}}, "vth");
+    } catch (const InputError& error) {
+        throw InputError(where(file, table) + ": class " + device.name + ": " + error.what());
+    }
 
     std::string sign = require_string(file, table, "vth_sign");
     if (sign == "signed")
@@ -395,7 +404,7 @@ Kit load_kit(const std::string& requested)
             if (!value.is_string())
                 throw InputError(where(file, value) + ": environment value " + std::string(key.str()) +
                                  " must be a string");
-            kit.environment[std::string(key.str())] = value.as_string()->get();
+            kit.environment[std::string(key.str())] = expand_variables(value.as_string()->get());
         }
     }
 

@@ -1,5 +1,6 @@
 #include "error.h"
 #include "run.h"
+#include "session.h"
 
 #include <CLI/CLI.hpp>
 
@@ -19,7 +20,7 @@ int main(int argc, char** argv)
     uvt::RunOptions run_options;
     run_options.command_line = command_line;
     auto* run = app.add_subcommand("run", "the whole flow for a kit, one worker process per corner");
-    run->add_option("--kit", run_options.kit, "kit name or kit file")->required();
+    run->add_option("--kit", run_options.kit, "kit name, kit file or all")->required();
     run->add_option("--corner", run_options.corners, "corner; repeat for more (default: all)");
     run->add_option("--jobs", run_options.jobs, "worker processes at once (default: cores)")
         ->check(CLI::PositiveNumber);
@@ -48,7 +49,13 @@ int main(int argc, char** argv)
     report->add_option("--run", report_run, "run folder")->required();
     report->add_option("--out", report_out, "report file (default: standard output)");
 
-    CLI11_PARSE(app, argc, argv);
+    // command-line errors exit 2 like every other bad input
+    try {
+        app.parse(argc, argv);
+    } catch (const CLI::ParseError& error) {
+        int status = app.exit(error);
+        return status == 0 ? 0 : 2;
+    }
 
     try {
         if (app.got_subcommand("kits"))
@@ -63,7 +70,7 @@ int main(int argc, char** argv)
             return uvt::write_report(report_run, report_out);
     } catch (const std::exception& error) {
         std::cerr << "uvt-kitcheck: " << error.what() << std::endl;
-        return 2;
+        return uvt::Session::instance().exited() ? 3 : 2;
     }
     return 2;
 }

@@ -60,12 +60,12 @@ std::string capture(const std::string& command)
     return output;
 }
 
-fs::path run_folder(const RunOptions& options)
+fs::path run_folder(const RunOptions& options, const std::string& kit)
 {
     if (!options.out.empty())
         return fs::absolute(options.out);
     std::string corner = options.corners.size() == 1 ? options.corners[0] : "all";
-    std::string stem = options.kit + "-" + corner + "-" + project_commit();
+    std::string stem = kit + "-" + corner + "-" + project_commit();
     fs::path runs = fs::absolute("runs");
     fs::create_directories(runs);
     for (int counter = 1;; ++counter) {
@@ -115,8 +115,8 @@ void print_summary(const std::vector<ResultRow>& rows, std::ostream& out)
                 if (!worst)
                     continue;
                 const auto& row = rows[worst->row];
-                out << "  " << std::left << std::setw(16) << device << std::setw(4) << corner << std::setw(9) << role
-                    << std::right << std::setw(9) << fixed(worst->error_mv, 2) << "  W=" << format(row.width)
+                out << "  " << std::left << std::setw(16) << device << " " << std::setw(8) << corner << " "
+                    << std::setw(8) << role << std::right << std::setw(9) << fixed(worst->error_mv, 2) << "  W=" << format(row.width)
                     << " L=" << format(row.length) << "\n";
             }
         }
@@ -127,10 +127,11 @@ void print_summary(const std::vector<ResultRow>& rows, std::ostream& out)
 
 std::string project_commit()
 {
-    std::string commit = capture("git rev-parse --short=10 HEAD 2>/dev/null");
+    std::string git = std::string("git -C '") + UVT_SOURCE_DIR + "' ";
+    std::string commit = capture(git + "rev-parse --short=10 HEAD 2>/dev/null");
     if (commit.empty())
         return "nocommit";
-    std::string status = capture("git status --porcelain --untracked-files=no 2>/dev/null");
+    std::string status = capture(git + "status --porcelain --untracked-files=no 2>/dev/null");
     return status.empty() ? commit : commit + "+changes";
 }
 
@@ -149,6 +150,8 @@ int run_worker_process(const std::string& kit_name, const std::string& corner, c
                 std::cerr << kit.name << "/" << corner << ": " << row.device_class << " W=" << format(row.width)
                           << " L=" << format(row.length) << " " << row.role << ": " << row.reason << "\n";
         }
+        if (failed)
+            std::cerr << kit.name << "/" << corner << ": deck and log in " << fs::absolute(folder).string() << "\n";
         return failed ? 1 : 0;
     } catch (const std::exception& error) {
         std::cerr << kit.name << "/" << corner << ": " << error.what() << "\n";
@@ -159,43 +162,70 @@ int run_worker_process(const std::string& kit_name, const std::string& corner, c
 
 int run_kit(const RunOptions& options)
 {
-    Kit kit = load_kit(options.kit);
-    std::vector<std::string> corners = options.corners;
-    if (corners.empty()) {
-        for (const auto& corner : kit.corners)
-            corners.push_back(corner.name);
+    std::vector<Kit> kits;
+    if (options.kit == "all") {
+        for (const auto& name : known_kits())
+            kits.push_back(load_kit(name));
+        if (kits.empty())
+            throw InputError("there is no kit file in " + kits_folder().string());
+    } else {
+        kits.push_back(load_kit(options.kit));
     }
-    for (const auto& corner : corners)
-        kit.corner(corner);
 
-    fs::path folder = run_folder(options);
+    // jobs: one worker per kit and corner
+    struct Job {
+        const Kit* kit;
+        std::string corner;
+        fs::path folder;
+    };
+    std::vector<Job> jobs;
+    for (const auto& kit : kits) {
+        std::vector<std::string> corners = options.corners;
+        if (corners.empty()) {
+            for (const auto& corner : kit.corners)
+                corners.push_back(corner.name);
+        }
+        std::set<std::string> seen;
+        for (const auto& corner : corners) {
+            kit.corner(corner);
+            if (!seen.insert(corner).second)
+                throw InputError("corner " + corner + " is given twice");
+            jobs.push_back({&kit, corner, {}});
+        }
+    }
+
+    fs::path folder = run_folder(options, options.kit == "all" ? "all" : kits[0].name);
     if (fs::exists(folder / "results.csv"))
         throw InputError("the run folder " + folder.string() + " already holds results; give another --out");
     fs::create_directories(folder);
+    for (auto& job : jobs)
+        job.folder = folder / (job.kit->name + "_" + job.corner);
+
     std::ofstream about(folder / "run.txt");
     about << "command: " << options.command_line << "\n"
-          << "commit: " << project_commit() << "\n"
-          << "kit file: " << kit.file.string() << "\n"
-          << "corners: ";
-    for (const auto& corner : corners)
-        about << corner << " ";
+          << "commit: " << project_commit() << "\n";
+    for (const auto& kit : kits)
+        about << "kit file: " << kit.file.string() << "\n";
+    about << "jobs:";
+    for (const auto& job : jobs)
+        about << " " << job.kit->name << "/" << job.corner;
     about << "\nratio n: " << format(options.ratio) << "\n";
     about.close();
 
-    int jobs = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
-    std::cerr << "run " << folder.filename().string() << ": kit " << kit.name << ", " << corners.size()
-              << " corners, " << jobs << " jobs, folder " << folder.string() << std::endl;
+    int slots = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    std::cerr << "run " << folder.filename().string() << ": " << jobs.size() << " worker"
+              << (jobs.size() == 1 ? "" : "s") << ", at most " << slots << " at once, folder " << folder.string()
+              << std::endl;
 
-    std::map<pid_t, std::string> running;
-    std::map<std::string, int> status;
+    std::map<pid_t, const Job*> running;
+    std::map<const Job*, int> status;
     std::size_t next = 0;
-    while (next < corners.size() || !running.empty()) {
-        while (next < corners.size() && static_cast<int>(running.size()) < jobs) {
-            const std::string& corner = corners[next++];
-            fs::path worker_folder = folder / (kit.name + "_" + corner);
-            pid_t pid = start_worker(kit.name, corner, worker_folder, options.ratio);
-            running[pid] = corner;
-            std::cerr << kit.name << "/" << corner << ": worker " << pid << " started" << std::endl;
+    while (next < jobs.size() || !running.empty()) {
+        while (next < jobs.size() && static_cast<int>(running.size()) < slots) {
+            const Job& job = jobs[next++];
+            pid_t pid = start_worker(job.kit->file.string(), job.corner, job.folder, options.ratio);
+            running[pid] = &job;
+            std::cerr << job.kit->name << "/" << job.corner << ": worker " << pid << " started" << std::endl;
         }
         int wait_status = 0;
         pid_t done = waitpid(-1, &wait_status, 0);
@@ -206,17 +236,17 @@ int run_kit(const RunOptions& options)
             continue;
         int code = WIFEXITED(wait_status) ? WEXITSTATUS(wait_status) : 128 + WTERMSIG(wait_status);
         status[it->second] = code;
-        std::cerr << kit.name << "/" << it->second << ": worker " << done << " ended with status " << code
-                  << std::endl;
+        std::cerr << it->second->kit->name << "/" << it->second->corner << ": worker " << done
+                  << " ended with status " << code << std::endl;
         running.erase(it);
     }
 
     std::vector<ResultRow> rows;
-    std::vector<std::string> missing;
-    for (const auto& corner : corners) {
-        fs::path file = folder / (kit.name + "_" + corner) / "results.csv";
+    std::vector<const Job*> missing;
+    for (const auto& job : jobs) {
+        fs::path file = job.folder / "results.csv";
         if (!fs::exists(file)) {
-            missing.push_back(corner);
+            missing.push_back(&job);
             continue;
         }
         auto part = read_results(file);
@@ -226,15 +256,16 @@ int run_kit(const RunOptions& options)
 
     std::size_t failed = std::count_if(rows.begin(), rows.end(), [](const ResultRow& row) { return !row.ok; });
     bool all_ok = missing.empty() && failed == 0;
-    for (const auto& [corner, code] : status)
+    for (const auto& [job, code] : status)
         all_ok = all_ok && code == 0;
     if (failed == 0 && !rows.empty())
         print_summary(rows, std::cerr);
-    for (const auto& corner : missing)
-        std::cerr << kit.name << "/" << corner << ": no results; see " << (folder / (kit.name + "_" + corner)).string()
-                  << "\n";
+    for (const Job* job : missing)
+        std::cerr << job->kit->name << "/" << job->corner << ": no results; the deck and log are in "
+                  << job->folder.string() << "\n";
     std::cerr << "run " << folder.filename().string() << ": " << rows.size() << " rows, " << failed << " failed, "
-              << missing.size() << " corners without results: " << (all_ok ? "complete" : "INCOMPLETE") << std::endl;
+              << missing.size() << " of " << jobs.size() << " workers without results: "
+              << (all_ok ? "complete" : "INCOMPLETE") << std::endl;
     std::cout << folder.string() << std::endl;
     return all_ok ? 0 : 1;
 }

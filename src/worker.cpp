@@ -73,7 +73,7 @@ void prepare_folder(const Kit& kit, const fs::path& folder)
     if (setenv("HOME", folder.c_str(), 1) != 0)
         throw InputError("cannot set HOME to " + folder.string());
     for (const auto& [name, value] : kit.environment) {
-        if (setenv(name.c_str(), expand_variables(value).c_str(), 1) != 0)
+        if (setenv(name.c_str(), value.c_str(), 1) != 0)
             throw InputError("cannot set " + name + " for kit " + kit.name);
     }
 }
