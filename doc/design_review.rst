@@ -148,7 +148,7 @@ It found the four cases below.
        CI would then sign off ff and ss cell cards that differ from the ones the main job writes.
      - Card fits of the CI sample
      - Not built yet (cards).
-       The plan now has CI fit the class cards of the cells' classes at all three corners, so that CI and the main job write the same cell cards.
+       The rule for the cards is that CI fits the class cards of the cells' classes at all three corners, so that CI and the main job write the same cell cards.
      - Pending row uvt-kitcheck:card:cell_cards.
    * - S2
      - Playback passes or fails single arcs, but one card serves several arcs.
@@ -164,7 +164,7 @@ It found the four cases below.
        After ``option temp=100`` and an op, a second op with no temperature command also ran at 100 C.
      - Sweeps on the shared worker circuit, and the cache
      - Handled in the sweep code.
-       Every analysis first sends the whole bias state, which is option temp, both sweep sources, and the drive resistor and bias current of every instance (set_state in src/worker.cpp).
+       Every analysis first sends the whole bias state, which is option temp, both sweep sources, and the drive resistor and bias current of every instance (state_commands in src/worker.cpp).
        The cache, whose key must cover that whole state, is not built yet.
      - WorkerState.EveryAnalysisSendsTheWholeState.
        Pending row uvt-kitcheck:cache:sweep_results.
@@ -173,6 +173,6 @@ It found the four cases below.
        sky130 ff runs at 1.95 V and SG13G2 lv at ff at 1.32 V, above the rated 1.8 V and 1.2 V.
      - Sweep end, and the check set of the cards at ff
      - Fixed for the sweeps by the sweep end of R5.
-       For the cards, the plan now puts the end point at the corner's supply into the check set, and this is not built yet.
+       The rule for the cards, not built yet, is that the check set holds the end point at the corner's supply.
      - The signoff row sweep_margin, which holds the sweep end at or above the corner's supply at every corner.
        Pending row uvt-kitcheck:card:cell_cards.

@@ -405,16 +405,15 @@ int run_bench(const std::string& name, const std::string& kit_name, double ratio
     for (const auto& row : rows)
         landing = std::max(landing, std::fabs(row.two_current.landing) * 1e3);
     for (const auto& device : kit.classes) {
-        double worst_all = 0;
         for (const char* role : {"liberty", "25C"}) {
             auto worst = worst_error(rows, device.name, corner.name, role);
             if (!worst)
                 throw InputError("no results for class " + device.name + " at " + role);
             std::cout << device.name << "_vt_error_" << (std::string(role) == "liberty" ? "liberty" : "25c")
                       << "_mv = " << fixed(std::fabs(worst->error_mv), 3) << "\n";
-            worst_all = std::max(worst_all, std::fabs(worst->error_mv));
         }
-        std::cout << device.name << "_vt_error_mv = " << fixed(worst_all, 3) << "\n";
+        auto worst = worst_error(rows, device.name, corner.name, "");
+        std::cout << device.name << "_vt_error_mv = " << fixed(std::fabs(worst->error_mv), 3) << "\n";
     }
     double margin = 1e9;
     for (const auto& device : kit.classes)

@@ -97,6 +97,36 @@ TEST(WorstError, PicksWorstGeometryInEitherOrder)
     EXPECT_NEAR(backward->error_mv, -7.0, 1e-9);
 }
 
+TEST(WorstError, PicksWorstCornerInEitherOrder)
+{
+    const auto typical = make_row("nfet_01v8", "tt", "liberty", 1.0, 0.009);
+    const auto fast = make_row("nfet_01v8", "ff", "liberty", 1.0, -0.012);
+
+    const auto forward = worst_error({typical, fast}, "nfet_01v8", "", "liberty");
+    ASSERT_TRUE(forward);
+    EXPECT_EQ(forward->row, 1u);
+    EXPECT_NEAR(forward->error_mv, -12.0, 1e-9);
+
+    const auto backward = worst_error({fast, typical}, "nfet_01v8", "", "liberty");
+    ASSERT_TRUE(backward);
+    EXPECT_EQ(backward->row, 0u);
+}
+
+TEST(WorstError, PicksWorstTemperatureInEitherOrder)
+{
+    const auto liberty = make_row("pfet_01v8_hvt", "ss", "liberty", 4.0, 0.0031);
+    const auto room = make_row("pfet_01v8_hvt", "ss", "25C", 4.0, 0.0030);
+
+    const auto forward = worst_error({liberty, room}, "pfet_01v8_hvt", "ss", "");
+    ASSERT_TRUE(forward);
+    EXPECT_EQ(forward->row, 0u);
+    EXPECT_NEAR(forward->error_mv, 3.1, 1e-9);
+
+    const auto backward = worst_error({room, liberty}, "pfet_01v8_hvt", "ss", "");
+    ASSERT_TRUE(backward);
+    EXPECT_EQ(backward->row, 1u);
+}
+
 TEST(WorstError, IgnoresOtherClassesCornersAndRoles)
 {
     auto failed = make_row("nfet_01v8_lvt", "tt", "liberty", 1.0, 0.0);
