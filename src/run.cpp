@@ -123,6 +123,22 @@ void print_summary(const std::vector<ResultRow>& rows, std::ostream& out)
     }
 }
 
+// lists each failed device on standard error; true when any failed
+bool report_failures(const std::vector<ResultRow>& rows, const std::string& prefix, const fs::path& folder)
+{
+    bool failed = false;
+    for (const auto& row : rows) {
+        if (row.ok)
+            continue;
+        failed = true;
+        std::cerr << prefix << row.device_class << " W=" << format(row.width) << " L=" << format(row.length) << " "
+                  << row.role << ": " << row.reason << "\n";
+    }
+    if (failed)
+        std::cerr << prefix << "deck and log in " << fs::absolute(folder).string() << "\n";
+    return failed;
+}
+
 }
 
 std::string project_commit()
@@ -144,14 +160,7 @@ int run_worker_process(const std::string& kit_name, const std::string& corner, c
     options.ratio = ratio;
     try {
         auto rows = run_worker(kit, options);
-        bool failed = std::any_of(rows.begin(), rows.end(), [](const ResultRow& row) { return !row.ok; });
-        for (const auto& row : rows) {
-            if (!row.ok)
-                std::cerr << kit.name << "/" << corner << ": " << row.device_class << " W=" << format(row.width)
-                          << " L=" << format(row.length) << " " << row.role << ": " << row.reason << "\n";
-        }
-        if (failed)
-            std::cerr << kit.name << "/" << corner << ": deck and log in " << fs::absolute(folder).string() << "\n";
+        bool failed = report_failures(rows, kit.name + "/" + corner + ": ", folder);
         return failed ? 1 : 0;
     } catch (const std::exception& error) {
         std::cerr << kit.name << "/" << corner << ": " << error.what() << "\n";
@@ -270,13 +279,12 @@ int run_kit(const RunOptions& options)
     return all_ok ? 0 : 1;
 }
 
-std::map<std::string, std::vector<std::pair<double, double>>> read_cell_devices(const fs::path& netlist,
-                                                                                const Kit& kit)
+// every device of the cells must be a listed cell geometry of its class
+void check_cell_devices(const fs::path& netlist, const Kit& kit)
 {
     std::ifstream in(netlist);
     if (!in)
         throw InputError("cannot read the cell netlist " + netlist.string());
-    std::map<std::string, std::vector<std::pair<double, double>>> devices;
     std::string line;
     int number = 0;
     while (std::getline(in, line)) {
@@ -317,9 +325,17 @@ std::map<std::string, std::vector<std::pair<double, double>>> read_cell_devices(
                              ", which is no device class of kit " + kit.name);
         if (width <= 0 || length <= 0)
             throw InputError(netlist.string() + ":" + std::to_string(number) + ": the device has no w and l");
-        devices[match->name].push_back({width, length});
+        bool listed = false;
+        for (const auto& geometry : match->geometries) {
+            bool cell = std::find(geometry.sets.begin(), geometry.sets.end(), "cell") != geometry.sets.end();
+            if (cell && std::fabs(geometry.width - width) < 1e-9 && std::fabs(geometry.length - length) < 1e-9)
+                listed = true;
+        }
+        if (!listed)
+            throw InputError(netlist.string() + ":" + std::to_string(number) + ": the cells use " + match->name +
+                             " W=" + format(width) + " L=" + format(length) + ", which " + kit.file.string() +
+                             " does not list among the cell geometries");
     }
-    return devices;
 }
 
 int run_bench(const std::string& name, const std::string& kit_name, double ratio)
@@ -359,28 +375,8 @@ int run_bench(const std::string& name, const std::string& kit_name, double ratio
     if (!fs::is_regular_file(header))
         throw InputError("SIGNOFF_HEADER " + header.string() + " does not exist");
 
-    // cell geometries: every device of the cells must be a listed cell geometry of its class
     fs::path netlist = variable("SIGNOFF_NETLIST");
-    auto cell_devices = read_cell_devices(netlist, kit);
-    for (const auto& [class_name, sizes] : cell_devices) {
-        const DeviceClass* device = nullptr;
-        for (const auto& item : kit.classes) {
-            if (item.name == class_name)
-                device = &item;
-        }
-        for (const auto& [width, length] : sizes) {
-            bool listed = false;
-            for (const auto& geometry : device->geometries) {
-                bool cell = std::find(geometry.sets.begin(), geometry.sets.end(), "cell") != geometry.sets.end();
-                if (cell && std::fabs(geometry.width - width) < 1e-9 && std::fabs(geometry.length - length) < 1e-9)
-                    listed = true;
-            }
-            if (!listed)
-                throw InputError("the cells in " + netlist.string() + " use " + class_name + " W=" + format(width) +
-                                 " L=" + format(length) + ", which " + kit.file.string() +
-                                 " does not list among the cell geometries");
-        }
-    }
+    check_cell_devices(netlist, kit);
 
     WorkerOptions options;
     options.corner = corner.name;
@@ -390,15 +386,7 @@ int run_bench(const std::string& name, const std::string& kit_name, double ratio
     options.progress_prefix = "bench threshold " + kit.name + "/" + corner.name + ": ";
     auto rows = run_worker(kit, options);
 
-    bool failed = false;
-    for (const auto& row : rows) {
-        if (!row.ok) {
-            failed = true;
-            std::cerr << row.device_class << " W=" << format(row.width) << " L=" << format(row.length) << " "
-                      << row.role << ": " << row.reason << "\n";
-        }
-    }
-    if (failed)
+    if (report_failures(rows, "", options.folder))
         return 1;
 
     double landing = 0;
