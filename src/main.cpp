@@ -27,14 +27,17 @@ int main(int argc, char** argv)
     run->add_option("--out", run_options.out, "run folder (default: runs/KIT-CORNER-COMMIT-NNN)");
     run->add_option("--ratio", run_options.ratio, "current ratio n of the two-current method")
         ->check(CLI::Range(1.5, 100.0));
+    auto* cache_option = run->add_option("--cache", run_options.cache, "cache folder (default: build/cache)");
+    run->add_flag("--no-cache", run_options.no_cache, "run every analysis and store nothing")->excludes(cache_option);
 
-    std::string worker_kit, worker_corner, worker_folder;
+    std::string worker_kit, worker_corner, worker_folder, worker_cache;
     double worker_ratio = 4;
     auto* worker = app.add_subcommand("worker", "one kit and corner in this process (started by run)");
     worker->add_option("--kit", worker_kit)->required();
     worker->add_option("--corner", worker_corner)->required();
     worker->add_option("--folder", worker_folder)->required();
     worker->add_option("--ratio", worker_ratio)->check(CLI::Range(1.5, 100.0));
+    worker->add_option("--cache", worker_cache);
     worker->group("");
 
     std::string bench_name, bench_kit = "sky130";
@@ -44,10 +47,18 @@ int main(int argc, char** argv)
     bench->add_option("--kit", bench_kit, "kit name or kit file");
     bench->add_option("--ratio", bench_ratio)->check(CLI::Range(1.5, 100.0));
 
-    std::string report_run, report_out;
-    auto* report = app.add_subcommand("report", "the reStructuredText report of a run folder");
+    std::string report_run, report_out, report_name = "two_current";
+    auto* report = app.add_subcommand("report", "a reStructuredText report of a run folder");
     report->add_option("--run", report_run, "run folder")->required();
+    report->add_option("--report", report_name, "two_current or methods (default: two_current)")
+        ->check(CLI::IsMember({"two_current", "methods"}));
     report->add_option("--out", report_out, "report file (default: standard output)");
+
+    std::string cache_folder;
+    auto* cache = app.add_subcommand("cache", "reads every entry of a cache folder and checks its hashes");
+    auto* cache_check = cache->add_subcommand("check", "check every entry");
+    cache->require_subcommand(1);
+    cache_check->add_option("--cache", cache_folder, "cache folder (default: build/cache)");
 
     // command-line errors exit 2 like every other bad input
     try {
@@ -63,11 +74,13 @@ int main(int argc, char** argv)
         if (app.got_subcommand(run))
             return uvt::run_kit(run_options);
         if (app.got_subcommand(worker))
-            return uvt::run_worker_process(worker_kit, worker_corner, worker_folder, worker_ratio);
+            return uvt::run_worker_process(worker_kit, worker_corner, worker_folder, worker_ratio, worker_cache);
         if (app.got_subcommand(bench))
             return uvt::run_bench(bench_name, bench_kit, bench_ratio);
         if (app.got_subcommand(report))
-            return uvt::write_report(report_run, report_out);
+            return uvt::write_report(report_run, report_name, report_out);
+        if (app.got_subcommand(cache))
+            return uvt::check_cache_folder(cache_folder.empty() ? uvt::default_cache() : std::filesystem::path(cache_folder));
     } catch (const std::exception& error) {
         std::cerr << "uvt-kitcheck: " << error.what() << std::endl;
         return uvt::Session::instance().exited() ? 3 : 2;

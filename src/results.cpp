@@ -14,10 +14,17 @@ namespace uvt {
 namespace {
 
 const char* columns[] = {
-    "kit", "class", "polarity", "width", "length", "sets", "corner", "role", "temperature", "status", "n",
-    "id1", "id2", "vgs2_target", "vgs1", "vgs2", "landing_mv", "vth1", "vth2", "vex1", "vex2", "vt",
-    "vth_mean", "error_mv", "reason",
+    "kit", "class", "polarity", "width", "length", "sets", "corner", "role", "temperature", "status",
+    "n", "id1", "id2", "vgs2_target", "vgs1", "vgs2", "landing_mv", "vth1", "vth2", "vex1", "vex2", "vt",
+    "vth_mean", "error_mv",
+    "lr_points", "lr_vgs_low", "lr_vgs_high", "lr_slope", "lr_vt", "lr_vth_low", "lr_vth_high", "lr_vth_mean",
+    "lr_error_mv",
+    "gm_vds", "gm_vgs", "gm_max", "gm_id", "gm_intercept", "gm_vt", "gm_vth", "gm_error_mv",
+    "reason",
 };
+
+constexpr std::size_t column_count = sizeof(columns) / sizeof(columns[0]);
+constexpr std::size_t first_measured = 10;
 
 std::string number(double value, int digits = 7)
 {
@@ -85,19 +92,66 @@ double polarity_sign(const ResultRow& row)
     return row.polarity == "p" ? -1 : 1;
 }
 
-double reported_threshold(const ResultRow& row)
+std::string method_name(Method method)
 {
-    return polarity_sign(row) * row.two_current.threshold;
+    switch (method) {
+    case Method::two_current:
+        return "two_current";
+    case Method::linear_regression:
+        return "linear_regression";
+    case Method::maximum_gm:
+        return "maximum_gm";
+    }
+    throw std::invalid_argument("unknown method");
+}
+
+std::string method_title(Method method)
+{
+    switch (method) {
+    case Method::two_current:
+        return "two-current";
+    case Method::linear_regression:
+        return "linear regression";
+    case Method::maximum_gm:
+        return "maximum gm";
+    }
+    throw std::invalid_argument("unknown method");
+}
+
+double reported_threshold(const ResultRow& row, Method method)
+{
+    switch (method) {
+    case Method::two_current:
+        return polarity_sign(row) * row.two_current.threshold;
+    case Method::linear_regression:
+        return polarity_sign(row) * row.regression.threshold;
+    case Method::maximum_gm:
+        return polarity_sign(row) * row.maximum_gm.threshold;
+    }
+    throw std::invalid_argument("unknown method");
+}
+
+double reported_reference(const ResultRow& row, Method method)
+{
+    switch (method) {
+    case Method::two_current:
+        return polarity_sign(row) * row.two_current.mean_vth;
+    case Method::linear_regression:
+        return polarity_sign(row) * row.regression.mean_vth;
+    case Method::maximum_gm:
+        return polarity_sign(row) * row.maximum_gm.vth;
+    }
+    throw std::invalid_argument("unknown method");
 }
 
 double reported_mean_vth(const ResultRow& row)
 {
-    return polarity_sign(row) * row.two_current.mean_vth;
+    return reported_reference(row, Method::two_current);
 }
 
-double signed_error_mv(const ResultRow& row)
+double signed_error_mv(const ResultRow& row, Method method)
 {
-    return (reported_threshold(row) - reported_mean_vth(row)) * 1e3;
+    return (reported_threshold(row, method) - reported_reference(row, method)) * 1e3;
 }
 
 void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
@@ -108,15 +162,14 @@ void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
         std::ofstream out(temporary);
         if (!out)
             throw InputError("cannot write " + temporary.string());
-        bool first = true;
-        for (const char* column : columns) {
-            out << (first ? "" : ",") << column;
-            first = false;
-        }
+        for (std::size_t k = 0; k < column_count; ++k)
+            out << (k ? "," : "") << columns[k];
         out << '\n';
         for (const auto& row : rows) {
             double sign = polarity_sign(row);
             const auto& t = row.two_current;
+            const auto& r = row.regression;
+            const auto& g = row.maximum_gm;
             out << row.kit << ',' << row.device_class << ',' << row.polarity << ',' << number(row.width) << ','
                 << number(row.length) << ',' << quote(row.sets) << ',' << row.corner << ',' << row.role << ','
                 << number(row.temperature) << ',' << (row.ok ? "ok" : "failed") << ',';
@@ -127,8 +180,17 @@ void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
                     << number(sign * t.low_vth) << ',' << number(sign * t.high_vth) << ',' << number(t.low_excess)
                     << ',' << number(t.high_excess) << ',' << number(reported_threshold(row)) << ','
                     << number(reported_mean_vth(row)) << ',' << number(signed_error_mv(row), 5) << ',';
+                out << r.points << ',' << number(sign * r.low_gate_voltage) << ','
+                    << number(sign * r.high_gate_voltage) << ',' << number(r.slope) << ','
+                    << number(sign * r.threshold) << ',' << number(sign * r.low_vth) << ','
+                    << number(sign * r.high_vth) << ',' << number(sign * r.mean_vth) << ','
+                    << number(signed_error_mv(row, Method::linear_regression), 5) << ',';
+                out << number(sign * g.drain_voltage) << ',' << number(sign * g.gate_voltage) << ','
+                    << number(g.transconductance) << ',' << number(g.current) << ',' << number(sign * g.intercept)
+                    << ',' << number(sign * g.threshold) << ',' << number(sign * g.vth) << ','
+                    << number(signed_error_mv(row, Method::maximum_gm), 5) << ',';
             } else {
-                out << ",,,,,,,,,,,,,,";
+                out << std::string(column_count - first_measured - 1, ',');
             }
             out << quote(row.reason) << '\n';
         }
@@ -147,11 +209,10 @@ std::vector<ResultRow> read_results(const fs::path& file)
     if (!std::getline(in, line))
         throw InputError(file.string() + ": the results file is empty");
     std::vector<std::string> header = split(line);
-    const std::size_t count = sizeof(columns) / sizeof(columns[0]);
-    if (header.size() != count)
+    if (header.size() != column_count)
         throw InputError(file.string() + ":1: the header has " + std::to_string(header.size()) +
-                         " columns, not " + std::to_string(count));
-    for (std::size_t k = 0; k < count; ++k) {
+                         " columns, not " + std::to_string(column_count));
+    for (std::size_t k = 0; k < column_count; ++k) {
         if (header[k] != columns[k])
             throw InputError(file.string() + ":1: column " + std::to_string(k + 1) + " is '" + header[k] +
                              "', not '" + columns[k] + "'");
@@ -162,10 +223,12 @@ std::vector<ResultRow> read_results(const fs::path& file)
     while (std::getline(in, line)) {
         ++number_line;
         std::vector<std::string> f = split(line);
-        if (f.size() != count)
+        if (f.size() != column_count)
             throw InputError(file.string() + ":" + std::to_string(number_line) + ": " + std::to_string(f.size()) +
-                             " fields, not " + std::to_string(count));
+                             " fields, not " + std::to_string(column_count));
+        std::size_t next = first_measured;
         auto value = [&](std::size_t k) { return parse_number(f[k], file, number_line, columns[k]); };
+        auto take = [&]() { return value(next++); };
         ResultRow row;
         row.kit = f[0];
         row.device_class = f[1];
@@ -183,24 +246,57 @@ std::vector<ResultRow> read_results(const fs::path& file)
             throw InputError(file.string() + ":" + std::to_string(number_line) + ": status '" + f[9] +
                              "' is neither ok nor failed");
         row.ok = f[9] == "ok";
-        row.reason = f[24];
+        row.reason = f[column_count - 1];
         if (row.ok) {
             double sign = polarity_sign(row);
             auto& t = row.two_current;
-            t.ratio = value(10);
-            t.low_current = value(11);
-            t.high_current = value(12);
-            t.target_gate_voltage = sign * value(13);
-            t.low_gate_voltage = sign * value(14);
-            t.high_gate_voltage = sign * value(15);
-            t.landing = value(16) * 1e-3;
-            t.low_vth = sign * value(17);
-            t.high_vth = sign * value(18);
-            t.low_excess = value(19);
-            t.high_excess = value(20);
-            t.threshold = sign * value(21);
-            t.mean_vth = sign * value(22);
+            t.ratio = take();
+            t.low_current = take();
+            t.high_current = take();
+            t.target_gate_voltage = sign * take();
+            t.low_gate_voltage = sign * take();
+            t.high_gate_voltage = sign * take();
+            t.landing = take() * 1e-3;
+            t.low_vth = sign * take();
+            t.high_vth = sign * take();
+            t.low_excess = take();
+            t.high_excess = take();
+            t.threshold = sign * take();
+            t.mean_vth = sign * take();
             t.error = t.threshold - t.mean_vth;
+            ++next;
+
+            auto& r = row.regression;
+            double points = take();
+            if (points != std::floor(points) || points < 3)
+                throw InputError(file.string() + ":" + std::to_string(number_line) + ": column lr_points holds '" +
+                                 f[next - 1] + "', not a count of three or more");
+            r.points = static_cast<int>(points);
+            r.low_gate_voltage = sign * take();
+            r.high_gate_voltage = sign * take();
+            r.slope = take();
+            r.threshold = sign * take();
+            r.low_vth = sign * take();
+            r.high_vth = sign * take();
+            r.mean_vth = sign * take();
+            r.error = r.threshold - r.mean_vth;
+            ++next;
+
+            auto& g = row.maximum_gm;
+            g.drain_voltage = sign * take();
+            g.gate_voltage = sign * take();
+            g.transconductance = take();
+            g.current = take();
+            g.intercept = sign * take();
+            g.threshold = sign * take();
+            g.vth = sign * take();
+            g.error = g.threshold - g.vth;
+        } else {
+            for (std::size_t k = first_measured; k + 1 < column_count; ++k) {
+                if (!f[k].empty())
+                    throw InputError(file.string() + ":" + std::to_string(number_line) + ": a failed row holds '" +
+                                     f[k] + "' in column " + columns[k]);
+            }
         }
         rows.push_back(row);
     }
@@ -222,7 +318,7 @@ std::size_t worst_index(const std::vector<double>& values)
 }
 
 std::optional<Worst> worst_error(const std::vector<ResultRow>& rows, const std::string& device_class,
-                                 const std::string& corner, const std::string& role)
+                                 const std::string& corner, const std::string& role, Method method)
 {
     std::vector<std::size_t> matching;
     std::vector<double> errors;
@@ -235,7 +331,7 @@ std::optional<Worst> worst_error(const std::vector<ResultRow>& rows, const std::
             throw InputError("class " + device_class + " W=" + number(row.width) + " L=" + number(row.length) +
                              " at " + row.corner + " " + row.role + " failed: " + row.reason);
         matching.push_back(k);
-        errors.push_back(signed_error_mv(row));
+        errors.push_back(signed_error_mv(row, method));
     }
     if (matching.empty())
         return std::nullopt;

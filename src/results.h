@@ -1,5 +1,7 @@
 #pragma once
 
+#include "linear_regression.h"
+#include "maximum_gm.h"
 #include "two_current.h"
 
 #include <filesystem>
@@ -24,7 +26,19 @@ struct ResultRow {
     bool ok = false;
     std::string reason;
     TwoCurrentResult two_current;
+    RegressionResult regression;
+    MaximumGmResult maximum_gm;
 };
+
+enum class Method { two_current, linear_regression, maximum_gm };
+
+constexpr Method methods[] = {Method::two_current, Method::linear_regression, Method::maximum_gm};
+
+// two_current, linear_regression, maximum_gm
+std::string method_name(Method method);
+
+// two-current, linear regression, maximum gm
+std::string method_title(Method method);
 
 void write_results(const std::filesystem::path& file, const std::vector<ResultRow>& rows);
 std::vector<ResultRow> read_results(const std::filesystem::path& file);
@@ -32,9 +46,11 @@ std::vector<ResultRow> read_results(const std::filesystem::path& file);
 // +1 for n-channel rows, -1 for p-channel rows, whose V_T is reported negative
 double polarity_sign(const ResultRow& row);
 
-double reported_threshold(const ResultRow& row);
+// V_T of the method and its reference vth, signed as reported
+double reported_threshold(const ResultRow& row, Method method = Method::two_current);
+double reported_reference(const ResultRow& row, Method method = Method::two_current);
 double reported_mean_vth(const ResultRow& row);
-double signed_error_mv(const ResultRow& row);
+double signed_error_mv(const ResultRow& row, Method method = Method::two_current);
 
 // Index of the greatest magnitude; the first of equal magnitudes wins.
 // Throws std::invalid_argument on an empty list or a value that is not finite.
@@ -45,8 +61,9 @@ struct Worst {
     double error_mv = 0;
 };
 
-// worst abs(V_T - V_THav) over the rows that match; rows that failed are an error
+// worst abs(V_T - reference) of one method over the rows that match; rows that failed are an error
 std::optional<Worst> worst_error(const std::vector<ResultRow>& rows, const std::string& device_class,
-                                 const std::string& corner, const std::string& role);
+                                 const std::string& corner, const std::string& role,
+                                 Method method = Method::two_current);
 
 }

@@ -1,6 +1,8 @@
 #include "run.h"
+#include "cache.h"
 #include "deck.h"
 #include "error.h"
+#include "findings.h"
 #include "kit.h"
 #include "results.h"
 #include "session.h"
@@ -81,11 +83,16 @@ fs::path self_executable()
     return fs::read_symlink("/proc/self/exe");
 }
 
-pid_t start_worker(const std::string& kit, const std::string& corner, const fs::path& folder, double ratio)
+pid_t start_worker(const std::string& kit, const std::string& corner, const fs::path& folder, double ratio,
+                   const fs::path& cache)
 {
     std::string program = self_executable().string();
     std::vector<std::string> arguments = {program, "worker", "--kit", kit, "--corner", corner,
                                           "--folder", folder.string(), "--ratio", format(ratio, 10)};
+    if (!cache.empty()) {
+        arguments.push_back("--cache");
+        arguments.push_back(cache.string());
+    }
     std::vector<char*> argv;
     for (auto& argument : arguments)
         argv.push_back(argument.data());
@@ -97,7 +104,7 @@ pid_t start_worker(const std::string& kit, const std::string& corner, const fs::
     return pid;
 }
 
-void print_summary(const std::vector<ResultRow>& rows, std::ostream& out)
+void print_summary(const std::vector<ResultRow>& rows, const std::vector<Finding>& findings, std::ostream& out)
 {
     std::vector<std::string> classes, corners;
     for (const auto& row : rows) {
@@ -106,21 +113,43 @@ void print_summary(const std::vector<ResultRow>& rows, std::ostream& out)
         if (std::find(corners.begin(), corners.end(), row.corner) == corners.end())
             corners.push_back(row.corner);
     }
-    out << "worst V_T - V_THav in mV over geometries (two-current, n = " << format(rows.empty() ? 4 : rows[0].two_current.ratio)
-        << ")\n";
+    out << "worst V_T - reference in mV over geometries (two-current with n = "
+        << format(rows.empty() ? 4 : rows[0].two_current.ratio) << ", linear regression, maximum gm)\n";
     for (const auto& device : classes) {
         for (const auto& corner : corners) {
             for (const char* role : {"liberty", "25C"}) {
-                auto worst = worst_error(rows, device, corner, role);
-                if (!worst)
-                    continue;
-                const auto& row = rows[worst->row];
                 out << "  " << std::left << std::setw(16) << device << " " << std::setw(8) << corner << " "
-                    << std::setw(8) << role << std::right << std::setw(9) << fixed(worst->error_mv, 2) << "  W=" << format(row.width)
-                    << " L=" << format(row.length) << "\n";
+                    << std::setw(8) << role << std::right;
+                bool any = false;
+                for (Method method : methods) {
+                    auto worst = worst_error(rows, device, corner, role, method);
+                    if (!worst)
+                        continue;
+                    any = true;
+                    const auto& row = rows[worst->row];
+                    out << std::setw(9) << fixed(worst->error_mv, 2) << " " << std::left << std::setw(12)
+                        << (format(row.width) + "/" + format(row.length)) << std::right;
+                }
+                out << (any ? "\n" : "not run\n");
             }
         }
     }
+    out << findings.size() << " method-disagreement finding" << (findings.size() == 1 ? "" : "s")
+        << " (two-current against linear regression, more than " << format(diode_method_limit_mv) << " mV)\n";
+}
+
+// figures of the two-current method keep the names they had before the other methods
+std::string figure_prefix(Method method)
+{
+    switch (method) {
+    case Method::two_current:
+        return "";
+    case Method::linear_regression:
+        return "lr_";
+    case Method::maximum_gm:
+        return "gm_";
+    }
+    return "";
 }
 
 // lists each failed device on standard error; true when any failed
@@ -151,13 +180,20 @@ std::string project_commit()
     return status.empty() ? commit : commit + "+changes";
 }
 
-int run_worker_process(const std::string& kit_name, const std::string& corner, const fs::path& folder, double ratio)
+fs::path default_cache()
+{
+    return self_executable().parent_path() / "cache";
+}
+
+int run_worker_process(const std::string& kit_name, const std::string& corner, const fs::path& folder, double ratio,
+                       const fs::path& cache)
 {
     Kit kit = load_kit(kit_name);
     WorkerOptions options;
     options.corner = corner;
     options.folder = folder;
     options.ratio = ratio;
+    options.cache = cache;
     try {
         auto rows = run_worker(kit, options);
         bool failed = report_failures(rows, kit.name + "/" + corner + ": ", folder);
@@ -219,6 +255,8 @@ int run_kit(const RunOptions& options)
     for (const auto& job : jobs)
         about << " " << job.kit->name << "/" << job.corner;
     about << "\nratio n: " << format(options.ratio) << "\n";
+    fs::path cache = options.no_cache ? fs::path() : fs::absolute(options.cache.empty() ? default_cache() : options.cache);
+    about << "cache: " << (cache.empty() ? "none" : cache.string()) << "\n";
     about.close();
 
     int slots = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
@@ -232,7 +270,7 @@ int run_kit(const RunOptions& options)
     while (next < jobs.size() || !running.empty()) {
         while (next < jobs.size() && static_cast<int>(running.size()) < slots) {
             const Job& job = jobs[next++];
-            pid_t pid = start_worker(job.kit->file.string(), job.corner, job.folder, options.ratio);
+            pid_t pid = start_worker(job.kit->file.string(), job.corner, job.folder, options.ratio, cache);
             running[pid] = &job;
             std::cerr << job.kit->name << "/" << job.corner << ": worker " << pid << " started" << std::endl;
         }
@@ -267,8 +305,11 @@ int run_kit(const RunOptions& options)
     bool all_ok = missing.empty() && failed == 0;
     for (const auto& [job, code] : status)
         all_ok = all_ok && code == 0;
-    if (failed == 0 && !rows.empty())
-        print_summary(rows, std::cerr);
+    if (failed == 0 && !rows.empty()) {
+        auto findings = method_findings(rows);
+        write_findings(folder / "findings.csv", findings);
+        print_summary(rows, findings, std::cerr);
+    }
     for (const Job* job : missing)
         std::cerr << job->kit->name << "/" << job->corner << ": no results; the deck and log are in "
                   << job->folder.string() << "\n";
@@ -393,21 +434,33 @@ int run_bench(const std::string& name, const std::string& kit_name, double ratio
     for (const auto& row : rows)
         landing = std::max(landing, std::fabs(row.two_current.landing) * 1e3);
     for (const auto& device : kit.classes) {
-        for (const char* role : {"liberty", "25C"}) {
-            auto worst = worst_error(rows, device.name, corner.name, role);
-            if (!worst)
-                throw InputError("no results for class " + device.name + " at " + role);
-            std::cout << device.name << "_vt_error_" << (std::string(role) == "liberty" ? "liberty" : "25c")
-                      << "_mv = " << fixed(std::fabs(worst->error_mv), 3) << "\n";
+        for (Method method : methods) {
+            std::string stem = device.name + "_" + figure_prefix(method) + "vt_error";
+            for (const char* role : {"liberty", "25C"}) {
+                auto worst = worst_error(rows, device.name, corner.name, role, method);
+                if (!worst)
+                    throw InputError("no results for class " + device.name + " at " + role);
+                std::cout << stem << "_" << (std::string(role) == "liberty" ? "liberty" : "25c")
+                          << "_mv = " << fixed(std::fabs(worst->error_mv), 3) << "\n";
+            }
+            auto worst = worst_error(rows, device.name, corner.name, "", method);
+            std::cout << stem << "_mv = " << fixed(std::fabs(worst->error_mv), 3) << "\n";
         }
-        auto worst = worst_error(rows, device.name, corner.name, "");
-        std::cout << device.name << "_vt_error_mv = " << fixed(std::fabs(worst->error_mv), 3) << "\n";
     }
+    std::cout << "method_disagreements = " << method_findings(rows).size() << "\n";
     double margin = 1e9;
     for (const auto& device : kit.classes)
         margin = std::min(margin, sweep_end(device, corner) - vdd);
     std::cout << "landing_mv = " << fixed(landing, 3) << "\n";
     std::cout << "sweep_margin_v = " << fixed(margin, 3) << "\n";
+    return 0;
+}
+
+int check_cache_folder(const fs::path& folder)
+{
+    std::size_t entries = check_cache(folder);
+    std::cout << folder.string() << ": " << entries << " entr" << (entries == 1 ? "y" : "ies")
+              << ", every key and payload hash matches\n";
     return 0;
 }
 

@@ -1,4 +1,5 @@
 #include "worker.h"
+#include "cache.h"
 #include "deck.h"
 #include "error.h"
 #include "session.h"
@@ -10,6 +11,7 @@
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <optional>
 #include <sstream>
 
 namespace fs = std::filesystem;
@@ -17,9 +19,6 @@ namespace fs = std::filesystem;
 namespace uvt {
 
 namespace {
-
-constexpr double drive_on = 1e-3;
-constexpr double drive_off = 1e12;
 
 struct Instance {
     const DeviceClass* device = nullptr;
@@ -49,6 +48,16 @@ std::string join(const std::vector<std::string>& items, const std::string& separ
     return result;
 }
 
+std::string read_text(const fs::path& file)
+{
+    std::ifstream in(file, std::ios::binary);
+    if (!in)
+        throw InputError("cannot read " + file.string());
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
 class Progress {
 public:
     explicit Progress(std::string prefix) : prefix_(std::move(prefix)), start_(clock::now()) {}
@@ -63,6 +72,41 @@ private:
     using clock = std::chrono::steady_clock;
     std::string prefix_;
     clock::time_point start_;
+};
+
+// analyses through the cache, when there is one
+class Analyses {
+public:
+    Analyses(Session& session, std::optional<Cache> cache, std::string context, Progress& progress)
+        : session_(session), cache_(std::move(cache)), context_(std::move(context)), progress_(progress)
+    {
+    }
+
+    Vectors run(const std::string& title, const AnalysisCommands& commands, std::size_t length,
+                const std::vector<std::string>& names)
+    {
+        std::string key;
+        if (cache_) {
+            key = result_key(context_, commands.state, commands.analysis, length, names);
+            if (auto stored = cache_->read(key)) {
+                progress_.stage(title + ", from the cache");
+                return *stored;
+            }
+        }
+        progress_.stage(title);
+        for (const auto& line : commands.state)
+            session_.command(line);
+        auto vectors = session_.analysis(commands.analysis, length, names);
+        if (cache_)
+            cache_->write(key, vectors);
+        return vectors;
+    }
+
+private:
+    Session& session_;
+    std::optional<Cache> cache_;
+    std::string context_;
+    Progress& progress_;
 };
 
 void prepare_folder(const Kit& kit, const fs::path& folder)
@@ -89,8 +133,8 @@ double highest_supply(const Kit& kit, const Corner& corner)
 std::string build_deck(const Kit& kit, const Corner& corner, const std::string& models,
                        std::vector<Instance>& instances)
 {
-    const std::string nmos = read_template("diode_nmos");
-    const std::string pmos = read_template("diode_pmos");
+    const std::string nmos = read_template("fixture_nmos");
+    const std::string pmos = read_template("fixture_pmos");
     std::string body;
     std::vector<std::string> saves;
     int index = 0;
@@ -115,9 +159,10 @@ std::string build_deck(const Kit& kit, const Corner& corner, const std::string& 
             body += fill_template(p ? pmos : nmos,
                                   {{"label", label},
                                    {"index", std::to_string(index)},
-                                   {"drive", format(drive_on)},
+                                   {"closed", format(resistance_closed)},
+                                   {"open", format(resistance_open)},
                                    {"device", line}},
-                                  p ? "diode_pmos" : "diode_nmos");
+                                  p ? "fixture_pmos" : "fixture_nmos");
             Instance instance;
             instance.device = &device;
             instance.geometry = &geometry;
@@ -127,24 +172,14 @@ std::string build_deck(const Kit& kit, const Corner& corner, const std::string& 
             instances.push_back(instance);
         }
     }
-    return fill_template(read_template("diode_circuit"),
+    return fill_template(read_template("kit_circuit"),
                          {{"kit", kit.name},
                           {"corner", corner.name},
                           {"models", models},
                           {"supply", format(highest_supply(kit, corner))},
                           {"instances", body},
                           {"saves", join(saves, " ")}},
-                         "diode_circuit");
-}
-
-void set_state(Session& session, const std::vector<Instance>& instances, double temperature, double supply,
-               double drive, const std::vector<double>& currents)
-{
-    std::vector<int> indices;
-    for (const auto& instance : instances)
-        indices.push_back(instance.index);
-    for (const auto& line : state_commands(indices, temperature, supply, drive, currents))
-        session.command(line);
+                         "kit_circuit");
 }
 
 double magnitude_vth(const Instance& instance, double value)
@@ -177,22 +212,70 @@ double gate_source(const Instance& instance, double gate, double supply)
     return instance.device->polarity == Polarity::p ? supply - gate : gate;
 }
 
+std::vector<std::string> curve_vectors(const std::vector<Instance>& instances)
+{
+    std::vector<std::string> names = {"supply"};
+    for (const auto& instance : instances) {
+        names.push_back(gate_vector(instance));
+        names.push_back(sense_vector(instance));
+        names.push_back(instance.vth_vector);
+    }
+    return names;
+}
+
+// one device's curve in magnitudes, up to its class's sweep end
+TransferCurve device_curve(const Instance& instance, Vectors& vectors, double end)
+{
+    TransferCurve curve;
+    const auto& supply = vectors["supply"];
+    const auto& gate = vectors[gate_vector(instance)];
+    const auto& sense = vectors[sense_vector(instance)];
+    const auto& vth = vectors[instance.vth_vector];
+    for (std::size_t j = 0; j < gate.size(); ++j) {
+        double vgs = gate_source(instance, gate[j], supply[j]);
+        if (vgs > end + 1e-9)
+            break;
+        curve.gate_voltage.push_back(vgs);
+        curve.drain_current.push_back(sense[j]);
+        curve.vth.push_back(magnitude_vth(instance, vth[j]));
+    }
+    return curve;
+}
+
+BiasState base_state(const std::vector<Instance>& instances, double temperature, double supply)
+{
+    BiasState state;
+    state.temperature = temperature;
+    state.supply = supply;
+    state.drain_voltage = linear_drain_voltage;
+    for (const auto& instance : instances) {
+        InstanceBias bias;
+        bias.index = instance.index;
+        state.instances.push_back(bias);
+    }
+    return state;
+}
+
 struct Operating {
     std::vector<double> gate_voltage;
     std::vector<double> vth;
     std::vector<std::string> failure;
 };
 
-Operating operating_point(Session& session, const std::vector<Instance>& instances, double temperature,
-                          double supply, const std::vector<double>& currents)
+Operating operating_point(Analyses& analyses, const std::string& title, const std::vector<Instance>& instances,
+                          double temperature, double supply, const std::vector<double>& currents)
 {
-    set_state(session, instances, temperature, supply, drive_off, currents);
+    BiasState state = base_state(instances, temperature, supply);
+    for (std::size_t k = 0; k < instances.size(); ++k) {
+        state.instances[k].drive = resistance_open;
+        state.instances[k].current = currents[k];
+    }
     std::vector<std::string> names = {"supply"};
     for (const auto& instance : instances) {
         names.push_back(gate_vector(instance));
         names.push_back(instance.vth_vector);
     }
-    auto vectors = session.analysis("op", 1, names);
+    auto vectors = analyses.run(title, analysis_commands("diode", state, {}), 1, names);
     Operating result;
     double supply_node = vectors["supply"][0];
     for (const auto& instance : instances) {
@@ -210,23 +293,43 @@ Operating operating_point(Session& session, const std::vector<Instance>& instanc
 
 }
 
-std::vector<std::string> state_commands(const std::vector<int>& indices, double temperature, double supply,
-                                        double drive, const std::vector<double>& currents)
+AnalysisCommands analysis_commands(const std::string& template_name, const BiasState& state, const Fields& fields)
 {
-    if (currents.size() != indices.size())
-        throw InputError("the bias state has " + std::to_string(currents.size()) + " currents for " +
-                         std::to_string(indices.size()) + " instances");
-    std::vector<std::string> lines = {
-        "option temp=" + format(temperature),
-        "alter vforce dc = 0",
-        "alter vsupply dc = " + format(supply),
-    };
-    for (std::size_t k = 0; k < indices.size(); ++k) {
-        std::string index = std::to_string(indices[k]);
-        lines.push_back("alter rdrive" + index + " resistance = " + format(drive));
-        lines.push_back("alter ibias" + index + " dc = " + format(currents[k]));
+    const std::string instance_text = read_template("instance_bias");
+    std::string block;
+    for (const auto& bias : state.instances) {
+        block += fill_template(instance_text,
+                               {{"index", std::to_string(bias.index)},
+                                {"drive", format(bias.drive)},
+                                {"tie", format(bias.tie)},
+                                {"drain", format(bias.drain)},
+                                {"current", format(bias.current)},
+                                {"offset", format(bias.offset)},
+                                {"gain", format(bias.gain)}},
+                               "instance_bias");
     }
-    return lines;
+    Fields all = fields;
+    all["temperature"] = format(state.temperature);
+    all["supply"] = format(state.supply);
+    all["drain_voltage"] = format(state.drain_voltage);
+    all["instances"] = block;
+    std::string text = fill_template(read_template(template_name), all, template_name);
+
+    std::vector<std::string> lines;
+    std::istringstream in(text);
+    for (std::string line; std::getline(in, line);) {
+        auto first = line.find_first_not_of(" \t\r");
+        if (first == std::string::npos || line[first] == '*')
+            continue;
+        lines.push_back(line.substr(first));
+    }
+    if (lines.empty())
+        throw InputError("template " + template_name + " holds no command");
+    AnalysisCommands commands;
+    commands.analysis = lines.back();
+    lines.pop_back();
+    commands.state = lines;
+    return commands;
 }
 
 double sweep_end(const DeviceClass& device, const Corner& corner)
@@ -240,6 +343,9 @@ std::vector<ResultRow> run_worker(const Kit& kit, const WorkerOptions& options)
     Progress progress(options.progress_prefix.empty() ? kit.name + "/" + corner.name + ": "
                                                        : options.progress_prefix);
     fs::path folder = fs::absolute(options.folder);
+    std::optional<Cache> cache;
+    if (!options.cache.empty())
+        cache.emplace(fs::absolute(options.cache));
     prepare_folder(kit, folder);
 
     Session& session = Session::instance();
@@ -249,18 +355,26 @@ std::vector<ResultRow> run_worker(const Kit& kit, const WorkerOptions& options)
     std::string models = options.models.empty() ? corner.models : options.models;
     std::string deck = build_deck(kit, corner, models, instances);
     {
-        std::ofstream out(folder / "diode_circuit.sp");
+        std::ofstream out(folder / "kit_circuit.sp");
         out << deck;
         if (!out)
-            throw InputError("cannot write " + (folder / "diode_circuit.sp").string());
+            throw InputError("cannot write " + (folder / "kit_circuit.sp").string());
+    }
+    std::string context;
+    if (cache) {
+        progress.stage("cache " + cache->folder().string());
+        context = context_key(deck, read_text(folder / ".spiceinit"), kit.model_folders, session.version());
     }
     progress.stage("load " + std::to_string(instances.size()) + " instances of " +
                    std::to_string(kit.classes.size()) + " classes, " + session.version());
-    session.load(folder / "diode_circuit.sp");
+    session.load(folder / "kit_circuit.sp");
     progress.stage("loaded");
+    Analyses analyses(session, std::move(cache), context, progress);
 
     double supply = highest_supply(kit, corner);
     std::size_t points = static_cast<std::size_t>(std::lround(supply / sweep_step)) + 1;
+    const std::vector<std::string> names = curve_vectors(instances);
+    const std::size_t count = instances.size();
 
     struct Temperature {
         double value;
@@ -278,53 +392,101 @@ std::vector<ResultRow> run_worker(const Kit& kit, const WorkerOptions& options)
     std::vector<ResultRow> rows;
     for (const auto& temperature : temperatures) {
         std::string at = format(temperature.value) + " C";
+        std::vector<std::string> failures(count);
+        auto fail = [&](std::size_t k, const std::string& stage, const std::string& reason) {
+            if (failures[k].empty())
+                failures[k] = stage + ": " + reason;
+        };
 
         // diode_transfer
-        std::vector<double> zero(instances.size(), 0.0);
-        set_state(session, instances, temperature.value, supply, drive_on, zero);
-        std::vector<std::string> names = {"supply"};
-        for (const auto& instance : instances) {
-            names.push_back(gate_vector(instance));
-            names.push_back(sense_vector(instance));
-            names.push_back(instance.vth_vector);
-        }
-        progress.stage("diode_transfer at " + at + ", " + std::to_string(points) + " points");
-        auto vectors = session.analysis(
-            "dc vforce 0 " + format(supply) + " " + format(sweep_step), points, names);
-
-        std::vector<BiasChoice> choices(instances.size());
-        std::vector<std::string> failures(instances.size());
-        std::vector<double> low(instances.size(), 0.0), high(instances.size(), 0.0);
-        for (std::size_t k = 0; k < instances.size(); ++k) {
-            const Instance& instance = instances[k];
-            double end = sweep_end(*instance.device, corner);
-            TransferCurve curve;
-            const auto& gate = vectors[gate_vector(instance)];
-            const auto& sense = vectors[sense_vector(instance)];
-            const auto& vth = vectors[instance.vth_vector];
+        BiasState state = base_state(instances, temperature.value, supply);
+        auto vectors = analyses.run("diode_transfer at " + at + ", " + std::to_string(points) + " points",
+                                    analysis_commands("diode_transfer", state,
+                                                      {{"end", format(supply)}, {"step", format(sweep_step)}}),
+                                    points, names);
+        std::vector<BiasChoice> choices(count);
+        std::vector<double> low(count, 0.0), high(count, 0.0);
+        for (std::size_t k = 0; k < count; ++k) {
             try {
-                for (std::size_t j = 0; j < points; ++j) {
-                    double vgs = gate_source(instance, gate[j], vectors["supply"][j]);
-                    if (vgs > end + 1e-9)
-                        break;
-                    curve.gate_voltage.push_back(vgs);
-                    curve.drain_current.push_back(sense[j]);
-                    curve.vth.push_back(magnitude_vth(instance, vth[j]));
-                }
+                TransferCurve curve = device_curve(instances[k], vectors, sweep_end(*instances[k].device, corner));
                 choices[k] = choose_bias(curve, options.excess, options.ratio);
                 low[k] = choices[k].low_current;
                 high[k] = choices[k].high_current;
             } catch (const ExtractionError& error) {
-                failures[k] = std::string("diode_transfer: ") + error.what();
+                fail(k, "diode_transfer", error.what());
             }
         }
 
         // diode at I_D and n I_D
-        progress.stage("diode at I_D and " + format(options.ratio) + " I_D at " + at);
-        Operating first = operating_point(session, instances, temperature.value, supply, low);
-        Operating second = operating_point(session, instances, temperature.value, supply, high);
+        Operating first = operating_point(analyses, "diode at I_D at " + at, instances, temperature.value, supply, low);
+        Operating second = operating_point(analyses, "diode at " + format(options.ratio) + " I_D at " + at, instances,
+                                           temperature.value, supply, high);
+        std::vector<TwoCurrentResult> two(count);
+        for (std::size_t k = 0; k < count; ++k) {
+            if (!first.failure[k].empty())
+                fail(k, "diode at I_D", first.failure[k]);
+            if (!second.failure[k].empty())
+                fail(k, "diode at n I_D", second.failure[k]);
+            if (!failures[k].empty())
+                continue;
+            try {
+                two[k] = two_current(choices[k], options.ratio, first.gate_voltage[k], first.vth[k],
+                                     second.gate_voltage[k], second.vth[k]);
+            } catch (const ExtractionError& error) {
+                fail(k, "two-current", error.what());
+            }
+        }
 
-        for (std::size_t k = 0; k < instances.size(); ++k) {
+        // diode_sweep from V_GS1 to V_GS2
+        state = base_state(instances, temperature.value, supply);
+        for (std::size_t k = 0; k < count; ++k) {
+            if (!failures[k].empty()) {
+                state.instances[k].gain = 0;
+                continue;
+            }
+            state.instances[k].offset = two[k].low_gate_voltage;
+            state.instances[k].gain = (two[k].high_gate_voltage - two[k].low_gate_voltage) / (regression_points - 1);
+        }
+        vectors = analyses.run("diode_sweep at " + at + ", " + std::to_string(regression_points) + " points",
+                               analysis_commands("diode_sweep", state,
+                                                 {{"points", std::to_string(regression_points)},
+                                                  {"last", std::to_string(regression_points - 1)}}),
+                               regression_points, names);
+        std::vector<RegressionResult> regression(count);
+        for (std::size_t k = 0; k < count; ++k) {
+            if (!failures[k].empty())
+                continue;
+            try {
+                TransferCurve curve = device_curve(instances[k], vectors, 1e9);
+                regression[k] = linear_regression(curve.gate_voltage, curve.drain_current, curve.vth);
+            } catch (const ExtractionError& error) {
+                fail(k, "diode_sweep", error.what());
+            }
+        }
+
+        // transfer_lin
+        state = base_state(instances, temperature.value, supply);
+        for (auto& bias : state.instances) {
+            bias.tie = resistance_open;
+            bias.drain = resistance_closed;
+        }
+        vectors = analyses.run("transfer_lin at " + at + ", " + std::to_string(points) + " points",
+                               analysis_commands("transfer_lin", state,
+                                                 {{"end", format(supply)}, {"step", format(sweep_step)}}),
+                               points, names);
+        std::vector<MaximumGmResult> maximum(count);
+        for (std::size_t k = 0; k < count; ++k) {
+            if (!failures[k].empty())
+                continue;
+            try {
+                TransferCurve curve = device_curve(instances[k], vectors, sweep_end(*instances[k].device, corner));
+                maximum[k] = maximum_gm(curve, state.drain_voltage);
+            } catch (const ExtractionError& error) {
+                fail(k, "transfer_lin", error.what());
+            }
+        }
+
+        for (std::size_t k = 0; k < count; ++k) {
             const Instance& instance = instances[k];
             ResultRow row;
             row.kit = kit.name;
@@ -335,21 +497,13 @@ std::vector<ResultRow> run_worker(const Kit& kit, const WorkerOptions& options)
             row.sets = join(instance.geometry->sets, " ");
             row.corner = corner.name;
             row.temperature = temperature.value;
-            std::string failure = failures[k];
-            if (failure.empty() && !first.failure[k].empty())
-                failure = "diode at I_D: " + first.failure[k];
-            if (failure.empty() && !second.failure[k].empty())
-                failure = "diode at n I_D: " + second.failure[k];
-            if (failure.empty()) {
-                try {
-                    row.two_current = two_current(choices[k], options.ratio, first.gate_voltage[k], first.vth[k],
-                                                  second.gate_voltage[k], second.vth[k]);
-                    row.ok = true;
-                } catch (const ExtractionError& error) {
-                    failure = error.what();
-                }
+            row.ok = failures[k].empty();
+            row.reason = failures[k];
+            if (row.ok) {
+                row.two_current = two[k];
+                row.regression = regression[k];
+                row.maximum_gm = maximum[k];
             }
-            row.reason = failure;
             for (const auto& role : temperature.roles) {
                 row.role = role;
                 rows.push_back(row);

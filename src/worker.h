@@ -1,5 +1,6 @@
 #pragma once
 
+#include "deck.h"
 #include "kit.h"
 #include "results.h"
 
@@ -15,6 +16,9 @@ struct WorkerOptions {
     double ratio = 4;
     double excess = 0.3;
 
+    // no cache when empty
+    std::filesystem::path cache;
+
     // bench mode: this include replaces the corner's own model line
     std::string models;
     std::string progress_prefix;
@@ -22,16 +26,40 @@ struct WorkerOptions {
 
 constexpr double sweep_step = 0.005;
 constexpr double room_temperature = 25;
+constexpr double resistance_closed = 1e-3;
+constexpr double resistance_open = 1e12;
 
 // The sweep runs to the larger of the class's rated supply and the corner's
 // Liberty supply, so that the top of the corner's operating range is covered.
 double sweep_end(const DeviceClass& device, const Corner& corner);
 
-// Every analysis sends the whole bias state first (temperature, both sweep
-// sources, every drive resistor and bias current), so that nothing left on
-// the shared circuit by an earlier analysis carries over.
-std::vector<std::string> state_commands(const std::vector<int>& indices, double temperature, double supply,
-                                        double drive, const std::vector<double>& currents);
+// the state of one fixture, as decks/instance_bias.sp sends it
+struct InstanceBias {
+    int index = 0;
+    double drive = resistance_closed;
+    double tie = resistance_closed;
+    double drain = resistance_open;
+    double current = 0;
+    double offset = 0;
+    double gain = 1;
+};
+
+struct BiasState {
+    double temperature = room_temperature;
+    double supply = 0;
+    double drain_voltage = 0;
+    std::vector<InstanceBias> instances;
+};
+
+struct AnalysisCommands {
+    std::vector<std::string> state;
+    std::string analysis;
+};
+
+// Fills an analysis template of decks/ (diode_transfer, diode, diode_sweep,
+// transfer_lin). Every analysis sends the whole bias state first, so that
+// nothing left on the shared circuit by an earlier analysis carries over.
+AnalysisCommands analysis_commands(const std::string& template_name, const BiasState& state, const Fields& fields);
 
 // Runs in this process: prepares the folder, changes into it, sets HOME and
 // the kit's environment, initialises libngspice and extracts every device.

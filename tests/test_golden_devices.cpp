@@ -60,6 +60,30 @@ TEST(GoldenDevices, TwoCurrentThresholdEqualsVto)
     }
 }
 
+TEST(GoldenDevices, LinearRegressionThresholdEqualsVto)
+{
+    for (const auto& row : run_golden()) {
+        ASSERT_TRUE(row.ok) << row.reason;
+        EXPECT_NEAR(uvt::reported_threshold(row, uvt::Method::linear_regression), golden_vto(row.device_class), 1e-3)
+            << "linear-regression V_T of " << row.device_class << " W=" << row.width << " L=" << row.length;
+        EXPECT_NEAR(uvt::signed_error_mv(row, uvt::Method::linear_regression), 0.0, 1.0)
+            << "linear-regression V_T - reference of " << row.device_class << " W=" << row.width << " L=" << row.length;
+        EXPECT_EQ(row.regression.points, uvt::regression_points);
+    }
+}
+
+TEST(GoldenDevices, MaximumGmThresholdEqualsVto)
+{
+    for (const auto& row : run_golden()) {
+        ASSERT_TRUE(row.ok) << row.reason;
+        EXPECT_NEAR(uvt::reported_threshold(row, uvt::Method::maximum_gm), golden_vto(row.device_class), 1e-3)
+            << "maximum-gm V_TH of " << row.device_class << " W=" << row.width << " L=" << row.length;
+        EXPECT_NEAR(uvt::signed_error_mv(row, uvt::Method::maximum_gm), 0.0, 1.0)
+            << "maximum-gm V_TH - vth of " << row.device_class << " W=" << row.width << " L=" << row.length;
+        EXPECT_NEAR(row.maximum_gm.drain_voltage, uvt::linear_drain_voltage, 1e-12);
+    }
+}
+
 TEST(GoldenDevices, PChannelThresholdIsNegative)
 {
     bool seen = false;
@@ -67,8 +91,11 @@ TEST(GoldenDevices, PChannelThresholdIsNegative)
         if (row.polarity != "p")
             continue;
         seen = true;
-        EXPECT_LT(uvt::reported_threshold(row), 0.0) << "reported two-current V_T of a p-channel device";
-        EXPECT_LT(uvt::reported_mean_vth(row), 0.0);
+        for (uvt::Method method : uvt::methods) {
+            EXPECT_LT(uvt::reported_threshold(row, method), 0.0)
+                << "reported " << uvt::method_title(method) << " V_T of a p-channel device";
+            EXPECT_LT(uvt::reported_reference(row, method), 0.0);
+        }
     }
     EXPECT_TRUE(seen);
 }

@@ -184,6 +184,48 @@ TEST(WorstError, PChannelErrorIsSignFlipped)
     EXPECT_NEAR(worst->error_mv, -10.0, 1e-9);
 }
 
+TEST(WorstError, EachMethodTakesItsOwnWorstInEitherOrder)
+{
+    auto first = make_row("nfet_01v8", "tt", "liberty", 1.0, 0.004);
+    auto second = make_row("nfet_01v8", "tt", "liberty", 2.0, -0.003);
+    first.regression.threshold = 0.452;
+    first.regression.mean_vth = 0.45;
+    second.regression.threshold = 0.441;
+    second.regression.mean_vth = 0.45;
+    first.maximum_gm.threshold = 0.47;
+    first.maximum_gm.vth = 0.50;
+    second.maximum_gm.threshold = 0.52;
+    second.maximum_gm.vth = 0.50;
+
+    for (const auto& rows : {std::vector<ResultRow>{first, second}, std::vector<ResultRow>{second, first}}) {
+        const bool forward = rows[0].width == 1.0;
+        auto two = worst_error(rows, "nfet_01v8", "tt", "liberty", Method::two_current);
+        auto regression = worst_error(rows, "nfet_01v8", "tt", "liberty", Method::linear_regression);
+        auto maximum = worst_error(rows, "nfet_01v8", "tt", "liberty", Method::maximum_gm);
+        ASSERT_TRUE(two && regression && maximum);
+        EXPECT_EQ(rows[two->row].width, 1.0);
+        EXPECT_NEAR(two->error_mv, 4.0, 1e-9);
+        EXPECT_EQ(rows[regression->row].width, 2.0);
+        EXPECT_NEAR(regression->error_mv, -9.0, 1e-9);
+        EXPECT_EQ(rows[maximum->row].width, 1.0) << (forward ? "forward" : "backward");
+        EXPECT_NEAR(maximum->error_mv, -30.0, 1e-9);
+    }
+}
+
+TEST(WorstError, PChannelErrorIsSignFlippedForEveryMethod)
+{
+    auto row = make_row("pfet_01v8_hvt", "tt", "liberty", 1.0, 0.010);
+    row.polarity = "p";
+    row.regression.threshold = 0.80;
+    row.regression.mean_vth = 0.79;
+    row.maximum_gm.threshold = 0.85;
+    row.maximum_gm.vth = 0.82;
+    EXPECT_NEAR(reported_threshold(row, Method::linear_regression), -0.80, 1e-12);
+    EXPECT_NEAR(reported_reference(row, Method::maximum_gm), -0.82, 1e-12);
+    EXPECT_NEAR(signed_error_mv(row, Method::linear_regression), -10.0, 1e-9);
+    EXPECT_NEAR(signed_error_mv(row, Method::maximum_gm), -30.0, 1e-9);
+}
+
 // results file
 TEST(ResultsFile, RoundTripsNAndPRows)
 {
@@ -196,6 +238,11 @@ TEST(ResultsFile, RoundTripsNAndPRows)
     p_row.sets = "length";
     p_row.two_current = two_current(BiasChoice{1.0123456789, 3.3333333e-6, 3.7037037e-7}, 9.0, 0.8276543219,
                                     0.7012345678, 1.0134567891, 0.6987654321);
+
+    n_row.regression = linear_regression({0.6312, 0.7, 0.7823}, {2.3e-6, 5.1e-6, 9.4e-6}, {0.4823, 0.481, 0.4787});
+    n_row.maximum_gm = {0.1, 0.9312345, 4.1234567e-5, 1.8765432e-5, 0.5217654, 0.4717654, 0.5012345, 0};
+    p_row.regression = linear_regression({0.8276, 0.9, 1.0134}, {3.7e-7, 1.6e-6, 3.3e-6}, {0.7012, 0.7, 0.6987});
+    p_row.maximum_gm = {0.1, 1.2012345, 2.2345678e-5, 9.8765432e-6, 0.8712345, 0.8212345, 0.8312345, 0};
 
     const auto file = fs::path(::testing::TempDir()) / "round_trip.csv";
     write_results(file, {n_row, p_row});
@@ -215,6 +262,24 @@ TEST(ResultsFile, RoundTripsNAndPRows)
         {"vex2", &TwoCurrentResult::high_excess},
         {"vt", &TwoCurrentResult::threshold},
         {"vth_mean", &TwoCurrentResult::mean_vth},
+    };
+    const std::pair<const char*, double RegressionResult::*> regression_fields[] = {
+        {"lr_vgs_low", &RegressionResult::low_gate_voltage},
+        {"lr_vgs_high", &RegressionResult::high_gate_voltage},
+        {"lr_slope", &RegressionResult::slope},
+        {"lr_vt", &RegressionResult::threshold},
+        {"lr_vth_low", &RegressionResult::low_vth},
+        {"lr_vth_high", &RegressionResult::high_vth},
+        {"lr_vth_mean", &RegressionResult::mean_vth},
+    };
+    const std::pair<const char*, double MaximumGmResult::*> maximum_fields[] = {
+        {"gm_vds", &MaximumGmResult::drain_voltage},
+        {"gm_vgs", &MaximumGmResult::gate_voltage},
+        {"gm_max", &MaximumGmResult::transconductance},
+        {"gm_id", &MaximumGmResult::current},
+        {"gm_intercept", &MaximumGmResult::intercept},
+        {"gm_vt", &MaximumGmResult::threshold},
+        {"gm_vth", &MaximumGmResult::vth},
     };
     const ResultRow* written[] = {&n_row, &p_row};
     for (std::size_t k = 0; k < 2; ++k) {
@@ -236,6 +301,17 @@ TEST(ResultsFile, RoundTripsNAndPRows)
         }
         EXPECT_NEAR(row.two_current.landing, expected.two_current.landing, 1e-6) << expected.polarity;
         EXPECT_NEAR(row.two_current.error, expected.two_current.error, 1e-6) << expected.polarity;
+        for (const auto& [column, field] : regression_fields) {
+            const double value = expected.regression.*field;
+            EXPECT_NEAR(row.regression.*field, value, 1e-6 * std::fabs(value)) << expected.polarity << " " << column;
+        }
+        EXPECT_EQ(row.regression.points, 3);
+        for (const auto& [column, field] : maximum_fields) {
+            const double value = expected.maximum_gm.*field;
+            EXPECT_NEAR(row.maximum_gm.*field, value, 1e-6 * std::fabs(value)) << expected.polarity << " " << column;
+        }
+        for (Method method : methods)
+            EXPECT_NEAR(signed_error_mv(row, method), signed_error_mv(expected, method), 1e-3) << method_name(method);
     }
 
     // printed V_T and mean vth of the p row
@@ -250,6 +326,9 @@ TEST(ResultsFile, RoundTripsNAndPRows)
     ASSERT_GT(csv_fields.size(), 22u) << line;
     EXPECT_NEAR(std::stod(csv_fields[21]), -p_row.two_current.threshold, 1e-6) << line;
     EXPECT_NEAR(std::stod(csv_fields[22]), -p_row.two_current.mean_vth, 1e-6) << line;
+    EXPECT_NEAR(std::stod(csv_fields[28]), -p_row.regression.threshold, 1e-6) << line;
+    EXPECT_NEAR(std::stod(csv_fields[38]), -p_row.maximum_gm.threshold, 1e-6) << line;
+    EXPECT_NEAR(std::stod(csv_fields[35]), p_row.maximum_gm.transconductance, 1e-6 * p_row.maximum_gm.transconductance) << line;
 }
 
 TEST(ResultsFile, RejectsNonNumericField)
@@ -264,7 +343,17 @@ TEST(ResultsFile, RejectsWrongHeader)
 
 TEST(ResultsFile, RejectsWrongFieldCount)
 {
-    expect_error_at("field_count.csv", 3, "24 fields, not 25");
+    expect_error_at("field_count.csv", 3, "41 fields, not 42");
+}
+
+TEST(ResultsFile, RejectsGarbledPointCount)
+{
+    expect_error_at("bad_points.csv", 3, "column lr_points holds '2.5'");
+}
+
+TEST(ResultsFile, RejectsFailedRowWithValue)
+{
+    expect_error_at("failed_with_value.csv", 2, "a failed row holds '0.4961' in column lr_vt");
 }
 
 TEST(ResultsFile, RejectsUnknownStatus)

@@ -14,32 +14,90 @@ bool has(const std::vector<std::string>& lines, const std::string& line)
     return std::find(lines.begin(), lines.end(), line) != lines.end();
 }
 
+bool has_prefix(const std::vector<std::string>& lines, const std::string& prefix)
+{
+    return std::count_if(lines.begin(), lines.end(),
+                         [&](const std::string& line) { return line.rfind(prefix, 0) == 0; }) == 1;
+}
+
+uvt::BiasState three_instances()
+{
+    uvt::BiasState state;
+    state.temperature = -40;
+    state.supply = 1.95;
+    state.drain_voltage = 0.1;
+    for (int index : {1, 2, 7}) {
+        uvt::InstanceBias bias;
+        bias.index = index;
+        bias.drive = uvt::resistance_open;
+        bias.current = 1e-6 * index;
+        bias.offset = 0.01 * index;
+        bias.gain = 0.5;
+        state.instances.push_back(bias);
+    }
+    return state;
+}
+
 }
 
 TEST(WorkerState, EveryAnalysisSendsTheWholeState)
 {
-    auto lines = uvt::state_commands({1, 2, 7}, -40, 1.95, 1e12, {1e-6, 2e-6, 3e-6});
-    ASSERT_EQ(lines.size(), 3u + 2u * 3u);
-    EXPECT_EQ(lines[0], "option temp=-40");
-    EXPECT_TRUE(has(lines, "alter vforce dc = 0"));
-    EXPECT_TRUE(has(lines, "alter vsupply dc = 1.95"));
-    for (const char* index : {"1", "2", "7"})
-        EXPECT_TRUE(has(lines, std::string("alter rdrive") + index + " resistance = 1e+12"));
-    EXPECT_TRUE(has(lines, "alter ibias1 dc = 1e-06"));
-    EXPECT_TRUE(has(lines, "alter ibias7 dc = 3e-06"));
+    const std::pair<const char*, uvt::Fields> analyses[] = {
+        {"diode_transfer", {{"end", "1.95"}, {"step", "0.005"}}},
+        {"diode", {}},
+        {"diode_sweep", {{"points", "20"}, {"last", "19"}}},
+        {"transfer_lin", {{"end", "1.95"}, {"step", "0.005"}}},
+    };
+    for (const auto& [name, fields] : analyses) {
+        auto commands = uvt::analysis_commands(name, three_instances(), fields);
+        const auto& lines = commands.state;
+        EXPECT_EQ(lines.size(), 4u + 6u * 3u) << name;
+        EXPECT_TRUE(has(lines, "option temp=-40")) << name;
+        EXPECT_TRUE(has(lines, "alter vforce dc = 0")) << name;
+        EXPECT_TRUE(has(lines, "alter vsupply dc = 1.95")) << name;
+        EXPECT_TRUE(has(lines, "alter vdrain dc = 0.1")) << name;
+        for (const char* index : {"1", "2", "7"}) {
+            for (const char* element : {"rdrive", "rtie", "rdrain"})
+                EXPECT_TRUE(has_prefix(lines, std::string("alter ") + element + index + " resistance = ")) << name;
+            EXPECT_TRUE(has_prefix(lines, std::string("alter ibias") + index + " dc = ")) << name;
+            EXPECT_TRUE(has_prefix(lines, std::string("alter voffset") + index + " dc = ")) << name;
+            EXPECT_TRUE(has_prefix(lines, std::string("alter edrive") + index + " gain = ")) << name;
+        }
+        EXPECT_TRUE(has(lines, "alter rdrive7 resistance = 1e+12")) << name;
+        EXPECT_TRUE(has(lines, "alter ibias7 dc = 7e-06")) << name;
+        EXPECT_TRUE(has(lines, "alter voffset2 dc = 0.02")) << name;
+        EXPECT_TRUE(has(lines, "alter edrive1 gain = 0.5")) << name;
+    }
+}
+
+TEST(WorkerState, AnalysisLineComesLast)
+{
+    auto state = three_instances();
+    EXPECT_EQ(uvt::analysis_commands("diode_transfer", state, {{"end", "1.95"}, {"step", "0.005"}}).analysis,
+              "dc vforce 0 1.95 0.005");
+    EXPECT_EQ(uvt::analysis_commands("diode", state, {}).analysis, "op");
+    EXPECT_EQ(uvt::analysis_commands("diode_sweep", state, {{"points", "20"}, {"last", "19"}}).analysis,
+              "dc vforce 0 19 1");
+    EXPECT_EQ(uvt::analysis_commands("transfer_lin", state, {{"end", "1.8"}, {"step", "0.005"}}).analysis,
+              "dc vforce 0 1.8 0.005");
 }
 
 TEST(WorkerState, ZeroCurrentsAreSentToo)
 {
-    auto lines = uvt::state_commands({4}, 25, 1.8, 1e-3, {0.0});
+    uvt::BiasState state;
+    uvt::InstanceBias bias;
+    bias.index = 4;
+    state.instances.push_back(bias);
+    auto lines = uvt::analysis_commands("diode", state, {}).state;
     EXPECT_TRUE(has(lines, "option temp=25"));
     EXPECT_TRUE(has(lines, "alter rdrive4 resistance = 0.001"));
     EXPECT_TRUE(has(lines, "alter ibias4 dc = 0"));
 }
 
-TEST(WorkerState, MismatchedCurrentsFail)
+TEST(WorkerState, MissingFieldFails)
 {
-    EXPECT_THROW(uvt::state_commands({1, 2}, 25, 1.8, 1e-3, {0.0}), uvt::InputError);
+    EXPECT_THROW(uvt::analysis_commands("diode_transfer", three_instances(), {{"end", "1.8"}}), uvt::InputError);
+    EXPECT_THROW(uvt::analysis_commands("no_such_analysis", three_instances(), {}), uvt::InputError);
 }
 
 TEST(SpiceNumber, ScaleSuffixes)

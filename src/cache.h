@@ -1,0 +1,66 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace uvt {
+
+// raised when the layout of the stored vectors changes, so that old entries no longer match
+constexpr int cache_format = 1;
+
+using Vectors = std::map<std::string, std::vector<double>>;
+
+std::string sha256_hex(const std::string& bytes);
+std::string file_sha256(const std::filesystem::path& file);
+
+// Incremental SHA-256. Each piece is added with its length, so that the
+// pieces "ab" and "c" hash differently from "a" and "bc".
+class KeyHash {
+public:
+    KeyHash();
+    ~KeyHash();
+    KeyHash(const KeyHash&) = delete;
+    KeyHash& operator=(const KeyHash&) = delete;
+
+    void add(const std::string& piece);
+    std::string hex();
+
+private:
+    void* context_;
+    bool finished_ = false;
+};
+
+// What every result of one worker shares: the format number, the ngspice
+// version, the deck, the .spiceinit and every file under the model folders.
+std::string context_key(const std::string& deck, const std::string& spiceinit,
+                        const std::vector<std::filesystem::path>& model_folders, const std::string& version);
+
+// The key of one result: the context, every command sent before the
+// analysis in order, the analysis line and the vectors read back.
+std::string result_key(const std::string& context, const std::vector<std::string>& commands,
+                       const std::string& analysis, std::size_t length, const std::vector<std::string>& vectors);
+
+class Cache {
+public:
+    explicit Cache(std::filesystem::path folder);
+
+    // no value when there is no entry; InputError naming the entry when it is damaged
+    std::optional<Vectors> read(const std::string& key) const;
+
+    // written to a temporary file in the folder and renamed into place
+    void write(const std::string& key, const Vectors& vectors) const;
+
+    std::filesystem::path entry(const std::string& key) const;
+    const std::filesystem::path& folder() const { return folder_; }
+
+private:
+    std::filesystem::path folder_;
+};
+
+// reads every entry of the folder; throws InputError naming the first damaged one
+std::size_t check_cache(const std::filesystem::path& folder);
+
+}

@@ -1,0 +1,29 @@
+#pragma once
+
+#include <vector>
+
+namespace uvt {
+
+constexpr int regression_points = 20;
+
+struct RegressionResult {
+    int points = 0;
+    double low_gate_voltage = 0;
+    double high_gate_voltage = 0;
+    double slope = 0;
+    double intercept = 0;
+    double threshold = 0;
+    double low_vth = 0;
+    double high_vth = 0;
+    double mean_vth = 0;
+    double error = 0;
+};
+
+// Fits sqrt(I_D) against V_GS by least squares, magnitudes throughout, and
+// takes V_T as the V_GS intercept. The reference is the mean of vth at the
+// lowest and the highest point. Throws ExtractionError on fewer than three
+// points, a current that is not positive or a slope that is not positive.
+RegressionResult linear_regression(const std::vector<double>& gate_voltage, const std::vector<double>& drain_current,
+                                   const std::vector<double>& vth);
+
+}
