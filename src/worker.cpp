@@ -9,6 +9,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <iomanip>
 #include <iostream>
 #include <optional>
@@ -74,11 +75,15 @@ private:
     clock::time_point start_;
 };
 
-// analyses through the cache, when there is one
+// Analyses through the cache, when there is one. The circuit is loaded at
+// the first analysis that the cache cannot serve, because the model load
+// takes most of a worker's time and a warm run needs none.
 class Analyses {
 public:
-    Analyses(Session& session, std::optional<Cache> cache, std::string context, Progress& progress)
-        : session_(session), cache_(std::move(cache)), context_(std::move(context)), progress_(progress)
+    Analyses(Session& session, std::optional<Cache> cache, std::string context, Progress& progress,
+             std::function<void()> load)
+        : session_(session), cache_(std::move(cache)), context_(std::move(context)), progress_(progress),
+          load_(std::move(load))
     {
     }
 
@@ -92,6 +97,10 @@ public:
                 progress_.stage(title + ", from the cache");
                 return *stored;
             }
+        }
+        if (!loaded_) {
+            load_();
+            loaded_ = true;
         }
         progress_.stage(title);
         for (const auto& line : commands.state)
@@ -107,6 +116,8 @@ private:
     std::optional<Cache> cache_;
     std::string context_;
     Progress& progress_;
+    std::function<void()> load_;
+    bool loaded_ = false;
 };
 
 void prepare_folder(const Kit& kit, const fs::path& folder)
@@ -365,11 +376,13 @@ std::vector<ResultRow> run_worker(const Kit& kit, const WorkerOptions& options)
         progress.stage("cache " + cache->folder().string());
         context = context_key(deck, read_text(folder / ".spiceinit"), kit.model_folders, session.version());
     }
-    progress.stage("load " + std::to_string(instances.size()) + " instances of " +
-                   std::to_string(kit.classes.size()) + " classes, " + session.version());
-    session.load(folder / "kit_circuit.sp");
-    progress.stage("loaded");
-    Analyses analyses(session, std::move(cache), context, progress);
+    auto load = [&]() {
+        progress.stage("load " + std::to_string(instances.size()) + " instances of " +
+                       std::to_string(kit.classes.size()) + " classes, " + session.version());
+        session.load(folder / "kit_circuit.sp");
+        progress.stage("loaded");
+    };
+    Analyses analyses(session, std::move(cache), context, progress, load);
 
     double supply = highest_supply(kit, corner);
     std::size_t points = static_cast<std::size_t>(std::lround(supply / sweep_step)) + 1;

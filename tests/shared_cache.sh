@@ -33,4 +33,8 @@ if [ "$analyses" -eq 0 ] || [ "$analyses" -ne "$served" ]; then
     echo "shared cache: the warm run served $served of $analyses analyses from the cache" >&2
     exit 1
 fi
+if grep -q 's  load ' "$work/warm.log"; then
+    echo "shared cache: the warm run loaded the models although the cache served every analysis" >&2
+    exit 1
+fi
 echo "shared cache: three runs equal the run without a cache, $served of $analyses analyses served warm"
