@@ -1,9 +1,19 @@
 Bounds of the sky130 sign-off
 =============================
 
-The [[spec]] rows of ``signoff/sky130.toml`` hold the figures that ``uvt-kitcheck bench threshold`` prints at each corner. Each V_T bound is an accuracy gate on the worst abs(V_T - V_THav) of the two-current method over the geometries of one class, at the corner's Liberty temperature and at 25 C. The bounds were set from the run sky130-all-3229206c62-001, made by ``build/uvt-kitcheck run --kit sky130`` at commit 3229206c62, and are not widened afterwards. The signoff bench at the same code gave the same three worst values to 0.01 mV.
+The [[spec]] rows of ``signoff/sky130.toml`` hold the figures that ``uvt-kitcheck bench threshold`` prints at each corner.
+Each V_T bound is an accuracy gate on the worst abs(V_T - reference) of one method over the geometries of one class, at the corner's Liberty temperature and at 25 C.
+The reference is V_THav, the mean of vth at V_GS1 and V_GS2, for the two-current method, the mean of vth at the lowest and the highest of the 20 points for linear regression, and vth at the V_GS of the largest gm for maximum gm.
+Bounds are not widened after they are set.
 
-Each V_T bound is the measured worst plus 5 mV, rounded up to a multiple of 5 mV. The bench loads the models through the signoff header, a list of ``.include`` lines, while the run uses the kit's ``.lib`` section, so the 5 mV allows for a change in ngspice's convergence path between the two. A change of method moves the figures by far more, as finding R12 of doc/design_review.rst shows for p = n in place of sqrt(n).
+Each V_T bound is the measured worst plus 5 mV, rounded up to a multiple of 5 mV.
+The bench loads the models through the signoff header, a list of ``.include`` lines, while the run uses the kit's ``.lib`` section, so the 5 mV allows for a change in ngspice's convergence path between the two.
+The bench gave the same worst values as the runs below to 0.01 mV.
+A change of method moves the figures by far more, as finding R12 of doc/design_review.rst shows for p = n in place of sqrt(n).
+
+The two-current bounds were set from the run sky130-all-3229206c62-001 (``build/uvt-kitcheck run --kit sky130`` at commit 3229206c62).
+The linear-regression and maximum-gm bounds were set from the run sky130-all-9f2d4e6a57-001, made by the same command at commit 9f2d4e6a57 from a fresh clone with an empty cache.
+That run added ``.option reltol=1e-7`` to the kit circuit and the fixture's drive and drain switches, and it moved no two-current V_T of any device by more than 1 uV.
 
 .. list-table::
    :header-rows: 1
@@ -24,6 +34,30 @@ Each V_T bound is the measured worst plus 5 mV, rounded up to a multiple of 5 mV
      - 79.18 mV
      - W/L 4/0.15 um, ss at 100 C
      - 85 mV
+   * - nfet_01v8_lr_vt_error
+     - 150.50 mV
+     - W/L 6/0.15 um, ff at -40 C
+     - 160 mV
+   * - nfet_01v8_lvt_lr_vt_error
+     - 61.82 mV
+     - W/L 1/0.15 um, ff at -40 C
+     - 70 mV
+   * - pfet_01v8_hvt_lr_vt_error
+     - 75.97 mV
+     - W/L 4/0.15 um, ss at 100 C
+     - 85 mV
+   * - nfet_01v8_gm_vt_error
+     - 43.52 mV
+     - W/L 4/3 um, ss at 100 C
+     - 50 mV
+   * - nfet_01v8_lvt_gm_vt_error
+     - 70.89 mV
+     - W/L 10/0.15 um, ss at 100 C
+     - 80 mV
+   * - pfet_01v8_hvt_gm_vt_error
+     - 28.43 mV
+     - W/L 0.5/0.15 um, ff at 25 C
+     - 35 mV
    * - landing
      - 0.018 mV
      - ff
@@ -33,11 +67,32 @@ Each V_T bound is the measured worst plus 5 mV, rounded up to a multiple of 5 mV
      - tt
      - at least 0 V
 
-Reason for the V_T bounds
--------------------------
+Reason for the two-current and linear-regression bounds
+-------------------------------------------------------
 
-These figures are the stated error of the two-current method against ngspice's vth on this kit, and the bounds hold that error where it was measured. They do not claim that the method meets the few millivolts that An Accurate and Matching-Free Threshold Voltage Extraction Scheme for MOS Transistors reports in its Model Error Consideration, which was shown with level-2 models on devices of 4 um and 40 um length.
+These figures are the stated error of the two diode methods against ngspice's vth on this kit, and the bounds hold that error where it was measured.
+They do not claim that the methods meet the few millivolts that An Accurate and Matching-Free Threshold Voltage Extraction Scheme for MOS Transistors reports in its Model Error Consideration and Table 2, which were shown with level-2 models on devices of 4 um and 40 um length.
 
-The method assumes the square law of that document's equations (1) and (2). The diode-connected device runs at V_DS = V_GS, about 1 V at V_ex2 = 0.3 V, and at the minimum length of 0.15 um the current departs from the square law. The error falls with length in the run. For nfet_01v8 at tt and W = 4 um it is -77.6 mV at L = 0.15 um, -9.96 mV at L = 1.5 um and -4.3 mV at L = 3 um. At L = 15 um the three classes still differ from vth by -6.3 mV (nfet_01v8), -22.4 mV (nfet_01v8_lvt) and +33.6 mV (pfet_01v8_hvt) at tt, so part of the error is the distance between the models' vth and the threshold that the square law extrapolates from their currents. The model-error term 1/4 (lambda - theta) V_ex2^2 of that document's equation (6), which would separate the two parts, is not built yet and stands in ``signoff/pending``.
+Both methods assume the square law of that document's equations (1) and (2), and both work on the same diode-connected device between V_GS1 and V_GS2.
+The device runs at V_DS = V_GS, about 1 V at V_ex2 = 0.3 V, and at the minimum length of 0.15 um the current departs from the square law.
+The error falls with length in the run.
+For nfet_01v8 at tt and W = 4 um it is -77.6 mV (two-current) and -78.5 mV (linear regression) at L = 0.15 um, -10.0 and -9.2 mV at L = 1.5 um, and -4.3 and -3.6 mV at L = 3 um.
+At L = 15 um the two-current error of the three classes is still -6.3 mV (nfet_01v8), -22.4 mV (nfet_01v8_lvt) and +33.6 mV (pfet_01v8_hvt) at tt, so part of the error is the distance between the models' vth and the threshold that the square law extrapolates from their currents.
+The two methods differ by at most 7.5 mV on any device of the run (nfet_01v8 W/L 10/0.15 um, ff at -40 C), so no method-disagreement finding was written.
+The model-error term 1/4 (lambda - theta) V_ex2^2 of that document's equation (6), which would separate the two parts, is not built yet and stands in ``signoff/pending``.
 
-The landing row holds the 5 mV limit of the op at n I_D. The sweep_margin row holds the end of the diode_transfer sweep at or above the corner's supply, so that the sweep covers the corner's operating range.
+Reason for the maximum-gm bounds
+--------------------------------
+
+The maximum-gm V_TH is the linear-extrapolation threshold of The parameters mismatch model of threshold voltage for the narrow and short channel MOSFET, Threshold Voltage Measurements, at V_DS = 100 mV.
+Its reference is vth at the V_GS of the largest gm, where BSIM4 evaluates vth at the same V_DS, so DIBL does not enter the difference.
+The difference is the distance between the tangent construction and the model's own threshold, which depends on mobility degradation and on temperature.
+At tt the nfet_01v8 difference is -6.9 mV at W/L 4/0.15 um and +19.5 mV at 4/3 um, and at ss (100 C) the same long device gives +43.5 mV.
+nfet_01v8_lvt gives its largest difference, +70.9 mV, at W/L 10/0.15 um at ss.
+The bounds state this difference per class and do not claim that the tangent construction reproduces vth.
+
+Other rows
+----------
+
+The landing row holds the 5 mV limit of the op at n I_D.
+The sweep_margin row holds the end of the diode_transfer sweep at or above the corner's supply, so that the sweep covers the corner's operating range.

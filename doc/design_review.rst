@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings R1 to R12 of the design review of the architecture into the first release, which builds the two-current method on sky130.
+This table follows the findings R1 to R12 of the design review of the architecture into the releases built so far, which build the three threshold methods and the result cache on sky130.
 Each row gives the failing case with the figures of the reviewers' own ngspice 45 runs (tt and 25 C unless stated), the severity, the fix or the reason there is none, and the test or signoff row that covers it.
 A part that is not built yet says so and names its row in signoff/pending.
 
@@ -80,10 +80,13 @@ A part that is not built yet says so and names its row in signoff/pending.
        The SG13G2 ss sweep at 25 C would be served the 125 C entry (sg13_lv_nmos 1/0.13 reads 540 mV instead of 608 mV), and the op at 4 I_D would be served the I_D entry, giving V_T = V_GS1.
        A worker killed while writing left an entry that failed every later run.
      - medium
-     - Not built (cache).
-       The plan keys each entry on every line and command sent for the result, the kit's model files, the ngspice version and the format number.
-       Entries are written to a temporary file and renamed, and they carry their key and payload hash.
-     - Pending row uvt-kitcheck:cache:sweep_results.
+     - Built.
+       The key of each result (src/cache.cpp) is the SHA-256 of the cache format number, the ngspice version, the deck, the .spiceinit, every file under the kit's model folders with its relative path and the number of files of each folder, and then every command sent before the analysis, the analysis line, the expected length and the names of the vectors read back.
+       Every analysis first sends the whole bias state, so two sweeps that differ in temperature or in one bias current differ in a command and get different keys.
+       An entry is written to a temporary file in the cache folder and renamed into place, and it carries its key and the SHA-256 of its payload.
+       A damaged entry stops the worker with a message that names it, and a failed analysis is never stored.
+       The sky130 run sky130-all-9f2d4e6a57-002, served from the cache that run 001 filled, gave the same results.csv and findings.csv byte for byte.
+     - CacheKey.OneDifferentCommandGivesDifferentKey, CacheKey.CommandOrderChangesKey, CacheKey.ContextFollowsOneModelByte, CacheEntry.TruncatedPayloadIsNamed, CacheEntry.TruncatedHeaderIsNamed, CacheEntry.ChangedPayloadByteFailsHash, CacheEntry.ConcurrentWritersLeaveOneEntry, Command.SharedCacheGivesSameResults and Command.DamagedCacheEntryFailsNamingIt.
    * - R8
      - A sky130 nfet_01v8 card at tt fitted over nine geometries has a check-set current error of 15.1% rms and 95.5% at worst, with 62% at V_DS = 0.1 V on the inv_1 device.
        Fitted on the inv_1 device alone, its worst is 5.8%.
@@ -107,10 +110,12 @@ A part that is not built yet says so and names its row in signoff/pending.
      - The inv_1 nfet gives 736 mV by maximum gm at V_DS = 0.1 V, and 661 and 662 mV by the two diode methods at V_DS of about 0.9 V.
        The 75 mV gap is mostly DIBL, so the 25 mV method-disagreement rule fired on every short device.
      - medium
-     - Not built.
-       The plan applies the 25 mV rule to the two diode methods only.
-       Maximum gm, moved to the diode's mean V_DS by the device's measured DIBL, is compared with a per-class limit set from a measured run.
-     - Pending row uvt-kitcheck:findings:method_disagreement.
+     - Built in part.
+       The 25 mV rule compares the two diode methods only (src/findings.cpp), and each finding is a row of findings.csv with kit, class, geometry, corner, temperature and the difference.
+       On sky130 the two diode methods differ by at most 7.5 mV (run sky130-all-9f2d4e6a57-001), so the run has no finding.
+       The comparison of maximum gm, moved to the diode's mean V_DS by the device's own DIBL, against a per-class limit needs the DIBL trend and is not built yet.
+     - DiodeMethodDisagreement.JustPastTheLimitInEitherOrder, DiodeMethodDisagreement.JustUnderTheLimitInEitherOrder and MethodFindings.*.
+       Pending row uvt-kitcheck:findings:method_disagreement.
    * - R11
      - Level-1 and level-3 instances answer "no such parameter vth", and their von is signed.
      - medium
@@ -122,11 +127,9 @@ A part that is not built yet says so and names its row in signoff/pending.
        Dropping V_DS/2 moves ASAP7 nmos_rvt maximum gm less vth from about -75 mV to -25 mV, and p = n moves the sky130 5/0.15 two-current error from -66 mV to +57 mV.
        No [[spec]] row of a kit is therefore a reliable catch.
      - medium
-     - Built for three of the four faults.
-       swapped_gate_voltages, ratio_for_root and p_channel_sign have their patches in tests/faults/ and their [[fault]] entries in signoff/sky130.toml, and each builds golden_devices in build/fault and runs it.
-       The fault that drops V_DS/2 needs the maximum-gm method, which is not built yet.
-     - The [[fault]] entries swapped_gate_voltages, ratio_for_root and p_channel_sign.
-       Pending row uvt-kitcheck:fault:dropped_vds_half.
+     - Built.
+       swapped_gate_voltages, ratio_for_root, p_channel_sign and dropped_vds_half have their patches in tests/faults/ and their [[fault]] entries in signoff/sky130.toml, and each builds golden_devices in build/fault and runs it.
+     - The [[fault]] entries swapped_gate_voltages, ratio_for_root, p_channel_sign and dropped_vds_half.
 
 Second review
 -------------
@@ -163,11 +166,10 @@ It found the four cases below.
        A short ngspice run on this machine showed the carry-over.
        After ``option temp=100`` and an op, a second op with no temperature command also ran at 100 C.
      - Sweeps on the shared worker circuit, and the cache
-     - Handled in the sweep code.
-       Every analysis first sends the whole bias state, which is option temp, both sweep sources, and the drive resistor and bias current of every instance (state_commands in src/worker.cpp).
-       The cache, whose key must cover that whole state, is not built yet.
-     - WorkerState.EveryAnalysisSendsTheWholeState.
-       Pending row uvt-kitcheck:cache:sweep_results.
+     - Handled in the sweep code and the cache.
+       Every analysis first sends the whole bias state from its template in decks/, which is option temp, the supply, drain and force sources, and six lines for every instance (src/worker.cpp).
+       The cache key holds every one of those commands.
+     - WorkerState.EveryAnalysisSendsTheWholeState and CacheKey.OneDifferentCommandGivesDifferentKey.
    * - S4
      - Cards for ff would be fitted and checked only below the ff supply.
        sky130 ff runs at 1.95 V and SG13G2 lv at ff at 1.32 V, above the rated 1.8 V and 1.2 V.

@@ -1,4 +1,5 @@
 #include "findings.h"
+#include "csv.h"
 #include "error.h"
 
 #include <cmath>
@@ -13,44 +14,9 @@ namespace uvt {
 
 namespace {
 
-const char* columns[] = {
+const std::vector<std::string> columns = {
     "kit", "class", "width", "length", "corner", "role", "temperature", "finding", "detail", "value_mv", "limit_mv",
 };
-
-constexpr std::size_t column_count = sizeof(columns) / sizeof(columns[0]);
-
-std::string number(double value, int digits = 7)
-{
-    std::ostringstream out;
-    out << std::setprecision(digits) << value;
-    return out.str();
-}
-
-std::vector<std::string> split(const std::string& line)
-{
-    std::vector<std::string> fields;
-    std::string field;
-    for (char c : line) {
-        if (c == ',') {
-            fields.push_back(field);
-            field.clear();
-        } else {
-            field += c;
-        }
-    }
-    fields.push_back(field);
-    return fields;
-}
-
-double parse_number(const std::string& text, const fs::path& file, int line, const std::string& column)
-{
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end || !std::isfinite(value))
-        throw InputError(file.string() + ":" + std::to_string(line) + ": column " + column + " holds '" + text +
-                         "', not a number");
-    return value;
-}
 
 }
 
@@ -69,7 +35,7 @@ std::vector<Finding> method_findings(const std::vector<ResultRow>& rows)
     std::vector<Finding> findings;
     for (const auto& row : rows) {
         if (!row.ok)
-            throw InputError("class " + row.device_class + " W=" + number(row.width) + " L=" + number(row.length) +
+            throw InputError("class " + row.device_class + " W=" + csv_value(row.width) + " L=" + csv_value(row.length) +
                              " at " + row.corner + " " + row.role + " failed, so its findings cannot be judged: " +
                              row.reason);
         auto difference = diode_method_disagreement(reported_threshold(row, Method::two_current),
@@ -95,24 +61,14 @@ std::vector<Finding> method_findings(const std::vector<ResultRow>& rows)
 
 void write_findings(const fs::path& file, const std::vector<Finding>& findings)
 {
-    fs::path temporary = file;
-    temporary += ".partial";
-    {
-        std::ofstream out(temporary);
-        if (!out)
-            throw InputError("cannot write " + temporary.string());
-        for (std::size_t k = 0; k < column_count; ++k)
-            out << (k ? "," : "") << columns[k];
-        out << '\n';
+    write_whole_file(file, [&](std::ostream& out) {
+        out << csv_header(columns);
         for (const auto& f : findings) {
-            out << f.kit << ',' << f.device_class << ',' << number(f.width) << ',' << number(f.length) << ','
-                << f.corner << ',' << f.role << ',' << number(f.temperature) << ',' << f.finding << ',' << f.detail
-                << ',' << number(f.value_mv, 5) << ',' << number(f.limit_mv) << '\n';
+            out << f.kit << ',' << f.device_class << ',' << csv_value(f.width) << ',' << csv_value(f.length) << ','
+                << f.corner << ',' << f.role << ',' << csv_value(f.temperature) << ',' << f.finding << ','
+                << quote_csv(f.detail) << ',' << csv_value(f.value_mv, 5) << ',' << csv_value(f.limit_mv) << '\n';
         }
-        if (!out)
-            throw InputError("cannot write " + temporary.string());
-    }
-    fs::rename(temporary, file);
+    });
 }
 
 std::vector<Finding> read_findings(const fs::path& file)
@@ -120,28 +76,18 @@ std::vector<Finding> read_findings(const fs::path& file)
     std::ifstream in(file);
     if (!in)
         throw InputError("cannot read the findings file " + file.string());
-    std::string line;
-    if (!std::getline(in, line))
-        throw InputError(file.string() + ": the findings file is empty");
-    std::vector<std::string> header = split(line);
-    if (header.size() != column_count)
-        throw InputError(file.string() + ":1: the header has " + std::to_string(header.size()) + " columns, not " +
-                         std::to_string(column_count));
-    for (std::size_t k = 0; k < column_count; ++k) {
-        if (header[k] != columns[k])
-            throw InputError(file.string() + ":1: column " + std::to_string(k + 1) + " is '" + header[k] +
-                             "', not '" + columns[k] + "'");
-    }
+    read_csv_header(in, file, columns, "findings");
 
+    std::string line;
     std::vector<Finding> findings;
     int number_line = 1;
     while (std::getline(in, line)) {
         ++number_line;
-        auto f = split(line);
-        if (f.size() != column_count)
+        auto f = split_csv(line);
+        if (f.size() != columns.size())
             throw InputError(file.string() + ":" + std::to_string(number_line) + ": " + std::to_string(f.size()) +
-                             " fields, not " + std::to_string(column_count));
-        auto value = [&](std::size_t k) { return parse_number(f[k], file, number_line, columns[k]); };
+                             " fields, not " + std::to_string(columns.size()));
+        auto value = [&](std::size_t k) { return csv_number(f[k], file, number_line, columns[k]); };
         Finding finding;
         finding.kit = f[0];
         finding.device_class = f[1];

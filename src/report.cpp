@@ -107,6 +107,36 @@ std::string heading(const std::string& text, char underline)
     return text + "\n" + std::string(text.size(), underline) + "\n\n";
 }
 
+// the rows of one class and corner at the Liberty temperature and at 25 C
+std::pair<std::vector<const ResultRow*>, std::vector<const ResultRow*>>
+rows_by_role(const std::vector<ResultRow>& rows, const std::string& device, const std::string& corner)
+{
+    std::vector<const ResultRow*> liberty, room;
+    for (const auto& row : rows) {
+        if (row.device_class != device || row.corner != corner)
+            continue;
+        (row.role == "liberty" ? liberty : room).push_back(&row);
+    }
+    return {liberty, room};
+}
+
+// worst error and its W/L at the Liberty temperature and at 25 C
+void add_worst_cells(std::vector<std::string>& line, const std::vector<ResultRow>& rows, const std::string& device,
+                     const std::string& corner, Method method)
+{
+    for (const char* role : {"liberty", "25C"}) {
+        auto worst = worst_error(rows, device, corner, role, method);
+        if (!worst) {
+            line.push_back("not run");
+            line.push_back("");
+            continue;
+        }
+        const auto& row = rows[worst->row];
+        line.push_back(fixed(worst->error_mv, 2));
+        line.push_back(plain(row.width) + "/" + plain(row.length));
+    }
+}
+
 const ResultRow* same_device(const std::vector<const ResultRow*>& candidates, const ResultRow& row)
 {
     for (const ResultRow* candidate : candidates) {
@@ -138,17 +168,7 @@ void two_current_report(const fs::path& run, std::ostream& out)
     for (const auto& device : classes) {
         for (const auto& corner : corners) {
             std::vector<std::string> line = {device, corner};
-            for (const char* role : {"liberty", "25C"}) {
-                auto worst = worst_error(rows, device, corner, role);
-                if (!worst) {
-                    line.push_back("not run");
-                    line.push_back("");
-                    continue;
-                }
-                const auto& row = rows[worst->row];
-                line.push_back(fixed(worst->error_mv, 2));
-                line.push_back(plain(row.width) + "/" + plain(row.length));
-            }
+            add_worst_cells(line, rows, device, corner, Method::two_current);
             summary.push_back(line);
         }
     }
@@ -156,12 +176,7 @@ void two_current_report(const fs::path& run, std::ostream& out)
 
     for (const auto& device : classes) {
         for (const auto& corner : corners) {
-            std::vector<const ResultRow*> liberty, room;
-            for (const auto& row : rows) {
-                if (row.device_class != device || row.corner != corner)
-                    continue;
-                (row.role == "liberty" ? liberty : room).push_back(&row);
-            }
+            auto [liberty, room] = rows_by_role(rows, device, corner);
             if (liberty.empty())
                 continue;
             double temperature = liberty[0]->temperature;
@@ -224,17 +239,7 @@ void methods_report(const fs::path& run, std::ostream& out)
         for (const auto& corner : corners) {
             for (Method method : methods) {
                 std::vector<std::string> line = {device, corner, method_title(method)};
-                for (const char* role : {"liberty", "25C"}) {
-                    auto worst = worst_error(rows, device, corner, role, method);
-                    if (!worst) {
-                        line.push_back("not run");
-                        line.push_back("");
-                        continue;
-                    }
-                    const auto& row = rows[worst->row];
-                    line.push_back(fixed(worst->error_mv, 2));
-                    line.push_back(plain(row.width) + "/" + plain(row.length));
-                }
+                add_worst_cells(line, rows, device, corner, method);
                 summary.push_back(line);
             }
         }
@@ -257,12 +262,7 @@ void methods_report(const fs::path& run, std::ostream& out)
 
     for (const auto& device : classes) {
         for (const auto& corner : corners) {
-            std::vector<const ResultRow*> liberty, room;
-            for (const auto& row : rows) {
-                if (row.device_class != device || row.corner != corner)
-                    continue;
-                (row.role == "liberty" ? liberty : room).push_back(&row);
-            }
+            auto [liberty, room] = rows_by_role(rows, device, corner);
             if (liberty.empty())
                 continue;
             double temperature = liberty[0]->temperature;

@@ -1,4 +1,5 @@
 #include "results.h"
+#include "csv.h"
 #include "error.h"
 
 #include <cmath>
@@ -13,7 +14,7 @@ namespace uvt {
 
 namespace {
 
-const char* columns[] = {
+const std::vector<std::string> columns = {
     "kit", "class", "polarity", "width", "length", "sets", "corner", "role", "temperature", "status",
     "n", "id1", "id2", "vgs2_target", "vgs1", "vgs2", "landing_mv", "vth1", "vth2", "vex1", "vex2", "vt",
     "vth_mean", "error_mv",
@@ -23,67 +24,8 @@ const char* columns[] = {
     "reason",
 };
 
-constexpr std::size_t column_count = sizeof(columns) / sizeof(columns[0]);
+const std::size_t column_count = columns.size();
 constexpr std::size_t first_measured = 10;
-
-std::string number(double value, int digits = 7)
-{
-    std::ostringstream out;
-    out << std::setprecision(digits) << value;
-    return out.str();
-}
-
-std::vector<std::string> split(const std::string& line)
-{
-    std::vector<std::string> fields;
-    std::string field;
-    bool quoted = false;
-    for (std::size_t k = 0; k < line.size(); ++k) {
-        char c = line[k];
-        if (quoted) {
-            if (c == '"' && k + 1 < line.size() && line[k + 1] == '"') {
-                field += '"';
-                ++k;
-            } else if (c == '"') {
-                quoted = false;
-            } else {
-                field += c;
-            }
-        } else if (c == '"') {
-            quoted = true;
-        } else if (c == ',') {
-            fields.push_back(field);
-            field.clear();
-        } else {
-            field += c;
-        }
-    }
-    fields.push_back(field);
-    return fields;
-}
-
-std::string quote(const std::string& text)
-{
-    if (text.find_first_of(",\"\n") == std::string::npos)
-        return text;
-    std::string result = "\"";
-    for (char c : text) {
-        if (c == '"')
-            result += '"';
-        result += c == '\n' ? ' ' : c;
-    }
-    return result + "\"";
-}
-
-double parse_number(const std::string& text, const fs::path& file, int line, const std::string& column)
-{
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end || !std::isfinite(value))
-        throw InputError(file.string() + ":" + std::to_string(line) + ": column " + column + " holds '" + text +
-                         "', not a number");
-    return value;
-}
 
 }
 
@@ -156,48 +98,38 @@ double signed_error_mv(const ResultRow& row, Method method)
 
 void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
 {
-    fs::path temporary = file;
-    temporary += ".partial";
-    {
-        std::ofstream out(temporary);
-        if (!out)
-            throw InputError("cannot write " + temporary.string());
-        for (std::size_t k = 0; k < column_count; ++k)
-            out << (k ? "," : "") << columns[k];
-        out << '\n';
+    write_whole_file(file, [&](std::ostream& out) {
+        out << csv_header(columns);
         for (const auto& row : rows) {
             double sign = polarity_sign(row);
             const auto& t = row.two_current;
             const auto& r = row.regression;
             const auto& g = row.maximum_gm;
-            out << row.kit << ',' << row.device_class << ',' << row.polarity << ',' << number(row.width) << ','
-                << number(row.length) << ',' << quote(row.sets) << ',' << row.corner << ',' << row.role << ','
-                << number(row.temperature) << ',' << (row.ok ? "ok" : "failed") << ',';
+            out << row.kit << ',' << row.device_class << ',' << row.polarity << ',' << csv_value(row.width) << ','
+                << csv_value(row.length) << ',' << quote_csv(row.sets) << ',' << row.corner << ',' << row.role << ','
+                << csv_value(row.temperature) << ',' << (row.ok ? "ok" : "failed") << ',';
             if (row.ok) {
-                out << number(t.ratio) << ',' << number(t.low_current) << ',' << number(t.high_current) << ','
-                    << number(sign * t.target_gate_voltage) << ',' << number(sign * t.low_gate_voltage) << ','
-                    << number(sign * t.high_gate_voltage) << ',' << number(t.landing * 1e3, 4) << ','
-                    << number(sign * t.low_vth) << ',' << number(sign * t.high_vth) << ',' << number(t.low_excess)
-                    << ',' << number(t.high_excess) << ',' << number(reported_threshold(row)) << ','
-                    << number(reported_mean_vth(row)) << ',' << number(signed_error_mv(row), 5) << ',';
-                out << r.points << ',' << number(sign * r.low_gate_voltage) << ','
-                    << number(sign * r.high_gate_voltage) << ',' << number(r.slope) << ','
-                    << number(sign * r.threshold) << ',' << number(sign * r.low_vth) << ','
-                    << number(sign * r.high_vth) << ',' << number(sign * r.mean_vth) << ','
-                    << number(signed_error_mv(row, Method::linear_regression), 5) << ',';
-                out << number(sign * g.drain_voltage) << ',' << number(sign * g.gate_voltage) << ','
-                    << number(g.transconductance) << ',' << number(g.current) << ',' << number(sign * g.intercept)
-                    << ',' << number(sign * g.threshold) << ',' << number(sign * g.vth) << ','
-                    << number(signed_error_mv(row, Method::maximum_gm), 5) << ',';
+                out << csv_value(t.ratio) << ',' << csv_value(t.low_current) << ',' << csv_value(t.high_current) << ','
+                    << csv_value(sign * t.target_gate_voltage) << ',' << csv_value(sign * t.low_gate_voltage) << ','
+                    << csv_value(sign * t.high_gate_voltage) << ',' << csv_value(t.landing * 1e3, 4) << ','
+                    << csv_value(sign * t.low_vth) << ',' << csv_value(sign * t.high_vth) << ',' << csv_value(t.low_excess)
+                    << ',' << csv_value(t.high_excess) << ',' << csv_value(reported_threshold(row)) << ','
+                    << csv_value(reported_mean_vth(row)) << ',' << csv_value(signed_error_mv(row), 5) << ',';
+                out << r.points << ',' << csv_value(sign * r.low_gate_voltage) << ','
+                    << csv_value(sign * r.high_gate_voltage) << ',' << csv_value(r.slope) << ','
+                    << csv_value(sign * r.threshold) << ',' << csv_value(sign * r.low_vth) << ','
+                    << csv_value(sign * r.high_vth) << ',' << csv_value(sign * r.mean_vth) << ','
+                    << csv_value(signed_error_mv(row, Method::linear_regression), 5) << ',';
+                out << csv_value(sign * g.drain_voltage) << ',' << csv_value(sign * g.gate_voltage) << ','
+                    << csv_value(g.transconductance) << ',' << csv_value(g.current) << ',' << csv_value(sign * g.intercept)
+                    << ',' << csv_value(sign * g.threshold) << ',' << csv_value(sign * g.vth) << ','
+                    << csv_value(signed_error_mv(row, Method::maximum_gm), 5) << ',';
             } else {
                 out << std::string(column_count - first_measured - 1, ',');
             }
-            out << quote(row.reason) << '\n';
+            out << quote_csv(row.reason) << '\n';
         }
-        if (!out)
-            throw InputError("cannot write " + temporary.string());
-    }
-    fs::rename(temporary, file);
+    });
 }
 
 std::vector<ResultRow> read_results(const fs::path& file)
@@ -205,29 +137,19 @@ std::vector<ResultRow> read_results(const fs::path& file)
     std::ifstream in(file);
     if (!in)
         throw InputError("cannot read the results file " + file.string());
-    std::string line;
-    if (!std::getline(in, line))
-        throw InputError(file.string() + ": the results file is empty");
-    std::vector<std::string> header = split(line);
-    if (header.size() != column_count)
-        throw InputError(file.string() + ":1: the header has " + std::to_string(header.size()) +
-                         " columns, not " + std::to_string(column_count));
-    for (std::size_t k = 0; k < column_count; ++k) {
-        if (header[k] != columns[k])
-            throw InputError(file.string() + ":1: column " + std::to_string(k + 1) + " is '" + header[k] +
-                             "', not '" + columns[k] + "'");
-    }
+    read_csv_header(in, file, columns, "results");
 
+    std::string line;
     std::vector<ResultRow> rows;
     int number_line = 1;
     while (std::getline(in, line)) {
         ++number_line;
-        std::vector<std::string> f = split(line);
+        std::vector<std::string> f = split_csv(line);
         if (f.size() != column_count)
             throw InputError(file.string() + ":" + std::to_string(number_line) + ": " + std::to_string(f.size()) +
                              " fields, not " + std::to_string(column_count));
         std::size_t next = first_measured;
-        auto value = [&](std::size_t k) { return parse_number(f[k], file, number_line, columns[k]); };
+        auto value = [&](std::size_t k) { return csv_number(f[k], file, number_line, columns[k]); };
         auto take = [&]() { return value(next++); };
         ResultRow row;
         row.kit = f[0];
@@ -328,7 +250,7 @@ std::optional<Worst> worst_error(const std::vector<ResultRow>& rows, const std::
             (!role.empty() && row.role != role))
             continue;
         if (!row.ok)
-            throw InputError("class " + device_class + " W=" + number(row.width) + " L=" + number(row.length) +
+            throw InputError("class " + device_class + " W=" + csv_value(row.width) + " L=" + csv_value(row.length) +
                              " at " + row.corner + " " + row.role + " failed: " + row.reason);
         matching.push_back(k);
         errors.push_back(signed_error_mv(row, method));
