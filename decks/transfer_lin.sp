@@ -1,4 +1,4 @@
-* transfer_lin: gate swept from 0 to {end} V in {step} V steps, drain at {drain_voltage} V, source and bulk at 0
+* transfer_lin: gate swept from 0 to {end} V in {step} V steps, drain {drain_voltage} V from the source, which sits at 0 for n-channel and at the supply for p-channel
 option temp={temperature}
 alter vsupply dc = {supply}
 alter vdrain dc = {drain_voltage}

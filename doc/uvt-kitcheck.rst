@@ -3,7 +3,8 @@ uvt-kitcheck
 
 uvt-kitcheck measures the threshold voltage of MOS devices on the open process kits through libngspice.
 It measures every kit the same way and states the error of each value against the vth that ngspice reports for the same device.
-This release builds the engine and the two-current method on the three sky130 device classes nfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt at the corners tt, ff and ss.
+This release builds the engine, three extraction methods (two-current, linear regression and maximum gm), the result cache and the finding that the two diode methods disagree.
+It covers the three sky130 device classes nfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt at the corners tt, ff and ss.
 
 Design
 ------
@@ -16,17 +17,25 @@ Each worker owns one folder and the one libngspice instance of its process.
 The worker copies the kit's spiceinit file into its folder as ``.spiceinit``, changes into the folder, sets HOME to the folder and sets the kit's environment variables.
 Only then does it initialise libngspice, because libngspice reads ``.spiceinit`` only during initialisation, from the working folder or else from HOME.
 This keeps the kit's settings in force and a developer's own ``.spiceinit`` out.
-The worker requires ngspice 45, runs it with one thread and loads the kit models once.
+The worker requires ngspice 45 and runs it with one thread.
+It loads the kit models at most once, at the first analysis that the result cache cannot serve.
 
 Kit circuit
 ~~~~~~~~~~~
 
-The worker writes one circuit, ``diode_circuit.sp``, that holds every device of the kit as its own instance, that is every geometry of every class.
+The worker writes one circuit, ``kit_circuit.sp``, that holds every device of the kit as its own instance, that is every geometry of every class.
 One model load serves all devices, and each analysis drives all instances together.
 Geometry is never changed with alter, because ngspice chooses the model bin when it creates an instance.
 
-Each instance sits in the diode fixture of ``decks/diode_nmos.sp`` or ``decks/diode_pmos.sp``, with its gate tied to its drain through a sense source.
-The drive resistor switches the fixture between a swept voltage drive and a current source.
+The circuit sets ``.option reltol=1e-7``, because at ngspice's default of 1e-3 a point of a dc sweep may stop up to 0.1% short in I_D and move the linear-regression V_T.
+
+Each instance sits in the fixture of ``decks/fixture_nmos.sp`` or ``decks/fixture_pmos.sp``.
+Three switch resistors set its connection.
+The drive switch connects the gate to a drive voltage, the tie switch ties the gate to the drain, and the drain switch puts the drain at the drain bias.
+A switch is closed at 1 mΩ and open at 1 TΩ.
+With the tie switch closed and the drain switch open the device is diode-connected, and with the tie switch open and the drain switch closed its drain sits at the drain bias.
+With the drive switch closed the gate follows the drive voltage, and with it open the bias current sets the gate.
+The fixture is written diode-connected and voltage-driven, and every analysis sets all three switches.
 The instances are numbered K from 1 in the order of the classes in the kit file and, within a class, in the order of the length set, the width set and the cell geometries.
 
 .. list-table:: Elements of the kit circuit
@@ -38,28 +47,44 @@ The instances are numbered K from 1 in the order of the classes in the kit file 
      - Role
    * - Vforce
      - force to ground
-     - The drive voltage, swept by the transfer sweep and 0 V otherwise.
+     - The voltage that the dc sweeps step, 0 V otherwise.
    * - Vsupply
      - supply to ground
      - Source and bulk of the p-channel devices, at the highest sweep end of the kit's classes at the corner.
-   * - Eforcep
-     - forcep to ground
-     - Supply voltage less force voltage, so that the source-gate voltage of a p-channel device equals the force voltage.
+   * - Vdrain
+     - drainbias to ground
+     - The drain bias of the n-channel fixtures.
+   * - Edrainp
+     - drainbiasp to ground
+     - The supply voltage less the drain bias, the drain bias of the p-channel fixtures.
+   * - VoffsetK
+     - offsetK to ground (n) or supply to offsetK (p)
+     - The offset of the drive voltage.
+   * - EdriveK
+     - between driveK and offsetK
+     - Sets driveK to the offset plus the gain times the force voltage (n), or to the supply voltage less that sum (p).
    * - RdriveK
-     - force (n) or forcep (p) to gateK
-     - The drive resistor, 1 mΩ for the voltage drive and 1 TΩ for the current source.
-   * - VsenseK
-     - between gateK and drainK, at 0 V
-     - Its branch current is I_D, positive for both polarities.
+     - driveK to gateK
+     - The drive switch.
    * - IbiasK
      - into gateK (n) or out of gateK (p)
-     - The bias current of the operating points, 0 A during the transfer sweep.
+     - The bias current of the operating points.
+   * - RtieK
+     - gateK to tieK
+     - The tie switch.
+   * - RdrainK
+     - drainbias (n) or drainbiasp (p) to tieK
+     - The drain switch.
+   * - VsenseK
+     - tieK to drainK (n) or drainK to tieK (p), at 0 V
+     - Its branch current is I_D, positive for both polarities.
    * - dutK
      - the class's instance line
      - Drain at drainK and gate at gateK, source and bulk at ground (n) or at supply (p).
 
 The templates are plain ngspice text with placeholders in braces.
 Every placeholder of a template must be given and every field given must be used, or the worker stops with an error that names the template.
+A placeholder in a comment line counts as used.
 
 .. list-table:: Deck templates
    :header-rows: 1
@@ -67,43 +92,116 @@ Every placeholder of a template must be given and every field given must be used
 
    * - Template
      - Placeholders
-   * - ``decks/diode_circuit.sp``
+   * - ``decks/kit_circuit.sp``
      - ``{kit}``, ``{corner}``, ``{models}``, ``{supply}``, ``{instances}``, ``{saves}``
-   * - ``decks/diode_nmos.sp``, ``decks/diode_pmos.sp``
-     - ``{label}``, ``{index}``, ``{drive}``, ``{device}``
+   * - ``decks/fixture_nmos.sp``, ``decks/fixture_pmos.sp``
+     - ``{label}``, ``{index}``, ``{closed}``, ``{open}``, ``{device}``
+   * - ``decks/instance_bias.sp``
+     - ``{index}``, ``{drive}``, ``{tie}``, ``{drain}``, ``{current}``, ``{offset}``, ``{gain}``
+   * - ``decks/diode_transfer.sp``, ``decks/transfer_lin.sp``
+     - ``{temperature}``, ``{supply}``, ``{drain_voltage}``, ``{instances}``, ``{end}``, ``{step}``
+   * - ``decks/diode.sp``
+     - ``{temperature}``, ``{supply}``, ``{drain_voltage}``, ``{instances}``
+   * - ``decks/diode_sweep.sp``
+     - ``{temperature}``, ``{supply}``, ``{drain_voltage}``, ``{instances}``, ``{points}``, ``{last}``
 
 Analyses
 ~~~~~~~~
 
-Each temperature of a corner runs three analyses on the kit circuit.
+Each analysis is filled from one of the four analysis templates diode_transfer, diode, diode_sweep and transfer_lin.
+A template sends the whole bias state before its analysis, so that nothing that an earlier analysis left on the shared circuit carries over.
+The state is ``option temp=T``, ``alter vsupply dc = S``, ``alter vdrain dc = D`` and ``alter vforce dc = 0``, followed by the six lines of ``decks/instance_bias.sp`` for every instance.
+Those lines alter the resistance of RdriveK, RtieK and RdrainK, the dc value of IbiasK and VoffsetK, and the gain of EdriveK.
+The last command line of the template is the analysis line.
+Blank lines and comment lines, whose first character other than a blank is ``*``, are not sent.
 
-.. list-table:: Analyses at one temperature
+S is the highest sweep end of the kit's classes at the corner.
+D is the drain voltage of transfer_lin, 100 mV, and the same value is sent in every analysis.
+
+Each temperature of a corner runs five analyses in the order of the tables below.
+
+.. list-table:: Fixture settings of each analysis
    :header-rows: 1
-   :widths: 20 16 16 48
+   :widths: 20 12 12 12 12 12 20
 
    * - Analysis
-     - Drive resistor
+     - Drive
+     - Tie
+     - Drain
      - Bias current
+     - Offset
+     - Gain
+   * - diode_transfer
+     - closed
+     - closed
+     - open
+     - 0
+     - 0
+     - 1
+   * - diode at I_D
+     - open
+     - closed
+     - open
+     - I_D
+     - 0
+     - 1
+   * - diode at n I_D
+     - open
+     - closed
+     - open
+     - n I_D
+     - 0
+     - 1
+   * - diode_sweep
+     - closed
+     - closed
+     - open
+     - 0
+     - V_GS1
+     - (V_GS2 - V_GS1)/19
+   * - transfer_lin
+     - closed
+     - open
+     - closed
+     - 0
+     - 0
+     - 1
+
+.. list-table:: Sweeps of the analyses
+   :header-rows: 1
+   :widths: 16 30 54
+
+   * - Analysis
+     - Analysis line
      - Gives
    * - diode_transfer
-     - 1 mΩ
-     - 0
-     - A dc sweep of Vforce from 0 V in 5 mV steps to the highest sweep end, with I_D, V_GS and vth of every instance at every point.
-   * - op at I_D
-     - 1 TΩ
-     - I_D
+     - ``dc vforce 0 S 0.005``
+     - V_GS of the diode-connected device from 0 V in 5 mV steps to S, with I_D, V_GS and vth of every instance at every point. The two-current method chooses its bias currents from it.
+   * - diode at I_D
+     - ``op``
      - V_GS1 and vth1 of every instance.
-   * - op at n I_D
-     - 1 TΩ
-     - n I_D
+   * - diode at n I_D
+     - ``op``
      - V_GS2 and vth2 of every instance.
+   * - diode_sweep
+     - ``dc vforce 0 19 1``
+     - V_GS of each diode-connected device in 20 points from its own V_GS1 to its own V_GS2, with I_D, V_GS and vth at every point. The linear regression fits them.
+   * - transfer_lin
+     - ``dc vforce 0 S 0.005``
+     - V_GS over the points of diode_transfer with the drain at the drain bias D, with I_D, V_GS and vth at every point. The maximum-gm method reads them.
 
 The sweep end of a class is the larger of the class's rated supply and the corner's Liberty supply (nom_voltage), so that the top of the corner's operating range is covered.
-The sweep of the shared circuit runs to the highest sweep end of the kit's classes, and the curve of each device is cut at the sweep end of its own class.
+The diode_transfer and transfer_lin sweeps of the shared circuit run to the highest sweep end of the kit's classes, and the curve of each device is cut at the sweep end of its own class.
 
-Before each analysis the worker sends the whole bias state, so that nothing that an earlier analysis left on the shared circuit carries over.
-The state is ``option temp=T``, ``alter vforce dc = 0``, ``alter vsupply dc = S`` and, for every instance, ``alter rdriveK resistance = R`` and ``alter ibiasK dc = I``.
-A device that has already failed is sent a bias current of 0 A.
+A device keeps the reason of its first failure and is not extracted by the later methods.
+A device whose diode_transfer failed is sent a bias current of 0 A at both operating points.
+A device that failed at any earlier stage is sent an offset and a gain of 0 in the diode_sweep, so that its gate stays at its source.
+
+The extraction works on magnitudes.
+V_GS of a p-channel device is read as the supply voltage less the gate voltage.
+vth is converted with the class's vth_sign and is negated for a p-channel device whose kit reports it signed.
+A vth whose magnitude is not positive at any point that a method reads fails the device.
+The sign of a p-channel value is applied once, when the results are written.
 
 Two-current extraction
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -126,18 +224,96 @@ The reference V_THav is the mean of vth at the two operating points, as the refe
 The error of a device is V_T - V_THav.
 The excess voltages V_ex1 = V_GS1 - vth1 and V_ex2 = V_GS2 - vth2 of the two operating points are recorded beside it.
 
-The extraction works on magnitudes.
-V_GS of a p-channel device is read as the supply voltage less the gate voltage.
-vth is converted with the class's vth_sign and is negated for a p-channel device whose kit reports it signed.
-A vth whose magnitude is not positive fails the device.
-The sign of a p-channel value is applied once, when the results are written.
+Linear regression
+~~~~~~~~~~~~~~~~~
+
+The method is the linear regression of An Accurate and Matching-Free Threshold Voltage Extraction Scheme for MOS Transistors, as that document defines it in Model Error Consideration and Table 2.
+It fits sqrt(I_D) against V_GS by least squares over the points of the diode_sweep, which run from V_GS1 to V_GS2 of the two-current method.
+V_T is the V_GS intercept of the fitted line.
+The reference is the mean of vth at the point of the lowest V_GS and the point of the highest V_GS, and the error is V_T less the reference.
+A point whose I_D is not positive, and a fit whose slope is not positive, fail the device.
+
+Maximum gm
+~~~~~~~~~~
+
+The method is the linear extrapolation of The parameters mismatch model of threshold voltage for the narrow and short channel MOSFET, Threshold Voltage Measurements.
+It reads the transfer_lin curve, in which V_DS is the drain bias D.
+gm is taken at every interior point of the curve by the three-point derivative for unequal steps.
+The largest gm is refined to the vertex of the parabola through gm at that point and its two neighbours, and the vertex is kept between the two neighbours.
+gm at the vertex is the value of that parabola there, and I_D at the vertex is the value of the parabola through I_D at the same three points.
+The tangent through that point meets the V_GS axis at the intercept, and V_TH is the intercept less V_DS/2.
+The reference is vth interpolated linearly at the V_GS of the vertex, and the error is V_TH less the reference.
+A largest gm at the first or the last interior point fails the device, because the curve then holds no maximum.
+So does a largest gm that is not positive.
 
 Temperatures
 ~~~~~~~~~~~~
 
-Every corner is extracted at its Liberty temperature (nom_temperature) and again at 25 C, each with its own transfer sweep and its own choice of I_D.
+Every corner is extracted at its Liberty temperature (nom_temperature) and again at 25 C, each with its own five analyses and its own choice of I_D.
 The values at 25 C separate the process split from the temperature shift.
 At a corner whose Liberty temperature is 25 C the extraction runs once, and its rows are written under both roles.
+
+Findings
+~~~~~~~~
+
+A finding marks a device whose values disagree by more than the design allows.
+This release builds one finding, method_disagreement.
+The two diode methods work on the same device between the same V_GS1 and V_GS2, so their V_T may differ by no more than 25 mV.
+A device whose two-current V_T and linear-regression V_T differ by more than that gets a finding.
+Its value is the two-current V_T less the linear-regression V_T, signed as the results report them, so the value of a p-channel device is negative when its two-current V_T is the larger in magnitude.
+Findings are judged only over a run in which no row failed.
+The comparison of maximum gm, moved to the diode's mean V_DS by the device's own DIBL, is not built and stands in ``signoff/pending``.
+
+Result cache
+~~~~~~~~~~~~
+
+A worker with a cache folder keeps the vectors of every analysis that it runs and serves an analysis from the folder when it holds the same analysis.
+Each result is stored under a key, the SHA-256 of the pieces below in order.
+Each piece is hashed after its length, so that two lists of pieces cannot run together into the same bytes.
+
+.. list-table:: Pieces of a cache key
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Key
+     - Pieces
+   * - context
+     - The cache format number, the ngspice version that libngspice reports, the text of the kit circuit and the worker's ``.spiceinit``. Then, for each model folder of the kit, the number of files under it at any depth and, in the order of their paths, each file's path relative to the folder and its SHA-256.
+   * - result
+     - The context, the number of state commands and each command in the order sent, the analysis line, the expected number of points, and the number of vectors read and each vector's name.
+
+A change to the kit circuit, the spiceinit file, any model file or the ngspice version therefore changes every key, and a change to the bias state changes the key of its analysis.
+Only files under the model folders enter the key, so the key does not follow a model file that the corner's models text reaches outside them.
+The format number is raised when the layout of an entry changes, so that older entries are no longer found.
+
+An entry is the file ``KEY.entry`` in the cache folder.
+It begins with a text header of four lines and ends with a binary payload.
+
+.. list-table:: Layout of a cache entry
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Part
+     - Holds
+   * - ``uvt-kitcheck cache entry``
+     - The title line.
+   * - ``format F``
+     - The cache format number.
+   * - ``key KEY``
+     - The key, 64 lower-case hex digits, the same as in the file name.
+   * - ``payload HASH SIZE``
+     - The SHA-256 of the payload and its size in bytes.
+   * - payload
+     - For each vector in the order of the names, the name on a line, the number of values on a line, and the values as 8-byte little-endian IEEE doubles.
+
+A worker writes an entry to ``KEY.entry.tmp.PID.COUNTER`` in the cache folder and renames it into place, so that workers that share a folder and store the same key leave one whole entry.
+A failed analysis is never stored.
+An analysis that ngspice completed is stored even when a device then fails its extraction.
+
+The worker initialises libngspice before it reads the cache, because the ngspice version is part of the key.
+It loads the kit circuit only at the first analysis that the cache cannot serve, so a run that the cache serves whole loads no models.
+
+A run uses the cache folder beside the executable unless its options move or drop it, and in a normal build that folder is ``build/cache``.
 
 Normal operation
 ----------------
@@ -161,18 +337,24 @@ Commands
        ``--jobs N``, the most workers at once, by default the number of cores.
        ``--out DIR``, the run folder, by default ``runs/KIT-CORNER-COMMIT-NNN``.
        ``--ratio N``, the current ratio n from 1.5 to 100, by default 4.
-     - Extracts every device of the kit at the corners, one worker process per kit and corner, merges the results and prints the run folder's path on standard output. With ``--kit all`` it runs every kit of the kits folder.
+       ``--cache DIR``, the cache folder, by default ``cache`` beside the executable.
+       ``--no-cache``, no cache, so that every analysis runs and nothing is stored. It cannot be given with ``--cache``.
+     - Extracts every device of the kit at the corners, one worker process per kit and corner, merges the results, judges the findings and prints the run folder's path on standard output. With ``--kit all`` it runs every kit of the kits folder.
    * - ``uvt-kitcheck report``
      - ``--run DIR``, required.
+       ``--report R``, ``two_current`` or ``methods``, by default ``two_current``.
        ``--out FILE``, by default standard output.
-     - Writes the reStructuredText report of a run, with the worst error of each class and corner and a table of every device.
+     - Writes a reStructuredText report of a run. ``two_current`` gives the worst two-current error of each class and corner and a table of every device. ``methods`` gives the worst error of each method, the method-disagreement findings from ``findings.csv`` and, for each class and corner, a table of every device by the three methods.
    * - ``uvt-kitcheck bench threshold``
      - ``--kit KIT``, by default sky130.
        ``--ratio N``, as for run.
      - Extracts the devices of one corner as a signoff bench and prints its figures.
+   * - ``uvt-kitcheck cache check``
+     - ``--cache DIR``, by default ``cache`` beside the executable.
+     - Reads every entry of the cache folder and prints the folder and the number of entries. It fails on the first damaged entry.
    * - ``uvt-kitcheck worker``
-     - ``--kit``, ``--corner``, ``--folder``, ``--ratio``
-     - Internal. Started by run for one corner, and not listed in the help.
+     - ``--kit``, ``--corner``, ``--folder``, ``--ratio``, ``--cache``
+     - Internal. Started by run for one corner, and not listed in the help. Without ``--cache`` it uses no cache.
 
 A kit is named by the stem of its file in ``kits/`` of the source tree, or given as the path of a kit file ending in ``.toml``.
 
@@ -210,19 +392,22 @@ A folder given with ``--out`` that already holds a ``results.csv`` is refused.
      - Holds
    * - ``run.txt``
      - run
-     - The lines ``command:``, ``commit:``, one ``kit file:`` for each kit, ``jobs:`` and ``ratio n:``.
+     - The lines ``command:``, ``commit:``, one ``kit file:`` for each kit, ``jobs:``, ``ratio n:`` and ``cache:``. The cache line gives the absolute path of the cache folder, or ``none`` with ``--no-cache``.
    * - ``results.csv``
      - run
      - The rows of every worker, merged in the order of the jobs.
+   * - ``findings.csv``
+     - run
+     - The findings of the run. It is written only when the run has rows and none of them failed.
    * - ``KIT_CORNER/``
      - worker
      - One folder for each kit and corner, for example ``sky130_tt``.
    * - ``KIT_CORNER/.spiceinit``
      - worker
      - The copy of the kit's spiceinit file.
-   * - ``KIT_CORNER/diode_circuit.sp``
+   * - ``KIT_CORNER/kit_circuit.sp``
      - worker
-     - The kit circuit as ngspice loaded it.
+     - The kit circuit as the worker gives it to ngspice.
    * - ``KIT_CORNER/ngspice.log``
      - worker
      - Every line that ngspice printed, and every command sent to it after ``>``.
@@ -235,6 +420,8 @@ Progress
 
 Progress goes to standard error, one line for each stage and worker.
 The worker's lines give the seconds since the worker started.
+P is the number of points of the diode_transfer sweep.
+An analysis line ends in ``, from the cache`` when the cache serves the analysis.
 
 .. list-table:: Progress lines
    :header-rows: 1
@@ -246,20 +433,30 @@ The worker's lines give the seconds since the worker started.
      - When the run starts.
    * - ``KIT/CORNER: worker PID started``
      - When a worker is started.
+   * - ``KIT/CORNER: T s  cache FOLDER``
+     - When the worker uses a cache, before its first analysis.
    * - ``KIT/CORNER: T s  load N instances of C classes, VERSION``
-     - Before the models are loaded.
+     - Before the models are loaded, at the first analysis that the cache cannot serve.
    * - ``KIT/CORNER: T s  loaded``
      - After the models are loaded.
    * - ``KIT/CORNER: T s  diode_transfer at TEMP C, P points``
-     - Before each transfer sweep.
-   * - ``KIT/CORNER: T s  diode at I_D and n I_D at TEMP C``
-     - Before each pair of operating points.
+     - Before each diode_transfer.
+   * - ``KIT/CORNER: T s  diode at I_D at TEMP C``
+     - Before each op at I_D.
+   * - ``KIT/CORNER: T s  diode at N I_D at TEMP C``
+     - Before each op at n I_D, with N the ratio n.
+   * - ``KIT/CORNER: T s  diode_sweep at TEMP C, 20 points``
+     - Before each diode_sweep.
+   * - ``KIT/CORNER: T s  transfer_lin at TEMP C, P points``
+     - Before each transfer_lin.
    * - ``KIT/CORNER: T s  wrote R rows, F failed``
      - When the worker has written its results.
    * - ``KIT/CORNER: worker PID ended with status S``
      - When a worker ends.
-   * - ``worst V_T - V_THav in mV over geometries (two-current, n = N)``, then one line for each class, corner and role
-     - After the workers, when no row failed.
+   * - ``worst V_T - reference in mV over geometries (two-current with n = N, linear regression, maximum gm)``, then one line for each class, corner and role with the worst error and its W/L for each of the three methods
+     - After the workers, when the run has rows and none of them failed.
+   * - ``F method-disagreement findings (two-current against linear regression, more than L mV)``
+     - After the worst errors.
    * - ``KIT/CORNER: no results; the deck and log are in FOLDER``
      - For a worker that wrote no results.
    * - ``run NAME: R rows, F failed, M of N workers without results: complete``
@@ -284,7 +481,7 @@ An unknown key, a missing key or a value of the wrong type is an error that give
    * - ``environment``
      - Optional table of variables, set by each worker before libngspice starts.
    * - ``model_folders``
-     - Paths of the folders that hold the kit models. Each must exist.
+     - Paths of the folders that hold the kit models. Each must exist. Their files enter the cache key.
    * - ``geometry_scale``
      - Metres per unit of the kit file's sizes, used to check the sizes against the model bins.
    * - ``[[corner]]``
@@ -399,9 +596,11 @@ Results
 ~~~~~~~
 
 ``results.csv`` has one row for each device, corner and role, with a header line of the column names.
-Voltages are signed as the device sees them, so V_GS, vth and V_T of a p-channel device are negative.
-Currents and excess voltages are magnitudes and keep the same sign for both polarities.
-A failed row leaves the columns from ``n`` to ``error_mv`` empty.
+Voltages are signed as the device sees them, so V_GS, V_DS, vth, V_T and V_TH of a p-channel device are negative.
+Currents, gm, the regression slope and excess voltages are magnitudes and keep the same sign for both polarities.
+Each error is the signed value less its signed reference, so a p-channel value whose magnitude is too large gives a negative error.
+A row is ok only when all three methods worked.
+A failed row leaves every column from ``n`` to ``gm_error_mv`` empty, and a failed row that holds a value in any of them is an error when the file is read.
 
 .. list-table:: Columns of results.csv
    :header-rows: 1
@@ -451,22 +650,22 @@ A failed row leaves the columns from ``n`` to ``error_mv`` empty.
      - n I_D.
    * - ``vgs2_target``
      - V
-     - The V_GS at which V_ex reaches the V_ex2 target on the transfer curve, signed.
+     - The V_GS at which V_ex reaches the V_ex2 target on the transfer curve.
    * - ``vgs1``
      - V
-     - V_GS at I_D, signed.
+     - V_GS at I_D.
    * - ``vgs2``
      - V
-     - V_GS at n I_D, signed.
+     - V_GS at n I_D.
    * - ``landing_mv``
      - mV
      - abs(vgs2) - abs(vgs2_target), positive when V_GS2 lands above its target in magnitude.
    * - ``vth1``
      - V
-     - vth at I_D, signed.
+     - vth at I_D.
    * - ``vth2``
      - V
-     - vth at n I_D, signed.
+     - vth at n I_D.
    * - ``vex1``
      - V
      - V_ex1 = V_GS1 - vth1, of magnitudes.
@@ -475,21 +674,102 @@ A failed row leaves the columns from ``n`` to ``error_mv`` empty.
      - V_ex2 = V_GS2 - vth2, of magnitudes.
    * - ``vt``
      - V
-     - The two-current V_T, signed.
+     - The two-current V_T.
    * - ``vth_mean``
      - V
-     - V_THav, signed.
+     - V_THav.
    * - ``error_mv``
      - mV
-     - vt - vth_mean. A p-channel V_T whose magnitude is too large gives a negative error.
+     - vt - vth_mean.
+   * - ``lr_points``
+     -
+     - The number of points of the linear regression.
+   * - ``lr_vgs_low``
+     - V
+     - The lowest V_GS of the fit in magnitude.
+   * - ``lr_vgs_high``
+     - V
+     - The highest V_GS of the fit in magnitude.
+   * - ``lr_slope``
+     - sqrt(A)/V
+     - The slope of sqrt(I_D) against V_GS, of magnitudes.
+   * - ``lr_vt``
+     - V
+     - The linear-regression V_T.
+   * - ``lr_vth_low``
+     - V
+     - vth at the lowest point.
+   * - ``lr_vth_high``
+     - V
+     - vth at the highest point.
+   * - ``lr_vth_mean``
+     - V
+     - The linear-regression reference, the mean of lr_vth_low and lr_vth_high.
+   * - ``lr_error_mv``
+     - mV
+     - lr_vt - lr_vth_mean.
+   * - ``gm_vds``
+     - V
+     - V_DS of the transfer_lin sweep.
+   * - ``gm_vgs``
+     - V
+     - V_GS of the largest gm.
+   * - ``gm_max``
+     - S
+     - The largest gm.
+   * - ``gm_id``
+     - A
+     - I_D at gm_vgs.
+   * - ``gm_intercept``
+     - V
+     - The V_GS intercept of the tangent at gm_vgs.
+   * - ``gm_vt``
+     - V
+     - The maximum-gm V_TH, gm_intercept - gm_vds/2.
+   * - ``gm_vth``
+     - V
+     - The maximum-gm reference, vth at gm_vgs.
+   * - ``gm_error_mv``
+     - mV
+     - gm_vt - gm_vth.
    * - ``reason``
      -
      - Why a failed row failed, empty for a row that is ok.
 
+Findings file
+~~~~~~~~~~~~~
+
+``findings.csv`` has a header line of the column names and one row for each finding.
+A run without findings writes the header line alone.
+Reading a row whose finding is not known is an error.
+
+.. list-table:: Columns of findings.csv
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Column
+     - Unit
+     - Meaning
+   * - ``kit``, ``class``, ``width``, ``length``, ``corner``, ``role``, ``temperature``
+     -
+     - The device and analysis, as in ``results.csv``.
+   * - ``finding``
+     -
+     - ``method_disagreement``.
+   * - ``detail``
+     -
+     - What the value compares, ``two-current less linear regression``.
+   * - ``value_mv``
+     - mV
+     - The two-current V_T less the linear-regression V_T, signed as reported.
+   * - ``limit_mv``
+     - mV
+     - The limit that the value's magnitude exceeds.
+
 Bench threshold
 ~~~~~~~~~~~~~~~
 
-``uvt-kitcheck bench threshold`` runs the extraction of one corner in its own process, without a worker process, and the signoff tool calls it once for each corner.
+``uvt-kitcheck bench threshold`` runs the extraction of one corner in its own process, without a worker process and without a cache, and the signoff tool calls it once for each corner.
 It reads the corner and its files from environment variables.
 
 .. list-table:: Variables read by the bench
@@ -522,13 +802,22 @@ When every device has been extracted, the bench prints its figures on standard o
      - Meaning
    * - ``CLASS_vt_error_liberty_mv``
      - mV
-     - The worst abs(error_mv) over the geometries of the class at the corner's Liberty temperature.
+     - The worst abs(error_mv) of the two-current method over the geometries of the class at the corner's Liberty temperature.
    * - ``CLASS_vt_error_25c_mv``
      - mV
      - The same at 25 C.
    * - ``CLASS_vt_error_mv``
      - mV
      - The larger of the two.
+   * - ``CLASS_lr_vt_error_liberty_mv``, ``CLASS_lr_vt_error_25c_mv``, ``CLASS_lr_vt_error_mv``
+     - mV
+     - The same three for linear regression, from lr_error_mv.
+   * - ``CLASS_gm_vt_error_liberty_mv``, ``CLASS_gm_vt_error_25c_mv``, ``CLASS_gm_vt_error_mv``
+     - mV
+     - The same three for maximum gm, from gm_error_mv.
+   * - ``method_disagreements``
+     -
+     - The number of method-disagreement findings over every device at both temperatures.
    * - ``landing_mv``
      - mV
      - The largest abs(landing_mv) over every device at both temperatures.
@@ -536,7 +825,7 @@ When every device has been extracted, the bench prints its figures on standard o
      - V
      - The least, over the classes, of the class's sweep end less SIGNOFF_VDD.
 
-The three CLASS figures are printed for each class of the kit in turn, and landing_mv and sweep_margin_v follow once.
+The nine CLASS figures are printed for each class of the kit in turn, and method_disagreements, landing_mv and sweep_margin_v follow once.
 
 Special cases
 -------------
@@ -553,7 +842,7 @@ Exit status
      - Meaning
    * - 0
      - all
-     - Done. Every device was extracted.
+     - Done. Every device was extracted, or for cache check every entry was read whole.
    * - 1
      - run
      - A worker ended with another status, a corner has no results, or a row failed. The run still merges and writes the results that the workers wrote.
@@ -562,7 +851,7 @@ Exit status
      - The extraction failed for one or more devices. Each is listed on standard error with its class, geometry, role and reason, and the bench prints no figures.
    * - 2
      - all
-     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty header, a geometry outside every model bin, a SIGNOFF variable that disagrees with the Liberty header, or a run folder that already holds results. The message names the cause.
+     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty header, a geometry outside every model bin, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results, or a damaged cache entry. The message names the cause.
    * - 2
      - worker, bench threshold
      - A simulation that failed for the whole circuit. The worker names the folder that holds the deck and log.
@@ -571,12 +860,13 @@ Exit status
      - ngspice made a controlled exit. The process ends so that a fresh process reloads the models.
 
 The run reports a worker that a signal ended with the status 128 plus the signal number.
-``report`` refuses a run that has a failed row, with status 2.
+``report`` refuses a run that has a failed row, with status 2, and ``report --report methods`` also refuses a run without ``findings.csv``.
 
 Device failures
 ~~~~~~~~~~~~~~~
 
 A device whose extraction fails gets a row with status ``failed`` and a reason, and the other devices of the circuit go on.
+The reason begins with the stage that failed.
 
 .. list-table:: Reasons of failed rows
    :header-rows: 1
@@ -592,8 +882,34 @@ A device whose extraction fails gets a row with status ``failed`` and a reason, 
      - vth at a point of the sweep does not fit the class's vth_sign.
    * - ``diode at I_D: vth of CLASS reads ...``, ``diode at n I_D: vth of CLASS reads ...``
      - vth at an operating point does not fit the class's vth_sign.
-   * - ``V_GS2 landed at ...``
+   * - ``two-current: V_GS2 landed at ...``
      - V_GS2 lies outside the landing limit around its target.
+   * - ``diode_sweep: vth of CLASS reads ...``
+     - vth at a point of the diode_sweep does not fit the class's vth_sign.
+   * - ``diode_sweep: point K of the regression has ...``
+     - I_D at a point is not positive, or V_GS or vth there is not finite.
+   * - ``diode_sweep: sqrt(I_D) does not rise with V_GS over ...``
+     - The slope of the fit is not positive.
+   * - ``transfer_lin: vth of CLASS reads ...``
+     - vth at a point of the transfer_lin curve does not fit the class's vth_sign.
+   * - ``transfer_lin: point K of the transfer_lin curve is not finite``
+     - I_D or vth at a point is not finite.
+   * - ``transfer_lin: gm is largest at the start of the sweep ...``, ``transfer_lin: gm is largest at the end of the sweep ...``
+     - The largest gm lies at the first or the last interior point.
+   * - ``transfer_lin: gm is nowhere positive``
+     - The largest gm is zero or negative.
+
+Damaged cache entries
+~~~~~~~~~~~~~~~~~~~~~
+
+An entry is damaged when it is truncated, when its payload fails the hash of its header, when it holds the key of another entry, when it has bytes past the payload size of its header, or when its header or payload does not parse.
+An entry of another cache format number is refused too.
+A worker that reads a damaged entry stops with status 2, and the run ends incomplete.
+The message names the entry, says what is wrong with it and says that deleting the entry makes the next run recompute it.
+
+``uvt-kitcheck cache check`` reads every entry of a folder in the same way and fails with status 2 on the first damaged one.
+It also refuses a file ending in ``.entry`` whose name is no 64-character key.
+A worker stopped while it wrote leaves a ``KEY.entry.tmp.PID.COUNTER`` file, which the workers never read and cache check ignores.
 
 Simulation failures
 ~~~~~~~~~~~~~~~~~~~
@@ -603,15 +919,17 @@ Such a line holds one of error, could not, couldn't, cannot, can't, not found, n
 A line about gmin or source stepping that failed is not counted, because the stepping recovers on its own and a final failure prints an error line of its own.
 An analysis is accepted only when it made a new plot, announced through the SendInitData callback, with the expected number of points and every vector read at that length.
 A previous plot that stays readable after a failed analysis is so never taken for a result.
-A failed analysis is reported with its deck and log and is never replaced by a default value.
+A failed analysis is reported with its deck and log, is never replaced by a default value and is never stored in the cache.
 
 Sign-off
 --------
 
 signoff is a tool that the project needs and does not build, and ``scripts/setup.sh`` stops when it is not on the PATH.
 ``signoff run signoff/sky130.toml``, from the project's root, runs the threshold bench once for each corner and holds its figures to the ``[[spec]]`` rows of that file.
+Each method has a V_T row for each class, and landing_mv and sweep_margin_v have one row each.
+method_disagreements is printed and held to no row.
 The last line that signoff prints is the verdict, and only SIGNOFF PASS is signed off.
 The ``[[spec]]`` bounds are given and reasoned in ``doc/bounds.rst``.
-The ``[[fault]]`` entries apply the planted faults of ``tests/faults/`` and run the golden-device test on each.
+The ``[[fault]]`` entries apply the four planted faults of ``tests/faults/``, swapped_gate_voltages, ratio_for_root, p_channel_sign and dropped_vds_half, and run the golden-device test on each.
 The parts that are not built yet stand in ``signoff/pending``, one row each.
 CI runs ``.ci/run``, which builds, runs the unit tests and runs signoff, and fails when signoff fails or when an accuracy row stands in ``signoff/pending``.

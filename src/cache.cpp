@@ -282,7 +282,8 @@ std::string context_key(const std::string& deck, const std::string& spiceinit,
             throw InputError("model folder " + folder.string() + " does not exist or is not a folder");
 
         std::vector<std::pair<std::string, fs::path>> files;
-        fs::recursive_directory_iterator walk(folder, error);
+        // a kit may reach part of its models through a linked folder
+        fs::recursive_directory_iterator walk(folder, fs::directory_options::follow_directory_symlink, error);
         for (const fs::recursive_directory_iterator end; !error && walk != end; walk.increment(error)) {
             std::error_code ignored;
             if (walk->is_regular_file(ignored))

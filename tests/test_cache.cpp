@@ -278,6 +278,21 @@ TEST(CacheKey, LinkedModelFolderIsFollowed)
     EXPECT_NE(context_key(deck, spiceinit, {scratch.path() / "empty"}, version), direct);
 }
 
+TEST(CacheKey, LinkedFolderInsideModelFolderIsFollowed)
+{
+    ScratchFolder scratch("context_inner_link");
+    const auto outside = scratch.path() / "outside";
+    const auto models = scratch.path() / "models";
+    fs::create_directories(outside);
+    fs::create_directories(models);
+    write_bytes(outside / "corners.spice", ".param a = 1\n");
+    fs::create_directory_symlink(outside, models / "corners");
+    const auto before = context_key(deck, spiceinit, {models}, version);
+
+    write_bytes(outside / "corners.spice", ".param a = 2\n");
+    EXPECT_NE(before, context_key(deck, spiceinit, {models}, version));
+}
+
 TEST(CacheKey, MissingModelFolderIsNamed)
 {
     ScratchFolder scratch("context_missing");
