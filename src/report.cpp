@@ -223,9 +223,9 @@ void methods_report(const fs::path& run, std::ostream& out)
         << rows[0].regression.points
         << " points of the diode-connected device from V_GS1 to V_GS2, and its reference is the mean of vth at the "
            "lowest and the highest point. "
-           "The maximum-gm V_TH is the V_GS intercept of the tangent at the largest gm of I_D against V_GS at |V_DS| = "
+           "The maximum-gm V_TH is the V_GS intercept of the tangent at the largest gm of I_D against V_GS with the drain "
         << plain(std::fabs(rows[0].maximum_gm.drain_voltage) * 1e3)
-        << " mV, less V_DS/2, and its reference is vth at the V_GS of the largest gm. "
+        << " mV from the source, less V_DS/2, and its reference is vth at the V_GS of the largest gm. "
            "Each error is the value less its reference. A p-channel value is negative. "
            "Each corner runs at its Liberty temperature and at 25 C.\n\n";
 
