@@ -85,8 +85,10 @@ A part that is not built yet says so and names its row in signoff/pending.
        Every analysis first sends the whole bias state, so two sweeps that differ in temperature or in one bias current differ in a command and get different keys.
        An entry is written to a temporary file in the cache folder and renamed into place, and it carries its key and the SHA-256 of its payload.
        A damaged entry stops the worker with a message that names it, and a failed analysis is never stored.
+       A worker with a cache also follows the corner's models text through its includes and libraries, and stops when a file it reaches lies under no model folder, because the key would not follow that file.
+       The sky130 corner files include models from libs.ref/sky130_fd_pr/spice, so the kit file lists that folder beside libs.tech/combined.
        The sky130 run sky130-all-9f2d4e6a57-002, served from the cache that run 001 filled, gave the same results.csv and findings.csv byte for byte.
-     - CacheKey.OneDifferentCommandGivesDifferentKey, CacheKey.CommandOrderChangesKey, CacheKey.ContextFollowsOneModelByte, CacheEntry.TruncatedPayloadIsNamed, CacheEntry.TruncatedHeaderIsNamed, CacheEntry.ChangedPayloadByteFailsHash, CacheEntry.ConcurrentWritersLeaveOneEntry, Command.SharedCacheGivesSameResults and Command.DamagedCacheEntryFailsNamingIt.
+     - CacheKey.OneDifferentCommandGivesDifferentKey, CacheKey.CommandOrderChangesKey, CacheKey.ContextFollowsOneModelByte, CacheEntry.TruncatedPayloadIsNamed, CacheEntry.TruncatedHeaderIsNamed, CacheEntry.ChangedPayloadByteFailsHash, CacheEntry.ConcurrentWritersLeaveOneEntry, ModelCoverage.FollowsIncludesLibrariesAndOsdi, ModelCoverage.FileOutsideEveryFolderIsNamed, Command.SharedCacheGivesSameResults, Command.DamagedCacheEntryFailsNamingIt and Command.CacheRefusesModelsOutsideModelFolders.
    * - R8
      - A sky130 nfet_01v8 card at tt fitted over nine geometries has a check-set current error of 15.1% rms and 95.5% at worst, with 62% at V_DS = 0.1 V on the inv_1 device.
        Fitted on the inv_1 device alone, its worst is 5.8%.

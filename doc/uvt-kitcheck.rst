@@ -278,12 +278,15 @@ Each piece is hashed after its length, so that two lists of pieces cannot run to
    * - Key
      - Pieces
    * - context
-     - The cache format number, the ngspice version that libngspice reports, the text of the kit circuit and the worker's ``.spiceinit``. Then, for each model folder of the kit, the number of files under it at any depth and, in the order of their paths, each file's path relative to the folder and its SHA-256.
+     - The cache format number, the ngspice version that libngspice reports, the text of the kit circuit and the worker's ``.spiceinit``. Then, for each model folder of the kit, the number of files under it at any depth, following linked folders, and, in the order of their paths, each file's path relative to the folder and its SHA-256.
    * - result
      - The context, the number of state commands and each command in the order sent, the analysis line, the expected number of points, and the number of vectors read and each vector's name.
 
 A change to the kit circuit, the spiceinit file, any model file or the ngspice version therefore changes every key, and a change to the bias state changes the key of its analysis.
-Only files under the model folders enter the key, so the key does not follow a model file that the corner's models text reaches outside them.
+Only files under the model folders enter the key.
+Before it hashes them, a worker with a cache follows the corner's models text through its ``.include``, ``.inc`` and ``.lib FILE SECTION`` lines, into every file they name and every section of a library, and takes the files of the ``osdi`` lines of the ``.spiceinit``.
+A file so reached that lies under no model folder stops the worker with a message that names the file and the kit file, because the key would not follow a change to it.
+The sky130 kit file therefore lists ``libs.ref/sky130_fd_pr/spice`` beside ``libs.tech/combined``, whose corner files include models from there.
 The format number is raised when the layout of an entry changes, so that older entries are no longer found.
 
 An entry is the file ``KEY.entry`` in the cache folder.
@@ -419,6 +422,7 @@ Progress
 ~~~~~~~~
 
 Progress goes to standard error, one line for each stage and worker.
+Each line is written in one call, so that the lines of workers that share standard error do not run into each other.
 The worker's lines give the seconds since the worker started.
 P is the number of points of the diode_transfer sweep.
 An analysis line ends in ``, from the cache`` when the cache serves the analysis.

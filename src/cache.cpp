@@ -1,11 +1,13 @@
 #include "cache.h"
 #include "error.h"
+#include "text.h"
 
 #include <openssl/evp.h>
 #include <unistd.h>
 
 #include <algorithm>
 #include <atomic>
+#include <cctype>
 #include <cerrno>
 #include <charconv>
 #include <cstdint>
@@ -14,6 +16,8 @@
 #include <fstream>
 #include <limits>
 #include <memory>
+#include <set>
+#include <sstream>
 #include <stdexcept>
 #include <utility>
 
@@ -301,6 +305,110 @@ std::string context_key(const std::string& deck, const std::string& spiceinit,
         }
     }
     return hash.hex();
+}
+
+namespace {
+
+// the words of a SPICE line, with double quotes around one word dropped
+std::vector<std::string> words(const std::string& line)
+{
+    std::vector<std::string> result;
+    std::size_t position = 0;
+    while (position < line.size()) {
+        position = line.find_first_not_of(" \t\r", position);
+        if (position == std::string::npos)
+            break;
+        if (line[position] == '"') {
+            std::size_t close = line.find('"', position + 1);
+            result.push_back(line.substr(position + 1, close == std::string::npos ? std::string::npos
+                                                                                    : close - position - 1));
+            position = close == std::string::npos ? line.size() : close + 1;
+        } else {
+            std::size_t end = line.find_first_of(" \t\r", position);
+            result.push_back(line.substr(position, end == std::string::npos ? std::string::npos : end - position));
+            position = end == std::string::npos ? line.size() : end;
+        }
+    }
+    return result;
+}
+
+// files named by the lines of one text
+std::vector<fs::path> named_files(const std::string& text, const fs::path& folder, bool spiceinit)
+{
+    std::vector<fs::path> files;
+    std::istringstream in(text);
+    for (std::string line; std::getline(in, line);) {
+        auto parts = words(line);
+        if (parts.empty())
+            continue;
+        std::string first = lower(parts[0]);
+        bool include = !spiceinit && (first == ".include" || first == ".inc") && parts.size() >= 2;
+        bool library = !spiceinit && first == ".lib" && parts.size() >= 3;
+        bool osdi = spiceinit && first == "osdi" && parts.size() >= 2;
+        if (!include && !library && !osdi)
+            continue;
+        fs::path file = parts[1];
+        files.push_back(file.is_relative() ? folder / file : file);
+    }
+    return files;
+}
+
+bool lies_under(const fs::path& file, const fs::path& folder)
+{
+    auto relative = file.lexically_relative(folder);
+    return !relative.empty() && *relative.begin() != "..";
+}
+
+}
+
+std::vector<fs::path> reached_model_files(const std::string& models, const std::string& spiceinit,
+                                          const fs::path& start)
+{
+    std::vector<fs::path> reached;
+    std::set<fs::path> seen;
+    std::vector<fs::path> pending = named_files(models, start, false);
+    for (const auto& file : named_files(spiceinit, start, true))
+        pending.push_back(file);
+
+    while (!pending.empty()) {
+        fs::path file = pending.back();
+        pending.pop_back();
+        std::error_code error;
+        fs::path real = fs::canonical(file, error);
+        if (error || !seen.insert(real).second)
+            continue;
+        reached.push_back(real);
+        if (lower(real.extension().string()) == ".osdi")
+            continue;
+        std::ifstream in(real, std::ios::binary);
+        if (!in)
+            throw InputError("cannot read the model file " + real.string());
+        std::ostringstream text;
+        text << in.rdbuf();
+        for (const auto& next : named_files(text.str(), real.parent_path(), false))
+            pending.push_back(next);
+    }
+    std::sort(reached.begin(), reached.end());
+    return reached;
+}
+
+void check_model_coverage(const std::vector<fs::path>& reached, const std::vector<fs::path>& model_folders,
+                          const std::string& kit_file)
+{
+    std::vector<fs::path> folders;
+    for (const auto& folder : model_folders) {
+        std::error_code error;
+        fs::path real = fs::canonical(folder, error);
+        folders.push_back(error ? folder : real);
+    }
+    for (const auto& file : reached) {
+        bool covered = std::any_of(folders.begin(), folders.end(),
+                                   [&](const fs::path& folder) { return lies_under(file, folder); });
+        if (!covered)
+            throw InputError("the models reach " + file.string() +
+                             ", which lies under no model folder, so the cache key would not follow a change to it; "
+                             "add its folder to model_folders in " + kit_file + " or run with --no-cache");
+    }
 }
 
 std::string result_key(const std::string& context, const std::vector<std::string>& commands,

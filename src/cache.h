@@ -43,6 +43,20 @@ std::string context_key(const std::string& deck, const std::string& spiceinit,
 std::string result_key(const std::string& context, const std::vector<std::string>& commands,
                        const std::string& analysis, std::size_t length, const std::vector<std::string>& vectors);
 
+// Every file that the models text reaches through .include, .inc and
+// .lib FILE SECTION lines, followed into the files it names, and every file
+// of an osdi line of the .spiceinit. Relative paths are taken from the
+// folder of the file that names them, and from start for the models text.
+// All sections of a library are followed, so the list may hold more than
+// one corner needs. A named file that does not exist is left out.
+std::vector<std::filesystem::path> reached_model_files(const std::string& models, const std::string& spiceinit,
+                                                       const std::filesystem::path& start);
+
+// InputError naming the first reached file that lies under no model folder,
+// because the cache key would not follow a change to it
+void check_model_coverage(const std::vector<std::filesystem::path>& reached,
+                          const std::vector<std::filesystem::path>& model_folders, const std::string& kit_file);
+
 class Cache {
 public:
     explicit Cache(std::filesystem::path folder);

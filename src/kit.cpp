@@ -1,6 +1,7 @@
 #include "kit.h"
 #include "deck.h"
 #include "error.h"
+#include "text.h"
 
 #include <toml++/toml.hpp>
 
@@ -18,12 +19,6 @@ namespace fs = std::filesystem;
 namespace uvt {
 
 namespace {
-
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
 
 std::string where(const fs::path& file, const toml::node& node)
 {
@@ -357,6 +352,22 @@ const Corner& Kit::corner(const std::string& wanted) const
     for (const auto& item : corners)
         names += (names.empty() ? "" : ", ") + item.name;
     throw InputError("kit " + name + " has no corner '" + wanted + "' (corners: " + names + ")");
+}
+
+std::vector<std::string> Kit::chosen_corners(const std::vector<std::string>& asked) const
+{
+    std::vector<std::string> names = asked;
+    if (names.empty()) {
+        for (const auto& item : corners)
+            names.push_back(item.name);
+    }
+    std::set<std::string> seen;
+    for (const auto& wanted : names) {
+        corner(wanted);
+        if (!seen.insert(wanted).second)
+            throw InputError("corner " + wanted + " is given twice");
+    }
+    return names;
 }
 
 Kit load_kit(const std::string& requested)

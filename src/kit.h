@@ -58,6 +58,9 @@ struct Kit {
     std::vector<DeviceClass> classes;
 
     const Corner& corner(const std::string& name) const;
+
+    // the corners asked for, each checked and given once, or every corner when none is asked for
+    std::vector<std::string> chosen_corners(const std::vector<std::string>& asked) const;
 };
 
 // A bare name is looked up as kits/NAME.toml under the source tree, and a

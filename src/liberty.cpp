@@ -1,6 +1,6 @@
 #include "liberty.h"
-
 #include "error.h"
+#include "text.h"
 
 #include <algorithm>
 #include <cctype>
@@ -81,13 +81,6 @@ std::optional<double> parse_number(std::string_view text)
     if (error != std::errc() || end != text.data() + text.size() || !std::isfinite(value))
         return std::nullopt;
     return value;
-}
-
-std::string lower(std::string text)
-{
-    for (auto& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
 }
 
 std::string quoted(const std::vector<std::string>& values)

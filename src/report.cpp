@@ -2,6 +2,7 @@
 #include "findings.h"
 #include "results.h"
 #include "run.h"
+#include "text.h"
 
 #include <algorithm>
 #include <cmath>
@@ -16,18 +17,9 @@ namespace uvt {
 
 namespace {
 
-std::string fixed(double value, int decimals)
-{
-    std::ostringstream out;
-    out << std::fixed << std::setprecision(decimals) << value;
-    return out.str();
-}
-
 std::string plain(double value)
 {
-    std::ostringstream out;
-    out << std::setprecision(6) << value;
-    return out.str();
+    return significant(value, 6);
 }
 
 // a grid table, which needs no column widths fixed in advance

@@ -4,8 +4,10 @@
 #include "error.h"
 #include "findings.h"
 #include "kit.h"
+#include "progress.h"
 #include "results.h"
 #include "session.h"
+#include "text.h"
 #include "worker.h"
 
 #include <algorithm>
@@ -16,7 +18,6 @@
 #include <iomanip>
 #include <iostream>
 #include <map>
-#include <set>
 #include <sstream>
 #include <thread>
 
@@ -34,16 +35,7 @@ namespace {
 
 std::string format(double value, int digits = 6)
 {
-    std::ostringstream out;
-    out << std::setprecision(digits) << value;
-    return out.str();
-}
-
-std::string fixed(double value, int decimals)
-{
-    std::ostringstream out;
-    out << std::fixed << std::setprecision(decimals) << value;
-    return out.str();
+    return significant(value, digits);
 }
 
 std::string capture(const std::string& command)
@@ -160,11 +152,11 @@ bool report_failures(const std::vector<ResultRow>& rows, const std::string& pref
         if (row.ok)
             continue;
         failed = true;
-        std::cerr << prefix << row.device_class << " W=" << format(row.width) << " L=" << format(row.length) << " "
-                  << row.role << ": " << row.reason << "\n";
+        print_line(prefix + row.device_class + " W=" + format(row.width) + " L=" + format(row.length) + " " +
+                   row.role + ": " + row.reason);
     }
     if (failed)
-        std::cerr << prefix << "deck and log in " << fs::absolute(folder).string() << "\n";
+        print_line(prefix + "deck and log in " + fs::absolute(folder).string());
     return failed;
 }
 
@@ -199,8 +191,8 @@ int run_worker_process(const std::string& kit_name, const std::string& corner, c
         bool failed = report_failures(rows, kit.name + "/" + corner + ": ", folder);
         return failed ? 1 : 0;
     } catch (const std::exception& error) {
-        std::cerr << kit.name << "/" << corner << ": " << error.what() << "\n";
-        std::cerr << kit.name << "/" << corner << ": deck and log in " << fs::absolute(folder).string() << "\n";
+        print_line(kit.name + "/" + corner + ": " + error.what());
+        print_line(kit.name + "/" + corner + ": deck and log in " + fs::absolute(folder).string());
         return Session::instance().exited() ? 3 : 2;
     }
 }
@@ -225,18 +217,8 @@ int run_kit(const RunOptions& options)
     };
     std::vector<Job> jobs;
     for (const auto& kit : kits) {
-        std::vector<std::string> corners = options.corners;
-        if (corners.empty()) {
-            for (const auto& corner : kit.corners)
-                corners.push_back(corner.name);
-        }
-        std::set<std::string> seen;
-        for (const auto& corner : corners) {
-            kit.corner(corner);
-            if (!seen.insert(corner).second)
-                throw InputError("corner " + corner + " is given twice");
+        for (const auto& corner : kit.chosen_corners(options.corners))
             jobs.push_back({&kit, corner, {}});
-        }
     }
 
     fs::path folder = run_folder(options, options.kit == "all" ? "all" : kits[0].name);
@@ -260,9 +242,9 @@ int run_kit(const RunOptions& options)
     about.close();
 
     int slots = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
-    std::cerr << "run " << folder.filename().string() << ": " << jobs.size() << " worker"
-              << (jobs.size() == 1 ? "" : "s") << ", at most " << slots << " at once, folder " << folder.string()
-              << std::endl;
+    print_line("run " + folder.filename().string() + ": " + std::to_string(jobs.size()) + " worker" +
+               (jobs.size() == 1 ? "" : "s") + ", at most " + std::to_string(slots) + " at once, folder " +
+               folder.string());
 
     std::map<pid_t, const Job*> running;
     std::map<const Job*, int> status;
@@ -272,7 +254,7 @@ int run_kit(const RunOptions& options)
             const Job& job = jobs[next++];
             pid_t pid = start_worker(job.kit->file.string(), job.corner, job.folder, options.ratio, cache);
             running[pid] = &job;
-            std::cerr << job.kit->name << "/" << job.corner << ": worker " << pid << " started" << std::endl;
+            print_line(job.kit->name + "/" + job.corner + ": worker " + std::to_string(pid) + " started");
         }
         int wait_status = 0;
         pid_t done = waitpid(-1, &wait_status, 0);
@@ -283,8 +265,8 @@ int run_kit(const RunOptions& options)
             continue;
         int code = WIFEXITED(wait_status) ? WEXITSTATUS(wait_status) : 128 + WTERMSIG(wait_status);
         status[it->second] = code;
-        std::cerr << it->second->kit->name << "/" << it->second->corner << ": worker " << done
-                  << " ended with status " << code << std::endl;
+        print_line(it->second->kit->name + "/" + it->second->corner + ": worker " + std::to_string(done) +
+                   " ended with status " + std::to_string(code));
         running.erase(it);
     }
 
@@ -311,11 +293,11 @@ int run_kit(const RunOptions& options)
         print_summary(rows, findings, std::cerr);
     }
     for (const Job* job : missing)
-        std::cerr << job->kit->name << "/" << job->corner << ": no results; the deck and log are in "
-                  << job->folder.string() << "\n";
-    std::cerr << "run " << folder.filename().string() << ": " << rows.size() << " rows, " << failed << " failed, "
-              << missing.size() << " of " << jobs.size() << " workers without results: "
-              << (all_ok ? "complete" : "INCOMPLETE") << std::endl;
+        print_line(job->kit->name + "/" + job->corner + ": no results; the deck and log are in " +
+                   job->folder.string());
+    print_line("run " + folder.filename().string() + ": " + std::to_string(rows.size()) + " rows, " +
+               std::to_string(failed) + " failed, " + std::to_string(missing.size()) + " of " +
+               std::to_string(jobs.size()) + " workers without results: " + (all_ok ? "complete" : "INCOMPLETE"));
     std::cout << folder.string() << std::endl;
     return all_ok ? 0 : 1;
 }

@@ -1,5 +1,6 @@
 #include "session.h"
 #include "error.h"
+#include "text.h"
 
 #include <ngspice/sharedspice.h>
 
@@ -47,12 +48,6 @@ int on_init_data(pvecinfoall info, int, void*)
 int on_thread(NG_BOOL, int, void*)
 {
     return 0;
-}
-
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
 }
 
 }

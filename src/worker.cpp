@@ -2,16 +2,16 @@
 #include "cache.h"
 #include "deck.h"
 #include "error.h"
+#include "progress.h"
 #include "session.h"
+#include "text.h"
 
 #include <algorithm>
-#include <chrono>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <functional>
 #include <iomanip>
-#include <iostream>
 #include <optional>
 #include <sstream>
 
@@ -28,52 +28,11 @@ struct Instance {
     std::string vth_vector;
 };
 
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
+// ten digits, so that the bias values sent to ngspice keep their precision
 std::string format(double value)
 {
-    std::ostringstream out;
-    out << std::setprecision(10) << value;
-    return out.str();
+    return significant(value, 10);
 }
-
-std::string join(const std::vector<std::string>& items, const std::string& separator)
-{
-    std::string result;
-    for (const auto& item : items)
-        result += (result.empty() ? "" : separator) + item;
-    return result;
-}
-
-std::string read_text(const fs::path& file)
-{
-    std::ifstream in(file, std::ios::binary);
-    if (!in)
-        throw InputError("cannot read " + file.string());
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-class Progress {
-public:
-    explicit Progress(std::string prefix) : prefix_(std::move(prefix)), start_(clock::now()) {}
-
-    void stage(const std::string& text)
-    {
-        double seconds = std::chrono::duration<double>(clock::now() - start_).count();
-        std::cerr << prefix_ << std::fixed << std::setprecision(1) << seconds << " s  " << text << std::endl;
-    }
-
-private:
-    using clock = std::chrono::steady_clock;
-    std::string prefix_;
-    clock::time_point start_;
-};
 
 // Analyses through the cache, when there is one. The circuit is loaded at
 // the first analysis that the cache cannot serve, because the model load
@@ -195,17 +154,7 @@ std::string build_deck(const Kit& kit, const Corner& corner, const std::string& 
 
 double magnitude_vth(const Instance& instance, double value)
 {
-    const DeviceClass& device = *instance.device;
-    bool p = device.polarity == Polarity::p;
-    double magnitude = device.vth_signed && p ? -value : value;
-    if (!(magnitude > 0)) {
-        std::ostringstream out;
-        out << "vth of " << device.name << " reads " << value << " V, which does not fit the kit's "
-            << (device.vth_signed ? "signed" : "magnitude") << " convention for a" << (p ? " p" : "n")
-            << "-channel enhancement device";
-        throw ExtractionError(out.str());
-    }
-    return magnitude;
+    return vth_magnitude(*instance.device, value);
 }
 
 std::string gate_vector(const Instance& instance)
@@ -304,6 +253,20 @@ Operating operating_point(Analyses& analyses, const std::string& title, const st
 
 }
 
+double vth_magnitude(const DeviceClass& device, double value)
+{
+    bool p = device.polarity == Polarity::p;
+    double magnitude = device.vth_signed && p ? -value : value;
+    if (!(magnitude > 0)) {
+        std::ostringstream out;
+        out << "vth of " << device.name << " reads " << value << " V, which does not fit the kit's "
+            << (device.vth_signed ? "signed" : "magnitude") << " convention for " << (p ? "a p" : "an n")
+            << "-channel enhancement device";
+        throw ExtractionError(out.str());
+    }
+    return magnitude;
+}
+
 AnalysisCommands analysis_commands(const std::string& template_name, const BiasState& state, const Fields& fields)
 {
     const std::string instance_text = read_template("instance_bias");
@@ -374,7 +337,9 @@ std::vector<ResultRow> run_worker(const Kit& kit, const WorkerOptions& options)
     std::string context;
     if (cache) {
         progress.stage("cache " + cache->folder().string());
-        context = context_key(deck, read_text(folder / ".spiceinit"), kit.model_folders, session.version());
+        std::string spiceinit = read_text(folder / ".spiceinit");
+        check_model_coverage(reached_model_files(models, spiceinit, folder), kit.model_folders, kit.file.string());
+        context = context_key(deck, spiceinit, kit.model_folders, session.version());
     }
     auto load = [&]() {
         progress.stage("load " + std::to_string(instances.size()) + " instances of " +

@@ -33,6 +33,10 @@ constexpr double resistance_open = 1e12;
 // Liberty supply, so that the top of the corner's operating range is covered.
 double sweep_end(const DeviceClass& device, const Corner& corner);
 
+// vth as a positive magnitude by the class's sign convention; ExtractionError
+// when the value does not fit an enhancement device of that polarity
+double vth_magnitude(const DeviceClass& device, double value);
+
 // the state of one fixture, as decks/instance_bias.sp sends it
 struct InstanceBias {
     int index = 0;

@@ -305,6 +305,48 @@ TEST(CacheKey, MissingModelFolderIsNamed)
     }
 }
 
+// model coverage
+TEST(ModelCoverage, FollowsIncludesLibrariesAndOsdi)
+{
+    ScratchFolder scratch("reach");
+    const auto root = fs::canonical(scratch.path());
+    fs::create_directories(root / "library");
+    fs::create_directories(root / "included");
+    fs::create_directories(root / "compiled");
+    write_bytes(root / "library" / "all.spice",
+                "* corners\n.lib tt\n.include ../included/a.spice\n.endl tt\n.lib ff\n.INC \"../included/b.spice\"\n.endl\n");
+    write_bytes(root / "included" / "a.spice", ".include a.spice\n.include missing.spice\n.model n nmos level=1\n");
+    write_bytes(root / "included" / "b.spice", "* empty\n");
+    write_bytes(root / "compiled" / "psp.osdi", "binary");
+
+    const auto reached = reached_model_files(".lib \"library/all.spice\" tt\n", "osdi compiled/psp.osdi\n", root);
+    const std::vector<fs::path> expected = {root / "compiled" / "psp.osdi", root / "included" / "a.spice",
+                                            root / "included" / "b.spice", root / "library" / "all.spice"};
+    EXPECT_EQ(reached, expected);
+}
+
+TEST(ModelCoverage, FileOutsideEveryFolderIsNamed)
+{
+    ScratchFolder scratch("coverage");
+    const auto root = fs::canonical(scratch.path());
+    fs::create_directories(root / "models");
+    fs::create_directories(root / "models_extra");
+    write_bytes(root / "models" / "tt.spice", ".include ../models_extra/tt_more.spice\n");
+    write_bytes(root / "models_extra" / "tt_more.spice", "* more\n");
+    const auto reached = reached_model_files(".include models/tt.spice\n", "", root);
+
+    EXPECT_NO_THROW(check_model_coverage(reached, {root / "models", root / "models_extra"}, "kit.toml"));
+
+    // a folder whose name only begins like the folder of the file does not hold it
+    try {
+        check_model_coverage(reached, {root / "models"}, "kit.toml");
+        ADD_FAILURE() << "a file outside the model folders passed";
+    } catch (const InputError& error) {
+        expect_mentions(error.what(), (root / "models_extra" / "tt_more.spice").string());
+        expect_mentions(error.what(), "kit.toml");
+    }
+}
+
 // round trip
 TEST(CacheEntry, RoundTripsEveryBit)
 {

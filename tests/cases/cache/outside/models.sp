@@ -1,0 +1,1 @@
+.include ../../golden/models.sp

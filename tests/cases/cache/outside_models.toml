@@ -1,0 +1,32 @@
+name = "golden_outside"
+spiceinit = "../golden/spiceinit"
+model_folders = ["../golden"]
+geometry_scale = 1e-6
+
+# the corner includes a file that lies under no model folder
+[[corner]]
+name = "first"
+models = ".include $KIT_DIR/outside/models.sp"
+liberty = "../golden/typical.lib"
+
+[[class]]
+name = "golden_nmos"
+polarity = "n"
+instance = "M{name} {drain} {gate} {source} {bulk} golden_nmos w={width}u l={length}u"
+vth = "@m{name}[von]"
+vth_sign = "signed"
+rated_supply = 1.8
+lengths = { width = 10.0, values = [1.0, 4.0] }
+widths = { length = 1.0, values = [2.0, 20.0] }
+cells = [[5.0, 1.0]]
+
+[[class]]
+name = "golden_pmos"
+polarity = "p"
+instance = "M{name} {drain} {gate} {source} {bulk} golden_pmos w={width}u l={length}u"
+vth = "@m{name}[von]"
+vth_sign = "signed"
+rated_supply = 1.8
+lengths = { width = 10.0, values = [1.0, 4.0] }
+widths = { length = 1.0, values = [2.0, 20.0] }
+cells = [[5.0, 1.0]]
