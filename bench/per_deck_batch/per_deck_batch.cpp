@@ -57,7 +57,7 @@ public:
 struct Options {
     std::string kit = "sky130";
     int jobs = 3;
-    fs::path folder = "build/per_deck_batch";
+    fs::path folder = "build/per_deck_batch_run";
     fs::path tool;
     fs::path report;
     std::vector<std::string> corners;
@@ -994,7 +994,7 @@ int main(int argc, char** argv)
     app.add_option("--kit", options.kit, "kit name or kit file (default: sky130)");
     app.add_option("--jobs", options.jobs, "processes at once, for the tool and the batch (default: 3)")
         ->check(CLI::PositiveNumber);
-    app.add_option("--folder", options.folder, "work folder, emptied at start (default: build/per_deck_batch)");
+    app.add_option("--folder", options.folder, "work folder, emptied at start (default: build/per_deck_batch_run)");
     app.add_option("--tool", options.tool, "uvt-kitcheck (default: the one beside this program)");
     app.add_option("--report", options.report, "reStructuredText report (default: standard output)");
     app.add_option("--corner", options.corners, "corner; repeat for more (default: all)");
