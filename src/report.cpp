@@ -172,9 +172,9 @@ void two_current_report(const fs::path& run, std::ostream& out)
             if (liberty.empty())
                 continue;
             double temperature = liberty[0]->temperature;
-            std::string heading = device + " at " + corner + " (" + plain(temperature) + " C" +
-                                  (std::fabs(temperature - 25) > 1e-9 ? " and 25 C)" : ")");
-            out << heading << "\n" << std::string(heading.size(), '-') << "\n\n";
+            out << heading(device + " at " + corner + " (" + plain(temperature) + " C" +
+                               (std::fabs(temperature - 25) > 1e-9 ? " and 25 C)" : ")"),
+                           '-');
             std::vector<std::vector<std::string>> lines;
             for (std::size_t k = 0; k < liberty.size(); ++k) {
                 const ResultRow& a = *liberty[k];
