@@ -34,56 +34,66 @@ double polarity_sign(const ResultRow& row)
     return row.polarity == "p" ? -1 : 1;
 }
 
-std::string method_name(Method method)
+namespace {
+
+struct MethodText {
+    const char* name;
+    const char* title;
+    const char* figure_prefix;
+};
+
+const MethodText& text_of(Method method)
+{
+    static const MethodText texts[] = {
+        {"two_current", "two-current", ""},
+        {"linear_regression", "linear regression", "lr_"},
+        {"maximum_gm", "maximum gm", "gm_"},
+    };
+    auto index = static_cast<std::size_t>(method);
+    if (index >= sizeof(texts) / sizeof(texts[0]))
+        throw std::invalid_argument("unknown method");
+    return texts[index];
+}
+
+// V_T and its reference of one method, as magnitudes
+std::pair<double, double> threshold_and_reference(const ResultRow& row, Method method)
 {
     switch (method) {
     case Method::two_current:
-        return "two_current";
+        return {row.two_current.threshold, row.two_current.mean_vth};
     case Method::linear_regression:
-        return "linear_regression";
+        return {row.regression.threshold, row.regression.mean_vth};
     case Method::maximum_gm:
-        return "maximum_gm";
+        return {row.maximum_gm.threshold, row.maximum_gm.vth};
     }
     throw std::invalid_argument("unknown method");
+}
+
+}
+
+std::string method_name(Method method)
+{
+    return text_of(method).name;
 }
 
 std::string method_title(Method method)
 {
-    switch (method) {
-    case Method::two_current:
-        return "two-current";
-    case Method::linear_regression:
-        return "linear regression";
-    case Method::maximum_gm:
-        return "maximum gm";
-    }
-    throw std::invalid_argument("unknown method");
+    return text_of(method).title;
+}
+
+std::string figure_prefix(Method method)
+{
+    return text_of(method).figure_prefix;
 }
 
 double reported_threshold(const ResultRow& row, Method method)
 {
-    switch (method) {
-    case Method::two_current:
-        return polarity_sign(row) * row.two_current.threshold;
-    case Method::linear_regression:
-        return polarity_sign(row) * row.regression.threshold;
-    case Method::maximum_gm:
-        return polarity_sign(row) * row.maximum_gm.threshold;
-    }
-    throw std::invalid_argument("unknown method");
+    return polarity_sign(row) * threshold_and_reference(row, method).first;
 }
 
 double reported_reference(const ResultRow& row, Method method)
 {
-    switch (method) {
-    case Method::two_current:
-        return polarity_sign(row) * row.two_current.mean_vth;
-    case Method::linear_regression:
-        return polarity_sign(row) * row.regression.mean_vth;
-    case Method::maximum_gm:
-        return polarity_sign(row) * row.maximum_gm.vth;
-    }
-    throw std::invalid_argument("unknown method");
+    return polarity_sign(row) * threshold_and_reference(row, method).second;
 }
 
 double reported_mean_vth(const ResultRow& row)

@@ -40,6 +40,9 @@ std::string method_name(Method method);
 // two-current, linear regression, maximum gm
 std::string method_title(Method method);
 
+// empty for two-current, whose bench figures kept the names they had before the other methods
+std::string figure_prefix(Method method);
+
 void write_results(const std::filesystem::path& file, const std::vector<ResultRow>& rows);
 std::vector<ResultRow> read_results(const std::filesystem::path& file);
 

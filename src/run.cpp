@@ -130,20 +130,6 @@ void print_summary(const std::vector<ResultRow>& rows, const std::vector<Finding
         << " (two-current against linear regression, more than " << format(diode_method_limit_mv) << " mV)\n";
 }
 
-// figures of the two-current method keep the names they had before the other methods
-std::string figure_prefix(Method method)
-{
-    switch (method) {
-    case Method::two_current:
-        return "";
-    case Method::linear_regression:
-        return "lr_";
-    case Method::maximum_gm:
-        return "gm_";
-    }
-    return "";
-}
-
 // lists each failed device on standard error; true when any failed
 bool report_failures(const std::vector<ResultRow>& rows, const std::string& prefix, const fs::path& folder)
 {

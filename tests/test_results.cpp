@@ -226,6 +226,17 @@ TEST(WorstError, PChannelErrorIsSignFlippedForEveryMethod)
     EXPECT_NEAR(signed_error_mv(row, Method::maximum_gm), -30.0, 1e-9);
 }
 
+TEST(MethodText, NamesTitlesAndPrefixesFollowEachMethod)
+{
+    EXPECT_EQ(method_name(Method::two_current), "two_current");
+    EXPECT_EQ(method_title(Method::linear_regression), "linear regression");
+    EXPECT_EQ(method_title(Method::maximum_gm), "maximum gm");
+    EXPECT_EQ(figure_prefix(Method::two_current), "");
+    EXPECT_EQ(figure_prefix(Method::linear_regression), "lr_");
+    EXPECT_EQ(figure_prefix(Method::maximum_gm), "gm_");
+    EXPECT_THROW(method_name(static_cast<Method>(7)), std::invalid_argument);
+}
+
 // results file
 TEST(ResultsFile, RoundTripsNAndPRows)
 {
