@@ -2,6 +2,7 @@
 option temp={temperature}
 alter vsupply dc = {supply}
 alter vdrain dc = {drain_voltage}
+alter vbody dc = {body_voltage}
 alter vforce dc = 0
 {instances}
 dc vforce 0 {last} 1

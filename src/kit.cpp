@@ -91,16 +91,97 @@ fs::path resolve_path(const fs::path& kit_file, const std::string& text)
     return path.lexically_normal();
 }
 
-void add_geometry(std::vector<Geometry>& geometries, double width, double length, const std::string& set)
+Geometry& add_geometry(std::vector<Geometry>& geometries, double width, double length, const std::string& set)
 {
     for (auto& geometry : geometries) {
         if (std::fabs(geometry.width - width) < 1e-9 && std::fabs(geometry.length - length) < 1e-9) {
             if (std::find(geometry.sets.begin(), geometry.sets.end(), set) == geometry.sets.end())
                 geometry.sets.push_back(set);
-            return;
+            return geometry;
         }
     }
-    geometries.push_back({width, length, {set}});
+    geometries.push_back({width, length, {set}, {}});
+    return geometries.back();
+}
+
+// ngspice takes the ends of a bin as inside it
+bool within(double value, double low, double high)
+{
+    double tolerance = 1e-9 * std::max(std::fabs(value), 1e-12);
+    return value >= low - tolerance && value <= high + tolerance;
+}
+
+// Round to the picometre and divide by the picometres in one unit, so that
+// 0.18 um less 1 nm is 0.179 and not 0.17900000000000002. The divisor is
+// rounded too, because 1e-9 / 1e-12 is not exactly 1000 in floating point.
+double clean_size(double metres, double scale)
+{
+    double picometres = std::round(metres / 1e-12);
+    double per_unit = scale / 1e-12;
+    if (per_unit >= 1 && std::fabs(per_unit - std::round(per_unit)) < 1e-6 * per_unit)
+        per_unit = std::round(per_unit);
+    return picometres / per_unit;
+}
+
+// Probe each edge along one axis at a fixed size of the other, 1 nm and
+// 5 nm on each side, where a different bin lies on each side (R3).
+void add_probes(DeviceClass& device, Axis axis, double fixed, double scale)
+{
+    const double fixed_m = fixed * scale;
+
+    // edges of the bins that hold the fixed size
+    std::vector<double> edges;
+    for (const auto& bin : device.bins) {
+        bool holds = axis == Axis::length ? within(fixed_m, bin.wmin, bin.wmax) : within(fixed_m, bin.lmin, bin.lmax);
+        if (!holds)
+            continue;
+        for (double edge : axis == Axis::length ? std::vector<double>{bin.lmin, bin.lmax}
+                                                : std::vector<double>{bin.wmin, bin.wmax}) {
+            if (std::isfinite(edge) && edge > 5e-9)
+                edges.push_back(edge);
+        }
+    }
+    std::sort(edges.begin(), edges.end());
+    edges.erase(std::unique(edges.begin(), edges.end(),
+                            [](double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(a, b); }),
+                edges.end());
+
+    const double offsets[] = {-5e-9, -1e-9, 1e-9, 5e-9};
+    for (double edge : edges) {
+        double sizes[4];
+        const ModelBin* bins[4];
+        bool inside = true;
+        for (int k = 0; k < 4; ++k) {
+            sizes[k] = clean_size(edge + offsets[k], scale);
+            double size_m = sizes[k] * scale;
+            bins[k] = axis == Axis::length ? find_bin(device.bins, size_m, fixed_m) : find_bin(device.bins, fixed_m, size_m);
+            inside = inside && bins[k];
+        }
+        if (!inside)
+            continue;
+
+        // a bin that spans the edge leaves nothing to probe
+        bool split = true;
+        for (int below = 0; below < 2; ++below) {
+            for (int above = 2; above < 4; ++above)
+                split = split && bins[below] != bins[above];
+        }
+        if (!split)
+            continue;
+
+        for (int k = 0; k < 4; ++k) {
+            double width = axis == Axis::length ? fixed : sizes[k];
+            double length = axis == Axis::length ? sizes[k] : fixed;
+            Geometry& geometry = add_geometry(device.geometries, width, length, "probe");
+            BinProbe probe;
+            probe.axis = axis;
+            probe.edge = clean_size(edge, scale);
+            probe.side = offsets[k] < 0 ? -1 : 1;
+            probe.distance = clean_size(std::fabs(offsets[k]), scale);
+            probe.bin = bins[k]->model;
+            geometry.probes.push_back(probe);
+        }
+    }
 }
 
 std::string format_size(double value)
@@ -112,8 +193,8 @@ std::string format_size(double value)
 
 DeviceClass read_class(const fs::path& file, const toml::table& table, double scale)
 {
-    check_keys(file, table, {"name", "polarity", "instance", "vth", "vth_sign", "rated_supply", "bins",
-                             "lengths", "widths", "cells"});
+    check_keys(file, table, {"name", "polarity", "instance", "vth", "vth_sign", "rated_supply",
+                             "maximum_gm_limit_mv", "bins", "lengths", "widths", "cells"});
     DeviceClass device;
     device.name = require_string(file, table, "name");
 
@@ -151,6 +232,10 @@ DeviceClass read_class(const fs::path& file, const toml::table& table, double sc
     if (!(device.rated_supply > 0))
         throw InputError(where(file, require(file, table, "rated_supply")) + ": rated_supply of class " +
                          device.name + " must be positive");
+    device.maximum_gm_limit_mv = require_number(file, table, "maximum_gm_limit_mv");
+    if (!(device.maximum_gm_limit_mv > 0))
+        throw InputError(where(file, require(file, table, "maximum_gm_limit_mv")) +
+                         ": maximum_gm_limit_mv of class " + device.name + " must be positive");
 
     // geometry sets
     const toml::node& lengths_node = require(file, table, "lengths");
@@ -201,6 +286,8 @@ DeviceClass read_class(const fs::path& file, const toml::table& table, double sc
         device.bin_file = resolve_path(file, require_string(file, bins, "file"));
         device.bin_subcircuit = require_string(file, bins, "subcircuit");
         device.bins = read_model_bins(device.bin_file, device.bin_subcircuit);
+        add_probes(device, Axis::length, length_width, scale);
+        add_probes(device, Axis::width, width_length, scale);
         for (const auto& geometry : device.geometries) {
             if (!find_bin(device.bins, geometry.length * scale, geometry.width * scale))
                 throw InputError(where(file, table) + ": class " + device.name + " geometry W=" +
@@ -210,6 +297,141 @@ DeviceClass read_class(const fs::path& file, const toml::table& table, double sc
         }
     }
     return device;
+}
+
+// the model a device line names, which is its last word without '='
+std::string device_model(const std::string& card)
+{
+    static const std::regex spaced_equals(R"(\s*=\s*)");
+    std::istringstream words(std::regex_replace(card, spaced_equals, "="));
+    std::string word, model;
+    words >> word;
+    while (words >> word) {
+        if (word.find('=') == std::string::npos)
+            model = word;
+    }
+    return model;
+}
+
+std::vector<LibraryCell> read_library_cells(const fs::path& netlist, const std::vector<std::string>& names,
+                                            const Kit& kit, const std::string& place)
+{
+    std::ifstream in(netlist);
+    if (!in)
+        throw InputError(place + ": cannot read the cell netlist " + netlist.string());
+
+    std::vector<LibraryCell> cells;
+    for (const auto& name : names)
+        cells.push_back({name, {}});
+    std::vector<int> found(names.size(), 0);
+    LibraryCell* open = nullptr;
+    int open_line = 0;
+    int devices = 0;
+
+    auto take = [&](int line, const std::string& card) {
+        std::istringstream words(card);
+        std::string first, name;
+        words >> first >> name;
+        std::string keyword = lower(first);
+        std::string at = netlist.string() + ":" + std::to_string(line);
+        if (keyword == ".subckt") {
+            for (std::size_t k = 0; k < names.size(); ++k) {
+                if (lower(names[k]) != lower(name))
+                    continue;
+                if (found[k])
+                    throw InputError(at + ": cell " + names[k] + " is defined again, first on line " +
+                                     std::to_string(found[k]));
+                found[k] = line;
+                open = &cells[k];
+                open_line = line;
+                devices = 0;
+            }
+            return;
+        }
+        if (!open)
+            return;
+        if (keyword == ".ends") {
+            if (devices == 0)
+                throw InputError(netlist.string() + ":" + std::to_string(open_line) + ": cell " + open->name +
+                                 " has no transistor");
+            open = nullptr;
+            return;
+        }
+        char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(first[0])));
+        if (kind != 'x' && kind != 'm')
+            return;
+        ++devices;
+        std::string model = device_model(card);
+        const DeviceClass* match = nullptr;
+        for (const auto& device : kit.classes) {
+            if (!device.bin_subcircuit.empty() && lower(device.bin_subcircuit) == lower(model))
+                match = &device;
+        }
+        if (!match)
+            throw InputError(at + ": cell " + open->name + " uses model " + model + ", which is no device class of kit " +
+                             kit.name);
+        if (std::find(open->classes.begin(), open->classes.end(), match->name) == open->classes.end())
+            open->classes.push_back(match->name);
+    };
+
+    // join continuation lines, one card at a time
+    std::string line, card;
+    int number = 0, card_line = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        std::size_t start = line.find_first_not_of(" \t");
+        if (start == std::string::npos || line[start] == '*')
+            continue;
+        if (line[start] == '+') {
+            card += " " + line.substr(start + 1);
+            continue;
+        }
+        if (!card.empty())
+            take(card_line, card);
+        card = line.substr(start);
+        card_line = number;
+    }
+    if (!card.empty())
+        take(card_line, card);
+
+    if (open)
+        throw InputError(netlist.string() + ":" + std::to_string(open_line) + ": cell " + open->name +
+                         " has no .ends");
+    for (std::size_t k = 0; k < names.size(); ++k) {
+        if (!found[k])
+            throw InputError(place + ": cell " + names[k] + " is not in the cell netlist " + netlist.string());
+    }
+    return cells;
+}
+
+void read_library(const fs::path& file, const toml::node& node, Kit& kit)
+{
+    if (!node.is_table())
+        throw InputError(where(file, node) + ": library must be a table with netlist and cells");
+    const toml::table& table = *node.as_table();
+    check_keys(file, table, {"netlist", "cells"});
+
+    kit.cell_netlist = resolve_path(file, require_string(file, table, "netlist"));
+    if (!fs::is_regular_file(kit.cell_netlist))
+        throw InputError(where(file, require(file, table, "netlist")) + ": the cell netlist " +
+                         kit.cell_netlist.string() + " of kit " + kit.name + " does not exist");
+
+    const toml::node& cells = require(file, table, "cells");
+    const toml::array* array = cells.as_array();
+    if (!array || array->empty())
+        throw InputError(where(file, cells) + ": library cells must be a non-empty array of cell names");
+    std::vector<std::string> names;
+    for (const auto& item : *array) {
+        if (!item.is_string() || item.as_string()->get().empty())
+            throw InputError(where(file, item) + ": library cells must be a non-empty array of cell names");
+        std::string name = item.as_string()->get();
+        if (std::find(names.begin(), names.end(), name) != names.end())
+            throw InputError(where(file, item) + ": library cell " + name + " is given twice");
+        names.push_back(name);
+    }
+    kit.cells = read_library_cells(kit.cell_netlist, names, kit, where(file, cells));
 }
 
 }
@@ -331,12 +553,8 @@ std::vector<ModelBin> read_model_bins(const fs::path& file, const std::string& s
 
 const ModelBin* find_bin(const std::vector<ModelBin>& bins, double length_m, double width_m)
 {
-    auto inside = [](double value, double low, double high) {
-        double tolerance = 1e-9 * std::max(std::fabs(value), 1e-12);
-        return value >= low - tolerance && value <= high + tolerance;
-    };
     for (const auto& bin : bins) {
-        if (inside(length_m, bin.lmin, bin.lmax) && inside(width_m, bin.wmin, bin.wmax))
+        if (within(length_m, bin.lmin, bin.lmax) && within(width_m, bin.wmin, bin.wmax))
             return &bin;
     }
     return nullptr;
@@ -397,7 +615,8 @@ Kit load_kit(const std::string& requested)
         out << file.string() << ":" << error.source().begin.line << ": " << error.description();
         throw InputError(out.str());
     }
-    check_keys(file, root, {"name", "spiceinit", "environment", "model_folders", "geometry_scale", "corner", "class"});
+    check_keys(file, root,
+               {"name", "spiceinit", "environment", "model_folders", "geometry_scale", "corner", "class", "library"});
 
     Kit kit;
     kit.file = file;
@@ -468,6 +687,10 @@ Kit load_kit(const std::string& requested)
         }
         kit.classes.push_back(device);
     }
+
+    // library cells
+    if (const toml::node* library = root.get("library"))
+        read_library(file, *library, kit);
     return kit;
 }
 

@@ -9,11 +9,23 @@
 
 namespace uvt {
 
+enum class Axis { length, width };
+
+// one model-bin edge probe; distances and sizes in the kit's instance unit
+struct BinProbe {
+    Axis axis = Axis::length;
+    double edge = 0;
+    int side = 0;          // -1 below the edge, +1 above it
+    double distance = 0;   // from the edge, positive
+    std::string bin;       // model name of the bin that holds the probe
+};
+
 // sizes in the kit's instance unit (um on sky130)
 struct Geometry {
     double width = 0;
     double length = 0;
     std::vector<std::string> sets;
+    std::vector<BinProbe> probes;
 };
 
 // limits in metres, as the model cards give them
@@ -34,10 +46,18 @@ struct DeviceClass {
     std::string vth_vector;
     bool vth_signed = false;
     double rated_supply = 0;
+
+    // two-current against maximum gm moved by DIBL, set from a measured run (R10)
+    double maximum_gm_limit_mv = 0;
     std::filesystem::path bin_file;
     std::string bin_subcircuit;
     std::vector<ModelBin> bins;
     std::vector<Geometry> geometries;
+};
+
+struct LibraryCell {
+    std::string name;
+    std::vector<std::string> classes;   // device classes the cell's transistors use, each once, in order of first use
 };
 
 struct Corner {
@@ -56,6 +76,8 @@ struct Kit {
     double geometry_scale = 1;
     std::vector<Corner> corners;
     std::vector<DeviceClass> classes;
+    std::filesystem::path cell_netlist;
+    std::vector<LibraryCell> cells;
 
     const Corner& corner(const std::string& name) const;
 

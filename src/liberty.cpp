@@ -34,6 +34,7 @@ struct Statement {
     Kind kind = Kind::end;
     std::string name;
     std::vector<std::string> values;
+    std::vector<int> value_lines;
     int line = 0;
 };
 
@@ -275,7 +276,68 @@ public:
         return header;
     }
 
+    CellDelay read_delay(const std::string& cell, double time_unit)
+    {
+        const auto library = statement();
+        if (library.kind != Statement::Kind::group || library.name != "library")
+            fail(file_, std::max(library.line, 1), "expected the library group first");
+
+        // the cell group
+        while (true) {
+            const auto item = statement();
+            if (item.kind == Statement::Kind::end || item.kind == Statement::Kind::close)
+                fail(file_, library.line, "library " + (library.values.empty() ? "" : library.values[0])
+                                              + " has no cell " + cell);
+            if (item.kind != Statement::Kind::group)
+                continue;
+            if (item.name == "cell" && item.values.size() == 1 && item.values[0] == cell) {
+                CellDelay delay;
+                delay.cell = cell;
+                double sum = 0;
+                read_timing(item, false, cell, delay.values, sum);
+                if (delay.values == 0)
+                    fail(file_, item.line, "cell " + cell + " has no cell_rise or cell_fall values");
+                delay.mean = sum / static_cast<double>(delay.values) * time_unit;
+                return delay;
+            }
+            skip_group(item);
+        }
+    }
+
 private:
+    // cell_rise and cell_fall tables of every timing group below this group
+    void read_timing(const Statement& group, bool timing, const std::string& cell, std::size_t& count, double& sum)
+    {
+        const bool table = timing && (group.name == "cell_rise" || group.name == "cell_fall");
+        while (true) {
+            const auto item = statement();
+            if (item.kind == Statement::Kind::end)
+                fail(file_, group.line, group.name + " group is not closed");
+            if (item.kind == Statement::Kind::close)
+                return;
+            if (item.kind == Statement::Kind::group) {
+                read_timing(item, timing || item.name == "timing", cell, count, sum);
+                continue;
+            }
+            if (!table || item.name != "values")
+                continue;
+            for (std::size_t k = 0; k < item.values.size(); ++k) {
+                std::stringstream entries(item.values[k]);
+                for (std::string entry; std::getline(entries, entry, ',');) {
+                    const auto first = entry.find_first_not_of(" \t");
+                    const auto last = entry.find_last_not_of(" \t");
+                    const auto text = first == std::string::npos ? "" : entry.substr(first, last - first + 1);
+                    const auto value = parse_number(text);
+                    if (!value)
+                        fail(file_, item.value_lines[k],
+                             group.name + " value '" + text + "' of cell " + cell + " is not a number");
+                    sum += *value;
+                    ++count;
+                }
+            }
+        }
+    }
+
     Statement statement()
     {
         auto token = lexer_.next();
@@ -301,7 +363,7 @@ private:
             return result;
         }
         if (separator.kind == Token::Kind::symbol && separator.text == "(") {
-            result.values = arguments(result);
+            result.values = arguments(result, result.value_lines);
             const auto& after = lexer_.peek();
             if (after.kind == Token::Kind::symbol && after.text == "{") {
                 lexer_.next();
@@ -341,18 +403,21 @@ private:
         return value;
     }
 
-    std::vector<std::string> arguments(const Statement& owner)
+    std::vector<std::string> arguments(const Statement& owner, std::vector<int>& lines)
     {
         std::vector<std::string> values;
         std::string value;
         bool empty = true;
+        int line = owner.line;
         while (true) {
             const auto token = lexer_.next();
             if (token.kind == Token::Kind::end)
                 fail(file_, owner.line, owner.name + " has no closing ')'");
             if (token.kind == Token::Kind::symbol && (token.text == ")" || token.text == ",")) {
-                if (!empty || token.text == "," || !values.empty())
+                if (!empty || token.text == "," || !values.empty()) {
                     values.push_back(value);
+                    lines.push_back(line);
+                }
                 if (token.text == ")")
                     return values;
                 value.clear();
@@ -361,6 +426,8 @@ private:
             }
             if (token.kind == Token::Kind::symbol)
                 fail(file_, token.line, "unexpected '" + token.text + "' in " + owner.name);
+            if (empty)
+                line = token.line;
             if (!value.empty())
                 value += ' ';
             value += token.text;
@@ -605,6 +672,23 @@ LibertyHeader read_liberty_header(const std::filesystem::path& file)
         throw InputError(file.string() + ": cannot open the Liberty file");
 
     return Reader(in, file).read();
+}
+
+CellDelay read_cell_delay(const std::filesystem::path& liberty, const std::string& cell, double time_unit)
+{
+    if (!(time_unit > 0) || !std::isfinite(time_unit))
+        throw InputError(liberty.string() + ": time unit " + significant(time_unit, 6) + " s for cell " + cell +
+                         " is not a positive number");
+
+    std::error_code error;
+    if (std::filesystem::is_directory(liberty, error))
+        throw InputError(liberty.string() + ": is a directory, not a Liberty file");
+
+    std::ifstream in(liberty);
+    if (!in)
+        throw InputError(liberty.string() + ": cannot open the Liberty file");
+
+    return Reader(in, liberty).read_delay(cell, time_unit);
 }
 
 }

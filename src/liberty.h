@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cstddef>
 #include <filesystem>
 #include <string>
 
@@ -39,5 +40,17 @@ struct LibertyHeader {
 // attribute, and when the operating_conditions group named by
 // default_operating_conditions disagrees with nom_voltage or nom_temperature.
 LibertyHeader read_liberty_header(const std::filesystem::path& file);
+
+struct CellDelay {
+    std::string cell;
+    std::size_t values = 0;    // table entries read
+    double mean = 0;           // mean of every cell_rise and cell_fall table entry of the cell, in seconds
+};
+
+// Streams the file to the cell group and reads the cell_rise and cell_fall
+// tables of its timing groups, scaled to seconds by time_unit. Throws
+// InputError naming the file and line for a missing cell, a cell without such
+// tables and a table entry that is not a number.
+CellDelay read_cell_delay(const std::filesystem::path& liberty, const std::string& cell, double time_unit);
 
 }

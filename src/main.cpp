@@ -50,8 +50,8 @@ int main(int argc, char** argv)
     std::string report_run, report_out, report_name = "two_current";
     auto* report = app.add_subcommand("report", "a reStructuredText report of a run folder");
     report->add_option("--run", report_run, "run folder")->required();
-    report->add_option("--report", report_name, "two_current or methods (default: two_current)")
-        ->check(CLI::IsMember({"two_current", "methods"}));
+    report->add_option("--report", report_name, "two_current, methods or findings (default: two_current)")
+        ->check(CLI::IsMember({"two_current", "methods", "findings"}));
     report->add_option("--out", report_out, "report file (default: standard output)");
 
     std::string cache_folder;

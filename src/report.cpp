@@ -1,5 +1,8 @@
+#include "class_trends.h"
 #include "error.h"
 #include "findings.h"
+#include "trend.h"
+#include "worker.h"
 #include "results.h"
 #include "run.h"
 #include "text.h"
@@ -9,6 +12,7 @@
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <map>
 #include <sstream>
 
 namespace fs = std::filesystem;
@@ -199,6 +203,378 @@ void two_current_report(const fs::path& run, std::ostream& out)
     }
 }
 
+double median(std::vector<double> values)
+{
+    if (values.empty())
+        throw std::invalid_argument("no values to take the median of");
+    std::sort(values.begin(), values.end());
+    std::size_t middle = values.size() / 2;
+    return values.size() % 2 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
+}
+
+std::string temperature_label(const std::string& role, double temperature)
+{
+    return plain(temperature) + " C" + (role == "liberty" ? " (Liberty)" : "");
+}
+
+// the Liberty temperature, and 25 C unless that is the Liberty temperature
+std::vector<std::string> roles_of(const std::vector<ResultRow>& rows, const std::string& corner)
+{
+    for (const auto& row : rows) {
+        if (row.corner == corner && row.role == "liberty")
+            return std::fabs(row.temperature - room_temperature) < 1e-9 ? std::vector<std::string>{"liberty"}
+                                                                        : std::vector<std::string>{"liberty", "25C"};
+    }
+    return {};
+}
+
+bool plain_geometry(const std::string& sets)
+{
+    std::istringstream words(sets);
+    for (std::string word; words >> word;) {
+        if (word != "probe")
+            return true;
+    }
+    return false;
+}
+
+void findings_report(const fs::path& run, std::ostream& out)
+{
+    auto rows = complete_rows(run);
+    auto findings = read_findings(run / "findings.csv");
+    auto trends = read_trends(run / "trends.csv");
+    auto ladder = read_ladder(run / "ladder.csv");
+    std::string kit = rows[0].kit;
+    auto classes = ordered(rows, &ResultRow::device_class);
+    auto corners = ordered(rows, &ResultRow::corner);
+    auto count_of = [&](const std::string& name) {
+        return std::count_if(findings.begin(), findings.end(), [&](const Finding& f) { return f.finding == name; });
+    };
+
+    out << heading(kit + " trends and device findings", '=');
+    generated_by(out, run, "findings");
+    out << "Every figure below comes from the ngspice sweeps of the run. Maximum-gm V_TH is taken at V_DS = "
+        << plain(linear_drain_voltage * 1e3)
+        << " mV, and every threshold is a magnitude. Each corner runs at its Liberty temperature and at 25 C. "
+           "Probe geometries at the model-bin edges are left out of every table but the bin-jump table.\n\n";
+
+    // trends
+    out << heading("Trends", '-');
+    out << "DIBL is -dV_TH/dV_DS of the shortest device of the length set, with V_TH read at a constant current of "
+        << plain(dibl_current_per_square * 1e9) << " nA times W/L at " << dibl_points << " drain voltages from "
+        << plain(dibl_first_drain_voltage * 1e3)
+        << " mV to the rated supply. The width term is the slope of the maximum-gm V_TH against 1/W over the width "
+           "set, and the roll-off the slope against 1/L over the length set, because the short-channel and "
+           "narrow-channel terms of the level-3 threshold fall as 1/L and 1/W. The body term is dV_TH/dV_SB of the "
+           "longest device of the length set at V_SB of 0, 0.3 and 0.6 of the rated supply. Each slope is given "
+           "with its standard error, and beside it the same slope of ngspice's vth at the same points.\n\n";
+    for (const auto& name : trend_names) {
+        std::vector<std::vector<std::string>> lines;
+        std::string unit;
+        for (const auto& t : trends) {
+            auto roles = roles_of(rows, t.corner);
+            if (t.trend != name || std::find(roles.begin(), roles.end(), t.role) == roles.end())
+                continue;
+            unit = t.unit;
+            lines.push_back({t.device_class, t.corner, temperature_label(t.role, t.temperature), t.devices,
+                             fixed(t.slope, 2), fixed(t.slope_error, 2), fixed(t.reference_slope, 2)});
+        }
+        static const std::map<std::string, std::string> titles = {
+            {"dibl", "DIBL"}, {"width", "Width term"}, {"rolloff", "Length roll-off"}, {"body", "Body term"}};
+        out << heading(titles.at(name), '~');
+        table(out, {"Class", "Corner", "T", "Devices", "Slope (" + unit + ")", "Standard error", "vth slope"},
+              lines);
+    }
+
+    // bin jumps
+    out << heading("Bin jumps", '-');
+    std::size_t probes = std::count_if(rows.begin(), rows.end(), [&](const ResultRow& row) {
+        return in_set(row, "probe") && row.corner == rows[0].corner && row.role == rows[0].role;
+    });
+    out << "Each model-bin edge with a bin on both sides is probed along the width of the length set and along the "
+           "length of the width set, by two devices inside each neighbouring bin, 1 nm and 5 nm from the edge. The "
+           "maximum-gm V_TH of each side is extrapolated linearly to the edge, and a step of "
+        << plain(bin_jump_limit_mv) << " mV or more is a finding. The value is the upper side less the lower side. "
+        << "The run has " << probes << " probe devices, " << probes / 4 << " edges, at each corner and temperature.\n\n";
+    if (count_of("bin_jump") == 0) {
+        out << "The run has no bin-jump finding.\n\n";
+    } else {
+        std::vector<std::vector<std::string>> lines;
+        for (const auto& f : findings) {
+            if (f.finding == "bin_jump")
+                lines.push_back({f.device_class, plain(f.width), plain(f.length), f.detail, f.corner,
+                                 temperature_label(f.role, f.temperature), fixed(f.value_mv, 2)});
+        }
+        table(out, {"Class", "W (um)", "L (um)", "Edge", "Corner", "T", "Step (mV)"}, lines);
+    }
+
+    // method disagreement
+    out << heading("Method disagreement", '-');
+    out << "The two diode methods share the bias window, and a device whose two-current and linear-regression V_T "
+           "differ by more than "
+        << plain(diode_method_limit_mv)
+        << " mV is a finding. Maximum gm runs at a low V_DS, so its V_TH is first moved to the diode's mean V_DS, "
+           "(V_GS1 + V_GS2)/2, by the device's own DIBL, and a device whose two-current V_T differs from it by more "
+           "than its class's limit is a finding. Each value is the two-current V_T less the other, with the sign of "
+           "a reported p-channel V_T.\n\n";
+    {
+        std::vector<std::vector<std::string>> lines;
+        for (const auto& device : classes) {
+            for (const auto& corner : corners) {
+                for (const auto& role : roles_of(rows, corner)) {
+                    std::vector<double> diode, moved;
+                    double temperature = 0;
+                    for (const auto& row : rows) {
+                        if (row.device_class != device || row.corner != corner || row.role != role ||
+                            !plain_geometry(row.sets))
+                            continue;
+                        temperature = row.temperature;
+                        diode.push_back(reported_threshold(row) - reported_threshold(row, Method::linear_regression));
+                        moved.push_back(reported_threshold(row) - polarity_sign(row) * moved_maximum_gm(row));
+                    }
+                    if (diode.empty())
+                        continue;
+                    lines.push_back({device, corner, temperature_label(role, temperature),
+                                     fixed(diode[worst_index(diode)] * 1e3, 2),
+                                     fixed(moved[worst_index(moved)] * 1e3, 2)});
+                }
+            }
+        }
+        out << "The worst difference over the geometries of each class, in mV.\n\n";
+        table(out, {"Class", "Corner", "T", "Two-current less regression", "Two-current less moved maximum gm"},
+              lines);
+    }
+    if (count_of("method_disagreement") == 0) {
+        out << "The run has no method-disagreement finding.\n\n";
+    } else {
+        std::vector<std::vector<std::string>> lines;
+        for (const auto& f : findings) {
+            if (f.finding == "method_disagreement")
+                lines.push_back({f.device_class, plain(f.width), plain(f.length), f.corner,
+                                 temperature_label(f.role, f.temperature), f.detail, fixed(f.value_mv, 2),
+                                 plain(f.limit_mv)});
+        }
+        table(out, {"Class", "W (um)", "L (um)", "Corner", "T", "Rule", "Difference (mV)", "Limit (mV)"}, lines);
+    }
+
+    // model-error term
+    out << heading("Model-error term", '-');
+    out << "The model-error term of the two-current method is 1/4 (lambda - theta) V_ex2^2. lambda is g_ds/(I_D + "
+           "g_ds V_DS) of an output sweep at V_GS2, read at V_DS = V_GS2, which is lambda of the equation "
+           "I_D = I_0/(1 - lambda V_DS). theta comes from a fit of the diode_sweep points from V_GS1 to V_GS2 to "
+           "I_D (1 - lambda V_GS) = (beta/2)(V_GS - V_T)^2/(1 + theta (V_GS - V_T)), in which series resistance "
+           "shows as part of theta. The table gives, for each class and corner, the range of the term over the "
+           "geometries beside the range of the measured two-current error V_T - V_THav, both on magnitudes, and "
+           "the worst relative error of the theta fit.\n\n";
+    {
+        std::vector<std::vector<std::string>> lines;
+        for (const auto& device : classes) {
+            for (const auto& corner : corners) {
+                for (const auto& role : roles_of(rows, corner)) {
+                    std::vector<double> term, error, fit, lambda, theta;
+                    double temperature = 0;
+                    for (const auto& row : rows) {
+                        if (row.device_class != device || row.corner != corner || row.role != role ||
+                            !plain_geometry(row.sets))
+                            continue;
+                        temperature = row.temperature;
+                        term.push_back(row.trends.model_error * 1e3);
+                        error.push_back(row.two_current.error * 1e3);
+                        fit.push_back(row.trends.theta_fit_error);
+                        lambda.push_back(row.trends.lambda);
+                        theta.push_back(row.trends.theta);
+                    }
+                    if (term.empty())
+                        continue;
+                    auto range = [](const std::vector<double>& v) {
+                        return fixed(*std::min_element(v.begin(), v.end()), 2) + " to " +
+                               fixed(*std::max_element(v.begin(), v.end()), 2);
+                    };
+                    lines.push_back({device, corner, temperature_label(role, temperature), fixed(median(lambda), 3),
+                                     fixed(median(theta), 3), range(term), range(error),
+                                     fixed(*std::max_element(fit.begin(), fit.end()) * 100, 2)});
+                }
+            }
+        }
+        table(out,
+              {"Class", "Corner", "T", "Median lambda (1/V)", "Median theta (1/V)", "Term (mV)",
+               "Measured error (mV)", "Worst theta-fit error (%)"},
+              lines);
+    }
+
+    // corner ordering
+    out << heading("Corner ordering", '-');
+    out << "For each class used by the kit's cells, the order of the maximum-gm abs(V_TH) over the corners at 25 C is "
+           "compared with the order of the mean shipped Liberty delay (every cell_rise and cell_fall entry of the "
+           "cell). A faster corner should have the lower abs(V_TH). The value is the largest abs(V_TH) by which a faster "
+           "corner exceeds a slower one.\n\n";
+    if (corners.size() < 2) {
+        out << "The run has one corner, so the ordering is not judged.\n\n";
+    } else if (count_of("corner_ordering") == 0) {
+        out << "The run has no corner-ordering finding.\n\n";
+    } else {
+        std::vector<std::vector<std::string>> lines;
+        for (const auto& f : findings) {
+            if (f.finding == "corner_ordering")
+                lines.push_back({f.device_class, plain(f.width), plain(f.length), f.detail, fixed(f.value_mv, 2)});
+        }
+        table(out, {"Class", "W (um)", "L (um)", "Order", "Reversal (mV)"}, lines);
+    }
+
+    // reproduction
+    out << heading("Reproduction of the two-current claims", '-');
+    out << "The reference document, An Accurate and Matching-Free Threshold Voltage Extraction Scheme for MOS "
+           "Transistors, finds in its section Model Error Consideration that the two-current error stays under 5 mV "
+           "for V_ex2 up to 0.4 V, and compares linear regression over a low and a high V_GS window in its Table 2. "
+           "The run repeats the extraction at each rung of V_ex2 from "
+        << plain(ladder_excess[0]) << " V to " << plain(ladder_excess[std::size(ladder_excess) - 1])
+        << " V on every device. A rung whose V_GS2 would pass the class's rated supply is not run. These figures are "
+           "reported and gate nothing.\n\n";
+    auto rung_rows = [&](const std::string& device, const std::string& corner, const std::string& role,
+                         double excess) {
+        std::vector<const LadderRow*> part;
+        for (const auto& rung : ladder) {
+            if (rung.device_class == device && rung.corner == corner && rung.role == role &&
+                std::fabs(rung.excess_target - excess) < 1e-9 && plain_geometry(rung.sets))
+                part.push_back(&rung);
+        }
+        return part;
+    };
+    for (const auto& corner : corners) {
+        for (const auto& role : roles_of(rows, corner)) {
+            std::vector<std::vector<std::string>> lines;
+            double temperature = 0;
+            for (const auto& device : classes) {
+                for (double excess : ladder_excess) {
+                    auto part = rung_rows(device, corner, role, excess);
+                    if (part.empty())
+                        continue;
+                    temperature = part[0]->temperature;
+                    std::vector<double> error, regression;
+                    std::vector<std::string> not_run, failed;
+                    for (const LadderRow* rung : part) {
+                        std::string name = plain(rung->width) + "/" + plain(rung->length);
+                        if (rung->status == "not_run")
+                            not_run.push_back(name);
+                        else if (rung->status == "failed")
+                            failed.push_back(name + " (" + rung->reason + ")");
+                        else {
+                            double sign = rung->polarity == "p" ? -1 : 1;
+                            error.push_back(sign * rung->two_current.error * 1e3);
+                            regression.push_back(sign * rung->regression.error * 1e3);
+                        }
+                    }
+                    std::vector<std::string> line = {device, plain(excess)};
+                    if (error.empty()) {
+                        line.insert(line.end(), {"", "", "", ""});
+                    } else {
+                        line.push_back(fixed(median(error), 2));
+                        line.push_back(fixed(error[worst_index(error)], 2));
+                        line.push_back(fixed(median(regression), 2));
+                        line.push_back(fixed(regression[worst_index(regression)], 2));
+                    }
+                    line.push_back(not_run.empty() ? "" : join(not_run, ", "));
+                    line.push_back(failed.empty() ? "" : join(failed, ", "));
+                    lines.push_back(line);
+                }
+            }
+            if (lines.empty())
+                continue;
+            out << heading("Error against V_ex2 at " + corner + ", " + temperature_label(role, temperature), '~');
+            out << "V_T - reference in mV over the geometries, median and worst, for the two-current method and for "
+                   "linear regression over the same window, with the sign of the reported V_T as in the methods "
+                   "report. Rungs not run and failed rungs are named by W/L in um.\n\n";
+            table(out,
+                  {"Class", "V_ex2 (V)", "Two-current median", "Two-current worst", "Regression median",
+                   "Regression worst", "Not run", "Failed"},
+                  lines);
+        }
+    }
+
+    out << heading("Under 5 mV for V_ex2 up to 0.4 V", '~');
+    out << "The worst two-current error over the geometries of each class and the rungs up to 0.4 V, at each corner "
+           "and temperature.\n\n";
+    {
+        std::vector<std::vector<std::string>> lines;
+        for (const auto& device : classes) {
+            for (const auto& corner : corners) {
+                for (const auto& role : roles_of(rows, corner)) {
+                    std::vector<double> error;
+                    double temperature = 0;
+                    for (double excess : ladder_excess) {
+                        if (excess > 0.4 + 1e-9)
+                            continue;
+                        for (const LadderRow* rung : rung_rows(device, corner, role, excess)) {
+                            temperature = rung->temperature;
+                            if (rung->status == "run")
+                                error.push_back((rung->polarity == "p" ? -1 : 1) * rung->two_current.error * 1e3);
+                        }
+                    }
+                    if (error.empty())
+                        continue;
+                    double worst = error[worst_index(error)];
+                    lines.push_back({device, corner, temperature_label(role, temperature), fixed(worst, 2),
+                                     std::fabs(worst) < 5 ? "yes" : "no"});
+                }
+            }
+        }
+        table(out, {"Class", "Corner", "T", "Worst error (mV)", "Under 5 mV"}, lines);
+    }
+
+    out << heading("Low and high window, as in Table 2", '~');
+    out << "The shortest and the longest device of the length set at the first corner and 25 C, with the window of "
+           "V_ex2 = 0.3 V (low) and of the highest rung run (high). V_GSl and V_GSh are the lowest and highest of "
+           "the 20 regression points, which are V_GS1 and V_GS2 of the two-current method. Voltages and errors "
+           "are on magnitudes.\n\n";
+    {
+        std::vector<std::vector<std::string>> lines;
+        std::string corner = corners[0];
+        for (const auto& device : classes) {
+            std::vector<const ResultRow*> lengths;
+            for (const auto& row : rows) {
+                if (row.device_class == device && row.corner == corner && row.role == "25C" && in_set(row, "length"))
+                    lengths.push_back(&row);
+            }
+            if (lengths.empty())
+                continue;
+            auto by_length = [](const ResultRow* a, const ResultRow* b) { return a->length < b->length; };
+            const ResultRow* ends[] = {*std::min_element(lengths.begin(), lengths.end(), by_length),
+                                       *std::max_element(lengths.begin(), lengths.end(), by_length)};
+            for (const ResultRow* end : ends) {
+                std::vector<const LadderRow*> run_rungs;
+                for (const auto& rung : ladder) {
+                    if (rung.device_class == device && rung.corner == corner && rung.role == "25C" &&
+                        rung.width == end->width && rung.length == end->length && rung.status == "run")
+                        run_rungs.push_back(&rung);
+                }
+                const LadderRow* low = nullptr;
+                const LadderRow* high = nullptr;
+                for (const LadderRow* rung : run_rungs) {
+                    if (std::fabs(rung->excess_target - 0.3) < 1e-9)
+                        low = rung;
+                    if (!high || rung->excess_target > high->excess_target)
+                        high = rung;
+                }
+                for (const LadderRow* rung : {low, high}) {
+                    if (!rung)
+                        continue;
+                    const auto& t = rung->two_current;
+                    const auto& r = rung->regression;
+                    lines.push_back({device, plain(end->width) + "/" + plain(end->length), plain(rung->excess_target),
+                                     fixed(t.low_gate_voltage, 3) + "/" + fixed(t.low_vth, 3),
+                                     fixed(t.high_gate_voltage, 3) + "/" + fixed(t.high_vth, 3),
+                                     fixed(r.threshold, 4), fixed(r.error * 1e3, 2), fixed(t.threshold, 4),
+                                     fixed(t.error * 1e3, 2)});
+                }
+            }
+        }
+        table(out,
+              {"Class", "W/L (um)", "V_ex2 (V)", "V_GSl/vth (V)", "V_GSh/vth (V)", "Regression V_T (V)",
+               "Regression error (mV)", "Two-current V_T (V)", "Two-current error (mV)"},
+              lines);
+    }
+}
+
 void methods_report(const fs::path& run, std::ostream& out)
 {
     auto rows = complete_rows(run);
@@ -239,9 +615,16 @@ void methods_report(const fs::path& run, std::ostream& out)
     table(out, {"Class", "Corner", "Method", "Error at Liberty T (mV)", "W/L (um)", "Error at 25 C (mV)", "W/L (um)"},
           summary);
 
+    findings.erase(std::remove_if(findings.begin(), findings.end(),
+                                  [](const Finding& f) {
+                                      return f.finding != "method_disagreement" ||
+                                             f.detail != "two-current less linear regression";
+                                  }),
+                   findings.end());
     out << heading("Method disagreement", '-');
     out << "A finding is written where the two-current and the linear-regression V_T of a device differ by more than "
-        << plain(diode_method_limit_mv) << " mV. The value is the two-current V_T less the linear-regression V_T.\n\n";
+        << plain(diode_method_limit_mv) << " mV. The value is the two-current V_T less the linear-regression V_T. "
+        << "The maximum-gm rule is in the findings report.\n\n";
     if (findings.empty()) {
         out << "The run has no such finding.\n\n";
     } else {
@@ -294,8 +677,10 @@ int write_report(const fs::path& run, const std::string& report, const fs::path&
         two_current_report(run, out);
     else if (report == "methods")
         methods_report(run, out);
+    else if (report == "findings")
+        findings_report(run, out);
     else
-        throw InputError("unknown report '" + report + "' (reports: two_current, methods)");
+        throw InputError("unknown report '" + report + "' (reports: two_current, methods, findings)");
 
     if (out_file.empty()) {
         std::cout << out.str();

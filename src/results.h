@@ -11,6 +11,23 @@
 
 namespace uvt {
 
+// Trend terms of one device, from magnitudes. DIBL and body slopes are
+// positive when |V_TH| falls with V_DS and rises with V_SB.
+struct DeviceTrends {
+    double dibl = 0;
+    double dibl_error = 0;
+    double dibl_current = 0;
+    double dibl_vth = 0;
+    double body = 0;
+    double body_error = 0;
+    double body_vth = 0;
+    double lambda = 0;
+    double theta = 0;
+    double theta_threshold = 0;
+    double theta_fit_error = 0;
+    double model_error = 0;
+};
+
 // One device at one corner and temperature. Voltages in the record are
 // magnitudes; the CSV gives p-channel V_GS, vth and V_T negative.
 struct ResultRow {
@@ -28,7 +45,30 @@ struct ResultRow {
     TwoCurrentResult two_current;
     RegressionResult regression;
     MaximumGmResult maximum_gm;
+    DeviceTrends trends;
 };
+
+// One rung of the V_ex2 ladder for one device. A rung whose V_GS2 would
+// pass the class's rated supply has the status not_run.
+struct LadderRow {
+    std::string kit;
+    std::string device_class;
+    std::string polarity;
+    double width = 0;
+    double length = 0;
+    std::string sets;
+    std::string corner;
+    std::string role;
+    double temperature = 0;
+    double excess_target = 0;
+    std::string status;
+    std::string reason;
+    TwoCurrentResult two_current;
+    RegressionResult regression;
+};
+
+void write_ladder(const std::filesystem::path& file, const std::vector<LadderRow>& rows);
+std::vector<LadderRow> read_ladder(const std::filesystem::path& file);
 
 enum class Method { two_current, linear_regression, maximum_gm };
 
@@ -64,7 +104,9 @@ struct Worst {
     double error_mv = 0;
 };
 
-// worst abs(V_T - reference) of one method over the rows that match; rows that failed are an error
+// Worst abs(V_T - reference) of one method over the rows that match, bin-edge
+// probes left out, as the class bounds are set over the kit file's own
+// geometries. A matching row that failed is an error.
 std::optional<Worst> worst_error(const std::vector<ResultRow>& rows, const std::string& device_class,
                                  const std::string& corner, const std::string& role,
                                  Method method = Method::two_current);

@@ -2,6 +2,7 @@
 #include "cache.h"
 #include "deck.h"
 #include "error.h"
+#include "class_trends.h"
 #include "findings.h"
 #include "kit.h"
 #include "progress.h"
@@ -126,8 +127,10 @@ void print_summary(const std::vector<ResultRow>& rows, const std::vector<Finding
             }
         }
     }
-    out << findings.size() << " method-disagreement finding" << (findings.size() == 1 ? "" : "s")
-        << " (two-current against linear regression, more than " << format(diode_method_limit_mv) << " mV)\n";
+    for (const auto& name : finding_names) {
+        auto count = std::count_if(findings.begin(), findings.end(), [&](const Finding& f) { return f.finding == name; });
+        out << count << " " << name << " finding" << (count == 1 ? "" : "s") << "\n";
+    }
 }
 
 // lists each failed device on standard error; true when any failed
@@ -173,7 +176,7 @@ int run_worker_process(const std::string& kit_name, const std::string& corner, c
     options.ratio = ratio;
     options.cache = cache;
     try {
-        auto rows = run_worker(kit, options);
+        auto rows = run_worker(kit, options).rows;
         bool failed = report_failures(rows, kit.name + "/" + corner + ": ", folder);
         return failed ? 1 : 0;
     } catch (const std::exception& error) {
@@ -257,25 +260,34 @@ int run_kit(const RunOptions& options)
     }
 
     std::vector<ResultRow> rows;
+    std::vector<LadderRow> ladder;
     std::vector<const Job*> missing;
     for (const auto& job : jobs) {
         fs::path file = job.folder / "results.csv";
-        if (!fs::exists(file)) {
+        if (!fs::exists(file) || !fs::exists(job.folder / "ladder.csv")) {
             missing.push_back(&job);
             continue;
         }
         auto part = read_results(file);
         rows.insert(rows.end(), part.begin(), part.end());
+        auto rungs = read_ladder(job.folder / "ladder.csv");
+        ladder.insert(ladder.end(), rungs.begin(), rungs.end());
     }
     write_results(folder / "results.csv", rows);
+    write_ladder(folder / "ladder.csv", ladder);
 
     std::size_t failed = std::count_if(rows.begin(), rows.end(), [](const ResultRow& row) { return !row.ok; });
     bool all_ok = missing.empty() && failed == 0;
     for (const auto& [job, code] : status)
         all_ok = all_ok && code == 0;
     if (failed == 0 && !rows.empty()) {
-        auto findings = method_findings(rows);
+        std::vector<Finding> findings;
+        for (const auto& kit : kits) {
+            auto part = device_findings(kit, rows);
+            findings.insert(findings.end(), part.begin(), part.end());
+        }
         write_findings(folder / "findings.csv", findings);
+        write_trends(folder / "trends.csv", class_trends(rows));
         print_summary(rows, findings, std::cerr);
     }
     for (const Job* job : missing)
@@ -393,7 +405,7 @@ int run_bench(const std::string& name, const std::string& kit_name, double ratio
     options.ratio = ratio;
     options.models = ".include " + fs::absolute(header).string() + "\n.include " + fs::absolute(netlist).string();
     options.progress_prefix = "bench threshold " + kit.name + "/" + corner.name + ": ";
-    auto rows = run_worker(kit, options);
+    auto rows = run_worker(kit, options).rows;
 
     if (report_failures(rows, "", options.folder))
         return 1;
@@ -415,7 +427,7 @@ int run_bench(const std::string& name, const std::string& kit_name, double ratio
             std::cout << stem << "_mv = " << fixed(std::fabs(worst->error_mv), 3) << "\n";
         }
     }
-    std::cout << "method_disagreements = " << method_findings(rows).size() << "\n";
+    std::cout << "method_disagreements = " << method_findings(kit, rows).size() << "\n";
     double margin = 1e9;
     for (const auto& device : kit.classes)
         margin = std::min(margin, sweep_end(device, corner) - vdd);

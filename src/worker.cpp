@@ -1,5 +1,7 @@
 #include "worker.h"
 #include "cache.h"
+#include "model_error.h"
+#include "trend.h"
 #include "deck.h"
 #include "error.h"
 #include "progress.h"
@@ -120,7 +122,7 @@ std::string build_deck(const Kit& kit, const Corner& corner, const std::string& 
                                               {"drain", drain},
                                               {"gate", gate},
                                               {"source", p ? "supply" : "0"},
-                                              {"bulk", p ? "supply" : "0"},
+                                              {"bulk", p ? "bulkp" : "bulkn"},
                                               {"width", format(geometry.width)},
                                               {"length", format(geometry.length)}},
                                              "instance of class " + device.name);
@@ -251,6 +253,335 @@ Operating operating_point(Analyses& analyses, const std::string& title, const st
     return result;
 }
 
+
+using Failures = std::vector<std::string>;
+
+void fail_once(Failures& failures, std::size_t k, const std::string& stage, const std::string& reason)
+{
+    if (failures[k].empty())
+        failures[k] = stage + ": " + reason;
+}
+
+std::vector<double> rated_supplies(const std::vector<Instance>& instances)
+{
+    std::vector<double> supplies;
+    for (const auto& instance : instances) {
+        double rated = instance.device->rated_supply;
+        if (std::none_of(supplies.begin(), supplies.end(), [&](double s) { return std::fabs(s - rated) < 1e-9; }))
+            supplies.push_back(rated);
+    }
+    return supplies;
+}
+
+bool rated_at(const Instance& instance, double rated)
+{
+    return std::fabs(instance.device->rated_supply - rated) < 1e-9;
+}
+
+// vth of the curve at a V_GS between its points, linearly
+double vth_at(const TransferCurve& curve, double gate)
+{
+    const auto& x = curve.gate_voltage;
+    for (std::size_t j = 0; j + 1 < x.size(); ++j) {
+        if (gate >= x[j] && gate <= x[j + 1]) {
+            double fraction = (gate - x[j]) / (x[j + 1] - x[j]);
+            return curve.vth[j] + fraction * (curve.vth[j + 1] - curve.vth[j]);
+        }
+    }
+    throw ExtractionError("V_GS " + format(gate) + " V lies outside the sweep");
+}
+
+TransferCurve up_to(const TransferCurve& curve, double end)
+{
+    TransferCurve part;
+    for (std::size_t j = 0; j < curve.gate_voltage.size() && curve.gate_voltage[j] <= end + 1e-9; ++j) {
+        part.gate_voltage.push_back(curve.gate_voltage[j]);
+        part.drain_current.push_back(curve.drain_current[j]);
+        part.vth.push_back(curve.vth[j]);
+    }
+    return part;
+}
+
+// linear-region connection: tie open, drain held, and devices of other supplies or failed ones off
+BiasState linear_state(const std::vector<Instance>& instances, double temperature, double supply, double rated,
+                       const Failures& failures)
+{
+    BiasState state = base_state(instances, temperature, supply);
+    for (std::size_t k = 0; k < instances.size(); ++k) {
+        auto& bias = state.instances[k];
+        bias.tie = resistance_open;
+        bias.drain = resistance_closed;
+        if (!rated_at(instances[k], rated) || !failures[k].empty())
+            bias.gain = 0;
+    }
+    return state;
+}
+
+void measure_dibl(Analyses& analyses, const std::vector<Instance>& instances, const Corner& corner,
+                  double temperature, double supply, std::size_t points, Failures& failures,
+                  std::vector<DeviceTrends>& trends)
+{
+    const auto names = curve_vectors(instances);
+    const std::size_t count = instances.size();
+    std::vector<std::vector<double>> drain(count), threshold(count), vth(count);
+    for (double rated : rated_supplies(instances)) {
+        for (int j = 0; j < dibl_points; ++j) {
+            double drain_voltage =
+                dibl_first_drain_voltage + j * (rated - dibl_first_drain_voltage) / (dibl_points - 1);
+            std::string stage = "transfer_dibl at " + format(temperature) + " C, V_DS " + format(drain_voltage) + " V";
+            BiasState state = linear_state(instances, temperature, supply, rated, failures);
+            state.drain_voltage = drain_voltage;
+            auto vectors = analyses.run(stage + ", " + std::to_string(points) + " points",
+                                        analysis_commands("transfer_dibl", state,
+                                                          {{"end", format(supply)}, {"step", format(sweep_step)}}),
+                                        points, names);
+            for (std::size_t k = 0; k < count; ++k) {
+                if (!rated_at(instances[k], rated) || !failures[k].empty())
+                    continue;
+                try {
+                    const Instance& instance = instances[k];
+                    TransferCurve curve = device_curve(instance, vectors, sweep_end(*instance.device, corner));
+                    double target = dibl_current_per_square * instance.geometry->width / instance.geometry->length;
+                    double gate = constant_current_voltage(curve.gate_voltage, curve.drain_current, target);
+                    drain[k].push_back(drain_voltage);
+                    threshold[k].push_back(gate);
+                    vth[k].push_back(vth_at(curve, gate));
+                    trends[k].dibl_current = target;
+                } catch (const ExtractionError& error) {
+                    fail_once(failures, k, stage, error.what());
+                }
+            }
+        }
+    }
+    for (std::size_t k = 0; k < count; ++k) {
+        if (!failures[k].empty())
+            continue;
+        try {
+            auto fit = dibl_fit(drain[k], threshold[k]);
+            trends[k].dibl = fit.dibl;
+            trends[k].dibl_error = fit.fit.slope_error;
+            trends[k].dibl_vth = dibl_fit(drain[k], vth[k]).dibl;
+        } catch (const ExtractionError& error) {
+            fail_once(failures, k, "DIBL fit", error.what());
+        }
+    }
+}
+
+void measure_body(Analyses& analyses, const std::vector<Instance>& instances, const Corner& corner,
+                  double temperature, double supply, std::size_t points, const std::vector<MaximumGmResult>& maximum,
+                  Failures& failures, std::vector<DeviceTrends>& trends)
+{
+    const auto names = curve_vectors(instances);
+    const std::size_t count = instances.size();
+
+    // V_SB = 0 is the transfer_lin sweep
+    std::vector<std::vector<double>> body(count), threshold(count), vth(count);
+    for (std::size_t k = 0; k < count; ++k) {
+        if (!failures[k].empty())
+            continue;
+        body[k].push_back(0);
+        threshold[k].push_back(maximum[k].threshold);
+        vth[k].push_back(maximum[k].vth);
+    }
+
+    for (double rated : rated_supplies(instances)) {
+        for (double fraction : body_fractions) {
+            double body_voltage = fraction * rated;
+            std::string stage = "body at " + format(temperature) + " C, V_SB " + format(body_voltage) + " V";
+            BiasState state = linear_state(instances, temperature, supply, rated, failures);
+            state.body_voltage = body_voltage;
+            auto vectors = analyses.run(stage + ", " + std::to_string(points) + " points",
+                                        analysis_commands("body", state,
+                                                          {{"end", format(supply)}, {"step", format(sweep_step)}}),
+                                        points, names);
+            for (std::size_t k = 0; k < count; ++k) {
+                if (!rated_at(instances[k], rated) || !failures[k].empty())
+                    continue;
+                try {
+                    TransferCurve curve = device_curve(instances[k], vectors, sweep_end(*instances[k].device, corner));
+                    auto gm = maximum_gm(curve, state.drain_voltage);
+                    body[k].push_back(body_voltage);
+                    threshold[k].push_back(gm.threshold);
+                    vth[k].push_back(gm.vth);
+                } catch (const ExtractionError& error) {
+                    fail_once(failures, k, stage, error.what());
+                }
+            }
+        }
+    }
+    for (std::size_t k = 0; k < count; ++k) {
+        if (!failures[k].empty())
+            continue;
+        try {
+            auto fit = fit_line(body[k], threshold[k]);
+            trends[k].body = fit.slope;
+            trends[k].body_error = fit.slope_error;
+            trends[k].body_vth = fit_line(body[k], vth[k]).slope;
+        } catch (const ExtractionError& error) {
+            fail_once(failures, k, "body fit", error.what());
+        }
+    }
+}
+
+// lambda from the output sweep at V_GS2, theta from the diode_sweep curve
+void measure_model_error(Analyses& analyses, const std::vector<Instance>& instances, double temperature,
+                         double supply, std::size_t points, const std::vector<TwoCurrentResult>& two,
+                         const std::vector<TransferCurve>& saturation, Failures& failures,
+                         std::vector<DeviceTrends>& trends)
+{
+    const std::size_t count = instances.size();
+    BiasState state = base_state(instances, temperature, supply);
+    for (std::size_t k = 0; k < count; ++k) {
+        auto& bias = state.instances[k];
+        bias.tie = resistance_open;
+        bias.drain = resistance_closed;
+        bias.gain = 0;
+        bias.offset = failures[k].empty() ? two[k].high_gate_voltage : 0;
+    }
+    std::vector<std::string> names = {"drainbias"};
+    for (const auto& instance : instances)
+        names.push_back(sense_vector(instance));
+    std::string stage = "output at " + format(temperature) + " C";
+    auto vectors = analyses.run(stage + ", V_GS2 of each device, " + std::to_string(points) + " points",
+                                analysis_commands("output", state,
+                                                  {{"end", format(supply)}, {"step", format(sweep_step)}}),
+                                points, names);
+    for (std::size_t k = 0; k < count; ++k) {
+        if (!failures[k].empty())
+            continue;
+        try {
+            auto output = output_lambda(vectors["drainbias"], vectors[sense_vector(instances[k])],
+                                        two[k].high_gate_voltage);
+            auto fit = fit_theta(saturation[k].gate_voltage, saturation[k].drain_current, output.lambda);
+            trends[k].lambda = output.lambda;
+            trends[k].theta = fit.theta;
+            trends[k].theta_threshold = fit.threshold;
+            trends[k].theta_fit_error = fit.worst_relative_error;
+            trends[k].model_error = model_error_term(output.lambda, fit.theta, two[k].high_excess);
+        } catch (const ExtractionError& error) {
+            fail_once(failures, k, stage, error.what());
+        }
+    }
+}
+
+struct Rung {
+    std::size_t index = 0;
+    LadderRow row;
+};
+
+std::vector<Rung> run_ladder(Analyses& analyses, const std::vector<Instance>& instances, double temperature,
+                             double supply, const WorkerOptions& options, const std::vector<TransferCurve>& transfer,
+                             const std::vector<TwoCurrentResult>& two, const std::vector<RegressionResult>& regression,
+                             const Failures& failures)
+{
+    const std::size_t count = instances.size();
+    std::vector<Rung> rungs;
+    for (double excess : ladder_excess) {
+        bool main = std::fabs(excess - options.excess) < 1e-9;
+        std::string at = "V_ex2 " + format(excess) + " V at " + format(temperature) + " C";
+        std::vector<LadderRow> rows(count);
+        std::vector<BiasChoice> choices(count);
+        std::vector<bool> active(count, false);
+        auto failed = [&](std::size_t k, const std::string& reason) {
+            rows[k].status = "failed";
+            rows[k].reason = reason;
+            active[k] = false;
+        };
+
+        // bias of each device, or the reason it has none
+        for (std::size_t k = 0; k < count; ++k) {
+            rows[k].excess_target = excess;
+            if (!failures[k].empty()) {
+                failed(k, "the device failed, " + failures[k]);
+                continue;
+            }
+            if (main) {
+                rows[k].status = "run";
+                rows[k].two_current = two[k];
+                rows[k].regression = regression[k];
+                continue;
+            }
+            double rated = instances[k].device->rated_supply;
+            TransferCurve curve = up_to(transfer[k], rated);
+            double reach = curve.gate_voltage.back() - curve.vth.back();
+            if (reach < excess) {
+                rows[k].status = "not_run";
+                rows[k].reason = "V_GS2 would pass the rated supply of " + format(rated) + " V, where V_GS - vth is " +
+                                 significant(reach, 4) + " V";
+                continue;
+            }
+            try {
+                choices[k] = choose_bias(curve, excess, options.ratio);
+                active[k] = true;
+            } catch (const ExtractionError& error) {
+                failed(k, std::string("diode_transfer, ") + error.what());
+            }
+        }
+
+        if (!main && std::count(active.begin(), active.end(), true) > 0) {
+            // diode at I_D and n I_D
+            std::vector<double> low(count, 0.0), high(count, 0.0);
+            for (std::size_t k = 0; k < count; ++k) {
+                if (active[k]) {
+                    low[k] = choices[k].low_current;
+                    high[k] = choices[k].high_current;
+                }
+            }
+            Operating first = operating_point(analyses, "ladder " + at + ", diode at I_D", instances, temperature,
+                                              supply, low);
+            Operating second = operating_point(analyses, "ladder " + at + ", diode at n I_D", instances, temperature,
+                                               supply, high);
+            for (std::size_t k = 0; k < count; ++k) {
+                if (!active[k])
+                    continue;
+                if (!first.failure[k].empty() || !second.failure[k].empty()) {
+                    failed(k, "diode, " + first.failure[k] + second.failure[k]);
+                    continue;
+                }
+                try {
+                    rows[k].two_current = two_current(choices[k], options.ratio, first.gate_voltage[k], first.vth[k],
+                                                      second.gate_voltage[k], second.vth[k]);
+                } catch (const ExtractionError& error) {
+                    failed(k, std::string("two-current, ") + error.what());
+                }
+            }
+
+            // diode_sweep for linear regression
+            BiasState state = base_state(instances, temperature, supply);
+            for (std::size_t k = 0; k < count; ++k) {
+                if (!active[k]) {
+                    state.instances[k].gain = 0;
+                    continue;
+                }
+                const auto& t = rows[k].two_current;
+                state.instances[k].offset = t.low_gate_voltage;
+                state.instances[k].gain = (t.high_gate_voltage - t.low_gate_voltage) / (regression_points - 1);
+            }
+            auto vectors = analyses.run("ladder " + at + ", diode_sweep, " + std::to_string(regression_points) +
+                                            " points",
+                                        analysis_commands("diode_sweep", state,
+                                                          {{"points", std::to_string(regression_points)},
+                                                           {"last", std::to_string(regression_points - 1)}}),
+                                        regression_points, curve_vectors(instances));
+            for (std::size_t k = 0; k < count; ++k) {
+                if (!active[k])
+                    continue;
+                try {
+                    TransferCurve curve = device_curve(instances[k], vectors, 1e9);
+                    rows[k].regression = linear_regression(curve.gate_voltage, curve.drain_current, curve.vth);
+                    rows[k].status = "run";
+                } catch (const ExtractionError& error) {
+                    failed(k, std::string("diode_sweep, ") + error.what());
+                }
+            }
+        }
+
+        for (std::size_t k = 0; k < count; ++k)
+            rungs.push_back({k, rows[k]});
+    }
+    return rungs;
+}
+
 }
 
 double vth_magnitude(const DeviceClass& device, double value)
@@ -286,6 +617,7 @@ AnalysisCommands analysis_commands(const std::string& template_name, const BiasS
     all["temperature"] = format(state.temperature);
     all["supply"] = format(state.supply);
     all["drain_voltage"] = format(state.drain_voltage);
+    all["body_voltage"] = format(state.body_voltage);
     all["instances"] = block;
     std::string text = fill_template(read_template(template_name), all, template_name);
 
@@ -311,7 +643,7 @@ double sweep_end(const DeviceClass& device, const Corner& corner)
     return std::max(device.rated_supply, corner.header.nominal_voltage);
 }
 
-std::vector<ResultRow> run_worker(const Kit& kit, const WorkerOptions& options)
+WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
 {
     const Corner& corner = kit.corner(options.corner);
     Progress progress(options.progress_prefix.empty() ? kit.name + "/" + corner.name + ": "
@@ -367,7 +699,8 @@ std::vector<ResultRow> run_worker(const Kit& kit, const WorkerOptions& options)
         temperatures.push_back({room_temperature, {"25C"}});
     }
 
-    std::vector<ResultRow> rows;
+    WorkerResults results;
+    auto& rows = results.rows;
     for (const auto& temperature : temperatures) {
         std::string at = format(temperature.value) + " C";
         std::vector<std::string> failures(count);
@@ -384,9 +717,11 @@ std::vector<ResultRow> run_worker(const Kit& kit, const WorkerOptions& options)
                                     points, names);
         std::vector<BiasChoice> choices(count);
         std::vector<double> low(count, 0.0), high(count, 0.0);
+        std::vector<TransferCurve> transfer(count);
         for (std::size_t k = 0; k < count; ++k) {
             try {
                 TransferCurve curve = device_curve(instances[k], vectors, sweep_end(*instances[k].device, corner));
+                transfer[k] = curve;
                 choices[k] = choose_bias(curve, options.excess, options.ratio);
                 low[k] = choices[k].low_current;
                 high[k] = choices[k].high_current;
@@ -431,12 +766,14 @@ std::vector<ResultRow> run_worker(const Kit& kit, const WorkerOptions& options)
                                                   {"last", std::to_string(regression_points - 1)}}),
                                regression_points, names);
         std::vector<RegressionResult> regression(count);
+        std::vector<TransferCurve> saturation(count);
         for (std::size_t k = 0; k < count; ++k) {
             if (!failures[k].empty())
                 continue;
             try {
                 TransferCurve curve = device_curve(instances[k], vectors, 1e9);
                 regression[k] = linear_regression(curve.gate_voltage, curve.drain_current, curve.vth);
+                saturation[k] = curve;
             } catch (const ExtractionError& error) {
                 fail(k, "diode_sweep", error.what());
             }
@@ -464,6 +801,14 @@ std::vector<ResultRow> run_worker(const Kit& kit, const WorkerOptions& options)
             }
         }
 
+        // trends, model-error term and ladder
+        std::vector<DeviceTrends> trends(count);
+        measure_dibl(analyses, instances, corner, temperature.value, supply, points, failures, trends);
+        measure_body(analyses, instances, corner, temperature.value, supply, points, maximum, failures, trends);
+        measure_model_error(analyses, instances, temperature.value, supply, points, two, saturation, failures, trends);
+        auto ladder = run_ladder(analyses, instances, temperature.value, supply, options, transfer, two, regression,
+                                 failures);
+
         for (std::size_t k = 0; k < count; ++k) {
             const Instance& instance = instances[k];
             ResultRow row;
@@ -481,18 +826,36 @@ std::vector<ResultRow> run_worker(const Kit& kit, const WorkerOptions& options)
                 row.two_current = two[k];
                 row.regression = regression[k];
                 row.maximum_gm = maximum[k];
+                row.trends = trends[k];
             }
             for (const auto& role : temperature.roles) {
                 row.role = role;
                 rows.push_back(row);
             }
         }
+        for (auto rung : ladder) {
+            const Instance& instance = instances[rung.index];
+            LadderRow row = rung.row;
+            row.kit = kit.name;
+            row.device_class = instance.device->name;
+            row.polarity = instance.device->polarity == Polarity::p ? "p" : "n";
+            row.width = instance.geometry->width;
+            row.length = instance.geometry->length;
+            row.sets = join(instance.geometry->sets, " ");
+            row.corner = corner.name;
+            row.temperature = temperature.value;
+            for (const auto& role : temperature.roles) {
+                row.role = role;
+                results.ladder.push_back(row);
+            }
+        }
     }
 
     std::size_t failed = std::count_if(rows.begin(), rows.end(), [](const ResultRow& row) { return !row.ok; });
     write_results(folder / "results.csv", rows);
+    write_ladder(folder / "ladder.csv", results.ladder);
     progress.stage("wrote " + std::to_string(rows.size()) + " rows, " + std::to_string(failed) + " failed");
-    return rows;
+    return results;
 }
 
 }

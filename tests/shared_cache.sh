@@ -25,9 +25,11 @@ wait $second
 for run in first second warm; do
     cmp "$work/reference/results.csv" "$work/$run/results.csv"
     cmp "$work/reference/findings.csv" "$work/$run/findings.csv"
+    cmp "$work/reference/ladder.csv" "$work/$run/ladder.csv"
+    cmp "$work/reference/trends.csv" "$work/$run/trends.csv"
 done
 
-analyses=$(grep -cE 's  (diode_transfer|diode at|diode_sweep|transfer_lin) ' "$work/warm.log")
+analyses=$(grep -cE 's  (diode_transfer|diode at|diode_sweep|transfer_lin|transfer_dibl|body|output|ladder) ' "$work/warm.log")
 served=$(grep -c ', from the cache$' "$work/warm.log")
 if [ "$analyses" -eq 0 ] || [ "$analyses" -ne "$served" ]; then
     echo "shared cache: the warm run served $served of $analyses analyses from the cache" >&2

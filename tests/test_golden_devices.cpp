@@ -29,7 +29,7 @@ std::vector<uvt::ResultRow> run_golden()
             options.corner = "typical";
             options.folder = fs::temp_directory_path() / ("uvt_golden_" + std::to_string(::getpid()));
             fs::remove_all(options.folder);
-            rows = uvt::run_worker(kit, options);
+            rows = uvt::run_worker(kit, options).rows;
         } catch (const std::exception& error) {
             failure = error.what();
         }
@@ -44,7 +44,7 @@ std::vector<uvt::ResultRow> run_golden()
 TEST(GoldenDevices, EveryDeviceIsExtracted)
 {
     auto rows = run_golden();
-    ASSERT_EQ(rows.size(), 20u);
+    ASSERT_EQ(rows.size(), 24u);
     for (const auto& row : rows)
         EXPECT_TRUE(row.ok) << row.device_class << " W=" << row.width << " L=" << row.length << ": " << row.reason;
 }

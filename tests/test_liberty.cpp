@@ -1,10 +1,13 @@
 #include "error.h"
+#include "kit.h"
 #include "liberty.h"
 
 #include <gtest/gtest.h>
 
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <string>
 
@@ -73,8 +76,7 @@ TEST_P(Sky130Corner, ReadsHeader)
 {
     const auto& corner = GetParam();
     const auto file = sky130_libs / ("sky130_fd_sc_hd__" + corner.name + ".lib");
-    if (!std::filesystem::exists(file))
-        GTEST_SKIP() << file << " is not installed";
+    ASSERT_TRUE(std::filesystem::exists(file)) << file << " is not installed";
 
     const auto header = read_liberty_header(file);
 
@@ -212,6 +214,109 @@ TEST(Liberty, RejectsMissingFile)
     const auto file = cases / "no_such_file.lib";
     const auto message = error_from(file);
     EXPECT_NE(message.find(file.string()), std::string::npos) << "message: " << message;
+}
+
+// cell delay tables
+std::string delay_error(const std::filesystem::path& file, const std::string& cell, double time_unit = 1e-9)
+{
+    try {
+        read_cell_delay(file, cell, time_unit);
+    } catch (const InputError& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "cell " << cell << " of " << file << " was read without an InputError";
+    return {};
+}
+
+void expect_delay_error_at(const std::string& cell, int line, const std::string& words)
+{
+    const auto file = cases / "delays.lib";
+    const auto message = delay_error(file, cell);
+    const auto place = file.string() + ":" + std::to_string(line) + ":";
+    EXPECT_EQ(message.rfind(place, 0), 0u) << "message: " << message << "\nexpected to start with: " << place;
+    EXPECT_NE(message.find(words), std::string::npos) << "message: " << message << "\nexpected to mention: " << words;
+}
+
+TEST(CellDelay, AveragesCellRiseAndFallOfEveryTimingGroup)
+{
+    // the transition and power tables hold 5, 7 and 8 ns, which would show in the mean
+    const auto file = cases / "delays.lib";
+    const auto delay = read_cell_delay(file, "kitcheck_nand2_1", read_liberty_header(file).time_unit);
+    EXPECT_EQ(delay.cell, "kitcheck_nand2_1");
+    EXPECT_EQ(delay.values, 9u);
+    const double sum_ns = (0.010 + 0.030 + 0.050 + 0.110) + (0.020 + 0.040 + 0.060 + 0.140) + 0.300;
+    EXPECT_NEAR(delay.mean, sum_ns / 9 * 1e-9, 1e-22);
+}
+
+TEST(CellDelay, ReadsQuotedCellNameAndScalesByTimeUnit)
+{
+    const auto file = cases / "delays.lib";
+    const auto in_ns = read_cell_delay(file, "kitcheck_buf_1", 1e-9);
+    EXPECT_EQ(in_ns.values, 2u);
+    EXPECT_NEAR(in_ns.mean, 1e-9, 1e-24);
+    EXPECT_NEAR(read_cell_delay(file, "kitcheck_buf_1", 1e-12).mean, 1e-12, 1e-27);
+}
+
+TEST(CellDelay, RefusesMissingCell)
+{
+    expect_delay_error_at("kitcheck_nor2_1", 2, "has no cell kitcheck_nor2_1");
+}
+
+TEST(CellDelay, RefusesCellWithoutDelayTables)
+{
+    expect_delay_error_at("kitcheck_tiehi_1", 101, "cell kitcheck_tiehi_1 has no cell_rise or cell_fall values");
+}
+
+TEST(CellDelay, RefusesGarbledValue)
+{
+    expect_delay_error_at("kitcheck_inv_1", 112, "'0.1l0'");
+}
+
+TEST(CellDelay, RefusesMissingFile)
+{
+    const auto file = cases / "no_such_file.lib";
+    const auto message = delay_error(file, "kitcheck_inv_1");
+    EXPECT_NE(message.find(file.string()), std::string::npos) << "message: " << message;
+}
+
+TEST(CellDelay, RefusesTimeUnitThatIsNotPositive)
+{
+    const auto message = delay_error(cases / "delays.lib", "kitcheck_buf_1", 0);
+    EXPECT_NE(message.find("time unit"), std::string::npos) << "message: " << message;
+}
+
+// The shipped delays of both sky130 cells order the corners ff < tt < ss,
+// the order the corner-ordering finding ranks the thresholds against.
+TEST(CellDelay, OrdersSky130CornersFastTypicalSlow)
+{
+    setenv("PDK_ROOT", "/opt/pdk", 0);
+    Kit kit;
+    try {
+        kit = load_kit("sky130");
+    } catch (const InputError& error) {
+        FAIL() << error.what();
+    }
+    ASSERT_EQ(kit.cells.size(), 2u);
+
+    for (const auto& cell : kit.cells) {
+        std::map<std::string, double> means;
+        for (const auto& corner : kit.corners) {
+            ASSERT_TRUE(std::filesystem::exists(corner.liberty)) << corner.liberty << " is not installed";
+            const auto delay = read_cell_delay(corner.liberty, cell.name, corner.header.time_unit);
+            EXPECT_EQ(delay.values, cell.name == "sky130_fd_sc_hd__inv_1" ? 98u : 294u) << cell.name << " " << corner.name;
+            means[corner.name] = delay.mean;
+        }
+        EXPECT_LT(means.at("ff"), means.at("tt")) << cell.name;
+        EXPECT_LT(means.at("tt"), means.at("ss")) << cell.name;
+
+        // means of the shipped tables in ps
+        const std::map<std::string, std::map<std::string, double>> shipped_ps = {
+            {"sky130_fd_sc_hd__inv_1", {{"ff", 249.351}, {"tt", 292.499}, {"ss", 982.778}}},
+            {"sky130_fd_sc_hd__nand3_2", {{"ff", 294.907}, {"tt", 339.218}, {"ss", 993.399}}},
+        };
+        for (const auto& [corner, picoseconds] : shipped_ps.at(cell.name))
+            EXPECT_NEAR(means.at(corner) * 1e12, picoseconds, 0.1) << cell.name << " " << corner;
+    }
 }
 
 }

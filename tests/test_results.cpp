@@ -354,7 +354,7 @@ TEST(ResultsFile, RejectsWrongHeader)
 
 TEST(ResultsFile, RejectsWrongFieldCount)
 {
-    expect_error_at("field_count.csv", 3, "41 fields, not 42");
+    expect_error_at("field_count.csv", 3, "53 fields, not 54");
 }
 
 TEST(ResultsFile, RejectsGarbledPointCount)

@@ -47,11 +47,15 @@ TEST(WorkerState, EveryAnalysisSendsTheWholeState)
         {"diode", {}},
         {"diode_sweep", {{"points", "20"}, {"last", "19"}}},
         {"transfer_lin", {{"end", "1.95"}, {"step", "0.005"}}},
+        {"transfer_dibl", {{"end", "1.95"}, {"step", "0.005"}}},
+        {"body", {{"end", "1.95"}, {"step", "0.005"}}},
+        {"output", {{"end", "1.95"}, {"step", "0.005"}}},
     };
     for (const auto& [name, fields] : analyses) {
         auto commands = uvt::analysis_commands(name, three_instances(), fields);
         const auto& lines = commands.state;
-        EXPECT_EQ(lines.size(), 4u + 6u * 3u) << name;
+        EXPECT_EQ(lines.size(), 5u + 6u * 3u) << name;
+        EXPECT_TRUE(has(lines, "alter vbody dc = 0")) << name;
         EXPECT_TRUE(has(lines, "option temp=-40")) << name;
         EXPECT_TRUE(has(lines, "alter vforce dc = 0")) << name;
         EXPECT_TRUE(has(lines, "alter vsupply dc = 1.95")) << name;
@@ -80,6 +84,20 @@ TEST(WorkerState, AnalysisLineComesLast)
               "dc vforce 0 19 1");
     EXPECT_EQ(uvt::analysis_commands("transfer_lin", state, {{"end", "1.8"}, {"step", "0.005"}}).analysis,
               "dc vforce 0 1.8 0.005");
+    EXPECT_EQ(uvt::analysis_commands("transfer_dibl", state, {{"end", "1.8"}, {"step", "0.005"}}).analysis,
+              "dc vforce 0 1.8 0.005");
+    EXPECT_EQ(uvt::analysis_commands("body", state, {{"end", "1.8"}, {"step", "0.005"}}).analysis,
+              "dc vforce 0 1.8 0.005");
+    EXPECT_EQ(uvt::analysis_commands("output", state, {{"end", "1.8"}, {"step", "0.005"}}).analysis,
+              "dc vdrain 0 1.8 0.005");
+}
+
+TEST(WorkerState, BodyVoltageIsSent)
+{
+    auto state = three_instances();
+    state.body_voltage = 0.54;
+    auto lines = uvt::analysis_commands("body", state, {{"end", "1.8"}, {"step", "0.005"}}).state;
+    EXPECT_TRUE(has(lines, "alter vbody dc = 0.54"));
 }
 
 TEST(WorkerState, ZeroCurrentsAreSentToo)

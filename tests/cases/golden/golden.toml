@@ -16,8 +16,9 @@ instance = "M{name} {drain} {gate} {source} {bulk} golden_nmos w={width}u l={len
 vth = "@m{name}[von]"
 vth_sign = "signed"
 rated_supply = 1.8
-lengths = { width = 10.0, values = [1.0, 4.0] }
-widths = { length = 1.0, values = [2.0, 20.0] }
+maximum_gm_limit_mv = 25
+lengths = { width = 10.0, values = [1.0, 2.0, 4.0] }
+widths = { length = 1.0, values = [2.0, 10.0, 20.0] }
 cells = [[5.0, 1.0]]
 
 [[class]]
@@ -27,6 +28,7 @@ instance = "M{name} {drain} {gate} {source} {bulk} golden_pmos w={width}u l={len
 vth = "@m{name}[von]"
 vth_sign = "signed"
 rated_supply = 1.8
-lengths = { width = 10.0, values = [1.0, 4.0] }
-widths = { length = 1.0, values = [2.0, 20.0] }
+maximum_gm_limit_mv = 25
+lengths = { width = 10.0, values = [1.0, 2.0, 4.0] }
+widths = { length = 1.0, values = [2.0, 10.0, 20.0] }
 cells = [[5.0, 1.0]]

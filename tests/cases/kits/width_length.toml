@@ -15,6 +15,7 @@ instance = "X{name} {drain} {gate} {source} {bulk} small_nmos w={width} l={lengt
 vth = "@m.x{name}.msmall_nmos[vth]"
 vth_sign = "magnitude"
 rated_supply = 1.8
+maximum_gm_limit_mv = 25
 bins = { file = "bins.sp", subcircuit = "small_nmos" }
 lengths = { width = 10.0, values = [0.1, 1.0] }
 widths = { length = 1.0, values = [1.0, 10.0] }

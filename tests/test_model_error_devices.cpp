@@ -1,0 +1,104 @@
+#include "kit.h"
+#include "worker.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+
+#include <unistd.h>
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// lambda and theta of the cards in tests/cases/model_terms/models.sp
+constexpr double card_lambda = 0.05;
+constexpr double card_theta = 0.2;
+
+std::vector<uvt::ResultRow> run_cards()
+{
+    static std::vector<uvt::ResultRow> rows;
+    static std::string failure;
+    static bool done = false;
+    if (!done) {
+        done = true;
+        try {
+            uvt::Kit kit = uvt::load_kit(std::string(UVT_CASES) + "/model_terms/model_terms.toml");
+            uvt::WorkerOptions options;
+            options.corner = "typical";
+            options.folder = fs::temp_directory_path() / ("uvt_model_terms_" + std::to_string(::getpid()));
+            fs::remove_all(options.folder);
+            rows = uvt::run_worker(kit, options).rows;
+        } catch (const std::exception& error) {
+            failure = error.what();
+        }
+    }
+    if (!failure.empty())
+        throw std::runtime_error("the model-error run failed: " + failure);
+    return rows;
+}
+
+}
+
+TEST(ModelErrorDevices, LambdaOfALevelOneCard)
+{
+    bool seen = false;
+    for (const auto& row : run_cards()) {
+        ASSERT_TRUE(row.ok) << row.reason;
+        if (row.device_class != "lambda_nmos")
+            continue;
+        seen = true;
+
+        // level 1 gives I_D = I_0 (1 + LAMBDA V_DS), so g/(I + g V) = LAMBDA/(1 + 2 LAMBDA V)
+        double at = row.two_current.high_gate_voltage;
+        EXPECT_NEAR(row.trends.lambda, card_lambda / (1 + 2 * card_lambda * at), 1e-4)
+            << "W=" << row.width << " L=" << row.length;
+        EXPECT_NEAR(row.trends.theta, 0.0, 2e-3) << "W=" << row.width << " L=" << row.length;
+    }
+    EXPECT_TRUE(seen);
+}
+
+TEST(ModelErrorDevices, ThetaOfALevelThreeCard)
+{
+    bool seen = false;
+    for (const auto& row : run_cards()) {
+        ASSERT_TRUE(row.ok) << row.reason;
+        if (row.device_class != "theta_nmos")
+            continue;
+        seen = true;
+        EXPECT_NEAR(row.trends.theta, card_theta, 2e-3) << "W=" << row.width << " L=" << row.length;
+        EXPECT_NEAR(row.trends.lambda, 0.0, 1e-4) << "W=" << row.width << " L=" << row.length;
+        EXPECT_NEAR(row.trends.theta_threshold, 0.5, 1e-3);
+    }
+    EXPECT_TRUE(seen);
+}
+
+// Equation (6) is first order in lambda and theta, so against the measured
+// two-current error it holds to a few percent here, which still tells a
+// factor of 2 or a swapped sign.
+TEST(ModelErrorDevices, TermMatchesTheMeasuredTwoCurrentError)
+{
+    for (const auto& row : run_cards()) {
+        ASSERT_TRUE(row.ok) << row.reason;
+        double term = row.trends.model_error;
+        double measured = row.two_current.error;
+        EXPECT_GT(std::fabs(measured), 1e-3) << row.device_class;
+        EXPECT_NEAR(term / measured, 1.0, 0.1)
+            << row.device_class << " W=" << row.width << " L=" << row.length << ": term " << term * 1e3
+            << " mV, measured " << measured * 1e3 << " mV";
+    }
+}
+
+// The theta card saturates below 50 mV at the DIBL current, so its
+// constant-current V_TH is the same at every V_DS. Neither card has GAMMA.
+TEST(ModelErrorDevices, NoDiblAndNoBodyTerm)
+{
+    for (const auto& row : run_cards()) {
+        ASSERT_TRUE(row.ok) << row.reason;
+        if (row.device_class == "theta_nmos") {
+            EXPECT_NEAR(row.trends.dibl, 0.0, 1e-6) << "W=" << row.width << " L=" << row.length;
+        }
+        EXPECT_NEAR(row.trends.body, 0.0, 1e-6) << row.device_class;
+    }
+}
