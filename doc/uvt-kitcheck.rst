@@ -3,7 +3,8 @@ uvt-kitcheck
 
 uvt-kitcheck measures the threshold voltage of MOS devices on the open process kits through libngspice.
 It measures every kit the same way and states the error of each value against the vth that ngspice reports for the same device.
-This release builds the engine, three extraction methods (two-current, linear regression and maximum gm), the result cache and the finding that the two diode methods disagree.
+This release builds the engine, three extraction methods (two-current, linear regression and maximum gm), the DIBL, width, roll-off and body trends, the bin-edge probes, the four device findings, the V_ex2 ladder and the result cache.
+The four device findings are method disagreement, bin jump, corner ordering and the model-error term of the two-current method.
 It covers the three sky130 device classes nfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt at the corners tt, ff and ss.
 
 Design
@@ -36,7 +37,10 @@ A switch is closed at 1 mΩ and open at 1 TΩ.
 With the tie switch closed and the drain switch open the device is diode-connected, and with the tie switch open and the drain switch closed its drain sits at the drain bias.
 With the drive switch closed the gate follows the drive voltage, and with it open the bias current sets the gate.
 The fixture is written diode-connected and voltage-driven, and every analysis sets all three switches.
-The instances are numbered K from 1 in the order of the classes in the kit file and, within a class, in the order of the length set, the width set and the cell geometries.
+The instances are numbered K from 1 in the order of the classes in the kit file and, within a class, in the order of the length set, the width set, the cell geometries and the bin-edge probes.
+
+Vbody sets the source-bulk voltage V_SB of every device.
+Ebulkn holds the bulk of the n-channel devices at -V(body), and Ebulkp holds the bulk of the p-channel devices at the supply voltage plus V(body), so that V_SB equals V(body) for both polarities.
 
 .. list-table:: Elements of the kit circuit
    :header-rows: 1
@@ -47,16 +51,25 @@ The instances are numbered K from 1 in the order of the classes in the kit file 
      - Role
    * - Vforce
      - force to ground
-     - The voltage that the dc sweeps step, 0 V otherwise.
+     - The voltage that the gate sweeps step, 0 V otherwise.
    * - Vsupply
      - supply to ground
-     - Source and bulk of the p-channel devices, at the highest sweep end of the kit's classes at the corner.
+     - Source of the p-channel devices, at the highest sweep end of the kit's classes at the corner.
    * - Vdrain
      - drainbias to ground
-     - The drain bias of the n-channel fixtures.
+     - The drain bias of the n-channel fixtures, which the output sweep steps.
    * - Edrainp
      - drainbiasp to ground
      - The supply voltage less the drain bias, the drain bias of the p-channel fixtures.
+   * - Vbody
+     - body to ground
+     - The V_SB of the body analyses, 0 V otherwise.
+   * - Ebulkn
+     - bulkn to ground
+     - Sets bulkn to -V(body), the bulk of the n-channel devices.
+   * - Ebulkp
+     - bulkp to supply
+     - Sets bulkp to the supply voltage plus V(body), the bulk of the p-channel devices.
    * - VoffsetK
      - offsetK to ground (n) or supply to offsetK (p)
      - The offset of the drive voltage.
@@ -80,7 +93,7 @@ The instances are numbered K from 1 in the order of the classes in the kit file 
      - Its branch current is I_D, positive for both polarities.
    * - dutK
      - the class's instance line
-     - Drain at drainK and gate at gateK, source and bulk at ground (n) or at supply (p).
+     - Drain at drainK, gate at gateK, source at ground (n) or at supply (p), and bulk at bulkn (n) or at bulkp (p).
 
 The templates are plain ngspice text with placeholders in braces.
 Every placeholder of a template must be given and every field given must be used, or the worker stops with an error that names the template.
@@ -98,27 +111,35 @@ A placeholder in a comment line counts as used.
      - ``{label}``, ``{index}``, ``{closed}``, ``{open}``, ``{device}``
    * - ``decks/instance_bias.sp``
      - ``{index}``, ``{drive}``, ``{tie}``, ``{drain}``, ``{current}``, ``{offset}``, ``{gain}``
-   * - ``decks/diode_transfer.sp``, ``decks/transfer_lin.sp``
-     - ``{temperature}``, ``{supply}``, ``{drain_voltage}``, ``{instances}``, ``{end}``, ``{step}``
+   * - ``decks/diode_transfer.sp``, ``decks/transfer_lin.sp``, ``decks/transfer_dibl.sp``, ``decks/body.sp``, ``decks/output.sp``
+     - ``{temperature}``, ``{supply}``, ``{drain_voltage}``, ``{body_voltage}``, ``{instances}``, ``{end}``, ``{step}``
    * - ``decks/diode.sp``
-     - ``{temperature}``, ``{supply}``, ``{drain_voltage}``, ``{instances}``
+     - ``{temperature}``, ``{supply}``, ``{drain_voltage}``, ``{body_voltage}``, ``{instances}``
    * - ``decks/diode_sweep.sp``
-     - ``{temperature}``, ``{supply}``, ``{drain_voltage}``, ``{instances}``, ``{points}``, ``{last}``
+     - ``{temperature}``, ``{supply}``, ``{drain_voltage}``, ``{body_voltage}``, ``{instances}``, ``{points}``, ``{last}``
 
 Analyses
 ~~~~~~~~
 
-Each analysis is filled from one of the four analysis templates diode_transfer, diode, diode_sweep and transfer_lin.
+Each analysis is filled from one of the seven analysis templates diode_transfer, diode, diode_sweep, transfer_lin, transfer_dibl, body and output.
 A template sends the whole bias state before its analysis, so that nothing that an earlier analysis left on the shared circuit carries over.
-The state is ``option temp=T``, ``alter vsupply dc = S``, ``alter vdrain dc = D`` and ``alter vforce dc = 0``, followed by the six lines of ``decks/instance_bias.sp`` for every instance.
+The state is ``option temp=T``, ``alter vsupply dc = S``, ``alter vdrain dc = D``, ``alter vbody dc = B`` and ``alter vforce dc = 0``, followed by the six lines of ``decks/instance_bias.sp`` for every instance.
 Those lines alter the resistance of RdriveK, RtieK and RdrainK, the dc value of IbiasK and VoffsetK, and the gain of EdriveK.
 The last command line of the template is the analysis line.
 Blank lines and comment lines, whose first character other than a blank is ``*``, are not sent.
 
 S is the highest sweep end of the kit's classes at the corner.
-D is the drain voltage of transfer_lin, 100 mV, and the same value is sent in every analysis.
+D is the drain voltage of transfer_lin, 100 mV, in every analysis but transfer_dibl, which sends its own drain voltage.
+B is 0 V in every analysis but body, which sends its own V_SB.
 
-Each temperature of a corner runs five analyses in the order of the tables below.
+The classes of a kit form one group for each rated supply, in the order in which the kit file first gives that supply.
+transfer_dibl and body run once for each group at each of their bias points.
+A device outside the group is sent a gain of 0, so that its gate stays at its source, and so is a device that has failed.
+transfer_dibl runs at six drain voltages, evenly spaced from 50 mV to the rated supply of the group.
+body runs at V_SB of 0.3 and 0.6 times the rated supply of the group.
+
+Each temperature of a corner runs its analyses in the order of the tables below.
+The ladder's analyses run once for each ladder rung other than the V_ex2 target of the main extraction, and only when at least one device has a bias at that rung.
 
 .. list-table:: Fixture settings of each analysis
    :header-rows: 1
@@ -166,6 +187,48 @@ Each temperature of a corner runs five analyses in the order of the tables below
      - 0
      - 0
      - 1
+   * - transfer_dibl at each drain voltage of each group
+     - closed
+     - open
+     - closed
+     - 0
+     - 0
+     - 1, or 0 outside the group
+   * - body at each V_SB of each group
+     - closed
+     - open
+     - closed
+     - 0
+     - 0
+     - 1, or 0 outside the group
+   * - output
+     - closed
+     - open
+     - closed
+     - 0
+     - V_GS2
+     - 0
+   * - ladder diode at I_D
+     - open
+     - closed
+     - open
+     - I_D of the rung
+     - 0
+     - 1
+   * - ladder diode at n I_D
+     - open
+     - closed
+     - open
+     - n I_D of the rung
+     - 0
+     - 1
+   * - ladder diode_sweep
+     - closed
+     - closed
+     - open
+     - 0
+     - V_GS1 of the rung
+     - (V_GS2 - V_GS1)/19 of the rung
 
 .. list-table:: Sweeps of the analyses
    :header-rows: 1
@@ -185,17 +248,33 @@ Each temperature of a corner runs five analyses in the order of the tables below
      - V_GS2 and vth2 of every instance.
    * - diode_sweep
      - ``dc vforce 0 19 1``
-     - V_GS of each diode-connected device in 20 points from its own V_GS1 to its own V_GS2, with I_D, V_GS and vth at every point. The linear regression fits them.
+     - V_GS of each diode-connected device in 20 points from its own V_GS1 to its own V_GS2, with I_D, V_GS and vth at every point. The linear regression and the theta fit read them.
    * - transfer_lin
      - ``dc vforce 0 S 0.005``
-     - V_GS over the points of diode_transfer with the drain at the drain bias D, with I_D, V_GS and vth at every point. The maximum-gm method reads them.
+     - V_GS over the points of diode_transfer with the drain at the drain bias D, with I_D, V_GS and vth at every point. The maximum-gm method reads them, and they give the body term its point at V_SB = 0.
+   * - transfer_dibl
+     - ``dc vforce 0 S 0.005``
+     - The same sweep with the drain at one drain voltage of the group. DIBL reads it.
+   * - body
+     - ``dc vforce 0 S 0.005``
+     - The same sweep as transfer_lin with the bulk at one V_SB of the group. The body term reads it.
+   * - output
+     - ``dc vdrain 0 S 0.005``
+     - I_D of every device with its gate at its own V_GS2, against V_DS from 0 V in 5 mV steps to S. The model-error term reads it.
+   * - ladder diode at I_D, ladder diode at n I_D
+     - ``op``
+     - V_GS1, vth1, V_GS2 and vth2 of every device at the rung.
+   * - ladder diode_sweep
+     - ``dc vforce 0 19 1``
+     - The 20 points of the rung's linear regression.
 
 The sweep end of a class is the larger of the class's rated supply and the corner's Liberty supply (nom_voltage), so that the top of the corner's operating range is covered.
-The diode_transfer and transfer_lin sweeps of the shared circuit run to the highest sweep end of the kit's classes, and the curve of each device is cut at the sweep end of its own class.
+The gate sweeps of the shared circuit run to the highest sweep end of the kit's classes, and the curve of each device is cut at the sweep end of its own class.
 
-A device keeps the reason of its first failure and is not extracted by the later methods.
+A device keeps the reason of its first failure and is not extracted by the later methods, trends or terms.
 A device whose diode_transfer failed is sent a bias current of 0 A at both operating points.
-A device that failed at any earlier stage is sent an offset and a gain of 0 in the diode_sweep, so that its gate stays at its source.
+A device that failed at any earlier stage is sent an offset and a gain of 0 in the diode_sweep, transfer_dibl, body and output analyses, so that its gate stays at its source.
+In the ladder's analyses a device without a bias at the rung is sent a bias current of 0 A, an offset of 0 and a gain of 0.
 
 The extraction works on magnitudes.
 V_GS of a p-channel device is read as the supply voltage less the gate voltage.
@@ -246,10 +325,107 @@ The reference is vth interpolated linearly at the V_GS of the vertex, and the er
 A largest gm at the first or the last interior point fails the device, because the curve then holds no maximum.
 So does a largest gm that is not positive.
 
+Trends
+~~~~~~
+
+Each device gets a DIBL term and a body term, and each class a width term and a roll-off term.
+Every slope is that of the least-squares line through its points, and its standard error comes from the residual variance with two degrees of freedom fewer than the points.
+A fit needs at least three points, finite values and x values that are not all equal.
+Beside each slope stands its reference slope, the same fit of ngspice's vth at the same points.
+Slopes are taken on magnitudes.
+
+DIBL is read at a constant current of 100 nA per square, that is 100 nA times W/L, low enough that series resistance and velocity saturation do not enter.
+At each transfer_dibl drain voltage, V_TH is the V_GS where I_D first reaches that current, interpolated linearly in log I_D between the two sweep points around it.
+The reference vth is interpolated linearly at the same V_GS.
+DIBL is minus the slope of V_TH against V_DS, so it is positive when abs(V_TH) falls as V_DS rises.
+
+The body term is the slope of the maximum-gm V_TH against V_SB, over the transfer_lin sweep at V_SB = 0 and the two body sweeps.
+Its reference is vth at the V_GS of the largest gm of each sweep.
+
+The class trends are fitted by the run over the rows of each class, corner and role, and written to ``trends.csv``.
+
+.. list-table:: Class trends
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Trend
+     - Devices
+     - Slope
+   * - ``dibl``
+     - The shortest device of the length set.
+     - Its DIBL, in mV/V.
+   * - ``width``
+     - The width set.
+     - The slope of the maximum-gm V_TH against 1/W, in mV times the kit unit.
+   * - ``rolloff``
+     - The length set.
+     - The slope of the maximum-gm V_TH against 1/L, in mV times the kit unit.
+   * - ``body``
+     - The longest device of the length set.
+     - Its body term, in mV/V.
+
+Model-error term
+~~~~~~~~~~~~~~~~
+
+The term is the error of the two-current method that An Accurate and Matching-Free Threshold Voltage Extraction Scheme for MOS Transistors predicts in Model Error Consideration, equation (6),
+
+    1/4 (lambda - theta) V_ex2^2
+
+where V_ex2 is the device's own V_GS2 - vth2.
+It is taken on magnitudes and is shown beside the measured two-current error.
+
+lambda comes from the output sweep at V_GS2.
+g_ds is taken at every interior point of the sweep by the three-point derivative for unequal steps, and g_ds and I_D are interpolated linearly at V_DS = V_GS2.
+Equation (5) of the reference gives I_D = I_0/(1 - lambda V_DS), so lambda = g_ds/(I_D + g_ds V_DS).
+
+theta comes from a fit of equation (5) to the 20 diode_sweep points, where V_DS = V_GS and lambda is known,
+
+    I_D (1 - lambda V_GS) = (beta/2) (V_GS - V_T)^2 / (1 + theta (V_GS - V_T))
+
+by least squares on the relative error of the current.
+The fit starts from the best of 300 trial V_T, spaced in proportion to their depth from 1 mV to 3 V below the lowest V_GS, each with beta and theta from a linear least squares.
+A Levenberg-Marquardt polish follows, which ends when a step lowers the error by less than a part in 1e12 or no damping lowers it.
+It fails when it does not end within 200 steps.
+theta may come out negative, and series resistance shows as part of it.
+The fit's V_T and the worst relative error of its current over the points are recorded beside lambda and theta.
+
+V_ex2 ladder
+~~~~~~~~~~~~
+
+The ladder repeats the two-current method and the linear regression on every device at V_ex2 targets of 0.1 V to 0.6 V in steps of 0.1 V, at each temperature, and writes ``ladder.csv``.
+It reproduces the claims of the reference document in Model Error Consideration and Table 2, and gates nothing.
+The rung at the V_ex2 target of the main extraction is copied from the main extraction.
+Every other rung chooses its bias currents from the device's diode_transfer curve as the main extraction does and runs its own operating points and diode_sweep.
+
+Each rung of a device has a status.
+A rung is ``run`` when its two-current value and its linear regression worked.
+A rung other than the copied one is ``not_run`` when the device's diode_transfer curve, cut at the class's rated supply, ends with V_GS - vth below the rung's V_ex2, because V_GS2 would then pass the rated supply.
+A rung is ``failed`` when the device failed or when the rung's own extraction failed.
+A failed rung does not fail the device.
+
+.. list-table:: Reasons of ladder rungs
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Reason
+     - Status and cause
+   * - ``V_GS2 would pass the rated supply of R V, where V_GS - vth is X V``
+     - ``not_run``. X is V_GS - vth at the end of the cut curve.
+   * - ``the device failed, ...``
+     - ``failed``. The device's own reason follows.
+   * - ``diode_transfer, ...``
+     - ``failed``. The rung's bias current cannot be chosen.
+   * - ``diode, ...``
+     - ``failed``. vth at an operating point of the rung does not fit the class's vth_sign.
+   * - ``two-current, ...``
+     - ``failed``. V_GS2 of the rung lies outside the landing limit.
+   * - ``diode_sweep, ...``
+     - ``failed``. The rung's linear regression failed.
+
 Temperatures
 ~~~~~~~~~~~~
 
-Every corner is extracted at its Liberty temperature (nom_temperature) and again at 25 C, each with its own five analyses and its own choice of I_D.
+Every corner is extracted at its Liberty temperature (nom_temperature) and again at 25 C, each with its own analyses and its own choice of I_D.
 The values at 25 C separate the process split from the temperature shift.
 At a corner whose Liberty temperature is 25 C the extraction runs once, and its rows are written under both roles.
 
@@ -257,12 +433,27 @@ Findings
 ~~~~~~~~
 
 A finding marks a device whose values disagree by more than the design allows.
-This release builds one finding, method_disagreement.
-The two diode methods work on the same device between the same V_GS1 and V_GS2, so their V_T may differ by no more than 25 mV.
-A device whose two-current V_T and linear-regression V_T differ by more than that gets a finding.
-Its value is the two-current V_T less the linear-regression V_T, signed as the results report them, so the value of a p-channel device is negative when its two-current V_T is the larger in magnitude.
+The run judges method disagreement, bin jump and corner ordering over the rows of each kit and writes them to ``findings.csv``.
+The fourth device finding, the model-error term, is no row of that file, and the findings report shows it beside the measured two-current error.
 Findings are judged only over a run in which no row failed.
-The comparison of maximum gm, moved to the diode's mean V_DS by the device's own DIBL, is not built and stands in ``signoff/pending``.
+
+Method disagreement has two rules, and both apply to every device of the run, the bin-edge probes included.
+The two diode methods work on the same device between the same V_GS1 and V_GS2, so their V_T may differ by no more than 25 mV, the diode-method limit.
+A device whose two-current V_T and linear-regression V_T differ by more than that gets a finding.
+Maximum gm runs at the drain bias D, so its V_TH is first moved to the diode's mean V_DS, (V_GS1 + V_GS2)/2, by the device's own DIBL, as V_TH - DIBL ((V_GS1 + V_GS2)/2 - D) on magnitudes.
+A device whose two-current V_T differs from the moved V_TH by more than the class's maximum_gm_limit_mv gets a finding.
+The value of either rule is the two-current V_T less the other value, signed as the results report them, so the value of a p-channel device is negative when its two-current V_T is the larger in magnitude.
+
+A bin jump is judged at every probed bin edge of a class, at each corner and role of the run.
+The maximum-gm abs(V_TH) of the two probes on each side of the edge gives a line, and each line is extrapolated to the edge.
+The edge gets a finding when the upper side's value and the lower side's value differ by 1 mV or more, the bin-jump limit.
+
+Corner ordering is judged for each cell of the kit's ``[library]`` table, for each class that the cell uses and each geometry of the class that is not only a bin-edge probe.
+The maximum-gm abs(V_TH) of the geometry at 25 C is ranked over the corners against the cell's mean delay in each corner's Liberty file, the mean of every cell_rise and cell_fall table entry of the cell's timing groups.
+A faster corner, one with the lower mean delay, should have the lower abs(V_TH).
+A corner that is faster than another but has the higher abs(V_TH) is a reversal, and any reversal is a finding.
+The values at the Liberty temperature are listed in the finding and not judged.
+A kit without a ``[library]`` table, and a run that lacks a corner of the kit at either role, get no corner-ordering finding.
 
 Result cache
 ~~~~~~~~~~~~
@@ -342,12 +533,12 @@ Commands
        ``--ratio N``, the current ratio n from 1.5 to 100, by default 4.
        ``--cache DIR``, the cache folder, by default ``cache`` beside the executable.
        ``--no-cache``, no cache, so that every analysis runs and nothing is stored. It cannot be given with ``--cache``.
-     - Extracts every device of the kit at the corners, one worker process per kit and corner, merges the results, judges the findings and prints the run folder's path on standard output. With ``--kit all`` it runs every kit of the kits folder.
+     - Extracts every device of the kit at the corners, one worker process per kit and corner, merges the results and the ladder, judges the findings, fits the class trends and prints the run folder's path on standard output. With ``--kit all`` it runs every kit of the kits folder.
    * - ``uvt-kitcheck report``
      - ``--run DIR``, required.
-       ``--report R``, ``two_current`` or ``methods``, by default ``two_current``.
+       ``--report R``, ``two_current``, ``methods`` or ``findings``, by default ``two_current``.
        ``--out FILE``, by default standard output.
-     - Writes a reStructuredText report of a run. ``two_current`` gives the worst two-current error of each class and corner and a table of every device. ``methods`` gives the worst error of each method, the method-disagreement findings from ``findings.csv`` and, for each class and corner, a table of every device by the three methods.
+     - Writes a reStructuredText report of a run, as the table of reports gives.
    * - ``uvt-kitcheck bench threshold``
      - ``--kit KIT``, by default sky130.
        ``--ratio N``, as for run.
@@ -399,9 +590,15 @@ A folder given with ``--out`` that already holds a ``results.csv`` is refused.
    * - ``results.csv``
      - run
      - The rows of every worker, merged in the order of the jobs.
+   * - ``ladder.csv``
+     - run
+     - The ladder rungs of every worker, merged in the order of the jobs.
    * - ``findings.csv``
      - run
      - The findings of the run. It is written only when the run has rows and none of them failed.
+   * - ``trends.csv``
+     - run
+     - The class trends of the run. It is written only when the run has rows and none of them failed.
    * - ``KIT_CORNER/``
      - worker
      - One folder for each kit and corner, for example ``sky130_tt``.
@@ -417,6 +614,9 @@ A folder given with ``--out`` that already holds a ``results.csv`` is refused.
    * - ``KIT_CORNER/results.csv``
      - worker
      - The rows of this corner.
+   * - ``KIT_CORNER/ladder.csv``
+     - worker
+     - The ladder rungs of this corner.
 
 Progress
 ~~~~~~~~
@@ -424,7 +624,7 @@ Progress
 Progress goes to standard error, one line for each stage and worker.
 Each line is written in one call, so that the lines of workers that share standard error do not run into each other.
 The worker's lines give the seconds since the worker started.
-P is the number of points of the diode_transfer sweep.
+P is the number of points of the diode_transfer sweep, and the gate sweeps and the output sweep have as many.
 An analysis line ends in ``, from the cache`` when the cache serves the analysis.
 
 .. list-table:: Progress lines
@@ -453,14 +653,24 @@ An analysis line ends in ``, from the cache`` when the cache serves the analysis
      - Before each diode_sweep.
    * - ``KIT/CORNER: T s  transfer_lin at TEMP C, P points``
      - Before each transfer_lin.
+   * - ``KIT/CORNER: T s  transfer_dibl at TEMP C, V_DS D V, P points``
+     - Before each transfer_dibl.
+   * - ``KIT/CORNER: T s  body at TEMP C, V_SB B V, P points``
+     - Before each body.
+   * - ``KIT/CORNER: T s  output at TEMP C, V_GS2 of each device, P points``
+     - Before each output.
+   * - ``KIT/CORNER: T s  ladder V_ex2 E V at TEMP C, diode at I_D``, ``KIT/CORNER: T s  ladder V_ex2 E V at TEMP C, diode at n I_D``
+     - Before each op of a ladder rung, with E the rung's V_ex2.
+   * - ``KIT/CORNER: T s  ladder V_ex2 E V at TEMP C, diode_sweep, 20 points``
+     - Before each diode_sweep of a ladder rung.
    * - ``KIT/CORNER: T s  wrote R rows, F failed``
      - When the worker has written its results.
    * - ``KIT/CORNER: worker PID ended with status S``
      - When a worker ends.
    * - ``worst V_T - reference in mV over geometries (two-current with n = N, linear regression, maximum gm)``, then one line for each class, corner and role with the worst error and its W/L for each of the three methods
      - After the workers, when the run has rows and none of them failed.
-   * - ``F method-disagreement findings (two-current against linear regression, more than L mV)``
-     - After the worst errors.
+   * - ``F method_disagreement findings``, then the same line for bin_jump and corner_ordering
+     - After the worst errors, with F the number of findings of that name. The word is ``finding`` when F is 1.
    * - ``KIT/CORNER: no results; the deck and log are in FOLDER``
      - For a worker that wrote no results.
    * - ``run NAME: R rows, F failed, M of N workers without results: complete``
@@ -492,6 +702,8 @@ An unknown key, a missing key or a value of the wrong type is an error that give
      - One table for each corner.
    * - ``[[class]]``
      - One table for each device class.
+   * - ``[library]``
+     - Optional table of the kit's standard cells, with the keys below.
 
 .. list-table:: Corner keys
    :header-rows: 1
@@ -524,6 +736,8 @@ An unknown key, a missing key or a value of the wrong type is an error that give
      - ``"magnitude"`` when the kit reports a p-channel vth positive, ``"signed"`` when it reports it negative.
    * - ``rated_supply``
      - The class's rated supply in volts.
+   * - ``maximum_gm_limit_mv``
+     - The limit in mV of the maximum-gm rule of method disagreement, which must be positive. Its value and reason for each class are given in ``doc/bounds.rst``.
    * - ``bins``
      - Optional table ``{ file, subcircuit }`` naming the model file and the subcircuit whose model cards hold the bins. When it is given, every geometry must lie in a bin.
    * - ``lengths``
@@ -537,6 +751,13 @@ A geometry that stands in more than one set is one instance, and the ``sets`` co
 A bin holds a geometry when lmin, lmax, wmin and wmax of its model card hold the size scaled by geometry_scale, ends included.
 A model card with none of the four limits holds every size, and a card with only some of them is an error.
 
+A class with ``bins`` also gets bin-edge probes, which form the set ``probe``.
+The lengths are probed at the width of the length set, and the widths at the length of the width set.
+Along the length, every lmin and lmax above 5 nm of a bin whose width limits hold the fixed width is an edge, and along the width so is every wmin and wmax above 5 nm of a bin whose length limits hold the fixed length.
+An edge is probed by four devices, at 5 nm and 1 nm below it and 1 nm and 5 nm above it, each size rounded to the picometre.
+An edge is probed only when all four sizes lie in a bin and neither probe below it shares its bin with a probe above it.
+An edge with a bin on one side only, such as the end of the binned range, therefore gets no probe.
+
 .. list-table:: Placeholders of instance and vth
    :header-rows: 1
    :widths: 20 80
@@ -549,8 +770,10 @@ A model card with none of the four limits holds every size, and a card with only
      - ``drainK``.
    * - ``{gate}``
      - ``gateK``.
-   * - ``{source}``, ``{bulk}``
+   * - ``{source}``
      - ``0`` for an n-channel class and ``supply`` for a p-channel class.
+   * - ``{bulk}``
+     - ``bulkn`` for an n-channel class and ``bulkp`` for a p-channel class.
    * - ``{width}``, ``{length}``
      - The size as the kit file gives it.
 
@@ -562,6 +785,26 @@ A variable that is unset or empty is an error that names it.
 ``$KIT_DIR`` and ``${KIT_DIR}`` in ``models`` are replaced by the folder of the kit file.
 A path that is relative after expansion is taken from the folder of the kit file.
 The ``models`` text is placed in the circuit as it stands, so an include of a file beside the kit file uses ``$KIT_DIR``.
+
+The optional ``[library]`` table names the kit's standard cells with the keys below.
+
+.. list-table:: Library keys
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Key
+     - Meaning
+   * - ``netlist``
+     - Path of the SPICE netlist of the cells. It must exist.
+   * - ``cells``
+     - Array of cell names, each given once.
+
+Each cell must be a ``.subckt`` of the netlist, matched without regard to case, defined once, closed by ``.ends`` and holding at least one transistor.
+The netlist is read card by card, with ``+`` lines joined to the card before them and comment lines skipped.
+Every card of a cell that begins with X or M is a transistor, and the model it names, its last word without ``=``, must be the bins subcircuit of a class of the kit.
+The classes of a cell are those that its transistors use, each once, in the order of first use.
+The cells serve the corner-ordering finding, which reads their delays from each corner's Liberty file.
+A cell missing from a Liberty file, a cell without cell_rise or cell_fall values and a value that is not a number are errors that give the file and line.
 
 Liberty header
 ~~~~~~~~~~~~~~
@@ -602,9 +845,10 @@ Results
 ``results.csv`` has one row for each device, corner and role, with a header line of the column names.
 Voltages are signed as the device sees them, so V_GS, V_DS, vth, V_T and V_TH of a p-channel device are negative.
 Currents, gm, the regression slope and excess voltages are magnitudes and keep the same sign for both polarities.
+The trend slopes, lambda, theta and the model-error term keep the same sign for both polarities too.
 Each error is the signed value less its signed reference, so a p-channel value whose magnitude is too large gives a negative error.
-A row is ok only when all three methods worked.
-A failed row leaves every column from ``n`` to ``gm_error_mv`` empty, and a failed row that holds a value in any of them is an error when the file is read.
+A row is ok only when all three methods, both trend terms and the model-error term worked.
+A failed row leaves every column from ``n`` to ``model_error_mv`` empty, and a failed row that holds a value in any of them is an error when the file is read.
 
 .. list-table:: Columns of results.csv
    :header-rows: 1
@@ -630,7 +874,7 @@ A failed row leaves every column from ``n`` to ``gm_error_mv`` empty, and a fail
      - The length as the kit file gives it, in um on sky130.
    * - ``sets``
      -
-     - The geometry sets that hold the device, among ``length``, ``width`` and ``cell``, separated by spaces.
+     - The geometry sets that hold the device, among ``length``, ``width``, ``cell`` and ``probe``, separated by spaces.
    * - ``corner``
      -
      - The corner.
@@ -736,14 +980,122 @@ A failed row leaves every column from ``n`` to ``gm_error_mv`` empty, and a fail
    * - ``gm_error_mv``
      - mV
      - gm_vt - gm_vth.
+   * - ``dibl``
+     - V/V
+     - The device's DIBL, positive when abs(V_TH) falls as V_DS rises.
+   * - ``dibl_se``
+     - V/V
+     - The standard error of dibl.
+   * - ``dibl_id``
+     - A
+     - The constant current at which DIBL is read.
+   * - ``dibl_vth``
+     - V/V
+     - The reference of dibl, from vth.
+   * - ``body``
+     - V/V
+     - The device's body term, the slope of the maximum-gm abs(V_TH) against V_SB.
+   * - ``body_se``
+     - V/V
+     - The standard error of body.
+   * - ``body_vth``
+     - V/V
+     - The reference of body, from vth.
+   * - ``lambda``
+     - 1/V
+     - lambda at V_DS = V_GS2.
+   * - ``theta``
+     - 1/V
+     - theta of the fit.
+   * - ``theta_vt``
+     - V
+     - V_T of the theta fit.
+   * - ``theta_fit_error``
+     -
+     - The worst relative error of the theta fit's current over its points, as a fraction.
+   * - ``model_error_mv``
+     - mV
+     - The model-error term, signed as error_mv is, so that the two compare directly.
    * - ``reason``
      -
      - Why a failed row failed, empty for a row that is ok.
 
+Ladder file
+~~~~~~~~~~~
+
+``ladder.csv`` has one row for each device, corner, role and ladder rung, with a header line of the column names.
+Its values are signed as in ``results.csv``.
+A rung whose status is not ``run`` leaves every column from ``id1`` to ``lr_error_mv`` empty and gives a reason.
+When the file is read, a status other than the three, such a rung without a reason and such a rung with a value in those columns are errors.
+
+.. list-table:: Columns of ladder.csv
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Column
+     - Unit
+     - Meaning
+   * - ``kit``, ``class``, ``polarity``, ``width``, ``length``, ``sets``, ``corner``, ``role``, ``temperature``
+     -
+     - The device and analysis, as in ``results.csv``.
+   * - ``vex2_target``
+     - V
+     - The rung's V_ex2 target.
+   * - ``status``
+     -
+     - ``run``, ``not_run`` or ``failed``.
+   * - ``id1``, ``id2``, ``vgs2_target``, ``vgs1``, ``vgs2``, ``landing_mv``, ``vth1``, ``vth2``, ``vex1``, ``vex2``, ``vt``, ``vth_mean``, ``error_mv``
+     - as in ``results.csv``
+     - The two-current values of the rung.
+   * - ``lr_vgs_low``, ``lr_vgs_high``, ``lr_vt``, ``lr_vth_low``, ``lr_vth_high``, ``lr_error_mv``
+     - as in ``results.csv``
+     - The linear-regression values of the rung.
+   * - ``reason``
+     -
+     - Why the rung is ``not_run`` or ``failed``, empty for a rung that is ``run``.
+
+Trends file
+~~~~~~~~~~~
+
+``trends.csv`` has a header line of the column names and one row for each class, corner, role and class trend, in the order dibl, width, rolloff and body.
+Reading a row whose trend is not known is an error.
+
+.. list-table:: Columns of trends.csv
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Column
+     - Unit
+     - Meaning
+   * - ``kit``, ``class``, ``corner``, ``role``, ``temperature``
+     -
+     - The class and analysis, as in ``results.csv``.
+   * - ``trend``
+     -
+     - ``dibl``, ``width``, ``rolloff`` or ``body``.
+   * - ``devices``
+     -
+     - For dibl and body the device, as ``W=W L=L``. For width and rolloff the fixed size and the number of devices, as ``L=L, N widths`` or ``W=W, N lengths``.
+   * - ``points``
+     -
+     - The number of points of the fit.
+   * - ``slope``
+     - unit
+     - The slope.
+   * - ``slope_se``
+     - unit
+     - Its standard error.
+   * - ``reference_slope``
+     - unit
+     - The same slope of vth.
+   * - ``unit``
+     -
+     - ``mV/V`` for dibl and body, ``mV um`` for width and rolloff.
+
 Findings file
 ~~~~~~~~~~~~~
 
-``findings.csv`` has a header line of the column names and one row for each finding.
+``findings.csv`` has a header line of the column names and one row for each finding, for each kit those of method disagreement first, then bin jump and corner ordering.
 A run without findings writes the header line alone.
 Reading a row whose finding is not known is an error.
 
@@ -756,19 +1108,69 @@ Reading a row whose finding is not known is an error.
      - Meaning
    * - ``kit``, ``class``, ``width``, ``length``, ``corner``, ``role``, ``temperature``
      -
-     - The device and analysis, as in ``results.csv``.
+     - The device and analysis, as in ``results.csv``. A bin jump gives the edge as its length or width and the fixed size as the other. A corner ordering gives the corner ``all``, the role ``25C`` and 25 C.
    * - ``finding``
      -
-     - ``method_disagreement``.
+     - ``method_disagreement``, ``bin_jump`` or ``corner_ordering``.
    * - ``detail``
      -
-     - What the value compares, ``two-current less linear regression``.
+     - What the value compares, as the table of finding rows gives.
    * - ``value_mv``
      - mV
-     - The two-current V_T less the linear-regression V_T, signed as reported.
+     - The value of the finding.
    * - ``limit_mv``
      - mV
-     - The limit that the value's magnitude exceeds.
+     - The limit that the value's magnitude exceeds, or reaches for a bin jump.
+
+.. list-table:: Finding rows
+   :header-rows: 1
+   :widths: 18 34 34 14
+
+   * - Finding
+     - Detail
+     - Value
+     - Limit
+   * - ``method_disagreement``
+     - ``two-current less linear regression``
+     - The two-current V_T less the linear-regression V_T, signed as reported.
+     - The diode-method limit.
+   * - ``method_disagreement``
+     - ``two-current less maximum gm moved by DIBL to the diode's mean V_DS``
+     - The two-current V_T less the moved maximum-gm V_TH, signed as reported.
+     - The class's maximum_gm_limit_mv.
+   * - ``bin_jump``
+     - ``length edge from LOWER to UPPER`` or ``width edge from LOWER to UPPER``, with the model names of the bins below and above the edge.
+     - The upper side's abs(V_TH) at the edge less the lower side's.
+     - The bin-jump limit.
+   * - ``corner_ordering``
+     - ``abs(V_TH) by maximum gm at 25 C LIST mV, at the Liberty temperature LIST mV, CELL mean delay LIST ps``, where each LIST gives every corner and its value to 0.1 in rising order, joined by ``<``.
+     - The largest amount in mV by which the abs(V_TH) at 25 C of a faster corner exceeds that of a slower one.
+     - 0
+
+Reports
+~~~~~~~
+
+``uvt-kitcheck report`` reads the files of a run folder and writes one report in reStructuredText.
+
+.. list-table:: Reports
+   :header-rows: 1
+   :widths: 16 30 54
+
+   * - Report
+     - Reads
+     - Gives
+   * - ``two_current``
+     - ``results.csv``, ``run.txt``
+     - The worst two-current error of each class and corner and a table of every device.
+   * - ``methods``
+     - ``results.csv``, ``findings.csv``, ``run.txt``
+     - The worst error of each method, the findings of the two diode methods and, for each class and corner, a table of every device by the three methods.
+   * - ``findings``
+     - ``results.csv``, ``findings.csv``, ``trends.csv``, ``ladder.csv``, ``run.txt``
+     - The class trends, the bin-jump findings, the worst difference of each method-disagreement rule for each class, corner and temperature and its findings, the range of the model-error term beside the range of the measured two-current error with the median lambda and theta and the worst theta-fit error, the corner-ordering findings, and the V_ex2 ladder against the reference document's claims.
+
+The worst errors of every report are taken over the length, width and cell geometries, and the findings report leaves the bin-edge probes out of every table but the bin-jump table.
+The measured trends, findings, model-error terms and ladder of the sky130 run stand in ``doc/results/sky130_findings.rst``.
 
 Bench threshold
 ~~~~~~~~~~~~~~~
@@ -806,7 +1208,7 @@ When every device has been extracted, the bench prints its figures on standard o
      - Meaning
    * - ``CLASS_vt_error_liberty_mv``
      - mV
-     - The worst abs(error_mv) of the two-current method over the geometries of the class at the corner's Liberty temperature.
+     - The worst abs(error_mv) of the two-current method over the length, width and cell geometries of the class at the corner's Liberty temperature.
    * - ``CLASS_vt_error_25c_mv``
      - mV
      - The same at 25 C.
@@ -821,7 +1223,7 @@ When every device has been extracted, the bench prints its figures on standard o
      - The same three for maximum gm, from gm_error_mv.
    * - ``method_disagreements``
      -
-     - The number of method-disagreement findings over every device at both temperatures.
+     - The number of method-disagreement findings of both rules over every device at both temperatures.
    * - ``landing_mv``
      - mV
      - The largest abs(landing_mv) over every device at both temperatures.
@@ -830,6 +1232,8 @@ When every device has been extracted, the bench prints its figures on standard o
      - The least, over the classes, of the class's sweep end less SIGNOFF_VDD.
 
 The nine CLASS figures are printed for each class of the kit in turn, and method_disagreements, landing_mv and sweep_margin_v follow once.
+The bin-edge probes stay out of the CLASS figures because the class bounds are set over the kit file's own geometries, and the other figures take every device, the probes included.
+The bench writes ``results.csv`` and ``ladder.csv`` in its worker folder, and no findings or trends file.
 
 Special cases
 -------------
@@ -849,13 +1253,13 @@ Exit status
      - Done. Every device was extracted, or for cache check every entry was read whole.
    * - 1
      - run
-     - A worker ended with another status, a corner has no results, or a row failed. The run still merges and writes the results that the workers wrote.
+     - A worker ended with another status, a corner has no ``results.csv`` or no ``ladder.csv``, or a row failed. The run still merges and writes the results and the ladder that the workers wrote.
    * - 1
      - worker, bench threshold
      - The extraction failed for one or more devices. Each is listed on standard error with its class, geometry, role and reason, and the bench prints no figures.
    * - 2
      - all
-     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty header, a geometry outside every model bin, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results, or a damaged cache entry. The message names the cause.
+     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty header, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results, or a damaged cache entry. The message names the cause.
    * - 2
      - worker, bench threshold
      - A simulation that failed for the whole circuit. The worker names the folder that holds the deck and log.
@@ -864,13 +1268,14 @@ Exit status
      - ngspice made a controlled exit. The process ends so that a fresh process reloads the models.
 
 The run reports a worker that a signal ended with the status 128 plus the signal number.
-``report`` refuses a run that has a failed row, with status 2, and ``report --report methods`` also refuses a run without ``findings.csv``.
+``report`` refuses, with status 2, a run whose ``results.csv`` has no row or a failed row, and a run without one of the files that its report reads.
 
 Device failures
 ~~~~~~~~~~~~~~~
 
 A device whose extraction fails gets a row with status ``failed`` and a reason, and the other devices of the circuit go on.
 The reason begins with the stage that failed.
+The reasons of the theta fit and the model-error term begin with ``model-error term at T C``.
 
 .. list-table:: Reasons of failed rows
    :header-rows: 1
@@ -902,6 +1307,32 @@ The reason begins with the stage that failed.
      - The largest gm lies at the first or the last interior point.
    * - ``transfer_lin: gm is nowhere positive``
      - The largest gm is zero or negative.
+   * - ``transfer_dibl at T C, V_DS D V: ...``
+     - The V_GS of the constant current cannot be read from the sweep at that drain voltage. I_D lies above the constant current at the first point or below it at the last, I_D next to the crossing is not positive, a point is not finite, or vth does not fit the class's vth_sign.
+   * - ``DIBL fit: ...``
+     - The line of V_TH or of vth against V_DS cannot be fitted, for example because a value is not finite.
+   * - ``body at T C, V_SB B V: ...``
+     - The maximum-gm method fails on the body sweep, with a reason of transfer_lin.
+   * - ``body fit: ...``
+     - The line of V_TH or of vth against V_SB cannot be fitted, for example because a value is not finite.
+   * - ``output at T C: V_DS ... lies outside the interior points of the output sweep ...``
+     - V_GS2 lies beyond the second or the second-last point of the output sweep.
+   * - ``output at T C: point K of the output sweep is not finite ...``, ``output at T C: I_D is ... at V_DS ... of the output sweep, not positive``
+     - The output sweep is garbled at the point or at V_GS2.
+   * - ``output at T C: g_ds ... gives I_D + g_ds V_DS = ...``
+     - I_D + g_ds V_DS is not positive at V_GS2, so equation (5) gives no lambda.
+   * - ``model-error term at T C: point K of the theta fit has ...``, ``model-error term at T C: V_GS of the theta fit does not rise ...``, ``model-error term at T C: lambda ... of the theta fit is not finite``
+     - The diode_sweep points or lambda do not suit the theta fit.
+   * - ``model-error term at T C: 1 - lambda V_GS is ...``
+     - lambda V_GS reaches 1 at a point of the theta fit.
+   * - ``model-error term at T C: no V_T from ... gives the theta fit a positive beta ...``
+     - No trial V_T of the theta fit's start gives a positive beta and a positive 1 + theta (V_GS - V_T).
+   * - ``model-error term at T C: the theta fit did not settle in ...``, ``model-error term at T C: the theta fit lost its sensitivity ...``, ``model-error term at T C: the N points from V_GS ... do not determine V_T, beta and theta apart``
+     - The polish of the theta fit does not end, or its points cannot tell V_T, beta and theta apart.
+   * - ``model-error term at T C: the theta fit gives beta ..., not positive``
+     - The polished fit has a beta that is zero or negative.
+   * - ``model-error term at T C: the model error term has ...``
+     - lambda, theta or V_ex2 is not finite.
 
 Damaged cache entries
 ~~~~~~~~~~~~~~~~~~~~~
@@ -936,4 +1367,5 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 The ``[[spec]]`` bounds are given and reasoned in ``doc/bounds.rst``.
 The ``[[fault]]`` entries apply the four planted faults of ``tests/faults/``, swapped_gate_voltages, ratio_for_root, p_channel_sign and dropped_vds_half, and run the golden-device test on each.
 The parts that are not built yet stand in ``signoff/pending``, one row each.
+They are the output template at the cards' bias and the capacitance template, the class and cell cards, the playback of the cells and of a timed path on the cards, the kit-model delay against the shipped Liberty tables, the error histograms, the ihp-sg13g2 and asap7 kits and their signoff files, the jobs command and the one-stage commands, and the release studies of mismatch statistics, temperature drift and the Gn0/ID and gm/ID threshold definitions.
 CI runs ``.ci/run``, which builds, runs the unit tests and runs signoff, and fails when signoff fails or when an accuracy row stands in ``signoff/pending``.

@@ -141,7 +141,7 @@ void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
                     << csv_value(d.dibl_vth) << ',' << csv_value(d.body) << ',' << csv_value(d.body_error) << ','
                     << csv_value(d.body_vth) << ',' << csv_value(d.lambda) << ',' << csv_value(d.theta) << ','
                     << csv_value(sign * d.theta_threshold) << ',' << csv_value(d.theta_fit_error, 3) << ','
-                    << csv_value(d.model_error * 1e3, 5) << ',';
+                    << csv_value(sign * d.model_error * 1e3, 5) << ',';
             } else {
                 out << std::string(column_count - first_measured - 1, ',');
             }
@@ -245,7 +245,7 @@ std::vector<ResultRow> read_results(const fs::path& file)
             d.theta = take();
             d.theta_threshold = sign * take();
             d.theta_fit_error = take();
-            d.model_error = take() * 1e-3;
+            d.model_error = sign * take() * 1e-3;
         } else {
             for (std::size_t k = first_measured; k + 1 < column_count; ++k) {
                 if (!f[k].empty())

@@ -446,12 +446,19 @@ void measure_model_error(Analyses& analyses, const std::vector<Instance>& instan
                                 analysis_commands("output", state,
                                                   {{"end", format(supply)}, {"step", format(sweep_step)}}),
                                 points, names);
+    std::string term = "model-error term at " + format(temperature) + " C";
     for (std::size_t k = 0; k < count; ++k) {
         if (!failures[k].empty())
             continue;
+        OutputConductance output;
         try {
-            auto output = output_lambda(vectors["drainbias"], vectors[sense_vector(instances[k])],
-                                        two[k].high_gate_voltage);
+            output = output_lambda(vectors["drainbias"], vectors[sense_vector(instances[k])],
+                                   two[k].high_gate_voltage);
+        } catch (const ExtractionError& error) {
+            fail_once(failures, k, stage, error.what());
+            continue;
+        }
+        try {
             auto fit = fit_theta(saturation[k].gate_voltage, saturation[k].drain_current, output.lambda);
             trends[k].lambda = output.lambda;
             trends[k].theta = fit.theta;
@@ -459,7 +466,7 @@ void measure_model_error(Analyses& analyses, const std::vector<Instance>& instan
             trends[k].theta_fit_error = fit.worst_relative_error;
             trends[k].model_error = model_error_term(output.lambda, fit.theta, two[k].high_excess);
         } catch (const ExtractionError& error) {
-            fail_once(failures, k, stage, error.what());
+            fail_once(failures, k, term, error.what());
         }
     }
 }
@@ -535,7 +542,12 @@ std::vector<Rung> run_ladder(Analyses& analyses, const std::vector<Instance>& in
                 if (!active[k])
                     continue;
                 if (!first.failure[k].empty() || !second.failure[k].empty()) {
-                    failed(k, "diode, " + first.failure[k] + second.failure[k]);
+                    std::vector<std::string> reasons;
+                    for (const auto& reason : {first.failure[k], second.failure[k]}) {
+                        if (!reason.empty())
+                            reasons.push_back(reason);
+                    }
+                    failed(k, "diode, " + join(reasons, ", "));
                     continue;
                 }
                 try {
