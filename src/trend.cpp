@@ -164,4 +164,22 @@ std::optional<double> bin_jump_mv(double lower_edge_threshold, double upper_edge
     return std::nullopt;
 }
 
+double interpolate_linear(const std::vector<double>& x, const std::vector<double>& y, double at)
+{
+    if (x.size() < 2 || y.size() != x.size())
+        throw ExtractionError("interpolation needs two or more points and as many y as x values, not " +
+                              std::to_string(x.size()) + " and " + std::to_string(y.size()));
+    for (std::size_t j = 0; j + 1 < x.size(); ++j) {
+        if (!(x[j + 1] > x[j]))
+            throw ExtractionError("interpolation needs rising x values");
+        if (at >= x[j] && at <= x[j + 1]) {
+            double fraction = (at - x[j]) / (x[j + 1] - x[j]);
+            return y[j] + fraction * (y[j + 1] - y[j]);
+        }
+    }
+    std::ostringstream out;
+    out << at << " lies outside the points from " << x.front() << " to " << x.back();
+    throw ExtractionError(out.str());
+}
+
 }

@@ -33,6 +33,9 @@ constexpr double dibl_current_per_square = 100e-9;
 double constant_current_voltage(const std::vector<double>& gate_voltage, const std::vector<double>& drain_current,
                                 double target);
 
+// y at x = at by linear interpolation on rising x; ExtractionError outside the points
+double interpolate_linear(const std::vector<double>& x, const std::vector<double>& y, double at);
+
 struct DiblResult {
     LineFit fit;      // V_TH against V_DS
     double dibl = 0;  // -slope in V/V, positive when V_TH falls as V_DS rises

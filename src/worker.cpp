@@ -278,19 +278,6 @@ bool rated_at(const Instance& instance, double rated)
     return std::fabs(instance.device->rated_supply - rated) < 1e-9;
 }
 
-// vth of the curve at a V_GS between its points, linearly
-double vth_at(const TransferCurve& curve, double gate)
-{
-    const auto& x = curve.gate_voltage;
-    for (std::size_t j = 0; j + 1 < x.size(); ++j) {
-        if (gate >= x[j] && gate <= x[j + 1]) {
-            double fraction = (gate - x[j]) / (x[j + 1] - x[j]);
-            return curve.vth[j] + fraction * (curve.vth[j + 1] - curve.vth[j]);
-        }
-    }
-    throw ExtractionError("V_GS " + format(gate) + " V lies outside the sweep");
-}
-
 TransferCurve up_to(const TransferCurve& curve, double end)
 {
     TransferCurve part;
@@ -345,7 +332,7 @@ void measure_dibl(Analyses& analyses, const std::vector<Instance>& instances, co
                     double gate = constant_current_voltage(curve.gate_voltage, curve.drain_current, target);
                     drain[k].push_back(drain_voltage);
                     threshold[k].push_back(gate);
-                    vth[k].push_back(vth_at(curve, gate));
+                    vth[k].push_back(interpolate_linear(curve.gate_voltage, curve.vth, gate));
                     trends[k].dibl_current = target;
                 } catch (const ExtractionError& error) {
                     fail_once(failures, k, stage, error.what());

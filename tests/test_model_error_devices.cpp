@@ -1,4 +1,5 @@
 #include "kit.h"
+#include "trend.h"
 #include "worker.h"
 
 #include <gtest/gtest.h>
@@ -96,9 +97,52 @@ TEST(ModelErrorDevices, NoDiblAndNoBodyTerm)
 {
     for (const auto& row : run_cards()) {
         ASSERT_TRUE(row.ok) << row.reason;
+        if (row.device_class == "body_nmos")
+            continue;
         if (row.device_class == "theta_nmos") {
             EXPECT_NEAR(row.trends.dibl, 0.0, 1e-6) << "W=" << row.width << " L=" << row.length;
         }
         EXPECT_NEAR(row.trends.body, 0.0, 1e-6) << row.device_class;
     }
+}
+
+// The lambda card saturates at the DIBL current, where V_GS = VTO + sqrt(2 I/(K (1 + LAMBDA V_DS))),
+// so its DIBL is read by hand from the first and the last drain voltage.
+TEST(ModelErrorDevices, DiblOfTheLambdaCardByHand)
+{
+    const double first = uvt::dibl_first_drain_voltage;
+    const double last = 1.8;
+    bool seen = false;
+    for (const auto& row : run_cards()) {
+        ASSERT_TRUE(row.ok) << row.reason;
+        if (row.device_class != "lambda_nmos")
+            continue;
+        seen = true;
+        double transconductance = 100e-6 * row.width / row.length;
+        double current = uvt::dibl_current_per_square * row.width / row.length;
+        auto gate = [&](double drain) { return 0.5 + std::sqrt(2 * current / (transconductance * (1 + card_lambda * drain))); };
+        double by_hand = -(gate(last) - gate(first)) / (last - first);
+        EXPECT_NEAR(row.trends.dibl / by_hand, 1.0, 0.05) << "W=" << row.width << " L=" << row.length;
+    }
+    EXPECT_TRUE(seen);
+}
+
+// Level 3 gives von = VTO + GAMMA (sqrt(PHI + V_SB) - sqrt(PHI)). The least
+// squares slope over the evenly spaced V_SB of 0, 0.54 and 1.08 V is the
+// slope from the first to the last. The maximum-gm slope sits 1% below it here.
+TEST(ModelErrorDevices, BodyTermOfALevelThreeCardByHand)
+{
+    const double gamma = 0.5, phi = 0.7;
+    auto shift = [&](double body) { return gamma * (std::sqrt(phi + body) - std::sqrt(phi)); };
+    double by_hand = (shift(1.08) - shift(0)) / 1.08;
+    bool seen = false;
+    for (const auto& row : run_cards()) {
+        ASSERT_TRUE(row.ok) << row.reason;
+        if (row.device_class != "body_nmos")
+            continue;
+        seen = true;
+        EXPECT_NEAR(row.trends.body_vth, by_hand, 1e-4) << "W=" << row.width << " L=" << row.length;
+        EXPECT_NEAR(row.trends.body / by_hand, 1.0, 0.02) << "W=" << row.width << " L=" << row.length;
+    }
+    EXPECT_TRUE(seen);
 }

@@ -202,5 +202,25 @@ TEST(EdgeThreshold, ValueThatIsNotFiniteFails)
     EXPECT_THROW(bin_jump_mv(0.5, INFINITY), std::invalid_argument);
 }
 
+// interpolation
+TEST(InterpolateLinear, OffTheGridAndInTheLastInterval)
+{
+    std::vector<double> x = {0.0, 0.005, 0.010, 0.015};
+    std::vector<double> y = {0.70, 0.72, 0.71, 0.75};
+    EXPECT_NEAR(interpolate_linear(x, y, 0.0065), 0.72 - 0.3 * 0.01, 1e-12);
+    EXPECT_NEAR(interpolate_linear(x, y, 0.0135), 0.71 + 0.7 * 0.04, 1e-12);
+    EXPECT_DOUBLE_EQ(interpolate_linear(x, y, 0.015), 0.75);
+}
+
+TEST(InterpolateLinear, OutsideOrGarbledFails)
+{
+    std::vector<double> x = {0.0, 0.005, 0.010};
+    std::vector<double> y = {0.70, 0.72, 0.71};
+    EXPECT_THROW(interpolate_linear(x, y, -0.001), ExtractionError);
+    EXPECT_THROW(interpolate_linear(x, y, 0.0101), ExtractionError);
+    EXPECT_THROW(interpolate_linear(x, {0.7}, 0.001), ExtractionError);
+    EXPECT_THROW(interpolate_linear({0.0, 0.0, 0.01}, y, 0.005), ExtractionError);
+}
+
 }
 }

@@ -33,3 +33,16 @@ maximum_gm_limit_mv = 25
 lengths = { width = 10.0, values = [1.0, 2.0, 4.0] }
 widths = { length = 1.0, values = [2.0, 10.0, 20.0] }
 cells = [[5.0, 1.0]]
+
+# body effect alone beside theta, gamma = 0.5 sqrt(V) and phi = 0.7 V
+[[class]]
+name = "body_nmos"
+polarity = "n"
+instance = "M{name} {drain} {gate} {source} {bulk} body_nmos w={width}u l={length}u"
+vth = "@m{name}[von]"
+vth_sign = "signed"
+rated_supply = 1.8
+maximum_gm_limit_mv = 25
+lengths = { width = 10.0, values = [1.0, 2.0, 4.0] }
+widths = { length = 1.0, values = [2.0, 10.0, 20.0] }
+cells = [[5.0, 1.0]]
