@@ -6,6 +6,12 @@ Each V_T bound is an accuracy gate on the worst abs(V_T - reference) of one meth
 The reference is V_THav, the mean of vth at V_GS1 and V_GS2, for the two-current method, the mean of vth at the lowest and the highest of the 20 points for linear regression, and vth at the V_GS of the largest gm for maximum gm.
 Bounds are not widened after they are set.
 
+The V_T figures are taken over the length, width and cell geometries of the kit file, the population over which the bounds were set.
+The bin-edge probes that the kit reader adds at the model-bin edges are left out of them, and their errors are listed in the run's results.csv and in the methods report.
+In run sky130-all-8f64fadf8e-001 two probes exceed a bound.
+pfet_01v8_hvt at W/L 4/0.179 um and 4/0.175 um, in the bin below the length edge at 0.18 um, give a two-current error up to 95.79 mV and a linear-regression error up to 92.55 mV at ss and 100 C, against the class's 85 mV bounds.
+No other probe exceeds the bound of its class and method.
+
 Each V_T bound is the measured worst plus 5 mV, rounded up to a multiple of 5 mV.
 The bench loads the models through the signoff header, a list of ``.include`` lines, while the run uses the kit's ``.lib`` section, so the 5 mV allows for a change in ngspice's convergence path between the two.
 The bench gave the same worst values as the runs below to 0.01 mV.
@@ -79,7 +85,8 @@ The error falls with length in the run.
 For nfet_01v8 at tt and W = 4 um it is -77.6 mV (two-current) and -78.5 mV (linear regression) at L = 0.15 um, -10.0 and -9.2 mV at L = 1.5 um, and -4.3 and -3.6 mV at L = 3 um.
 At L = 15 um the two-current error of the three classes is still -6.3 mV (nfet_01v8), -22.4 mV (nfet_01v8_lvt) and +33.6 mV (pfet_01v8_hvt) at tt, so part of the error is the distance between the models' vth and the threshold that the square law extrapolates from their currents.
 The two methods differ by at most 7.5 mV on any device of the run (nfet_01v8 W/L 10/0.15 um, ff at -40 C), so no method-disagreement finding was written.
-The model-error term 1/4 (lambda - theta) V_ex2^2 of that document's equation (6), which would separate the two parts, is not built yet and stands in ``signoff/pending``.
+The model-error term 1/4 (lambda - theta) V_ex2^2 of that document's equation (6) is measured on every device and set beside the measured error in doc/results/sky130_findings.rst.
+On the sky130 devices it does not account for the error, as that table shows.
 
 Reason for the maximum-gm bounds
 --------------------------------
@@ -90,6 +97,34 @@ The difference is the distance between the tangent construction and the model's 
 At tt the nfet_01v8 difference is -6.9 mV at W/L 4/0.15 um and +19.5 mV at 4/3 um, and at ss (100 C) the same long device gives +43.5 mV.
 nfet_01v8_lvt gives its largest difference, +70.9 mV, at W/L 10/0.15 um at ss.
 The bounds state this difference per class and do not claim that the tangent construction reproduces vth.
+
+Limits of the maximum-gm method-disagreement rule
+-------------------------------------------------
+
+The maximum-gm rule of finding R10 compares the two-current V_T with the maximum-gm V_TH moved to the diode's mean V_DS by the device's own DIBL.
+Its limit is the class key maximum_gm_limit_mv of the kit file.
+Each limit is the worst difference over the length, width and cell geometries of the class at tt and 25 C in run sky130-all-8f64fadf8e-001, rounded up to a multiple of 5 mV.
+tt at 25 C is the condition of the reference documents, so a device or corner that departs from the tt spread of its class is a finding.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Worst at tt and 25 C
+     - Where
+     - Limit
+   * - nfet_01v8
+     - -39.21 mV
+     - W/L 6/0.15 um
+     - 40 mV
+   * - nfet_01v8_lvt
+     - -29.58 mV
+     - W/L 4/15 um
+     - 30 mV
+   * - pfet_01v8_hvt
+     - +37.17 mV
+     - W/L 4/15 um
+     - 40 mV
 
 Other rows
 ----------

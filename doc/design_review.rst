@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings R1 to R12 of the design review of the architecture into the releases built so far, which build the three threshold methods and the result cache on sky130.
+This table follows the findings R1 to R12 of the design review of the architecture into the releases built so far, which build the three threshold methods, the result cache, the trends and the device findings on sky130.
 Each row gives the failing case with the figures of the reviewers' own ngspice 45 runs (tt and 25 C unless stated), the severity, the fix or the reason there is none, and the test or signoff row that covers it.
 A part that is not built yet says so and names its row in signoff/pending.
 
@@ -19,11 +19,12 @@ A part that is not built yet says so and names its row in signoff/pending.
        At 25 C the same device gives 713, 736 and 761 mV in the expected order.
        Temperature moves V_TH by about 1 mV/K, more than the process split, so the corner-ordering rule fired on every class and buried a real case (ASAP7 pmos_rvt at 25 C, 329.9, 322.8 and 318.2 mV at ff, tt and ss).
      - high
-     - Built in part.
+     - Built.
        Every corner runs at its Liberty temperature and again at 25 C (run_worker in src/worker.cpp), and results.csv marks the rows with the roles liberty and 25C.
-       The corner-ordering finding, which ranks the 25 C values and prints the Liberty-temperature values beside them, is not built yet.
-     - Signoff rows nfet_01v8_vt_error, nfet_01v8_lvt_vt_error and pfet_01v8_hvt_vt_error, which take the worst error over both temperatures.
-       Pending row uvt-kitcheck:findings:corner_ordering.
+       The corner-ordering finding (corner_ordering_findings in src/findings.cpp) ranks the maximum-gm abs(V_TH) of each geometry at 25 C against the mean shipped Liberty delay of each kit cell that uses the class, and prints the Liberty-temperature values beside them.
+       The cells and their classes are read from the kit's cell netlist, and the delay is the mean of every cell_rise and cell_fall entry of the cell (read_cell_delay in src/liberty.cpp).
+       In run sky130-all-8f64fadf8e-001 both sky130 cells order ff < tt < ss, and no geometry of nfet_01v8 or pfet_01v8_hvt orders its 25 C abs(V_TH) otherwise, so the run has no corner-ordering finding.
+     - Ascending.*, OrderingReversal.* and CornerOrderingFindings.*, and the corner-ordering part of doc/results/sky130_findings.rst.
    * - R2
      - A level-3 card with GAMMA and PHI but no NSUB gives 6.298 uA at both XJ = 0.05 um and XJ = 0.5 um (W/L 1/0.5 um, V_GS 1 V, V_DS 0.1 V, V_BS -0.5 V).
        With NSUB = 5e17 it gives 7.18 and 7.98 uA.
@@ -38,11 +39,13 @@ A part that is not built yet says so and names its row in signoff/pending.
        A probe at 0.149 um, below the lowest lmin of 0.15 um, has no bin.
        ngspice then stops with "could not find a valid modelname", and the whole kit circuit of that corner is lost.
      - high
-     - Built in part.
+     - Built.
        Every geometry of the kit file is checked against the model bins when the file is read (find_bin and read_model_bins in src/kit.cpp), and a geometry that no bin covers is an error that names it.
-       The bin-edge probes and the bin-jump finding are not built yet.
-     - LoadKit.RefusesGeometryOutsideEveryBin, LoadKit.RefusesGeometryOneNanometrePastEdge, LoadKit.AcceptsGeometriesOnBinEdges, FindBin.* and ReadModelBins.*.
-       Pending row uvt-kitcheck:findings:bin_jump.
+       The kit reader adds probe geometries at every edge that has a bin on both sides, along the width of the length set and along the length of the width set, two inside each neighbouring bin at 1 nm and 5 nm from the edge.
+       Each side's maximum-gm V_TH is extrapolated to the edge, and a step of 1 mV or more is a bin-jump finding (bin_jump_findings in src/findings.cpp).
+       Edges along other widths, such as the W=0.42 um line of the failing case, are not probed.
+       In run sky130-all-8f64fadf8e-001 no edge steps by 1 mV at tt, and the ff and ss corners give 43 findings of up to 12.2 mV (nfet_01v8 at the W edge 0.55 um, ff at -40 C).
+     - LoadKit.ProbesSky130BinEdges, LoadKit.ProbesEdgeBetweenTwoBins, LoadKit.LeavesOneSidedEdgesUnprobed, LoadKit.LeavesGapBetweenBinsUnprobed, BinJump.*, EdgeThreshold.*, BinJumpFindings.*, LoadKit.RefusesGeometryOutsideEveryBin, LoadKit.RefusesGeometryOneNanometrePastEdge, FindBin.* and ReadModelBins.*.
    * - R4
      - The ASAP7 line "M0 ... nmos_rvt L=2e-08 W=8.1e-08 nfin=3" with bsimcmg.osdi gives "incorrect model type", and renamed to N0 it gives "unknown parameter (w)".
        Only an N line with L and nfin runs, so the kit-model reference of INVx1_ASAP7_75t_R and NAND2xp33_ASAP7_75t_SL never ran.
@@ -60,9 +63,10 @@ A part that is not built yet says so and names its row in signoff/pending.
      - Built for the two-current method.
        The diode_transfer sweep chooses I_D by interpolating log I_D so that V_ex2 = V_GS2 - vth is 0.3 V with ngspice's vth, and the op at n I_D must land within 5 mV of the target V_GS2 (src/two_current.cpp).
        Each class is swept to the larger of its rated supply and the corner's Liberty supply (sweep_end in src/worker.cpp).
-       The V_ex2 ladder is not built yet.
-     - GoldenDevices.SecondBiasLandsWithinFiveMillivolts, ChooseBias.InterpolatesOffGridInLastInterval, Landing.LandedHoldsFiveMillivoltsEitherSide, Landing.TwoCurrentHoldsFiveMillivoltsEitherSide, and the signoff rows landing and sweep_margin.
-       Pending row uvt-kitcheck:ladder:vex2.
+       The V_ex2 ladder (run_ladder in src/worker.cpp) repeats the two-current method and linear regression at V_ex2 from 0.1 V to 0.6 V, each rung with the same landing limit.
+       A rung whose V_GS2 would pass the class's rated supply is written as not_run with its reason.
+       In run sky130-all-8f64fadf8e-001 every rung of every sky130 device ran.
+     - GoldenDevices.SecondBiasLandsWithinFiveMillivolts, ChooseBias.InterpolatesOffGridInLastInterval, Landing.LandedHoldsFiveMillivoltsEitherSide, Landing.TwoCurrentHoldsFiveMillivoltsEitherSide, LadderFile.*, the signoff rows landing and sweep_margin, and the ladder tables of doc/results/sky130_findings.rst.
    * - R6
      - libngspice reads .spiceinit only in ngSpice_Init, from the working folder or else from HOME.
        Initialised elsewhere, an ASAP7 deck with its .spiceinit beside it fails with "Error on line 5" because bsimcmg is not loaded, and a developer's own .spiceinit can be read instead.
@@ -112,12 +116,13 @@ A part that is not built yet says so and names its row in signoff/pending.
      - The inv_1 nfet gives 736 mV by maximum gm at V_DS = 0.1 V, and 661 and 662 mV by the two diode methods at V_DS of about 0.9 V.
        The 75 mV gap is mostly DIBL, so the 25 mV method-disagreement rule fired on every short device.
      - medium
-     - Built in part.
-       The 25 mV rule compares the two diode methods only (src/findings.cpp), and each finding is a row of findings.csv with kit, class, geometry, corner, temperature and the difference.
-       On sky130 the two diode methods differ by at most 7.5 mV (run sky130-all-9f2d4e6a57-001), so the run has no finding.
-       The comparison of maximum gm, moved to the diode's mean V_DS by the device's own DIBL, against a per-class limit needs the DIBL trend and is not built yet.
-     - DiodeMethodDisagreement.JustPastTheLimitInEitherOrder, DiodeMethodDisagreement.JustUnderTheLimitInEitherOrder and MethodFindings.*.
-       Pending row uvt-kitcheck:findings:method_disagreement.
+     - Built.
+       The 25 mV rule compares the two diode methods (src/findings.cpp), and each finding is a row of findings.csv with kit, class, geometry, corner, temperature and the difference.
+       On sky130 the two diode methods differ by at most 7.5 mV, so that rule gives no finding.
+       Maximum gm is moved from 100 mV to the diode's mean V_DS, (V_GS1 + V_GS2)/2, by the device's own DIBL from the transfer_dibl sweeps, and compared with the two-current V_T against the class's maximum_gm_limit_mv.
+       The limits, 40 mV for nfet_01v8 and pfet_01v8_hvt and 30 mV for nfet_01v8_lvt, and their reason are in doc/bounds.rst.
+       In run sky130-all-8f64fadf8e-001 the moved gap is at most 39.2 mV at tt, against 75 mV before the move in the failing case, and the rule finds the devices that exceed it at ff and ss.
+     - DiodeMethodDisagreement.*, MaximumGmDisagreement.*, MovedMaximumGm.ByHand, MethodFindings.*, ModelErrorDevices.DiblOfTheLambdaCardByHand and the method-disagreement part of doc/results/sky130_findings.rst.
    * - R11
      - Level-1 and level-3 instances answer "no such parameter vth", and their von is signed.
      - medium

@@ -1,9 +1,10 @@
 CI and run times
 ================
 
-These are the stage times that ``.ci/run`` printed on a fresh clone of commit 1d688ac, run as ``taskset -c 0,1 env HOME=EMPTY_FOLDER CI=true bash .ci/run`` on this 8-core machine, so on two cores, with an empty HOME and the page cache dropped first.
+These are the stage times that ``.ci/run`` printed on a fresh clone of commit b8a6e91a6e, run as ``HOME=EMPTY_FOLDER taskset -c 0,1 env CI=true bash .ci/run`` on this 8-core machine, so on two cores, with an empty HOME.
+The page cache was not dropped first, and a main-job run on the other six cores ran at the same time.
 The Debian packages were already installed, so ``scripts/setup.sh`` ran no apt-get.
-The whole run took 243 s of wall time against the 60 minutes that CI may take.
+The whole run took 448 s of wall time against the 60 minutes that CI may take.
 
 .. list-table::
    :header-rows: 1
@@ -11,51 +12,39 @@ The whole run took 243 s of wall time against the 60 minutes that CI may take.
    * - Stage
      - Ends at
      - Takes
-   * - Set-up, build and the 147 tests of ctest
-     - 74 s
-     - 74 s
-   * - ``signoff run signoff/sky130.toml``, spec (the threshold bench at tt, ff and ss, three methods)
+   * - Set-up, build and the 254 tests of ctest
+     - 96 s
+     - 96 s
+   * - ``signoff run signoff/sky130.toml``, spec (the threshold bench at tt, ff and ss, with the trends, probes and V_ex2 ladder of every device)
      -
-     - 2 s
+     - 122 s
    * - ``signoff run signoff/sky130.toml``, faults (four planted faults and the clean copy, each building golden_devices)
      -
-     - 165 s
+     - 229 s
    * - Whole signoff run, ending in SIGNOFF PASS
-     - 243 s
-     - 169 s
+     - 448 s
+     - 352 s
 
-The main job was timed with GNU time on a fresh clone of commit 1d688ac, with the page cache dropped before each cold run.
-A cold run starts with an empty result cache and a warm run repeats it with the cache that the cold run filled.
-All four runs gave the same results.csv byte for byte.
+The main job of the named run sky130-all-8f64fadf8e-001 (``build/uvt-kitcheck run --kit sky130`` on a fresh clone of commit 8f64fadf8e with an empty cache, six cores) printed the time of each worker's last stage below.
+Each worker holds 188 instances, 48 of the kit file's geometries and 140 bin-edge probes, and runs the extraction, the trend sweeps and the V_ex2 ladder at each of its temperatures.
 
 .. list-table::
    :header-rows: 1
 
-   * - Command
-     - Cores
-     - Cache
-     - Wall time
-     - CPU time
-   * - ``build/uvt-kitcheck run --kit sky130``
-     - 8 (three workers)
-     - cold
-     - 8.4 s
-     - 23.0 s
-   * - ``build/uvt-kitcheck run --kit sky130``
-     - 8 (three workers)
-     - warm
-     - 0.35 s
-     - 0.85 s
-   * - ``taskset -c 0,1 build/uvt-kitcheck run --kit sky130 --jobs 2``
-     - 2
-     - cold
-     - 13.3 s
-     - 21.2 s
-   * - ``taskset -c 0,1 build/uvt-kitcheck run --kit sky130 --jobs 2``
-     - 2
-     - warm
-     - 0.60 s
-     - 0.85 s
+   * - Worker
+     - Temperatures
+     - Rows written at
+   * - sky130/tt
+     - 25 C
+     - 39.9 s
+   * - sky130/ss
+     - 100 C and 25 C
+     - 155.8 s
+   * - sky130/ff
+     - -40 C and 25 C
+     - 187.9 s
 
-A warm run loads no models, because every analysis comes from the cache, and spends its time hashing the model folders and reading the entries.
+The tt worker runs one temperature, so it takes about a quarter of the others, whose operating points of the ladder took up to 5 s each with the CI run on the other cores.
+A warm run loads no models, because every analysis comes from the cache.
+The cold and warm times of commit 1d688ac, before the trends and the probes, no longer apply.
 The per-deck batch that extracts the same devices with one ``ngspice -b`` for each device and deck is timed in sky130_per_deck_batch.rst.
