@@ -304,106 +304,129 @@ BiasState linear_state(const std::vector<Instance>& instances, double temperatur
     return state;
 }
 
-void measure_dibl(Analyses& analyses, const std::vector<Instance>& instances, const Corner& corner,
-                  double temperature, double supply, std::size_t points, Failures& failures,
-                  std::vector<DeviceTrends>& trends)
+// V_TH and vth of each device against one bias of the linear connection
+struct Series {
+    std::vector<double> bias;
+    std::vector<double> threshold;
+    std::vector<double> vth;
+};
+
+struct Family {
+    std::string analysis;
+    std::string bias_name;
+    std::function<std::vector<double>(double rated)> values;
+    std::function<void(BiasState&, double value)> apply;
+    std::function<std::pair<double, double>(const Instance&, const TransferCurve&, const BiasState&)> read;
+};
+
+// one transfer sweep for each rated supply of the kit and each bias value of that supply
+void sweep_family(Analyses& analyses, const std::vector<Instance>& instances, const Corner& corner,
+                  double temperature, double supply, std::size_t points, const Family& family, Failures& failures,
+                  std::vector<Series>& series)
 {
     const auto names = curve_vectors(instances);
-    const std::size_t count = instances.size();
-    std::vector<std::vector<double>> drain(count), threshold(count), vth(count);
     for (double rated : rated_supplies(instances)) {
-        for (int j = 0; j < dibl_points; ++j) {
-            double drain_voltage =
-                dibl_first_drain_voltage + j * (rated - dibl_first_drain_voltage) / (dibl_points - 1);
-            std::string stage = "transfer_dibl at " + format(temperature) + " C, V_DS " + format(drain_voltage) + " V";
+        for (double value : family.values(rated)) {
+            std::string stage = family.analysis + " at " + format(temperature) + " C, " + family.bias_name + " " +
+                                format(value) + " V";
             BiasState state = linear_state(instances, temperature, supply, rated, failures);
-            state.drain_voltage = drain_voltage;
+            family.apply(state, value);
             auto vectors = analyses.run(stage + ", " + std::to_string(points) + " points",
-                                        analysis_commands("transfer_dibl", state,
+                                        analysis_commands(family.analysis, state,
                                                           {{"end", format(supply)}, {"step", format(sweep_step)}}),
                                         points, names);
-            for (std::size_t k = 0; k < count; ++k) {
+            for (std::size_t k = 0; k < instances.size(); ++k) {
                 if (!rated_at(instances[k], rated) || !failures[k].empty())
                     continue;
                 try {
                     const Instance& instance = instances[k];
                     TransferCurve curve = device_curve(instance, vectors, sweep_end(*instance.device, corner));
-                    double target = dibl_current_per_square * instance.geometry->width / instance.geometry->length;
-                    double gate = constant_current_voltage(curve.gate_voltage, curve.drain_current, target);
-                    drain[k].push_back(drain_voltage);
-                    threshold[k].push_back(gate);
-                    vth[k].push_back(interpolate_linear(curve.gate_voltage, curve.vth, gate));
-                    trends[k].dibl_current = target;
+                    auto [threshold, vth] = family.read(instance, curve, state);
+                    series[k].bias.push_back(value);
+                    series[k].threshold.push_back(threshold);
+                    series[k].vth.push_back(vth);
                 } catch (const ExtractionError& error) {
                     fail_once(failures, k, stage, error.what());
                 }
             }
         }
     }
-    for (std::size_t k = 0; k < count; ++k) {
+}
+
+// V_TH at a constant current per square against V_DS
+void measure_dibl(Analyses& analyses, const std::vector<Instance>& instances, const Corner& corner,
+                  double temperature, double supply, std::size_t points, Failures& failures,
+                  std::vector<DeviceTrends>& trends)
+{
+    Family family;
+    family.analysis = "transfer_dibl";
+    family.bias_name = "V_DS";
+    family.values = [](double rated) {
+        std::vector<double> values;
+        for (int j = 0; j < dibl_points; ++j)
+            values.push_back(dibl_first_drain_voltage + j * (rated - dibl_first_drain_voltage) / (dibl_points - 1));
+        return values;
+    };
+    family.apply = [](BiasState& state, double value) { state.drain_voltage = value; };
+    family.read = [](const Instance& instance, const TransferCurve& curve, const BiasState&) {
+        double target = dibl_current_per_square * instance.geometry->width / instance.geometry->length;
+        double gate = constant_current_voltage(curve.gate_voltage, curve.drain_current, target);
+        return std::pair{gate, interpolate_linear(curve.gate_voltage, curve.vth, gate)};
+    };
+    std::vector<Series> series(instances.size());
+    sweep_family(analyses, instances, corner, temperature, supply, points, family, failures, series);
+
+    for (std::size_t k = 0; k < instances.size(); ++k) {
         if (!failures[k].empty())
             continue;
         try {
-            auto fit = dibl_fit(drain[k], threshold[k]);
+            auto fit = dibl_fit(series[k].bias, series[k].threshold);
             trends[k].dibl = fit.dibl;
             trends[k].dibl_error = fit.fit.slope_error;
-            trends[k].dibl_vth = dibl_fit(drain[k], vth[k]).dibl;
+            trends[k].dibl_vth = dibl_fit(series[k].bias, series[k].vth).dibl;
+            trends[k].dibl_current =
+                dibl_current_per_square * instances[k].geometry->width / instances[k].geometry->length;
         } catch (const ExtractionError& error) {
             fail_once(failures, k, "DIBL fit", error.what());
         }
     }
 }
 
+// maximum-gm V_TH against V_SB, with V_SB = 0 taken from transfer_lin
 void measure_body(Analyses& analyses, const std::vector<Instance>& instances, const Corner& corner,
                   double temperature, double supply, std::size_t points, const std::vector<MaximumGmResult>& maximum,
                   Failures& failures, std::vector<DeviceTrends>& trends)
 {
-    const auto names = curve_vectors(instances);
-    const std::size_t count = instances.size();
-
-    // V_SB = 0 is the transfer_lin sweep
-    std::vector<std::vector<double>> body(count), threshold(count), vth(count);
-    for (std::size_t k = 0; k < count; ++k) {
-        if (!failures[k].empty())
-            continue;
-        body[k].push_back(0);
-        threshold[k].push_back(maximum[k].threshold);
-        vth[k].push_back(maximum[k].vth);
+    std::vector<Series> series(instances.size());
+    for (std::size_t k = 0; k < instances.size(); ++k) {
+        if (failures[k].empty())
+            series[k] = {{0}, {maximum[k].threshold}, {maximum[k].vth}};
     }
 
-    for (double rated : rated_supplies(instances)) {
-        for (double fraction : body_fractions) {
-            double body_voltage = fraction * rated;
-            std::string stage = "body at " + format(temperature) + " C, V_SB " + format(body_voltage) + " V";
-            BiasState state = linear_state(instances, temperature, supply, rated, failures);
-            state.body_voltage = body_voltage;
-            auto vectors = analyses.run(stage + ", " + std::to_string(points) + " points",
-                                        analysis_commands("body", state,
-                                                          {{"end", format(supply)}, {"step", format(sweep_step)}}),
-                                        points, names);
-            for (std::size_t k = 0; k < count; ++k) {
-                if (!rated_at(instances[k], rated) || !failures[k].empty())
-                    continue;
-                try {
-                    TransferCurve curve = device_curve(instances[k], vectors, sweep_end(*instances[k].device, corner));
-                    auto gm = maximum_gm(curve, state.drain_voltage);
-                    body[k].push_back(body_voltage);
-                    threshold[k].push_back(gm.threshold);
-                    vth[k].push_back(gm.vth);
-                } catch (const ExtractionError& error) {
-                    fail_once(failures, k, stage, error.what());
-                }
-            }
-        }
-    }
-    for (std::size_t k = 0; k < count; ++k) {
+    Family family;
+    family.analysis = "body";
+    family.bias_name = "V_SB";
+    family.values = [](double rated) {
+        std::vector<double> values;
+        for (double fraction : body_fractions)
+            values.push_back(fraction * rated);
+        return values;
+    };
+    family.apply = [](BiasState& state, double value) { state.body_voltage = value; };
+    family.read = [](const Instance&, const TransferCurve& curve, const BiasState& state) {
+        auto gm = maximum_gm(curve, state.drain_voltage);
+        return std::pair{gm.threshold, gm.vth};
+    };
+    sweep_family(analyses, instances, corner, temperature, supply, points, family, failures, series);
+
+    for (std::size_t k = 0; k < instances.size(); ++k) {
         if (!failures[k].empty())
             continue;
         try {
-            auto fit = fit_line(body[k], threshold[k]);
+            auto fit = fit_line(series[k].bias, series[k].threshold);
             trends[k].body = fit.slope;
             trends[k].body_error = fit.slope_error;
-            trends[k].body_vth = fit_line(body[k], vth[k]).slope;
+            trends[k].body_vth = fit_line(series[k].bias, series[k].vth).slope;
         } catch (const ExtractionError& error) {
             fail_once(failures, k, "body fit", error.what());
         }

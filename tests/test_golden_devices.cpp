@@ -1,12 +1,10 @@
 #include "kit.h"
 #include "worker.h"
+#include "worker_run.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
-#include <filesystem>
-
-namespace fs = std::filesystem;
 
 namespace {
 
@@ -18,25 +16,7 @@ double golden_vto(const std::string& device_class)
 
 std::vector<uvt::ResultRow> run_golden()
 {
-    static std::vector<uvt::ResultRow> rows;
-    static std::string failure;
-    static bool done = false;
-    if (!done) {
-        done = true;
-        try {
-            uvt::Kit kit = uvt::load_kit(std::string(UVT_CASES) + "/golden/golden.toml");
-            uvt::WorkerOptions options;
-            options.corner = "typical";
-            options.folder = fs::temp_directory_path() / ("uvt_golden_" + std::to_string(::getpid()));
-            fs::remove_all(options.folder);
-            rows = uvt::run_worker(kit, options).rows;
-        } catch (const std::exception& error) {
-            failure = error.what();
-        }
-    }
-    if (!failure.empty())
-        throw std::runtime_error("the golden run failed: " + failure);
-    return rows;
+    return worker_rows("golden/golden.toml", "typical");
 }
 
 }

@@ -1,15 +1,11 @@
 #include "kit.h"
 #include "trend.h"
 #include "worker.h"
+#include "worker_run.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
-#include <filesystem>
-
-#include <unistd.h>
-
-namespace fs = std::filesystem;
 
 namespace {
 
@@ -19,25 +15,7 @@ constexpr double card_theta = 0.2;
 
 std::vector<uvt::ResultRow> run_cards()
 {
-    static std::vector<uvt::ResultRow> rows;
-    static std::string failure;
-    static bool done = false;
-    if (!done) {
-        done = true;
-        try {
-            uvt::Kit kit = uvt::load_kit(std::string(UVT_CASES) + "/model_terms/model_terms.toml");
-            uvt::WorkerOptions options;
-            options.corner = "typical";
-            options.folder = fs::temp_directory_path() / ("uvt_model_terms_" + std::to_string(::getpid()));
-            fs::remove_all(options.folder);
-            rows = uvt::run_worker(kit, options).rows;
-        } catch (const std::exception& error) {
-            failure = error.what();
-        }
-    }
-    if (!failure.empty())
-        throw std::runtime_error("the model-error run failed: " + failure);
-    return rows;
+    return worker_rows("model_terms/model_terms.toml", "typical");
 }
 
 }
