@@ -29,6 +29,30 @@ const std::vector<std::string> columns = {
 const std::size_t column_count = columns.size();
 constexpr std::size_t first_measured = 10;
 
+// the nine columns that name the device, corner and role, each followed by a comma
+void write_device(std::ostream& out, const DeviceRow& row)
+{
+    out << row.kit << ',' << row.device_class << ',' << row.polarity << ',' << csv_value(row.width) << ','
+        << csv_value(row.length) << ',' << quote_csv(row.sets) << ',' << row.corner << ',' << row.role << ','
+        << csv_value(row.temperature) << ',';
+}
+
+void read_device(const std::vector<std::string>& f, const fs::path& file, int line,
+                 const std::vector<std::string>& names, DeviceRow& row)
+{
+    row.kit = f[0];
+    row.device_class = f[1];
+    row.polarity = f[2];
+    if (row.polarity != "n" && row.polarity != "p")
+        throw InputError(file.string() + ":" + std::to_string(line) + ": polarity '" + f[2] + "' is neither n nor p");
+    row.width = csv_number(f[3], file, line, names[3]);
+    row.length = csv_number(f[4], file, line, names[4]);
+    row.sets = f[5];
+    row.corner = f[6];
+    row.role = f[7];
+    row.temperature = csv_number(f[8], file, line, names[8]);
+}
+
 }
 
 double polarity_sign(const ResultRow& row)
@@ -117,9 +141,8 @@ void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
             const auto& t = row.two_current;
             const auto& r = row.regression;
             const auto& g = row.maximum_gm;
-            out << row.kit << ',' << row.device_class << ',' << row.polarity << ',' << csv_value(row.width) << ','
-                << csv_value(row.length) << ',' << quote_csv(row.sets) << ',' << row.corner << ',' << row.role << ','
-                << csv_value(row.temperature) << ',' << (row.ok ? "ok" : "failed") << ',';
+            write_device(out, row);
+            out << (row.ok ? "ok" : "failed") << ',';
             if (row.ok) {
                 out << csv_value(t.ratio) << ',' << csv_value(t.low_current) << ',' << csv_value(t.high_current) << ','
                     << csv_value(sign * t.target_gate_voltage) << ',' << csv_value(sign * t.low_gate_voltage) << ','
@@ -170,18 +193,7 @@ std::vector<ResultRow> read_results(const fs::path& file)
         auto value = [&](std::size_t k) { return csv_number(f[k], file, number_line, columns[k]); };
         auto take = [&]() { return value(next++); };
         ResultRow row;
-        row.kit = f[0];
-        row.device_class = f[1];
-        row.polarity = f[2];
-        if (row.polarity != "n" && row.polarity != "p")
-            throw InputError(file.string() + ":" + std::to_string(number_line) + ": polarity '" + f[2] +
-                             "' is neither n nor p");
-        row.width = value(3);
-        row.length = value(4);
-        row.sets = f[5];
-        row.corner = f[6];
-        row.role = f[7];
-        row.temperature = value(8);
+        read_device(f, file, number_line, columns, row);
         if (f[9] != "ok" && f[9] != "failed")
             throw InputError(file.string() + ":" + std::to_string(number_line) + ": status '" + f[9] +
                              "' is neither ok nor failed");
@@ -318,9 +330,8 @@ void write_ladder(const fs::path& file, const std::vector<LadderRow>& rows)
             double sign = row.polarity == "p" ? -1 : 1;
             const auto& t = row.two_current;
             const auto& r = row.regression;
-            out << row.kit << ',' << row.device_class << ',' << row.polarity << ',' << csv_value(row.width) << ','
-                << csv_value(row.length) << ',' << quote_csv(row.sets) << ',' << row.corner << ',' << row.role << ','
-                << csv_value(row.temperature) << ',' << csv_value(row.excess_target) << ',' << row.status << ',';
+            write_device(out, row);
+            out << csv_value(row.excess_target) << ',' << row.status << ',';
             if (row.status == "run") {
                 out << csv_value(t.low_current) << ',' << csv_value(t.high_current) << ','
                     << csv_value(sign * t.target_gate_voltage) << ',' << csv_value(sign * t.low_gate_voltage) << ','
@@ -358,17 +369,7 @@ std::vector<LadderRow> read_ladder(const fs::path& file)
                              std::to_string(ladder_columns.size()));
         auto value = [&](std::size_t k) { return csv_number(f[k], file, number_line, ladder_columns[k]); };
         LadderRow row;
-        row.kit = f[0];
-        row.device_class = f[1];
-        row.polarity = f[2];
-        if (row.polarity != "n" && row.polarity != "p")
-            throw InputError(at() + "polarity '" + f[2] + "' is neither n nor p");
-        row.width = value(3);
-        row.length = value(4);
-        row.sets = f[5];
-        row.corner = f[6];
-        row.role = f[7];
-        row.temperature = value(8);
+        read_device(f, file, number_line, ladder_columns, row);
         row.excess_target = value(9);
         row.status = f[10];
         if (row.status != "run" && row.status != "not_run" && row.status != "failed")

@@ -28,9 +28,8 @@ struct DeviceTrends {
     double model_error = 0;
 };
 
-// One device at one corner and temperature. Voltages in the record are
-// magnitudes; the CSV gives p-channel V_GS, vth and V_T negative.
-struct ResultRow {
+// one device at one corner and temperature
+struct DeviceRow {
     std::string kit;
     std::string device_class;
     std::string polarity;
@@ -40,6 +39,11 @@ struct ResultRow {
     std::string corner;
     std::string role;
     double temperature = 0;
+};
+
+// The three methods and the trend terms of one device. Voltages in the
+// record are magnitudes; the CSV gives p-channel V_GS, vth and V_T negative.
+struct ResultRow : DeviceRow {
     bool ok = false;
     std::string reason;
     TwoCurrentResult two_current;
@@ -50,16 +54,7 @@ struct ResultRow {
 
 // One rung of the V_ex2 ladder for one device. A rung whose V_GS2 would
 // pass the class's rated supply has the status not_run.
-struct LadderRow {
-    std::string kit;
-    std::string device_class;
-    std::string polarity;
-    double width = 0;
-    double length = 0;
-    std::string sets;
-    std::string corner;
-    std::string role;
-    double temperature = 0;
+struct LadderRow : DeviceRow {
     double excess_target = 0;
     std::string status;
     std::string reason;

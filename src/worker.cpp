@@ -254,6 +254,20 @@ Operating operating_point(Analyses& analyses, const std::string& title, const st
 }
 
 
+DeviceRow device_row(const Kit& kit, const Corner& corner, const Instance& instance, double temperature)
+{
+    DeviceRow row;
+    row.kit = kit.name;
+    row.device_class = instance.device->name;
+    row.polarity = instance.device->polarity == Polarity::p ? "p" : "n";
+    row.width = instance.geometry->width;
+    row.length = instance.geometry->length;
+    row.sets = join(instance.geometry->sets, " ");
+    row.corner = corner.name;
+    row.temperature = temperature;
+    return row;
+}
+
 using Failures = std::vector<std::string>;
 
 void fail_once(Failures& failures, std::size_t k, const std::string& stage, const std::string& reason)
@@ -834,14 +848,7 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
         for (std::size_t k = 0; k < count; ++k) {
             const Instance& instance = instances[k];
             ResultRow row;
-            row.kit = kit.name;
-            row.device_class = instance.device->name;
-            row.polarity = instance.device->polarity == Polarity::p ? "p" : "n";
-            row.width = instance.geometry->width;
-            row.length = instance.geometry->length;
-            row.sets = join(instance.geometry->sets, " ");
-            row.corner = corner.name;
-            row.temperature = temperature.value;
+            static_cast<DeviceRow&>(row) = device_row(kit, corner, instance, temperature.value);
             row.ok = failures[k].empty();
             row.reason = failures[k];
             if (row.ok) {
@@ -856,16 +863,8 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
             }
         }
         for (auto rung : ladder) {
-            const Instance& instance = instances[rung.index];
             LadderRow row = rung.row;
-            row.kit = kit.name;
-            row.device_class = instance.device->name;
-            row.polarity = instance.device->polarity == Polarity::p ? "p" : "n";
-            row.width = instance.geometry->width;
-            row.length = instance.geometry->length;
-            row.sets = join(instance.geometry->sets, " ");
-            row.corner = corner.name;
-            row.temperature = temperature.value;
+            static_cast<DeviceRow&>(row) = device_row(kit, corner, instances[rung.index], temperature.value);
             for (const auto& role : temperature.roles) {
                 row.role = role;
                 results.ladder.push_back(row);

@@ -1,5 +1,6 @@
 #include "class_trends.h"
 #include "error.h"
+#include "input_error.h"
 
 #include <gtest/gtest.h>
 
@@ -74,16 +75,7 @@ ClassTrend trend_named(const std::vector<ClassTrend>& trends, const std::string&
 
 void expect_error_at(const std::string& name, int line, const std::string& words)
 {
-    std::string message;
-    try {
-        read_trends(cases / name);
-        ADD_FAILURE() << name << " was read without an InputError";
-    } catch (const InputError& error) {
-        message = error.what();
-    }
-    const auto place = (cases / name).string() + ":" + std::to_string(line) + ":";
-    EXPECT_EQ(message.rfind(place, 0), 0u) << "message: " << message << "\nexpected to start with: " << place;
-    EXPECT_NE(message.find(words), std::string::npos) << "message: " << message << "\nexpected to mention: " << words;
+    expect_message_at(input_error_of([&] { read_trends(cases / name); }, name), cases / name, line, words);
 }
 
 // class trends

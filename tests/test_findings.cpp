@@ -1,6 +1,7 @@
 #include "error.h"
 #include "findings.h"
 #include "liberty.h"
+#include "input_error.h"
 
 #include <gtest/gtest.h>
 
@@ -176,15 +177,7 @@ std::string error_of(const std::function<void()>& call)
 
 void expect_error_at(const std::string& name, int line, const std::string& words)
 {
-    try {
-        read_findings(cases / name);
-        ADD_FAILURE() << name << " was read without an InputError";
-    } catch (const InputError& error) {
-        std::string message = error.what();
-        std::string place = (cases / name).string() + ":" + std::to_string(line) + ":";
-        EXPECT_EQ(message.rfind(place, 0), 0u) << message;
-        EXPECT_NE(message.find(words), std::string::npos) << message;
-    }
+    expect_message_at(input_error_of([&] { read_findings(cases / name); }, name), cases / name, line, words);
 }
 
 // diode-method rule

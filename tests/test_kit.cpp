@@ -1,5 +1,6 @@
 #include "error.h"
 #include "kit.h"
+#include "input_error.h"
 
 #include <gtest/gtest.h>
 
@@ -19,22 +20,12 @@ const fs::path kits = fs::path(UVT_CASES) / "kits";
 
 std::string load_error(const std::string& name)
 {
-    try {
-        load_kit(name);
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << name << " was loaded without an InputError";
-    return {};
+    return input_error_of([&] { load_kit(name); }, name);
 }
 
 void expect_error_at(const std::string& name, int line, const std::string& words)
 {
-    const auto file = kits / name;
-    const auto message = load_error(file.string());
-    const auto place = file.string() + ":" + std::to_string(line) + ":";
-    EXPECT_EQ(message.rfind(place, 0), 0u) << "message: " << message << "\nexpected to start with: " << place;
-    EXPECT_NE(message.find(words), std::string::npos) << "message: " << message << "\nexpected to mention: " << words;
+    expect_message_at(load_error((kits / name).string()), kits / name, line, words);
 }
 
 const Geometry* find_geometry(const DeviceClass& device, double width, double length)
@@ -349,10 +340,7 @@ TEST(LoadKit, RefusesUnknownLibraryKey)
 
 void expect_netlist_error(const std::string& kit_name, int line, const std::string& words)
 {
-    const auto message = load_error((kits / kit_name).string());
-    const auto place = (kits / "cells.spice").string() + ":" + std::to_string(line) + ":";
-    EXPECT_EQ(message.rfind(place, 0), 0u) << "message: " << message << "\nexpected to start with: " << place;
-    EXPECT_NE(message.find(words), std::string::npos) << "message: " << message << "\nexpected to mention: " << words;
+    expect_message_at(load_error((kits / kit_name).string()), kits / "cells.spice", line, words);
 }
 
 TEST(LoadKit, RefusesCellWithoutTransistor)

@@ -1,6 +1,7 @@
 #include "csv.h"
 #include "error.h"
 #include "results.h"
+#include "input_error.h"
 
 #include <gtest/gtest.h>
 
@@ -36,16 +37,7 @@ LadderRow ladder_row(const std::string& status, double excess_target)
 
 void expect_error_at(const std::string& name, int line, const std::string& words)
 {
-    std::string message;
-    try {
-        read_ladder(cases / name);
-        ADD_FAILURE() << name << " was read without an InputError";
-    } catch (const InputError& error) {
-        message = error.what();
-    }
-    const auto place = (cases / name).string() + ":" + std::to_string(line) + ":";
-    EXPECT_EQ(message.rfind(place, 0), 0u) << "message: " << message << "\nexpected to start with: " << place;
-    EXPECT_NE(message.find(words), std::string::npos) << "message: " << message << "\nexpected to mention: " << words;
+    expect_message_at(input_error_of([&] { read_ladder(cases / name); }, name), cases / name, line, words);
 }
 
 std::vector<std::string> fields_of_line(const fs::path& file, int number)

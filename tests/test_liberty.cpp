@@ -1,6 +1,7 @@
 #include "error.h"
 #include "kit.h"
 #include "liberty.h"
+#include "input_error.h"
 
 #include <gtest/gtest.h>
 
@@ -40,22 +41,12 @@ std::filesystem::path good_with(const std::string& from, const std::string& to, 
 
 std::string error_from(const std::filesystem::path& file)
 {
-    try {
-        read_liberty_header(file);
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << file << " was read without an InputError";
-    return {};
+    return input_error_of([&] { read_liberty_header(file); }, file.string());
 }
 
 void expect_error_at(const std::string& name, int line, const std::string& words)
 {
-    const auto file = cases / name;
-    const auto message = error_from(file);
-    const auto place = file.string() + ":" + std::to_string(line) + ":";
-    EXPECT_EQ(message.rfind(place, 0), 0u) << "message: " << message << "\nexpected to start with: " << place;
-    EXPECT_NE(message.find(words), std::string::npos) << "message: " << message << "\nexpected to mention: " << words;
+    expect_message_at(error_from(cases / name), cases / name, line, words);
 }
 
 struct Corner {
@@ -219,22 +210,12 @@ TEST(Liberty, RejectsMissingFile)
 // cell delay tables
 std::string delay_error(const std::filesystem::path& file, const std::string& cell, double time_unit = 1e-9)
 {
-    try {
-        read_cell_delay(file, cell, time_unit);
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "cell " << cell << " of " << file << " was read without an InputError";
-    return {};
+    return input_error_of([&] { read_cell_delay(file, cell, time_unit); }, "cell " + cell + " of " + file.string());
 }
 
 void expect_delay_error_at(const std::string& cell, int line, const std::string& words)
 {
-    const auto file = cases / "delays.lib";
-    const auto message = delay_error(file, cell);
-    const auto place = file.string() + ":" + std::to_string(line) + ":";
-    EXPECT_EQ(message.rfind(place, 0), 0u) << "message: " << message << "\nexpected to start with: " << place;
-    EXPECT_NE(message.find(words), std::string::npos) << "message: " << message << "\nexpected to mention: " << words;
+    expect_message_at(delay_error(cases / "delays.lib", cell), cases / "delays.lib", line, words);
 }
 
 TEST(CellDelay, AveragesCellRiseAndFallOfEveryTimingGroup)

@@ -1,5 +1,6 @@
 #include "error.h"
 #include "results.h"
+#include "input_error.h"
 
 #include <gtest/gtest.h>
 
@@ -39,21 +40,12 @@ ResultRow make_row(const std::string& device_class, const std::string& corner, c
 
 std::string read_error(const std::string& name)
 {
-    try {
-        read_results(cases / name);
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << name << " was read without an InputError";
-    return {};
+    return input_error_of([&] { read_results(cases / name); }, name);
 }
 
 void expect_error_at(const std::string& name, int line, const std::string& words)
 {
-    const auto message = read_error(name);
-    const auto place = (cases / name).string() + ":" + std::to_string(line) + ":";
-    EXPECT_EQ(message.rfind(place, 0), 0u) << "message: " << message << "\nexpected to start with: " << place;
-    EXPECT_NE(message.find(words), std::string::npos) << "message: " << message << "\nexpected to mention: " << words;
+    expect_message_at(read_error(name), cases / name, line, words);
 }
 
 // worst index
