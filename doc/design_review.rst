@@ -20,9 +20,9 @@ A part that is not built yet says so and names its row in signoff/pending.
        Temperature moves V_TH by about 1 mV/K, more than the process split, so the corner-ordering rule fired on every class and buried a real case (ASAP7 pmos_rvt at 25 C, 329.9, 322.8 and 318.2 mV at ff, tt and ss).
      - high
      - Built.
-       Every corner runs at its Liberty temperature and again at 25 C (run_worker in src/worker.cpp), and results.csv marks the rows with the roles liberty and 25C.
-       The corner-ordering finding (corner_ordering_findings in src/findings.cpp) ranks the maximum-gm abs(V_TH) of each geometry at 25 C against the mean shipped Liberty delay of each kit cell that uses the class, and prints the Liberty-temperature values beside them.
-       The cells and their classes are read from the kit's cell netlist, and the delay is the mean of every cell_rise and cell_fall entry of the cell (read_cell_delay in src/liberty.cpp).
+       Every corner runs at its Liberty temperature and again at 25 C (run_worker in src/spice/worker.cpp), and results.csv marks the rows with the roles liberty and 25C.
+       The corner-ordering finding (corner_ordering_findings in src/findings/findings.cpp) ranks the maximum-gm abs(V_TH) of each geometry at 25 C against the mean shipped Liberty delay of each kit cell that uses the class, and prints the Liberty-temperature values beside them.
+       The cells and their classes are read from the kit's cell netlist, and the delay is the mean of every cell_rise and cell_fall entry of the cell (read_cell_delay in src/kit/liberty.cpp).
        In run sky130-all-8f64fadf8e-001 both sky130 cells order ff < tt < ss, and no geometry of nfet_01v8 or pfet_01v8_hvt orders its 25 C abs(V_TH) otherwise, so the run has no corner-ordering finding.
      - Ascending.*, OrderingReversal.* and CornerOrderingFindings.*, and the corner-ordering part of doc/results/sky130_findings.rst.
    * - R2
@@ -40,9 +40,9 @@ A part that is not built yet says so and names its row in signoff/pending.
        ngspice then stops with "could not find a valid modelname", and the whole kit circuit of that corner is lost.
      - high
      - Built.
-       Every geometry of the kit file is checked against the model bins when the file is read (find_bin and read_model_bins in src/kit.cpp), and a geometry that no bin covers is an error that names it.
+       Every geometry of the kit file is checked against the model bins when the file is read (find_bin and read_model_bins in src/kit/kit.cpp), and a geometry that no bin covers is an error that names it.
        The kit reader adds probe geometries at every edge that has a bin on both sides, along the width of the length set and along the length of the width set, two inside each neighbouring bin at 1 nm and 5 nm from the edge.
-       Each side's maximum-gm V_TH is extrapolated to the edge, and a step of 1 mV or more is a bin-jump finding (bin_jump_findings in src/findings.cpp).
+       Each side's maximum-gm V_TH is extrapolated to the edge, and a step of 1 mV or more is a bin-jump finding (bin_jump_findings in src/findings/findings.cpp).
        Edges along other widths, such as the W=0.42 um line of the failing case, are not probed.
        In run sky130-all-8f64fadf8e-001 no edge steps by 1 mV at tt, and the ff and ss corners give 43 findings of up to 12.2 mV (nfet_01v8 at the W edge 0.55 um, ff at -40 C).
      - LoadKit.ProbesSky130BinEdges, LoadKit.ProbesEdgeBetweenTwoBins, LoadKit.LeavesOneSidedEdgesUnprobed, LoadKit.LeavesGapBetweenBinsUnprobed, BinJump.*, EdgeThreshold.*, BinJumpFindings.*, LoadKit.RefusesGeometryOutsideEveryBin, LoadKit.RefusesGeometryOneNanometrePastEdge, FindBin.* and ReadModelBins.*.
@@ -61,9 +61,9 @@ A part that is not built yet says so and names its row in signoff/pending.
        The 0.6 V ladder rung needs V_GS2 of 0.75 to 0.88 V on ASAP7 against a 0.70 V supply, and the hv classes were swept only to the 1.08 V core supply although their gm peaks at 1.085 to 1.12 V.
      - high
      - Built for the two-current method.
-       The diode_transfer sweep chooses I_D by interpolating log I_D so that V_ex2 = V_GS2 - vth is 0.3 V with ngspice's vth, and the op at n I_D must land within 5 mV of the target V_GS2 (src/two_current.cpp).
-       Each class is swept to the larger of its rated supply and the corner's Liberty supply (sweep_end in src/worker.cpp).
-       The V_ex2 ladder (run_ladder in src/worker.cpp) repeats the two-current method and linear regression at V_ex2 from 0.1 V to 0.6 V, each rung with the same landing limit.
+       The diode_transfer sweep chooses I_D by interpolating log I_D so that V_ex2 = V_GS2 - vth is 0.3 V with ngspice's vth, and the op at n I_D must land within 5 mV of the target V_GS2 (src/extract/two_current.cpp).
+       Each class is swept to the larger of its rated supply and the corner's Liberty supply (sweep_end in src/spice/worker.cpp).
+       The V_ex2 ladder (run_ladder in src/spice/worker.cpp) repeats the two-current method and linear regression at V_ex2 from 0.1 V to 0.6 V, each rung with the same landing limit.
        A rung whose V_GS2 would pass the class's rated supply is written as not_run with its reason.
        In run sky130-all-8f64fadf8e-001 every rung of every sky130 device ran.
      - GoldenDevices.SecondBiasLandsWithinFiveMillivolts, ChooseBias.InterpolatesOffGridInLastInterval, Landing.LandedHoldsFiveMillivoltsEitherSide, Landing.TwoCurrentHoldsFiveMillivoltsEitherSide, LadderFile.*, the signoff rows landing and sweep_margin, and the ladder tables of doc/results/sky130_findings.rst.
@@ -74,7 +74,7 @@ A part that is not built yet says so and names its row in signoff/pending.
        After a fatal error libngspice still runs the next op on the previous circuit, and ngSpice_Command returns 0.
      - high
      - Built.
-       The worker copies the kit's .spiceinit into its run folder, changes into it, and sets HOME to it and the kit's environment before ngSpice_Init (prepare_folder in src/worker.cpp, src/session.cpp).
+       The worker copies the kit's .spiceinit into its run folder, changes into it, and sets HOME to it and the kit's environment before ngSpice_Init (prepare_folder in src/spice/worker.cpp, src/spice/session.cpp).
        An error line, a line saying a file could not be loaded, or a controlled exit fails the run, and after a controlled exit the worker exits with status 3.
        A result is accepted only from a new plot of the expected length (Session::analysis).
      - SessionErrors.FailedAnalysisAfterGoodOneIsReported, SessionErrors.MissingModelFileIsReported, SessionErrors.ErrorLinesAreRecognised, SessionErrors.WrongLengthIsReported and LoadKit.RefusesMissingSpiceinit.
@@ -85,7 +85,7 @@ A part that is not built yet says so and names its row in signoff/pending.
        A worker killed while writing left an entry that failed every later run.
      - medium
      - Built.
-       The key of each result (src/cache.cpp) is the SHA-256 of the cache format number, the ngspice version, the deck, the .spiceinit, every file under the kit's model folders with its relative path and the number of files of each folder, and then every command sent before the analysis, the analysis line, the expected length and the names of the vectors read back.
+       The key of each result (src/spice/cache.cpp) is the SHA-256 of the cache format number, the ngspice version, the deck, the .spiceinit, every file under the kit's model folders with its relative path and the number of files of each folder, and then every command sent before the analysis, the analysis line, the expected length and the names of the vectors read back.
        Every analysis first sends the whole bias state, so two sweeps that differ in temperature or in one bias current differ in a command and get different keys.
        An entry is written to a temporary file in the cache folder and renamed into place, and it carries its key and the SHA-256 of its payload.
        A damaged entry stops the worker with a message that names it, and a failed analysis is never stored.
@@ -117,7 +117,7 @@ A part that is not built yet says so and names its row in signoff/pending.
        The 75 mV gap is mostly DIBL, so the 25 mV method-disagreement rule fired on every short device.
      - medium
      - Built.
-       The 25 mV rule compares the two diode methods (src/findings.cpp), and each finding is a row of findings.csv with kit, class, geometry, corner, temperature and the difference.
+       The 25 mV rule compares the two diode methods (src/findings/findings.cpp), and each finding is a row of findings.csv with kit, class, geometry, corner, temperature and the difference.
        On sky130 the two diode methods differ by at most 7.5 mV, so that rule gives no finding.
        Maximum gm is moved from 100 mV to the diode's mean V_DS, (V_GS1 + V_GS2)/2, by the device's own DIBL from the transfer_dibl sweeps, and compared with the two-current V_T against the class's maximum_gm_limit_mv.
        The limits, 40 mV for nfet_01v8 and pfet_01v8_hvt and 30 mV for nfet_01v8_lvt, and their reason are in doc/bounds.rst.
@@ -174,7 +174,7 @@ It found the four cases below.
        After ``option temp=100`` and an op, a second op with no temperature command also ran at 100 C.
      - Sweeps on the shared worker circuit, and the cache
      - Handled in the sweep code and the cache.
-       Every analysis first sends the whole bias state from its template in decks/, which is option temp, the supply, drain and force sources, and six lines for every instance (src/worker.cpp).
+       Every analysis first sends the whole bias state from its template in decks/, which is option temp, the supply, drain and force sources, and six lines for every instance (src/spice/worker.cpp).
        The cache key holds every one of those commands.
      - WorkerState.EveryAnalysisSendsTheWholeState and CacheKey.OneDifferentCommandGivesDifferentKey.
    * - S4

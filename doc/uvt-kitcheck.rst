@@ -1369,3 +1369,33 @@ The ``[[fault]]`` entries apply the four planted faults of ``tests/faults/``, sw
 The parts that are not built yet stand in ``signoff/pending``, one row each.
 They are the output template at the cards' bias and the capacitance template, the class and cell cards, the playback of the cells and of a timed path on the cards, the kit-model delay against the shipped Liberty tables, the error histograms, the ihp-sg13g2 and asap7 kits and their signoff files, the jobs command and the one-stage commands, and the release studies of mismatch statistics, temperature drift and the Gn0/ID and gm/ID threshold definitions.
 CI runs ``.ci/run``, which builds, runs the unit tests and runs signoff, and fails when signoff fails or when an accuracy row stands in ``signoff/pending``.
+
+Sources and tests
+-----------------
+
+The sources lie in one folder per stage of the data flow, and the tests of a stage lie in the folder of the same name under ``tests/``.
+
+.. list-table:: Source folders
+   :header-rows: 1
+
+   * - Folder
+     - Holds
+   * - ``src/kit/``
+     - the kit file, the model-bin reader and the Liberty reader
+   * - ``src/spice/``
+     - the libngspice session, the deck templates, the worker, the result cache, progress lines and the run of the workers
+   * - ``src/extract/``
+     - the two-current, linear-regression and maximum-gm methods
+   * - ``src/trend/``
+     - the DIBL, width, roll-off and body fits and the class trends
+   * - ``src/findings/``
+     - the findings rules and the model-error term
+   * - ``src/report/``
+     - the results, ladder and trends files and the reports
+   * - ``src/``
+     - the command line, the error types and the text helpers that every stage uses
+
+The unit tests use GoogleTest and run under ctest, one ctest test for each GoogleTest case.
+Every test program is linked with ``tests/test_main.cpp``, which makes the program fail when any of its tests is disabled or skipped or when no test matches its filter, because ctest counts a skipped or disabled test as passed.
+A test that needs the installed kit fails and names the missing path when the kit is not there.
+The README's test command passes ``--no-tests=error``, so that a build without tests fails as well.

@@ -1,6 +1,7 @@
 #include "error.h"
-#include "run.h"
-#include "session.h"
+#include "report/report.h"
+#include "spice/run.h"
+#include "spice/session.h"
 
 #include <CLI/CLI.hpp>
 

@@ -1,7 +1,7 @@
 #pragma once
 
-#include "kit.h"
-#include "worker.h"
+#include "kit/kit.h"
+#include "spice/worker.h"
 
 #include <filesystem>
 #include <map>

@@ -1,0 +1,102 @@
+#pragma once
+
+#include "kit/liberty.h"
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace uvt {
+
+enum class Axis { length, width };
+
+// one model-bin edge probe; distances and sizes in the kit's instance unit
+struct BinProbe {
+    Axis axis = Axis::length;
+    double edge = 0;
+    int side = 0;          // -1 below the edge, +1 above it
+    double distance = 0;   // from the edge, positive
+    std::string bin;       // model name of the bin that holds the probe
+};
+
+// sizes in the kit's instance unit (um on sky130)
+struct Geometry {
+    double width = 0;
+    double length = 0;
+    std::vector<std::string> sets;
+    std::vector<BinProbe> probes;
+};
+
+// limits in metres, as the model cards give them
+struct ModelBin {
+    std::string model;
+    double lmin = 0;
+    double lmax = 0;
+    double wmin = 0;
+    double wmax = 0;
+};
+
+enum class Polarity { n, p };
+
+struct DeviceClass {
+    std::string name;
+    Polarity polarity = Polarity::n;
+    std::string instance;
+    std::string vth_vector;
+    bool vth_signed = false;
+    double rated_supply = 0;
+
+    // two-current against maximum gm moved by DIBL, set from a measured run (R10)
+    double maximum_gm_limit_mv = 0;
+    std::filesystem::path bin_file;
+    std::string bin_subcircuit;
+    std::vector<ModelBin> bins;
+    std::vector<Geometry> geometries;
+};
+
+struct LibraryCell {
+    std::string name;
+    std::vector<std::string> classes;   // device classes the cell's transistors use, each once, in order of first use
+};
+
+struct Corner {
+    std::string name;
+    std::string models;
+    std::filesystem::path liberty;
+    LibertyHeader header;
+};
+
+struct Kit {
+    std::string name;
+    std::filesystem::path file;
+    std::filesystem::path spiceinit;
+    std::map<std::string, std::string> environment;
+    std::vector<std::filesystem::path> model_folders;
+    double geometry_scale = 1;
+    std::vector<Corner> corners;
+    std::vector<DeviceClass> classes;
+    std::filesystem::path cell_netlist;
+    std::vector<LibraryCell> cells;
+
+    const Corner& corner(const std::string& name) const;
+
+    // the corners asked for, each checked and given once, or every corner when none is asked for
+    std::vector<std::string> chosen_corners(const std::vector<std::string>& asked) const;
+};
+
+// A bare name is looked up as kits/NAME.toml under the source tree, and a
+// name ending in .toml is read as a path.
+Kit load_kit(const std::string& name);
+
+std::filesystem::path kits_folder();
+std::vector<std::string> known_kits();
+
+std::vector<ModelBin> read_model_bins(const std::filesystem::path& file, const std::string& subcircuit);
+
+// ngspice takes a bin whose limits hold the size, ends included
+const ModelBin* find_bin(const std::vector<ModelBin>& bins, double length_m, double width_m);
+
+std::string expand_variables(const std::string& text);
+
+}

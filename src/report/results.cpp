@@ -1,0 +1,419 @@
+#include "report/results.h"
+#include "report/csv.h"
+#include "error.h"
+
+#include <cmath>
+#include <fstream>
+#include <iomanip>
+#include <sstream>
+#include <stdexcept>
+
+namespace fs = std::filesystem;
+
+namespace uvt {
+
+namespace {
+
+const std::vector<std::string> columns = {
+    "kit", "class", "polarity", "width", "length", "sets", "corner", "role", "temperature", "status",
+    "n", "id1", "id2", "vgs2_target", "vgs1", "vgs2", "landing_mv", "vth1", "vth2", "vex1", "vex2", "vt",
+    "vth_mean", "error_mv",
+    "lr_points", "lr_vgs_low", "lr_vgs_high", "lr_slope", "lr_vt", "lr_vth_low", "lr_vth_high", "lr_vth_mean",
+    "lr_error_mv",
+    "gm_vds", "gm_vgs", "gm_max", "gm_id", "gm_intercept", "gm_vt", "gm_vth", "gm_error_mv",
+    "dibl", "dibl_se", "dibl_id", "dibl_vth", "body", "body_se", "body_vth", "lambda", "theta", "theta_vt",
+    "theta_fit_error", "model_error_mv",
+    "reason",
+};
+
+const std::size_t column_count = columns.size();
+constexpr std::size_t first_measured = 10;
+
+// the nine columns that name the device, corner and role, each followed by a comma
+void write_device(std::ostream& out, const DeviceRow& row)
+{
+    out << row.kit << ',' << row.device_class << ',' << row.polarity << ',' << csv_value(row.width) << ','
+        << csv_value(row.length) << ',' << quote_csv(row.sets) << ',' << row.corner << ',' << row.role << ','
+        << csv_value(row.temperature) << ',';
+}
+
+void read_device(const std::vector<std::string>& f, const fs::path& file, int line,
+                 const std::vector<std::string>& names, DeviceRow& row)
+{
+    row.kit = f[0];
+    row.device_class = f[1];
+    row.polarity = f[2];
+    if (row.polarity != "n" && row.polarity != "p")
+        throw InputError(file.string() + ":" + std::to_string(line) + ": polarity '" + f[2] + "' is neither n nor p");
+    row.width = csv_number(f[3], file, line, names[3]);
+    row.length = csv_number(f[4], file, line, names[4]);
+    row.sets = f[5];
+    row.corner = f[6];
+    row.role = f[7];
+    row.temperature = csv_number(f[8], file, line, names[8]);
+}
+
+}
+
+double polarity_sign(const ResultRow& row)
+{
+    return row.polarity == "p" ? -1 : 1;
+}
+
+namespace {
+
+struct MethodText {
+    const char* name;
+    const char* title;
+    const char* figure_prefix;
+};
+
+const MethodText& text_of(Method method)
+{
+    static const MethodText texts[] = {
+        {"two_current", "two-current", ""},
+        {"linear_regression", "linear regression", "lr_"},
+        {"maximum_gm", "maximum gm", "gm_"},
+    };
+    auto index = static_cast<std::size_t>(method);
+    if (index >= sizeof(texts) / sizeof(texts[0]))
+        throw std::invalid_argument("unknown method");
+    return texts[index];
+}
+
+// V_T and its reference of one method, as magnitudes
+std::pair<double, double> threshold_and_reference(const ResultRow& row, Method method)
+{
+    switch (method) {
+    case Method::two_current:
+        return {row.two_current.threshold, row.two_current.mean_vth};
+    case Method::linear_regression:
+        return {row.regression.threshold, row.regression.mean_vth};
+    case Method::maximum_gm:
+        return {row.maximum_gm.threshold, row.maximum_gm.vth};
+    }
+    throw std::invalid_argument("unknown method");
+}
+
+}
+
+std::string method_name(Method method)
+{
+    return text_of(method).name;
+}
+
+std::string method_title(Method method)
+{
+    return text_of(method).title;
+}
+
+std::string figure_prefix(Method method)
+{
+    return text_of(method).figure_prefix;
+}
+
+double reported_threshold(const ResultRow& row, Method method)
+{
+    return polarity_sign(row) * threshold_and_reference(row, method).first;
+}
+
+double reported_reference(const ResultRow& row, Method method)
+{
+    return polarity_sign(row) * threshold_and_reference(row, method).second;
+}
+
+double reported_mean_vth(const ResultRow& row)
+{
+    return reported_reference(row, Method::two_current);
+}
+
+double signed_error_mv(const ResultRow& row, Method method)
+{
+    return (reported_threshold(row, method) - reported_reference(row, method)) * 1e3;
+}
+
+void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
+{
+    write_whole_file(file, [&](std::ostream& out) {
+        out << csv_header(columns);
+        for (const auto& row : rows) {
+            double sign = polarity_sign(row);
+            const auto& t = row.two_current;
+            const auto& r = row.regression;
+            const auto& g = row.maximum_gm;
+            write_device(out, row);
+            out << (row.ok ? "ok" : "failed") << ',';
+            if (row.ok) {
+                out << csv_value(t.ratio) << ',' << csv_value(t.low_current) << ',' << csv_value(t.high_current) << ','
+                    << csv_value(sign * t.target_gate_voltage) << ',' << csv_value(sign * t.low_gate_voltage) << ','
+                    << csv_value(sign * t.high_gate_voltage) << ',' << csv_value(t.landing * 1e3, 4) << ','
+                    << csv_value(sign * t.low_vth) << ',' << csv_value(sign * t.high_vth) << ',' << csv_value(t.low_excess)
+                    << ',' << csv_value(t.high_excess) << ',' << csv_value(reported_threshold(row)) << ','
+                    << csv_value(reported_mean_vth(row)) << ',' << csv_value(signed_error_mv(row), 5) << ',';
+                out << r.points << ',' << csv_value(sign * r.low_gate_voltage) << ','
+                    << csv_value(sign * r.high_gate_voltage) << ',' << csv_value(r.slope) << ','
+                    << csv_value(sign * r.threshold) << ',' << csv_value(sign * r.low_vth) << ','
+                    << csv_value(sign * r.high_vth) << ',' << csv_value(sign * r.mean_vth) << ','
+                    << csv_value(signed_error_mv(row, Method::linear_regression), 5) << ',';
+                out << csv_value(sign * g.drain_voltage) << ',' << csv_value(sign * g.gate_voltage) << ','
+                    << csv_value(g.transconductance) << ',' << csv_value(g.current) << ',' << csv_value(sign * g.intercept)
+                    << ',' << csv_value(sign * g.threshold) << ',' << csv_value(sign * g.vth) << ','
+                    << csv_value(signed_error_mv(row, Method::maximum_gm), 5) << ',';
+                const auto& d = row.trends;
+                out << csv_value(d.dibl) << ',' << csv_value(d.dibl_error) << ',' << csv_value(d.dibl_current) << ','
+                    << csv_value(d.dibl_vth) << ',' << csv_value(d.body) << ',' << csv_value(d.body_error) << ','
+                    << csv_value(d.body_vth) << ',' << csv_value(d.lambda) << ',' << csv_value(d.theta) << ','
+                    << csv_value(sign * d.theta_threshold) << ',' << csv_value(d.theta_fit_error, 3) << ','
+                    << csv_value(sign * d.model_error * 1e3, 5) << ',';
+            } else {
+                out << std::string(column_count - first_measured - 1, ',');
+            }
+            out << quote_csv(row.reason) << '\n';
+        }
+    });
+}
+
+std::vector<ResultRow> read_results(const fs::path& file)
+{
+    std::ifstream in(file);
+    if (!in)
+        throw InputError("cannot read the results file " + file.string());
+    read_csv_header(in, file, columns, "results");
+
+    std::string line;
+    std::vector<ResultRow> rows;
+    int number_line = 1;
+    while (std::getline(in, line)) {
+        ++number_line;
+        std::vector<std::string> f = split_csv(line);
+        if (f.size() != column_count)
+            throw InputError(file.string() + ":" + std::to_string(number_line) + ": " + std::to_string(f.size()) +
+                             " fields, not " + std::to_string(column_count));
+        std::size_t next = first_measured;
+        auto value = [&](std::size_t k) { return csv_number(f[k], file, number_line, columns[k]); };
+        auto take = [&]() { return value(next++); };
+        ResultRow row;
+        read_device(f, file, number_line, columns, row);
+        if (f[9] != "ok" && f[9] != "failed")
+            throw InputError(file.string() + ":" + std::to_string(number_line) + ": status '" + f[9] +
+                             "' is neither ok nor failed");
+        row.ok = f[9] == "ok";
+        row.reason = f[column_count - 1];
+        if (row.ok) {
+            double sign = polarity_sign(row);
+            auto& t = row.two_current;
+            t.ratio = take();
+            t.low_current = take();
+            t.high_current = take();
+            t.target_gate_voltage = sign * take();
+            t.low_gate_voltage = sign * take();
+            t.high_gate_voltage = sign * take();
+            t.landing = take() * 1e-3;
+            t.low_vth = sign * take();
+            t.high_vth = sign * take();
+            t.low_excess = take();
+            t.high_excess = take();
+            t.threshold = sign * take();
+            t.mean_vth = sign * take();
+            t.error = t.threshold - t.mean_vth;
+            ++next;
+
+            auto& r = row.regression;
+            double points = take();
+            if (points != std::floor(points) || points < 3)
+                throw InputError(file.string() + ":" + std::to_string(number_line) + ": column lr_points holds '" +
+                                 f[next - 1] + "', not a count of three or more");
+            r.points = static_cast<int>(points);
+            r.low_gate_voltage = sign * take();
+            r.high_gate_voltage = sign * take();
+            r.slope = take();
+            r.threshold = sign * take();
+            r.low_vth = sign * take();
+            r.high_vth = sign * take();
+            r.mean_vth = sign * take();
+            r.error = r.threshold - r.mean_vth;
+            ++next;
+
+            auto& g = row.maximum_gm;
+            g.drain_voltage = sign * take();
+            g.gate_voltage = sign * take();
+            g.transconductance = take();
+            g.current = take();
+            g.intercept = sign * take();
+            g.threshold = sign * take();
+            g.vth = sign * take();
+            g.error = g.threshold - g.vth;
+            ++next;
+
+            auto& d = row.trends;
+            d.dibl = take();
+            d.dibl_error = take();
+            d.dibl_current = take();
+            d.dibl_vth = take();
+            d.body = take();
+            d.body_error = take();
+            d.body_vth = take();
+            d.lambda = take();
+            d.theta = take();
+            d.theta_threshold = sign * take();
+            d.theta_fit_error = take();
+            d.model_error = sign * take() * 1e-3;
+        } else {
+            for (std::size_t k = first_measured; k + 1 < column_count; ++k) {
+                if (!f[k].empty())
+                    throw InputError(file.string() + ":" + std::to_string(number_line) + ": a failed row holds '" +
+                                     f[k] + "' in column " + columns[k]);
+            }
+        }
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+std::size_t worst_index(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw std::invalid_argument("no values to take the worst of");
+    std::size_t worst = 0;
+    for (std::size_t k = 0; k < values.size(); ++k) {
+        if (!std::isfinite(values[k]))
+            throw std::invalid_argument("value " + std::to_string(k) + " is not finite");
+        if (std::fabs(values[k]) > std::fabs(values[worst]))
+            worst = k;
+    }
+    return worst;
+}
+
+std::optional<Worst> worst_error(const std::vector<ResultRow>& rows, const std::string& device_class,
+                                 const std::string& corner, const std::string& role, Method method)
+{
+    std::vector<std::size_t> matching;
+    std::vector<double> errors;
+    for (std::size_t k = 0; k < rows.size(); ++k) {
+        const auto& row = rows[k];
+        if (row.device_class != device_class || (!corner.empty() && row.corner != corner) ||
+            (!role.empty() && row.role != role) || row.sets == "probe")
+            continue;
+        if (!row.ok)
+            throw InputError("class " + device_class + " W=" + csv_value(row.width) + " L=" + csv_value(row.length) +
+                             " at " + row.corner + " " + row.role + " failed: " + row.reason);
+        matching.push_back(k);
+        errors.push_back(signed_error_mv(row, method));
+    }
+    if (matching.empty())
+        return std::nullopt;
+    std::size_t worst = worst_index(errors);
+    return Worst{matching[worst], errors[worst]};
+}
+
+}
+
+namespace uvt {
+
+namespace {
+
+const std::vector<std::string> ladder_columns = {
+    "kit", "class", "polarity", "width", "length", "sets", "corner", "role", "temperature", "vex2_target", "status",
+    "id1", "id2", "vgs2_target", "vgs1", "vgs2", "landing_mv", "vth1", "vth2", "vex1", "vex2", "vt", "vth_mean",
+    "error_mv", "lr_vgs_low", "lr_vgs_high", "lr_vt", "lr_vth_low", "lr_vth_high", "lr_error_mv", "reason",
+};
+
+constexpr std::size_t ladder_first_measured = 11;
+
+}
+
+void write_ladder(const fs::path& file, const std::vector<LadderRow>& rows)
+{
+    write_whole_file(file, [&](std::ostream& out) {
+        out << csv_header(ladder_columns);
+        for (const auto& row : rows) {
+            double sign = row.polarity == "p" ? -1 : 1;
+            const auto& t = row.two_current;
+            const auto& r = row.regression;
+            write_device(out, row);
+            out << csv_value(row.excess_target) << ',' << row.status << ',';
+            if (row.status == "run") {
+                out << csv_value(t.low_current) << ',' << csv_value(t.high_current) << ','
+                    << csv_value(sign * t.target_gate_voltage) << ',' << csv_value(sign * t.low_gate_voltage) << ','
+                    << csv_value(sign * t.high_gate_voltage) << ',' << csv_value(t.landing * 1e3, 4) << ','
+                    << csv_value(sign * t.low_vth) << ',' << csv_value(sign * t.high_vth) << ','
+                    << csv_value(t.low_excess) << ',' << csv_value(t.high_excess) << ','
+                    << csv_value(sign * t.threshold) << ',' << csv_value(sign * t.mean_vth) << ','
+                    << csv_value(sign * t.error * 1e3, 5) << ',' << csv_value(sign * r.low_gate_voltage) << ','
+                    << csv_value(sign * r.high_gate_voltage) << ',' << csv_value(sign * r.threshold) << ','
+                    << csv_value(sign * r.low_vth) << ',' << csv_value(sign * r.high_vth) << ','
+                    << csv_value(sign * r.error * 1e3, 5) << ',';
+            } else {
+                out << std::string(ladder_columns.size() - ladder_first_measured - 1, ',');
+            }
+            out << quote_csv(row.reason) << '\n';
+        }
+    });
+}
+
+std::vector<LadderRow> read_ladder(const fs::path& file)
+{
+    std::ifstream in(file);
+    if (!in)
+        throw InputError("cannot read the ladder file " + file.string());
+    read_csv_header(in, file, ladder_columns, "ladder");
+
+    std::vector<LadderRow> rows;
+    int number_line = 1;
+    for (std::string line; std::getline(in, line);) {
+        ++number_line;
+        auto f = split_csv(line);
+        auto at = [&]() { return file.string() + ":" + std::to_string(number_line) + ": "; };
+        if (f.size() != ladder_columns.size())
+            throw InputError(at() + std::to_string(f.size()) + " fields, not " +
+                             std::to_string(ladder_columns.size()));
+        auto value = [&](std::size_t k) { return csv_number(f[k], file, number_line, ladder_columns[k]); };
+        LadderRow row;
+        read_device(f, file, number_line, ladder_columns, row);
+        row.excess_target = value(9);
+        row.status = f[10];
+        if (row.status != "run" && row.status != "not_run" && row.status != "failed")
+            throw InputError(at() + "status '" + f[10] + "' is not run, not_run or failed");
+        row.reason = f.back();
+        if (row.status != "run") {
+            if (row.reason.empty())
+                throw InputError(at() + "a rung that was not run gives no reason");
+            for (std::size_t k = ladder_first_measured; k + 1 < ladder_columns.size(); ++k) {
+                if (!f[k].empty())
+                    throw InputError(at() + "a rung that was not run holds '" + f[k] + "' in column " +
+                                     ladder_columns[k]);
+            }
+            rows.push_back(row);
+            continue;
+        }
+        double sign = row.polarity == "p" ? -1 : 1;
+        auto& t = row.two_current;
+        t.low_current = value(11);
+        t.high_current = value(12);
+        t.target_gate_voltage = sign * value(13);
+        t.low_gate_voltage = sign * value(14);
+        t.high_gate_voltage = sign * value(15);
+        t.landing = value(16) * 1e-3;
+        t.low_vth = sign * value(17);
+        t.high_vth = sign * value(18);
+        t.low_excess = value(19);
+        t.high_excess = value(20);
+        t.threshold = sign * value(21);
+        t.mean_vth = sign * value(22);
+        t.error = t.threshold - t.mean_vth;
+        value(23);
+        value(29);
+        auto& r = row.regression;
+        r.low_gate_voltage = sign * value(24);
+        r.high_gate_voltage = sign * value(25);
+        r.threshold = sign * value(26);
+        r.low_vth = sign * value(27);
+        r.high_vth = sign * value(28);
+        r.mean_vth = 0.5 * (r.low_vth + r.high_vth);
+        r.error = r.threshold - r.mean_vth;
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+}

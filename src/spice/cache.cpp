@@ -1,0 +1,521 @@
+#include "spice/cache.h"
+#include "error.h"
+#include "text.h"
+
+#include <openssl/evp.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <atomic>
+#include <cctype>
+#include <cerrno>
+#include <charconv>
+#include <cstdint>
+#include <cstdio>
+#include <cstring>
+#include <fstream>
+#include <limits>
+#include <memory>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <utility>
+
+namespace fs = std::filesystem;
+
+namespace uvt {
+
+namespace {
+
+static_assert(sizeof(double) == 8, "cache entries store doubles as 8 bytes");
+static_assert(std::numeric_limits<double>::is_iec559, "cache entries store IEEE doubles");
+static_assert(__BYTE_ORDER__ == __ORDER_LITTLE_ENDIAN__, "cache entries store doubles little-endian");
+
+const std::string entry_title = "uvt-kitcheck cache entry";
+const std::string entry_extension = ".entry";
+constexpr std::size_t block_size = 1 << 16;
+
+std::atomic<unsigned long> temporary_count{0};
+
+// digest
+using Digest = std::unique_ptr<EVP_MD_CTX, decltype(&EVP_MD_CTX_free)>;
+
+Digest start_digest()
+{
+    Digest context(EVP_MD_CTX_new(), &EVP_MD_CTX_free);
+    if (!context || EVP_DigestInit_ex(context.get(), EVP_sha256(), nullptr) != 1)
+        throw std::runtime_error("OpenSSL cannot start a SHA-256 digest");
+    return context;
+}
+
+void update_digest(void* context, const void* data, std::size_t size)
+{
+    if (EVP_DigestUpdate(static_cast<EVP_MD_CTX*>(context), data, size) != 1)
+        throw std::runtime_error("OpenSSL cannot update a SHA-256 digest");
+}
+
+std::string finish_digest(void* context)
+{
+    unsigned char digest[EVP_MAX_MD_SIZE];
+    unsigned int size = 0;
+    if (EVP_DigestFinal_ex(static_cast<EVP_MD_CTX*>(context), digest, &size) != 1)
+        throw std::runtime_error("OpenSSL cannot finish a SHA-256 digest");
+    const char digits[] = "0123456789abcdef";
+    std::string hex;
+    for (unsigned int k = 0; k < size; ++k) {
+        hex += digits[digest[k] >> 4];
+        hex += digits[digest[k] & 0xf];
+    }
+    return hex;
+}
+
+bool is_hash(const std::string& text)
+{
+    auto digit = [](char c) { return (c >= '0' && c <= '9') || (c >= 'a' && c <= 'f'); };
+    return text.size() == 64 && std::all_of(text.begin(), text.end(), digit);
+}
+
+bool parse_count(const std::string& text, std::uint64_t& count)
+{
+    if (text.empty() || text[0] < '0' || text[0] > '9')
+        return false;
+    const char* end = text.data() + text.size();
+    auto parsed = std::from_chars(text.data(), end, count);
+    return parsed.ec == std::errc() && parsed.ptr == end;
+}
+
+// file access
+struct CloseFile {
+    void operator()(std::FILE* file) const { std::fclose(file); }
+};
+
+using File = std::unique_ptr<std::FILE, CloseFile>;
+
+std::string read_all(File& file, const fs::path& path)
+{
+    std::string bytes;
+    char block[block_size];
+    std::size_t count;
+    while ((count = std::fread(block, 1, sizeof(block), file.get())) > 0)
+        bytes.append(block, count);
+    const int failure = errno;
+    if (std::ferror(file.get()))
+        throw InputError("cannot read " + path.string() + ": " + std::strerror(failure));
+    return bytes;
+}
+
+// entry layout
+std::string serialize(const Vectors& vectors)
+{
+    std::string payload;
+    for (const auto& [name, values] : vectors) {
+        if (name.find('\n') != std::string::npos)
+            throw std::invalid_argument("vector name '" + name + "' holds a newline and cannot be cached");
+        payload += name + '\n' + std::to_string(values.size()) + '\n';
+        payload.append(reinterpret_cast<const char*>(values.data()), values.size() * sizeof(double));
+    }
+    return payload;
+}
+
+InputError damaged(const fs::path& file, const std::string& problem)
+{
+    return InputError("cache entry " + file.string() + " " + problem +
+                      ". Deleting the entry makes the next run recompute it.");
+}
+
+// a garbled line may be binary, so only its start goes into a message
+std::string shown(const std::string& line)
+{
+    return line.size() > 80 ? line.substr(0, 80) + "..." : line;
+}
+
+bool take_line(const std::string& bytes, std::size_t& position, std::string& line)
+{
+    std::size_t end = bytes.find('\n', position);
+    if (end == std::string::npos)
+        return false;
+    line = bytes.substr(position, end - position);
+    position = end + 1;
+    return true;
+}
+
+Vectors parse_payload(const std::string& payload, const fs::path& file)
+{
+    const std::string unparsed = "has a payload that does not parse: ";
+    Vectors vectors;
+    std::size_t position = 0;
+    while (position < payload.size()) {
+        std::string name;
+        std::string count_text;
+        std::uint64_t count = 0;
+        if (!take_line(payload, position, name))
+            throw damaged(file, unparsed + "no newline after the vector name at byte " + std::to_string(position));
+        if (!take_line(payload, position, count_text))
+            throw damaged(file, unparsed + "no newline after the count of vector '" + name + "'");
+        if (!parse_count(count_text, count))
+            throw damaged(file, unparsed + "vector '" + name + "' has the count '" + shown(count_text) + "'");
+        if (count > (payload.size() - position) / sizeof(double))
+            throw damaged(file, unparsed + "the " + count_text + " values of vector '" + name +
+                                    "' run past the end of the payload");
+        if (vectors.count(name))
+            throw damaged(file, unparsed + "vector '" + name + "' appears twice");
+
+        std::vector<double> values(count);
+        if (count > 0)
+            std::memcpy(values.data(), payload.data() + position, count * sizeof(double));
+        position += count * sizeof(double);
+        vectors.emplace(name, std::move(values));
+    }
+    return vectors;
+}
+
+Vectors parse_entry(const std::string& bytes, const std::string& key, const fs::path& file)
+{
+    std::size_t position = 0;
+    std::string line;
+
+    // header
+    if (!take_line(bytes, position, line))
+        throw damaged(file, "is truncated inside its header");
+    if (line != entry_title)
+        throw damaged(file, "does not start with the line '" + entry_title + "'");
+
+    if (!take_line(bytes, position, line))
+        throw damaged(file, "is truncated inside its header");
+    std::uint64_t format = 0;
+    if (line.rfind("format ", 0) != 0 || !parse_count(line.substr(7), format))
+        throw damaged(file, "has the format line '" + shown(line) + "', not 'format " +
+                                std::to_string(cache_format) + "'");
+    if (format != static_cast<std::uint64_t>(cache_format))
+        throw damaged(file, "is in cache format " + line.substr(7) + ", not " + std::to_string(cache_format));
+
+    if (!take_line(bytes, position, line))
+        throw damaged(file, "is truncated inside its header");
+    if (line.rfind("key ", 0) != 0 || !is_hash(line.substr(4)))
+        throw damaged(file, "has the garbled key line '" + shown(line) + "'");
+    if (line.substr(4) != key)
+        throw damaged(file, "holds key " + line.substr(4) + ", not " + key +
+                                ", so it was copied or renamed from another entry");
+
+    if (!take_line(bytes, position, line))
+        throw damaged(file, "is truncated inside its header, before the payload line");
+    const std::string hash = line.size() > 72 ? line.substr(8, 64) : std::string();
+    std::uint64_t size = 0;
+    if (line.rfind("payload ", 0) != 0 || !is_hash(hash) || line[72] != ' ' || !parse_count(line.substr(73), size))
+        throw damaged(file, "has the garbled payload line '" + shown(line) + "'");
+
+    // payload
+    const std::size_t present = bytes.size() - position;
+    if (present < size)
+        throw damaged(file, "is truncated: its payload has " + std::to_string(present) + " of " +
+                                std::to_string(size) + " bytes");
+    if (present > size)
+        throw damaged(file, "has " + std::to_string(present - size) + " bytes more than the " +
+                                std::to_string(size) + " payload bytes its header states");
+    const std::string payload = bytes.substr(position);
+    const std::string actual = sha256_hex(payload);
+    if (actual != hash)
+        throw damaged(file, "fails its payload hash: the header states " + hash + " and the payload hashes to " +
+                                actual);
+    return parse_payload(payload, file);
+}
+
+}
+
+std::string sha256_hex(const std::string& bytes)
+{
+    Digest context = start_digest();
+    update_digest(context.get(), bytes.data(), bytes.size());
+    return finish_digest(context.get());
+}
+
+std::string file_sha256(const fs::path& file)
+{
+    File stream(std::fopen(file.c_str(), "rb"));
+    int failure = errno;
+    if (!stream)
+        throw InputError("cannot read " + file.string() + ": " + std::strerror(failure));
+
+    Digest context = start_digest();
+    char block[block_size];
+    std::size_t count;
+    while ((count = std::fread(block, 1, sizeof(block), stream.get())) > 0)
+        update_digest(context.get(), block, count);
+    failure = errno;
+    if (std::ferror(stream.get()))
+        throw InputError("cannot read " + file.string() + ": " + std::strerror(failure));
+    return finish_digest(context.get());
+}
+
+KeyHash::KeyHash() : context_(start_digest().release()) {}
+
+KeyHash::~KeyHash()
+{
+    EVP_MD_CTX_free(static_cast<EVP_MD_CTX*>(context_));
+}
+
+void KeyHash::add(const std::string& piece)
+{
+    if (finished_)
+        throw std::logic_error("a piece was added to a key hash after its hex() was taken");
+    const std::string length = std::to_string(piece.size()) + '\n';
+    update_digest(context_, length.data(), length.size());
+    update_digest(context_, piece.data(), piece.size());
+}
+
+std::string KeyHash::hex()
+{
+    if (finished_)
+        throw std::logic_error("hex() was taken twice from one key hash");
+    finished_ = true;
+    return finish_digest(context_);
+}
+
+std::string context_key(const std::string& deck, const std::string& spiceinit,
+                        const std::vector<fs::path>& model_folders, const std::string& version)
+{
+    KeyHash hash;
+    hash.add("uvt-kitcheck cache format " + std::to_string(cache_format));
+    hash.add(version);
+    hash.add(deck);
+    hash.add(spiceinit);
+
+    for (const auto& folder : model_folders) {
+        std::error_code error;
+        if (!fs::is_directory(fs::status(folder, error)))
+            throw InputError("model folder " + folder.string() + " does not exist or is not a folder");
+
+        std::vector<std::pair<std::string, fs::path>> files;
+        // a kit may reach part of its models through a linked folder
+        fs::recursive_directory_iterator walk(folder, fs::directory_options::follow_directory_symlink, error);
+        for (const fs::recursive_directory_iterator end; !error && walk != end; walk.increment(error)) {
+            std::error_code ignored;
+            if (walk->is_regular_file(ignored))
+                files.emplace_back(walk->path().lexically_relative(folder).generic_string(), walk->path());
+        }
+        if (error)
+            throw InputError("cannot list the model folder " + folder.string() + ": " + error.message());
+        std::sort(files.begin(), files.end());
+
+        // count the files so that a file moved to the next folder changes the key
+        hash.add(std::to_string(files.size()));
+        for (const auto& [relative, path] : files) {
+            hash.add(relative);
+            hash.add(file_sha256(path));
+        }
+    }
+    return hash.hex();
+}
+
+namespace {
+
+// the words of a SPICE line, with double quotes around one word dropped
+std::vector<std::string> words(const std::string& line)
+{
+    std::vector<std::string> result;
+    std::size_t position = 0;
+    while (position < line.size()) {
+        position = line.find_first_not_of(" \t\r", position);
+        if (position == std::string::npos)
+            break;
+        if (line[position] == '"') {
+            std::size_t close = line.find('"', position + 1);
+            result.push_back(line.substr(position + 1, close == std::string::npos ? std::string::npos
+                                                                                    : close - position - 1));
+            position = close == std::string::npos ? line.size() : close + 1;
+        } else {
+            std::size_t end = line.find_first_of(" \t\r", position);
+            result.push_back(line.substr(position, end == std::string::npos ? std::string::npos : end - position));
+            position = end == std::string::npos ? line.size() : end;
+        }
+    }
+    return result;
+}
+
+// files named by the lines of one text
+std::vector<fs::path> named_files(const std::string& text, const fs::path& folder, bool spiceinit)
+{
+    std::vector<fs::path> files;
+    std::istringstream in(text);
+    for (std::string line; std::getline(in, line);) {
+        auto parts = words(line);
+        if (parts.empty())
+            continue;
+        std::string first = lower(parts[0]);
+        bool include = !spiceinit && (first == ".include" || first == ".inc") && parts.size() >= 2;
+        bool library = !spiceinit && first == ".lib" && parts.size() >= 3;
+        bool osdi = spiceinit && first == "osdi" && parts.size() >= 2;
+        if (!include && !library && !osdi)
+            continue;
+        fs::path file = parts[1];
+        files.push_back(file.is_relative() ? folder / file : file);
+    }
+    return files;
+}
+
+bool lies_under(const fs::path& file, const fs::path& folder)
+{
+    auto relative = file.lexically_relative(folder);
+    return !relative.empty() && *relative.begin() != "..";
+}
+
+}
+
+std::vector<fs::path> reached_model_files(const std::string& models, const std::string& spiceinit,
+                                          const fs::path& start)
+{
+    std::vector<fs::path> reached;
+    std::set<fs::path> seen;
+    std::vector<fs::path> pending = named_files(models, start, false);
+    for (const auto& file : named_files(spiceinit, start, true))
+        pending.push_back(file);
+
+    while (!pending.empty()) {
+        fs::path file = pending.back();
+        pending.pop_back();
+        std::error_code error;
+        fs::path real = fs::canonical(file, error);
+        if (error || !seen.insert(real).second)
+            continue;
+        reached.push_back(real);
+        if (lower(real.extension().string()) == ".osdi")
+            continue;
+        std::ifstream in(real, std::ios::binary);
+        if (!in)
+            throw InputError("cannot read the model file " + real.string());
+        std::ostringstream text;
+        text << in.rdbuf();
+        for (const auto& next : named_files(text.str(), real.parent_path(), false))
+            pending.push_back(next);
+    }
+    std::sort(reached.begin(), reached.end());
+    return reached;
+}
+
+void check_model_coverage(const std::vector<fs::path>& reached, const std::vector<fs::path>& model_folders,
+                          const std::string& kit_file)
+{
+    std::vector<fs::path> folders;
+    for (const auto& folder : model_folders) {
+        std::error_code error;
+        fs::path real = fs::canonical(folder, error);
+        folders.push_back(error ? folder : real);
+    }
+    for (const auto& file : reached) {
+        bool covered = std::any_of(folders.begin(), folders.end(),
+                                   [&](const fs::path& folder) { return lies_under(file, folder); });
+        if (!covered)
+            throw InputError("the models reach " + file.string() +
+                             ", which lies under no model folder, so the cache key would not follow a change to it; "
+                             "add its folder to model_folders in " + kit_file + " or run with --no-cache");
+    }
+}
+
+std::string result_key(const std::string& context, const std::vector<std::string>& commands,
+                       const std::string& analysis, std::size_t length, const std::vector<std::string>& vectors)
+{
+    KeyHash hash;
+    hash.add(context);
+    hash.add(std::to_string(commands.size()));
+    for (const auto& command : commands)
+        hash.add(command);
+    hash.add(analysis);
+    hash.add(std::to_string(length));
+    hash.add(std::to_string(vectors.size()));
+    for (const auto& vector : vectors)
+        hash.add(vector);
+    return hash.hex();
+}
+
+Cache::Cache(fs::path folder) : folder_(std::move(folder))
+{
+    std::error_code error;
+    fs::create_directories(folder_, error);
+    if (error || !fs::is_directory(folder_))
+        throw InputError("cannot create the cache folder " + folder_.string() +
+                         (error ? ": " + error.message() : std::string()));
+}
+
+fs::path Cache::entry(const std::string& key) const
+{
+    if (!is_hash(key))
+        throw std::invalid_argument("cache key '" + key + "' is not 64 lower-case hex characters");
+    return folder_ / (key + entry_extension);
+}
+
+std::optional<Vectors> Cache::read(const std::string& key) const
+{
+    const fs::path file = entry(key);
+    File stream(std::fopen(file.c_str(), "rb"));
+    const int failure = errno;
+    if (!stream && failure == ENOENT)
+        return std::nullopt;
+    if (!stream)
+        throw InputError("cannot read the cache entry " + file.string() + ": " + std::strerror(failure));
+    return parse_entry(read_all(stream, file), key, file);
+}
+
+void Cache::write(const std::string& key, const Vectors& vectors) const
+{
+    const fs::path file = entry(key);
+    const std::string payload = serialize(vectors);
+    const std::string header = entry_title + "\nformat " + std::to_string(cache_format) + "\nkey " + key +
+                               "\npayload " + sha256_hex(payload) + " " + std::to_string(payload.size()) + "\n";
+
+    // other workers may write the same key, so each writes its own file and renames it into place
+    fs::path temporary = file;
+    temporary += ".tmp." + std::to_string(::getpid()) + "." + std::to_string(temporary_count++);
+    auto fail = [&](const fs::path& named, const std::string& reason) {
+        std::error_code ignored;
+        fs::remove(temporary, ignored);
+        return InputError("cannot write the cache entry " + named.string() + reason);
+    };
+
+    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+    if (!out)
+        throw fail(temporary, "");
+    out.write(header.data(), static_cast<std::streamsize>(header.size()));
+    out.write(payload.data(), static_cast<std::streamsize>(payload.size()));
+    out.flush();
+    if (!out)
+        throw fail(temporary, "");
+    out.close();
+    if (!out)
+        throw fail(temporary, "");
+
+    std::error_code error;
+    fs::rename(temporary, file, error);
+    if (error)
+        throw fail(file, ": " + error.message());
+}
+
+std::size_t check_cache(const fs::path& folder)
+{
+    std::error_code error;
+    if (!fs::is_directory(fs::status(folder, error)))
+        throw InputError("cache folder " + folder.string() + " does not exist or is not a folder");
+
+    // a worker killed while writing leaves KEY.entry.tmp.PID.COUNTER, whose extension is not .entry
+    std::vector<fs::path> files;
+    fs::directory_iterator walk(folder, error);
+    for (const fs::directory_iterator end; !error && walk != end; walk.increment(error)) {
+        if (walk->path().extension() == entry_extension)
+            files.push_back(walk->path());
+    }
+    if (error)
+        throw InputError("cannot list the cache folder " + folder.string() + ": " + error.message());
+    std::sort(files.begin(), files.end());
+
+    const Cache cache(folder);
+    std::size_t count = 0;
+    for (const auto& file : files) {
+        const std::string key = file.stem().string();
+        if (!is_hash(key))
+            throw damaged(file, "is not named by a 64-character cache key");
+        if (cache.read(key))
+            ++count;
+    }
+    return count;
+}
+
+}

@@ -1,0 +1,478 @@
+#include "spice/run.h"
+#include "spice/cache.h"
+#include "spice/deck.h"
+#include "error.h"
+#include "trend/class_trends.h"
+#include "findings/findings.h"
+#include "kit/kit.h"
+#include "spice/progress.h"
+#include "report/results.h"
+#include "spice/session.h"
+#include "text.h"
+#include "spice/worker.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iomanip>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <thread>
+
+#include <spawn.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+extern char** environ;
+
+namespace fs = std::filesystem;
+
+namespace uvt {
+
+namespace {
+
+std::string format(double value, int digits = 6)
+{
+    return significant(value, digits);
+}
+
+std::string capture(const std::string& command)
+{
+    std::string output;
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        return output;
+    char buffer[256];
+    while (fgets(buffer, sizeof buffer, pipe))
+        output += buffer;
+    if (pclose(pipe) != 0)
+        return "";
+    while (!output.empty() && (output.back() == '\n' || output.back() == ' '))
+        output.pop_back();
+    return output;
+}
+
+fs::path run_folder(const RunOptions& options, const std::string& kit)
+{
+    if (!options.out.empty())
+        return fs::absolute(options.out);
+    std::string corner = options.corners.size() == 1 ? options.corners[0] : "all";
+    std::string stem = kit + "-" + corner + "-" + project_commit();
+    fs::path runs = fs::absolute("runs");
+    fs::create_directories(runs);
+    for (int counter = 1;; ++counter) {
+        std::ostringstream name;
+        name << stem << "-" << std::setw(3) << std::setfill('0') << counter;
+        if (!fs::exists(runs / name.str()))
+            return runs / name.str();
+    }
+}
+
+fs::path self_executable()
+{
+    return fs::read_symlink("/proc/self/exe");
+}
+
+pid_t start_worker(const std::string& kit, const std::string& corner, const fs::path& folder, double ratio,
+                   const fs::path& cache)
+{
+    std::string program = self_executable().string();
+    std::vector<std::string> arguments = {program, "worker", "--kit", kit, "--corner", corner,
+                                          "--folder", folder.string(), "--ratio", format(ratio, 10)};
+    if (!cache.empty()) {
+        arguments.push_back("--cache");
+        arguments.push_back(cache.string());
+    }
+    std::vector<char*> argv;
+    for (auto& argument : arguments)
+        argv.push_back(argument.data());
+    argv.push_back(nullptr);
+    pid_t pid = 0;
+    int status = posix_spawn(&pid, program.c_str(), nullptr, nullptr, argv.data(), environ);
+    if (status != 0)
+        throw InputError("cannot start a worker for " + kit + "/" + corner);
+    return pid;
+}
+
+void print_summary(const std::vector<ResultRow>& rows, const std::vector<Finding>& findings, std::ostream& out)
+{
+    std::vector<std::string> classes, corners;
+    for (const auto& row : rows) {
+        if (std::find(classes.begin(), classes.end(), row.device_class) == classes.end())
+            classes.push_back(row.device_class);
+        if (std::find(corners.begin(), corners.end(), row.corner) == corners.end())
+            corners.push_back(row.corner);
+    }
+    out << "worst V_T - reference in mV over geometries (two-current with n = "
+        << format(rows.empty() ? 4 : rows[0].two_current.ratio) << ", linear regression, maximum gm)\n";
+    for (const auto& device : classes) {
+        for (const auto& corner : corners) {
+            for (const char* role : {"liberty", "25C"}) {
+                out << "  " << std::left << std::setw(16) << device << " " << std::setw(8) << corner << " "
+                    << std::setw(8) << role << std::right;
+                bool any = false;
+                for (Method method : methods) {
+                    auto worst = worst_error(rows, device, corner, role, method);
+                    if (!worst)
+                        continue;
+                    any = true;
+                    const auto& row = rows[worst->row];
+                    out << std::setw(9) << fixed(worst->error_mv, 2) << " " << std::left << std::setw(12)
+                        << (format(row.width) + "/" + format(row.length)) << std::right;
+                }
+                out << (any ? "\n" : "not run\n");
+            }
+        }
+    }
+    for (const auto& name : finding_names) {
+        auto count = std::count_if(findings.begin(), findings.end(), [&](const Finding& f) { return f.finding == name; });
+        out << count << " " << name << " finding" << (count == 1 ? "" : "s") << "\n";
+    }
+}
+
+// lists each failed device on standard error; true when any failed
+bool report_failures(const std::vector<ResultRow>& rows, const std::string& prefix, const fs::path& folder)
+{
+    bool failed = false;
+    for (const auto& row : rows) {
+        if (row.ok)
+            continue;
+        failed = true;
+        print_line(prefix + row.device_class + " W=" + format(row.width) + " L=" + format(row.length) + " " +
+                   row.role + ": " + row.reason);
+    }
+    if (failed)
+        print_line(prefix + "deck and log in " + fs::absolute(folder).string());
+    return failed;
+}
+
+}
+
+std::string project_commit()
+{
+    std::string git = std::string("git -C '") + UVT_SOURCE_DIR + "' ";
+    std::string commit = capture(git + "rev-parse --short=10 HEAD 2>/dev/null");
+    if (commit.empty())
+        return "nocommit";
+    std::string status = capture(git + "status --porcelain --untracked-files=no 2>/dev/null");
+    return status.empty() ? commit : commit + "+changes";
+}
+
+fs::path default_cache()
+{
+    return self_executable().parent_path() / "cache";
+}
+
+int run_worker_process(const std::string& kit_name, const std::string& corner, const fs::path& folder, double ratio,
+                       const fs::path& cache)
+{
+    Kit kit = load_kit(kit_name);
+    WorkerOptions options;
+    options.corner = corner;
+    options.folder = folder;
+    options.ratio = ratio;
+    options.cache = cache;
+    try {
+        auto rows = run_worker(kit, options).rows;
+        bool failed = report_failures(rows, kit.name + "/" + corner + ": ", folder);
+        return failed ? 1 : 0;
+    } catch (const std::exception& error) {
+        print_line(kit.name + "/" + corner + ": " + error.what());
+        print_line(kit.name + "/" + corner + ": deck and log in " + fs::absolute(folder).string());
+        return Session::instance().exited() ? 3 : 2;
+    }
+}
+
+int run_kit(const RunOptions& options)
+{
+    std::vector<Kit> kits;
+    if (options.kit == "all") {
+        for (const auto& name : known_kits())
+            kits.push_back(load_kit(name));
+        if (kits.empty())
+            throw InputError("there is no kit file in " + kits_folder().string());
+    } else {
+        kits.push_back(load_kit(options.kit));
+    }
+
+    // jobs: one worker per kit and corner
+    struct Job {
+        const Kit* kit;
+        std::string corner;
+        fs::path folder;
+    };
+    std::vector<Job> jobs;
+    for (const auto& kit : kits) {
+        for (const auto& corner : kit.chosen_corners(options.corners))
+            jobs.push_back({&kit, corner, {}});
+    }
+
+    fs::path folder = run_folder(options, options.kit == "all" ? "all" : kits[0].name);
+    if (fs::exists(folder / "results.csv"))
+        throw InputError("the run folder " + folder.string() + " already holds results; give another --out");
+    fs::create_directories(folder);
+    for (auto& job : jobs)
+        job.folder = folder / (job.kit->name + "_" + job.corner);
+
+    std::ofstream about(folder / "run.txt");
+    about << "command: " << options.command_line << "\n"
+          << "commit: " << project_commit() << "\n";
+    for (const auto& kit : kits)
+        about << "kit file: " << kit.file.string() << "\n";
+    about << "jobs:";
+    for (const auto& job : jobs)
+        about << " " << job.kit->name << "/" << job.corner;
+    about << "\nratio n: " << format(options.ratio) << "\n";
+    fs::path cache = options.no_cache ? fs::path() : fs::absolute(options.cache.empty() ? default_cache() : options.cache);
+    about << "cache: " << (cache.empty() ? "none" : cache.string()) << "\n";
+    about.close();
+
+    int slots = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    print_line("run " + folder.filename().string() + ": " + std::to_string(jobs.size()) + " worker" +
+               (jobs.size() == 1 ? "" : "s") + ", at most " + std::to_string(slots) + " at once, folder " +
+               folder.string());
+
+    std::map<pid_t, const Job*> running;
+    std::map<const Job*, int> status;
+    std::size_t next = 0;
+    while (next < jobs.size() || !running.empty()) {
+        while (next < jobs.size() && static_cast<int>(running.size()) < slots) {
+            const Job& job = jobs[next++];
+            pid_t pid = start_worker(job.kit->file.string(), job.corner, job.folder, options.ratio, cache);
+            running[pid] = &job;
+            print_line(job.kit->name + "/" + job.corner + ": worker " + std::to_string(pid) + " started");
+        }
+        int wait_status = 0;
+        pid_t done = waitpid(-1, &wait_status, 0);
+        if (done < 0)
+            throw InputError("waiting for workers failed");
+        auto it = running.find(done);
+        if (it == running.end())
+            continue;
+        int code = WIFEXITED(wait_status) ? WEXITSTATUS(wait_status) : 128 + WTERMSIG(wait_status);
+        status[it->second] = code;
+        print_line(it->second->kit->name + "/" + it->second->corner + ": worker " + std::to_string(done) +
+                   " ended with status " + std::to_string(code));
+        running.erase(it);
+    }
+
+    std::vector<ResultRow> rows;
+    std::vector<LadderRow> ladder;
+    std::vector<const Job*> missing;
+    for (const auto& job : jobs) {
+        fs::path file = job.folder / "results.csv";
+        if (!fs::exists(file) || !fs::exists(job.folder / "ladder.csv")) {
+            missing.push_back(&job);
+            continue;
+        }
+        auto part = read_results(file);
+        rows.insert(rows.end(), part.begin(), part.end());
+        auto rungs = read_ladder(job.folder / "ladder.csv");
+        ladder.insert(ladder.end(), rungs.begin(), rungs.end());
+    }
+    write_results(folder / "results.csv", rows);
+    write_ladder(folder / "ladder.csv", ladder);
+
+    std::size_t failed = std::count_if(rows.begin(), rows.end(), [](const ResultRow& row) { return !row.ok; });
+    bool all_ok = missing.empty() && failed == 0;
+    for (const auto& [job, code] : status)
+        all_ok = all_ok && code == 0;
+    if (failed == 0 && !rows.empty()) {
+        std::vector<Finding> findings;
+        for (const auto& kit : kits) {
+            auto part = device_findings(kit, rows);
+            findings.insert(findings.end(), part.begin(), part.end());
+        }
+        write_findings(folder / "findings.csv", findings);
+        write_trends(folder / "trends.csv", class_trends(rows));
+        print_summary(rows, findings, std::cerr);
+    }
+    for (const Job* job : missing)
+        print_line(job->kit->name + "/" + job->corner + ": no results; the deck and log are in " +
+                   job->folder.string());
+    print_line("run " + folder.filename().string() + ": " + std::to_string(rows.size()) + " rows, " +
+               std::to_string(failed) + " failed, " + std::to_string(missing.size()) + " of " +
+               std::to_string(jobs.size()) + " workers without results: " + (all_ok ? "complete" : "INCOMPLETE"));
+    std::cout << folder.string() << std::endl;
+    return all_ok ? 0 : 1;
+}
+
+// every device of the cells must be a listed cell geometry of its class
+void check_cell_devices(const fs::path& netlist, const Kit& kit)
+{
+    std::ifstream in(netlist);
+    if (!in)
+        throw InputError("cannot read the cell netlist " + netlist.string());
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::string first;
+        words >> first;
+        if (first.empty() || (first[0] != 'X' && first[0] != 'x' && first[0] != 'M' && first[0] != 'm'))
+            continue;
+        std::vector<std::string> tokens;
+        for (std::string word; words >> word;)
+            tokens.push_back(word);
+        std::string model;
+        double width = -1, length = -1;
+        for (const auto& token : tokens) {
+            auto equals = token.find('=');
+            if (equals == std::string::npos) {
+                model = token;
+                continue;
+            }
+            std::string key = token.substr(0, equals);
+            for (auto& c : key)
+                c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+            if (key == "w" || key == "l") {
+                double value = parse_spice_number(token.substr(equals + 1));
+                if (!std::isfinite(value))
+                    throw InputError(netlist.string() + ":" + std::to_string(number) + ": cannot read " + token);
+                (key == "w" ? width : length) = value;
+            }
+        }
+        const DeviceClass* match = nullptr;
+        for (const auto& device : kit.classes) {
+            if (!device.bin_subcircuit.empty() && device.bin_subcircuit == model)
+                match = &device;
+        }
+        if (!match)
+            throw InputError(netlist.string() + ":" + std::to_string(number) + ": the cells use model " + model +
+                             ", which is no device class of kit " + kit.name);
+        if (width <= 0 || length <= 0)
+            throw InputError(netlist.string() + ":" + std::to_string(number) + ": the device has no w and l");
+        bool listed = false;
+        for (const auto& geometry : match->geometries) {
+            bool cell = std::find(geometry.sets.begin(), geometry.sets.end(), "cell") != geometry.sets.end();
+            if (cell && std::fabs(geometry.width - width) < 1e-9 && std::fabs(geometry.length - length) < 1e-9)
+                listed = true;
+        }
+        if (!listed)
+            throw InputError(netlist.string() + ":" + std::to_string(number) + ": the cells use " + match->name +
+                             " W=" + format(width) + " L=" + format(length) + ", which " + kit.file.string() +
+                             " does not list among the cell geometries");
+    }
+}
+
+int run_bench(const std::string& name, const std::string& kit_name, double ratio)
+{
+    if (name != "threshold")
+        throw InputError("unknown bench '" + name + "' (benches: threshold)");
+    auto variable = [](const char* key) {
+        const char* value = std::getenv(key);
+        if (!value || !*value)
+            throw InputError(std::string("bench mode needs ") + key + " in the environment");
+        return std::string(value);
+    };
+    auto number = [&](const char* key) {
+        std::string text = variable(key);
+        char* end = nullptr;
+        double value = std::strtod(text.c_str(), &end);
+        if (*end)
+            throw InputError(std::string(key) + " is '" + text + "', not a number");
+        return value;
+    };
+
+    Kit kit = load_kit(kit_name);
+    std::string corner_name = variable("SIGNOFF_CORNER");
+    const Corner& corner = kit.corner(corner_name);
+    double vdd = number("SIGNOFF_VDD");
+    double temperature = number("SIGNOFF_TEMP");
+    fs::path header = variable("SIGNOFF_HEADER");
+    fs::path folder = variable("SIGNOFF_DIR");
+    if (std::fabs(vdd - corner.header.nominal_voltage) > 1e-6)
+        throw InputError("SIGNOFF_VDD is " + format(vdd) + " V but " + corner.liberty.filename().string() +
+                         " gives nom_voltage " + format(corner.header.nominal_voltage) + " V for corner " +
+                         corner.name);
+    if (std::fabs(temperature - corner.header.nominal_temperature) > 1e-6)
+        throw InputError("SIGNOFF_TEMP is " + format(temperature) + " C but " + corner.liberty.filename().string() +
+                         " gives nom_temperature " + format(corner.header.nominal_temperature) + " C for corner " +
+                         corner.name);
+    if (!fs::is_regular_file(header))
+        throw InputError("SIGNOFF_HEADER " + header.string() + " does not exist");
+
+    fs::path netlist = variable("SIGNOFF_NETLIST");
+    check_cell_devices(netlist, kit);
+
+    WorkerOptions options;
+    options.corner = corner.name;
+    options.folder = folder / "worker";
+    options.ratio = ratio;
+    options.models = ".include " + fs::absolute(header).string() + "\n.include " + fs::absolute(netlist).string();
+    options.progress_prefix = "bench threshold " + kit.name + "/" + corner.name + ": ";
+    auto rows = run_worker(kit, options).rows;
+
+    if (report_failures(rows, "", options.folder))
+        return 1;
+
+    double landing = 0;
+    for (const auto& row : rows)
+        landing = std::max(landing, std::fabs(row.two_current.landing) * 1e3);
+    for (const auto& device : kit.classes) {
+        for (Method method : methods) {
+            std::string stem = device.name + "_" + figure_prefix(method) + "vt_error";
+            for (const char* role : {"liberty", "25C"}) {
+                auto worst = worst_error(rows, device.name, corner.name, role, method);
+                if (!worst)
+                    throw InputError("no results for class " + device.name + " at " + role);
+                std::cout << stem << "_" << (std::string(role) == "liberty" ? "liberty" : "25c")
+                          << "_mv = " << fixed(std::fabs(worst->error_mv), 3) << "\n";
+            }
+            auto worst = worst_error(rows, device.name, corner.name, "", method);
+            std::cout << stem << "_mv = " << fixed(std::fabs(worst->error_mv), 3) << "\n";
+        }
+    }
+    std::cout << "method_disagreements = " << method_findings(kit, rows).size() << "\n";
+    double margin = 1e9;
+    for (const auto& device : kit.classes)
+        margin = std::min(margin, sweep_end(device, corner) - vdd);
+    std::cout << "landing_mv = " << fixed(landing, 3) << "\n";
+    std::cout << "sweep_margin_v = " << fixed(margin, 3) << "\n";
+    return 0;
+}
+
+int check_cache_folder(const fs::path& folder)
+{
+    std::size_t entries = check_cache(folder);
+    std::cout << folder.string() << ": " << entries << " entr" << (entries == 1 ? "y" : "ies")
+              << ", every key and payload hash matches\n";
+    return 0;
+}
+
+int list_kits()
+{
+    for (const auto& name : known_kits()) {
+        Kit kit = load_kit(name);
+        std::cout << "kit " << kit.name << " (" << kit.file.string() << ")\n";
+        for (const auto& device : kit.classes) {
+            std::cout << "  class " << std::left << std::setw(16) << device.name << std::right
+                      << (device.polarity == Polarity::p ? " p" : " n") << "  rated supply " << format(device.rated_supply)
+                      << " V, " << device.geometries.size() << " geometries, " << device.bins.size()
+                      << " model bins\n";
+        }
+        for (const auto& corner : kit.corners) {
+            const auto& h = corner.header;
+            std::cout << "  corner " << corner.name << ": " << corner.liberty.filename().string() << "\n"
+                      << "    nom_voltage " << format(h.nominal_voltage) << " V, nom_temperature "
+                      << format(h.nominal_temperature) << " C, operating_conditions " << h.operating_conditions
+                      << "\n"
+                      << "    input_threshold_pct rise/fall " << format(h.input_threshold_pct_rise) << "/"
+                      << format(h.input_threshold_pct_fall) << ", output_threshold_pct rise/fall "
+                      << format(h.output_threshold_pct_rise) << "/" << format(h.output_threshold_pct_fall) << "\n"
+                      << "    slew thresholds lower/upper rise " << format(h.slew_lower_threshold_pct_rise) << "/"
+                      << format(h.slew_upper_threshold_pct_rise) << ", fall " << format(h.slew_lower_threshold_pct_fall)
+                      << "/" << format(h.slew_upper_threshold_pct_fall) << ", slew_derate_from_library "
+                      << format(h.slew_derate_from_library) << "\n"
+                      << "    time_unit " << format(h.time_unit) << " s, voltage_unit " << format(h.voltage_unit)
+                      << " V, capacitive_load_unit " << format(h.capacitive_load_unit) << " F\n";
+        }
+    }
+    return 0;
+}
+
+}

@@ -1,0 +1,38 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace uvt {
+
+struct RunOptions {
+    std::string kit;
+    std::vector<std::string> corners;
+    int jobs = 0;
+    std::filesystem::path out;
+    double ratio = 4;
+    std::filesystem::path cache;
+    bool no_cache = false;
+    std::string command_line;
+};
+
+// the folder cache beside the executable, build/cache in a normal build
+std::filesystem::path default_cache();
+
+// Starts one worker process per kit and corner, at most jobs at a time, and
+// merges their results. Returns the process exit status.
+int run_kit(const RunOptions& options);
+
+int run_worker_process(const std::string& kit, const std::string& corner, const std::filesystem::path& folder,
+                       double ratio, const std::filesystem::path& cache);
+
+int run_bench(const std::string& name, const std::string& kit, double ratio);
+
+int list_kits();
+
+int check_cache_folder(const std::filesystem::path& folder);
+
+std::string project_commit();
+
+}

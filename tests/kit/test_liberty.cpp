@@ -1,0 +1,310 @@
+#include "error.h"
+#include "kit/kit.h"
+#include "kit/liberty.h"
+#include "input_error.h"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+
+namespace uvt {
+namespace {
+
+const std::filesystem::path cases = std::filesystem::path(UVT_CASES) / "liberty";
+
+// the kit under PDK_ROOT, which a bare ctest run may not set
+std::filesystem::path sky130_libs()
+{
+    setenv("PDK_ROOT", "/opt/pdk", 0);
+    return std::filesystem::path(std::getenv("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib";
+}
+
+std::string read_text(const std::filesystem::path& file)
+{
+    std::ifstream in(file);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// copy good.lib with one attribute replaced, so each unit spelling needs no file of its own
+std::filesystem::path good_with(const std::string& from, const std::string& to, const std::string& name)
+{
+    auto text = read_text(cases / "good.lib");
+    const auto at = text.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    text.replace(at, from.size(), to);
+
+    const auto file = std::filesystem::path(::testing::TempDir()) / name;
+    std::ofstream(file) << text;
+    return file;
+}
+
+std::string error_from(const std::filesystem::path& file)
+{
+    return input_error_of([&] { read_liberty_header(file); }, file.string());
+}
+
+void expect_error_at(const std::string& name, int line, const std::string& words)
+{
+    expect_message_at(error_from(cases / name), cases / name, line, words);
+}
+
+struct Corner {
+    std::string name;
+    double voltage;
+    double temperature;
+};
+
+void PrintTo(const Corner& corner, std::ostream* out)
+{
+    *out << corner.name;
+}
+
+// sky130 corners
+class Sky130Corner : public ::testing::TestWithParam<Corner> {};
+
+TEST_P(Sky130Corner, ReadsHeader)
+{
+    const auto& corner = GetParam();
+    const auto file = sky130_libs() / ("sky130_fd_sc_hd__" + corner.name + ".lib");
+    ASSERT_TRUE(std::filesystem::exists(file)) << file << " is not installed";
+
+    const auto header = read_liberty_header(file);
+
+    EXPECT_EQ(header.path, file);
+    EXPECT_EQ(header.library, "sky130_fd_sc_hd__" + corner.name);
+    EXPECT_EQ(header.operating_conditions, corner.name);
+
+    EXPECT_DOUBLE_EQ(header.nominal_voltage, corner.voltage);
+    EXPECT_DOUBLE_EQ(header.nominal_temperature, corner.temperature);
+    EXPECT_DOUBLE_EQ(header.nominal_process, 1.0);
+    EXPECT_DOUBLE_EQ(header.operating_voltage, corner.voltage);
+    EXPECT_DOUBLE_EQ(header.operating_temperature, corner.temperature);
+    EXPECT_DOUBLE_EQ(header.operating_process, 1.0);
+
+    EXPECT_DOUBLE_EQ(header.input_threshold_pct_rise, 50.0);
+    EXPECT_DOUBLE_EQ(header.input_threshold_pct_fall, 50.0);
+    EXPECT_DOUBLE_EQ(header.output_threshold_pct_rise, 50.0);
+    EXPECT_DOUBLE_EQ(header.output_threshold_pct_fall, 50.0);
+    EXPECT_DOUBLE_EQ(header.slew_lower_threshold_pct_rise, 20.0);
+    EXPECT_DOUBLE_EQ(header.slew_lower_threshold_pct_fall, 20.0);
+    EXPECT_DOUBLE_EQ(header.slew_upper_threshold_pct_rise, 80.0);
+    EXPECT_DOUBLE_EQ(header.slew_upper_threshold_pct_fall, 80.0);
+    EXPECT_DOUBLE_EQ(header.slew_derate_from_library, 1.0);
+
+    EXPECT_DOUBLE_EQ(header.time_unit, 1e-9);
+    EXPECT_DOUBLE_EQ(header.voltage_unit, 1.0);
+    EXPECT_DOUBLE_EQ(header.capacitive_load_unit, 1e-12);
+}
+
+INSTANTIATE_TEST_SUITE_P(Liberty, Sky130Corner,
+                         ::testing::Values(Corner{"tt_025C_1v80", 1.8, 25.0},
+                                           Corner{"ff_n40C_1v95", 1.95, -40.0},
+                                           Corner{"ss_100C_1v60", 1.6, 100.0}),
+                         [](const auto& info) { return info.param.name; });
+
+// hand-written headers
+TEST(Liberty, ReadsGoodHeader)
+{
+    const auto file = cases / "good.lib";
+    const auto header = read_liberty_header(file);
+
+    EXPECT_EQ(header.path, file);
+    EXPECT_EQ(header.library, "kitcheck_tt_025C_1v80");
+    EXPECT_EQ(header.operating_conditions, "tt_025C_1v80");
+
+    EXPECT_DOUBLE_EQ(header.nominal_voltage, 1.8);
+    EXPECT_DOUBLE_EQ(header.nominal_temperature, 25.0);
+    EXPECT_DOUBLE_EQ(header.nominal_process, 1.0);
+    EXPECT_DOUBLE_EQ(header.operating_voltage, 1.8);
+    EXPECT_DOUBLE_EQ(header.operating_temperature, 25.0);
+    EXPECT_DOUBLE_EQ(header.operating_process, 1.0);
+
+    EXPECT_DOUBLE_EQ(header.input_threshold_pct_rise, 50.0);
+    EXPECT_DOUBLE_EQ(header.input_threshold_pct_fall, 50.0);
+    EXPECT_DOUBLE_EQ(header.output_threshold_pct_rise, 50.0);
+    EXPECT_DOUBLE_EQ(header.output_threshold_pct_fall, 50.0);
+    EXPECT_DOUBLE_EQ(header.slew_lower_threshold_pct_rise, 20.0);
+    EXPECT_DOUBLE_EQ(header.slew_lower_threshold_pct_fall, 20.0);
+    EXPECT_DOUBLE_EQ(header.slew_upper_threshold_pct_rise, 80.0);
+    EXPECT_DOUBLE_EQ(header.slew_upper_threshold_pct_fall, 80.0);
+    EXPECT_DOUBLE_EQ(header.slew_derate_from_library, 1.0);
+
+    EXPECT_DOUBLE_EQ(header.time_unit, 1e-9);
+    EXPECT_DOUBLE_EQ(header.voltage_unit, 1.0);
+    EXPECT_DOUBLE_EQ(header.capacitive_load_unit, 1e-12);
+}
+
+TEST(Liberty, AcceptsPercentAtLimit)
+{
+    const auto header = read_liberty_header(cases / "percent_100.lib");
+    EXPECT_DOUBLE_EQ(header.output_threshold_pct_fall, 100.0);
+}
+
+TEST(Liberty, ReadsUnitSpellings)
+{
+    const std::string time = "time_unit : \"1ns\" ;";
+    EXPECT_DOUBLE_EQ(read_liberty_header(good_with(time, "time_unit : \"1ps\";", "ps.lib")).time_unit, 1e-12);
+    EXPECT_DOUBLE_EQ(read_liberty_header(good_with(time, "time_unit : \"10ps\";", "10ps.lib")).time_unit, 1e-11);
+    EXPECT_DOUBLE_EQ(read_liberty_header(good_with(time, "time_unit : \"100ps\";", "100ps.lib")).time_unit, 1e-10);
+    EXPECT_DOUBLE_EQ(read_liberty_header(good_with(time, "time_unit : 1us;", "us.lib")).time_unit, 1e-6);
+
+    const std::string voltage = "voltage_unit : \"1V\";";
+    EXPECT_DOUBLE_EQ(read_liberty_header(good_with(voltage, "voltage_unit : \"1mV\";", "mv.lib")).voltage_unit, 1e-3);
+
+    const std::string capacitance = "capacitive_load_unit(1.0000000000, \"pf\");";
+    const auto one_ff = good_with(capacitance, "capacitive_load_unit(1, ff);", "ff.lib");
+    const auto ten_ff = good_with(capacitance, "capacitive_load_unit (10, \"ff\") ;", "10ff.lib");
+    EXPECT_DOUBLE_EQ(read_liberty_header(one_ff).capacitive_load_unit, 1e-15);
+    EXPECT_DOUBLE_EQ(read_liberty_header(ten_ff).capacitive_load_unit, 1e-14);
+}
+
+// bad headers
+TEST(Liberty, RejectsGarbledNumber)
+{
+    expect_error_at("bad_number.lib", 16, "nom_voltage");
+}
+
+TEST(Liberty, RejectsMissingNominalVoltage)
+{
+    expect_error_at("missing_nom_voltage.lib", 2, "nom_voltage is missing");
+}
+
+TEST(Liberty, RejectsTemperatureMismatch)
+{
+    expect_error_at("temperature_mismatch.lib", 10, "nom_temperature");
+}
+
+TEST(Liberty, RejectsPercentAbove100)
+{
+    expect_error_at("percent_120.lib", 23, "slew_upper_threshold_pct_rise");
+}
+
+TEST(Liberty, RejectsPercentJustPastLimit)
+{
+    expect_error_at("percent_100_5.lib", 17, "output_threshold_pct_fall");
+}
+
+TEST(Liberty, RejectsGarbledTimeUnit)
+{
+    expect_error_at("bad_time_unit.lib", 3, "time_unit");
+}
+
+TEST(Liberty, RejectsRepeatedAttribute)
+{
+    expect_error_at("repeated_attribute.lib", 17, "nom_temperature repeated");
+}
+
+TEST(Liberty, RejectsUnknownOperatingConditions)
+{
+    expect_error_at("unknown_conditions.lib", 6, "tt_027C_1v80");
+}
+
+TEST(Liberty, RejectsMissingFile)
+{
+    const auto file = cases / "no_such_file.lib";
+    const auto message = error_from(file);
+    EXPECT_NE(message.find(file.string()), std::string::npos) << "message: " << message;
+}
+
+// cell delay tables
+std::string delay_error(const std::filesystem::path& file, const std::string& cell, double time_unit = 1e-9)
+{
+    return input_error_of([&] { read_cell_delay(file, cell, time_unit); }, "cell " + cell + " of " + file.string());
+}
+
+void expect_delay_error_at(const std::string& cell, int line, const std::string& words)
+{
+    expect_message_at(delay_error(cases / "delays.lib", cell), cases / "delays.lib", line, words);
+}
+
+TEST(CellDelay, AveragesCellRiseAndFallOfEveryTimingGroup)
+{
+    // the transition and power tables hold 5, 7 and 8 ns, which would show in the mean
+    const auto file = cases / "delays.lib";
+    const auto delay = read_cell_delay(file, "kitcheck_nand2_1", read_liberty_header(file).time_unit);
+    EXPECT_EQ(delay.cell, "kitcheck_nand2_1");
+    EXPECT_EQ(delay.values, 9u);
+    const double sum_ns = (0.010 + 0.030 + 0.050 + 0.110) + (0.020 + 0.040 + 0.060 + 0.140) + 0.300;
+    EXPECT_NEAR(delay.mean, sum_ns / 9 * 1e-9, 1e-22);
+}
+
+TEST(CellDelay, ReadsQuotedCellNameAndScalesByTimeUnit)
+{
+    const auto file = cases / "delays.lib";
+    const auto in_ns = read_cell_delay(file, "kitcheck_buf_1", 1e-9);
+    EXPECT_EQ(in_ns.values, 2u);
+    EXPECT_NEAR(in_ns.mean, 1e-9, 1e-24);
+    EXPECT_NEAR(read_cell_delay(file, "kitcheck_buf_1", 1e-12).mean, 1e-12, 1e-27);
+}
+
+TEST(CellDelay, RefusesMissingCell)
+{
+    expect_delay_error_at("kitcheck_nor2_1", 2, "has no cell kitcheck_nor2_1");
+}
+
+TEST(CellDelay, RefusesCellWithoutDelayTables)
+{
+    expect_delay_error_at("kitcheck_tiehi_1", 101, "cell kitcheck_tiehi_1 has no cell_rise or cell_fall values");
+}
+
+TEST(CellDelay, RefusesGarbledValue)
+{
+    expect_delay_error_at("kitcheck_inv_1", 112, "'0.1l0'");
+}
+
+TEST(CellDelay, RefusesMissingFile)
+{
+    const auto file = cases / "no_such_file.lib";
+    const auto message = delay_error(file, "kitcheck_inv_1");
+    EXPECT_NE(message.find(file.string()), std::string::npos) << "message: " << message;
+}
+
+TEST(CellDelay, RefusesTimeUnitThatIsNotPositive)
+{
+    const auto message = delay_error(cases / "delays.lib", "kitcheck_buf_1", 0);
+    EXPECT_NE(message.find("time unit"), std::string::npos) << "message: " << message;
+}
+
+// The shipped delays of both sky130 cells order the corners ff < tt < ss,
+// the order the corner-ordering finding ranks the thresholds against.
+TEST(CellDelay, OrdersSky130CornersFastTypicalSlow)
+{
+    setenv("PDK_ROOT", "/opt/pdk", 0);
+    Kit kit;
+    try {
+        kit = load_kit("sky130");
+    } catch (const InputError& error) {
+        FAIL() << error.what();
+    }
+    ASSERT_EQ(kit.cells.size(), 2u);
+
+    for (const auto& cell : kit.cells) {
+        std::map<std::string, double> means;
+        for (const auto& corner : kit.corners) {
+            ASSERT_TRUE(std::filesystem::exists(corner.liberty)) << corner.liberty << " is not installed";
+            const auto delay = read_cell_delay(corner.liberty, cell.name, corner.header.time_unit);
+            EXPECT_EQ(delay.values, cell.name == "sky130_fd_sc_hd__inv_1" ? 98u : 294u) << cell.name << " " << corner.name;
+            means[corner.name] = delay.mean;
+        }
+        EXPECT_LT(means.at("ff"), means.at("tt")) << cell.name;
+        EXPECT_LT(means.at("tt"), means.at("ss")) << cell.name;
+
+        // means of the shipped tables in ps
+        const std::map<std::string, std::map<std::string, double>> shipped_ps = {
+            {"sky130_fd_sc_hd__inv_1", {{"ff", 249.351}, {"tt", 292.499}, {"ss", 982.778}}},
+            {"sky130_fd_sc_hd__nand3_2", {{"ff", 294.907}, {"tt", 339.218}, {"ss", 993.399}}},
+        };
+        for (const auto& [corner, picoseconds] : shipped_ps.at(cell.name))
+            EXPECT_NEAR(means.at(corner) * 1e12, picoseconds, 0.1) << cell.name << " " << corner;
+    }
+}
+
+}
+}

@@ -1,0 +1,93 @@
+#include "error.h"
+#include "spice/session.h"
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <cstdlib>
+#include <fstream>
+
+namespace fs = std::filesystem;
+
+namespace {
+
+fs::path folder()
+{
+    static fs::path path = [] {
+        fs::path made = fs::temp_directory_path() / ("uvt_session_" + std::to_string(::getpid()));
+        fs::remove_all(made);
+        fs::create_directories(made);
+        return made;
+    }();
+    return path;
+}
+
+uvt::Session& session()
+{
+    static bool ready = false;
+    auto& instance = uvt::Session::instance();
+    if (!ready) {
+        fs::current_path(folder());
+        ::setenv("HOME", folder().c_str(), 1);
+        instance.initialize(folder() / "ngspice.log");
+        ready = true;
+    }
+    return instance;
+}
+
+uvt::Session& divider()
+{
+    auto& spice = session();
+    fs::path deck = folder() / "divider.sp";
+    std::ofstream(deck) << "* divider\nV1 top 0 1\nR1 top mid 1k\nR2 mid 0 1k\n.end\n";
+    spice.load(deck);
+    return spice;
+}
+
+}
+
+TEST(SessionErrors, ErrorLinesAreRecognised)
+{
+    EXPECT_TRUE(uvt::is_error_line("stderr Error: no such vector vnope"));
+    EXPECT_TRUE(uvt::is_error_line("could not find a valid modelname"));
+    EXPECT_TRUE(uvt::is_error_line("stderr Error: unknown parameter (w)"));
+    EXPECT_TRUE(uvt::is_error_line("Error on line 5 or its substitute:"));
+    EXPECT_TRUE(uvt::is_error_line("measure tdelay failed"));
+    EXPECT_FALSE(uvt::is_error_line("Warning: Dynamic gmin stepping failed"));
+    EXPECT_FALSE(uvt::is_error_line("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"));
+    EXPECT_FALSE(uvt::is_error_line("No. of Data Rows : 361"));
+}
+
+TEST(SessionErrors, FailedAnalysisAfterGoodOneIsReported)
+{
+    auto& spice = divider();
+    auto good = spice.analysis("op", 1, {"mid"});
+    EXPECT_NEAR(good["mid"][0], 0.5, 1e-9);
+
+    // the previous plot stays readable after a failed analysis, so it must not be taken
+    EXPECT_THROW(spice.analysis("dc vnope 0 1 0.1", 11, {"mid"}), uvt::SimulationError);
+
+    auto again = spice.analysis("dc v1 0 1 0.1", 11, {"mid"});
+    EXPECT_NEAR(again["mid"][10], 0.5, 1e-9);
+}
+
+TEST(SessionErrors, WrongLengthIsReported)
+{
+    auto& spice = divider();
+    EXPECT_THROW(spice.analysis("dc v1 0 1 0.1", 12, {"mid"}), uvt::SimulationError);
+}
+
+TEST(SessionErrors, MissingVectorIsReported)
+{
+    auto& spice = divider();
+    EXPECT_THROW(spice.analysis("op", 1, {"nowhere"}), uvt::SimulationError);
+}
+
+TEST(SessionErrors, MissingModelFileIsReported)
+{
+    auto& spice = session();
+    fs::path deck = folder() / "missing.sp";
+    std::ofstream(deck) << "* missing include\n.include " << (folder() / "no_such_models.sp").string()
+                        << "\nV1 a 0 1\nM1 a a 0 0 nomodel w=1u l=1u\n.end\n";
+    EXPECT_THROW(spice.load(deck), uvt::SimulationError);
+}

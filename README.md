@@ -12,7 +12,7 @@ On a fresh machine of this kind, one command installs the Debian packages, build
 
 and one command installs, builds and passes the tests:
 
-    sh scripts/setup.sh && ctest --test-dir build --output-on-failure
+    sh scripts/setup.sh && ctest --test-dir build --output-on-failure --no-tests=error
 
 The run writes `runs/sky130-all-COMMIT-NNN/results.csv`, `findings.csv`, `trends.csv` and `ladder.csv` and prints the worst error of each method per class and corner and the number of findings of each kind. Sweep results are kept in `build/cache` (`--cache DIR` moves it, `--no-cache` runs without it). `build/uvt-kitcheck kits` lists the kits, classes, corners and what each corner's Liberty header gives, `build/uvt-kitcheck report --run runs/RUN --report methods` writes the report of a run (or `--report two_current`, or `--report findings` for the trends, findings and the V_ex2 ladder), and `build/uvt-kitcheck cache check` reads every cache entry and checks its hashes.
 
