@@ -3,7 +3,7 @@ uvt-kitcheck
 
 uvt-kitcheck measures the threshold voltage of MOS devices on the open process kits through libngspice.
 It measures every kit the same way and states the error of each value against the vth that ngspice reports for the same device.
-This release builds the engine, three extraction methods (two-current, linear regression and maximum gm), the DIBL, width, roll-off and body trends, the bin-edge probes, the four device findings, the V_ex2 ladder and the result cache.
+This release builds the engine, three extraction methods (two-current, linear regression and maximum gm), the DIBL, width, roll-off and body trends, the bin-edge probes, the four device findings, the V_ex2 ladder, the level-3 class and cell cards and the result cache.
 The four device findings are method disagreement, bin jump, corner ordering and the model-error term of the two-current method.
 It covers the three sky130 device classes nfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt at the corners tt, ff and ss.
 
@@ -422,6 +422,67 @@ A failed rung does not fail the device.
    * - ``diode_sweep, ...``
      - ``failed``. The rung's linear regression failed.
 
+Level-3 cards
+~~~~~~~~~~~~~
+
+Each class whose kit-file entry names an ``oxide_thickness`` parameter gets ngspice level-3 model cards at each corner, fitted at the corner's Liberty temperature.
+A class card is fitted over every geometry of the class, the bin-edge probes left out, and is reported.
+A cell card is fitted on each geometry that the kit's cells use, as the cell netlist gives its w and l, and only a cell card can be written to the card library.
+A card is a ``.model NAME nmos|pmos level=3`` text with every value in SI units, NSUB in cm^-3 and NFS in cm^-2, one parameter a line.
+NSUB is written from NSUB = (GAMMA Cox)^2 / (2 q eps_si) with Cox = eps_ox / TOX, and PHI follows from NSUB, which the card states.
+TOX is the kit model's oxide thickness as ``showmod`` answers it for the fitted instance, under the parameter name that the kit file gives, and TNOM is the fit temperature.
+
+The kit currents come from the output template on the kit circuit, through the cache like every other analysis.
+Each card device has its own grid at V_SB = 0 and at the body template's V_SB values.
+At each V_SB the grid holds 8 V_GS values evenly from the device's maximum-gm V_TH at that V_SB plus 0.1 V to the class's sweep end, and the corner's Liberty supply when it lies between them.
+The V_DS values are every 50 mV up to the sweep end, and the Liberty supply.
+The drain is swept in the coarsest of 50, 10 and 5 mV steps that holds all of them.
+
+Before the fit the points are split into a fit set and a check set.
+The check set holds every second V_GS value counted down from the top, the Liberty supply as V_GS and as V_DS, and for a class card the middle geometry when the geometries are ordered by length and then width.
+The end point at the Liberty supply is therefore always checked.
+The current error of a card is the relative error abs(I_card - I_kit) / I_kit over the check set, taken only where V_GS is at least 0.1 V above V_TH and V_DS is at least 50 mV, because at V_DS = 0 the kit gives about 1e-32 A.
+The fit uses only fit points in the same region.
+
+.. list-table:: Start point of a class card
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Parameter
+     - Start
+   * - VTO
+     - The maximum-gm V_TH of the longest device of the length set.
+   * - KP
+     - The largest gm of the same device's transfer_lin curve, times (L - 2 LD) / ((W - 2 WD) V_DS).
+   * - THETA
+     - The same device's theta from the model-error term, or 0.1 1/V when that theta is not positive.
+   * - GAMMA
+     - The same device's V_TH against sqrt(PHI + V_SB) - sqrt(PHI), with PHI from the NSUB of GAMMA.
+   * - ETA
+     - The class DIBL times Cox (L - 2 LD)^3 / 8.15e-22, on the shortest length.
+   * - DELTA
+     - The width term times 2 Cox / (pi eps_si PHI).
+   * - XJ
+     - The roll-off against 1/L, less the depletion part of the level-3 short-channel term, over 0.0631353 GAMMA sqrt(PHI).
+   * - VMAX, KAPPA, NFS
+     - 1e5 m/s, 0.2 and 1e11 cm^-2.
+   * - LD, WD
+     - 5% of the shortest length and of the least width.
+
+A start value outside its bound is moved to the bound, and a roll-off or width term that the level-3 model cannot give puts XJ or DELTA at its lower bound.
+Each such move is a note of the card.
+A cell card starts from the class card of its class and corner, and keeps its DELTA and XJ.
+
+The fitter loads a circuit of its own with the card and one instance per geometry, and changes the card with ``altermod``, one parameter a line, because ngspice 45 applies only the first of several parameters on one line.
+Levenberg-Marquardt fits the relative current error, with every parameter but VTO on a log scale, and then a refinement fits the error raised to the powers 4, 8 and 16, so that its objective approaches the worst error, the objective of the bound.
+The card written is the refined one, and both errors are reported.
+Each stage stops at a count of iterations, 200 for least squares and 80 for each power, and a fit that stops at its count or leaves a parameter at a bound says so in ``cards.csv``.
+
+A cell card is written to the card library when its worst check-set error is below 5%, both as the fitter recorded it and as measured again.
+After the workers, ``uvt-kitcheck cards check`` runs in a child process with a fresh ngspice session.
+It loads each card file as written, measures it again at its check points against the kit currents that ``card_checks.csv`` holds, marks each cell card written or not, and writes the library ``cards/KIT_CORNER.lib`` of each kit and corner.
+A card that is not written stays in ``cards/`` beside the library, and the library's head names it with its error.
+
 Temperatures
 ~~~~~~~~~~~~
 
@@ -533,7 +594,7 @@ Commands
        ``--ratio N``, the current ratio n from 1.5 to 100, by default 4.
        ``--cache DIR``, the cache folder, by default ``cache`` beside the executable.
        ``--no-cache``, no cache, so that every analysis runs and nothing is stored. It cannot be given with ``--cache``.
-     - Extracts every device of the kit at the corners, one worker process per kit and corner, merges the results and the ladder, judges the findings, fits the class trends and prints the run folder's path on standard output. With ``--kit all`` it runs every kit of the kits folder.
+     - Extracts every device of the kit at the corners, one worker process per kit and corner, merges the results and the ladder, judges the findings, fits the class trends, fits the level-3 cards and prints the run folder's path on standard output. With ``--kit all`` it runs every kit of the kits folder.
    * - ``uvt-kitcheck report``
      - ``--run DIR``, required.
        ``--report R``, ``two_current``, ``methods`` or ``findings``, by default ``two_current``.
@@ -543,6 +604,12 @@ Commands
      - ``--kit KIT``, by default sky130.
        ``--ratio N``, as for run.
      - Extracts the devices of one corner as a signoff bench and prints its figures.
+   * - ``uvt-kitcheck bench card``
+     - ``--kit KIT``, by default sky130.
+     - Extracts the devices of one corner without the ladder, fits the class cards of the cells' classes and the cell cards, measures every card again in a fresh session and prints its figures.
+   * - ``uvt-kitcheck cards check``
+     - ``--run DIR``, required, a run folder or a bench worker folder.
+     - Measures every card of ``cards.csv`` again from its file, sets each cell card written or not, and writes the card libraries. run starts it in a child process.
    * - ``uvt-kitcheck cache check``
      - ``--cache DIR``, by default ``cache`` beside the executable.
      - Reads every entry of the cache folder and prints the folder and the number of entries. It fails on the first damaged entry.
@@ -599,6 +666,21 @@ A folder given with ``--out`` that already holds a ``results.csv`` is refused.
    * - ``trends.csv``
      - run
      - The class trends of the run. It is written only when the run has rows and none of them failed.
+   * - ``cards.csv``
+     - run, cards check
+     - One row for each card of the run, merged from the workers, with the error measured again and whether it is written.
+   * - ``card_checks.csv``
+     - run
+     - The check points of every card with their kit and card currents.
+   * - ``cards/KIT_CORNER.lib``
+     - cards check
+     - The card library of the kit and corner, the written cell cards one after another.
+   * - ``cards/KIT_CORNER_MODEL.lib``
+     - worker, copied by run
+     - Each card file as the fitter wrote it, class cards and cell cards alike.
+   * - ``cards/check/``
+     - cards check
+     - The session folder of the measurement again, with its decks and log.
    * - ``KIT_CORNER/``
      - worker
      - One folder for each kit and corner, for example ``sky130_tt``.
@@ -1147,6 +1229,52 @@ Reading a row whose finding is not known is an error.
      - The largest amount in mV by which the abs(V_TH) at 25 C of a faster corner exceeds that of a slower one.
      - 0
 
+Card table
+~~~~~~~~~~
+
+``cards.csv`` has a header line and one row for each card, in the order the worker fitted them, class card first and its cell cards after it.
+Errors are in percent of the kit current, and voltages are magnitudes.
+
+.. list-table:: Columns of cards.csv
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Column
+     - Unit
+     - Meaning
+   * - ``kit``, ``corner``, ``class``, ``temperature``
+     -
+     - The class and the corner, and the fit temperature in C.
+   * - ``kind``, ``model``, ``file``
+     -
+     - ``class`` or ``cell``, the model name in the card and the card file in ``cards/``.
+   * - ``width``, ``length``, ``devices``
+     - kit units
+     - The geometry of a cell card, and a description of the devices.
+   * - ``fit_points``, ``check_points``
+     -
+     - The points of the fit set and of the check set in the error region.
+   * - ``least_squares_worst_pct``, ``least_squares_median_pct``
+     - %
+     - The check-set error of the least-squares card.
+   * - ``worst_pct``, ``median_pct``
+     - %
+     - The check-set error of the refined card, the card that is written.
+   * - ``worst_gate_v``, ``worst_drain_v``, ``worst_body_v``, ``worst_device``, ``worst_kit_current``, ``worst_card_current``
+     - V, A
+     - The check point of the worst error and its two currents.
+   * - ``iterations``, ``evaluations``, ``stopped_at_limit``, ``at_bound``, ``notes``
+     -
+     - The fit's iterations and card evaluations, ``yes`` when a stage stopped at its count, the parameters left at a bound, and the start notes.
+   * - ``remeasured_worst_pct``
+     - %
+     - The worst check-set error measured again from the card file, empty until cards check has run.
+   * - ``written``
+     -
+     - ``yes`` or ``no`` for a cell card, ``reported`` for a class card, and ``pending`` before cards check.
+
+``card_checks.csv`` holds one row for each check point of each card in the error region, with the kit, corner, model, temperature, width, length, the metres per kit unit, V_SB, V_GS, V_DS, the kit current and the card current.
+
 Reports
 ~~~~~~~
 
@@ -1234,6 +1362,33 @@ When every device has been extracted, the bench prints its figures on standard o
 The nine CLASS figures are printed for each class of the kit in turn, and method_disagreements, landing_mv and sweep_margin_v follow once.
 The bin-edge probes stay out of the CLASS figures because the class bounds are set over the kit file's own geometries, and the other figures take every device, the probes included.
 The bench writes ``results.csv`` and ``ladder.csv`` in its worker folder, and no findings or trends file.
+
+Bench card
+~~~~~~~~~~
+
+``uvt-kitcheck bench card`` reads the same variables as bench threshold and extracts the corner in the same way, without the V_ex2 ladder.
+It then fits the class cards of the classes that the kit's cells use and the cell cards, measures every card again in a child process with a fresh session, and prints its figures.
+A fit that cannot run fails the bench, and a bench that fits no cell card fails too.
+
+.. list-table:: Figures of bench card
+   :header-rows: 1
+   :widths: 34 8 58
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - ``MODEL_worst_pct``
+     - %
+     - The worst check-set error of each cell card, as the fitter recorded it.
+   * - ``cards_measured_again``
+     -
+     - The number of card files measured again, class and cell cards.
+   * - ``cell_cards_written``, ``cell_cards_not_written``
+     -
+     - The cell cards that meet the 5% bound and those that miss it.
+   * - ``card_remeasure_difference_pp``
+     - percentage points
+     - The largest abs(measured again - recorded) of the worst check-set error over every kept card.
 
 Special cases
 -------------

@@ -51,8 +51,8 @@ int main(int argc, char** argv)
     std::string report_run, report_out, report_name = "two_current";
     auto* report = app.add_subcommand("report", "a reStructuredText report of a run folder");
     report->add_option("--run", report_run, "run folder")->required();
-    report->add_option("--report", report_name, "two_current, methods or findings (default: two_current)")
-        ->check(CLI::IsMember({"two_current", "methods", "findings"}));
+    report->add_option("--report", report_name, "two_current, methods, findings or cards (default: two_current)")
+        ->check(CLI::IsMember({"two_current", "methods", "findings", "cards"}));
     report->add_option("--out", report_out, "report file (default: standard output)");
 
     std::string cache_folder;
@@ -60,6 +60,12 @@ int main(int argc, char** argv)
     auto* cache_check = cache->add_subcommand("check", "check every entry");
     cache->require_subcommand(1);
     cache_check->add_option("--cache", cache_folder, "cache folder (default: build/cache)");
+
+    std::string cards_run;
+    auto* cards = app.add_subcommand("cards", "the level-3 cards of a run folder");
+    auto* cards_check = cards->add_subcommand("check", "measure every card again in a fresh session and write the card libraries");
+    cards->require_subcommand(1);
+    cards_check->add_option("--run", cards_run, "run folder")->required();
 
     // command-line errors exit 2 like every other bad input
     try {
@@ -80,6 +86,8 @@ int main(int argc, char** argv)
             return uvt::run_bench(bench_name, bench_kit, bench_ratio);
         if (app.got_subcommand(report))
             return uvt::write_report(report_run, report_name, report_out);
+        if (app.got_subcommand(cards))
+            return uvt::check_card_folder(cards_run);
         if (app.got_subcommand(cache))
             return uvt::check_cache_folder(cache_folder.empty() ? uvt::default_cache() : std::filesystem::path(cache_folder));
     } catch (const std::exception& error) {

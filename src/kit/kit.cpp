@@ -194,7 +194,7 @@ std::string format_size(double value)
 DeviceClass read_class(const fs::path& file, const toml::table& table, double scale)
 {
     check_keys(file, table, {"name", "polarity", "instance", "vth", "vth_sign", "rated_supply",
-                             "maximum_gm_limit_mv", "bins", "lengths", "widths", "cells"});
+                             "maximum_gm_limit_mv", "oxide_thickness", "bins", "lengths", "widths", "cells"});
     DeviceClass device;
     device.name = require_string(file, table, "name");
 
@@ -232,6 +232,8 @@ DeviceClass read_class(const fs::path& file, const toml::table& table, double sc
     if (!(device.rated_supply > 0))
         throw InputError(where(file, require(file, table, "rated_supply")) + ": rated_supply of class " +
                          device.name + " must be positive");
+    if (table.contains("oxide_thickness"))
+        device.oxide_thickness = require_string(file, table, "oxide_thickness");
     device.maximum_gm_limit_mv = require_number(file, table, "maximum_gm_limit_mv");
     if (!(device.maximum_gm_limit_mv > 0))
         throw InputError(where(file, require(file, table, "maximum_gm_limit_mv")) +
@@ -322,7 +324,7 @@ std::vector<LibraryCell> read_library_cells(const fs::path& netlist, const std::
 
     std::vector<LibraryCell> cells;
     for (const auto& name : names)
-        cells.push_back({name, {}});
+        cells.push_back({name, {}, {}});
     std::vector<int> found(names.size(), 0);
     LibraryCell* open = nullptr;
     int open_line = 0;
@@ -372,6 +374,31 @@ std::vector<LibraryCell> read_library_cells(const fs::path& netlist, const std::
                              kit.name);
         if (std::find(open->classes.begin(), open->classes.end(), match->name) == open->classes.end())
             open->classes.push_back(match->name);
+
+        // sizes as the kit's instances take them
+        static const std::regex spaced_equals(R"(\s*=\s*)");
+        std::istringstream tokens(std::regex_replace(card, spaced_equals, "="));
+        CellGeometry geometry{match->name, -1, -1};
+        for (std::string token; tokens >> token;) {
+            auto equals = token.find('=');
+            if (equals == std::string::npos)
+                continue;
+            std::string key = lower(token.substr(0, equals));
+            if (key != "w" && key != "l")
+                continue;
+            double value = parse_spice_number(token.substr(equals + 1));
+            if (!(value > 0))
+                throw InputError(at + ": cannot read " + token + " of cell " + open->name);
+            (key == "w" ? geometry.width : geometry.length) = value;
+        }
+        if (geometry.width < 0 || geometry.length < 0)
+            throw InputError(at + ": a transistor of cell " + open->name + " has no w and l");
+        bool seen = false;
+        for (const auto& other : open->geometries)
+            seen = seen || (other.device_class == geometry.device_class && std::fabs(other.width - geometry.width) < 1e-9 &&
+                             std::fabs(other.length - geometry.length) < 1e-9);
+        if (!seen)
+            open->geometries.push_back(geometry);
     };
 
     // join continuation lines, one card at a time

@@ -49,15 +49,26 @@ struct DeviceClass {
 
     // two-current against maximum gm moved by DIBL, set from a measured run (R10)
     double maximum_gm_limit_mv = 0;
+
+    // the model parameter that ngspice answers with the oxide thickness; a
+    // class without one gets no level-3 card
+    std::string oxide_thickness;
     std::filesystem::path bin_file;
     std::string bin_subcircuit;
     std::vector<ModelBin> bins;
     std::vector<Geometry> geometries;
 };
 
+struct CellGeometry {
+    std::string device_class;
+    double width = 0;
+    double length = 0;
+};
+
 struct LibraryCell {
     std::string name;
     std::vector<std::string> classes;   // device classes the cell's transistors use, each once, in order of first use
+    std::vector<CellGeometry> geometries;   // each class and size once, in order of first use
 };
 
 struct Corner {

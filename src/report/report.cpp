@@ -1,4 +1,5 @@
 #include "trend/class_trends.h"
+#include "card/cards.h"
 #include "error.h"
 #include "findings/findings.h"
 #include "trend/trend.h"
@@ -9,6 +10,7 @@
 #include "text.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <fstream>
 #include <iomanip>
@@ -669,6 +671,174 @@ void methods_report(const fs::path& run, std::ostream& out)
     }
 }
 
+// a list in prose, as in "a, b and c"
+std::string listed(const std::vector<std::string>& items)
+{
+    if (items.size() < 2)
+        return join(items, "");
+    return join(std::vector<std::string>(items.begin(), items.end() - 1), ", ") + " and " + items.back();
+}
+
+std::vector<std::string> split_on(const std::string& text, const std::string& separator)
+{
+    std::vector<std::string> parts;
+    std::size_t start = 0;
+    for (std::size_t end; (end = text.find(separator, start)) != std::string::npos; start = end + separator.size())
+        parts.push_back(text.substr(start, end - start));
+    parts.push_back(text.substr(start));
+    return parts;
+}
+
+std::string percent_pair(double worst, double median)
+{
+    return fixed(worst * 100, 2) + " / " + fixed(median * 100, 2);
+}
+
+std::string bias_point(const CardRow& row)
+{
+    return fixed(row.worst_gate, 3) + ", " + fixed(row.worst_drain, 3) + ", " + fixed(row.worst_body, 3);
+}
+
+std::string card_label(const CardRow& row)
+{
+    return row.model + " (" + row.corner + ", " + plain(row.temperature) + " C)";
+}
+
+// tt, ff and ss first, then the other corners by name
+std::pair<int, std::string> corner_order(const std::string& corner)
+{
+    static const std::vector<std::string> first = {"tt", "ff", "ss"};
+    auto found = std::find(first.begin(), first.end(), corner);
+    if (found != first.end())
+        return {static_cast<int>(found - first.begin()), ""};
+    return {static_cast<int>(first.size()), corner};
+}
+
+// "XJ lower; DELTA upper" as "XJ at its lower bound and DELTA at its upper bound"
+std::string bound_text(const CardRow& row, const fs::path& file)
+{
+    std::vector<std::string> parts;
+    for (const auto& entry : split_on(row.at_bound, "; ")) {
+        auto space = entry.rfind(' ');
+        std::string side = space == std::string::npos ? "" : entry.substr(space + 1);
+        if (space == std::string::npos || space == 0 || (side != "lower" && side != "upper"))
+            throw InputError(file.string() + ": card " + row.model + " at " + row.corner + " has the bound entry '" +
+                             entry + "', which is neither 'NAME lower' nor 'NAME upper'");
+        parts.push_back(entry.substr(0, space) + " at its " + side + " bound");
+    }
+    return listed(parts);
+}
+
+void cards_report(const fs::path& run, std::ostream& out)
+{
+    const fs::path file = run / "cards.csv";
+    auto rows = read_card_table(file);
+    if (rows.empty())
+        throw InputError(file.string() + " holds no cards");
+
+    std::vector<std::string> kits;
+    for (const auto& row : rows) {
+        if (std::find(kits.begin(), kits.end(), row.kit) == kits.end())
+            kits.push_back(row.kit);
+    }
+
+    out << heading(listed(kits) + " level-3 cards", '=');
+    generated_by(out, run, "cards");
+    out << "Each card is fitted at the Liberty temperature of its corner. A class card is fitted over every "
+           "geometry of its class, with one geometry held for the check set, and it is reported, not gated. A cell "
+           "card is fitted on one geometry that the kit's cells use, and it is written to the card library only "
+           "when the worst current error over its check set is below "
+        << plain(card_error_bound * 100)
+        << "%, both as the fitter recorded it and as measured again from its file in a fresh session. "
+           "Errors are relative current errors over the check set, in %. The least-squares columns give the "
+           "Levenberg-Marquardt card, and the refined columns give the refined card, which is the card in the file. Voltages are "
+           "magnitudes, and the cell geometry W/L is in the kit's units.\n\n";
+
+    // cell cards
+    std::vector<const CardRow*> cells, classes;
+    for (const auto& row : rows)
+        (row.kind == "cell" ? cells : classes).push_back(&row);
+    std::stable_sort(cells.begin(), cells.end(), [](const CardRow* a, const CardRow* b) {
+        return std::make_pair(a->device_class, corner_order(a->corner)) <
+               std::make_pair(b->device_class, corner_order(b->corner));
+    });
+
+    out << heading("Cell cards", '-');
+    if (cells.empty()) {
+        out << "The run has no cell card.\n\n";
+    } else {
+        std::vector<std::vector<std::string>> lines;
+        for (const CardRow* row : cells)
+            lines.push_back({row->device_class, plain(row->width) + "/" + plain(row->length), row->corner,
+                             plain(row->temperature), percent_pair(row->least_squares_worst, row->least_squares_median),
+                             percent_pair(row->worst, row->median),
+                             row->remeasured < 0 ? "not measured" : fixed(row->remeasured * 100, 2),
+                             bias_point(*row), row->written});
+        table(out,
+              {"Class", "Geometry (W/L)", "Corner", "Temperature (C)", "Least squares worst / median (%)",
+               "Refined worst / median (%)", "Measured again (%)", "Worst at (V_GS, V_DS, V_SB in V)", "Written"},
+              lines);
+    }
+
+    // class cards
+    out << heading("Class cards", '-');
+    if (classes.empty()) {
+        out << "The run has no class card.\n\n";
+    } else {
+        std::vector<std::vector<std::string>> lines;
+        for (const CardRow* row : classes)
+            lines.push_back({row->device_class, row->corner, row->devices, std::to_string(row->fit_points),
+                             std::to_string(row->check_points),
+                             percent_pair(row->least_squares_worst, row->least_squares_median),
+                             percent_pair(row->worst, row->median), bias_point(*row) + " on " + row->worst_device});
+        table(out,
+              {"Class", "Corner", "Geometries", "Fit points", "Check points", "Least squares worst / median (%)",
+               "Refined worst / median (%)", "Worst at (V_GS, V_DS, V_SB in V and device)"},
+              lines);
+    }
+
+    // fits at a limit
+    out << heading("Fits that stopped at their iteration count or left a parameter at a bound", '-');
+    std::vector<std::string> limited;
+    for (const auto& row : rows) {
+        std::vector<std::string> events;
+        if (row.stopped_at_limit)
+            events.push_back("stopped at the iteration count of a fit stage, after " +
+                             std::to_string(row.iterations) + " iterations and " + std::to_string(row.evaluations) +
+                             " evaluations in all");
+        if (!row.at_bound.empty())
+            events.push_back("left " + bound_text(row, file));
+        if (!events.empty())
+            limited.push_back(card_label(row) + " " + join(events, ", and ") + ".");
+    }
+    if (limited.empty()) {
+        out << "No fit stopped at its iteration count or left a parameter at a bound.\n\n";
+    } else {
+        for (const auto& line : limited)
+            out << "- " << line << "\n";
+        out << "\n";
+    }
+
+    // start notes
+    out << heading("Start notes", '-');
+    bool noted = false;
+    for (const auto& row : rows) {
+        if (row.notes.empty())
+            continue;
+        noted = true;
+        out << "- " << card_label(row) << "\n\n";
+        for (auto note : split_on(row.notes, "; ")) {
+            if (note.empty())
+                throw InputError(file.string() + ": card " + row.model + " at " + row.corner + " has an empty note");
+            note[0] = static_cast<char>(std::toupper(static_cast<unsigned char>(note[0])));
+            out << "  - " << note << ".\n";
+        }
+        out << "\n";
+    }
+    if (!noted)
+        out << "No card has a start note.\n\n";
+}
+
 }
 
 int write_report(const fs::path& run, const std::string& report, const fs::path& out_file)
@@ -680,8 +850,10 @@ int write_report(const fs::path& run, const std::string& report, const fs::path&
         methods_report(run, out);
     else if (report == "findings")
         findings_report(run, out);
+    else if (report == "cards")
+        cards_report(run, out);
     else
-        throw InputError("unknown report '" + report + "' (reports: two_current, methods, findings)");
+        throw InputError("unknown report '" + report + "' (reports: two_current, methods, findings, cards)");
 
     if (out_file.empty()) {
         std::cout << out.str();

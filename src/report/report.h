@@ -5,7 +5,7 @@
 
 namespace uvt {
 
-// report: two_current, methods or findings
+// report: two_current, methods, findings or cards
 int write_report(const std::filesystem::path& run, const std::string& report, const std::filesystem::path& out);
 
 }

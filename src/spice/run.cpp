@@ -1,4 +1,6 @@
 #include "spice/run.h"
+#include "card/cards.h"
+#include "report/csv.h"
 #include "spice/cache.h"
 #include "spice/deck.h"
 #include "error.h"
@@ -95,6 +97,24 @@ pid_t start_worker(const std::string& kit, const std::string& corner, const fs::
     if (status != 0)
         throw InputError("cannot start a worker for " + kit + "/" + corner);
     return pid;
+}
+
+// measures the cards of a folder again in a child process, which has a fresh ngspice session
+int check_cards_in_child(const fs::path& folder)
+{
+    std::string program = self_executable().string();
+    std::vector<std::string> arguments = {program, "cards", "check", "--run", fs::absolute(folder).string()};
+    std::vector<char*> argv;
+    for (auto& argument : arguments)
+        argv.push_back(argument.data());
+    argv.push_back(nullptr);
+    pid_t pid = 0;
+    if (posix_spawn(&pid, program.c_str(), nullptr, nullptr, argv.data(), environ) != 0)
+        throw InputError("cannot start the card check of " + folder.string());
+    int wait_status = 0;
+    if (waitpid(pid, &wait_status, 0) < 0)
+        throw InputError("waiting for the card check of " + folder.string() + " failed");
+    return WIFEXITED(wait_status) ? WEXITSTATUS(wait_status) : 128 + WTERMSIG(wait_status);
 }
 
 void print_summary(const std::vector<ResultRow>& rows, const std::vector<Finding>& findings, std::ostream& out)
@@ -276,8 +296,32 @@ int run_kit(const RunOptions& options)
     write_results(folder / "results.csv", rows);
     write_ladder(folder / "ladder.csv", ladder);
 
+    // cards of every worker, measured again in a fresh session
+    std::vector<CardRow> card_rows;
+    std::vector<CardCheck> card_checks;
+    for (const auto& job : jobs) {
+        if (!fs::exists(job.folder / "cards.csv"))
+            continue;
+        auto part = read_card_table(job.folder / "cards.csv");
+        auto checks = read_card_checks(job.folder / "card_checks.csv");
+        fs::create_directories(folder / "cards");
+        for (const auto& row : part)
+            fs::copy_file(job.folder / "cards" / row.file, folder / "cards" / row.file,
+                          fs::copy_options::overwrite_existing);
+        card_rows.insert(card_rows.end(), part.begin(), part.end());
+        card_checks.insert(card_checks.end(), checks.begin(), checks.end());
+    }
+    int card_status = 0;
+    if (!card_rows.empty()) {
+        write_card_rows(folder / "cards.csv", card_rows);
+        write_card_check_rows(folder / "card_checks.csv", card_checks);
+        print_line("run " + folder.filename().string() + ": measuring " + std::to_string(card_rows.size()) +
+                   " cards again in a fresh session");
+        card_status = check_cards_in_child(folder);
+    }
+
     std::size_t failed = std::count_if(rows.begin(), rows.end(), [](const ResultRow& row) { return !row.ok; });
-    bool all_ok = missing.empty() && failed == 0;
+    bool all_ok = missing.empty() && failed == 0 && card_status == 0;
     for (const auto& [job, code] : status)
         all_ok = all_ok && code == 0;
     if (failed == 0 && !rows.empty()) {
@@ -359,10 +403,40 @@ void check_cell_devices(const fs::path& netlist, const Kit& kit)
     }
 }
 
+// Measures every kept card again in a fresh session and prints the largest
+// difference from the recorded error, with the cell cards written and not.
+int print_card_bench(const Kit& kit, const fs::path& folder, const std::vector<CardResult>& fitted)
+{
+    std::size_t cells = std::count_if(fitted.begin(), fitted.end(), [](const CardResult& r) { return r.kind == "cell"; });
+    if (cells == 0)
+        throw InputError("the card bench of kit " + kit.name + " fitted no cell card");
+    int status = check_cards_in_child(folder);
+    if (status != 0)
+        throw InputError("measuring the cards of " + folder.string() + " again ended with status " +
+                         std::to_string(status));
+    auto rows = read_card_table(folder / "cards.csv");
+    double difference = 0;
+    std::size_t written = 0, not_written = 0;
+    for (const auto& row : rows) {
+        if (row.remeasured < 0)
+            throw InputError("card " + row.model + " was not measured again");
+        difference = std::max(difference, std::fabs(row.remeasured - row.worst) * 100);
+        if (row.kind != "cell")
+            continue;
+        (row.written == "yes" ? written : not_written) += 1;
+        std::cout << row.model << "_worst_pct = " << fixed(row.worst * 100, 3) << "\n";
+    }
+    std::cout << "cards_measured_again = " << rows.size() << "\n";
+    std::cout << "cell_cards_written = " << written << "\n";
+    std::cout << "cell_cards_not_written = " << not_written << "\n";
+    std::cout << "card_remeasure_difference_pp = " << fixed(difference, 4) << "\n";
+    return 0;
+}
+
 int run_bench(const std::string& name, const std::string& kit_name, double ratio)
 {
-    if (name != "threshold")
-        throw InputError("unknown bench '" + name + "' (benches: threshold)");
+    if (name != "threshold" && name != "card")
+        throw InputError("unknown bench '" + name + "' (benches: threshold, card)");
     auto variable = [](const char* key) {
         const char* value = std::getenv(key);
         if (!value || !*value)
@@ -404,11 +478,16 @@ int run_bench(const std::string& name, const std::string& kit_name, double ratio
     options.folder = folder / "worker";
     options.ratio = ratio;
     options.models = ".include " + fs::absolute(header).string() + "\n.include " + fs::absolute(netlist).string();
-    options.progress_prefix = "bench threshold " + kit.name + "/" + corner.name + ": ";
-    auto rows = run_worker(kit, options).rows;
+    options.progress_prefix = "bench " + name + " " + kit.name + "/" + corner.name + ": ";
+    options.cards = name == "card" ? CardClasses::cell_classes : CardClasses::none;
+    options.ladder = name != "card";
+    auto results = run_worker(kit, options);
+    const auto& rows = results.rows;
 
     if (report_failures(rows, "", options.folder))
         return 1;
+    if (name == "card")
+        return print_card_bench(kit, options.folder, results.cards);
 
     double landing = 0;
     for (const auto& row : rows)
@@ -433,6 +512,55 @@ int run_bench(const std::string& name, const std::string& kit_name, double ratio
         margin = std::min(margin, sweep_end(device, corner) - vdd);
     std::cout << "landing_mv = " << fixed(landing, 3) << "\n";
     std::cout << "sweep_margin_v = " << fixed(margin, 3) << "\n";
+    return 0;
+}
+
+int check_card_folder(const fs::path& run)
+{
+    fs::path folder = fs::absolute(run);
+    auto rows = read_card_table(folder / "cards.csv");
+    auto checks = read_card_checks(folder / "card_checks.csv");
+    fs::path work = folder / "cards" / "check";
+    fs::create_directories(work);
+    fs::current_path(work);
+    if (setenv("HOME", work.c_str(), 1) != 0)
+        throw InputError("cannot set HOME to " + work.string());
+    Session& session = Session::instance();
+    session.initialize(work / "ngspice.log");
+
+    auto remeasured = remeasure_cards(session, folder / "cards", rows, checks);
+    std::map<std::string, std::vector<const CardRow*>> libraries;
+    for (std::size_t k = 0; k < rows.size(); ++k) {
+        auto& row = rows[k];
+        row.remeasured = remeasured[k];
+        if (row.kind == "cell") {
+            row.written = card_written(row.worst, row.remeasured) ? "yes" : "no";
+            libraries[row.kit + "_" + row.corner].push_back(&row);
+        } else {
+            row.written = "reported";
+        }
+        print_line("card " + row.model + " of " + row.kit + "/" + row.corner + ": recorded " +
+                   fixed(row.worst * 100, 3) + "%, measured again " + fixed(row.remeasured * 100, 3) + "%, " +
+                   (row.kind == "cell" ? (row.written == "yes" ? "written" : "not written") : "class card, reported"));
+    }
+    write_card_rows(folder / "cards.csv", rows);
+
+    // card library of each kit and corner
+    for (const auto& [name, members] : libraries) {
+        std::string text = "* uvt-kitcheck card library " + name + ", written by uvt-kitcheck cards check\n"
+                           "* cell cards whose worst check-set error, recorded and measured again, is below " +
+                           fixed(card_error_bound * 100, 0) + "%\n";
+        for (const CardRow* row : members) {
+            if (row->written != "yes")
+                text += "* not written: " + row->model + ", worst " + fixed(std::max(row->worst, row->remeasured) * 100, 2) +
+                        "%, kept in " + row->file + "\n";
+        }
+        for (const CardRow* row : members) {
+            if (row->written == "yes")
+                text += "\n" + read_text(folder / "cards" / row->file);
+        }
+        write_whole_file(folder / "cards" / (name + ".lib"), [&](std::ostream& out) { out << text; });
+    }
     return 0;
 }
 

@@ -84,10 +84,11 @@ Session& Session::instance()
 
 void Session::output(const std::string& line)
 {
-    if (log_stream.is_open())
+    bool error = is_error_line(line);
+    if (log_stream.is_open() && (!quiet_ || error))
         log_stream << line << '\n';
     recent_.push_back(line);
-    if (is_error_line(line))
+    if (error)
         errors_.push_back(line);
 }
 
@@ -126,7 +127,6 @@ void Session::initialize(const fs::path& log_file)
         errors_.push_back("ngSpice_Init returned " + std::to_string(status));
     check("ngSpice_Init");
 
-    recent_.clear();
     command("version -s");
     for (const auto& line : recent_) {
         std::string text = line;
@@ -149,8 +149,9 @@ void Session::command(const std::string& line)
         throw SimulationError("ngspice command before ngSpice_Init: " + line);
     if (exited_)
         throw SimulationError("ngspice has exited; the worker must restart: " + line);
-    if (log_stream.is_open())
+    if (log_stream.is_open() && !quiet_)
         log_stream << "> " << line << '\n';
+    recent_.clear();
     std::string copy = line;
     int status = ngSpice_Command(copy.data());
     if (status != 0)
@@ -162,7 +163,9 @@ void Session::load(const fs::path& deck)
 {
     if (!fs::is_regular_file(deck))
         throw InputError("the deck " + deck.string() + " does not exist");
+    current_deck_.clear();
     command("source " + deck.string());
+    current_deck_ = deck;
     if (current_plot().empty())
         throw SimulationError("no circuit was loaded from " + deck.string());
 }

@@ -23,10 +23,20 @@ public:
 
     void load(const std::filesystem::path& deck);
 
+    // the deck loaded last, which every command and analysis runs on
+    const std::filesystem::path& current_deck() const { return current_deck_; }
+
     // Runs one analysis and returns the named vectors of the plot it made.
     // The plot must be new and every vector must have the expected length.
     std::map<std::string, std::vector<double>> analysis(const std::string& line, std::size_t expected_length,
                                                         const std::vector<std::string>& vectors);
+
+    // the lines that ngspice printed for the last command
+    const std::vector<std::string>& last_output() const { return recent_; }
+
+    // Keeps commands and their normal output out of the log, which a card fit
+    // of thousands of sweeps would fill. Error lines are still logged.
+    void set_quiet(bool quiet) { quiet_ = quiet; }
 
     std::string version() const { return version_; }
     bool exited() const { return exited_; }
@@ -44,12 +54,14 @@ private:
 
     bool initialized_ = false;
     bool exited_ = false;
+    bool quiet_ = false;
     std::string version_;
     std::vector<std::string> errors_;
     std::vector<std::string> recent_;
     std::size_t points_ = 0;
     std::string initialized_plot_;
     std::filesystem::path log_file_;
+    std::filesystem::path current_deck_;
 };
 
 bool is_error_line(const std::string& line);

@@ -1,4 +1,6 @@
 #include "spice/worker.h"
+#include "report/csv.h"
+#include "trend/class_trends.h"
 #include "spice/cache.h"
 #include "findings/model_error.h"
 #include "trend/trend.h"
@@ -14,7 +16,10 @@
 #include <fstream>
 #include <functional>
 #include <iomanip>
+#include <limits>
+#include <map>
 #include <optional>
+#include <set>
 #include <sstream>
 
 namespace fs = std::filesystem;
@@ -42,10 +47,45 @@ std::string format(double value)
 class Analyses {
 public:
     Analyses(Session& session, std::optional<Cache> cache, std::string context, Progress& progress,
-             std::function<void()> load)
+             std::function<void()> load, fs::path deck)
         : session_(session), cache_(std::move(cache)), context_(std::move(context)), progress_(progress),
-          load_(std::move(load))
+          load_(std::move(load)), deck_(std::move(deck))
     {
+    }
+
+    // A model parameter as showmod answers it for one instance, through the
+    // cache like an analysis. An answer that is not a number is an error.
+    double model_parameter(const std::string& instance, const std::string& parameter, const std::string& owner)
+    {
+        std::string line = "showmod " + instance + " : " + parameter;
+        std::string key;
+        if (cache_) {
+            key = result_key(context_, {}, line, 1, {parameter});
+            if (auto stored = cache_->read(key)) {
+                progress_.stage(line + ", from the cache");
+                return stored->at(parameter).at(0);
+            }
+        }
+        ensure_loaded();
+        progress_.stage(line);
+        session_.command(line);
+        std::string answer;
+        for (const auto& raw : session_.last_output()) {
+            std::istringstream words(raw.rfind("stdout ", 0) == 0 ? raw.substr(7) : raw);
+            std::string name, value;
+            words >> name >> value;
+            if (lower(name) == lower(parameter))
+                answer = value;
+        }
+        char* end = nullptr;
+        double value = std::strtod(answer.c_str(), &end);
+        if (answer.empty() || *end || !std::isfinite(value) || !(value > 0))
+            throw InputError("ngspice answers '" + answer + "' for " + parameter + " of " + instance +
+                             ", which is not an oxide thickness; the kit file names oxide_thickness = \"" +
+                             parameter + "\" for class " + owner);
+        if (cache_)
+            cache_->write(key, {{parameter, {value}}});
+        return value;
     }
 
     Vectors run(const std::string& title, const AnalysisCommands& commands, std::size_t length,
@@ -59,10 +99,7 @@ public:
                 return *stored;
             }
         }
-        if (!loaded_) {
-            load_();
-            loaded_ = true;
-        }
+        ensure_loaded();
         progress_.stage(title);
         for (const auto& line : commands.state)
             session_.command(line);
@@ -73,11 +110,22 @@ public:
     }
 
 private:
+    void ensure_loaded()
+    {
+        if (!loaded_) {
+            load_();
+            loaded_ = true;
+        }
+        if (session_.current_deck() != deck_)
+            throw SimulationError("the kit circuit " + deck_.string() + " is no longer the session's circuit");
+    }
+
     Session& session_;
     std::optional<Cache> cache_;
     std::string context_;
     Progress& progress_;
     std::function<void()> load_;
+    fs::path deck_;
     bool loaded_ = false;
 };
 
@@ -409,9 +457,9 @@ void measure_dibl(Analyses& analyses, const std::vector<Instance>& instances, co
 // maximum-gm V_TH against V_SB, with V_SB = 0 taken from transfer_lin
 void measure_body(Analyses& analyses, const std::vector<Instance>& instances, const Corner& corner,
                   double temperature, double supply, std::size_t points, const std::vector<MaximumGmResult>& maximum,
-                  Failures& failures, std::vector<DeviceTrends>& trends)
+                  Failures& failures, std::vector<DeviceTrends>& trends, std::vector<Series>& series)
 {
-    std::vector<Series> series(instances.size());
+    series.assign(instances.size(), Series{});
     for (std::size_t k = 0; k < instances.size(); ++k) {
         if (failures[k].empty())
             series[k] = {{0}, {maximum[k].threshold}, {maximum[k].vth}};
@@ -618,6 +666,311 @@ std::vector<Rung> run_ladder(Analyses& analyses, const std::vector<Instance>& in
     return rungs;
 }
 
+
+bool is_probe(const Geometry& geometry)
+{
+    return std::find(geometry.sets.begin(), geometry.sets.end(), "probe") != geometry.sets.end();
+}
+
+bool in_geometry_set(const Geometry& geometry, const std::string& set)
+{
+    return std::find(geometry.sets.begin(), geometry.sets.end(), set) != geometry.sets.end();
+}
+
+// the instance that a vth vector such as @m.xdut1.mname[vth] reads
+std::string instance_path(const Instance& instance)
+{
+    std::string path = instance.vth_vector;
+    if (!path.empty() && path.front() == '@')
+        path.erase(0, 1);
+    auto bracket = path.find('[');
+    if (bracket != std::string::npos)
+        path.erase(bracket);
+    return path;
+}
+
+std::string cell_card_name(const DeviceClass& device, const Geometry& geometry, double scale)
+{
+    auto nanometres = [](double metres) { return std::to_string(std::lround(metres * 1e9)) + "n"; };
+    return lower(device.name) + "_w" + nanometres(geometry.width * scale) + "_l" + nanometres(geometry.length * scale);
+}
+
+// figures at the Liberty temperature that the cards start from
+struct CardInputs {
+    std::vector<ResultRow> rows;
+    std::vector<MaximumGmResult> maximum;
+    std::vector<DeviceTrends> trends;
+    std::vector<Series> body;
+    Failures failures;
+};
+
+std::vector<CardResult> run_cards(Analyses& analyses, Session& session, const Kit& kit, const Corner& corner,
+                                  const std::vector<Instance>& instances, double supply, const CardInputs& in,
+                                  const WorkerOptions& options, const fs::path& folder, Progress& progress,
+                                  std::vector<CardJob>& jobs)
+{
+    const double temperature = corner.header.nominal_temperature;
+    const double liberty = corner.header.nominal_voltage;
+
+    // classes and their devices
+    std::set<std::string> cell_classes;
+    for (const auto& cell : kit.cells)
+        cell_classes.insert(cell.classes.begin(), cell.classes.end());
+    std::vector<const DeviceClass*> classes;
+    for (const auto& device : kit.classes) {
+        if (device.oxide_thickness.empty() || options.cards == CardClasses::none)
+            continue;
+        if (options.cards == CardClasses::cell_classes && !cell_classes.count(device.name))
+            continue;
+        classes.push_back(&device);
+    }
+    if (classes.empty())
+        return {};
+
+    std::vector<std::size_t> members;
+    std::map<std::size_t, CardDevice> data;
+    for (std::size_t k = 0; k < instances.size(); ++k) {
+        const auto& instance = instances[k];
+        if (std::find(classes.begin(), classes.end(), instance.device) == classes.end() || is_probe(*instance.geometry))
+            continue;
+        std::string label = instance.device->name + " W=" + format(instance.geometry->width) +
+                            " L=" + format(instance.geometry->length);
+        if (!in.failures[k].empty())
+            throw ExtractionError("the cards of " + instance.device->name + " need " + label +
+                                  ", whose extraction failed: " + in.failures[k]);
+        CardDevice device;
+        device.label = label;
+        device.width = instance.geometry->width;
+        device.length = instance.geometry->length;
+        device.scale = kit.geometry_scale;
+        device.body = in.body[k].bias;
+        device.threshold = in.body[k].threshold;
+        double end = sweep_end(*instance.device, corner);
+        for (double threshold : device.threshold)
+            device.gates.push_back(gate_values(threshold, end, liberty, card_gate_count));
+        device.drain = drain_values(end, liberty);
+        device.current.resize(device.body.size());
+        for (std::size_t s = 0; s < device.body.size(); ++s)
+            device.current[s].assign(device.gates[s].values.size(), std::vector<double>(device.drain.size(), 0.0));
+        members.push_back(k);
+        data[k] = device;
+    }
+
+    // kit output sweeps at every V_SB and V_GS step
+    double card_step = 1;
+    std::vector<Instance> member_instances;
+    for (std::size_t k : members)
+        member_instances.push_back(instances[k]);
+    for (double rated : rated_supplies(member_instances)) {
+        std::vector<std::size_t> group;
+        for (std::size_t k : members) {
+            if (rated_at(instances[k], rated))
+                group.push_back(k);
+        }
+        const auto& bodies = data[group.front()].body;
+        std::size_t steps = 0;
+        for (std::size_t k : group) {
+            if (data[k].body.size() != bodies.size())
+                throw ExtractionError("the body sweeps of the card devices differ in their V_SB");
+            for (const auto& gates : data[k].gates)
+                steps = std::max(steps, gates.values.size());
+        }
+        std::vector<std::string> names = {"drainbias"};
+        for (std::size_t k : group)
+            names.push_back(sense_vector(instances[k]));
+
+        // the coarsest step that holds every card drain voltage, because a drain sweep of the whole kit circuit is slow
+        double step = 0;
+        for (double candidate : card_sweep_steps) {
+            auto on_grid = [&](double value) {
+                return std::fabs(value / candidate - std::round(value / candidate)) < 1e-6;
+            };
+            bool fits = on_grid(supply);
+            for (std::size_t k : group) {
+                for (double value : data[k].drain)
+                    fits = fits && on_grid(value);
+            }
+            if (fits) {
+                step = candidate;
+                break;
+            }
+        }
+        if (step == 0)
+            throw ExtractionError("the card drain voltages of " + format(rated) + " V classes lie on no " +
+                                  format(card_sweep_steps[std::size(card_sweep_steps) - 1]) + " V grid");
+        card_step = std::min(card_step, step);
+        std::size_t card_points = static_cast<std::size_t>(std::lround(supply / step)) + 1;
+        for (std::size_t s = 0; s < bodies.size(); ++s) {
+            for (std::size_t j = 0; j < steps; ++j) {
+                BiasState state = base_state(instances, temperature, supply);
+                for (auto& bias : state.instances) {
+                    bias.tie = resistance_open;
+                    bias.drain = resistance_closed;
+                    bias.gain = 0;
+                }
+                for (std::size_t k : group) {
+                    const auto& values = data[k].gates[s].values;
+                    if (j < values.size())
+                        state.instances[k].offset = values[j];
+                }
+                state.body_voltage = bodies[s];
+                std::string title = "card output at " + format(temperature) + " C, V_SB " + format(bodies[s]) +
+                                    " V, V_GS step " + std::to_string(j + 1) + " of " + std::to_string(steps) + ", " +
+                                    std::to_string(card_points) + " points";
+                auto vectors = analyses.run(title,
+                                            analysis_commands("output", state,
+                                                              {{"end", format(supply)}, {"step", format(step)}}),
+                                            card_points, names);
+                const auto& drain = vectors["drainbias"];
+                for (std::size_t k : group) {
+                    auto& device = data[k];
+                    if (j >= device.gates[s].values.size())
+                        continue;
+                    const auto& sense = vectors[sense_vector(instances[k])];
+                    for (std::size_t d = 0; d < device.drain.size(); ++d) {
+                        auto index = static_cast<std::size_t>(std::lround(device.drain[d] / step));
+                        if (index >= drain.size() || std::fabs(drain[index] - device.drain[d]) > 1e-9)
+                            throw ExtractionError("the card output sweep has no point at V_DS " +
+                                                  format(device.drain[d]) + " V");
+                        device.current[s][j][d] = std::fabs(sense[index]);
+                    }
+                }
+            }
+        }
+    }
+
+    // oxide thickness of every card device
+    std::map<std::size_t, double> tox;
+    for (std::size_t k : members)
+        tox[k] = analyses.model_parameter(instance_path(instances[k]), instances[k].device->oxide_thickness,
+                                          instances[k].device->name);
+
+    // class card, then the cell cards from it
+    auto trends = class_trends(in.rows);
+    auto trend_slope = [&](const DeviceClass& device, const std::string& name) {
+        for (const auto& trend : trends) {
+            if (trend.device_class == device.name && trend.trend == name)
+                return trend.slope * 1e-3;
+        }
+        throw ExtractionError("class " + device.name + " has no " + name + " trend at " + format(temperature) + " C");
+    };
+    std::vector<CardResult> results;
+    for (const DeviceClass* device : classes) {
+        std::vector<std::size_t> own;
+        for (std::size_t k : members) {
+            if (instances[k].device == device)
+                own.push_back(k);
+        }
+        std::sort(own.begin(), own.end(), [&](std::size_t a, std::size_t b) {
+            const auto& x = *instances[a].geometry;
+            const auto& y = *instances[b].geometry;
+            return x.length != y.length ? x.length < y.length : x.width < y.width;
+        });
+        std::size_t longest = own.front();
+        double shortest_length = 1e300, least_width = 1e300;
+        for (std::size_t k : own) {
+            const auto& geometry = *instances[k].geometry;
+            if (in_geometry_set(geometry, "length") &&
+                (!in_geometry_set(*instances[longest].geometry, "length") ||
+                 geometry.length > instances[longest].geometry->length))
+                longest = k;
+            shortest_length = std::min(shortest_length, geometry.length);
+            least_width = std::min(least_width, geometry.width);
+        }
+        const double scale = kit.geometry_scale;
+        CardFigures figures;
+        figures.threshold = in.maximum[longest].threshold;
+        figures.transconductance = in.maximum[longest].transconductance;
+        figures.linear_drain_voltage = in.maximum[longest].drain_voltage;
+        figures.theta = in.trends[longest].theta;
+        figures.dibl = trend_slope(*device, "dibl");
+        figures.width_slope = trend_slope(*device, "width") * scale;
+        figures.roll_off_slope = trend_slope(*device, "rolloff") * scale;
+        figures.longest_width = instances[longest].geometry->width * scale;
+        figures.longest_length = instances[longest].geometry->length * scale;
+        figures.shortest_length = shortest_length * scale;
+        figures.least_width = least_width * scale;
+        figures.longest_body = data[longest].body;
+        figures.longest_threshold = data[longest].threshold;
+
+        CardJob job;
+        job.kit = kit.name;
+        job.corner = corner.name;
+        job.device_class = device->name;
+        job.kind = "class";
+        job.temperature = temperature;
+        job.drain_step = card_step;
+        for (std::size_t k : own)
+            job.devices.push_back(data[k]);
+        job.held_out = own.size() / 2;
+        job.figures = figures;
+        job.start = start_card(figures, lower(device->name) + "_class", device->polarity, tox[longest], temperature);
+        job.folder = folder / "cards";
+        progress.stage("class card of " + device->name + ", " + std::to_string(own.size()) + " geometries, " +
+                       job.devices[job.held_out].label + " held for the check set");
+        jobs.push_back(job);
+        auto fitted = fit_card(session, job, liberty);
+        progress.stage("class card of " + device->name + ": check-set worst " + fixed(fitted.check.worst * 100, 2) +
+                       "%, median " + fixed(fitted.check.median * 100, 2) + "%, " +
+                       std::to_string(fitted.outcome.evaluations) + " evaluations");
+        results.push_back(fitted);
+        const Level3Card class_card = fitted.card;
+
+        std::vector<const Geometry*> done;
+        for (const auto& cell : kit.cells) {
+            for (const auto& used : cell.geometries) {
+                if (used.device_class != device->name)
+                    continue;
+                const Geometry* geometry = nullptr;
+                std::size_t at = 0;
+                for (std::size_t k : own) {
+                    const auto& candidate = *instances[k].geometry;
+                    if (std::fabs(candidate.width - used.width) < 1e-9 && std::fabs(candidate.length - used.length) < 1e-9) {
+                        geometry = &candidate;
+                        at = k;
+                    }
+                }
+                if (!geometry)
+                    throw InputError("cell " + cell.name + " uses " + device->name + " W=" + format(used.width) +
+                                     " L=" + format(used.length) + ", which " + kit.file.string() +
+                                     " does not list among its geometries");
+                if (std::find(done.begin(), done.end(), geometry) != done.end())
+                    continue;
+                done.push_back(geometry);
+
+                CardJob cell_job = job;
+                cell_job.kind = "cell";
+                cell_job.devices = {data[at]};
+                cell_job.held_out = std::numeric_limits<std::size_t>::max();
+                cell_job.start.card = class_card;
+                cell_job.start.card.name = cell_card_name(*device, *geometry, scale);
+                cell_job.start.card.tox = tox[at];
+                cell_job.start.notes = {"starts from the class card and keeps its DELTA and XJ"};
+                cell_job.fixed = {DELTA, XJ};
+                progress.stage("cell card " + cell_job.start.card.name + " of " + data[at].label + ", used by " +
+                               cell.name);
+                jobs.push_back(cell_job);
+                auto cell_fitted = fit_card(session, cell_job, liberty);
+                progress.stage("cell card " + cell_job.start.card.name + ": check-set worst " +
+                               fixed(cell_fitted.check.worst * 100, 2) + "%, median " +
+                               fixed(cell_fitted.check.median * 100, 2) + "%, " +
+                               std::to_string(cell_fitted.outcome.evaluations) + " evaluations");
+                results.push_back(cell_fitted);
+            }
+        }
+    }
+
+    // card files and tables
+    fs::create_directories(folder / "cards");
+    for (const auto& result : results) {
+        fs::path file = folder / "cards" / card_file_name(result);
+        std::string text = card_text(result.card, card_comment(result));
+        write_whole_file(file, [&](std::ostream& out) { out << text; });
+    }
+    write_card_table(folder / "cards.csv", results);
+    write_card_checks(folder / "card_checks.csv", results);
+    return results;
+}
 }
 
 double vth_magnitude(const DeviceClass& device, double value)
@@ -715,7 +1068,7 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
         session.load(folder / "kit_circuit.sp");
         progress.stage("loaded");
     };
-    Analyses analyses(session, std::move(cache), context, progress, load);
+    Analyses analyses(session, std::move(cache), context, progress, load, folder / "kit_circuit.sp");
 
     double supply = highest_supply(kit, corner);
     std::size_t points = static_cast<std::size_t>(std::lround(supply / sweep_step)) + 1;
@@ -737,6 +1090,7 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
 
     WorkerResults results;
     auto& rows = results.rows;
+    CardInputs card_inputs;
     for (const auto& temperature : temperatures) {
         std::string at = format(temperature.value) + " C";
         std::vector<std::string> failures(count);
@@ -840,11 +1194,15 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
         // trends, model-error term and ladder
         std::vector<DeviceTrends> trends(count);
         measure_dibl(analyses, instances, corner, temperature.value, supply, points, failures, trends);
-        measure_body(analyses, instances, corner, temperature.value, supply, points, maximum, failures, trends);
+        std::vector<Series> body;
+        measure_body(analyses, instances, corner, temperature.value, supply, points, maximum, failures, trends, body);
         measure_model_error(analyses, instances, temperature.value, supply, points, two, saturation, failures, trends);
-        auto ladder = run_ladder(analyses, instances, temperature.value, supply, options, transfer, two, regression,
-                                 failures);
+        std::vector<Rung> ladder;
+        if (options.ladder)
+            ladder = run_ladder(analyses, instances, temperature.value, supply, options, transfer, two, regression,
+                                failures);
 
+        std::vector<ResultRow> temperature_rows;
         for (std::size_t k = 0; k < count; ++k) {
             const Instance& instance = instances[k];
             ResultRow row;
@@ -861,7 +1219,11 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
                 row.role = role;
                 rows.push_back(row);
             }
+            row.role = temperature.roles.front();
+            temperature_rows.push_back(row);
         }
+        if (temperature.roles.front() == "liberty")
+            card_inputs = {temperature_rows, maximum, trends, body, failures};
         for (auto rung : ladder) {
             LadderRow row = rung.row;
             static_cast<DeviceRow&>(row) = device_row(kit, corner, instances[rung.index], temperature.value);
@@ -876,6 +1238,13 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
     write_results(folder / "results.csv", rows);
     write_ladder(folder / "ladder.csv", results.ladder);
     progress.stage("wrote " + std::to_string(rows.size()) + " rows, " + std::to_string(failed) + " failed");
+
+    if (failed == 0) {
+        results.cards = run_cards(analyses, session, kit, corner, instances, supply, card_inputs, options,
+                                  folder, progress, results.card_jobs);
+        if (!results.cards.empty())
+            progress.stage("wrote " + std::to_string(results.cards.size()) + " cards");
+    }
     return results;
 }
 

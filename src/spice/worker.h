@@ -1,5 +1,6 @@
 #pragma once
 
+#include "card/cards.h"
 #include "spice/deck.h"
 #include "kit/kit.h"
 #include "report/results.h"
@@ -9,6 +10,9 @@
 #include <vector>
 
 namespace uvt {
+
+// the classes that get level-3 cards, of those whose kit file names an oxide-thickness parameter
+enum class CardClasses { none, cell_classes, all };
 
 struct WorkerOptions {
     std::string corner;
@@ -22,6 +26,10 @@ struct WorkerOptions {
     // bench mode: this include replaces the corner's own model line
     std::string models;
     std::string progress_prefix;
+    CardClasses cards = CardClasses::all;
+
+    // the card bench needs no V_ex2 ladder
+    bool ladder = true;
 };
 
 constexpr double sweep_step = 0.005;
@@ -35,6 +43,9 @@ constexpr double dibl_first_drain_voltage = 0.05;
 
 // body template V_SB, as fractions of the class's rated supply
 constexpr double body_fractions[] = {0.3, 0.6};
+
+// drain steps of the card output sweeps, coarsest first
+constexpr double card_sweep_steps[] = {0.05, 0.01, 0.005};
 
 // the V_ex2 ladder of the reproduction, in V
 constexpr double ladder_excess[] = {0.1, 0.2, 0.3, 0.4, 0.5, 0.6};
@@ -79,9 +90,13 @@ AnalysisCommands analysis_commands(const std::string& template_name, const BiasS
 // Runs in this process: prepares the folder, changes into it, sets HOME and
 // the kit's environment, initialises libngspice and extracts every device.
 // Rows of devices whose extraction failed are returned with their reason.
+// The results are written before the cards are fitted, so that a card that
+// cannot be fitted loses no extraction result.
 struct WorkerResults {
     std::vector<ResultRow> rows;
     std::vector<LadderRow> ladder;
+    std::vector<CardResult> cards;
+    std::vector<CardJob> card_jobs;
 };
 
 WorkerResults run_worker(const Kit& kit, const WorkerOptions& options);

@@ -142,7 +142,7 @@ Kit ordered_kit()
     geometry.sets = {"cell"};
     device.geometries.push_back(geometry);
     kit.classes.push_back(device);
-    kit.cells.push_back({"kitcheck_inv", {"nfet_01v8"}});
+    kit.cells.push_back({"kitcheck_inv", {"nfet_01v8"}, {{"nfet_01v8", 0.65, 0.15}}});
     return kit;
 }
 

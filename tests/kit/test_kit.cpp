@@ -175,6 +175,19 @@ TEST(LoadKit, ReadsSky130)
     EXPECT_EQ(kit.cells[0].classes, cell_classes);
     EXPECT_EQ(kit.cells[1].name, "sky130_fd_sc_hd__nand3_2");
     EXPECT_EQ(kit.cells[1].classes, cell_classes);
+
+    // cell geometries as the netlist gives them, each once
+    for (const auto& cell : kit.cells) {
+        ASSERT_EQ(cell.geometries.size(), 2u) << cell.name;
+        EXPECT_EQ(cell.geometries[0].device_class, "nfet_01v8") << cell.name;
+        EXPECT_DOUBLE_EQ(cell.geometries[0].width, 0.65) << cell.name;
+        EXPECT_DOUBLE_EQ(cell.geometries[0].length, 0.15) << cell.name;
+        EXPECT_EQ(cell.geometries[1].device_class, "pfet_01v8_hvt") << cell.name;
+        EXPECT_DOUBLE_EQ(cell.geometries[1].width, 1.0) << cell.name;
+        EXPECT_DOUBLE_EQ(cell.geometries[1].length, 0.15) << cell.name;
+    }
+    for (const auto& device : kit.classes)
+        EXPECT_EQ(device.oxide_thickness, "toxe") << device.name;
 }
 
 // The bins meet at every L edge from 0.18 to 8 um at W=4 and at every W edge

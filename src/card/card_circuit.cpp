@@ -1,0 +1,141 @@
+#include "card/card_circuit.h"
+#include "error.h"
+#include "spice/deck.h"
+#include "text.h"
+
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+namespace fs = std::filesystem;
+
+namespace uvt {
+
+namespace {
+
+std::string format(double value)
+{
+    return significant(value, 10);
+}
+
+std::string sense_vector(std::size_t index)
+{
+    return "vsense" + std::to_string(index) + "#branch";
+}
+
+}
+
+CardCircuit::CardCircuit(Session& session, const fs::path& deck, const std::string& model, Polarity polarity,
+                         const std::string& card, const std::vector<CardGeometry>& geometries, double temperature,
+                         double drain_end, double drain_step)
+    : session_(session), deck_(deck), model_(model), polarity_(polarity), geometries_(geometries.size()),
+      temperature_(temperature), drain_end_(drain_end), drain_step_(drain_step)
+{
+    if (geometries.empty())
+        throw InputError("the card circuit of " + model + " has no geometry");
+    if (!(drain_step > 0) || !(drain_end >= drain_step))
+        throw InputError("the card circuit of " + model + " needs a drain end above its step, not " +
+                         format(drain_end) + " V in " + format(drain_step) + " V steps");
+    drain_points_ = static_cast<std::size_t>(std::lround(drain_end / drain_step)) + 1;
+    if (std::fabs((drain_points_ - 1) * drain_step - drain_end) > 1e-9)
+        throw InputError("the card drain end " + format(drain_end) + " V is not a whole number of " +
+                         format(drain_step) + " V steps");
+
+    const std::string fixture = read_template("card_fixture");
+    std::string instances;
+    for (std::size_t g = 0; g < geometries.size(); ++g) {
+        instances += fill_template(fixture,
+                                   {{"label", geometries[g].label},
+                                    {"index", std::to_string(g)},
+                                    {"model", model},
+                                    {"width", format(geometries[g].width)},
+                                    {"length", format(geometries[g].length)}},
+                                   "card_fixture");
+    }
+    std::string text = fill_template(read_template("card_circuit"),
+                                     {{"name", model},
+                                      {"polarity", polarity == Polarity::p ? "p" : "n"},
+                                      {"count", std::to_string(geometries.size())},
+                                      {"card", card},
+                                      {"instances", instances}},
+                                     "card_circuit");
+    std::ofstream out(deck);
+    out << text;
+    out.close();
+    if (!out)
+        throw InputError("cannot write " + deck.string());
+    session_.load(deck);
+}
+
+void CardCircuit::require_current() const
+{
+    if (session_.current_deck() != deck_)
+        throw SimulationError("the card circuit " + deck_.string() + " is no longer the session's circuit, " +
+                              (session_.current_deck().empty() ? std::string("none is")
+                                                               : session_.current_deck().string() + " is"));
+}
+
+void CardCircuit::alter(const Level3Card& card)
+{
+    require_current();
+    if (card.name != model_)
+        throw InputError("card " + card.name + " sent to the circuit of " + model_);
+    for (const auto& line : altermod_lines(card))
+        session_.command(line);
+}
+
+std::vector<std::vector<std::vector<double>>> CardCircuit::currents(const std::vector<CardSweep>& sweeps)
+{
+    require_current();
+
+    // a p-channel device has its source at ground, so its gate, drain and bulk voltages change sign
+    double sign = polarity_ == Polarity::p ? -1 : 1;
+    const std::string gate_text = "alter vgate{index} dc = {gate}";
+    const std::string output = read_template("card_output");
+    std::vector<std::string> names;
+    for (std::size_t g = 0; g < geometries_; ++g)
+        names.push_back(sense_vector(g));
+
+    std::vector<std::vector<std::vector<double>>> result;
+    for (const auto& sweep : sweeps) {
+        if (sweep.gate.size() != geometries_)
+            throw InputError("a card sweep of " + model_ + " gives " + std::to_string(sweep.gate.size()) +
+                             " gate voltages for " + std::to_string(geometries_) + " geometries");
+        std::string gates;
+        for (std::size_t g = 0; g < geometries_; ++g)
+            gates += fill_template(gate_text, {{"index", std::to_string(g)}, {"gate", format(sign * sweep.gate[g])}},
+                                   "card gate") + "\n";
+        std::string text = fill_template(output,
+                                         {{"temperature", format(temperature_)},
+                                          {"body", format(-sign * sweep.body)},
+                                          {"gates", gates},
+                                          {"end", format(sign * drain_end_)},
+                                          {"step", format(sign * drain_step_)}},
+                                         "card_output");
+        std::vector<std::string> lines;
+        std::istringstream in(text);
+        for (std::string line; std::getline(in, line);) {
+            auto first = line.find_first_not_of(" \t\r");
+            if (first != std::string::npos && line[first] != '*')
+                lines.push_back(line.substr(first));
+        }
+        for (std::size_t j = 0; j + 1 < lines.size(); ++j)
+            session_.command(lines[j]);
+        auto vectors = session_.analysis(lines.back(), drain_points_, names);
+
+        // old plots are dropped, because a fit runs thousands of sweeps
+        session_.command("destroy all");
+
+        std::vector<std::vector<double>> per_geometry;
+        for (std::size_t g = 0; g < geometries_; ++g) {
+            std::vector<double> currents = vectors[sense_vector(g)];
+            for (auto& current : currents)
+                current = std::fabs(current);
+            per_geometry.push_back(std::move(currents));
+        }
+        result.push_back(std::move(per_geometry));
+    }
+    return result;
+}
+
+}

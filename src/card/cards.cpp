@@ -1,0 +1,664 @@
+#include "card/cards.h"
+#include "card/card_circuit.h"
+#include "error.h"
+#include "extract/two_current.h"
+#include "report/csv.h"
+#include "text.h"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+namespace fs = std::filesystem;
+
+namespace uvt {
+
+namespace {
+
+// thermal voltage and intrinsic density at 300 K, for the start value of PHI alone
+constexpr double thermal_voltage = 0.025852;
+constexpr double intrinsic_density = 1.45e10;
+
+// ngspice's narrow-width factor is DELTA pi eps_si / (2 Cox W)
+constexpr double pi = 3.14159265358979323846;
+
+// typical values where the device gives no figure
+constexpr double start_saturation_velocity = 1e5;
+constexpr double start_saturation_field_factor = 0.2;
+constexpr double start_surface_states = 1e11;
+constexpr double start_lateral_diffusion = 0.05;
+constexpr double start_mobility_degradation = 0.1;
+
+struct Bound {
+    double lower;
+    double upper;
+    bool logarithmic;
+};
+
+std::string volts(double value)
+{
+    return significant(value, 4) + " V";
+}
+
+std::string percent(double value)
+{
+    return fixed(value * 100, 2) + "%";
+}
+
+// PHI that ngspice derives from NSUB, for the start values
+double surface_potential(double doping)
+{
+    return 2 * thermal_voltage * std::log(std::max(doping, 1e12) / intrinsic_density);
+}
+
+double depletion_width(double phi, double doping)
+{
+    return std::sqrt(2 * silicon_permittivity * phi / (electron_charge * doping * 1e6));
+}
+
+// GAMMA from V_TH against sqrt(PHI + V_SB) - sqrt(PHI), with PHI from the
+// NSUB of the previous GAMMA
+double body_gamma(const std::vector<double>& body, const std::vector<double>& threshold, double tox)
+{
+    if (body.size() != threshold.size())
+        throw ExtractionError("the body start has " + std::to_string(body.size()) + " V_SB values and " +
+                              std::to_string(threshold.size()) + " V_TH values");
+    if (body.size() < 2 || body[0] != 0)
+        throw ExtractionError("the body start needs V_TH at V_SB = 0 and at one or more V_SB above it");
+    double gamma = 0.5;
+    for (int pass = 0; pass < 4; ++pass) {
+        double phi = surface_potential(substrate_doping(gamma, tox));
+        double xx = 0, xy = 0;
+        for (std::size_t k = 0; k < body.size(); ++k) {
+            double x = std::sqrt(phi + body[k]) - std::sqrt(phi);
+            double y = threshold[k] - threshold[0];
+            xx += x * x;
+            xy += x * y;
+        }
+        if (!(xx > 0))
+            throw ExtractionError("the body start has no V_SB above 0");
+        gamma = xy / xx;
+    }
+    return gamma;
+}
+
+std::string geometry_text(double width, double length)
+{
+    return "W=" + significant(width, 6) + " L=" + significant(length, 6);
+}
+}
+
+bool card_written(double recorded_worst, double remeasured_worst)
+{
+    if (!(recorded_worst >= 0) || !(remeasured_worst >= 0))
+        throw InputError("a card's worst error is " + significant(recorded_worst, 6) + " recorded and " +
+                         significant(remeasured_worst, 6) + " measured again, not two errors");
+    return recorded_worst < card_error_bound && remeasured_worst < card_error_bound;
+}
+
+CardStart start_card(const CardFigures& figures, const std::string& name, Polarity polarity, double tox,
+                     double temperature)
+{
+    CardStart start;
+    Level3Card& card = start.card;
+    card.name = name;
+    card.polarity = polarity;
+    card.tox = tox;
+    card.tnom = temperature;
+    double cox = oxide_capacitance(tox);
+
+    auto& v = card.values;
+    v[LD] = start_lateral_diffusion * figures.shortest_length;
+    v[WD] = start_lateral_diffusion * figures.least_width;
+    v[VTO] = figures.threshold;
+    double effective_width = figures.longest_width - 2 * v[WD];
+    double effective_length = figures.longest_length - 2 * v[LD];
+    v[KP] = figures.transconductance * effective_length / (effective_width * figures.linear_drain_voltage);
+    v[THETA] = figures.theta;
+    if (!(v[THETA] > 0)) {
+        start.notes.push_back("the measured theta of " + significant(figures.theta, 4) +
+                              " 1/V is not a mobility degradation, so THETA starts at " +
+                              significant(start_mobility_degradation, 2) + " 1/V");
+        v[THETA] = start_mobility_degradation;
+    }
+    v[GAMMA] = body_gamma(figures.longest_body, figures.longest_threshold, tox);
+    double doping = substrate_doping(v[GAMMA], tox);
+    double phi = surface_potential(doping);
+
+    double shortest = figures.shortest_length - 2 * v[LD];
+    v[ETA] = figures.dibl * cox * shortest * shortest * shortest / level3_sigma_factor;
+    v[DELTA] = 2 * cox * figures.width_slope / (pi * silicon_permittivity * phi);
+
+    // the short-channel term is about GAMMA sqrt(PHI) (0.0631 XJ + 0.8013 W_P) / L
+    double depletion = depletion_width(phi, doping);
+    double slope_per_gamma = -figures.roll_off_slope / (v[GAMMA] * std::sqrt(phi));
+    v[XJ] = (slope_per_gamma - 0.8013292 * depletion) / 0.0631353;
+    if (!(v[XJ] > 0))
+        start.notes.push_back("the roll-off of " + significant(figures.roll_off_slope * 1e9, 4) +
+                              " mV um is reverse or smaller than the depletion term, so XJ starts at its lower bound");
+    if (!(v[DELTA] > 0))
+        start.notes.push_back("the width term of " + significant(figures.width_slope * 1e9, 4) +
+                              " mV um is not a narrow-width rise, so DELTA starts at its lower bound");
+
+    v[VMAX] = start_saturation_velocity;
+    v[KAPPA] = start_saturation_field_factor;
+    v[NFS] = start_surface_states;
+
+    for (std::size_t k = 0; k < card_parameter_count; ++k) {
+        if (!std::isfinite(v[k]))
+            throw ExtractionError(std::string("the start value of ") + card_parameter_names[k] + " of " + name +
+                                  " is not a number");
+    }
+    auto parameters = card_parameters(card, figures);
+    for (std::size_t k = 0; k < card_parameter_count; ++k) {
+        double bounded = std::clamp(v[k], parameters[k].lower, parameters[k].upper);
+        if (bounded != v[k] && !(k == XJ && !(v[XJ] > 0)) && !(k == DELTA && !(v[DELTA] > 0)))
+            start.notes.push_back(std::string(card_parameter_names[k]) + " starts at its bound " +
+                                  significant(bounded, 4) + " in place of " + significant(v[k], 4));
+        v[k] = bounded;
+    }
+    return start;
+}
+
+std::vector<FitParameter> card_parameters(const Level3Card& start, const CardFigures& figures)
+{
+    const Bound bounds[card_parameter_count] = {
+        {0.01, 3.0, false},                          // VTO
+        {1e-7, 1e-2, true},                          // KP
+        {1e-3, 10, true},                            // THETA
+        {1e-6, 10, true},                            // ETA
+        {1e-4, 20, true},                            // DELTA
+        {1e-9, 2e-6, true},                          // XJ
+        {1e-3, 5, true},                             // GAMMA
+        {1e3, 1e7, true},                            // VMAX
+        {1e-3, 20, true},                            // KAPPA
+        {1e8, 1e14, true},                           // NFS
+        {1e-11, 0.4 * figures.shortest_length, true}, // LD
+        {1e-11, 0.4 * figures.least_width, true},    // WD
+    };
+    std::vector<FitParameter> parameters;
+    for (std::size_t k = 0; k < card_parameter_count; ++k) {
+        FitParameter parameter;
+        parameter.name = lower(card_parameter_names[k]);
+        parameter.start = std::clamp(start.values[k], bounds[k].lower, bounds[k].upper);
+        parameter.lower = bounds[k].lower;
+        parameter.upper = bounds[k].upper;
+        parameter.logarithmic = bounds[k].logarithmic;
+        parameters.push_back(parameter);
+    }
+    return parameters;
+}
+
+std::vector<CardPoint> card_points(const std::vector<CardDevice>& devices, double liberty_supply,
+                                   std::size_t held_out)
+{
+    std::vector<CardPoint> points;
+    for (std::size_t g = 0; g < devices.size(); ++g) {
+        const auto& device = devices[g];
+        if (device.current.size() != device.body.size() || device.gates.size() != device.body.size() ||
+            device.threshold.size() != device.body.size())
+            throw InputError("the card sweeps of " + device.label + " do not cover every V_SB");
+        for (std::size_t s = 0; s < device.body.size(); ++s) {
+            const auto& gates = device.gates[s];
+            if (device.current[s].size() != gates.values.size() || gates.check.size() != gates.values.size())
+                throw InputError("the card sweeps of " + device.label + " do not cover every V_GS");
+            for (std::size_t j = 0; j < gates.values.size(); ++j) {
+                if (device.current[s][j].size() != device.drain.size())
+                    throw InputError("the card sweeps of " + device.label + " do not cover every V_DS");
+                for (std::size_t d = 0; d < device.drain.size(); ++d) {
+                    CardPoint point;
+                    point.geometry = g;
+                    point.sweep = s;
+                    point.drain_index = d;
+                    point.body = device.body[s];
+                    point.gate = gates.values[j];
+                    point.drain = device.drain[d];
+                    point.threshold = device.threshold[s];
+                    point.kit_current = device.current[s][j][d];
+                    point.check = gates.check[j] || std::fabs(point.drain - liberty_supply) < 1e-9 || g == held_out;
+                    points.push_back(point);
+                }
+            }
+        }
+    }
+    return points;
+}
+
+CardResult fit_card(Session& session, const CardJob& job, double liberty_supply)
+{
+    CardResult result;
+    result.kit = job.kit;
+    result.corner = job.corner;
+    result.device_class = job.device_class;
+    result.kind = job.kind;
+    result.temperature = job.temperature;
+    result.notes = job.start.notes;
+    if (job.devices.empty())
+        throw InputError("the " + job.kind + " card of " + job.device_class + " has no device");
+    if (job.devices.size() == 1) {
+        result.width = job.devices[0].width;
+        result.length = job.devices[0].length;
+        result.devices = geometry_text(result.width, result.length);
+    } else {
+        result.devices = std::to_string(job.devices.size()) + " geometries, " + job.devices[job.held_out].label +
+                         " held for the check set";
+    }
+    for (const auto& device : job.devices) {
+        result.labels.push_back(device.label);
+        result.widths.push_back(device.width);
+        result.lengths.push_back(device.length);
+        result.scales.push_back(device.scale);
+    }
+
+    result.points = card_points(job.devices, liberty_supply, job.held_out);
+
+    // card circuit and its sweeps
+    std::vector<CardGeometry> geometries;
+    double drain_end = 0;
+    std::size_t gate_count = 0;
+    for (const auto& device : job.devices) {
+        geometries.push_back({device.width * device.scale, device.length * device.scale, device.label});
+        drain_end = std::max(drain_end, device.drain.back());
+        for (const auto& gates : device.gates)
+            gate_count = std::max(gate_count, gates.values.size());
+    }
+    const std::size_t bodies = job.devices[0].body.size();
+    std::vector<CardSweep> sweeps;
+    for (std::size_t s = 0; s < bodies; ++s) {
+        for (std::size_t j = 0; j < gate_count; ++j) {
+            CardSweep sweep;
+            sweep.body = job.devices[0].body[s];
+            for (const auto& device : job.devices) {
+                if (device.body.size() != bodies || std::fabs(device.body[s] - sweep.body) > 1e-9)
+                    throw InputError("the devices of the " + job.kind + " card of " + job.device_class +
+                                     " differ in V_SB");
+                const auto& values = device.gates[s].values;
+                sweep.gate.push_back(values[std::min(j, values.size() - 1)]);
+            }
+            sweeps.push_back(sweep);
+        }
+    }
+    auto sweep_of = [&](const CardPoint& point) {
+        const auto& values = job.devices[point.geometry].gates[point.sweep].values;
+        auto j = std::find(values.begin(), values.end(), point.gate) - values.begin();
+        return point.sweep * gate_count + static_cast<std::size_t>(j);
+    };
+    auto drain_of = [&](const CardPoint& point) {
+        return static_cast<std::size_t>(std::lround(point.drain / job.drain_step));
+    };
+
+    fs::create_directories(job.folder);
+    Level3Card card = job.start.card;
+    CardCircuit circuit(session, job.folder / (card.name + ".sp"), card.name, card.polarity,
+                        card_text(card, "start card"), geometries, job.temperature, drain_end, job.drain_step);
+
+    auto all_currents = [&](const Level3Card& trial) {
+        circuit.alter(trial);
+        auto currents = circuit.currents(sweeps);
+        std::vector<double> values;
+        for (const auto& point : result.points)
+            values.push_back(currents[sweep_of(point)][point.geometry][drain_of(point)]);
+        return values;
+    };
+
+    // fit points in the error region
+    std::vector<std::size_t> fit_points;
+    for (std::size_t k = 0; k < result.points.size(); ++k) {
+        const auto& point = result.points[k];
+        if (!point.check && point.gate >= point.threshold + card_gate_overdrive - 1e-9 &&
+            point.drain >= card_least_drain_voltage - 1e-9) {
+            if (!(point.kit_current > 0) || !std::isfinite(point.kit_current))
+                throw ExtractionError("the kit current of " + job.devices[point.geometry].label + " at V_GS " +
+                                      volts(point.gate) + ", V_DS " + volts(point.drain) + " is " +
+                                      significant(point.kit_current, 4) + " A");
+            fit_points.push_back(k);
+        }
+    }
+    result.fit_points = fit_points.size();
+
+    auto parameters = card_parameters(card, job.figures);
+    for (std::size_t k : job.fixed)
+        parameters[k].fixed = true;
+    auto to_card = [&](const std::vector<double>& values) {
+        Level3Card trial = card;
+        for (std::size_t k = 0; k < card_parameter_count; ++k)
+            trial.values[k] = values[k];
+        return trial;
+    };
+    Residuals residuals = [&](const std::vector<double>& values) {
+        auto currents = all_currents(to_card(values));
+        std::vector<double> errors;
+        errors.reserve(fit_points.size());
+        for (std::size_t k : fit_points)
+            errors.push_back((currents[k] - result.points[k].kit_current) / result.points[k].kit_current);
+        return errors;
+    };
+
+    session.set_quiet(true);
+    try {
+        result.outcome = fit_relative_error(parameters, residuals, job.limits);
+    } catch (...) {
+        session.set_quiet(false);
+        throw;
+    }
+
+    auto least_squares_currents = all_currents(to_card(result.outcome.least_squares.values));
+    result.least_squares = card_error(result.points, least_squares_currents, true);
+    result.card = to_card(result.outcome.refined.values);
+    result.card_currents = all_currents(result.card);
+    session.set_quiet(false);
+    result.check = card_error(result.points, result.card_currents, true);
+    return result;
+}
+
+std::string card_file_name(const CardResult& result)
+{
+    return result.kit + "_" + result.corner + "_" + result.card.name + ".lib";
+}
+
+std::string card_comment(const CardResult& result)
+{
+    std::ostringstream out;
+    const auto& worst = result.points[result.check.worst_point];
+    out << "uvt-kitcheck level-3 " << result.kind << " card of " << result.kit << " " << result.device_class << " "
+        << result.devices << " at " << result.corner << " " << significant(result.temperature, 6) << " C, fitted by "
+        << "uvt-kitcheck\n* check-set error worst " << percent(result.check.worst) << " at V_GS "
+        << volts(worst.gate) << ", V_DS " << volts(worst.drain) << ", V_SB " << volts(worst.body) << " on "
+        << result.labels[worst.geometry] << ", median " << percent(result.check.median) << " over "
+        << result.check.count << " points";
+    return out.str();
+}
+
+namespace {
+
+const std::vector<std::string> card_columns = {
+    "kit", "corner", "class", "kind", "model", "file", "temperature", "width", "length", "devices", "fit_points",
+    "check_points", "least_squares_worst_pct", "least_squares_median_pct", "worst_pct", "median_pct",
+    "worst_gate_v", "worst_drain_v", "worst_body_v", "worst_device", "worst_kit_current", "worst_card_current",
+    "iterations", "evaluations", "stopped_at_limit", "at_bound", "notes", "remeasured_worst_pct", "written"};
+
+const std::vector<std::string> check_columns = {"kit", "corner", "model", "temperature", "width", "length", "scale",
+                                                "body_v", "gate_v", "drain_v", "kit_current", "card_current"};
+
+CardRow row_of(const CardResult& result)
+{
+    CardRow row;
+    row.kit = result.kit;
+    row.corner = result.corner;
+    row.device_class = result.device_class;
+    row.kind = result.kind;
+    row.model = result.card.name;
+    row.file = card_file_name(result);
+    row.temperature = result.temperature;
+    row.width = result.width;
+    row.length = result.length;
+    row.devices = result.devices;
+    row.fit_points = result.fit_points;
+    row.check_points = result.check.count;
+    row.least_squares_worst = result.least_squares.worst;
+    row.least_squares_median = result.least_squares.median;
+    row.worst = result.check.worst;
+    row.median = result.check.median;
+    const auto& worst = result.points[result.check.worst_point];
+    row.worst_gate = worst.gate;
+    row.worst_drain = worst.drain;
+    row.worst_body = worst.body;
+    row.worst_device = result.labels[worst.geometry];
+    row.worst_kit_current = worst.kit_current;
+    row.worst_card_current = result.card_currents[result.check.worst_point];
+    row.iterations = result.outcome.least_squares.iterations + result.outcome.refined.iterations;
+    row.evaluations = result.outcome.evaluations;
+    row.stopped_at_limit = result.outcome.least_squares.stopped_at_limit || result.outcome.refined.stopped_at_limit;
+    row.at_bound = join(result.outcome.at_bound, "; ");
+    row.notes = join(result.notes, "; ");
+    row.written = result.kind == "cell" ? "pending" : "reported";
+    return row;
+}
+
+}
+
+void write_card_rows(const fs::path& file, const std::vector<CardRow>& rows)
+{
+    write_whole_file(file, [&](std::ostream& out) {
+        out << csv_header(card_columns);
+        for (const auto& row : rows) {
+            std::vector<std::string> fields = {
+                row.kit, row.corner, row.device_class, row.kind, row.model, row.file, csv_value(row.temperature),
+                row.kind == "cell" ? csv_value(row.width) : "", row.kind == "cell" ? csv_value(row.length) : "",
+                row.devices, std::to_string(row.fit_points), std::to_string(row.check_points),
+                csv_value(row.least_squares_worst * 100), csv_value(row.least_squares_median * 100),
+                csv_value(row.worst * 100), csv_value(row.median * 100), csv_value(row.worst_gate),
+                csv_value(row.worst_drain), csv_value(row.worst_body), row.worst_device,
+                csv_value(row.worst_kit_current), csv_value(row.worst_card_current), std::to_string(row.iterations),
+                std::to_string(row.evaluations), row.stopped_at_limit ? "yes" : "no", row.at_bound, row.notes,
+                row.remeasured < 0 ? "" : csv_value(row.remeasured * 100), row.written};
+            for (std::size_t k = 0; k < fields.size(); ++k)
+                out << (k ? "," : "") << quote_csv(fields[k]);
+            out << "\n";
+        }
+    });
+}
+
+void write_card_table(const fs::path& file, const std::vector<CardResult>& results)
+{
+    std::vector<CardRow> rows;
+    for (const auto& result : results)
+        rows.push_back(row_of(result));
+    write_card_rows(file, rows);
+}
+
+void write_card_check_rows(const fs::path& file, const std::vector<CardCheck>& checks)
+{
+    write_whole_file(file, [&](std::ostream& out) {
+        out << csv_header(check_columns);
+        for (const auto& check : checks) {
+            std::vector<std::string> fields = {
+                check.kit, check.corner, check.model, csv_value(check.temperature), csv_value(check.width),
+                csv_value(check.length), csv_value(check.scale), csv_value(check.body, 10), csv_value(check.gate, 10),
+                csv_value(check.drain, 10), csv_value(check.kit_current, 10), csv_value(check.card_current, 10)};
+            for (std::size_t f = 0; f < fields.size(); ++f)
+                out << (f ? "," : "") << quote_csv(fields[f]);
+            out << "\n";
+        }
+    });
+}
+
+void write_card_checks(const fs::path& file, const std::vector<CardResult>& results)
+{
+    std::vector<CardCheck> checks;
+    for (const auto& result : results) {
+        for (std::size_t k = 0; k < result.points.size(); ++k) {
+            const auto& point = result.points[k];
+            if (!point.check || point.gate < point.threshold + card_gate_overdrive - 1e-9 ||
+                point.drain < card_least_drain_voltage - 1e-9)
+                continue;
+            CardCheck check;
+            check.kit = result.kit;
+            check.corner = result.corner;
+            check.model = result.card.name;
+            check.temperature = result.temperature;
+            check.width = result.widths[point.geometry];
+            check.length = result.lengths[point.geometry];
+            check.scale = result.scales[point.geometry];
+            check.body = point.body;
+            check.gate = point.gate;
+            check.drain = point.drain;
+            check.kit_current = point.kit_current;
+            check.card_current = result.card_currents[k];
+            checks.push_back(check);
+        }
+    }
+    write_card_check_rows(file, checks);
+}
+
+std::vector<CardRow> read_card_table(const fs::path& file)
+{
+    std::ifstream in(file);
+    if (!in)
+        throw InputError("cannot read the card table " + file.string());
+    read_csv_header(in, file, card_columns, "card table");
+    std::vector<CardRow> rows;
+    int line_number = 1;
+    for (std::string line; std::getline(in, line);) {
+        ++line_number;
+        auto f = split_csv(line);
+        if (f.size() != card_columns.size())
+            throw InputError(file.string() + ":" + std::to_string(line_number) + ": " + std::to_string(f.size()) +
+                             " fields, not " + std::to_string(card_columns.size()));
+        auto number = [&](std::size_t k) { return csv_number(f[k], file, line_number, card_columns[k]); };
+        auto count = [&](std::size_t k) {
+            double value = number(k);
+            if (value < 0 || value != std::floor(value))
+                throw InputError(file.string() + ":" + std::to_string(line_number) + ": column " + card_columns[k] +
+                                 " holds '" + f[k] + "', not a count");
+            return static_cast<std::size_t>(value);
+        };
+        auto one_of = [&](std::size_t k, const std::vector<std::string>& words) {
+            if (std::find(words.begin(), words.end(), f[k]) == words.end())
+                throw InputError(file.string() + ":" + std::to_string(line_number) + ": column " + card_columns[k] +
+                                 " holds '" + f[k] + "', not one of " + join(words, ", "));
+            return f[k];
+        };
+        CardRow row;
+        row.kit = f[0];
+        row.corner = f[1];
+        row.device_class = f[2];
+        row.kind = f[3];
+        row.model = f[4];
+        row.file = f[5];
+        row.temperature = number(6);
+        if (row.kind == "cell") {
+            row.width = number(7);
+            row.length = number(8);
+        } else if (row.kind != "class") {
+            throw InputError(file.string() + ":" + std::to_string(line_number) + ": kind '" + row.kind +
+                             "' is neither class nor cell");
+        }
+        row.devices = f[9];
+        row.fit_points = count(10);
+        row.check_points = count(11);
+        row.least_squares_worst = number(12) / 100;
+        row.least_squares_median = number(13) / 100;
+        row.worst = number(14) / 100;
+        row.median = number(15) / 100;
+        row.worst_gate = number(16);
+        row.worst_drain = number(17);
+        row.worst_body = number(18);
+        row.worst_device = f[19];
+        row.worst_kit_current = number(20);
+        row.worst_card_current = number(21);
+        row.iterations = static_cast<int>(count(22));
+        row.evaluations = static_cast<int>(count(23));
+        row.stopped_at_limit = one_of(24, {"yes", "no"}) == "yes";
+        row.at_bound = f[25];
+        row.notes = f[26];
+        row.remeasured = f[27].empty() ? -1 : number(27) / 100;
+        row.written = one_of(28, {"yes", "no", "reported", "pending"});
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+std::vector<CardCheck> read_card_checks(const fs::path& file)
+{
+    std::ifstream in(file);
+    if (!in)
+        throw InputError("cannot read the card check points " + file.string());
+    read_csv_header(in, file, check_columns, "card check points");
+    std::vector<CardCheck> checks;
+    int line_number = 1;
+    for (std::string line; std::getline(in, line);) {
+        ++line_number;
+        auto f = split_csv(line);
+        if (f.size() != check_columns.size())
+            throw InputError(file.string() + ":" + std::to_string(line_number) + ": " + std::to_string(f.size()) +
+                             " fields, not " + std::to_string(check_columns.size()));
+        auto number = [&](std::size_t k) { return csv_number(f[k], file, line_number, check_columns[k]); };
+        CardCheck check;
+        check.kit = f[0];
+        check.corner = f[1];
+        check.model = f[2];
+        check.temperature = number(3);
+        check.width = number(4);
+        check.length = number(5);
+        check.scale = number(6);
+        check.body = number(7);
+        check.gate = number(8);
+        check.drain = number(9);
+        check.kit_current = number(10);
+        check.card_current = number(11);
+        if (!(check.kit_current > 0))
+            throw InputError(file.string() + ":" + std::to_string(line_number) + ": the kit current " + f[10] +
+                             " is not positive");
+        checks.push_back(check);
+    }
+    return checks;
+}
+
+std::vector<double> remeasure_cards(Session& session, const fs::path& folder, const std::vector<CardRow>& rows,
+                                    const std::vector<CardCheck>& checks)
+{
+    constexpr double step = 0.005;
+    std::vector<double> worst;
+    for (const auto& row : rows) {
+        std::vector<const CardCheck*> mine;
+        for (const auto& check : checks) {
+            if (check.kit == row.kit && check.corner == row.corner && check.model == row.model)
+                mine.push_back(&check);
+        }
+        if (mine.empty())
+            throw InputError("card " + row.model + " of " + row.kit + " " + row.corner + " has no check point");
+        fs::path file = folder / row.file;
+        if (!fs::is_regular_file(file))
+            throw InputError("the card file " + file.string() + " does not exist");
+
+        // one instance per geometry, each sweep at one V_SB and V_GS
+        std::vector<CardGeometry> geometries;
+        std::vector<std::size_t> geometry_of;
+        std::map<std::pair<double, double>, std::vector<std::size_t>> sweeps_of;
+        double end = 0;
+        for (std::size_t k = 0; k < mine.size(); ++k) {
+            const auto& check = *mine[k];
+            std::size_t g = 0;
+            while (g < geometries.size() && !(std::fabs(geometries[g].width - check.width * check.scale) < 1e-15 &&
+                                              std::fabs(geometries[g].length - check.length * check.scale) < 1e-15))
+                ++g;
+            if (g == geometries.size())
+                geometries.push_back({check.width * check.scale, check.length * check.scale,
+                                      geometry_text(check.width, check.length)});
+            geometry_of.push_back(g);
+            sweeps_of[{check.body, check.gate}].push_back(k);
+            end = std::max(end, check.drain);
+        }
+        end = std::ceil(end / step - 1e-6) * step;
+        Polarity polarity = Polarity::n;
+        {
+            std::string text = read_text(file);
+            if (text.find(" pmos level=3") != std::string::npos)
+                polarity = Polarity::p;
+            else if (text.find(" nmos level=3") == std::string::npos)
+                throw InputError("the card file " + file.string() + " holds no level-3 .model line");
+        }
+        CardCircuit circuit(session, fs::current_path() / (row.kit + "_" + row.corner + "_" + row.model + "_check.sp"), row.model,
+                            polarity, ".include " + fs::absolute(file).string(), geometries, mine[0]->temperature,
+                            end, step);
+
+        double largest = 0;
+        for (const auto& [bias, members] : sweeps_of) {
+            CardSweep sweep{bias.first, std::vector<double>(geometries.size(), bias.second)};
+            auto currents = circuit.currents({sweep});
+            for (std::size_t k : members) {
+                const auto& check = *mine[k];
+                auto d = static_cast<std::size_t>(std::lround(check.drain / step));
+                double card = currents[0][geometry_of[k]].at(d);
+                largest = std::max(largest, std::fabs(card - check.kit_current) / check.kit_current);
+            }
+        }
+        worst.push_back(largest);
+    }
+    return worst;
+}
+
+}

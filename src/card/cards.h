@@ -1,0 +1,190 @@
+#pragma once
+
+#include "card/check_set.h"
+#include "card/fit.h"
+#include "card/level3.h"
+#include "spice/session.h"
+
+#include <cstddef>
+#include <filesystem>
+#include <limits>
+#include <string>
+#include <vector>
+
+namespace uvt {
+
+// the worst check-set error of a cell card that is written to the card library
+constexpr double card_error_bound = 0.05;
+
+// V_GS values of the card grid at each V_SB
+constexpr int card_gate_count = 8;
+
+// A cell card is written when both its recorded error and the error measured
+// again from its file are below the bound.
+bool card_written(double recorded_worst, double remeasured_worst);
+
+// kit currents of one device on its card grid, voltages as magnitudes
+struct CardDevice {
+    std::string label;
+    double width = 0;
+    double length = 0;
+    double scale = 1e-6;
+    std::vector<double> body;
+    std::vector<double> threshold;
+    std::vector<GateValues> gates;
+    std::vector<double> drain;
+
+    // [V_SB][V_GS][V_DS]
+    std::vector<std::vector<std::vector<double>>> current;
+};
+
+// the class's own figures at the corner that the start point comes from
+struct CardFigures {
+    double threshold = 0;
+    double transconductance = 0;
+    double linear_drain_voltage = 0;
+    double theta = 0;
+    double dibl = 0;
+    double width_slope = 0;
+    double roll_off_slope = 0;
+    double longest_width = 0;
+    double longest_length = 0;
+    double shortest_length = 0;
+    double least_width = 0;
+    std::vector<double> longest_body;
+    std::vector<double> longest_threshold;
+};
+
+struct CardStart {
+    Level3Card card;
+    std::vector<std::string> notes;
+};
+
+// Start point from the figures, all lengths in m: VTO from the maximum-gm
+// V_TH of the longest device, KP from its linear gm, THETA from its theta
+// fit, GAMMA from its V_TH against V_SB, ETA from the DIBL of the shortest
+// device, DELTA from the width term and XJ from the roll-off. VMAX, KAPPA,
+// NFS, LD and WD start from typical values, and so does THETA when the
+// measured theta is not positive. A start outside its bound is moved to the
+// bound and noted. The body figures start at V_SB = 0.
+CardStart start_card(const CardFigures& figures, const std::string& name, Polarity polarity, double tox,
+                     double temperature);
+
+// fit bounds of every parameter; LD and WD stay below 40% of the shortest length and least width
+std::vector<FitParameter> card_parameters(const Level3Card& start, const CardFigures& figures);
+
+struct CardJob {
+    std::string kit;
+    std::string corner;
+    std::string device_class;
+    std::string kind;
+    double temperature = 0;
+    double drain_step = 0.005;
+    std::vector<CardDevice> devices;
+    std::size_t held_out = std::numeric_limits<std::size_t>::max();
+    CardStart start;
+    CardFigures figures;
+    std::vector<std::size_t> fixed;
+    FitLimits limits;
+    std::filesystem::path folder;
+};
+
+struct CardResult {
+    std::string kit;
+    std::string corner;
+    std::string device_class;
+    std::string kind;
+    double temperature = 0;
+    std::string devices;
+    double width = 0;
+    double length = 0;
+    Level3Card card;
+    std::vector<std::string> notes;
+    FitOutcome outcome;
+    CardError least_squares;
+    CardError check;
+    std::size_t fit_points = 0;
+    std::vector<CardPoint> points;
+    std::vector<double> card_currents;
+    std::vector<std::string> labels;
+    std::vector<double> widths;
+    std::vector<double> lengths;
+    std::vector<double> scales;
+};
+
+// The card's bias points in order, the check flag set by the check set:
+// every second V_GS, the V_DS at the Liberty supply and the held-out device.
+std::vector<CardPoint> card_points(const std::vector<CardDevice>& devices, double liberty_supply,
+                                   std::size_t held_out);
+
+// Fits the card in its own circuit in the session, which the fit leaves loaded.
+CardResult fit_card(Session& session, const CardJob& job, double liberty_supply);
+
+// card files and tables
+std::string card_comment(const CardResult& result);
+std::string card_file_name(const CardResult& result);
+void write_card_table(const std::filesystem::path& file, const std::vector<CardResult>& results);
+void write_card_checks(const std::filesystem::path& file, const std::vector<CardResult>& results);
+
+// one row of cards.csv
+struct CardRow {
+    std::string kit;
+    std::string corner;
+    std::string device_class;
+    std::string kind;
+    std::string model;
+    std::string file;
+    double temperature = 0;
+    double width = 0;
+    double length = 0;
+    std::string devices;
+    std::size_t fit_points = 0;
+    std::size_t check_points = 0;
+    double least_squares_worst = 0;
+    double least_squares_median = 0;
+    double worst = 0;
+    double median = 0;
+    double worst_gate = 0;
+    double worst_drain = 0;
+    double worst_body = 0;
+    std::string worst_device;
+    double worst_kit_current = 0;
+    double worst_card_current = 0;
+    int iterations = 0;
+    int evaluations = 0;
+    bool stopped_at_limit = false;
+    std::string at_bound;
+    std::string notes;
+    double remeasured = -1;
+    std::string written;
+};
+
+std::vector<CardRow> read_card_table(const std::filesystem::path& file);
+void write_card_rows(const std::filesystem::path& file, const std::vector<CardRow>& rows);
+
+// one check point of cards.csv's cards, with the kit and card currents
+struct CardCheck {
+    std::string kit;
+    std::string corner;
+    std::string model;
+    double temperature = 0;
+    double width = 0;
+    double length = 0;
+    double scale = 0;
+    double body = 0;
+    double gate = 0;
+    double drain = 0;
+    double kit_current = 0;
+    double card_current = 0;
+};
+
+std::vector<CardCheck> read_card_checks(const std::filesystem::path& file);
+void write_card_check_rows(const std::filesystem::path& file, const std::vector<CardCheck>& checks);
+
+// Measures each card file of the rows again in this session, at the check
+// points and against the kit currents of card_checks.csv, and returns the
+// worst relative error of each row.
+std::vector<double> remeasure_cards(Session& session, const std::filesystem::path& folder,
+                                    const std::vector<CardRow>& rows, const std::vector<CardCheck>& checks);
+
+}

@@ -1,0 +1,49 @@
+#pragma once
+
+#include "kit/kit.h"
+
+#include <array>
+#include <cstddef>
+#include <string>
+#include <vector>
+
+namespace uvt {
+
+// constants as ngspice's level-3 model takes them
+constexpr double electron_charge = 1.6021766208e-19;
+constexpr double silicon_permittivity = 1.03594e-10;
+constexpr double oxide_permittivity = 3.453133e-11;
+
+// ngspice scales ETA by this factor over Cox Leff^3 to give the DIBL slope sigma
+constexpr double level3_sigma_factor = 8.15e-22;
+
+enum CardParameter : std::size_t { VTO, KP, THETA, ETA, DELTA, XJ, GAMMA, VMAX, KAPPA, NFS, LD, WD };
+constexpr std::size_t card_parameter_count = 12;
+
+// names as ngspice takes them, in the order of CardParameter
+extern const std::array<const char*, card_parameter_count> card_parameter_names;
+
+// A level-3 card in SI units, NFS in cm^-2. Values are magnitudes, and VTO
+// is written negative on a p-channel card. TNOM is the fit temperature, so
+// that ngspice applies no temperature change at that temperature.
+struct Level3Card {
+    std::string name;
+    Polarity polarity = Polarity::n;
+    double tox = 0;
+    double tnom = 27;
+    std::array<double, card_parameter_count> values{};
+};
+
+double oxide_capacitance(double tox);
+
+// NSUB in cm^-3 from GAMMA and TOX, NSUB = (GAMMA Cox)^2 / (2 q eps_si)
+double substrate_doping(double gamma, double tox);
+
+// the .model text, one parameter a line, with NSUB and a note that PHI follows from it
+std::string card_text(const Level3Card& card, const std::string& comment);
+
+// altermod commands for every parameter and NSUB, one parameter a line,
+// because ngspice 45 applies only the first of several on one line
+std::vector<std::string> altermod_lines(const Level3Card& card);
+
+}

@@ -1,0 +1,185 @@
+#include "card/card_circuit.h"
+#include "card/level3.h"
+#include "error.h"
+#include "spice/session.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <string>
+
+#include <unistd.h>
+
+namespace fs = std::filesystem;
+using namespace uvt;
+
+namespace {
+
+fs::path folder()
+{
+    static fs::path path = [] {
+        fs::path made = fs::temp_directory_path() / ("uvt_card_circuit_" + std::to_string(::getpid()));
+        fs::remove_all(made);
+        fs::create_directories(made);
+        return made;
+    }();
+    return path;
+}
+
+Session& session()
+{
+    static bool ready = false;
+    auto& instance = Session::instance();
+    if (!ready) {
+        fs::current_path(folder());
+        ::setenv("HOME", folder().c_str(), 1);
+        instance.initialize(folder() / "ngspice.log");
+        ready = true;
+    }
+    return instance;
+}
+
+// the card of the review's NSUB case, W/L 1/0.5 um
+Level3Card reference_card(const std::string& name, Polarity polarity = Polarity::n)
+{
+    Level3Card card;
+    card.name = name;
+    card.polarity = polarity;
+    card.tox = 4.148e-9;
+    card.tnom = 27;
+    card.values = {0.5, 120e-6, 0.1, 0.05, 0.5, 0.1e-6, 0.5, 1.5e5, 0.2, 1e11, 10e-9, 10e-9};
+    return card;
+}
+
+const std::vector<CardGeometry> one_device = {{1e-6, 0.5e-6, "W/L 1/0.5 um"}};
+
+// I_D at V_GS 1 V, V_DS 0.1 V and V_SB 0.5 V, the review's bias point
+double review_current(CardCircuit& circuit)
+{
+    auto currents = circuit.currents({{0.5, {1.0}}});
+    return currents[0][0][2];
+}
+
+CardCircuit load(const Level3Card& card, const std::string& text)
+{
+    return CardCircuit(session(), folder() / (card.name + ".sp"), card.name, card.polarity, text, one_device, 27,
+                       0.1, 0.05);
+}
+
+std::string without_line(std::string text, const std::string& start)
+{
+    auto at = text.find(start);
+    EXPECT_NE(at, std::string::npos) << start;
+    text.erase(at, text.find('\n', at) - at + 1);
+    return text;
+}
+
+}
+
+// ngspice derives GAMMA from NSUB and TOX when GAMMA is not given, so the
+// two cards agree only when NSUB is written in cm^-3 from the same GAMMA
+TEST(CardCircuit, NsubAloneGivesTheCurrentOfGammaAndNsub)
+{
+    auto both = reference_card("both");
+    auto alone = reference_card("alone");
+    auto with_both = load(both, card_text(both, "GAMMA and NSUB"));
+    double given = review_current(with_both);
+    auto with_nsub = load(alone, without_line(card_text(alone, "NSUB alone"), "+ gamma="));
+    double derived = review_current(with_nsub);
+    EXPECT_GT(given, 1e-7);
+    EXPECT_NEAR(derived / given, 1.0, 0.002) << "GAMMA and NSUB " << given << " A, NSUB alone " << derived << " A";
+}
+
+TEST(CardCircuit, SeveralAlteredParametersMatchAFreshLoad)
+{
+    auto start = reference_card("altered");
+    auto circuit = load(start, card_text(start, "start"));
+    auto target = start;
+    target.values[VTO] = 0.62;
+    target.values[KP] = 95e-6;
+    target.values[THETA] = 0.15;
+    target.values[ETA] = 0.08;
+    target.values[XJ] = 0.2e-6;
+    target.values[GAMMA] = 0.7;
+    target.values[KAPPA] = 0.4;
+    circuit.alter(target);
+    auto altered = circuit.currents({{0.5, {1.0}}, {0.0, {0.8}}});
+
+    auto fresh_card = target;
+    fresh_card.name = "fresh";
+    auto fresh = load(fresh_card, card_text(fresh_card, "fresh load"));
+    auto loaded = fresh.currents({{0.5, {1.0}}, {0.0, {0.8}}});
+
+    for (std::size_t s = 0; s < 2; ++s) {
+        for (std::size_t d = 1; d < loaded[s][0].size(); ++d)
+            EXPECT_NEAR(altered[s][0][d] / loaded[s][0][d], 1.0, 1e-9) << "sweep " << s << " point " << d;
+    }
+}
+
+// without NSUB ngspice ignores XJ and KAPPA, so each must move the current of a card that has it
+TEST(CardCircuit, JunctionDepthMovesTheCurrent)
+{
+    auto card = reference_card("junction");
+    auto circuit = load(card, card_text(card, "XJ"));
+    double before = review_current(circuit);
+    card.values[XJ] *= 2;
+    circuit.alter(card);
+    double after = review_current(circuit);
+    EXPECT_GT(std::fabs(after / before - 1), 0.01) << before << " A against " << after << " A";
+}
+
+TEST(CardCircuit, SaturationFieldFactorMovesTheCurrent)
+{
+    auto card = reference_card("kappa");
+    CardCircuit circuit(session(), folder() / "kappa.sp", card.name, card.polarity, card_text(card, "KAPPA"),
+                        one_device, 27, 1.8, 0.05);
+    auto before = circuit.currents({{0.0, {1.2}}})[0][0].back();
+    card.values[KAPPA] *= 2;
+    circuit.alter(card);
+    auto after = circuit.currents({{0.0, {1.2}}})[0][0].back();
+    EXPECT_GT(std::fabs(after / before - 1), 0.01) << before << " A against " << after << " A";
+}
+
+TEST(CardCircuit, PChannelCardGivesTheNChannelCurrentOfTheSameMagnitudes)
+{
+    auto n = reference_card("mirror_n");
+    auto p = reference_card("mirror_p", Polarity::p);
+    EXPECT_NE(card_text(p, "p").find("+ vto=-0.5\n"), std::string::npos) << card_text(p, "p");
+    auto n_circuit = load(n, card_text(n, "n"));
+    double n_current = review_current(n_circuit);
+    auto p_circuit = load(p, card_text(p, "p"));
+    double p_current = review_current(p_circuit);
+    EXPECT_GT(n_current, 1e-7);
+    EXPECT_NEAR(p_current / n_current, 1.0, 1e-6);
+}
+
+// ngspice runs every command on the circuit loaded last
+TEST(CardCircuit, CircuitLoadedBeforeAnotherIsRefused)
+{
+    auto first = reference_card("first");
+    auto second = reference_card("second");
+    auto first_circuit = load(first, card_text(first, "first"));
+    auto second_circuit = load(second, card_text(second, "second"));
+    try {
+        review_current(first_circuit);
+        ADD_FAILURE() << "the first circuit ran after the second was loaded";
+    } catch (const SimulationError& error) {
+        EXPECT_NE(std::string(error.what()).find("first.sp is no longer the session's circuit"), std::string::npos)
+            << error.what();
+    }
+    EXPECT_GT(review_current(second_circuit), 1e-7);
+}
+
+TEST(CardCircuit, GateCountMustMatchTheGeometries)
+{
+    auto card = reference_card("count");
+    auto circuit = load(card, card_text(card, "count"));
+    try {
+        circuit.currents({{0.0, {1.0, 1.2}}});
+        ADD_FAILURE() << "two gate voltages for one geometry were taken";
+    } catch (const std::exception& error) {
+        EXPECT_NE(std::string(error.what()).find("2 gate voltages for 1 geometries"), std::string::npos)
+            << error.what();
+    }
+}

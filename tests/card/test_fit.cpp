@@ -1,0 +1,293 @@
+#include "card/fit.h"
+
+#include "error.h"
+#include "extract/two_current.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <limits>
+#include <string>
+#include <vector>
+
+namespace uvt {
+namespace {
+
+std::vector<double> grid(int count)
+{
+    std::vector<double> x;
+    for (int k = 0; k < count; ++k)
+        x.push_back(static_cast<double>(k) / (count - 1));
+    return x;
+}
+
+FitParameter parameter(const std::string& name, double start, double lower, double upper, bool logarithmic = false)
+{
+    FitParameter result;
+    result.name = name;
+    result.start = start;
+    result.lower = lower;
+    result.upper = upper;
+    result.logarithmic = logarithmic;
+    return result;
+}
+
+// y = a exp(-b x) + c against a = 2, b = 3, c = 0.5
+std::vector<double> exponential_errors(const std::vector<double>& values)
+{
+    std::vector<double> errors;
+    for (double x : grid(30)) {
+        double measured = 2 * std::exp(-3 * x) + 0.5;
+        errors.push_back((values[0] * std::exp(-values[1] * x) + values[2]) / measured - 1);
+    }
+    return errors;
+}
+
+std::vector<FitParameter> exponential_parameters()
+{
+    return {parameter("a", 2.4, 0.5, 10), parameter("b", 2.4, 0.1, 30, true), parameter("c", 0.6, -1, 2)};
+}
+
+// y = a + b x against 1 + 2 x
+std::vector<double> line_errors(const std::vector<double>& values)
+{
+    std::vector<double> errors;
+    for (double x : grid(10))
+        errors.push_back((values[0] + values[1] * x) / (1 + 2 * x) - 1);
+    return errors;
+}
+
+FitOutcome fit_line_slope(double start, double lower, double upper)
+{
+    return fit_relative_error({parameter("a", 1.2, 0, 5), parameter("b", start, lower, upper)}, line_errors);
+}
+
+template <typename Error>
+std::string fit_error(const std::vector<FitParameter>& parameters, const Residuals& residuals,
+                      const FitLimits& limits = {})
+{
+    try {
+        fit_relative_error(parameters, residuals, limits);
+    } catch (const Error& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "fit_relative_error returned without the expected error";
+    return {};
+}
+
+// convergence
+TEST(FitRelativeError, RecoversExponentialFromTwentyPercentAway)
+{
+    auto outcome = fit_relative_error(exponential_parameters(), exponential_errors);
+    const std::vector<double> truth = {2, 3, 0.5};
+    for (const FitStage* stage : {&outcome.least_squares, &outcome.refined}) {
+        for (std::size_t k = 0; k < truth.size(); ++k)
+            EXPECT_NEAR(stage->values[k], truth[k], 1e-6 * truth[k]) << "parameter " << k;
+        EXPECT_LT(stage->worst, 1e-9);
+        EXPECT_FALSE(stage->stopped_at_limit);
+    }
+    EXPECT_GT(outcome.least_squares.iterations, 0);
+    EXPECT_TRUE(outcome.at_bound.empty());
+    EXPECT_GT(outcome.evaluations, outcome.least_squares.iterations);
+}
+
+TEST(FitRelativeError, FixedParameterKeepsItsStart)
+{
+    auto parameters = exponential_parameters();
+    parameters[2] = FitParameter{"c", 0.55, 0, 0, false, true};
+    auto outcome = fit_relative_error(parameters, exponential_errors);
+    EXPECT_EQ(outcome.least_squares.values[2], 0.55);
+    EXPECT_EQ(outcome.refined.values[2], 0.55);
+    EXPECT_GT(outcome.least_squares.worst, 1e-3);
+}
+
+TEST(FitRelativeError, WorstIsLargestMagnitudeInEitherOrder)
+{
+    // least squares of a^2 + (a - 1)^2 / 4 gives a = 0.2 and errors 0.2 and -0.4
+    for (bool reversed : {false, true}) {
+        auto errors = [reversed](const std::vector<double>& values) {
+            std::vector<double> pair = {values[0], 0.5 * (values[0] - 1)};
+            if (reversed)
+                std::swap(pair[0], pair[1]);
+            return pair;
+        };
+        auto outcome = fit_relative_error({parameter("a", 0.7, -2, 2)}, errors);
+        EXPECT_NEAR(outcome.least_squares.values[0], 0.2, 1e-9);
+        EXPECT_NEAR(outcome.least_squares.worst, 0.4, 1e-9);
+        EXPECT_NEAR(outcome.least_squares.rms, std::sqrt(0.1), 1e-9);
+    }
+}
+
+// bounds
+TEST(FitRelativeError, BestBeyondUpperBoundEndsThere)
+{
+    auto beyond = fit_line_slope(1.5, 0, 1.9);
+    EXPECT_EQ(beyond.refined.values[1], 1.9);
+    EXPECT_EQ(beyond.at_bound, std::vector<std::string>{"b upper"});
+
+    auto inside = fit_line_slope(1.5, 0, 2.001);
+    EXPECT_NEAR(inside.refined.values[1], 2, 1e-6);
+    EXPECT_TRUE(inside.at_bound.empty());
+}
+
+TEST(FitRelativeError, BestBeyondLowerBoundEndsThere)
+{
+    auto beyond = fit_line_slope(2.5, 2.1, 4);
+    EXPECT_EQ(beyond.refined.values[1], 2.1);
+    EXPECT_EQ(beyond.at_bound, std::vector<std::string>{"b lower"});
+
+    auto inside = fit_line_slope(2.5, 1.999, 4);
+    EXPECT_NEAR(inside.refined.values[1], 2, 1e-6);
+    EXPECT_TRUE(inside.at_bound.empty());
+}
+
+// limits
+TEST(FitRelativeError, OneIterationLimitStopsBothStages)
+{
+    FitLimits limits;
+    limits.least_squares_iterations = 1;
+    limits.refinement_iterations = 1;
+    auto outcome = fit_relative_error(exponential_parameters(), exponential_errors, limits);
+    EXPECT_EQ(outcome.least_squares.iterations, 1);
+    EXPECT_TRUE(outcome.least_squares.stopped_at_limit);
+    EXPECT_TRUE(outcome.refined.stopped_at_limit);
+}
+
+// refinement
+TEST(FitRelativeError, RefinementLowersWorstErrorOfLineThroughCurve)
+{
+    auto errors = [](const std::vector<double>& values) {
+        std::vector<double> result;
+        for (double x : grid(30))
+            result.push_back((values[0] + values[1] * x) / std::exp(x) - 1);
+        return result;
+    };
+    auto outcome = fit_relative_error({parameter("a", 1, 0, 3), parameter("b", 1.5, 0, 3)}, errors);
+    EXPECT_LT(outcome.refined.worst, 0.9 * outcome.least_squares.worst);
+    EXPECT_GT(outcome.refined.rms, outcome.least_squares.rms);
+    EXPECT_FALSE(outcome.refined.stopped_at_limit);
+}
+
+TEST(FitRelativeError, NonFiniteTrialIsRejected)
+{
+    int calls = 0;
+    auto errors = [&calls](const std::vector<double>& values) {
+        // the first trial step is the fifth call, after the start and three difference steps
+        if (++calls == 5)
+            return std::vector<double>(30, std::numeric_limits<double>::quiet_NaN());
+        return exponential_errors(values);
+    };
+    auto outcome = fit_relative_error(exponential_parameters(), errors);
+    EXPECT_NEAR(outcome.refined.values[1], 3, 3e-6);
+    EXPECT_FALSE(outcome.least_squares.stopped_at_limit);
+}
+
+// bad input
+TEST(FitRelativeError, StartOutsideBoundsFails)
+{
+    auto above = exponential_parameters();
+    above[0].start = 10.001;
+    EXPECT_NE(fit_error<InputError>(above, exponential_errors).find("fit parameter a starts at 10.001, outside"),
+              std::string::npos);
+
+    auto below = exponential_parameters();
+    below[2].start = -1.001;
+    EXPECT_NE(fit_error<InputError>(below, exponential_errors).find("fit parameter c starts at -1.001, outside"),
+              std::string::npos);
+}
+
+TEST(FitRelativeError, BadBoundsFail)
+{
+    auto equal = exponential_parameters();
+    equal[0].lower = equal[0].upper = 2.4;
+    EXPECT_NE(fit_error<InputError>(equal, exponential_errors).find("fit parameter a has lower bound 2.4 not below"),
+              std::string::npos);
+
+    for (double lower : {0.0, -1.0}) {
+        auto parameters = exponential_parameters();
+        parameters[1].lower = lower;
+        EXPECT_NE(fit_error<InputError>(parameters, exponential_errors)
+                      .find("fit parameter b is logarithmic but its lower bound " + std::to_string(int(lower)) +
+                            " is not positive"),
+                  std::string::npos);
+    }
+}
+
+TEST(FitRelativeError, NoFreeParameterFails)
+{
+    auto parameters = exponential_parameters();
+    for (auto& each : parameters)
+        each.fixed = true;
+    EXPECT_NE(fit_error<InputError>(parameters, exponential_errors).find("no free parameter"), std::string::npos);
+}
+
+TEST(FitRelativeError, EmptyResidualsFail)
+{
+    auto none = [](const std::vector<double>&) { return std::vector<double>{}; };
+    EXPECT_NE(fit_error<InputError>(exponential_parameters(), none).find("returned no values"), std::string::npos);
+}
+
+TEST(FitRelativeError, NonFiniteStartFails)
+{
+    for (double bad : {std::numeric_limits<double>::quiet_NaN(), std::numeric_limits<double>::infinity()}) {
+        auto errors = [bad](const std::vector<double>& values) {
+            auto result = exponential_errors(values);
+            result[4] = bad;
+            result[7] = bad;
+            return result;
+        };
+        EXPECT_NE(fit_error<ExtractionError>(exponential_parameters(), errors).find("residual at index 4 of 30"),
+                  std::string::npos);
+    }
+}
+
+TEST(FitRelativeError, NoSlopeFails)
+{
+    auto errors = [](const std::vector<double>& values) {
+        auto result = exponential_errors(values);
+        if (values[2] != 0.6)
+            result[0] = std::numeric_limits<double>::quiet_NaN();
+        return result;
+    };
+    EXPECT_NE(fit_error<ExtractionError>(exponential_parameters(), errors).find("either side of c = 0.6"),
+              std::string::npos);
+}
+
+TEST(FitRelativeError, ChangingResidualCountFails)
+{
+    int calls = 0;
+    auto errors = [&calls](const std::vector<double>& values) {
+        auto result = exponential_errors(values);
+        if (++calls > 1)
+            result.pop_back();
+        return result;
+    };
+    EXPECT_NE(fit_error<ExtractionError>(exponential_parameters(), errors).find("returned 29 values after 30"),
+              std::string::npos);
+}
+
+TEST(FitRelativeError, BadLimitsFail)
+{
+    FitLimits negative;
+    negative.refinement_iterations = -1;
+    EXPECT_NE(fit_error<InputError>(exponential_parameters(), exponential_errors, negative).find("negative"),
+              std::string::npos);
+
+    FitLimits low_power;
+    low_power.refinement_powers = {4, 1};
+    EXPECT_NE(fit_error<InputError>(exponential_parameters(), exponential_errors, low_power)
+                  .find("refinement power 1 is below 2"),
+              std::string::npos);
+}
+
+TEST(FitRelativeError, ResidualExceptionPassesThrough)
+{
+    auto failing = [](const std::vector<double>&) -> std::vector<double> {
+        throw SimulationError("ngspice stopped on the deck");
+    };
+    EXPECT_NE(fit_error<SimulationError>(exponential_parameters(), failing).find("ngspice stopped on the deck"),
+              std::string::npos);
+}
+
+}
+}

@@ -1,0 +1,23 @@
+name = "garbled_oxide"
+spiceinit = "spiceinit"
+model_folders = ["."]
+geometry_scale = 1e-6
+
+[[corner]]
+name = "typical"
+models = ".include $KIT_DIR/models.sp"
+liberty = "typical.lib"
+
+# a level-3 instance has no toxe, so ngspice answers it with no number
+[[class]]
+name = "golden_card_nmos"
+polarity = "n"
+instance = "M{name} {drain} {gate} {source} {bulk} golden_card_nmos w={width}u l={length}u"
+vth = "@m{name}[von]"
+vth_sign = "signed"
+rated_supply = 1.8
+maximum_gm_limit_mv = 25
+oxide_thickness = "toxe"
+lengths = { width = 10.0, values = [0.5, 1.0, 2.0, 5.0] }
+widths = { length = 0.5, values = [1.0, 2.0, 10.0] }
+cells = [[5.0, 0.5]]
