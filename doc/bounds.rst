@@ -131,3 +131,11 @@ Other rows
 
 The landing row holds the 5 mV limit of the op at n I_D.
 The sweep_margin row holds the end of the diode_transfer sweep at or above the corner's supply, so that the sweep covers the corner's operating range.
+
+Card bounds
+-----------
+
+The cell-card bound of 5% worst check-set current error is the specification's, and decides which cell cards are written to the card library.
+It is product code (card_written in src/card/cards.cpp) and no [[spec]] row, because a row over the written cards could not fail.
+The row card_remeasure holds the card bench's card_remeasure_difference_pp to 0.1 percentage point, as the specification gives it.
+It judges every kept card of the corner, written or not, so it always has cards to judge.

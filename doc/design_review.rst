@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings R1 to R12 of the design review of the architecture into the releases built so far, which build the three threshold methods, the result cache, the trends and the device findings on sky130.
+This table follows the findings R1 to R12 of the design review of the architecture into the releases built so far, which build the three threshold methods, the result cache, the trends, the device findings and the level-3 cards on sky130.
 Each row gives the failing case with the figures of the reviewers' own ngspice 45 runs (tt and 25 C unless stated), the severity, the fix or the reason there is none, and the test or signoff row that covers it.
 A part that is not built yet says so and names its row in signoff/pending.
 
@@ -30,10 +30,10 @@ A part that is not built yet says so and names its row in signoff/pending.
        With NSUB = 5e17 it gives 7.18 and 7.98 uA.
        KAPPA had no effect either, so the golden-card test could not recover XJ.
      - high
-     - Not built (cards).
-       The plan writes NSUB into every card from GAMMA and TOX, and the golden card carries NSUB.
-     - Pending row uvt-kitcheck:card:class_cards.
-       The golden-card test, which shows that XJ and KAPPA each move the current, comes with the cards.
+     - Built.
+       Every card carries NSUB = (GAMMA Cox)^2 / (2 q eps_si) in cm^-3 with Cox from the kit's TOX, and states that PHI follows from NSUB (card_text in src/card/level3.cpp).
+       The golden card of tests/cases/golden_card carries NSUB.
+     - CardCircuit.JunctionDepthMovesTheCurrent, CardCircuit.SaturationFieldFactorMovesTheCurrent and GoldenCard.RecoversTheSpecificationParametersFromTwentyPercentAway, which recovers XJ with the other five parameters of the specification.
    * - R3
      - On sky130 nfet_01v8 W=0.42 at the L edge 0.18 um, probes at 0.179 and 0.181 um differ by 2.78 mV, but each side extrapolated from a second probe gives a step of 0.06 mV.
        A probe at 0.149 um, below the lowest lmin of 0.15 um, has no bin.
@@ -98,20 +98,21 @@ A part that is not built yet says so and names its row in signoff/pending.
        Fitted on the inv_1 device alone, its worst is 5.8%.
        In playback of inv_1 on the 7 by 7 Liberty grid, 14 to 18 of 49 points missed 5% or 2 ps, and at a 1.5 ns input slew 2 ps is 1.4 mV of switching threshold.
      - high
-     - Not built (cards).
-       The plan fits a class card over all geometries for the trend terms and a cell card at each cell geometry that starts from it, and plays back only cell cards.
-       A card or arc that misses its bound is not written and is listed by name with its measured error.
-     - Pending rows uvt-kitcheck:card:class_cards and uvt-kitcheck:card:cell_cards.
+     - Built for the cards, playback not yet.
+       A class card is fitted over every geometry of the class and reported, and a cell card at each geometry that the cells use starts from it and keeps its DELTA and XJ (run_cards in src/spice/worker.cpp, fit_card in src/card/cards.cpp).
+       A cell card that misses 5% is not written to the card library and stands in signoff/pending by name with its measured error and bias point.
+     - The cards table of doc/results/sky130_cards.rst, the uvt-kitcheck:card rows of signoff/pending and CardWritten.*.
+       Playback stays with pending row uvt-kitcheck:playback:sky130.
    * - R9
      - The CI sample of the first plan came to about 70 to 85 minutes of wall time on 2 cores against a limit of 60, mostly 39 class-card fits (49 to 78 CPU-minutes) and 11,760 playback transients (about 39 CPU-minutes).
        In a copied tree "cmake --build build" fails with "CMakeCache.txt directory is different" and rebuilds the original tree, so a planted bug is never compiled.
      - high
      - Built for what exists.
        CI runs the extraction of every sky130 class at every corner through signoff, and each fault builds golden_devices in a fresh relative folder build/fault inside the copy.
-       The card fits and playback of the CI sample come with the cards and playback.
+       CI runs the card bench at every corner, which fits the class cards of the cells' classes and the cell cards, and playback of the CI sample comes with playback.
      - The signoff run in CI and the [[fault]] entries of signoff/sky130.toml.
        The stage times of the CI log are recorded in doc/results/ci_times.rst.
-       Pending rows uvt-kitcheck:card:class_cards, uvt-kitcheck:card:cell_cards and uvt-kitcheck:playback:sky130.
+       Pending row uvt-kitcheck:playback:sky130.
    * - R10
      - The inv_1 nfet gives 736 mV by maximum gm at V_DS = 0.1 V, and 661 and 662 mV by the two diode methods at V_DS of about 0.9 V.
        The 75 mV gap is mostly DIBL, so the 25 mV method-disagreement rule fired on every short device.
@@ -157,9 +158,9 @@ It found the four cases below.
      - CI fitted class cards only at tt, so a cell card at ff or ss would start from the tt class card in CI but from the ff or ss class card in the main job.
        CI would then sign off ff and ss cell cards that differ from the ones the main job writes.
      - Card fits of the CI sample
-     - Not built yet (cards).
-       The rule for the cards is that CI fits the class cards of the cells' classes at all three corners, so that CI and the main job write the same cell cards.
-     - Pending row uvt-kitcheck:card:cell_cards.
+     - Built.
+       The card bench fits the class cards of the cells' classes at every corner, and each cell card starts from the class card of its own corner, as in the main job.
+     - The card bench of signoff/sky130.toml at tt, ff and ss.
    * - S2
      - Playback passes or fails single arcs, but one card serves several arcs.
        The three inputs of sky130 nand3_2 use the same n and p cell cards.
@@ -182,6 +183,49 @@ It found the four cases below.
        sky130 ff runs at 1.95 V and SG13G2 lv at ff at 1.32 V, above the rated 1.8 V and 1.2 V.
      - Sweep end, and the check set of the cards at ff
      - Fixed for the sweeps by the sweep end of R5.
-       The rule for the cards, not built yet, is that the check set holds the end point at the corner's supply.
-     - The signoff row sweep_margin, which holds the sweep end at or above the corner's supply at every corner.
-       Pending row uvt-kitcheck:card:cell_cards.
+       The check set of every card holds the V_GS and the V_DS at the corner's Liberty supply, so the end point at that supply is always checked (gate_values and card_points in src/card/).
+     - The signoff row sweep_margin, which holds the sweep end at or above the corner's supply at every corner, CardGateValues.LibertyInsertedAndChecked and GoldenCard.EndPointAtTheLibertySupplyIsChecked.
+
+Review of the card and second-kit work
+--------------------------------------
+
+A review of the card and second-kit plans ran short ngspice 45 batch decks on this machine.
+C3 is built for sky130, whose BSIM4 answers toxe, and the PSP case of ihp-sg13g2 comes with that kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - A worst-error row over the written cell cards, where only cards under 5% are written, is at most 5% by construction and cannot fail.
+       A first fit of sky130 nfet_01v8 W=0.65 L=0.15 at tt with twelve free parameters and an rms objective had a check-set worst of 14.2% at V_SB = 0 and 22.7% with the body points, at non-physical values (VTO 1.416 V against a measured V_TH of 0.735 V, XJ 25 um).
+     - high
+     - Built.
+       The card bench fits every cell card of the corner, writes those under 5%, keeps the rest marked as not written, and measures every kept card file again in a fresh session.
+       Its row card_remeasure is the largest difference between the error measured again and the recorded one.
+       The fit starts from the device's own figures and ends with a refinement on the worst error.
+     - The signoff row card_remeasure, CardWritten.*, GoldenCard.CardFileMeasuredAgainGivesTheRecordedError and GoldenCard.CardWrittenWrongIsCaughtWhenMeasuredAgain, which drops THETA, writes NSUB in m^-3 and rounds KP.
+   * - C2
+     - The kit gives I_D of about 1e-32 A at V_DS = 0, the card gives 0, and the relative error is 1 at every such check point.
+     - high
+     - Built.
+       The current error is taken where V_GS is at least 0.1 V above V_TH and V_DS is at least 50 mV (card_error in src/card/check_set.cpp).
+     - CardError.OnlyInTheRegion and GoldenCard.NoCheckPointBelowTheFloorCurrent.
+   * - C3
+     - On ihp-sg13g2 ``showmod`` answers toxe with ``?????????`` and toxo with 2.2404e-09.
+     - high
+     - Built for sky130.
+       The kit file names the oxide-thickness parameter of each class, and an answer that is not a number fails the run with the parameter named.
+       The ihp-sg13g2 kit file comes with that kit.
+     - Command.RunRefusesOxideThicknessWithoutNumber and pending row uvt-kitcheck:kit:ihp-sg13g2.
+   * - C4
+     - NSUB written in m^-3 as if it were cm^-3 gives 6.346 uA instead of 7.086 uA (W/L 1/0.5 um, V_GS 1 V, V_DS 0.1 V, V_BS -0.5 V), and a hand calculation that repeats the formula passes either way.
+     - medium
+     - Built.
+       The test compares a card with NSUB alone, from which ngspice derives GAMMA, with the card holding GAMMA and NSUB.
+     - CardCircuit.NsubAloneGivesTheCurrentOfGammaAndNsub, to 0.2% at V_SB = 0.5 V.

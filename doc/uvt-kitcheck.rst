@@ -455,7 +455,7 @@ The fit uses only fit points in the same region.
    * - KP
      - The largest gm of the same device's transfer_lin curve, times (L - 2 LD) / ((W - 2 WD) V_DS).
    * - THETA
-     - The same device's theta from the model-error term, or 0.1 1/V when that theta is not positive.
+     - The same device's theta from the model-error term.
    * - GAMMA
      - The same device's V_TH against sqrt(PHI + V_SB) - sqrt(PHI), with PHI from the NSUB of GAMMA.
    * - ETA
@@ -469,12 +469,13 @@ The fit uses only fit points in the same region.
    * - LD, WD
      - 5% of the shortest length and of the least width.
 
+THETA may be negative, as the measured theta of the sky130 devices is, down to -0.3 1/V, so that 1 + THETA (V_GS - V_TH) stays positive over the sweep.
 A start value outside its bound is moved to the bound, and a roll-off or width term that the level-3 model cannot give puts XJ or DELTA at its lower bound.
 Each such move is a note of the card.
 A cell card starts from the class card of its class and corner, and keeps its DELTA and XJ.
 
 The fitter loads a circuit of its own with the card and one instance per geometry, and changes the card with ``altermod``, one parameter a line, because ngspice 45 applies only the first of several parameters on one line.
-Levenberg-Marquardt fits the relative current error, with every parameter but VTO on a log scale, and then a refinement fits the error raised to the powers 4, 8 and 16, so that its objective approaches the worst error, the objective of the bound.
+Levenberg-Marquardt fits the relative current error, with every parameter but VTO and THETA on a log scale, and then a refinement fits the error raised to the powers 4, 8 and 16, so that its objective approaches the worst error, the objective of the bound.
 The card written is the refined one, and both errors are reported.
 Each stage stops at a count of iterations, 200 for least squares and 80 for each power, and a fit that stops at its count or leaves a parameter at a bound says so in ``cards.csv``.
 
@@ -1515,14 +1516,15 @@ Sign-off
 --------
 
 signoff is a tool that the project needs and does not build, and ``scripts/setup.sh`` stops when it is not on the PATH.
-``signoff run signoff/sky130.toml``, from the project's root, runs the threshold bench once for each corner and holds its figures to the ``[[spec]]`` rows of that file.
+``signoff run signoff/sky130.toml``, from the project's root, runs the threshold bench and the card bench once for each corner and holds their figures to the ``[[spec]]`` rows of that file.
 Each method has a V_T row for each class, and landing_mv and sweep_margin_v have one row each.
+The row card_remeasure holds card_remeasure_difference_pp of the card bench to 0.1 percentage point, so that a card file written wrong fails it whether or not the card meets the 5% bound.
 method_disagreements is printed and held to no row.
 The last line that signoff prints is the verdict, and only SIGNOFF PASS is signed off.
 The ``[[spec]]`` bounds are given and reasoned in ``doc/bounds.rst``.
 The ``[[fault]]`` entries apply the four planted faults of ``tests/faults/``, swapped_gate_voltages, ratio_for_root, p_channel_sign and dropped_vds_half, and run the golden-device test on each.
 The parts that are not built yet stand in ``signoff/pending``, one row each.
-They are the output template at the cards' bias and the capacitance template, the class and cell cards, the playback of the cells and of a timed path on the cards, the kit-model delay against the shipped Liberty tables, the error histograms, the ihp-sg13g2 and asap7 kits and their signoff files, the jobs command and the one-stage commands, and the release studies of mismatch statistics, temperature drift and the Gn0/ID and gm/ID threshold definitions.
+They are the capacitance template, each cell card that misses the 5% bound with its measured error, the playback of the cells and of a timed path on the cards, the kit-model delay against the shipped Liberty tables, the error histograms, the ihp-sg13g2 and asap7 kits and their signoff files, the jobs command and the one-stage commands, and the release studies of mismatch statistics, temperature drift and the Gn0/ID and gm/ID threshold definitions.
 CI runs ``.ci/run``, which builds, runs the unit tests and runs signoff, and fails when signoff fails or when an accuracy row stands in ``signoff/pending``.
 
 Sources and tests

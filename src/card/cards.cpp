@@ -29,7 +29,6 @@ constexpr double start_saturation_velocity = 1e5;
 constexpr double start_saturation_field_factor = 0.2;
 constexpr double start_surface_states = 1e11;
 constexpr double start_lateral_diffusion = 0.05;
-constexpr double start_mobility_degradation = 0.1;
 
 struct Bound {
     double lower;
@@ -117,12 +116,6 @@ CardStart start_card(const CardFigures& figures, const std::string& name, Polari
     double effective_length = figures.longest_length - 2 * v[LD];
     v[KP] = figures.transconductance * effective_length / (effective_width * figures.linear_drain_voltage);
     v[THETA] = figures.theta;
-    if (!(v[THETA] > 0)) {
-        start.notes.push_back("the measured theta of " + significant(figures.theta, 4) +
-                              " 1/V is not a mobility degradation, so THETA starts at " +
-                              significant(start_mobility_degradation, 2) + " 1/V");
-        v[THETA] = start_mobility_degradation;
-    }
     v[GAMMA] = body_gamma(figures.longest_body, figures.longest_threshold, tox);
     double doping = substrate_doping(v[GAMMA], tox);
     double phi = surface_potential(doping);
@@ -167,7 +160,7 @@ std::vector<FitParameter> card_parameters(const Level3Card& start, const CardFig
     const Bound bounds[card_parameter_count] = {
         {0.01, 3.0, false},                          // VTO
         {1e-7, 1e-2, true},                          // KP
-        {1e-3, 10, true},                            // THETA
+        {-0.3, 10, false},                           // THETA
         {1e-6, 10, true},                            // ETA
         {1e-4, 20, true},                            // DELTA
         {1e-9, 2e-6, true},                          // XJ

@@ -64,9 +64,8 @@ struct CardStart {
 // V_TH of the longest device, KP from its linear gm, THETA from its theta
 // fit, GAMMA from its V_TH against V_SB, ETA from the DIBL of the shortest
 // device, DELTA from the width term and XJ from the roll-off. VMAX, KAPPA,
-// NFS, LD and WD start from typical values, and so does THETA when the
-// measured theta is not positive. A start outside its bound is moved to the
-// bound and noted. The body figures start at V_SB = 0.
+// NFS, LD and WD start from typical values. A start outside its bound is
+// moved to the bound and noted. The body figures start at V_SB = 0.
 CardStart start_card(const CardFigures& figures, const std::string& name, Polarity polarity, double tox,
                      double temperature);
 

@@ -180,16 +180,15 @@ TEST(CardStart, NegativeWidthSlopeStartsDeltaAtItsBound)
     }
 }
 
-TEST(CardStart, NegativeThetaStartsAtTypicalValue)
+// the sky130 devices give a negative theta, which level 3 takes as long as 1 + THETA (V_GS - V_TH) stays positive
+TEST(CardStart, NegativeThetaWithinItsBoundIsKept)
 {
     for (double theta : {-0.1, 0.0}) {
         auto class_figures = figures();
         class_figures.theta = theta;
         const auto result = start(class_figures);
-        EXPECT_EQ(result.card.values[THETA], 0.1) << theta;
-        ASSERT_EQ(result.notes.size(), 1u) << theta;
-        expect_mentions(result.notes[0], "theta of " + significant(theta, 4));
-        expect_mentions(result.notes[0], "THETA starts at 0.1");
+        EXPECT_EQ(result.card.values[THETA], theta);
+        EXPECT_TRUE(result.notes.empty()) << theta;
     }
 }
 
@@ -197,11 +196,16 @@ TEST(CardStart, ThetaBelowItsBoundStartsAtTheBound)
 {
     auto class_figures = figures();
     const double lower = card_parameters(start(class_figures).card, class_figures)[THETA].lower;
-    class_figures.theta = 0.5 * lower;
-    const auto result = start(class_figures);
-    EXPECT_EQ(result.card.values[THETA], lower);
-    ASSERT_EQ(result.notes.size(), 1u);
-    expect_mentions(result.notes[0], "theta starts at its bound");
+    EXPECT_DOUBLE_EQ(lower, -0.3);
+    for (double theta : {lower - 0.01, lower - 1.0}) {
+        class_figures.theta = theta;
+        const auto result = start(class_figures);
+        EXPECT_EQ(result.card.values[THETA], lower) << theta;
+        ASSERT_EQ(result.notes.size(), 1u) << theta;
+        expect_mentions(result.notes[0], "theta starts at its bound");
+    }
+    class_figures.theta = lower + 0.01;
+    EXPECT_EQ(start(class_figures).card.values[THETA], lower + 0.01);
 }
 
 TEST(CardStart, BodyFiguresNeedTwoMatchingBiases)
@@ -232,7 +236,7 @@ TEST(CardStart, ParameterBounds)
     EXPECT_DOUBLE_EQ(parameters[WD].upper, 0.4 * 0.42e-6);
     for (std::size_t k = 0; k < card_parameter_count; ++k) {
         EXPECT_EQ(parameters[k].name, card_parameter_names[k]);
-        EXPECT_EQ(parameters[k].logarithmic, k != VTO) << parameters[k].name;
+        EXPECT_EQ(parameters[k].logarithmic, k != VTO && k != THETA) << parameters[k].name;
         EXPECT_EQ(parameters[k].start, card.values[k]) << parameters[k].name;
         EXPECT_LT(parameters[k].lower, parameters[k].upper) << parameters[k].name;
     }
