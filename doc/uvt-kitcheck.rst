@@ -821,14 +821,18 @@ An unknown key, a missing key or a value of the wrong type is an error that give
      - The class's rated supply in volts.
    * - ``maximum_gm_limit_mv``
      - The limit in mV of the maximum-gm rule of method disagreement, which must be positive. Its value and reason for each class are given in ``doc/bounds.rst``.
+   * - ``oxide_thickness``
+     - Optional. The model parameter that ``showmod`` answers with the oxide thickness of an instance (``toxe`` on sky130, ``toxo`` on ihp-sg13g2). A class with it gets level-3 cards.
    * - ``bins``
-     - Optional table ``{ file, subcircuit }`` naming the model file and the subcircuit whose model cards hold the bins. When it is given, every geometry must lie in a bin.
+     - Table ``{ file, subcircuit }`` naming the model file and the subcircuit whose model cards hold the bins. Every geometry must lie in a bin.
+   * - ``model_range``
+     - Table ``{ subcircuit, lmin, lmax, wmin, wmax, source }`` of an unbinned model, in the kit file's units, with the place where the kit states the range. Every geometry must have its length and its width per finger in the range. A class gives either ``bins`` or ``model_range``.
    * - ``lengths``
      - Table ``{ width, values }``, the length set at one width.
    * - ``widths``
      - Table ``{ length, values }``, the width set at one length, which must be the shortest of the length set.
    * - ``cells``
-     - Array of ``[width, length]`` pairs, the geometries that the kit's standard cells use.
+     - Optional array of ``[width, length]`` pairs, the geometries that the kit's standard cells use. Without it the class takes the geometries of its transistors in the ``[library]`` cells, with their finger counts.
 
 A geometry that stands in more than one set is one instance, and the ``sets`` column of the results names every set that holds it.
 A bin holds a geometry when lmin, lmax, wmin and wmax of its model card hold the size scaled by geometry_scale, ends included.
@@ -858,9 +862,12 @@ An edge with a bin on one side only, such as the end of the binned range, theref
    * - ``{bulk}``
      - ``bulkn`` for an n-channel class and ``bulkp`` for a p-channel class.
    * - ``{width}``, ``{length}``
-     - The size as the kit file gives it.
+     - The size as the kit file gives it. The width is the total over the fingers.
+   * - ``{fingers}``
+     - The finger count, 1 unless a cell geometry read from the netlist gives ``ng``. Optional, but a class whose geometries have more than one finger must use it.
 
-The instance line must use every placeholder of the table, and vth must use ``{name}``.
+The instance line must use every placeholder of the table but ``{fingers}``, and vth must use ``{name}``.
+The results name a device by its width and length, so one size with two finger counts is an error.
 The vth vector is lower-cased before it is read.
 
 ``$VAR`` and ``${VAR}`` are replaced by the environment variable VAR in every path, in ``models`` and in the values of ``environment``.
@@ -881,10 +888,12 @@ The optional ``[library]`` table names the kit's standard cells with the keys be
      - Path of the SPICE netlist of the cells. It must exist.
    * - ``cells``
      - Array of cell names, each given once.
+   * - ``netlist_scale``
+     - Optional. Kit-file units per unit of the sizes written in the netlist, 1 by default. The ihp-sg13g2 netlist writes sizes in metres with suffixes, so its kit file gives 1e6.
 
 Each cell must be a ``.subckt`` of the netlist, matched without regard to case, defined once, closed by ``.ends`` and holding at least one transistor.
 The netlist is read card by card, with ``+`` lines joined to the card before them and comment lines skipped.
-Every card of a cell that begins with X or M is a transistor, and the model it names, its last word without ``=``, must be the bins subcircuit of a class of the kit.
+Every card of a cell that begins with X or M is a transistor, and the model it names, its last word without ``=``, must be the subcircuit that the class's ``bins`` or ``model_range`` names.
 The classes of a cell are those that its transistors use, each once, in the order of first use.
 The cells serve the corner-ordering finding, which reads their delays from each corner's Liberty file.
 A cell missing from a Liberty file, a cell without cell_rise or cell_fall values and a value that is not a number are errors that give the file and line.
@@ -1294,6 +1303,12 @@ Reports
    * - ``methods``
      - ``results.csv``, ``findings.csv``, ``run.txt``
      - The worst error of each method, the findings of the two diode methods and, for each class and corner, a table of every device by the three methods.
+   * - ``cards``
+     - ``cards.csv``, ``run.txt``
+     - The cell cards with their least-squares, refined and measured-again errors and whether each is written, the class cards, the fits that stopped at their count or left a parameter at a bound, and the start notes.
+   * - ``kits``
+     - ``results.csv``, ``trends.csv``, ``cards.csv`` when the run has cards, ``run.txt``
+     - The kits of the run side by side, for each class and corner at the Liberty temperature, at the widest device of the shortest length: V_T by each method with its error, the class DIBL and the worst cell-card error.
    * - ``findings``
      - ``results.csv``, ``findings.csv``, ``trends.csv``, ``ladder.csv``, ``run.txt``
      - The class trends, the bin-jump findings, the worst difference of each method-disagreement rule for each class, corner and temperature and its findings, the range of the model-error term beside the range of the measured two-current error with the median lambda and theta and the worst theta-fit error, the corner-ordering findings, and the V_ex2 ladder against the reference document's claims.

@@ -51,8 +51,8 @@ int main(int argc, char** argv)
     std::string report_run, report_out, report_name = "two_current";
     auto* report = app.add_subcommand("report", "a reStructuredText report of a run folder");
     report->add_option("--run", report_run, "run folder")->required();
-    report->add_option("--report", report_name, "two_current, methods, findings or cards (default: two_current)")
-        ->check(CLI::IsMember({"two_current", "methods", "findings", "cards"}));
+    report->add_option("--report", report_name, "two_current, methods, findings, cards or kits (default: two_current)")
+        ->check(CLI::IsMember({"two_current", "methods", "findings", "cards", "kits"}));
     report->add_option("--out", report_out, "report file (default: standard output)");
 
     std::string cache_folder;

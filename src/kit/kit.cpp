@@ -91,16 +91,29 @@ fs::path resolve_path(const fs::path& kit_file, const std::string& text)
     return path.lexically_normal();
 }
 
-Geometry& add_geometry(std::vector<Geometry>& geometries, double width, double length, const std::string& set)
+std::string format_size(double value)
+{
+    std::ostringstream out;
+    out << value;
+    return out.str();
+}
+
+// The results name a device by its width and length, so two finger counts
+// of one size are refused.
+Geometry& add_geometry(std::vector<Geometry>& geometries, double width, double length, const std::string& set,
+                       int fingers = 1)
 {
     for (auto& geometry : geometries) {
         if (std::fabs(geometry.width - width) < 1e-9 && std::fabs(geometry.length - length) < 1e-9) {
+            if (geometry.fingers != fingers)
+                throw InputError("geometry W=" + format_size(width) + " L=" + format_size(length) + " is given with ng=" +
+                                 std::to_string(geometry.fingers) + " and ng=" + std::to_string(fingers));
             if (std::find(geometry.sets.begin(), geometry.sets.end(), set) == geometry.sets.end())
                 geometry.sets.push_back(set);
             return geometry;
         }
     }
-    geometries.push_back({width, length, {set}, {}});
+    geometries.push_back({width, length, {set}, {}, fingers});
     return geometries.back();
 }
 
@@ -184,17 +197,33 @@ void add_probes(DeviceClass& device, Axis axis, double fixed, double scale)
     }
 }
 
-std::string format_size(double value)
+// every geometry inside a model bin, or inside the stated range with the width taken per finger
+void check_geometries(const std::string& place, const DeviceClass& device, double scale)
 {
-    std::ostringstream out;
-    out << value;
-    return out.str();
+    for (const auto& geometry : device.geometries) {
+        std::string name = "class " + device.name + " geometry W=" + format_size(geometry.width) +
+                           " L=" + format_size(geometry.length) +
+                           (geometry.fingers > 1 ? " ng=" + std::to_string(geometry.fingers) : std::string());
+        if (device.binned) {
+            if (!find_bin(device.bins, geometry.length * scale, geometry.width * scale))
+                throw InputError(place + ": " + name + " lies outside every model bin of " + device.bin_subcircuit +
+                                 " in " + device.bin_file.string());
+            continue;
+        }
+        const auto& range = device.range;
+        double finger = geometry.width / geometry.fingers;
+        if (!within(geometry.length, range.lmin, range.lmax) || !within(finger, range.wmin, range.wmax))
+            throw InputError(place + ": " + name + " lies outside the model's range, L from " +
+                             format_size(range.lmin) + " to " + format_size(range.lmax) + " and W per finger from " +
+                             format_size(range.wmin) + " to " + format_size(range.wmax) + " (" + range.source + ")");
+    }
 }
 
 DeviceClass read_class(const fs::path& file, const toml::table& table, double scale)
 {
     check_keys(file, table, {"name", "polarity", "instance", "vth", "vth_sign", "rated_supply",
-                             "maximum_gm_limit_mv", "oxide_thickness", "bins", "lengths", "widths", "cells"});
+                             "maximum_gm_limit_mv", "oxide_thickness", "bins", "model_range", "lengths", "widths",
+                             "cells"});
     DeviceClass device;
     device.name = require_string(file, table, "name");
 
@@ -210,10 +239,11 @@ DeviceClass read_class(const fs::path& file, const toml::table& table, double sc
     device.instance = require_string(file, table, "instance");
     device.vth_vector = require_string(file, table, "vth");
     try {
-        fill_template(device.instance,
-                      {{"name", "x"}, {"drain", "x"}, {"gate", "x"}, {"source", "x"}, {"bulk", "x"}, {"width", "1"},
-                       {"length", "1"}},
-                      "instance");
+        Fields fields = {{"name", "x"}, {"drain", "x"}, {"gate", "x"}, {"source", "x"}, {"bulk", "x"}, {"width", "1"},
+                         {"length", "1"}};
+        if (device.instance.find("{fingers}") != std::string::npos)
+            fields["fingers"] = "1";
+        fill_template(device.instance, fields, "instance");
         fill_template(device.vth_vector, {{"name", "x"}}, "vth");
     } catch (const InputError& error) {
         throw InputError(where(file, table) + ": class " + device.name + ": " + error.what());
@@ -264,22 +294,48 @@ DeviceClass read_class(const fs::path& file, const toml::table& table, double sc
     for (double width : width_values)
         add_geometry(device.geometries, width, width_length, "width");
 
-    const toml::node& cells_node = require(file, table, "cells");
-    const toml::array* cells = cells_node.as_array();
-    if (!cells || cells->empty())
-        throw InputError(where(file, cells_node) + ": cells of class " + device.name +
-                         " must be an array of [width, length] pairs");
-    for (const auto& item : *cells) {
-        std::vector<double> pair = number_array(file, item, "cells");
-        if (pair.size() != 2)
-            throw InputError(where(file, item) + ": a cell geometry of class " + device.name +
-                             " must be [width, length]");
-        add_geometry(device.geometries, pair[0], pair[1], "cell");
+    if (const toml::node* cells_node = table.get("cells")) {
+        const toml::array* cells = cells_node->as_array();
+        if (!cells || cells->empty())
+            throw InputError(where(file, *cells_node) + ": cells of class " + device.name +
+                             " must be an array of [width, length] pairs");
+        for (const auto& item : *cells) {
+            std::vector<double> pair = number_array(file, item, "cells");
+            if (pair.size() != 2)
+                throw InputError(where(file, item) + ": a cell geometry of class " + device.name +
+                                 " must be [width, length]");
+            add_geometry(device.geometries, pair[0], pair[1], "cell");
+        }
+    } else {
+        device.cells_from_netlist = true;
     }
 
-    // model bins
+    // model bins or the stated range of an unbinned model
     const toml::node* bins_node = table.get("bins");
+    const toml::node* range_node = table.get("model_range");
+    if ((bins_node != nullptr) == (range_node != nullptr))
+        throw InputError(where(file, table) + ": class " + device.name +
+                         " must give either bins or model_range, and not both");
+    if (range_node) {
+        if (!range_node->is_table())
+            throw InputError(where(file, *range_node) + ": model_range of class " + device.name +
+                             " must be a table with subcircuit, lmin, lmax, wmin, wmax and source");
+        const toml::table& range = *range_node->as_table();
+        check_keys(file, range, {"subcircuit", "lmin", "lmax", "wmin", "wmax", "source"});
+        device.subcircuit = require_string(file, range, "subcircuit");
+        device.range.lmin = require_number(file, range, "lmin");
+        device.range.lmax = require_number(file, range, "lmax");
+        device.range.wmin = require_number(file, range, "wmin");
+        device.range.wmax = require_number(file, range, "wmax");
+        device.range.source = require_string(file, range, "source");
+        if (!(device.range.lmin > 0 && device.range.lmax > device.range.lmin && device.range.wmin > 0 &&
+              device.range.wmax > device.range.wmin))
+            throw InputError(where(file, *range_node) + ": model_range of class " + device.name +
+                             " must hold 0 < lmin < lmax and 0 < wmin < wmax");
+        check_geometries(where(file, table), device, scale);
+    }
     if (bins_node) {
+        device.binned = true;
         if (!bins_node->is_table())
             throw InputError(where(file, *bins_node) + ": bins of class " + device.name +
                              " must be a table with file and subcircuit");
@@ -287,16 +343,11 @@ DeviceClass read_class(const fs::path& file, const toml::table& table, double sc
         check_keys(file, bins, {"file", "subcircuit"});
         device.bin_file = resolve_path(file, require_string(file, bins, "file"));
         device.bin_subcircuit = require_string(file, bins, "subcircuit");
+        device.subcircuit = device.bin_subcircuit;
         device.bins = read_model_bins(device.bin_file, device.bin_subcircuit);
         add_probes(device, Axis::length, length_width, scale);
         add_probes(device, Axis::width, width_length, scale);
-        for (const auto& geometry : device.geometries) {
-            if (!find_bin(device.bins, geometry.length * scale, geometry.width * scale))
-                throw InputError(where(file, table) + ": class " + device.name + " geometry W=" +
-                                 format_size(geometry.width) + " L=" + format_size(geometry.length) +
-                                 " lies outside every model bin of " + device.bin_subcircuit + " in " +
-                                 device.bin_file.string());
-        }
+        check_geometries(where(file, table), device, scale);
     }
     return device;
 }
@@ -366,7 +417,7 @@ std::vector<LibraryCell> read_library_cells(const fs::path& netlist, const std::
         std::string model = device_model(card);
         const DeviceClass* match = nullptr;
         for (const auto& device : kit.classes) {
-            if (!device.bin_subcircuit.empty() && lower(device.bin_subcircuit) == lower(model))
+            if (!device.subcircuit.empty() && lower(device.subcircuit) == lower(model))
                 match = &device;
         }
         if (!match)
@@ -384,11 +435,20 @@ std::vector<LibraryCell> read_library_cells(const fs::path& netlist, const std::
             if (equals == std::string::npos)
                 continue;
             std::string key = lower(token.substr(0, equals));
-            if (key != "w" && key != "l")
+            if (key != "w" && key != "l" && key != "ng")
                 continue;
             double value = parse_spice_number(token.substr(equals + 1));
             if (!(value > 0))
                 throw InputError(at + ": cannot read " + token + " of cell " + open->name);
+            if (key == "ng") {
+                if (value != std::floor(value))
+                    throw InputError(at + ": " + token + " of cell " + open->name + " is no finger count");
+                geometry.fingers = static_cast<int>(value);
+                continue;
+            }
+
+            // sizes as the kit's instances take them, rounded to the picometre
+            value = clean_size(value * kit.netlist_scale * kit.geometry_scale, kit.geometry_scale);
             (key == "w" ? geometry.width : geometry.length) = value;
         }
         if (geometry.width < 0 || geometry.length < 0)
@@ -396,7 +456,7 @@ std::vector<LibraryCell> read_library_cells(const fs::path& netlist, const std::
         bool seen = false;
         for (const auto& other : open->geometries)
             seen = seen || (other.device_class == geometry.device_class && std::fabs(other.width - geometry.width) < 1e-9 &&
-                             std::fabs(other.length - geometry.length) < 1e-9);
+                             std::fabs(other.length - geometry.length) < 1e-9 && other.fingers == geometry.fingers);
         if (!seen)
             open->geometries.push_back(geometry);
     };
@@ -438,7 +498,12 @@ void read_library(const fs::path& file, const toml::node& node, Kit& kit)
     if (!node.is_table())
         throw InputError(where(file, node) + ": library must be a table with netlist and cells");
     const toml::table& table = *node.as_table();
-    check_keys(file, table, {"netlist", "cells"});
+    check_keys(file, table, {"netlist", "cells", "netlist_scale"});
+    if (table.contains("netlist_scale")) {
+        kit.netlist_scale = require_number(file, table, "netlist_scale");
+        if (!(kit.netlist_scale > 0))
+            throw InputError(where(file, require(file, table, "netlist_scale")) + ": netlist_scale must be positive");
+    }
 
     kit.cell_netlist = resolve_path(file, require_string(file, table, "netlist"));
     if (!fs::is_regular_file(kit.cell_netlist))
@@ -715,9 +780,29 @@ Kit load_kit(const std::string& requested)
         kit.classes.push_back(device);
     }
 
-    // library cells
+    // library cells, and the cell geometries of classes that list none
     if (const toml::node* library = root.get("library"))
         read_library(file, *library, kit);
+    for (auto& device : kit.classes) {
+        if (!device.cells_from_netlist)
+            continue;
+        if (kit.cells.empty())
+            throw InputError(where(file, classes) + ": class " + device.name +
+                             " lists no cells, and the kit has no [library] cells to read them from");
+        for (const auto& cell : kit.cells) {
+            for (const auto& used : cell.geometries) {
+                if (used.device_class != device.name)
+                    continue;
+                try {
+                    add_geometry(device.geometries, used.width, used.length, "cell", used.fingers);
+                } catch (const InputError& error) {
+                    throw InputError(kit.cell_netlist.string() + ": cell " + cell.name + ", class " + device.name +
+                                     ": " + error.what());
+                }
+            }
+        }
+        check_geometries(kit.cell_netlist.string(), device, kit.geometry_scale);
+    }
     return kit;
 }
 

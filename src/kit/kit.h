@@ -21,11 +21,22 @@ struct BinProbe {
 };
 
 // sizes in the kit's instance unit (um on sky130)
+// Width is the total over the fingers, as the kit's instance takes it.
 struct Geometry {
     double width = 0;
     double length = 0;
     std::vector<std::string> sets;
     std::vector<BinProbe> probes;
+    int fingers = 1;
+};
+
+// the sizes an unbinned model is valid for, in the kit's instance unit, and where the kit states them
+struct ModelRange {
+    double lmin = 0;
+    double lmax = 0;
+    double wmin = 0;
+    double wmax = 0;
+    std::string source;
 };
 
 // limits in metres, as the model cards give them
@@ -56,6 +67,16 @@ struct DeviceClass {
     std::filesystem::path bin_file;
     std::string bin_subcircuit;
     std::vector<ModelBin> bins;
+
+    // an unbinned model, checked against the range its kit states
+    bool binned = false;
+    ModelRange range;
+
+    // the subcircuit that the kit's cells name for this class
+    std::string subcircuit;
+
+    // cell geometries read from the [library] netlist rather than listed
+    bool cells_from_netlist = false;
     std::vector<Geometry> geometries;
 };
 
@@ -63,6 +84,7 @@ struct CellGeometry {
     std::string device_class;
     double width = 0;
     double length = 0;
+    int fingers = 1;
 };
 
 struct LibraryCell {
@@ -88,6 +110,9 @@ struct Kit {
     std::vector<Corner> corners;
     std::vector<DeviceClass> classes;
     std::filesystem::path cell_netlist;
+
+    // kit units per unit of the sizes in the cell netlist
+    double netlist_scale = 1;
     std::vector<LibraryCell> cells;
 
     const Corner& corner(const std::string& name) const;

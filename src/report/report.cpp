@@ -15,7 +15,9 @@
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <iterator>
 #include <map>
+#include <optional>
 #include <sstream>
 
 namespace fs = std::filesystem;
@@ -263,10 +265,11 @@ void findings_report(const fs::path& run, std::ostream& out)
 
     // trends
     out << heading("Trends", '-');
-    out << "DIBL is -dV_TH/dV_DS of the shortest device of the length set, with V_TH read at a constant current of "
-        << plain(dibl_current_per_square * 1e9) << " nA times W/L at " << dibl_points << " drain voltages from "
-        << plain(dibl_first_drain_voltage * 1e3)
-        << " mV to the rated supply. The width term is the slope of the maximum-gm V_TH against 1/W over the width "
+    out << "DIBL is the fall of V_TH per volt of V_DS in mV/V, the negated slope of a line fitted to V_TH against "
+           "V_DS of the shortest device of the length set, with V_TH taken at a constant drain current of "
+        << plain(dibl_current_per_square * 1e9) << " nA times W/L in each of " << dibl_points
+        << " transfer sweeps at V_DS evenly spaced from " << plain(dibl_first_drain_voltage * 1e3)
+        << " mV to the class's rated supply and V_SB = 0. The width term is the slope of the maximum-gm V_TH against 1/W over the width "
            "set, and the roll-off the slope against 1/L over the length set, because the short-channel and "
            "narrow-channel terms of the level-3 threshold fall as 1/L and 1/W. The body term is dV_TH/dV_SB of the "
            "longest device of the length set at V_SB of 0, 0.3 and 0.6 of the rated supply. Each slope is given "
@@ -291,17 +294,29 @@ void findings_report(const fs::path& run, std::ostream& out)
 
     // bin jumps
     out << heading("Bin jumps", '-');
-    std::size_t probes = std::count_if(rows.begin(), rows.end(), [&](const ResultRow& row) {
-        return in_set(row, "probe") && row.corner == rows[0].corner && row.role == rows[0].role;
-    });
     out << "Each model-bin edge with a bin on both sides is probed along the width of the length set and along the "
            "length of the width set, by two devices inside each neighbouring bin, 1 nm and 5 nm from the edge. The "
            "maximum-gm V_TH of each side is extrapolated linearly to the edge, and a step of "
-        << plain(bin_jump_limit_mv) << " mV or more is a finding. The value is the upper side less the lower side. "
-        << "The run has " << probes << " probe devices, " << probes / 4 << " edges, at each corner and temperature.\n\n";
-    if (count_of("bin_jump") == 0) {
-        out << "The run has no bin-jump finding.\n\n";
-    } else {
+        << plain(bin_jump_limit_mv) << " mV or more is a finding. The value is the upper side less the lower side.";
+    auto kits = ordered(rows, &ResultRow::kit);
+    bool probed = false;
+    for (const auto& name : kits) {
+        const ResultRow& first =
+            *std::find_if(rows.begin(), rows.end(), [&](const ResultRow& row) { return row.kit == name; });
+        std::size_t probes = std::count_if(rows.begin(), rows.end(), [&](const ResultRow& row) {
+            return row.kit == name && in_set(row, "probe") && row.corner == first.corner && row.role == first.role;
+        });
+        if (probes == 0) {
+            out << " The models of kit " << name
+                << " are not binned, so no bin edge exists on this kit and none is probed.";
+            continue;
+        }
+        probed = true;
+        out << " " << (kits.size() == 1 ? std::string("The run") : "Kit " + name) << " has " << probes
+            << " probe devices, " << probes / 4 << " edges, at each corner and temperature.";
+    }
+    out << "\n\n";
+    if (count_of("bin_jump") > 0) {
         std::vector<std::vector<std::string>> lines;
         for (const auto& f : findings) {
             if (f.finding == "bin_jump")
@@ -309,6 +324,8 @@ void findings_report(const fs::path& run, std::ostream& out)
                                  temperature_label(f.role, f.temperature), fixed(f.value_mv, 2)});
         }
         table(out, {"Class", "W (um)", "L (um)", "Edge", "Corner", "T", "Step (mV)"}, lines);
+    } else if (probed) {
+        out << "The run has no bin-jump finding.\n\n";
     }
 
     // method disagreement
@@ -839,6 +856,108 @@ void cards_report(const fs::path& run, std::ostream& out)
         out << "No card has a start note.\n\n";
 }
 
+
+// the widest device of the shortest length of the width set
+const ResultRow& width_set_device(const std::vector<ResultRow>& rows, const std::string& kit,
+                                  const std::string& device, const std::string& corner, const fs::path& file)
+{
+    const ResultRow* chosen = nullptr;
+    for (const auto& row : rows) {
+        if (row.kit != kit || row.device_class != device || row.corner != corner || row.role != "liberty" ||
+            !in_set(row, "width"))
+            continue;
+        if (!chosen || row.length < chosen->length || (row.length == chosen->length && row.width > chosen->width))
+            chosen = &row;
+    }
+    if (!chosen)
+        throw InputError(file.string() + " has no width-set device of " + kit + " " + device + " at " + corner +
+                         " at the Liberty temperature");
+    return *chosen;
+}
+
+double class_dibl(const std::vector<ClassTrend>& trends, const std::string& kit, const std::string& device,
+                  const std::string& corner, const fs::path& file)
+{
+    for (const auto& t : trends) {
+        if (t.kit != kit || t.device_class != device || t.corner != corner || t.role != "liberty" || t.trend != "dibl")
+            continue;
+        if (t.unit != "mV/V")
+            throw InputError(file.string() + " gives the DIBL of " + kit + " " + device + " at " + corner + " in '" +
+                             t.unit + "', not mV/V");
+        return t.slope;
+    }
+    throw InputError(file.string() + " has no DIBL of " + kit + " " + device + " at " + corner +
+                     " at the Liberty temperature");
+}
+
+// "no card" when the run fitted no card for the kit
+std::string cell_card_worst(const std::vector<CardRow>& cards, const std::string& kit, const std::string& device,
+                            const std::string& corner)
+{
+    bool kit_has_cards = false;
+    std::optional<double> worst;
+    for (const auto& card : cards) {
+        if (card.kit != kit)
+            continue;
+        kit_has_cards = true;
+        if (card.kind == "cell" && card.device_class == device && card.corner == corner)
+            worst = std::max(worst.value_or(card.worst), card.worst);
+    }
+    if (!kit_has_cards)
+        return "no card";
+    return worst ? fixed(*worst * 100, 2) : "no cell card";
+}
+
+void kits_report(const fs::path& run, std::ostream& out)
+{
+    auto rows = complete_rows(run);
+    const fs::path trend_file = run / "trends.csv";
+    auto trends = read_trends(trend_file);
+
+    // a run writes no cards.csv when none of its kits has a class with cards
+    const fs::path card_file = run / "cards.csv";
+    std::vector<CardRow> cards;
+    if (fs::exists(card_file))
+        cards = read_card_table(card_file);
+
+    out << heading("Kits side by side", '=');
+    generated_by(out, run, "kits");
+    out << "Each line is one class of a kit at one corner, at the corner's Liberty temperature. The device is the "
+           "widest of the width set at its shortest length, given as W/L in the kit's units. Its two-current V_T, "
+           "linear-regression V_T and maximum-gm V_TH are each followed by the error against the method's "
+           "reference, as in the methods report, and a p-channel value is negative. DIBL is the class figure of the findings report. The "
+           "last column gives the worst check-set error over the cell cards of the class at the corner, as the "
+           "fitter recorded it. It reads no cell card where the kit has cards but none for that class and corner, "
+           "and no card where the run fitted no card for the kit.\n\n";
+
+    std::vector<std::vector<std::string>> lines;
+    for (const auto& kit : ordered(rows, &ResultRow::kit)) {
+        std::vector<ResultRow> part;
+        std::copy_if(rows.begin(), rows.end(), std::back_inserter(part),
+                     [&](const ResultRow& row) { return row.kit == kit; });
+        for (const auto& device : ordered(part, &ResultRow::device_class)) {
+            for (const auto& corner : ordered(part, &ResultRow::corner)) {
+                if (rows_by_role(part, device, corner).first.empty())
+                    continue;
+                const ResultRow& row = width_set_device(part, kit, device, corner, run / "results.csv");
+                std::vector<std::string> line = {kit, device, corner, plain(row.temperature),
+                                                 plain(row.width) + "/" + plain(row.length)};
+                for (Method method : methods) {
+                    line.push_back(fixed(reported_threshold(row, method) * 1e3, 1));
+                    line.push_back(fixed(signed_error_mv(row, method), 2));
+                }
+                line.push_back(fixed(class_dibl(trends, kit, device, corner, trend_file), 2));
+                line.push_back(cell_card_worst(cards, kit, device, corner));
+                lines.push_back(line);
+            }
+        }
+    }
+    table(out,
+          {"Kit", "Class", "Corner", "Temperature (C)", "Device W/L", "Two-current V_T (mV)", "Error (mV)",
+           "Regression V_T (mV)", "Error (mV)", "Maximum-gm V_TH (mV)", "Error (mV)", "DIBL (mV/V)",
+           "Cell-card worst (%)"},
+          lines);
+}
 }
 
 int write_report(const fs::path& run, const std::string& report, const fs::path& out_file)
@@ -852,8 +971,10 @@ int write_report(const fs::path& run, const std::string& report, const fs::path&
         findings_report(run, out);
     else if (report == "cards")
         cards_report(run, out);
+    else if (report == "kits")
+        kits_report(run, out);
     else
-        throw InputError("unknown report '" + report + "' (reports: two_current, methods, findings, cards)");
+        throw InputError("unknown report '" + report + "' (reports: two_current, methods, findings, cards, kits)");
 
     if (out_file.empty()) {
         std::cout << out.str();

@@ -5,7 +5,7 @@
 
 namespace uvt {
 
-// report: two_current, methods, findings or cards
+// report: two_current, methods, findings, cards or kits
 int write_report(const std::filesystem::path& run, const std::string& report, const std::filesystem::path& out);
 
 }

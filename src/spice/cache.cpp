@@ -1,4 +1,5 @@
 #include "spice/cache.h"
+#include "kit/kit.h"
 #include "error.h"
 #include "text.h"
 
@@ -309,7 +310,7 @@ std::string context_key(const std::string& deck, const std::string& spiceinit,
 
 namespace {
 
-// the words of a SPICE line, with double quotes around one word dropped
+// the words of a SPICE line, with double or single quotes around one word dropped
 std::vector<std::string> words(const std::string& line)
 {
     std::vector<std::string> result;
@@ -318,8 +319,8 @@ std::vector<std::string> words(const std::string& line)
         position = line.find_first_not_of(" \t\r", position);
         if (position == std::string::npos)
             break;
-        if (line[position] == '"') {
-            std::size_t close = line.find('"', position + 1);
+        if (line[position] == '"' || line[position] == '\'') {
+            std::size_t close = line.find(line[position], position + 1);
             result.push_back(line.substr(position + 1, close == std::string::npos ? std::string::npos
                                                                                     : close - position - 1));
             position = close == std::string::npos ? line.size() : close + 1;
@@ -347,7 +348,8 @@ std::vector<fs::path> named_files(const std::string& text, const fs::path& folde
         bool osdi = spiceinit && first == "osdi" && parts.size() >= 2;
         if (!include && !library && !osdi)
             continue;
-        fs::path file = parts[1];
+        // ngspice expands the environment in a .spiceinit line, as ihp-sg13g2's osdi lines need
+        fs::path file = spiceinit ? expand_variables(parts[1]) : parts[1];
         files.push_back(file.is_relative() ? folder / file : file);
     }
     return files;

@@ -364,6 +364,7 @@ void check_cell_devices(const fs::path& netlist, const Kit& kit)
             tokens.push_back(word);
         std::string model;
         double width = -1, length = -1;
+        int fingers = 1;
         for (const auto& token : tokens) {
             auto equals = token.find('=');
             if (equals == std::string::npos) {
@@ -373,16 +374,19 @@ void check_cell_devices(const fs::path& netlist, const Kit& kit)
             std::string key = token.substr(0, equals);
             for (auto& c : key)
                 c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-            if (key == "w" || key == "l") {
+            if (key == "w" || key == "l" || key == "ng") {
                 double value = parse_spice_number(token.substr(equals + 1));
                 if (!std::isfinite(value))
                     throw InputError(netlist.string() + ":" + std::to_string(number) + ": cannot read " + token);
-                (key == "w" ? width : length) = value;
+                if (key == "ng")
+                    fingers = static_cast<int>(std::lround(value));
+                else
+                    (key == "w" ? width : length) = value * kit.netlist_scale;
             }
         }
         const DeviceClass* match = nullptr;
         for (const auto& device : kit.classes) {
-            if (!device.bin_subcircuit.empty() && device.bin_subcircuit == model)
+            if (!device.subcircuit.empty() && device.subcircuit == model)
                 match = &device;
         }
         if (!match)
@@ -393,13 +397,15 @@ void check_cell_devices(const fs::path& netlist, const Kit& kit)
         bool listed = false;
         for (const auto& geometry : match->geometries) {
             bool cell = std::find(geometry.sets.begin(), geometry.sets.end(), "cell") != geometry.sets.end();
-            if (cell && std::fabs(geometry.width - width) < 1e-9 && std::fabs(geometry.length - length) < 1e-9)
+            if (cell && std::fabs(geometry.width - width) < 1e-9 && std::fabs(geometry.length - length) < 1e-9 &&
+                geometry.fingers == fingers)
                 listed = true;
         }
         if (!listed)
             throw InputError(netlist.string() + ":" + std::to_string(number) + ": the cells use " + match->name +
-                             " W=" + format(width) + " L=" + format(length) + ", which " + kit.file.string() +
-                             " does not list among the cell geometries");
+                             " W=" + format(width) + " L=" + format(length) +
+                             (fingers > 1 ? " ng=" + std::to_string(fingers) : std::string()) + ", which " +
+                             kit.file.string() + " does not list among the cell geometries");
     }
 }
 
@@ -580,8 +586,14 @@ int list_kits()
         for (const auto& device : kit.classes) {
             std::cout << "  class " << std::left << std::setw(16) << device.name << std::right
                       << (device.polarity == Polarity::p ? " p" : " n") << "  rated supply " << format(device.rated_supply)
-                      << " V, " << device.geometries.size() << " geometries, " << device.bins.size()
-                      << " model bins\n";
+                      << " V, " << device.geometries.size() << " geometries, ";
+            const auto& range = device.range;
+            if (device.binned)
+                std::cout << device.bins.size() << " model bins\n";
+            else
+                std::cout << "not binned, L from " << format(range.lmin) << " to " << format(range.lmax)
+                          << ", W per finger from " << format(range.wmin) << " to " << format(range.wmax) << " ("
+                          << range.source << ")\n";
         }
         for (const auto& corner : kit.corners) {
             const auto& h = corner.header;

@@ -64,6 +64,11 @@ bool is_error_line(const std::string& raw)
     if (line.find("stepping failed") != std::string::npos)
         return false;
 
+    // a singular matrix at the first step is what starts gmin stepping, as PSP's inner gate node of a
+    // diode-connected ihp-sg13g2 pfet gives it; an analysis that does not recover prints its own error
+    if (line.rfind("warning: singular matrix", 0) == 0)
+        return false;
+
     static const char* patterns[] = {
         "error", "could not", "couldn't", "cannot", "can't", "not found", "no such", "failed", "unknown",
         "undefined", "unrecognized", "interrupted", "aborted", "singular matrix", "timestep too small",

@@ -165,16 +165,21 @@ std::string build_deck(const Kit& kit, const Corner& corner, const std::string& 
             bool p = device.polarity == Polarity::p;
             std::string drain = "drain" + std::to_string(index);
             std::string gate = "gate" + std::to_string(index);
-            std::string line = fill_template(device.instance,
-                                             {{"name", name},
-                                              {"drain", drain},
-                                              {"gate", gate},
-                                              {"source", p ? "supply" : "0"},
-                                              {"bulk", p ? "bulkp" : "bulkn"},
-                                              {"width", format(geometry.width)},
-                                              {"length", format(geometry.length)}},
-                                             "instance of class " + device.name);
+            Fields fields = {{"name", name},
+                             {"drain", drain},
+                             {"gate", gate},
+                             {"source", p ? "supply" : "0"},
+                             {"bulk", p ? "bulkp" : "bulkn"},
+                             {"width", format(geometry.width)},
+                             {"length", format(geometry.length)}};
+            if (device.instance.find("{fingers}") != std::string::npos)
+                fields["fingers"] = std::to_string(geometry.fingers);
+            else if (geometry.fingers != 1)
+                throw InputError("class " + device.name + " has a geometry of " + std::to_string(geometry.fingers) +
+                                 " fingers, but its instance template has no {fingers}");
+            std::string line = fill_template(device.instance, fields, "instance of class " + device.name);
             std::string label = device.name + " W=" + format(geometry.width) + " L=" + format(geometry.length) +
+                                (geometry.fingers > 1 ? " ng=" + std::to_string(geometry.fingers) : std::string()) +
                                 " (" + join(geometry.sets, " ") + ")";
             body += fill_template(p ? pmos : nmos,
                                   {{"label", label},
@@ -925,7 +930,8 @@ std::vector<CardResult> run_cards(Analyses& analyses, Session& session, const Ki
                 std::size_t at = 0;
                 for (std::size_t k : own) {
                     const auto& candidate = *instances[k].geometry;
-                    if (std::fabs(candidate.width - used.width) < 1e-9 && std::fabs(candidate.length - used.length) < 1e-9) {
+                    if (std::fabs(candidate.width - used.width) < 1e-9 && std::fabs(candidate.length - used.length) < 1e-9 &&
+                        candidate.fingers == used.fingers) {
                         geometry = &candidate;
                         at = k;
                     }
@@ -1244,6 +1250,8 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
                                   folder, progress, results.card_jobs);
         if (!results.cards.empty())
             progress.stage("wrote " + std::to_string(results.cards.size()) + " cards");
+    } else if (options.cards != CardClasses::none) {
+        progress.stage("no cards fitted, because " + std::to_string(failed) + " rows failed");
     }
     return results;
 }

@@ -8,6 +8,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -112,11 +113,21 @@ void expect_probes(const DeviceClass& device, Axis axis, double fixed, const std
     }
 }
 
-// sky130.toml finds every path through PDK_ROOT, which a bare ctest run may not set
-fs::path sky130_root()
+// the kit files find every path through PDK_ROOT, which a bare ctest run may not set
+fs::path installed_kit(const std::string& folder)
 {
     setenv("PDK_ROOT", "/opt/pdk", 0);
-    return fs::path(std::getenv("PDK_ROOT")) / "sky130A";
+    return fs::path(std::getenv("PDK_ROOT")) / folder;
+}
+
+fs::path sky130_root()
+{
+    return installed_kit("sky130A");
+}
+
+fs::path ihp_root()
+{
+    return installed_kit("ihp-sg13g2");
 }
 
 // kit lookup
@@ -190,6 +201,115 @@ TEST(LoadKit, ReadsSky130)
         EXPECT_EQ(device.oxide_thickness, "toxe") << device.name;
 }
 
+TEST(LoadKit, ReadsIhpSg13g2)
+{
+    const auto root = ihp_root();
+    ASSERT_TRUE(fs::exists(root)) << root << " is not installed";
+
+    const auto kit = load_kit("ihp-sg13g2");
+    EXPECT_EQ(kit.name, "ihp-sg13g2");
+    EXPECT_EQ(kit.spiceinit, root / "libs.tech/ngspice/.spiceinit");
+    EXPECT_EQ(kit.model_folders, (std::vector<fs::path>{root / "libs.tech/ngspice/models", root / "libs.tech/ngspice/osdi"}));
+    EXPECT_EQ(kit.environment, (std::map<std::string, std::string>{{"PDK", "ihp-sg13g2"}}));
+    EXPECT_DOUBLE_EQ(kit.geometry_scale, 1e-6);
+
+    ASSERT_EQ(kit.corners.size(), 3u);
+    const std::vector<std::string> corners = {"tt", "ff", "ss"};
+    const double voltages[] = {1.2, 1.32, 1.08};
+    const double temperatures[] = {25, -40, 125};
+    for (std::size_t k = 0; k < 3; ++k) {
+        EXPECT_EQ(kit.corners[k].name, corners[k]);
+        EXPECT_DOUBLE_EQ(kit.corners[k].header.nominal_voltage, voltages[k]) << corners[k];
+        EXPECT_DOUBLE_EQ(kit.corners[k].header.nominal_temperature, temperatures[k]) << corners[k];
+        const auto models = root / "libs.tech/ngspice/models";
+        EXPECT_NE(kit.corners[k].models.find(".lib " + (models / "cornerMOSlv.lib").string() + " mos_" + corners[k]),
+                  std::string::npos) << kit.corners[k].models;
+        EXPECT_NE(kit.corners[k].models.find(".lib " + (models / "cornerMOShv.lib").string() + " mos_" + corners[k]),
+                  std::string::npos) << kit.corners[k].models;
+    }
+
+    // unbinned PSP models, checked against the ranges that the corner libraries state
+    struct Expected {
+        std::string name;
+        Polarity polarity;
+        double rated_supply;
+        double lmin, wmin;
+    };
+    const Expected expected[] = {
+        {"sg13_lv_nmos", Polarity::n, 1.2, 0.13, 0.15},
+        {"sg13_lv_pmos", Polarity::p, 1.2, 0.13, 0.15},
+        {"sg13_hv_nmos", Polarity::n, 3.3, 0.45, 0.3},
+        {"sg13_hv_pmos", Polarity::p, 3.3, 0.40, 0.3},
+    };
+    ASSERT_EQ(kit.classes.size(), 4u);
+    for (std::size_t k = 0; k < 4; ++k) {
+        const auto& device = kit.classes[k];
+        EXPECT_EQ(device.name, expected[k].name);
+        EXPECT_EQ(device.polarity, expected[k].polarity) << device.name;
+        EXPECT_DOUBLE_EQ(device.rated_supply, expected[k].rated_supply) << device.name;
+        EXPECT_EQ(device.oxide_thickness, "toxo") << device.name;
+        EXPECT_FALSE(device.vth_signed) << device.name;
+        EXPECT_FALSE(device.binned) << device.name;
+        EXPECT_TRUE(device.bins.empty()) << device.name;
+        EXPECT_EQ(device.subcircuit, expected[k].name);
+        EXPECT_DOUBLE_EQ(device.range.lmin, expected[k].lmin) << device.name;
+        EXPECT_DOUBLE_EQ(device.range.lmax, 10.0) << device.name;
+        EXPECT_DOUBLE_EQ(device.range.wmin, expected[k].wmin) << device.name;
+        EXPECT_DOUBLE_EQ(device.range.wmax, 10.0) << device.name;
+        EXPECT_FALSE(device.range.source.empty()) << device.name;
+        EXPECT_TRUE(device.cells_from_netlist) << device.name;
+        for (const auto& geometry : device.geometries)
+            EXPECT_TRUE(geometry.probes.empty()) << device.name << " W=" << geometry.width << " L=" << geometry.length;
+    }
+
+    // the standard cells use lv devices alone
+    EXPECT_EQ(kit.cell_netlist, root / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice");
+    EXPECT_DOUBLE_EQ(kit.netlist_scale, 1e6);
+    ASSERT_EQ(kit.cells.size(), 2u);
+    const std::vector<std::string> cell_classes = {"sg13_lv_nmos", "sg13_lv_pmos"};
+    EXPECT_EQ(kit.cells[0].name, "sg13g2_inv_2");
+    EXPECT_EQ(kit.cells[0].classes, cell_classes);
+    EXPECT_EQ(kit.cells[1].name, "sg13g2_nor2_1");
+    EXPECT_EQ(kit.cells[1].classes, cell_classes);
+
+    // width is the total over the fingers, as the netlist gives it
+    struct Used {
+        std::string device_class;
+        double width, length;
+        int fingers;
+    };
+    const std::vector<std::vector<Used>> used = {
+        {{"sg13_lv_nmos", 1.48, 0.13, 2}, {"sg13_lv_pmos", 2.24, 0.13, 2}},
+        {{"sg13_lv_nmos", 0.74, 0.13, 1}, {"sg13_lv_pmos", 1.12, 0.13, 1}},
+    };
+    for (std::size_t c = 0; c < 2; ++c) {
+        const auto& cell = kit.cells[c];
+        ASSERT_EQ(cell.geometries.size(), used[c].size()) << cell.name;
+        for (std::size_t k = 0; k < used[c].size(); ++k) {
+            const auto& geometry = cell.geometries[k];
+            const auto& want = used[c][k];
+            EXPECT_EQ(geometry.device_class, want.device_class) << cell.name;
+            EXPECT_DOUBLE_EQ(geometry.width, want.width) << cell.name << " " << want.device_class;
+            EXPECT_DOUBLE_EQ(geometry.length, want.length) << cell.name << " " << want.device_class;
+            EXPECT_EQ(geometry.fingers, want.fingers) << cell.name << " " << want.device_class;
+
+            const auto* listed = find_geometry(class_named(kit, want.device_class), want.width, want.length);
+            ASSERT_NE(listed, nullptr) << cell.name << " " << want.device_class << " W=" << want.width;
+            EXPECT_NE(std::find(listed->sets.begin(), listed->sets.end(), "cell"), listed->sets.end())
+                << cell.name << " " << want.device_class << " W=" << want.width;
+            EXPECT_EQ(listed->fingers, want.fingers) << cell.name << " " << want.device_class << " W=" << want.width;
+        }
+    }
+
+    // four cell geometries in the lv classes and none in the hv classes
+    for (const auto& device : kit.classes) {
+        std::size_t cells = 0;
+        for (const auto& geometry : device.geometries)
+            cells += std::count(geometry.sets.begin(), geometry.sets.end(), "cell");
+        EXPECT_EQ(cells, device.name.rfind("sg13_lv_", 0) == 0 ? 2u : 0u) << device.name;
+    }
+}
+
 // The bins meet at every L edge from 0.18 to 8 um at W=4 and at every W edge
 // from 0.55 to 7 um at L=0.15 (1 um on nfet_01v8_lvt, which has no 0.55 um
 // edge). L=0.15 and W=0.42 are the lowest edges, with no bin below.
@@ -247,6 +367,39 @@ TEST(LoadKit, RefusesGeometryOutsideEveryBin)
 TEST(LoadKit, RefusesGeometryOneNanometrePastEdge)
 {
     expect_error_at("past_edge.toml", 12, "W=10.001 L=0.5");
+}
+
+// geometries against the stated range of an unbinned model
+TEST(LoadKit, RefusesGeometryBelowShortestLength)
+{
+    ASSERT_TRUE(fs::exists(ihp_root())) << ihp_root() << " is not installed";
+    const auto file = kits / "ihp_short_length.toml";
+    const auto message = load_error(file.string());
+    expect_message_at(message, file, 13, "class sg13_lv_nmos geometry W=5 L=0.12 lies outside the model's range");
+    EXPECT_NE(message.find("L from 0.13 to 10 and W per finger from 0.15 to 10"), std::string::npos) << message;
+    EXPECT_NE(message.find("cornerMOSlv.lib, valid range for model"), std::string::npos) << message;
+}
+
+TEST(LoadKit, RefusesFingerWidthBelowRange)
+{
+    // 0.298 um is inside the range as a total width, but 0.149 um a finger is not
+    ASSERT_TRUE(fs::exists(ihp_root())) << ihp_root() << " is not installed";
+    const auto message = load_error((kits / "ihp_finger_width.toml").string());
+    EXPECT_EQ(message.rfind((kits / "ihp_cells.spice").string() + ":", 0), 0u) << message;
+    EXPECT_NE(message.find("class sg13_lv_nmos geometry W=0.298 L=0.13 ng=2 lies outside the model's range"),
+              std::string::npos) << message;
+}
+
+TEST(LoadKit, RefusesBinsAndModelRangeTogether)
+{
+    ASSERT_TRUE(fs::exists(ihp_root())) << ihp_root() << " is not installed";
+    expect_error_at("ihp_bins_and_range.toml", 12, "class sg13_lv_nmos must give either bins or model_range, and not both");
+}
+
+TEST(LoadKit, RefusesClassWithoutBinsOrModelRange)
+{
+    ASSERT_TRUE(fs::exists(ihp_root())) << ihp_root() << " is not installed";
+    expect_error_at("ihp_no_range.toml", 12, "class sg13_lv_nmos must give either bins or model_range, and not both");
 }
 
 // bin-edge probes
@@ -370,6 +523,13 @@ TEST(LoadKit, RefusesCellModelOfNoClass)
 TEST(LoadKit, RefusesMissingSpiceinit)
 {
     expect_error_at("missing_spiceinit.toml", 2, (kits / "no_such_spiceinit").string());
+}
+
+TEST(LoadKit, RefusesMissingIhpSpiceinit)
+{
+    const auto root = ihp_root();
+    ASSERT_TRUE(fs::exists(root)) << root << " is not installed";
+    expect_error_at("ihp_missing_spiceinit.toml", 2, (root / "libs.tech/ngspice/no_such_spiceinit").string());
 }
 
 TEST(LoadKit, RefusesUnknownKey)

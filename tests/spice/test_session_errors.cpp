@@ -54,6 +54,8 @@ TEST(SessionErrors, ErrorLinesAreRecognised)
     EXPECT_TRUE(uvt::is_error_line("Error on line 5 or its substitute:"));
     EXPECT_TRUE(uvt::is_error_line("measure tdelay failed"));
     EXPECT_FALSE(uvt::is_error_line("Warning: Dynamic gmin stepping failed"));
+    EXPECT_FALSE(uvt::is_error_line("stderr Warning: singular matrix:  check node n.xdut18.nsg13_lv_pmos#GP"));
+    EXPECT_TRUE(uvt::is_error_line("stderr Error: singular matrix"));
     EXPECT_FALSE(uvt::is_error_line("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"));
     EXPECT_FALSE(uvt::is_error_line("No. of Data Rows : 361"));
 }

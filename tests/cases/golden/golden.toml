@@ -17,6 +17,7 @@ vth = "@m{name}[von]"
 vth_sign = "signed"
 rated_supply = 1.8
 maximum_gm_limit_mv = 25
+model_range = { subcircuit = "golden_nmos", lmin = 0.1, lmax = 100.0, wmin = 0.1, wmax = 100.0, source = "the test card states no size limit, so the kit file gives one" }
 lengths = { width = 10.0, values = [1.0, 2.0, 4.0] }
 widths = { length = 1.0, values = [2.0, 10.0, 20.0] }
 cells = [[5.0, 1.0]]
@@ -29,6 +30,7 @@ vth = "@m{name}[von]"
 vth_sign = "signed"
 rated_supply = 1.8
 maximum_gm_limit_mv = 25
+model_range = { subcircuit = "golden_pmos", lmin = 0.1, lmax = 100.0, wmin = 0.1, wmax = 100.0, source = "the test card states no size limit, so the kit file gives one" }
 lengths = { width = 10.0, values = [1.0, 2.0, 4.0] }
 widths = { length = 1.0, values = [2.0, 10.0, 20.0] }
 cells = [[5.0, 1.0]]

@@ -18,6 +18,7 @@ vth_sign = "signed"
 rated_supply = 1.8
 maximum_gm_limit_mv = 25
 oxide_thickness = "toxe"
+model_range = { subcircuit = "golden_card_nmos", lmin = 0.1, lmax = 100.0, wmin = 0.1, wmax = 100.0, source = "the test card states no size limit, so the kit file gives one" }
 lengths = { width = 10.0, values = [0.5, 1.0, 2.0, 5.0] }
 widths = { length = 0.5, values = [1.0, 2.0, 10.0] }
 cells = [[5.0, 0.5]]
