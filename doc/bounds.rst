@@ -1,5 +1,8 @@
-Bounds of the sky130 sign-off
-=============================
+Bounds of the sign-off
+======================
+
+sky130
+------
 
 The [[spec]] rows of ``signoff/sky130.toml`` hold the figures that ``uvt-kitcheck bench threshold`` prints at each corner.
 Each V_T bound is an accuracy gate on the worst abs(V_T - reference) of one method over the geometries of one class, at the corner's Liberty temperature and at 25 C.
@@ -74,7 +77,7 @@ That run added ``.option reltol=1e-7`` to the kit circuit and the fixture's driv
      - at least 0 V
 
 Reason for the two-current and linear-regression bounds
--------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These figures are the stated error of the two diode methods against ngspice's vth on this kit, and the bounds hold that error where it was measured.
 They do not claim that the methods meet the few millivolts that An Accurate and Matching-Free Threshold Voltage Extraction Scheme for MOS Transistors reports in its Model Error Consideration and Table 2, which were shown with level-2 models on devices of 4 um and 40 um length.
@@ -89,7 +92,7 @@ The model-error term 1/4 (lambda - theta) V_ex2^2 of that document's equation (6
 On the sky130 devices it does not account for the error, as that table shows.
 
 Reason for the maximum-gm bounds
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The maximum-gm V_TH is the linear-extrapolation threshold of The parameters mismatch model of threshold voltage for the narrow and short channel MOSFET, Threshold Voltage Measurements, at V_DS = 100 mV.
 Its reference is vth at the V_GS of the largest gm, where BSIM4 evaluates vth at the same V_DS, so DIBL does not enter the difference.
@@ -99,7 +102,7 @@ nfet_01v8_lvt gives its largest difference, +70.9 mV, at W/L 10/0.15 um at ss.
 The bounds state this difference per class and do not claim that the tangent construction reproduces vth.
 
 Limits of the maximum-gm method-disagreement rule
--------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The maximum-gm rule of finding R10 compares the two-current V_T with the maximum-gm V_TH moved to the diode's mean V_DS by the device's own DIBL.
 Its limit is the class key maximum_gm_limit_mv of the kit file.
@@ -127,15 +130,110 @@ tt at 25 C is the condition of the reference documents, so a device or corner th
      - 40 mV
 
 Other rows
-----------
+~~~~~~~~~~
 
 The landing row holds the 5 mV limit of the op at n I_D.
 The sweep_margin row holds the end of the diode_transfer sweep at or above the corner's supply, so that the sweep covers the corner's operating range.
+
+ihp-sg13g2
+----------
+
+The [[spec]] rows of ``signoff/ihp-sg13g2.toml`` hold the same figures of ``uvt-kitcheck bench threshold --kit ihp-sg13g2`` at its tt, ff and ss corners, with the same references and the same rule as sky130.
+Each bound is the measured worst of run ihp-sg13g2-all-ea3a107c9b-001 (``build/uvt-kitcheck run --kit ihp-sg13g2`` on a fresh clone of commit ea3a107c9b with an empty cache) plus 5 mV, rounded up to a multiple of 5 mV.
+The kit has no bin-edge probes, because its PSP models are not binned, so the figures take every geometry of the kit file and of the cells.
+The signoff bench loaded the models through the signoff header and gave the same worst values to 0.001 mV, in a run of the configuration with its bounds not yet set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Measured worst
+     - Where
+     - Bound
+   * - sg13_lv_nmos_vt_error
+     - 51.37 mV
+     - W/L 2/0.13 um, ss at 125 C
+     - 60 mV
+   * - sg13_lv_pmos_vt_error
+     - 45.93 mV
+     - W/L 5/2 um, ss at 125 C
+     - 55 mV
+   * - sg13_hv_nmos_vt_error
+     - 67.90 mV
+     - W/L 5/10 um, ss at 125 C
+     - 75 mV
+   * - sg13_hv_pmos_vt_error
+     - 113.47 mV
+     - W/L 5/2 um, ss at 125 C
+     - 120 mV
+   * - sg13_lv_nmos_lr_vt_error
+     - 48.67 mV
+     - W/L 2/0.13 um, ss at 125 C
+     - 55 mV
+   * - sg13_lv_pmos_lr_vt_error
+     - 43.60 mV
+     - W/L 5/2 um, ss at 125 C
+     - 50 mV
+   * - sg13_hv_nmos_lr_vt_error
+     - 64.70 mV
+     - W/L 5/10 um, ss at 125 C
+     - 70 mV
+   * - sg13_hv_pmos_lr_vt_error
+     - 110.40 mV
+     - W/L 5/2 um, ss at 125 C
+     - 120 mV
+   * - sg13_lv_nmos_gm_vt_error
+     - 123.04 mV
+     - W/L 0.3/0.13 um, ff at -40 C
+     - 130 mV
+   * - sg13_lv_pmos_gm_vt_error
+     - 61.77 mV
+     - W/L 0.3/0.13 um, ff at -40 C
+     - 70 mV
+   * - sg13_hv_nmos_gm_vt_error
+     - 200.43 mV
+     - W/L 5/10 um, ff at -40 C
+     - 210 mV
+   * - sg13_hv_pmos_gm_vt_error
+     - 71.64 mV
+     - W/L 0.3/0.4 um, ff at -40 C
+     - 80 mV
+
+Every worst of the two diode methods lies at ss and 125 C, the hottest corner, and every maximum-gm worst at ff and -40 C, the coldest.
+The worst figures of the two diode methods differ by less than 4 mV on every class.
+The maximum-gm error of sg13_hv_nmos is the largest of either kit.
+On that long device the maximum-gm V_TH lies about 200 mV from the PSP vth at -40 C, a difference between the tangent construction and the model's own threshold that the bound states and does not explain.
+
+The limits of the maximum-gm method-disagreement rule follow the sky130 rule, the worst difference over the geometries of the class at tt and 25 C in the same run, rounded up to a multiple of 5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Worst at tt and 25 C
+     - Where
+     - Limit
+   * - sg13_lv_nmos
+     - -91.93 mV
+     - W/L 0.3/0.13 um
+     - 95 mV
+   * - sg13_lv_pmos
+     - +47.29 mV
+     - W/L 0.3/0.13 um
+     - 50 mV
+   * - sg13_hv_nmos
+     - -157.89 mV
+     - W/L 5/10 um
+     - 160 mV
+   * - sg13_hv_pmos
+     - +96.05 mV
+     - W/L 0.3/0.4 um
+     - 100 mV
 
 Card bounds
 -----------
 
 The cell-card bound of 5% worst check-set current error is the specification's, and decides which cell cards are written to the card library.
 It is product code (card_written in src/card/cards.cpp) and no [[spec]] row, because a row over the written cards could not fail.
-The row card_remeasure holds the card bench's card_remeasure_difference_pp to 0.1 percentage point, as the specification gives it.
+The row card_remeasure of each configuration holds the card bench's card_remeasure_difference_pp to 0.1 percentage point, as the specification gives it.
 It judges every kept card of the corner, written or not, so it always has cards to judge.

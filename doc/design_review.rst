@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings R1 to R12 of the design review of the architecture into the releases built so far, which build the three threshold methods, the result cache, the trends, the device findings and the level-3 cards on sky130.
+This table follows the findings R1 to R12 of the design review of the architecture into the releases built so far, which build the three threshold methods, the result cache, the trends, the device findings and the level-3 cards on sky130 and ihp-sg13g2.
 Each row gives the failing case with the figures of the reviewers' own ngspice 45 runs (tt and 25 C unless stated), the severity, the fix or the reason there is none, and the test or signoff row that covers it.
 A part that is not built yet says so and names its row in signoff/pending.
 
@@ -75,10 +75,12 @@ A part that is not built yet says so and names its row in signoff/pending.
      - high
      - Built.
        The worker copies the kit's .spiceinit into its run folder, changes into it, and sets HOME to it and the kit's environment before ngSpice_Init (prepare_folder in src/spice/worker.cpp, src/spice/session.cpp).
+       kits/ihp-sg13g2.toml sets PDK=ihp-sg13g2, because the kit's .spiceinit loads its OSDI files from $PDK_ROOT/$PDK and this machine sets PDK=sky130A.
        An error line, a line saying a file could not be loaded, or a controlled exit fails the run, and after a controlled exit the worker exits with status 3.
        A result is accepted only from a new plot of the expected length (Session::analysis).
      - SessionErrors.FailedAnalysisAfterGoodOneIsReported, SessionErrors.MissingModelFileIsReported, SessionErrors.ErrorLinesAreRecognised, SessionErrors.WrongLengthIsReported and LoadKit.RefusesMissingSpiceinit.
-       The missing-OSDI test comes with the kits that need OSDI, pending rows uvt-kitcheck:kit:ihp-sg13g2 and uvt-kitcheck:kit:asap7.
+       Command.RunRefusesMissingOsdiFile, on an ihp-sg13g2 kit whose .spiceinit names an OSDI file that is not there, and LoadKit.RefusesMissingIhpSpiceinit.
+       The ASAP7 case stays with pending row uvt-kitcheck:kit:asap7.
    * - R7
      - All sweeps of a worker share one deck and so shared one cache key.
        The SG13G2 ss sweep at 25 C would be served the 125 C entry (sg13_lv_nmos 1/0.13 reads 540 mV instead of 608 mV), and the op at 4 I_D would be served the I_D entry, giving V_T = V_GS1.
@@ -190,7 +192,7 @@ Review of the card and second-kit work
 --------------------------------------
 
 A review of the card and second-kit plans ran short ngspice 45 batch decks on this machine.
-C3 is built for sky130, whose BSIM4 answers toxe, and the PSP case of ihp-sg13g2 comes with that kit.
+C3 is built for both kits, sky130 with toxe and ihp-sg13g2 with toxo.
 
 .. list-table::
    :header-rows: 1
@@ -219,10 +221,9 @@ C3 is built for sky130, whose BSIM4 answers toxe, and the PSP case of ihp-sg13g2
    * - C3
      - On ihp-sg13g2 ``showmod`` answers toxe with ``?????????`` and toxo with 2.2404e-09.
      - high
-     - Built for sky130.
-       The kit file names the oxide-thickness parameter of each class, and an answer that is not a number fails the run with the parameter named.
-       The ihp-sg13g2 kit file comes with that kit.
-     - Command.RunRefusesOxideThicknessWithoutNumber and pending row uvt-kitcheck:kit:ihp-sg13g2.
+     - Built.
+       The kit file names the oxide-thickness parameter of each class, toxe on sky130 and toxo on ihp-sg13g2, and an answer that is not a number fails the run with the parameter named.
+     - Command.RunRefusesOxideThicknessWithoutNumber, LoadKit.ReadsIhpSg13g2 and the ihp-sg13g2 card table of doc/results/ihp-sg13g2_cards.rst.
    * - C4
      - NSUB written in m^-3 as if it were cm^-3 gives 6.346 uA instead of 7.086 uA (W/L 1/0.5 um, V_GS 1 V, V_DS 0.1 V, V_BS -0.5 V), and a hand calculation that repeats the formula passes either way.
      - medium

@@ -5,7 +5,7 @@ uvt-kitcheck measures the threshold voltage of MOS devices on the open process k
 It measures every kit the same way and states the error of each value against the vth that ngspice reports for the same device.
 This release builds the engine, three extraction methods (two-current, linear regression and maximum gm), the DIBL, width, roll-off and body trends, the bin-edge probes, the four device findings, the V_ex2 ladder, the level-3 class and cell cards and the result cache.
 The four device findings are method disagreement, bin jump, corner ordering and the model-error term of the two-current method.
-It covers the three sky130 device classes nfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt at the corners tt, ff and ss.
+It covers the three sky130 device classes nfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt and the four ihp-sg13g2 device classes sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, each kit at its corners tt, ff and ss.
 
 Design
 ------
@@ -1531,16 +1531,16 @@ Sign-off
 --------
 
 signoff is a tool that the project needs and does not build, and ``scripts/setup.sh`` stops when it is not on the PATH.
-``signoff run signoff/sky130.toml``, from the project's root, runs the threshold bench and the card bench once for each corner and holds their figures to the ``[[spec]]`` rows of that file.
+``signoff run signoff/sky130.toml`` and ``signoff run signoff/ihp-sg13g2.toml``, from the project's root, run the threshold bench and the card bench of their kit once for each corner and hold their figures to the ``[[spec]]`` rows of the file.
 Each method has a V_T row for each class, and landing_mv and sweep_margin_v have one row each.
 The row card_remeasure holds card_remeasure_difference_pp of the card bench to 0.1 percentage point, so that a card file written wrong fails it whether or not the card meets the 5% bound.
 method_disagreements is printed and held to no row.
 The last line that signoff prints is the verdict, and only SIGNOFF PASS is signed off.
 The ``[[spec]]`` bounds are given and reasoned in ``doc/bounds.rst``.
-The ``[[fault]]`` entries apply the four planted faults of ``tests/faults/``, swapped_gate_voltages, ratio_for_root, p_channel_sign and dropped_vds_half, and run the golden-device test on each.
+The ``[[fault]]`` entries of ``signoff/sky130.toml`` apply the four planted faults of ``tests/faults/``, swapped_gate_voltages, ratio_for_root, p_channel_sign and dropped_vds_half, and run the golden-device test on each.
 The parts that are not built yet stand in ``signoff/pending``, one row each.
-They are the capacitance template, each cell card that misses the 5% bound with its measured error, the playback of the cells and of a timed path on the cards, the kit-model delay against the shipped Liberty tables, the error histograms, the ihp-sg13g2 and asap7 kits and their signoff files, the jobs command and the one-stage commands, and the release studies of mismatch statistics, temperature drift and the Gn0/ID and gm/ID threshold definitions.
-CI runs ``.ci/run``, which builds, runs the unit tests and runs signoff, and fails when signoff fails or when an accuracy row stands in ``signoff/pending``.
+They are the capacitance template, each cell card of either kit that misses the 5% bound with its measured error, the playback of the cells and of a timed path on the cards, the kit-model delay against the shipped Liberty tables, the error histograms, the asap7 kit and its signoff file, the jobs command and the one-stage commands, and the release studies of mismatch statistics, temperature drift and the Gn0/ID and gm/ID threshold definitions.
+CI runs ``.ci/run``, which builds, runs the unit tests and runs signoff on the sky130 and then the ihp-sg13g2 configuration, and fails when either fails or when an accuracy row stands in ``signoff/pending``.
 
 Sources and tests
 -----------------

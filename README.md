@@ -1,20 +1,20 @@
 # uvt-kitcheck
 
-uvt-kitcheck gives timing and device teams reference numbers for MOS threshold voltage on the open process kits of this machine, measured the same way on each kit, each with a stated error. It drives ngspice 45 through libngspice and extracts V_T of each device by three methods on the same instance: the two-current method and linear regression of *An Accurate and Matching-Free Threshold Voltage Extraction Scheme for MOS Transistors*, and the maximum-gm linear extrapolation of *The parameters mismatch model of threshold voltage for the narrow and short channel MOSFET*. From the same sweeps it measures the DIBL, width, roll-off and body trends of each class, probes every model-bin edge for a step in V_TH, and reports the device findings and the model-error term of the two-current method beside a reproduction of that document's claims over a ladder of V_ex2. It fits ngspice level-3 cards to the kit currents, a class card over every geometry of a class and a cell card on each geometry that the kit's cells use, and writes a cell card to the run's card library only when its worst check-set current error is below 5%. This release covers the three sky130 device classes nfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt at the tt, ff and ss corners, each at its Liberty temperature and at 25 C. Every number comes from the project's own ngspice runs, and sweep results are cached so that a repeated run loads no models.
+uvt-kitcheck gives timing and device teams reference numbers for MOS threshold voltage on the open process kits of this machine, measured the same way on each kit, each with a stated error. It drives ngspice 45 through libngspice and extracts V_T of each device by three methods on the same instance: the two-current method and linear regression of *An Accurate and Matching-Free Threshold Voltage Extraction Scheme for MOS Transistors*, and the maximum-gm linear extrapolation of *The parameters mismatch model of threshold voltage for the narrow and short channel MOSFET*. From the same sweeps it measures the DIBL, width, roll-off and body trends of each class, probes every model-bin edge for a step in V_TH, and reports the device findings and the model-error term of the two-current method beside a reproduction of that document's claims over a ladder of V_ex2. It fits ngspice level-3 cards to the kit currents, a class card over every geometry of a class and a cell card on each geometry that the kit's cells use, and writes a cell card to the run's card library only when its worst check-set current error is below 5%. This release covers the three sky130 device classes nfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt and the four ihp-sg13g2 device classes sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at the tt, ff and ss corners of each kit, each at its Liberty temperature and at 25 C. Every number comes from the project's own ngspice runs, and sweep results are cached so that a repeated run loads no models.
 
 The design is in [doc/uvt-kitcheck.rst](doc/uvt-kitcheck.rst), the review of its faults in [doc/design_review.rst](doc/design_review.rst), the bounds in [doc/bounds.rst](doc/bounds.rst) and the measured results in [doc/results/](doc/results/). What is not built yet stands in [signoff/pending](signoff/pending).
 
 ## Set-up and use
 
-On a fresh machine of this kind, one command installs the Debian packages, builds and runs the main job (sky130 at all corners):
+On a fresh machine of this kind, one command installs the Debian packages, builds and runs the main job (every kit at all corners):
 
-    sh scripts/setup.sh && build/uvt-kitcheck run --kit sky130
+    sh scripts/setup.sh && build/uvt-kitcheck run --kit all
 
 and one command installs, builds and passes the tests:
 
     sh scripts/setup.sh && ctest --test-dir build --output-on-failure --no-tests=error
 
-The run writes `runs/sky130-all-COMMIT-NNN/results.csv`, `findings.csv`, `trends.csv`, `ladder.csv`, `cards.csv` and the card files and libraries in `cards/` and prints the worst error of each method per class and corner and the number of findings of each kind. Sweep results are kept in `build/cache` (`--cache DIR` moves it, `--no-cache` runs without it). `build/uvt-kitcheck kits` lists the kits, classes, corners and what each corner's Liberty header gives, `build/uvt-kitcheck report --run runs/RUN --report methods` writes the report of a run (or `--report two_current`, `--report findings` for the trends, findings and the V_ex2 ladder, or `--report cards` for the level-3 cards), and `build/uvt-kitcheck cache check` reads every cache entry and checks its hashes.
+The run writes `runs/all-all-COMMIT-NNN/results.csv`, `findings.csv`, `trends.csv`, `ladder.csv`, `cards.csv` and the card files and libraries in `cards/` and prints the worst error of each method per class and corner and the number of findings of each kind. Sweep results are kept in `build/cache` (`--cache DIR` moves it, `--no-cache` runs without it). `build/uvt-kitcheck kits` lists the kits, classes, corners and what each corner's Liberty header gives, `build/uvt-kitcheck report --run runs/RUN --report methods` writes the report of a run (or `--report two_current`, `--report findings` for the trends, findings and the V_ex2 ladder, or `--report cards` for the level-3 cards), and `build/uvt-kitcheck cache check` reads every cache entry and checks its hashes.
 
 `bench/per_deck_batch` measures the run against one `ngspice -b` per device and deck, the way the extraction is done by hand. It is a benchmark and gates nothing. Its last figures are in [doc/results/sky130_per_deck_batch.rst](doc/results/sky130_per_deck_batch.rst).
 
@@ -23,7 +23,7 @@ The run writes `runs/sky130-all-COMMIT-NNN/results.csv`, `findings.csv`, `trends
 | Tool | Used for |
 |---|---|
 | ngspice 45 with libngspice and `ngspice/sharedspice.h` (in /usr/local) | every simulation; configuration stops when the ngspice found is not version 45 |
-| the sky130A kit in `$PDK_ROOT` | models, .spiceinit and Liberty headers |
+| the sky130A and ihp-sg13g2 kits in `$PDK_ROOT` | models, .spiceinit, OSDI files, cell netlists and Liberty headers |
 | `signoff` | the project's sign-off |
 | Debian packages googletest, libeigen3-dev, libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev, libssl-dev, zlib1g-dev, python3-docutils | installed by `scripts/setup.sh`; docutils renders the generated reports in the tests |
 
@@ -31,4 +31,4 @@ Debian's libngspice0-dev is version 44 and is not used. Every named Debian packa
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. `signoff run signoff/sky130.toml` runs the threshold bench and the card bench at each corner, holds the figures of the three methods to the bounds of `signoff/sky130.toml` and the cards measured again from their files to the recorded error, and plants the faults of `tests/faults/`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`. CI (`.ci/run`) runs the test command above, then `signoff run signoff/sky130.toml` whole, and prints `signoff/pending`.
+`signoff` is a tool that the project needs. `signoff run signoff/sky130.toml` and `signoff run signoff/ihp-sg13g2.toml` run the threshold bench and the card bench at each corner of their kit, hold the figures of the three methods to the bounds of the configuration and the cards measured again from their files to the recorded error, and the sky130 configuration plants the faults of `tests/faults/`. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`. CI (`.ci/run`) runs the test command above, then each signoff configuration whole, and prints `signoff/pending`.
