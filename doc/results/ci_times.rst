@@ -1,10 +1,10 @@
 CI and run times
 ================
 
-These are the stage times that ``.ci/run`` printed on a fresh clone of commit a94659cef3, run as ``HOME=EMPTY_FOLDER taskset -c 0,1 env CI=true bash .ci/run`` on this 8-core machine, so on two cores, with an empty HOME.
-The page cache was not dropped first.
+These are the stage times that ``.ci/run`` printed on a fresh clone of commit e4e277e4d9, run as ``HOME=EMPTY_FOLDER taskset -c 0,1 env CI=true bash .ci/run`` on this 8-core machine, so on two cores, with an empty HOME.
+Runs of the main job held the other six cores for most of the time, and the page cache was not dropped first.
 The Debian packages were already installed, so ``scripts/setup.sh`` ran no apt-get.
-The whole run took 1127 s of wall time against the 60 minutes that CI may take.
+The whole run took 1631 s of wall time against the 60 minutes that CI may take.
 
 .. list-table::
    :header-rows: 1
@@ -12,73 +12,104 @@ The whole run took 1127 s of wall time against the 60 minutes that CI may take.
    * - Stage
      - Ends at
      - Takes
-   * - Set-up, build and the 350 tests of ctest
-     - 285 s
-     - 285 s
+   * - Set-up, build and the 371 tests of ctest
+     - 324 s
+     - 324 s
    * - ``signoff run signoff/sky130.toml``, spec (the threshold bench and the card bench at tt, ff and ss)
      -
-     - 424 s
+     - 488 s
    * - ``signoff run signoff/sky130.toml``, faults (four planted faults and the clean copy, each building golden_devices)
      -
-     - 417 s
-   * - Whole signoff run, ending in SIGNOFF PASS
-     - 1127 s
-     - 842 s
+     - 362 s
+   * - Whole sky130 signoff run, ending in SIGNOFF PASS
+     - 1176 s
+     - 852 s
+   * - ``signoff run signoff/ihp-sg13g2.toml``, spec (the threshold bench and the card bench at tt, ff and ss)
+     -
+     - 454 s
+   * - Whole ihp-sg13g2 signoff run, ending in SIGNOFF PASS
+     - 1631 s
+     - 455 s
 
-The card bench prints its progress to its command log in ``build/signoff/sky130/spec/card/CORNER/``.
-Its card stage runs from the rows written to the cards written, one thread each, and takes the times below.
-It holds the card output sweeps of the kit circuit, the two class cards of the cells' classes and the two cell cards.
+The card bench prints its progress to its command log in ``build/signoff/KIT/spec/card/CORNER/``.
+Its card stage runs from the rows written to the cards written, one thread each.
+It holds the card output sweeps of the kit circuit, the class cards of the cells' classes and the cell cards, two on sky130 and four on ihp-sg13g2.
 
 .. list-table:: Card stage of the card bench in the CI run
    :header-rows: 1
 
-   * - Corner
-     - Extraction without the ladder
-     - Card output sweeps
-     - Fits
+   * - Kit and corner
+     - Rows written at
+     - Fits from
+     - Cards written at
      - Card stage in all
-   * - tt
-     - 16.9 s
-     - 21.9 s
-     - 97.6 s
-     - 119.5 s
-   * - ff
-     - 41.5 s
-     - 46.4 s
-     - 87.5 s
-     - 133.9 s
-   * - ss
-     - 37.8 s
-     - 59.4 s
-     - 84.8 s
-     - 144.2 s
+   * - sky130 tt
+     - 19.2 s
+     - 44.3 s
+     - 150.5 s
+     - 131.3 s
+   * - sky130 ff
+     - 49.4 s
+     - 96.8 s
+     - 191.7 s
+     - 142.3 s
+   * - sky130 ss
+     - 47.0 s
+     - 108.3 s
+     - 195.2 s
+     - 148.2 s
+   * - ihp-sg13g2 tt
+     - 11.9 s
+     - 15.7 s
+     - 77.4 s
+     - 65.5 s
+   * - ihp-sg13g2 ff
+     - 25.2 s
+     - 39.2 s
+     - 301.8 s
+     - 276.6 s
+   * - ihp-sg13g2 ss
+     - 26.2 s
+     - 40.8 s
+     - 367.0 s
+     - 340.8 s
 
-The card stage of the three corners took 397.6 s in all, on the two cores that it shares with the threshold bench.
+At ff and ss the ihp-sg13g2 Liberty supply, 1.32 V or 1.08 V, lies off the 50 mV grid of the card drain voltages, so the card circuit sweeps the drain in 10 mV steps and each evaluation of a card takes about five times as long as at tt.
 
-The main job of the named run sky130-all-0ecd1f63eb-001 (``build/uvt-kitcheck run --kit sky130`` on a fresh clone of commit 0ecd1f63eb with an empty cache, on six cores while a CI run held the other two) took 11 min 43 s of wall time and 1602 s of user time.
-Each worker holds 188 instances, 48 of the kit file's geometries and 140 bin-edge probes, and fits the class cards of all three classes and the two cell cards.
+The main job's named runs on six cores, each started on a fresh clone with the command in the table, took these times.
+A worker holds every device of its kit and corner, 188 instances on sky130 and 58 on ihp-sg13g2, and fits the class cards of every class of its kit and the cell cards.
 
 .. list-table::
    :header-rows: 1
 
-   * - Worker
-     - Temperatures
-     - Rows written at
-     - Cards written at
-   * - sky130/tt
-     - 25 C
-     - 46.5 s
-     - 333.5 s
-   * - sky130/ff
-     - -40 C and 25 C
-     - 225.5 s
-     - 589.2 s
-   * - sky130/ss
-     - 100 C and 25 C
-     - 240.9 s
-     - 679.3 s
+   * - Run
+     - Command
+     - Cache
+     - Wall time
+     - User time
+   * - sky130-all-0ecd1f63eb-001
+     - ``build/uvt-kitcheck run --kit sky130``
+     - empty
+     - 11 min 43 s
+     - 1602 s
+   * - sky130-all-e4e277e4d9-001
+     - ``build/uvt-kitcheck run --kit sky130 --cache CACHE``
+     - the cache of run sky130-all-0ecd1f63eb-001
+     - 3 min 56 s
+     - 517 s
+   * - ihp-sg13g2-all-ea3a107c9b-001
+     - ``build/uvt-kitcheck run --kit ihp-sg13g2``
+     - empty
+     - 11 min 54 s
+     - 1316 s
+   * - ihp-sg13g2-all-e4e277e4d9-001
+     - ``build/uvt-kitcheck run --kit ihp-sg13g2 --cache CACHE``
+     - the cache of run ihp-sg13g2-all-ea3a107c9b-001
+     - 11 min 0 s
+     - 1184 s
 
-The named run sky130-all-a94659cef3-001 of the next commit, served from that run's cache, loaded no models and took 3 min 22 s of wall time and 440 s of user time, nearly all of it in the card fits.
-Its results.csv, findings.csv, trends.csv and ladder.csv equal those of run sky130-all-0ecd1f63eb-001 byte for byte.
-A sweep of the output template on the kit circuit takes 2 to 5 s however few its points, because every analysis first sends the bias state of all 188 instances.
+A warm run loads no models, and its time is nearly all card fits.
+The ihp-sg13g2 extraction of a cold run ends within 40 s at every corner, and its cards take the rest, where the hv class cards at ff and ss on the 10 mV drain grid take the longest.
+The sky130 run sky130-all-e4e277e4d9-001 shared the cores with the ihp-sg13g2 run of the same commit.
+A sweep of the output template on the sky130 kit circuit takes 2 to 5 s however few its points, because every analysis first sends the bias state of all 188 instances.
 The per-deck batch that extracts the same devices with one ``ngspice -b`` for each device and deck is timed in sky130_per_deck_batch.rst.

@@ -112,13 +112,7 @@ std::vector<std::vector<std::vector<double>>> CardCircuit::currents(const std::v
                                           {"end", format(sign * drain_end_)},
                                           {"step", format(sign * drain_step_)}},
                                          "card_output");
-        std::vector<std::string> lines;
-        std::istringstream in(text);
-        for (std::string line; std::getline(in, line);) {
-            auto first = line.find_first_not_of(" \t\r");
-            if (first != std::string::npos && line[first] != '*')
-                lines.push_back(line.substr(first));
-        }
+        std::vector<std::string> lines = command_lines(text);
         for (std::size_t j = 0; j + 1 < lines.size(); ++j)
             session_.command(lines[j]);
         auto vectors = session_.analysis(lines.back(), drain_points_, names);

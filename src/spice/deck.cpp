@@ -81,4 +81,16 @@ double parse_spice_number(const std::string& text)
     return NAN;
 }
 
+std::vector<std::string> command_lines(const std::string& text)
+{
+    std::vector<std::string> lines;
+    std::istringstream in(text);
+    for (std::string line; std::getline(in, line);) {
+        auto first = line.find_first_not_of(" \t\r");
+        if (first != std::string::npos && line[first] != '*')
+            lines.push_back(line.substr(first));
+    }
+    return lines;
+}
+
 }

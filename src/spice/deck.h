@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <map>
 #include <string>
+#include <vector>
 
 namespace uvt {
 
@@ -13,6 +14,9 @@ using Fields = std::map<std::string, std::string>;
 std::string fill_template(const std::string& text, const Fields& fields, const std::string& template_name);
 
 std::string read_template(const std::string& name);
+
+// the command lines of a filled analysis template, without comments and blank lines
+std::vector<std::string> command_lines(const std::string& text);
 
 std::filesystem::path decks_folder();
 

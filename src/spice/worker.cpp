@@ -1016,14 +1016,7 @@ AnalysisCommands analysis_commands(const std::string& template_name, const BiasS
     all["instances"] = block;
     std::string text = fill_template(read_template(template_name), all, template_name);
 
-    std::vector<std::string> lines;
-    std::istringstream in(text);
-    for (std::string line; std::getline(in, line);) {
-        auto first = line.find_first_not_of(" \t\r");
-        if (first == std::string::npos || line[first] == '*')
-            continue;
-        lines.push_back(line.substr(first));
-    }
+    std::vector<std::string> lines = command_lines(text);
     if (lines.empty())
         throw InputError("template " + template_name + " holds no command");
     AnalysisCommands commands;
