@@ -748,6 +748,22 @@ An analysis line ends in ``, from the cache`` when the cache serves the analysis
      - Before each diode_sweep of a ladder rung.
    * - ``KIT/CORNER: T s  wrote R rows, F failed``
      - When the worker has written its results.
+   * - ``KIT/CORNER: T s  card output at TEMP C, V_SB B V, V_GS step J of K, P points``
+     - Before each output sweep of the card grid.
+   * - ``KIT/CORNER: T s  showmod INSTANCE : PARAMETER``
+     - Before each oxide-thickness answer.
+   * - ``KIT/CORNER: T s  class card of CLASS, N geometries, DEVICE held for the check set``, ``KIT/CORNER: T s  cell card MODEL of DEVICE, used by CELL``
+     - Before each card fit.
+   * - ``KIT/CORNER: T s  class card of CLASS, E evaluations, least fit-set worst so far X%``, and the same for a cell card
+     - Every 250 evaluations of a card during its fit.
+   * - ``KIT/CORNER: T s  class card of CLASS: check-set worst X%, median Y%, E evaluations``, and the same for a cell card
+     - After each card fit.
+   * - ``KIT/CORNER: T s  wrote C cards``
+     - When the worker has written its cards.
+   * - ``KIT/CORNER: T s  no cards fitted, because F rows failed``
+     - When a device failed, so that no card is fitted.
+   * - ``run NAME: measuring C cards again in a fresh session``, then ``card MODEL of KIT/CORNER: recorded X%, measured again Y%, RESULT``
+     - After the workers, one line for each card, RESULT being ``written``, ``not written`` or ``class card, reported``.
    * - ``KIT/CORNER: worker PID ended with status S``
      - When a worker ends.
    * - ``worst V_T - reference in mV over geometries (two-current with n = N, linear regression, maximum gm)``, then one line for each class, corner and role with the worst error and its W/L for each of the three methods

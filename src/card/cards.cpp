@@ -320,12 +320,20 @@ CardResult fit_card(Session& session, const CardJob& job, double liberty_supply)
             trial.values[k] = values[k];
         return trial;
     };
+    int evaluations = 0;
+    double least_worst = 1e300;
     Residuals residuals = [&](const std::vector<double>& values) {
         auto currents = all_currents(to_card(values));
         std::vector<double> errors;
         errors.reserve(fit_points.size());
-        for (std::size_t k : fit_points)
+        double worst = 0;
+        for (std::size_t k : fit_points) {
             errors.push_back((currents[k] - result.points[k].kit_current) / result.points[k].kit_current);
+            worst = std::max(worst, std::fabs(errors.back()));
+        }
+        least_worst = std::min(least_worst, worst);
+        if (++evaluations % card_progress_evaluations == 0 && job.progress)
+            job.progress(evaluations, least_worst);
         return errors;
     };
 

@@ -7,6 +7,7 @@
 
 #include <cstddef>
 #include <filesystem>
+#include <functional>
 #include <limits>
 #include <string>
 #include <vector>
@@ -86,7 +87,12 @@ struct CardJob {
     std::vector<std::size_t> fixed;
     FitLimits limits;
     std::filesystem::path folder;
+
+    // called every card_progress_evaluations evaluations with the count and the worst fit-set error so far
+    std::function<void(int evaluations, double worst)> progress;
 };
+
+constexpr int card_progress_evaluations = 250;
 
 struct CardResult {
     std::string kit;

@@ -911,6 +911,10 @@ std::vector<CardResult> run_cards(Analyses& analyses, Session& session, const Ki
         job.figures = figures;
         job.start = start_card(figures, lower(device->name) + "_class", device->polarity, tox[longest], temperature);
         job.folder = folder / "cards";
+        job.progress = [&progress, name = device->name](int evaluations, double worst) {
+            progress.stage("class card of " + name + ", " + std::to_string(evaluations) +
+                           " evaluations, least fit-set worst so far " + fixed(worst * 100, 2) + "%");
+        };
         progress.stage("class card of " + device->name + ", " + std::to_string(own.size()) + " geometries, " +
                        job.devices[job.held_out].label + " held for the check set");
         jobs.push_back(job);
@@ -953,6 +957,11 @@ std::vector<CardResult> run_cards(Analyses& analyses, Session& session, const Ki
                 cell_job.start.card.tox = tox[at];
                 cell_job.start.notes = {"starts from the class card and keeps its DELTA and XJ"};
                 cell_job.fixed = {DELTA, XJ};
+                cell_job.progress = [&progress, name = cell_card_name(*device, *geometry, scale)](int evaluations,
+                                                                                                 double worst) {
+                    progress.stage("cell card " + name + ", " + std::to_string(evaluations) +
+                                   " evaluations, least fit-set worst so far " + fixed(worst * 100, 2) + "%");
+                };
                 progress.stage("cell card " + cell_job.start.card.name + " of " + data[at].label + ", used by " +
                                cell.name);
                 jobs.push_back(cell_job);

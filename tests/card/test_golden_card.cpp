@@ -79,7 +79,16 @@ TEST(GoldenCard, RecoversTheSpecificationParametersFromTwentyPercentAway)
         job.start.card.values[k] = golden[k] * (k % 2 == 0 ? 1.2 : 0.8);
     job.start.card.name = "golden_refit";
     job.folder = golden_run().folder / "refit";
+    int calls = 0;
+    int last = 0;
+    job.progress = [&](int evaluations, double worst) {
+        ++calls;
+        EXPECT_EQ(evaluations, last + card_progress_evaluations);
+        EXPECT_GT(worst, 0.0);
+        last = evaluations;
+    };
     auto refit = fit_card(Session::instance(), job, 1.8);
+    EXPECT_EQ(calls, refit.outcome.evaluations / card_progress_evaluations);
 
     const auto& card = refit.card.values;
     EXPECT_NEAR(card[VTO], golden[VTO], 0.002) << "VTO in V";
