@@ -204,6 +204,9 @@ void check_geometries(const std::string& place, const DeviceClass& device, doubl
         std::string name = "class " + device.name + " geometry W=" + format_size(geometry.width) +
                            " L=" + format_size(geometry.length) +
                            (geometry.fingers > 1 ? " ng=" + std::to_string(geometry.fingers) : std::string());
+        if (geometry.fingers > 1 && device.instance.find("{fingers}") == std::string::npos)
+            throw InputError(place + ": " + name + " has more than one finger, but the instance of class " +
+                             device.name + " has no {fingers}");
         if (device.binned) {
             if (!find_bin(device.bins, geometry.length * scale, geometry.width * scale))
                 throw InputError(place + ": " + name + " lies outside every model bin of " + device.bin_subcircuit +
@@ -366,6 +369,74 @@ std::string device_model(const std::string& card)
     return model;
 }
 
+}
+
+void for_each_card(std::istream& in, const std::function<void(int line, const std::string& card)>& take)
+{
+    std::string line, card;
+    int number = 0, card_line = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        std::size_t start = line.find_first_not_of(" \t");
+        if (start == std::string::npos || line[start] == '*')
+            continue;
+        if (line[start] == '+') {
+            card += " " + line.substr(start + 1);
+            continue;
+        }
+        if (!card.empty())
+            take(card_line, card);
+        card = line.substr(start);
+        card_line = number;
+    }
+    if (!card.empty())
+        take(card_line, card);
+}
+
+NetlistDevice read_netlist_device(const std::string& card, const Kit& kit, const std::string& at)
+{
+    NetlistDevice used;
+    used.model = device_model(card);
+    for (const auto& device : kit.classes) {
+        if (!device.subcircuit.empty() && lower(device.subcircuit) == lower(used.model))
+            used.device = &device;
+    }
+    if (used.device)
+        used.geometry.device_class = used.device->name;
+
+    // sizes as the kit's instances take them, rounded to the picometre
+    static const std::regex spaced_equals(R"(\s*=\s*)");
+    std::istringstream tokens(std::regex_replace(card, spaced_equals, "="));
+    CellGeometry& geometry = used.geometry;
+    geometry.width = geometry.length = -1;
+    for (std::string token; tokens >> token;) {
+        auto equals = token.find('=');
+        if (equals == std::string::npos)
+            continue;
+        std::string key = lower(token.substr(0, equals));
+        if (key != "w" && key != "l" && key != "ng")
+            continue;
+        double value = parse_spice_number(token.substr(equals + 1));
+        if (!(value > 0))
+            throw InputError(at + ": cannot read " + token);
+        if (key == "ng") {
+            if (value != std::floor(value))
+                throw InputError(at + ": " + token + " is no finger count");
+            geometry.fingers = static_cast<int>(value);
+            continue;
+        }
+        value = clean_size(value * kit.netlist_scale * kit.geometry_scale, kit.geometry_scale);
+        (key == "w" ? geometry.width : geometry.length) = value;
+    }
+    if (used.device && (geometry.width < 0 || geometry.length < 0))
+        throw InputError(at + ": the transistor has no w and l");
+    return used;
+}
+
+namespace {
+
 std::vector<LibraryCell> read_library_cells(const fs::path& netlist, const std::vector<std::string>& names,
                                             const Kit& kit, const std::string& place)
 {
@@ -414,45 +485,13 @@ std::vector<LibraryCell> read_library_cells(const fs::path& netlist, const std::
         if (kind != 'x' && kind != 'm')
             return;
         ++devices;
-        std::string model = device_model(card);
-        const DeviceClass* match = nullptr;
-        for (const auto& device : kit.classes) {
-            if (!device.subcircuit.empty() && lower(device.subcircuit) == lower(model))
-                match = &device;
-        }
-        if (!match)
-            throw InputError(at + ": cell " + open->name + " uses model " + model + ", which is no device class of kit " +
-                             kit.name);
-        if (std::find(open->classes.begin(), open->classes.end(), match->name) == open->classes.end())
-            open->classes.push_back(match->name);
-
-        // sizes as the kit's instances take them
-        static const std::regex spaced_equals(R"(\s*=\s*)");
-        std::istringstream tokens(std::regex_replace(card, spaced_equals, "="));
-        CellGeometry geometry{match->name, -1, -1};
-        for (std::string token; tokens >> token;) {
-            auto equals = token.find('=');
-            if (equals == std::string::npos)
-                continue;
-            std::string key = lower(token.substr(0, equals));
-            if (key != "w" && key != "l" && key != "ng")
-                continue;
-            double value = parse_spice_number(token.substr(equals + 1));
-            if (!(value > 0))
-                throw InputError(at + ": cannot read " + token + " of cell " + open->name);
-            if (key == "ng") {
-                if (value != std::floor(value))
-                    throw InputError(at + ": " + token + " of cell " + open->name + " is no finger count");
-                geometry.fingers = static_cast<int>(value);
-                continue;
-            }
-
-            // sizes as the kit's instances take them, rounded to the picometre
-            value = clean_size(value * kit.netlist_scale * kit.geometry_scale, kit.geometry_scale);
-            (key == "w" ? geometry.width : geometry.length) = value;
-        }
-        if (geometry.width < 0 || geometry.length < 0)
-            throw InputError(at + ": a transistor of cell " + open->name + " has no w and l");
+        NetlistDevice used = read_netlist_device(card, kit, at);
+        if (!used.device)
+            throw InputError(at + ": cell " + open->name + " uses model " + used.model +
+                             ", which is no device class of kit " + kit.name);
+        if (std::find(open->classes.begin(), open->classes.end(), used.device->name) == open->classes.end())
+            open->classes.push_back(used.device->name);
+        const CellGeometry& geometry = used.geometry;
         bool seen = false;
         for (const auto& other : open->geometries)
             seen = seen || (other.device_class == geometry.device_class && std::fabs(other.width - geometry.width) < 1e-9 &&
@@ -461,27 +500,7 @@ std::vector<LibraryCell> read_library_cells(const fs::path& netlist, const std::
             open->geometries.push_back(geometry);
     };
 
-    // join continuation lines, one card at a time
-    std::string line, card;
-    int number = 0, card_line = 0;
-    while (std::getline(in, line)) {
-        ++number;
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
-        std::size_t start = line.find_first_not_of(" \t");
-        if (start == std::string::npos || line[start] == '*')
-            continue;
-        if (line[start] == '+') {
-            card += " " + line.substr(start + 1);
-            continue;
-        }
-        if (!card.empty())
-            take(card_line, card);
-        card = line.substr(start);
-        card_line = number;
-    }
-    if (!card.empty())
-        take(card_line, card);
+    for_each_card(in, take);
 
     if (open)
         throw InputError(netlist.string() + ":" + std::to_string(open_line) + ": cell " + open->name +

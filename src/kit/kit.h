@@ -3,6 +3,8 @@
 #include "kit/liberty.h"
 
 #include <filesystem>
+#include <functional>
+#include <istream>
 #include <map>
 #include <string>
 #include <vector>
@@ -134,5 +136,20 @@ std::vector<ModelBin> read_model_bins(const std::filesystem::path& file, const s
 const ModelBin* find_bin(const std::vector<ModelBin>& bins, double length_m, double width_m);
 
 std::string expand_variables(const std::string& text);
+
+// every card of a SPICE netlist with its continuation lines joined, and the line it starts on
+void for_each_card(std::istream& in, const std::function<void(int line, const std::string& card)>& take);
+
+// One transistor card of a cell netlist: the model it names, the class whose
+// subcircuit that is (none when no class has it), and its size in the kit's
+// units. A size that does not read, or a class device without w and l, is an
+// error at the given place.
+struct NetlistDevice {
+    std::string model;
+    const DeviceClass* device = nullptr;
+    CellGeometry geometry;
+};
+
+NetlistDevice read_netlist_device(const std::string& card, const Kit& kit, const std::string& at);
 
 }

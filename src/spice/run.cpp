@@ -78,39 +78,39 @@ fs::path self_executable()
     return fs::read_symlink("/proc/self/exe");
 }
 
+// this program again, in a child process with arguments after the program's own name
+pid_t start_self(const std::vector<std::string>& arguments, const std::string& what)
+{
+    std::string program = self_executable().string();
+    std::vector<std::string> all = {program};
+    all.insert(all.end(), arguments.begin(), arguments.end());
+    std::vector<char*> argv;
+    for (auto& argument : all)
+        argv.push_back(argument.data());
+    argv.push_back(nullptr);
+    pid_t pid = 0;
+    if (posix_spawn(&pid, program.c_str(), nullptr, nullptr, argv.data(), environ) != 0)
+        throw InputError("cannot start " + what);
+    return pid;
+}
+
 pid_t start_worker(const std::string& kit, const std::string& corner, const fs::path& folder, double ratio,
                    const fs::path& cache)
 {
-    std::string program = self_executable().string();
-    std::vector<std::string> arguments = {program, "worker", "--kit", kit, "--corner", corner,
+    std::vector<std::string> arguments = {"worker", "--kit", kit, "--corner", corner,
                                           "--folder", folder.string(), "--ratio", format(ratio, 10)};
     if (!cache.empty()) {
         arguments.push_back("--cache");
         arguments.push_back(cache.string());
     }
-    std::vector<char*> argv;
-    for (auto& argument : arguments)
-        argv.push_back(argument.data());
-    argv.push_back(nullptr);
-    pid_t pid = 0;
-    int status = posix_spawn(&pid, program.c_str(), nullptr, nullptr, argv.data(), environ);
-    if (status != 0)
-        throw InputError("cannot start a worker for " + kit + "/" + corner);
-    return pid;
+    return start_self(arguments, "a worker for " + kit + "/" + corner);
 }
 
 // measures the cards of a folder again in a child process, which has a fresh ngspice session
 int check_cards_in_child(const fs::path& folder)
 {
-    std::string program = self_executable().string();
-    std::vector<std::string> arguments = {program, "cards", "check", "--run", fs::absolute(folder).string()};
-    std::vector<char*> argv;
-    for (auto& argument : arguments)
-        argv.push_back(argument.data());
-    argv.push_back(nullptr);
-    pid_t pid = 0;
-    if (posix_spawn(&pid, program.c_str(), nullptr, nullptr, argv.data(), environ) != 0)
-        throw InputError("cannot start the card check of " + folder.string());
+    pid_t pid = start_self({"cards", "check", "--run", fs::absolute(folder).string()},
+                           "the card check of " + folder.string());
     int wait_status = 0;
     if (waitpid(pid, &wait_status, 0) < 0)
         throw InputError("waiting for the card check of " + folder.string() + " failed");
@@ -350,63 +350,29 @@ void check_cell_devices(const fs::path& netlist, const Kit& kit)
     std::ifstream in(netlist);
     if (!in)
         throw InputError("cannot read the cell netlist " + netlist.string());
-    std::string line;
-    int number = 0;
-    while (std::getline(in, line)) {
-        ++number;
-        std::istringstream words(line);
-        std::string first;
-        words >> first;
-        if (first.empty() || (first[0] != 'X' && first[0] != 'x' && first[0] != 'M' && first[0] != 'm'))
-            continue;
-        std::vector<std::string> tokens;
-        for (std::string word; words >> word;)
-            tokens.push_back(word);
-        std::string model;
-        double width = -1, length = -1;
-        int fingers = 1;
-        for (const auto& token : tokens) {
-            auto equals = token.find('=');
-            if (equals == std::string::npos) {
-                model = token;
-                continue;
-            }
-            std::string key = token.substr(0, equals);
-            for (auto& c : key)
-                c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-            if (key == "w" || key == "l" || key == "ng") {
-                double value = parse_spice_number(token.substr(equals + 1));
-                if (!std::isfinite(value))
-                    throw InputError(netlist.string() + ":" + std::to_string(number) + ": cannot read " + token);
-                if (key == "ng")
-                    fingers = static_cast<int>(std::lround(value));
-                else
-                    (key == "w" ? width : length) = value * kit.netlist_scale;
-            }
-        }
-        const DeviceClass* match = nullptr;
-        for (const auto& device : kit.classes) {
-            if (!device.subcircuit.empty() && device.subcircuit == model)
-                match = &device;
-        }
-        if (!match)
-            throw InputError(netlist.string() + ":" + std::to_string(number) + ": the cells use model " + model +
-                             ", which is no device class of kit " + kit.name);
-        if (width <= 0 || length <= 0)
-            throw InputError(netlist.string() + ":" + std::to_string(number) + ": the device has no w and l");
+    for_each_card(in, [&](int line, const std::string& card) {
+        char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(card[0])));
+        if (kind != 'x' && kind != 'm')
+            return;
+        std::string at = netlist.string() + ":" + std::to_string(line);
+        NetlistDevice used = read_netlist_device(card, kit, at);
+        if (!used.device)
+            throw InputError(at + ": the cells use model " + used.model + ", which is no device class of kit " +
+                             kit.name);
+        const auto& size = used.geometry;
         bool listed = false;
-        for (const auto& geometry : match->geometries) {
+        for (const auto& geometry : used.device->geometries) {
             bool cell = std::find(geometry.sets.begin(), geometry.sets.end(), "cell") != geometry.sets.end();
-            if (cell && std::fabs(geometry.width - width) < 1e-9 && std::fabs(geometry.length - length) < 1e-9 &&
-                geometry.fingers == fingers)
+            if (cell && std::fabs(geometry.width - size.width) < 1e-9 &&
+                std::fabs(geometry.length - size.length) < 1e-9 && geometry.fingers == size.fingers)
                 listed = true;
         }
         if (!listed)
-            throw InputError(netlist.string() + ":" + std::to_string(number) + ": the cells use " + match->name +
-                             " W=" + format(width) + " L=" + format(length) +
-                             (fingers > 1 ? " ng=" + std::to_string(fingers) : std::string()) + ", which " +
+            throw InputError(at + ": the cells use " + used.device->name + " W=" + format(size.width) +
+                             " L=" + format(size.length) +
+                             (size.fingers > 1 ? " ng=" + std::to_string(size.fingers) : std::string()) + ", which " +
                              kit.file.string() + " does not list among the cell geometries");
-    }
+    });
 }
 
 // Measures every kept card again in a fresh session and prints the largest

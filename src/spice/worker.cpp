@@ -174,9 +174,6 @@ std::string build_deck(const Kit& kit, const Corner& corner, const std::string& 
                              {"length", format(geometry.length)}};
             if (device.instance.find("{fingers}") != std::string::npos)
                 fields["fingers"] = std::to_string(geometry.fingers);
-            else if (geometry.fingers != 1)
-                throw InputError("class " + device.name + " has a geometry of " + std::to_string(geometry.fingers) +
-                                 " fingers, but its instance template has no {fingers}");
             std::string line = fill_template(device.instance, fields, "instance of class " + device.name);
             std::string label = device.name + " W=" + format(geometry.width) + " L=" + format(geometry.length) +
                                 (geometry.fingers > 1 ? " ng=" + std::to_string(geometry.fingers) : std::string()) +

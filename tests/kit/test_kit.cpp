@@ -390,6 +390,16 @@ TEST(LoadKit, RefusesFingerWidthBelowRange)
               std::string::npos) << message;
 }
 
+TEST(LoadKit, RefusesFingersWithoutPlaceholder)
+{
+    ASSERT_TRUE(fs::exists(ihp_root())) << ihp_root() << " is not installed";
+    const auto message = load_error((kits / "ihp_no_fingers_placeholder.toml").string());
+    EXPECT_EQ(message.rfind((kits / "ihp_cells.spice").string() + ":", 0), 0u) << message;
+    EXPECT_NE(message.find("class sg13_lv_nmos geometry W=1.48 L=0.13 ng=2 has more than one finger, but the "
+                           "instance of class sg13_lv_nmos has no {fingers}"),
+              std::string::npos) << message;
+}
+
 TEST(LoadKit, RefusesBinsAndModelRangeTogether)
 {
     ASSERT_TRUE(fs::exists(ihp_root())) << ihp_root() << " is not installed";

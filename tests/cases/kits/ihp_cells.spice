@@ -4,3 +4,8 @@
 .subckt ihp_narrow_fingers Y A VDD VSS
 XN0 Y A VSS VSS sg13_lv_nmos w=298.00n l=130.00n ng=2 m=1
 .ends
+
+* two fingers inside the range, for a class whose instance takes no finger count
+.subckt ihp_two_fingers Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=1.48u l=130.00n ng=2 m=1
+.ends
