@@ -750,24 +750,26 @@ An analysis line ends in ``, from the cache`` when the cache serves the analysis
      - When the worker has written its results.
    * - ``KIT/CORNER: T s  card output at TEMP C, V_SB B V, V_GS step J of K, P points``
      - Before each output sweep of the card grid.
-   * - ``KIT/CORNER: T s  showmod INSTANCE : PARAMETER``
-     - Before each oxide-thickness answer.
+   * - ``KIT/CORNER: T s  oxide thickness PARAMETER of CLASS: X nm on N card devices, M from the cache``
+     - Once for each class with cards, after ``showmod`` has answered for every card device of the class. X is a range when the devices differ.
    * - ``KIT/CORNER: T s  class card of CLASS, N geometries, DEVICE held for the check set``, ``KIT/CORNER: T s  cell card MODEL of DEVICE, used by CELL``
      - Before each card fit.
    * - ``KIT/CORNER: T s  class card of CLASS, E evaluations, least fit-set worst so far X%``, and the same for a cell card
      - Every 250 evaluations of a card during its fit.
    * - ``KIT/CORNER: T s  class card of CLASS: check-set worst X%, median Y%, E evaluations``, and the same for a cell card
      - After each card fit.
-   * - ``KIT/CORNER: T s  wrote C cards``
-     - When the worker has written its cards.
+   * - ``KIT/CORNER: T s  fitted A class cards and B cell cards; the card check decides which go into the card library``
+     - When the worker has written its cards. The word is ``card`` when the count is 1.
    * - ``KIT/CORNER: T s  no cards fitted, because F rows failed``
      - When a device failed, so that no card is fitted.
    * - ``run NAME: measuring C cards again in a fresh session``, then ``card MODEL of KIT/CORNER: recorded X%, measured again Y%, RESULT``
      - After the workers, one line for each card, RESULT being ``written``, ``not written`` or ``class card, reported``.
+   * - ``run NAME: W of C cell cards written to the card library (cards/KIT_CORNER.lib, ...)``, then ``run NAME: M cell cards not written, because the check-set error is 5% or more; each stands in signoff/pending by name until it passes`` and ``run NAME: K class cards reported in cards.csv and never written to the card library``
+     - After the card check. The first line ends with ``which holds no card`` when W is 0, and reads ``no cell card fitted, so the run writes no card library`` when the run has no cell card. The second line is left out when M is 0.
    * - ``KIT/CORNER: worker PID ended with status S``
      - When a worker ends.
-   * - ``worst V_T - reference in mV over geometries (two-current with n = N, linear regression, maximum gm)``, then one line for each class, corner and role with the worst error and its W/L for each of the three methods
-     - After the workers, when the run has rows and none of them failed.
+   * - ``worst V_T error in mV over the geometries of each class, with the W/L in um of that device``, a line that defines the error as V_T less the method's reference, a column heading, then one line for each class, corner and temperature with the worst error and its W/L for each of the three methods
+     - After the workers, when the run has rows and none of them failed. A corner whose Liberty temperature is 25 C has one line, marked ``*``, because one run gives both of its temperatures. A footnote line says so.
    * - ``F method_disagreement findings``, then the same line for bin_jump and corner_ordering
      - After the worst errors, with F the number of findings of that name. The word is ``finding`` when F is 1.
    * - ``KIT/CORNER: no results; the deck and log are in FOLDER``
@@ -1320,7 +1322,7 @@ Reports
      - ``results.csv``, ``findings.csv``, ``run.txt``
      - The worst error of each method, the findings of the two diode methods and, for each class and corner, a table of every device by the three methods.
    * - ``cards``
-     - ``cards.csv``, ``run.txt``
+     - ``cards.csv``, ``results.csv`` for the polarity of each class, ``run.txt``
      - The cell cards with their least-squares, refined and measured-again errors and whether each is written, the class cards, the fits that stopped at their count or left a parameter at a bound, and the start notes.
    * - ``kits``
      - ``results.csv``, ``trends.csv``, ``cards.csv`` when the run has cards, ``run.txt``
@@ -1329,6 +1331,12 @@ Reports
      - ``results.csv``, ``findings.csv``, ``trends.csv``, ``ladder.csv``, ``run.txt``
      - The class trends, the bin-jump findings, the worst difference of each method-disagreement rule for each class, corner and temperature and its findings, the range of the model-error term beside the range of the measured two-current error with the median lambda and theta and the worst theta-fit error, the corner-ordering findings, and the V_ex2 ladder against the reference document's claims.
 
+Every report follows the sign convention of ``results.csv`` and states it once, below its title.
+Voltages are signed as the device sees them, so that p-channel V_GS, V_DS, V_SB, vth, V_T and V_TH are negative, and an error is the signed value less its signed reference.
+The cards report applies the sign of the class to the bias points of ``cards.csv``, which holds magnitudes.
+Quantities taken on magnitudes, currents, excess voltages, trend slopes, lambda, theta and the model-error term, have the same sign for both polarities.
+The findings report compares the model-error term with the measured error, so the term of a p-channel class predicts the negated error.
+The corner ordering is defined on abs(V_TH) and says so.
 The worst errors of every report are taken over the length, width and cell geometries, and the findings report leaves the bin-edge probes out of every table but the bin-jump table.
 The measured trends, findings, model-error terms and ladder of the sky130 run stand in ``doc/results/sky130_findings.rst``.
 

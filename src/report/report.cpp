@@ -103,6 +103,24 @@ void generated_by(std::ostream& out, const fs::path& run, const std::string& rep
         << read_about(run, "commit") << "). Edit the generator, not this file.\n\n";
 }
 
+// the sign convention of every report, as results.csv writes it
+const std::string sign_convention =
+    "Voltages are signed as the device sees them, so V_GS, V_DS, V_SB, vth, V_T and V_TH of a p-channel device are "
+    "negative, and each error is the signed value less its signed reference. Currents, excess voltages, trend slopes, "
+    "lambda, theta and the model-error term are taken on magnitudes and have the same sign for both polarities.";
+
+// +1 or -1 for a class, from the rows of the run
+double class_sign(const std::vector<ResultRow>& rows, const std::string& kit, const std::string& device,
+                  const fs::path& file)
+{
+    for (const auto& row : rows) {
+        if (row.kit == kit && row.device_class == device)
+            return polarity_sign(row);
+    }
+    throw InputError(file.string() + " has no row of class " + device + " of kit " + kit +
+                     ", so the sign of its voltages is not known");
+}
+
 std::string heading(const std::string& text, char underline)
 {
     return text + "\n" + std::string(text.size(), underline) + "\n\n";
@@ -157,8 +175,9 @@ void two_current_report(const fs::path& run, std::ostream& out)
     out << "V_T is the two-current value (sqrt(n) V_GS1 - V_GS2)/(sqrt(n) - 1) with n = "
         << plain(rows[0].two_current.ratio)
         << ". I_D is chosen so that V_ex2 = V_GS2 - vth is 0.3 V, with vth as ngspice reports it. V_THav is the "
-           "mean of vth at the two bias points, and the error is V_T - V_THav. A p-channel V_T is negative. Each "
-           "corner runs at its Liberty temperature and at 25 C.\n\n";
+           "mean of vth at the two bias points, and the error is V_T - V_THav. Each corner runs at its Liberty "
+           "temperature and at 25 C. "
+        << sign_convention << "\n\n";
 
     auto classes = ordered(rows, &ResultRow::device_class);
     auto corners = ordered(rows, &ResultRow::corner);
@@ -260,8 +279,9 @@ void findings_report(const fs::path& run, std::ostream& out)
     generated_by(out, run, "findings");
     out << "Every figure below comes from the ngspice sweeps of the run. Maximum-gm V_TH is taken at V_DS = "
         << plain(linear_drain_voltage * 1e3)
-        << " mV, and every threshold is a magnitude. Each corner runs at its Liberty temperature and at 25 C. "
-           "Probe geometries at the model-bin edges are left out of every table but the bin-jump table.\n\n";
+        << " mV. Each corner runs at its Liberty temperature and at 25 C. Probe geometries at the model-bin edges are "
+           "left out of every table but the bin-jump table. "
+        << sign_convention << "\n\n";
 
     // trends
     out << heading("Trends", '-');
@@ -288,7 +308,9 @@ void findings_report(const fs::path& run, std::ostream& out)
         static const std::map<std::string, std::string> titles = {
             {"dibl", "DIBL"}, {"width", "Width term"}, {"rolloff", "Length roll-off"}, {"body", "Body term"}};
         out << heading(titles.at(name), '~');
-        table(out, {"Class", "Corner", "T", "Devices", "Slope (" + unit + ")", "Standard error", "vth slope"},
+        table(out,
+              {"Class", "Corner", "T", "Devices", "Slope (" + unit + ")", "Standard error (" + unit + ")",
+               "vth slope (" + unit + ")"},
               lines);
     }
 
@@ -321,7 +343,8 @@ void findings_report(const fs::path& run, std::ostream& out)
         for (const auto& f : findings) {
             if (f.finding == "bin_jump")
                 lines.push_back({f.device_class, plain(f.width), plain(f.length), f.detail, f.corner,
-                                 temperature_label(f.role, f.temperature), fixed(f.value_mv, 2)});
+                                 temperature_label(f.role, f.temperature),
+                                 fixed(class_sign(rows, f.kit, f.device_class, run / "results.csv") * f.value_mv, 2)});
         }
         table(out, {"Class", "W (um)", "L (um)", "Edge", "Corner", "T", "Step (mV)"}, lines);
     } else if (probed) {
@@ -335,8 +358,7 @@ void findings_report(const fs::path& run, std::ostream& out)
         << plain(diode_method_limit_mv)
         << " mV is a finding. Maximum gm runs at a low V_DS, so its V_TH is first moved to the diode's mean V_DS, "
            "(V_GS1 + V_GS2)/2, by the device's own DIBL, and a device whose two-current V_T differs from it by more "
-           "than its class's limit is a finding. Each value is the two-current V_T less the other, with the sign of "
-           "a reported p-channel V_T.\n\n";
+           "than its class's limit is a finding. Each value is the two-current V_T less the other.\n\n";
     {
         std::vector<std::vector<std::string>> lines;
         for (const auto& device : classes) {
@@ -384,8 +406,9 @@ void findings_report(const fs::path& run, std::ostream& out)
            "I_D = I_0/(1 - lambda V_DS). theta comes from a fit of the diode_sweep points from V_GS1 to V_GS2 to "
            "I_D (1 - lambda V_GS) = (beta/2)(V_GS - V_T)^2/(1 + theta (V_GS - V_T)), in which series resistance "
            "shows as part of theta. The table gives, for each class and corner, the range of the term over the "
-           "geometries beside the range of the measured two-current error V_T - V_THav, both on magnitudes, and "
-           "the worst relative error of the theta fit.\n\n";
+           "geometries beside the range of the measured two-current error V_T - V_THav, and the worst relative error "
+           "of the theta fit. The term predicts the error of abs(V_T), which is the negated error of a p-channel "
+           "class.\n\n";
     {
         std::vector<std::vector<std::string>> lines;
         for (const auto& device : classes) {
@@ -399,7 +422,7 @@ void findings_report(const fs::path& run, std::ostream& out)
                             continue;
                         temperature = row.temperature;
                         term.push_back(row.trends.model_error * 1e3);
-                        error.push_back(row.two_current.error * 1e3);
+                        error.push_back(polarity_sign(row) * row.two_current.error * 1e3);
                         fit.push_back(row.trends.theta_fit_error);
                         lambda.push_back(row.trends.lambda);
                         theta.push_back(row.trends.theta);
@@ -502,8 +525,8 @@ void findings_report(const fs::path& run, std::ostream& out)
                 continue;
             out << heading("Error against V_ex2 at " + corner + ", " + temperature_label(role, temperature), '~');
             out << "V_T - reference in mV over the geometries, median and worst, for the two-current method and for "
-                   "linear regression over the same window, with the sign of the reported V_T as in the methods "
-                   "report. Rungs not run and failed rungs are named by W/L in um.\n\n";
+                   "linear regression over the same window. Rungs not run and failed rungs are named by W/L in "
+                   "um.\n\n";
             table(out,
                   {"Class", "V_ex2 (V)", "Two-current median", "Two-current worst", "Regression median",
                    "Regression worst", "Not run", "Failed"},
@@ -544,8 +567,7 @@ void findings_report(const fs::path& run, std::ostream& out)
     out << heading("Low and high window, as in Table 2", '~');
     out << "The shortest and the longest device of the length set at the first corner and 25 C, with the window of "
            "V_ex2 = 0.3 V (low) and of the highest rung run (high). V_GSl and V_GSh are the lowest and highest of "
-           "the 20 regression points, which are V_GS1 and V_GS2 of the two-current method. Voltages and errors "
-           "are on magnitudes.\n\n";
+           "the 20 regression points, which are V_GS1 and V_GS2 of the two-current method.\n\n";
     {
         std::vector<std::vector<std::string>> lines;
         std::string corner = corners[0];
@@ -580,11 +602,12 @@ void findings_report(const fs::path& run, std::ostream& out)
                         continue;
                     const auto& t = rung->two_current;
                     const auto& r = rung->regression;
+                    double sign = polarity_sign(*end);
                     lines.push_back({device, plain(end->width) + "/" + plain(end->length), plain(rung->excess_target),
-                                     fixed(t.low_gate_voltage, 3) + "/" + fixed(t.low_vth, 3),
-                                     fixed(t.high_gate_voltage, 3) + "/" + fixed(t.high_vth, 3),
-                                     fixed(r.threshold, 4), fixed(r.error * 1e3, 2), fixed(t.threshold, 4),
-                                     fixed(t.error * 1e3, 2)});
+                                     fixed(sign * t.low_gate_voltage, 3) + "/" + fixed(sign * t.low_vth, 3),
+                                     fixed(sign * t.high_gate_voltage, 3) + "/" + fixed(sign * t.high_vth, 3),
+                                     fixed(sign * r.threshold, 4), fixed(sign * r.error * 1e3, 2),
+                                     fixed(sign * t.threshold, 4), fixed(sign * t.error * 1e3, 2)});
                 }
             }
         }
@@ -614,8 +637,9 @@ void methods_report(const fs::path& run, std::ostream& out)
            "The maximum-gm V_TH is the V_GS intercept of the tangent at the largest gm of I_D against V_GS with the drain "
         << plain(std::fabs(rows[0].maximum_gm.drain_voltage) * 1e3)
         << " mV from the source, less V_DS/2, and its reference is vth at the V_GS of the largest gm. "
-           "Each error is the value less its reference. A p-channel value is negative. "
-           "Each corner runs at its Liberty temperature and at 25 C.\n\n";
+           "Each error is the value less its reference. "
+           "Each corner runs at its Liberty temperature and at 25 C. "
+        << sign_convention << "\n\n";
 
     auto classes = ordered(rows, &ResultRow::device_class);
     auto corners = ordered(rows, &ResultRow::corner);
@@ -711,9 +735,11 @@ std::string percent_pair(double worst, double median)
     return fixed(worst * 100, 2) + " / " + fixed(median * 100, 2);
 }
 
-std::string bias_point(const CardRow& row)
+// cards.csv holds magnitudes, so the sign of the class is applied here
+std::string bias_point(const CardRow& row, double sign)
 {
-    return fixed(row.worst_gate, 3) + ", " + fixed(row.worst_drain, 3) + ", " + fixed(row.worst_body, 3);
+    return fixed(sign * row.worst_gate, 3) + ", " + fixed(sign * row.worst_drain, 3) + ", " +
+           fixed(sign * row.worst_body, 3);
 }
 
 std::string card_label(const CardRow& row)
@@ -752,6 +778,8 @@ void cards_report(const fs::path& run, std::ostream& out)
     auto rows = read_card_table(file);
     if (rows.empty())
         throw InputError(file.string() + " holds no cards");
+    auto results = read_results(run / "results.csv");
+    auto sign = [&](const CardRow& row) { return class_sign(results, row.kit, row.device_class, run / "results.csv"); };
 
     std::vector<std::string> kits;
     for (const auto& row : rows) {
@@ -768,8 +796,9 @@ void cards_report(const fs::path& run, std::ostream& out)
         << plain(card_error_bound * 100)
         << "%, both as the fitter recorded it and as measured again from its file in a fresh session. "
            "Errors are relative current errors over the check set, in %. The least-squares columns give the "
-           "Levenberg-Marquardt card, and the refined columns give the refined card, which is the card in the file. Voltages are "
-           "magnitudes, and the cell geometry W/L is in the kit's units.\n\n";
+           "Levenberg-Marquardt card, and the refined columns give the refined card, which is the card in the file. The "
+           "cell geometry W/L is in the kit's units. "
+        << sign_convention << "\n\n";
 
     // cell cards
     std::vector<const CardRow*> cells, classes;
@@ -790,7 +819,7 @@ void cards_report(const fs::path& run, std::ostream& out)
                              plain(row->temperature), percent_pair(row->least_squares_worst, row->least_squares_median),
                              percent_pair(row->worst, row->median),
                              row->remeasured < 0 ? "not measured" : fixed(row->remeasured * 100, 2),
-                             bias_point(*row), row->written});
+                             bias_point(*row, sign(*row)), row->written});
         table(out,
               {"Class", "Geometry (W/L)", "Corner", "Temperature (C)", "Least squares worst / median (%)",
                "Refined worst / median (%)", "Measured again (%)", "Worst at (V_GS, V_DS, V_SB in V)", "Written"},
@@ -807,7 +836,8 @@ void cards_report(const fs::path& run, std::ostream& out)
             lines.push_back({row->device_class, row->corner, row->devices, std::to_string(row->fit_points),
                              std::to_string(row->check_points),
                              percent_pair(row->least_squares_worst, row->least_squares_median),
-                             percent_pair(row->worst, row->median), bias_point(*row) + " on " + row->worst_device});
+                             percent_pair(row->worst, row->median),
+                             bias_point(*row, sign(*row)) + " on " + row->worst_device});
         table(out,
               {"Class", "Corner", "Geometries", "Fit points", "Check points", "Least squares worst / median (%)",
                "Refined worst / median (%)", "Worst at (V_GS, V_DS, V_SB in V and device)"},
@@ -925,10 +955,11 @@ void kits_report(const fs::path& run, std::ostream& out)
     out << "Each line is one class of a kit at one corner, at the corner's Liberty temperature. The device is the "
            "widest of the width set at its shortest length, given as W/L in the kit's units. Its two-current V_T, "
            "linear-regression V_T and maximum-gm V_TH are each followed by the error against the method's "
-           "reference, as in the methods report, and a p-channel value is negative. DIBL is the class figure of the findings report. The "
+           "reference, as in the methods report. DIBL is the class figure of the findings report. The "
            "last column gives the worst check-set error over the cell cards of the class at the corner, as the "
            "fitter recorded it. It reads no cell card where the kit has cards but none for that class and corner, "
-           "and no card where the run fitted no card for the kit.\n\n";
+           "and no card where the run fitted no card for the kit. "
+        << sign_convention << "\n\n";
 
     std::vector<std::vector<std::string>> lines;
     for (const auto& kit : ordered(rows, &ResultRow::kit)) {

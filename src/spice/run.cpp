@@ -21,6 +21,7 @@
 #include <iomanip>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <sstream>
 #include <thread>
 
@@ -126,13 +127,42 @@ void print_summary(const std::vector<ResultRow>& rows, const std::vector<Finding
         if (std::find(corners.begin(), corners.end(), row.corner) == corners.end())
             corners.push_back(row.corner);
     }
-    out << "worst V_T - reference in mV over geometries (two-current with n = "
-        << format(rows.empty() ? 4 : rows[0].two_current.ratio) << ", linear regression, maximum gm)\n";
+    double ratio = rows.empty() ? 4 : rows[0].two_current.ratio;
+    out << "worst V_T error in mV over the geometries of each class, with the W/L in um of that device\n"
+        << "  the error is V_T less the method's reference, ngspice's own vth at the same bias: the mean at V_GS1 and "
+           "V_GS2 for two-current (n = "
+        << format(ratio)
+        << "), the mean at the lowest and highest point for linear regression, and vth at the gm peak for maximum "
+           "gm\n";
+    out << "  " << std::left << std::setw(16) << "class" << " " << std::setw(8) << "corner" << " " << std::setw(16)
+        << "temperature" << std::right;
+    for (Method method : methods)
+        out << "    " << std::left << std::setw(18) << method_title(method) << std::right;
+    out << "\n";
+
+    bool shared = false;
     for (const auto& device : classes) {
         for (const auto& corner : corners) {
             for (const char* role : {"liberty", "25C"}) {
+                std::optional<Worst> first;
+                for (Method method : methods) {
+                    if ((first = worst_error(rows, device, corner, role, method)))
+                        break;
+                }
+                double temperature = first ? rows[first->row].temperature : 0;
+                bool at_room = first && std::fabs(temperature - room_temperature) < 1e-9;
+                if (std::string(role) == "25C" && first) {
+                    auto liberty = worst_error(rows, device, corner, "liberty", methods[0]);
+                    if (liberty && std::fabs(rows[liberty->row].temperature - room_temperature) < 1e-9)
+                        continue;
+                }
+                std::string label = !first ? std::string(role)
+                                           : std::string(role) == "liberty"
+                                                 ? "Liberty " + format(temperature) + " C" + (at_room ? " *" : "")
+                                                 : format(temperature) + " C";
+                shared = shared || (std::string(role) == "liberty" && at_room);
                 out << "  " << std::left << std::setw(16) << device << " " << std::setw(8) << corner << " "
-                    << std::setw(8) << role << std::right;
+                    << std::setw(16) << label << std::right;
                 bool any = false;
                 for (Method method : methods) {
                     auto worst = worst_error(rows, device, corner, role, method);
@@ -147,11 +177,14 @@ void print_summary(const std::vector<ResultRow>& rows, const std::vector<Finding
             }
         }
     }
+    if (shared)
+        out << "  * the Liberty temperature is 25 C, so one run gives the Liberty and the 25 C rows, printed once\n";
     for (const auto& name : finding_names) {
         auto count = std::count_if(findings.begin(), findings.end(), [&](const Finding& f) { return f.finding == name; });
         out << count << " " << name << " finding" << (count == 1 ? "" : "s") << "\n";
     }
 }
+
 
 // lists each failed device on standard error; true when any failed
 bool report_failures(const std::vector<ResultRow>& rows, const std::string& prefix, const fs::path& folder)
@@ -179,6 +212,36 @@ std::string project_commit()
         return "nocommit";
     std::string status = capture(git + "status --porcelain --untracked-files=no 2>/dev/null");
     return status.empty() ? commit : commit + "+changes";
+}
+
+void print_card_summary(const fs::path& folder)
+{
+    auto rows = read_card_table(folder / "cards.csv");
+    std::size_t classes = 0, written = 0, missed = 0;
+    std::vector<std::string> libraries;
+    for (const auto& row : rows) {
+        if (row.kind != "cell") {
+            ++classes;
+            continue;
+        }
+        (row.written == "yes" ? written : missed) += 1;
+        std::string library = row.kit + "_" + row.corner + ".lib";
+        if (std::find(libraries.begin(), libraries.end(), library) == libraries.end())
+            libraries.push_back(library);
+    }
+    std::string name = folder.filename().string();
+    if (libraries.empty())
+        print_line("run " + name + ": no cell card fitted, so the run writes no card library");
+    else
+        print_line("run " + name + ": " + std::to_string(written) + " of " + std::to_string(written + missed) +
+                   " cell cards written to the card library (cards/" + join(libraries, ", cards/") + ")" +
+                   (written == 0 ? ", which holds no card" : ""));
+    if (missed > 0)
+        print_line("run " + name + ": " + std::to_string(missed) + " cell card" + (missed == 1 ? "" : "s") +
+                   " not written, because the check-set error is " + fixed(card_error_bound * 100, 0) +
+                   "% or more; each stands in signoff/pending by name until it passes");
+    print_line("run " + name + ": " + std::to_string(classes) + " class card" + (classes == 1 ? "" : "s") +
+               " reported in cards.csv and never written to the card library");
 }
 
 fs::path default_cache()
@@ -318,6 +381,8 @@ int run_kit(const RunOptions& options)
         print_line("run " + folder.filename().string() + ": measuring " + std::to_string(card_rows.size()) +
                    " cards again in a fresh session");
         card_status = check_cards_in_child(folder);
+        if (card_status == 0)
+            print_card_summary(folder);
     }
 
     std::size_t failed = std::count_if(rows.begin(), rows.end(), [](const ResultRow& row) { return !row.ok; });

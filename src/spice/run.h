@@ -39,4 +39,8 @@ int check_card_folder(const std::filesystem::path& run);
 
 std::string project_commit();
 
+// Prints, from the cards.csv of a checked run folder, how many cell cards
+// went into the card library and how many did not.
+void print_card_summary(const std::filesystem::path& folder);
+
 }

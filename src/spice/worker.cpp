@@ -55,19 +55,21 @@ public:
 
     // A model parameter as showmod answers it for one instance, through the
     // cache like an analysis. An answer that is not a number is an error.
-    double model_parameter(const std::string& instance, const std::string& parameter, const std::string& owner)
+    // The caller prints the progress, one line for a class.
+    double model_parameter(const std::string& instance, const std::string& parameter, const std::string& owner,
+                           bool& from_cache)
     {
         std::string line = "showmod " + instance + " : " + parameter;
         std::string key;
+        from_cache = false;
         if (cache_) {
             key = result_key(context_, {}, line, 1, {parameter});
             if (auto stored = cache_->read(key)) {
-                progress_.stage(line + ", from the cache");
+                from_cache = true;
                 return stored->at(parameter).at(0);
             }
         }
         ensure_loaded();
-        progress_.stage(line);
         session_.command(line);
         std::string answer;
         for (const auto& raw : session_.last_output()) {
@@ -843,9 +845,28 @@ std::vector<CardResult> run_cards(Analyses& analyses, Session& session, const Ki
 
     // oxide thickness of every card device
     std::map<std::size_t, double> tox;
-    for (std::size_t k : members)
-        tox[k] = analyses.model_parameter(instance_path(instances[k]), instances[k].device->oxide_thickness,
-                                          instances[k].device->name);
+    for (const DeviceClass* device : classes) {
+        double least = 0, greatest = 0;
+        std::size_t devices = 0, cached = 0;
+        for (std::size_t k : members) {
+            if (instances[k].device != device)
+                continue;
+            bool from_cache = false;
+            double value = analyses.model_parameter(instance_path(instances[k]), device->oxide_thickness, device->name,
+                                                    from_cache);
+            tox[k] = value;
+            least = devices == 0 ? value : std::min(least, value);
+            greatest = devices == 0 ? value : std::max(greatest, value);
+            ++devices;
+            cached += from_cache ? 1 : 0;
+        }
+        if (devices == 0)
+            continue;
+        std::string thickness = format(least * 1e9) + (greatest > least ? " to " + format(greatest * 1e9) : "") + " nm";
+        progress.stage("oxide thickness " + device->oxide_thickness + " of " + device->name + ": " + thickness +
+                       " on " + std::to_string(devices) + " card devices, " + std::to_string(cached) +
+                       " from the cache");
+    }
 
     // class card, then the cell cards from it
     auto trends = class_trends(in.rows);
@@ -1247,8 +1268,15 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
     if (failed == 0) {
         results.cards = run_cards(analyses, session, kit, corner, instances, supply, card_inputs, options,
                                   folder, progress, results.card_jobs);
-        if (!results.cards.empty())
-            progress.stage("wrote " + std::to_string(results.cards.size()) + " cards");
+        if (!results.cards.empty()) {
+            auto cells = std::count_if(results.cards.begin(), results.cards.end(),
+                                       [](const CardResult& card) { return card.kind == "cell"; });
+            auto count = [](std::size_t number, const std::string& what) {
+                return std::to_string(number) + " " + what + (number == 1 ? "" : "s");
+            };
+            progress.stage("fitted " + count(results.cards.size() - cells, "class card") + " and " +
+                           count(cells, "cell card") + "; the card check decides which go into the card library");
+        }
     } else if (options.cards != CardClasses::none) {
         progress.stage("no cards fitted, because " + std::to_string(failed) + " rows failed");
     }

@@ -1,10 +1,13 @@
 # uvt-kitcheck
 
-uvt-kitcheck gives timing and device teams reference numbers for MOS threshold voltage on the open process kits of this machine, measured the same way on each kit, each with a stated error. It drives ngspice 45 through libngspice and extracts V_T of each device by three methods on the same instance: the two-current method and linear regression of *An Accurate and Matching-Free Threshold Voltage Extraction Scheme for MOS Transistors*, and the maximum-gm linear extrapolation of *The parameters mismatch model of threshold voltage for the narrow and short channel MOSFET*. From the same sweeps it measures the DIBL, width, roll-off and body trends of each class, probes every model-bin edge for a step in V_TH, and reports the device findings and the model-error term of the two-current method beside a reproduction of that document's claims over a ladder of V_ex2. It fits ngspice level-3 cards to the kit currents, a class card over every geometry of a class and a cell card on each geometry that the kit's cells use, and writes a cell card to the run's card library only when its worst check-set current error is below 5%. This release covers the three sky130 device classes nfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt and the four ihp-sg13g2 device classes sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at the tt, ff and ss corners of each kit, each at its Liberty temperature and at 25 C. Every number comes from the project's own ngspice runs, and sweep results are cached so that a repeated run loads no models.
+uvt-kitcheck gives timing and device teams reference numbers for MOS threshold voltage on the open process kits of this machine, measured the same way on each kit, each with a stated error. It drives ngspice 45 through libngspice and extracts V_T of each device by three methods on the same instance: the two-current method and linear regression of *An Accurate and Matching-Free Threshold Voltage Extraction Scheme for MOS Transistors*, and the maximum-gm linear extrapolation of *The parameters mismatch model of threshold voltage for the narrow and short channel MOSFET*.
+The error stated for each V_T is its difference from ngspice's own vth of the same instance at the same bias, which is a bias of the method and not an uncertainty of the value. From the same sweeps it measures the DIBL, width, roll-off and body trends of each class, probes every model-bin edge for a step in V_TH, and reports the device findings and the model-error term of the two-current method beside a reproduction of that document's claims over a ladder of V_ex2. It fits ngspice level-3 cards to the kit currents, a class card over every geometry of a class and a cell card on each geometry that the kit's cells use, and writes a cell card to the run's card library only when its worst check-set current error is below 5%. This release covers the three sky130 device classes nfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt and the four ihp-sg13g2 device classes sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at the tt, ff and ss corners of each kit, each at its Liberty temperature and at 25 C. Every number comes from the project's own ngspice runs, and sweep results are cached so that a repeated run loads no models.
 
 The design is in [doc/uvt-kitcheck.rst](doc/uvt-kitcheck.rst), the review of its faults in [doc/design_review.rst](doc/design_review.rst), the bounds in [doc/bounds.rst](doc/bounds.rst) and the measured results in [doc/results/](doc/results/). What is not built yet stands in [signoff/pending](signoff/pending).
 
 ## Set-up and use
+
+The kits are read where they are installed. `PDK_ROOT` must name the folder that holds them (`/opt/pdk` on this machine), and the kit files in `kits/` find every model, netlist and Liberty file under `$PDK_ROOT/sky130A` and `$PDK_ROOT/ihp-sg13g2`. A command that needs a kit stops with exit 2 and names the variable when `PDK_ROOT` is not set.
 
 On a fresh machine of this kind, one command installs the Debian packages, builds and runs the main job (every kit at all corners):
 
@@ -14,7 +17,13 @@ and one command installs, builds and passes the tests:
 
     sh scripts/setup.sh && ctest --test-dir build --output-on-failure --no-tests=error
 
-The run writes `runs/all-all-COMMIT-NNN/results.csv`, `findings.csv`, `trends.csv`, `ladder.csv`, `cards.csv` and the card files and libraries in `cards/` and prints the worst error of each method per class and corner and the number of findings of each kind. Sweep results are kept in `build/cache` (`--cache DIR` moves it, `--no-cache` runs without it). `build/uvt-kitcheck kits` lists the kits, classes, corners and what each corner's Liberty header gives, `build/uvt-kitcheck report --run runs/RUN --report methods` writes the report of a run (or `--report two_current`, `--report findings` for the trends, findings and the V_ex2 ladder, or `--report cards` for the level-3 cards), and `build/uvt-kitcheck cache check` reads every cache entry and checks its hashes.
+A first run of one kit at one corner shows the whole flow in a few minutes:
+
+    build/uvt-kitcheck run --kit ihp-sg13g2 --corner tt
+
+MAIN_JOB_TIME
+
+The run writes `runs/all-all-COMMIT-NNN/results.csv`, `findings.csv`, `trends.csv`, `ladder.csv`, `cards.csv` and the card files and libraries in `cards/` and prints the worst error of each method per class and corner and the number of findings of each kind. Sweep results are kept in `build/cache` (`--cache DIR` moves it, `--no-cache` runs without it). `build/uvt-kitcheck kits` lists the kits, classes, corners and what each corner's Liberty header gives, `build/uvt-kitcheck report --run runs/RUN --report methods` writes the report of a run (or `--report two_current`, `--report findings` for the trends, findings and the V_ex2 ladder, or `--report cards` for the level-3 cards), and `build/uvt-kitcheck cache check` reads every cache entry, checks its hashes and lists every damaged entry and leftover temporary file, exiting 2 when it finds one.
 
 `bench/per_deck_batch` measures the run against one `ngspice -b` per device and deck, the way the extraction is done by hand. It is a benchmark and gates nothing. Its last figures are in [doc/results/sky130_per_deck_batch.rst](doc/results/sky130_per_deck_batch.rst).
 
@@ -23,11 +32,11 @@ The run writes `runs/all-all-COMMIT-NNN/results.csv`, `findings.csv`, `trends.cs
 | Tool | Used for |
 |---|---|
 | ngspice 45 with libngspice and `ngspice/sharedspice.h` (in /usr/local) | every simulation; configuration stops when the ngspice found is not version 45 |
-| the sky130A and ihp-sg13g2 kits in `$PDK_ROOT` | models, .spiceinit, OSDI files, cell netlists and Liberty headers |
+| the sky130A and ihp-sg13g2 kits in `$PDK_ROOT` | models, .spiceinit, OSDI files, cell netlists and Liberty files |
 | `signoff` | the project's sign-off |
 | Debian packages googletest, libeigen3-dev, libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev, libssl-dev, zlib1g-dev, python3-docutils | installed by `scripts/setup.sh`; docutils renders the generated reports in the tests |
 
-Debian's libngspice0-dev is version 44 and is not used. Every named Debian package is served, so none is replaced.
+ngspice 45 and `signoff` come with the machine image of this kind. ngspice 45 and libngspice are built from the ngspice sources into /usr/local, because Debian's libngspice0-dev is version 44 and is not used. `signoff` lies in /opt/signoff with its command in /usr/local/bin. `scripts/setup.sh` installs neither. It stops with exit 1 before the build and names the tool when `ngspice` or `signoff` is not on PATH, and the configuration stops when the ngspice found is not version 45. Every named Debian package is served, so none is replaced.
 
 ## Sign-off
 
