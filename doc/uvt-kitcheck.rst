@@ -613,7 +613,7 @@ Commands
      - Measures every card of ``cards.csv`` again from its file, sets each cell card written or not, and writes the card libraries. run starts it in a child process.
    * - ``uvt-kitcheck cache check``
      - ``--cache DIR``, by default ``cache`` beside the executable.
-     - Reads every entry of the cache folder and prints the folder and the number of entries. It fails on the first damaged entry.
+     - Reads every file of the cache folder, prints one line for each file that is not a whole entry and then the number of whole entries. It ends with status 2 when it lists any file.
    * - ``uvt-kitcheck worker``
      - ``--kit``, ``--corner``, ``--folder``, ``--ratio``, ``--cache``
      - Internal. Started by run for one corner, and not listed in the help. Without ``--cache`` it uses no cache.
@@ -1437,7 +1437,7 @@ Exit status
      - Meaning
    * - 0
      - all
-     - Done. Every device was extracted, or for cache check every entry was read whole.
+     - Done. Every device was extracted, or for cache check every file of the folder is a whole entry.
    * - 1
      - run
      - A worker ended with another status, a corner has no ``results.csv`` or no ``ladder.csv``, or a row failed. The run still merges and writes the results and the ladder that the workers wrote.
@@ -1446,7 +1446,7 @@ Exit status
      - The extraction failed for one or more devices. Each is listed on standard error with its class, geometry, role and reason, and the bench prints no figures.
    * - 2
      - all
-     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty header, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results, or a damaged cache entry. The message names the cause.
+     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty header, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results, a damaged cache entry, a cache entry that cannot be written, or for cache check a file of the cache folder that is not a whole entry. The message names the cause.
    * - 2
      - worker, bench threshold
      - A simulation that failed for the whole circuit. The worker names the folder that holds the deck and log.
@@ -1524,14 +1524,39 @@ The reasons of the theta fit and the model-error term begin with ``model-error t
 Damaged cache entries
 ~~~~~~~~~~~~~~~~~~~~~
 
-An entry is damaged when it is truncated, when its payload fails the hash of its header, when it holds the key of another entry, when it has bytes past the payload size of its header, or when its header or payload does not parse.
+An entry is damaged when it is truncated, when its payload fails the hash of its header, when its key line differs from its file name, when it has bytes past the payload size of its header, or when its header or payload does not parse.
 An entry of another cache format number is refused too.
+A key line that differs from the file name is reported as such, because a copied entry and a changed byte of the key line look the same.
 A worker that reads a damaged entry stops with status 2, and the run ends incomplete.
-The message names the entry, says what is wrong with it and says that deleting the entry makes the next run recompute it.
+The message names the entry and says what is wrong with it.
+It says that deleting the entry makes the next run recompute it, and gives the ``uvt-kitcheck cache check`` command that lists every damaged entry of the folder.
 
-``uvt-kitcheck cache check`` reads every entry of a folder in the same way and fails with status 2 on the first damaged one.
-It also refuses a file ending in ``.entry`` whose name is no 64-character key.
-A worker stopped while it wrote leaves a ``KEY.entry.tmp.PID.COUNTER`` file, which the workers never read and cache check ignores.
+``uvt-kitcheck cache check`` reads every file of the folder in the order of their names.
+It prints one line for each file that is not a whole entry and then a summary line.
+It ends with status 2 when it lists any file, and with status 0 otherwise.
+
+.. list-table:: Lines of cache check
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Line
+     - Printed for
+   * - ``damaged entry FILE CAUSE``
+     - A damaged entry, with the cause that a worker's message gives.
+   * - ``unreadable entry FILE cannot be read: REASON``
+     - An entry that the system refuses to read, such as a folder named like an entry, with the system's reason.
+   * - ``temporary file FILE comes from process PID and is not renamed into place``
+     - A ``KEY.entry.tmp.PID.COUNTER`` file. A worker stopped while it wrote leaves one behind, and a worker that is writing holds one for a moment.
+   * - ``other file FILE ...``
+     - Any other file or folder, including a file ending in ``.entry`` whose name is not a 64-character key. The workers never read it.
+   * - ``FOLDER: N whole entries, ...``
+     - The last line, with the number of whole entries and the number of files of each kind above.
+
+A temporary file can be deleted once no run writes to the folder.
+
+A worker that cannot write an entry stops with status 2, and the run ends incomplete.
+The message names the entry, the step that failed and the system's reason, such as ``Permission denied`` for a read-only folder or ``No space left on device`` for a full one.
+The steps are the open, write, flush and close of the temporary file and its rename into place.
 
 Simulation failures
 ~~~~~~~~~~~~~~~~~~~

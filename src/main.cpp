@@ -56,8 +56,8 @@ int main(int argc, char** argv)
     report->add_option("--out", report_out, "report file (default: standard output)");
 
     std::string cache_folder;
-    auto* cache = app.add_subcommand("cache", "reads every entry of a cache folder and checks its hashes");
-    auto* cache_check = cache->add_subcommand("check", "check every entry");
+    auto* cache = app.add_subcommand("cache", "the result cache");
+    auto* cache_check = cache->add_subcommand("check", "list every file of a cache folder that is not a whole entry");
     cache->require_subcommand(1);
     cache_check->add_option("--cache", cache_folder, "cache folder (default: build/cache)");
 

@@ -92,17 +92,20 @@ struct CloseFile {
 
 using File = std::unique_ptr<std::FILE, CloseFile>;
 
-std::string read_all(File& file, const fs::path& path)
+// zero, or the errno of the read that failed
+int read_all(File& file, std::string& bytes)
 {
-    std::string bytes;
     char block[block_size];
     std::size_t count;
     while ((count = std::fread(block, 1, sizeof(block), file.get())) > 0)
         bytes.append(block, count);
     const int failure = errno;
-    if (std::ferror(file.get()))
-        throw InputError("cannot read " + path.string() + ": " + std::strerror(failure));
-    return bytes;
+    return std::ferror(file.get()) ? failure : 0;
+}
+
+std::string system_reason(int failure)
+{
+    return failure != 0 ? std::strerror(failure) : "the system gives no reason";
 }
 
 // entry layout
@@ -118,11 +121,11 @@ std::string serialize(const Vectors& vectors)
     return payload;
 }
 
-InputError damaged(const fs::path& file, const std::string& problem)
-{
-    return InputError("cache entry " + file.string() + " " + problem +
-                      ". Deleting the entry makes the next run recompute it.");
-}
+// what is wrong with an entry, worded to follow its path
+class Damage : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
 
 // a garbled line may be binary, so only its start goes into a message
 std::string shown(const std::string& line)
@@ -140,7 +143,7 @@ bool take_line(const std::string& bytes, std::size_t& position, std::string& lin
     return true;
 }
 
-Vectors parse_payload(const std::string& payload, const fs::path& file)
+Vectors parse_payload(const std::string& payload)
 {
     const std::string unparsed = "has a payload that does not parse: ";
     Vectors vectors;
@@ -150,16 +153,16 @@ Vectors parse_payload(const std::string& payload, const fs::path& file)
         std::string count_text;
         std::uint64_t count = 0;
         if (!take_line(payload, position, name))
-            throw damaged(file, unparsed + "no newline after the vector name at byte " + std::to_string(position));
+            throw Damage(unparsed + "no newline after the vector name at byte " + std::to_string(position));
         if (!take_line(payload, position, count_text))
-            throw damaged(file, unparsed + "no newline after the count of vector '" + name + "'");
+            throw Damage(unparsed + "no newline after the count of vector '" + name + "'");
         if (!parse_count(count_text, count))
-            throw damaged(file, unparsed + "vector '" + name + "' has the count '" + shown(count_text) + "'");
+            throw Damage(unparsed + "vector '" + name + "' has the count '" + shown(count_text) + "'");
         if (count > (payload.size() - position) / sizeof(double))
-            throw damaged(file, unparsed + "the " + count_text + " values of vector '" + name +
-                                    "' run past the end of the payload");
+            throw Damage(unparsed + "the " + count_text + " values of vector '" + name +
+                         "' run past the end of the payload");
         if (vectors.count(name))
-            throw damaged(file, unparsed + "vector '" + name + "' appears twice");
+            throw Damage(unparsed + "vector '" + name + "' appears twice");
 
         std::vector<double> values(count);
         if (count > 0)
@@ -170,55 +173,52 @@ Vectors parse_payload(const std::string& payload, const fs::path& file)
     return vectors;
 }
 
-Vectors parse_entry(const std::string& bytes, const std::string& key, const fs::path& file)
+Vectors parse_entry(const std::string& bytes, const std::string& key)
 {
     std::size_t position = 0;
     std::string line;
 
     // header
     if (!take_line(bytes, position, line))
-        throw damaged(file, "is truncated inside its header");
+        throw Damage("is truncated inside its header");
     if (line != entry_title)
-        throw damaged(file, "does not start with the line '" + entry_title + "'");
+        throw Damage("does not start with the line '" + entry_title + "'");
 
     if (!take_line(bytes, position, line))
-        throw damaged(file, "is truncated inside its header");
+        throw Damage("is truncated inside its header");
     std::uint64_t format = 0;
     if (line.rfind("format ", 0) != 0 || !parse_count(line.substr(7), format))
-        throw damaged(file, "has the format line '" + shown(line) + "', not 'format " +
-                                std::to_string(cache_format) + "'");
+        throw Damage("has the format line '" + shown(line) + "', not 'format " + std::to_string(cache_format) + "'");
     if (format != static_cast<std::uint64_t>(cache_format))
-        throw damaged(file, "is in cache format " + line.substr(7) + ", not " + std::to_string(cache_format));
+        throw Damage("is in cache format " + line.substr(7) + ", not " + std::to_string(cache_format));
 
     if (!take_line(bytes, position, line))
-        throw damaged(file, "is truncated inside its header");
+        throw Damage("is truncated inside its header");
     if (line.rfind("key ", 0) != 0 || !is_hash(line.substr(4)))
-        throw damaged(file, "has the garbled key line '" + shown(line) + "'");
+        throw Damage("has the garbled key line '" + shown(line) + "'");
     if (line.substr(4) != key)
-        throw damaged(file, "holds key " + line.substr(4) + ", not " + key +
-                                ", so it was copied or renamed from another entry");
+        throw Damage("holds the key " + line.substr(4) + ", which differs from its file name");
 
     if (!take_line(bytes, position, line))
-        throw damaged(file, "is truncated inside its header, before the payload line");
+        throw Damage("is truncated inside its header, before the payload line");
     const std::string hash = line.size() > 72 ? line.substr(8, 64) : std::string();
     std::uint64_t size = 0;
     if (line.rfind("payload ", 0) != 0 || !is_hash(hash) || line[72] != ' ' || !parse_count(line.substr(73), size))
-        throw damaged(file, "has the garbled payload line '" + shown(line) + "'");
+        throw Damage("has the garbled payload line '" + shown(line) + "'");
 
     // payload
     const std::size_t present = bytes.size() - position;
     if (present < size)
-        throw damaged(file, "is truncated: its payload has " + std::to_string(present) + " of " +
-                                std::to_string(size) + " bytes");
+        throw Damage("is truncated: its payload has " + std::to_string(present) + " of " + std::to_string(size) +
+                     " bytes");
     if (present > size)
-        throw damaged(file, "has " + std::to_string(present - size) + " bytes more than the " +
-                                std::to_string(size) + " payload bytes its header states");
+        throw Damage("has " + std::to_string(present - size) + " bytes more than the " + std::to_string(size) +
+                     " payload bytes its header states");
     const std::string payload = bytes.substr(position);
     const std::string actual = sha256_hex(payload);
     if (actual != hash)
-        throw damaged(file, "fails its payload hash: the header states " + hash + " and the payload hashes to " +
-                                actual);
-    return parse_payload(payload, file);
+        throw Damage("fails its payload hash: the header states " + hash + " and the payload hashes to " + actual);
+    return parse_payload(payload);
 }
 
 }
@@ -449,12 +449,22 @@ std::optional<Vectors> Cache::read(const std::string& key) const
 {
     const fs::path file = entry(key);
     File stream(std::fopen(file.c_str(), "rb"));
-    const int failure = errno;
+    int failure = errno;
     if (!stream && failure == ENOENT)
         return std::nullopt;
-    if (!stream)
-        throw InputError("cannot read the cache entry " + file.string() + ": " + std::strerror(failure));
-    return parse_entry(read_all(stream, file), key, file);
+    std::string bytes;
+    if (stream)
+        failure = read_all(stream, bytes);
+    if (!stream || failure != 0)
+        throw InputError("cannot read the cache entry " + file.string() + ": " + system_reason(failure));
+
+    try {
+        return parse_entry(bytes, key);
+    } catch (const Damage& damage) {
+        throw InputError("cache entry " + file.string() + " " + damage.what() +
+                         ". Deleting the entry makes the next run recompute it, and uvt-kitcheck cache check --cache " +
+                         folder_.string() + " lists every damaged entry of the folder.");
+    }
 }
 
 void Cache::write(const std::string& key, const Vectors& vectors) const
@@ -467,57 +477,118 @@ void Cache::write(const std::string& key, const Vectors& vectors) const
     // other workers may write the same key, so each writes its own file and renames it into place
     fs::path temporary = file;
     temporary += ".tmp." + std::to_string(::getpid()) + "." + std::to_string(temporary_count++);
-    auto fail = [&](const fs::path& named, const std::string& reason) {
+    auto fail = [&](const std::string& step, const std::string& reason) {
         std::error_code ignored;
         fs::remove(temporary, ignored);
-        return InputError("cannot write the cache entry " + named.string() + reason);
+        return InputError("cannot write the cache entry " + file.string() + ": the " + step + " of " +
+                          temporary.string() + " failed: " + reason);
     };
 
+    // the stream leaves errno as the system call that failed set it, so errno is cleared before each step
+    errno = 0;
     std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
     if (!out)
-        throw fail(temporary, "");
+        throw fail("open", system_reason(errno));
+    errno = 0;
     out.write(header.data(), static_cast<std::streamsize>(header.size()));
     out.write(payload.data(), static_cast<std::streamsize>(payload.size()));
+    if (!out)
+        throw fail("write", system_reason(errno));
+    errno = 0;
     out.flush();
     if (!out)
-        throw fail(temporary, "");
+        throw fail("flush", system_reason(errno));
+    errno = 0;
     out.close();
     if (!out)
-        throw fail(temporary, "");
+        throw fail("close", system_reason(errno));
 
     std::error_code error;
     fs::rename(temporary, file, error);
     if (error)
-        throw fail(file, ": " + error.message());
+        throw fail("rename", error.message());
 }
 
-std::size_t check_cache(const fs::path& folder)
+namespace {
+
+// KEY.entry.tmp.PID.COUNTER, giving PID
+bool temporary_name(const std::string& name, std::string& process)
+{
+    const std::string middle = entry_extension + ".tmp.";
+    if (name.size() <= 64 + middle.size() || !is_hash(name.substr(0, 64)) ||
+        name.compare(64, middle.size(), middle) != 0)
+        return false;
+    const std::string rest = name.substr(64 + middle.size());
+    const std::size_t dot = rest.find('.');
+    std::uint64_t number = 0;
+    if (dot == std::string::npos || !parse_count(rest.substr(0, dot), number) ||
+        !parse_count(rest.substr(dot + 1), number))
+        return false;
+    process = rest.substr(0, dot);
+    return true;
+}
+
+// no value for a whole entry
+std::optional<CacheFinding> examine_entry(const fs::path& file, const std::string& key)
+{
+    File stream(std::fopen(file.c_str(), "rb"));
+    int failure = errno;
+    std::string bytes;
+    if (stream)
+        failure = read_all(stream, bytes);
+    if (!stream || failure != 0)
+        return CacheFinding{CacheFinding::Kind::unreadable, file, "cannot be read: " + system_reason(failure)};
+
+    try {
+        parse_entry(bytes, key);
+    } catch (const Damage& damage) {
+        return CacheFinding{CacheFinding::Kind::damaged, file, damage.what()};
+    }
+    return std::nullopt;
+}
+
+}
+
+CacheCheck check_cache(const fs::path& folder)
 {
     std::error_code error;
     if (!fs::is_directory(fs::status(folder, error)))
         throw InputError("cache folder " + folder.string() + " does not exist or is not a folder");
 
-    // a worker killed while writing leaves KEY.entry.tmp.PID.COUNTER, whose extension is not .entry
     std::vector<fs::path> files;
     fs::directory_iterator walk(folder, error);
-    for (const fs::directory_iterator end; !error && walk != end; walk.increment(error)) {
-        if (walk->path().extension() == entry_extension)
-            files.push_back(walk->path());
-    }
+    for (const fs::directory_iterator end; !error && walk != end; walk.increment(error))
+        files.push_back(walk->path());
     if (error)
         throw InputError("cannot list the cache folder " + folder.string() + ": " + error.message());
     std::sort(files.begin(), files.end());
 
-    const Cache cache(folder);
-    std::size_t count = 0;
+    CacheCheck check;
     for (const auto& file : files) {
-        const std::string key = file.stem().string();
-        if (!is_hash(key))
-            throw damaged(file, "is not named by a 64-character cache key");
-        if (cache.read(key))
-            ++count;
+        const std::string name = file.filename().string();
+        std::string process;
+        if (temporary_name(name, process)) {
+            check.findings.push_back({CacheFinding::Kind::temporary, file,
+                                      "comes from process " + process + " and is not renamed into place"});
+            continue;
+        }
+        if (file.extension() != entry_extension) {
+            check.findings.push_back(
+                {CacheFinding::Kind::other, file, "is neither a cache entry nor a temporary file"});
+            continue;
+        }
+        if (!is_hash(file.stem().string())) {
+            check.findings.push_back({CacheFinding::Kind::other, file,
+                                      "ends in .entry but is not named by a 64-character cache key"});
+            continue;
+        }
+
+        if (auto finding = examine_entry(file, file.stem().string()))
+            check.findings.push_back(*finding);
+        else
+            ++check.whole;
     }
-    return count;
+    return check;
 }
 
 }

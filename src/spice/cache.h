@@ -74,7 +74,21 @@ private:
     std::filesystem::path folder_;
 };
 
-// reads every entry of the folder; throws InputError naming the first damaged one
-std::size_t check_cache(const std::filesystem::path& folder);
+// a file of a cache folder that is not a whole entry, with its cause worded to follow its path
+struct CacheFinding {
+    enum class Kind { damaged, unreadable, temporary, other };
+    Kind kind = Kind::other;
+    std::filesystem::path file;
+    std::string cause;
+};
+
+struct CacheCheck {
+    std::size_t whole = 0;
+    std::vector<CacheFinding> findings;
+};
+
+// Reads every file of the folder, in the order of their names. InputError
+// only when the folder itself cannot be listed.
+CacheCheck check_cache(const std::filesystem::path& folder);
 
 }

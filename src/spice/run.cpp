@@ -538,10 +538,38 @@ int check_card_folder(const fs::path& run)
 
 int check_cache_folder(const fs::path& folder)
 {
-    std::size_t entries = check_cache(folder);
-    std::cout << folder.string() << ": " << entries << " entr" << (entries == 1 ? "y" : "ies")
-              << ", every key and payload hash matches\n";
-    return 0;
+    const CacheCheck check = check_cache(folder);
+
+    // one line for each file that is not a whole entry
+    const std::map<CacheFinding::Kind, std::pair<std::string, std::string>> kinds = {
+        {CacheFinding::Kind::damaged, {"damaged entry", "damaged entries"}},
+        {CacheFinding::Kind::unreadable, {"unreadable entry", "unreadable entries"}},
+        {CacheFinding::Kind::temporary, {"temporary file", "temporary files"}},
+        {CacheFinding::Kind::other, {"other file", "other files"}},
+    };
+    std::map<CacheFinding::Kind, std::size_t> counts;
+    for (const auto& finding : check.findings) {
+        std::cout << kinds.at(finding.kind).first << " " << finding.file.string() << " " << finding.cause << "\n";
+        ++counts[finding.kind];
+    }
+
+    // summary
+    std::vector<std::string> found;
+    for (const auto& [kind, count] : counts)
+        found.push_back(std::to_string(count) + " " + (count == 1 ? kinds.at(kind).first : kinds.at(kind).second));
+    std::cout << folder.string() << ": " << check.whole << " whole entr" << (check.whole == 1 ? "y" : "ies");
+    for (const auto& item : found)
+        std::cout << ", " << item;
+    std::cout << std::endl;
+
+    if (found.empty())
+        return 0;
+    std::string message = "cache folder " + folder.string() + " holds " + join(found, ", ") + ", listed above.";
+    if (counts.count(CacheFinding::Kind::damaged))
+        message += " Deleting a damaged entry makes the next run recompute it.";
+    if (counts.count(CacheFinding::Kind::temporary))
+        message += " A temporary file can be deleted once no run writes to the folder.";
+    throw InputError(message);
 }
 
 int list_kits()

@@ -3,10 +3,13 @@
 
 #include <gtest/gtest.h>
 
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <cerrno>
 #include <cmath>
+#include <csignal>
 #include <cstdint>
 #include <cstring>
 #include <filesystem>
@@ -414,6 +417,54 @@ TEST(CacheEntry, NewlineInVectorNameIsRejected)
     EXPECT_THROW(cache.write(key_of("newline"), {{"v(g)\nv(d)", {1.0}}}), std::invalid_argument);
 }
 
+// write failures
+TEST(CacheEntry, WriteBeyondFileSizeLimitGivesSystemReason)
+{
+    ScratchFolder scratch("file_size_limit");
+    const Cache cache(scratch.path());
+    const auto key = key_of("file size limit");
+    int pipe_ends[2];
+    ASSERT_EQ(::pipe(pipe_ends), 0);
+
+    // the limit is set in a child, so that this process keeps writing whole files
+    const pid_t child = ::fork();
+    ASSERT_GE(child, 0) << "fork failed";
+    if (child == 0) {
+        ::close(pipe_ends[0]);
+        std::signal(SIGXFSZ, SIG_IGN);
+        rlimit limit{};
+        ::getrlimit(RLIMIT_FSIZE, &limit);
+        limit.rlim_cur = 1000;
+        if (::setrlimit(RLIMIT_FSIZE, &limit) != 0)
+            ::_exit(3);
+        try {
+            cache.write(key, sample_vectors());
+        } catch (const InputError& error) {
+            const std::string message = error.what();
+            const bool sent = ::write(pipe_ends[1], message.data(), message.size()) ==
+                              static_cast<ssize_t>(message.size());
+            ::_exit(sent ? 0 : 4);
+        }
+        ::_exit(1);
+    }
+    ::close(pipe_ends[1]);
+    std::string message;
+    char block[256];
+    for (ssize_t count; (count = ::read(pipe_ends[0], block, sizeof(block))) > 0;)
+        message.append(block, static_cast<std::size_t>(count));
+    ::close(pipe_ends[0]);
+    int status = 0;
+    ASSERT_EQ(::waitpid(child, &status, 0), child);
+
+    ASSERT_TRUE(WIFEXITED(status));
+    ASSERT_NE(WEXITSTATUS(status), 1) << "the entry was written past the file size limit";
+    ASSERT_EQ(WEXITSTATUS(status), 0) << "the child could not set the limit or send the message";
+    expect_mentions(message, "cannot write the cache entry " + cache.entry(key).string());
+    expect_mentions(message, "the write of " + cache.entry(key).string() + ".tmp.");
+    expect_mentions(message, std::strerror(EFBIG));
+    EXPECT_TRUE(fs::is_empty(scratch.path())) << "the temporary file was left";
+}
+
 // damaged entries
 TEST(CacheEntry, TruncatedPayloadIsNamed)
 {
@@ -427,6 +478,8 @@ TEST(CacheEntry, TruncatedPayloadIsNamed)
     expect_mentions(message, cache.entry(key).string());
     expect_mentions(message, "truncated");
     expect_mentions(message, "Deleting the entry");
+    expect_mentions(message,
+                    "uvt-kitcheck cache check --cache " + scratch.path().string() + " lists every damaged entry");
 }
 
 TEST(CacheEntry, TruncatedHeaderIsNamed)
@@ -470,7 +523,27 @@ TEST(CacheEntry, CopiedEntryIsNamed)
 
     const auto message = read_error(cache, other);
     expect_mentions(message, cache.entry(other).string());
-    expect_mentions(message, "copied or renamed");
+    expect_mentions(message, "holds the key " + original + ", which differs from its file name");
+}
+
+TEST(CacheEntry, ChangedKeyByteNamesNoCause)
+{
+    ScratchFolder scratch("changed_key_byte");
+    const Cache cache(scratch.path());
+    const auto key = key_of("changed key byte");
+    cache.write(key, sample_vectors());
+
+    // a digit with its lowest bit flipped is still a digit, so the key line stays well formed
+    auto bytes = read_bytes(cache.entry(key));
+    const std::size_t digit = bytes.find_first_of("0123456789", bytes.find("key ") + 4);
+    bytes[digit] ^= 0x01;
+    write_bytes(cache.entry(key), bytes);
+
+    const auto message = read_error(cache, key);
+    expect_mentions(message, cache.entry(key).string());
+    expect_mentions(message, "which differs from its file name");
+    EXPECT_EQ(message.find("copied"), std::string::npos) << message;
+    EXPECT_EQ(message.find("renamed"), std::string::npos) << message;
 }
 
 TEST(CacheEntry, ExtraBytesAreNamed)
@@ -557,26 +630,100 @@ TEST(CacheEntry, HandWrittenEntryMatchesWrite)
 }
 
 // whole folder
-TEST(CacheEntry, CheckCacheCountsAndIgnoresTemporaryFiles)
+const CacheFinding* finding_of(const CacheCheck& check, const fs::path& file)
 {
-    ScratchFolder scratch("check");
+    for (const auto& finding : check.findings) {
+        if (finding.file == file)
+            return &finding;
+    }
+    ADD_FAILURE() << "check_cache did not list " << file;
+    return nullptr;
+}
+
+void expect_finding(const CacheCheck& check, const fs::path& file, CacheFinding::Kind kind, const std::string& words)
+{
+    const auto* finding = finding_of(check, file);
+    if (!finding)
+        return;
+    EXPECT_EQ(static_cast<int>(finding->kind), static_cast<int>(kind)) << file;
+    expect_mentions(finding->cause, words);
+}
+
+TEST(CacheCheck, WholeFolderHasNoFindings)
+{
+    ScratchFolder scratch("check_whole");
     const Cache cache(scratch.path());
     for (const auto& text : {"one", "two", "three"})
         cache.write(key_of(text), sample_vectors());
-    write_bytes(scratch.path() / (key_of("killed") + ".entry.tmp.123.0"), "uvt-kitcheck cache entry\nfor");
 
-    EXPECT_EQ(check_cache(scratch.path()), 3u);
-
-    fs::resize_file(cache.entry(key_of("two")), 50);
-    try {
-        check_cache(scratch.path());
-        ADD_FAILURE() << "check_cache passed a truncated entry";
-    } catch (const InputError& error) {
-        expect_mentions(error.what(), cache.entry(key_of("two")).string());
-    }
+    const auto check = check_cache(scratch.path());
+    EXPECT_EQ(check.whole, 3u);
+    EXPECT_TRUE(check.findings.empty());
 }
 
-TEST(CacheEntry, CheckCacheNamesMissingFolder)
+TEST(CacheCheck, ListsEveryBadFileWithItsCause)
+{
+    ScratchFolder scratch("check_every");
+    const Cache cache(scratch.path());
+    for (const auto& text : {"whole one", "whole two", "truncated", "payload byte", "key byte", "folder"})
+        cache.write(key_of(text), sample_vectors());
+
+    fs::resize_file(cache.entry(key_of("truncated")), fs::file_size(cache.entry(key_of("truncated"))) - 5);
+
+    auto bytes = read_bytes(cache.entry(key_of("payload byte")));
+    bytes[bytes.size() - 100] ^= 0x01;
+    write_bytes(cache.entry(key_of("payload byte")), bytes);
+
+    bytes = read_bytes(cache.entry(key_of("key byte")));
+    bytes[bytes.find_first_of("0123456789", bytes.find("key ") + 4)] ^= 0x01;
+    write_bytes(cache.entry(key_of("key byte")), bytes);
+
+    // an entry name that cannot be read as a file
+    fs::remove(cache.entry(key_of("folder")));
+    fs::create_directory(cache.entry(key_of("folder")));
+
+    const auto temporary = scratch.path() / (key_of("killed") + ".entry.tmp.19039.4");
+    write_bytes(temporary, "uvt-kitcheck cache entry\nfor");
+    write_bytes(scratch.path() / "notes.txt", "notes\n");
+    write_bytes(scratch.path() / "short.entry", "uvt-kitcheck cache entry\n");
+
+    const auto check = check_cache(scratch.path());
+    EXPECT_EQ(check.whole, 2u);
+    EXPECT_EQ(check.findings.size(), 7u);
+    expect_finding(check, cache.entry(key_of("truncated")), CacheFinding::Kind::damaged,
+                   "is truncated: its payload has");
+    expect_finding(check, cache.entry(key_of("payload byte")), CacheFinding::Kind::damaged, "fails its payload hash");
+    expect_finding(check, cache.entry(key_of("key byte")), CacheFinding::Kind::damaged,
+                   "which differs from its file name");
+    expect_finding(check, cache.entry(key_of("folder")), CacheFinding::Kind::unreadable,
+                   "cannot be read: " + std::string(std::strerror(EISDIR)));
+    expect_finding(check, temporary, CacheFinding::Kind::temporary, "comes from process 19039");
+    expect_finding(check, scratch.path() / "notes.txt", CacheFinding::Kind::other,
+                   "neither a cache entry nor a temporary file");
+    expect_finding(check, scratch.path() / "short.entry", CacheFinding::Kind::other,
+                   "not named by a 64-character cache key");
+
+    for (std::size_t k = 1; k < check.findings.size(); ++k)
+        EXPECT_LT(check.findings[k - 1].file, check.findings[k].file);
+}
+
+TEST(CacheCheck, TemporaryNameNeedsKeyAndNumbers)
+{
+    ScratchFolder scratch("check_temporary_names");
+    const auto key = key_of("temporary");
+    for (const auto& name : {key + ".entry.tmp.12.0", key + ".entry.tmp.12", key + ".entry.tmp.12.x",
+                             key.substr(1) + ".entry.tmp.12.0"})
+        write_bytes(scratch.path() / name, "");
+
+    const auto check = check_cache(scratch.path());
+    EXPECT_EQ(check.whole, 0u);
+    expect_finding(check, scratch.path() / (key + ".entry.tmp.12.0"), CacheFinding::Kind::temporary, "process 12");
+    expect_finding(check, scratch.path() / (key + ".entry.tmp.12"), CacheFinding::Kind::other, "neither");
+    expect_finding(check, scratch.path() / (key + ".entry.tmp.12.x"), CacheFinding::Kind::other, "neither");
+    expect_finding(check, scratch.path() / (key.substr(1) + ".entry.tmp.12.0"), CacheFinding::Kind::other, "neither");
+}
+
+TEST(CacheCheck, NamesMissingFolder)
 {
     ScratchFolder scratch("check_missing");
     const auto missing = scratch.path() / "no_such_cache";
