@@ -157,7 +157,8 @@ private:
             if (pos_ >= text_.size()) {
                 if (!read_line()) {
                     if (comment_line_ != 0)
-                        fail(file_, comment_line_, "comment is not closed");
+                        fail(file_, std::max(line_, 1),
+                             "the file ends inside a comment begun on line " + std::to_string(comment_line_));
                     return Token{Token::Kind::end, "", line_, true};
                 }
                 continue;
@@ -232,15 +233,23 @@ private:
             auto rest = text_.substr(pos_);
             while (!rest.empty() && is_blank(rest.back()))
                 rest.pop_back();
-            if (rest.empty() || rest.back() != '\\')
+            if (rest.empty() || rest.back() != '\\') {
+                if (!read_line())
+                    fail_inside_string(start);
                 fail(file_, start, "string is not closed on its line");
+            }
             rest.pop_back();
             value += rest;
 
             continued_ = true;
             if (!read_line())
-                fail(file_, start, "string is not closed");
+                fail_inside_string(start);
         }
+    }
+
+    [[noreturn]] void fail_inside_string(int start) const
+    {
+        fail(file_, line_, "the file ends inside a string begun on line " + std::to_string(start));
     }
 
     std::istream& in_;
@@ -290,21 +299,111 @@ public:
                                               + " has no cell " + cell);
             if (item.kind != Statement::Kind::group)
                 continue;
-            if (item.name == "cell" && item.values.size() == 1 && item.values[0] == cell) {
-                CellDelay delay;
-                delay.cell = cell;
-                double sum = 0;
-                read_timing(item, false, cell, delay.values, sum);
-                if (delay.values == 0)
-                    fail(file_, item.line, "cell " + cell + " has no cell_rise or cell_fall values");
-                delay.mean = sum / static_cast<double>(delay.values) * time_unit;
-                return delay;
-            }
-            skip_group(item);
+            if (item.name == "cell" && item.values.size() == 1 && item.values[0] == cell)
+                return cell_delay(item, time_unit);
+            skip_group();
         }
     }
 
+    std::vector<CellDelay> read_whole(const std::vector<std::string>& cells, double time_unit)
+    {
+        const auto library = statement();
+        if (library.kind != Statement::Kind::group || library.name != "library")
+            fail(file_, std::max(library.line, 1), "expected the library group first");
+
+        // every group of the library, and the tables of the named cells
+        std::vector<CellDelay> delays(cells.size());
+        std::vector<int> lines(cells.size(), 0);
+        int close_line = 0;
+        while (true) {
+            const auto item = statement();
+            if (item.kind == Statement::Kind::end)
+                fail_inside_groups();
+            if (item.kind == Statement::Kind::close) {
+                close_line = item.line;
+                break;
+            }
+            if (item.kind != Statement::Kind::group)
+                continue;
+
+            const auto wanted = item.name == "cell" && item.values.size() == 1
+                                    ? std::find(cells.begin(), cells.end(), item.values[0])
+                                    : cells.end();
+            if (wanted == cells.end()) {
+                skip_group();
+                continue;
+            }
+            const auto& cell = *wanted;
+            const auto first = static_cast<std::size_t>(wanted - cells.begin());
+            if (lines[first] != 0)
+                fail(file_, item.line, "cell " + cell + " is given again, first on line " + std::to_string(lines[first]));
+            const auto delay = cell_delay(item, time_unit);
+            for (std::size_t k = 0; k < cells.size(); ++k) {
+                if (cells[k] == cell) {
+                    delays[k] = delay;
+                    lines[k] = item.line;
+                }
+            }
+        }
+
+        // nothing after the library group
+        const auto after = statement();
+        if (after.kind != Statement::Kind::end)
+            fail(file_, close_line,
+                 "the library group closes here, before " + named(after) + " on line " + std::to_string(after.line)
+                     + ", so a '}' on or before this line is one too many");
+
+        for (std::size_t k = 0; k < cells.size(); ++k) {
+            if (lines[k] == 0)
+                fail(file_, library.line, "library " + (library.values.empty() ? "" : library.values[0])
+                                              + " has no cell " + cells[k]);
+        }
+        return delays;
+    }
+
 private:
+    CellDelay cell_delay(const Statement& group, double time_unit)
+    {
+        const auto& cell = group.values[0];
+        CellDelay delay;
+        delay.cell = cell;
+        double sum = 0;
+        read_timing(group, false, cell, delay.values, sum);
+        if (delay.values == 0)
+            fail(file_, group.line, "cell " + cell + " has no cell_rise or cell_fall values");
+        delay.mean = sum / static_cast<double>(delay.values) * time_unit;
+        return delay;
+    }
+
+    static std::string named(const Statement& item)
+    {
+        if (item.kind == Statement::Kind::close)
+            return "a '}'";
+        if (item.kind != Statement::Kind::group)
+            return "the " + item.name + " statement";
+        if (item.values.size() == 1 && !item.values[0].empty())
+            return "the " + item.name + " group " + item.values[0];
+        return "the " + item.name + " group";
+    }
+
+    // the innermost open group first, each with the line that opened it
+    [[noreturn]] void fail_inside_groups() const
+    {
+        std::string what = "the file ends inside ";
+        for (auto group = open_.rbegin(); group != open_.rend(); ++group) {
+            if (group != open_.rbegin())
+                what += ", in ";
+            what += named(*group) + " opened on line " + std::to_string(group->line);
+        }
+        fail(file_, std::max(lexer_.line(), 1), what);
+    }
+
+    [[noreturn]] void fail_inside_statement(const Statement& owner) const
+    {
+        fail(file_, std::max(lexer_.line(), 1),
+             "the file ends inside the " + owner.name + " statement begun on line " + std::to_string(owner.line));
+    }
+
     // cell_rise and cell_fall tables of every timing group below this group
     void read_timing(const Statement& group, bool timing, const std::string& cell, std::size_t& count, double& sum)
     {
@@ -312,7 +411,7 @@ private:
         while (true) {
             const auto item = statement();
             if (item.kind == Statement::Kind::end)
-                fail(file_, group.line, group.name + " group is not closed");
+                fail_inside_groups();
             if (item.kind == Statement::Kind::close)
                 return;
             if (item.kind == Statement::Kind::group) {
@@ -350,6 +449,8 @@ private:
             return result;
         if (token.kind == Token::Kind::symbol && token.text == "}") {
             result.kind = Statement::Kind::close;
+            if (!open_.empty())
+                open_.pop_back();
             return result;
         }
         if (token.kind != Token::Kind::word)
@@ -368,6 +469,7 @@ private:
             if (after.kind == Token::Kind::symbol && after.text == "{") {
                 lexer_.next();
                 result.kind = Statement::Kind::group;
+                open_.push_back(result);
             } else {
                 if (after.kind == Token::Kind::symbol && after.text == ";")
                     lexer_.next();
@@ -375,6 +477,8 @@ private:
             }
             return result;
         }
+        if (separator.kind == Token::Kind::end)
+            fail_inside_statement(result);
         fail(file_, separator.line, "expected ':' or '(' after " + result.name);
     }
 
@@ -412,7 +516,7 @@ private:
         while (true) {
             const auto token = lexer_.next();
             if (token.kind == Token::Kind::end)
-                fail(file_, owner.line, owner.name + " has no closing ')'");
+                fail_inside_statement(owner);
             if (token.kind == Token::Kind::symbol && (token.text == ")" || token.text == ",")) {
                 if (!empty || token.text == "," || !values.empty()) {
                     values.push_back(value);
@@ -435,16 +539,16 @@ private:
         }
     }
 
-    void skip_group(const Statement& group)
+    void skip_group()
     {
         while (true) {
             const auto inner = statement();
             if (inner.kind == Statement::Kind::end)
-                fail(file_, group.line, group.name + " group is not closed");
+                fail_inside_groups();
             if (inner.kind == Statement::Kind::close)
                 return;
             if (inner.kind == Statement::Kind::group)
-                skip_group(inner);
+                skip_group();
         }
     }
 
@@ -493,7 +597,7 @@ private:
                 if (item.name == "operating_conditions")
                     read_conditions(item);
                 else
-                    skip_group(item);
+                    skip_group();
                 continue;
             }
             if (wanted.count(item.name) != 0)
@@ -513,11 +617,11 @@ private:
         while (true) {
             const auto item = statement();
             if (item.kind == Statement::Kind::end)
-                fail(file_, group.line, "operating_conditions group is not closed");
+                fail_inside_groups();
             if (item.kind == Statement::Kind::close)
                 return;
             if (item.kind == Statement::Kind::group)
-                skip_group(item);
+                skip_group();
             else if (item.name == "voltage" || item.name == "temperature" || item.name == "process")
                 record(conditions.attributes, item);
         }
@@ -657,6 +761,7 @@ private:
     int library_line_ = 0;
     Attributes attributes_;
     std::map<std::string, Conditions> conditions_;
+    std::vector<Statement> open_;
 };
 
 }
@@ -689,6 +794,23 @@ CellDelay read_cell_delay(const std::filesystem::path& liberty, const std::strin
         throw InputError(liberty.string() + ": cannot open the Liberty file");
 
     return Reader(in, liberty).read_delay(cell, time_unit);
+}
+
+std::vector<CellDelay> read_liberty_file(const std::filesystem::path& liberty, const std::vector<std::string>& cells,
+                                         double time_unit)
+{
+    if (!(time_unit > 0) || !std::isfinite(time_unit))
+        throw InputError(liberty.string() + ": time unit " + significant(time_unit, 6) + " s is not a positive number");
+
+    std::error_code error;
+    if (std::filesystem::is_directory(liberty, error))
+        throw InputError(liberty.string() + ": is a directory, not a Liberty file");
+
+    std::ifstream in(liberty);
+    if (!in)
+        throw InputError(liberty.string() + ": cannot open the Liberty file");
+
+    return Reader(in, liberty).read_whole(cells, time_unit);
 }
 
 }

@@ -3,6 +3,7 @@
 #include <cstddef>
 #include <filesystem>
 #include <string>
+#include <vector>
 
 namespace uvt {
 
@@ -52,5 +53,15 @@ struct CellDelay {
 // InputError naming the file and line for a missing cell, a cell without such
 // tables and a table entry that is not a number.
 CellDelay read_cell_delay(const std::filesystem::path& liberty, const std::string& cell, double time_unit);
+
+// Reads the whole file once: the library group comes first and closes at the
+// end of the file, every group opened is closed and no statement is cut. The
+// cell_rise and cell_fall tables of each named cell are read as
+// read_cell_delay reads them, and their delays come back in the order given.
+// Throws InputError naming the file and line. A file that ends inside a group
+// is named with its last line and every group still open, each with the line
+// that opened it.
+std::vector<CellDelay> read_liberty_file(const std::filesystem::path& liberty, const std::vector<std::string>& cells,
+                                         double time_unit);
 
 }

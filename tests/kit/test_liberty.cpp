@@ -11,6 +11,7 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include <vector>
 
 namespace uvt {
 namespace {
@@ -303,6 +304,186 @@ TEST(CellDelay, OrdersSky130CornersFastTypicalSlow)
         };
         for (const auto& [corner, picoseconds] : shipped_ps.at(cell.name))
             EXPECT_NEAR(means.at(corner) * 1e12, picoseconds, 0.1) << cell.name << " " << corner;
+    }
+}
+
+
+// whole files
+std::filesystem::path write_case(const std::string& text, const std::string& name)
+{
+    const auto file = std::filesystem::path(::testing::TempDir()) / name;
+    std::ofstream(file) << text;
+    return file;
+}
+
+// delays.lib to the end of a line and on into the next line by some characters, as a cut copy leaves it
+std::filesystem::path delays_cut(int lines, std::size_t characters, const std::string& name)
+{
+    std::istringstream in(read_text(cases / "delays.lib"));
+    std::string text, line;
+    for (int k = 0; k < lines && std::getline(in, line); ++k)
+        text += line + "\n";
+    if (characters > 0 && std::getline(in, line))
+        text += line.substr(0, characters);
+    return write_case(text, name);
+}
+
+// delays.lib with lines put in after a line
+std::filesystem::path delays_with(int after, const std::string& inserted, const std::string& name)
+{
+    std::istringstream in(read_text(cases / "delays.lib"));
+    std::string text, line;
+    for (int k = 1; std::getline(in, line); ++k) {
+        text += line + "\n";
+        if (k == after)
+            text += inserted;
+    }
+    return write_case(text, name);
+}
+
+std::string whole_error(const std::filesystem::path& file, const std::vector<std::string>& cells = {},
+                        double time_unit = 1e-9)
+{
+    return input_error_of([&] { read_liberty_file(file, cells, time_unit); }, file.string() + " whole");
+}
+
+TEST(LibertyFile, ReadsWholeFileAndCellTablesAsCellDelayDoes)
+{
+    const auto file = cases / "delays.lib";
+    EXPECT_TRUE(read_liberty_file(file, {}, 1e-9).empty());
+
+    const auto delays = read_liberty_file(file, {"kitcheck_nand2_1", "kitcheck_buf_1"}, 1e-9);
+    ASSERT_EQ(delays.size(), 2u);
+    EXPECT_EQ(delays[0].cell, "kitcheck_nand2_1");
+    EXPECT_EQ(delays[0].values, 9u);
+    EXPECT_DOUBLE_EQ(delays[0].mean, read_cell_delay(file, "kitcheck_nand2_1", 1e-9).mean);
+    EXPECT_EQ(delays[1].cell, "kitcheck_buf_1");
+    EXPECT_EQ(delays[1].values, 2u);
+    EXPECT_NEAR(delays[1].mean, 1e-9, 1e-24);
+
+    const auto reversed = read_liberty_file(file, {"kitcheck_buf_1", "kitcheck_nand2_1"}, 1e-12);
+    ASSERT_EQ(reversed.size(), 2u);
+    EXPECT_EQ(reversed[0].cell, "kitcheck_buf_1");
+    EXPECT_NEAR(reversed[0].mean, 1e-12, 1e-27);
+    EXPECT_EQ(reversed[1].cell, "kitcheck_nand2_1");
+}
+
+TEST(LibertyFile, ReadsFileThatEndsWhereTheLibraryGroupCloses)
+{
+    // the closing brace without a line end
+    EXPECT_NO_THROW(read_liberty_file(delays_cut(116, 1, "library_closed.lib"), {"kitcheck_nand2_1"}, 1e-9));
+
+    const auto open = delays_cut(116, 0, "library_open.lib");
+    expect_message_at(whole_error(open), open, 116,
+                      "the file ends inside the library group kitcheck_delays opened on line 2");
+}
+
+TEST(LibertyFile, RefusesFileCutInsideCellGroup)
+{
+    const auto file = delays_cut(66, 0, "cut_in_cell.lib");
+    const std::string words = "the file ends inside the pin group Y opened on line 65, in the cell group "
+                              "kitcheck_nand2_1 opened on line 59, in the library group kitcheck_delays opened on line 2";
+
+    // the header alone reads, as it did in the cut file that the run found late
+    EXPECT_NO_THROW(read_liberty_header(file));
+    expect_message_at(whole_error(file), file, 66, words);
+    expect_message_at(whole_error(file, {"kitcheck_nand2_1"}), file, 66, words);
+}
+
+TEST(LibertyFile, RefusesOneBraceTooMany)
+{
+    // inside pin A, so the library group closes at the end of kitcheck_nand2_1
+    const auto in_cell = delays_with(63, "        }\n", "brace_in_cell.lib");
+    expect_message_at(whole_error(in_cell), in_cell, 101,
+                      "the library group closes here, before the cell group kitcheck_tiehi_1 on line 102, so a '}' "
+                      "on or before this line is one too many");
+
+    const auto at_end = delays_with(117, "}\n", "brace_at_end.lib");
+    expect_message_at(whole_error(at_end), at_end, 117, "before a '}' on line 118");
+}
+
+TEST(LibertyFile, RefusesStatementCutMidLine)
+{
+    const auto in_string = delays_cut(82, 31, "cut_in_string.lib");
+    expect_message_at(whole_error(in_string, {"kitcheck_nand2_1"}), in_string, 83,
+                      "the file ends inside a string begun on line 83");
+
+    const auto in_parentheses = delays_cut(82, 27, "cut_in_parentheses.lib");
+    expect_message_at(whole_error(in_parentheses), in_parentheses, 83,
+                      "the file ends inside the values statement begun on line 83");
+
+    // after the backslash that continues the values statement
+    const auto continued = delays_cut(83, 0, "cut_after_backslash.lib");
+    expect_message_at(whole_error(continued), continued, 83,
+                      "the file ends inside the values statement begun on line 83");
+
+    const auto in_comment = delays_cut(0, 10, "cut_in_comment.lib");
+    expect_message_at(whole_error(in_comment), in_comment, 1, "the file ends inside a comment begun on line 1");
+}
+
+TEST(LibertyFile, RefusesCellGivenTwice)
+{
+    const auto file = delays_with(116, "    cell (kitcheck_buf_1) {\n    }\n", "cell_twice.lib");
+    expect_message_at(whole_error(file, {"kitcheck_buf_1"}), file, 117,
+                      "cell kitcheck_buf_1 is given again, first on line 48");
+}
+
+TEST(LibertyFile, RefusesCellTableAsCellDelayDoes)
+{
+    const auto file = cases / "delays.lib";
+    expect_message_at(whole_error(file, {"kitcheck_buf_1", "kitcheck_nor2_1"}), file, 2,
+                      "library kitcheck_delays has no cell kitcheck_nor2_1");
+    expect_message_at(whole_error(file, {"kitcheck_tiehi_1"}), file, 101,
+                      "cell kitcheck_tiehi_1 has no cell_rise or cell_fall values");
+    expect_message_at(whole_error(file, {"kitcheck_inv_1"}), file, 112, "'0.1l0'");
+}
+
+TEST(LibertyFile, RefusesMissingOrEmptyFileAndTimeUnitThatIsNotPositive)
+{
+    const auto missing = cases / "no_such_file.lib";
+    const auto message = whole_error(missing);
+    EXPECT_NE(message.find(missing.string()), std::string::npos) << "message: " << message;
+
+    const auto empty = write_case("", "empty.lib");
+    expect_message_at(whole_error(empty), empty, 1, "expected the library group first");
+
+    const auto unit = whole_error(cases / "delays.lib", {"kitcheck_buf_1"}, 0);
+    EXPECT_NE(unit.find("time unit"), std::string::npos) << "message: " << unit;
+}
+
+// Every corner file of both kits reads whole, and its cell tables give what read_cell_delay gives.
+TEST(LibertyFile, ReadsEveryCornerOfBothKitsWhole)
+{
+    setenv("PDK_ROOT", "/opt/pdk", 0);
+    for (const std::string name : {"sky130", "ihp-sg13g2"}) {
+        Kit kit;
+        try {
+            kit = load_kit(name);
+        } catch (const InputError& error) {
+            FAIL() << error.what();
+        }
+        std::vector<std::string> cells;
+        for (const auto& cell : kit.cells)
+            cells.push_back(cell.name);
+        ASSERT_EQ(cells.size(), 2u) << name;
+        ASSERT_EQ(kit.corners.size(), 3u) << name;
+
+        for (const auto& corner : kit.corners) {
+            std::vector<CellDelay> delays;
+            try {
+                delays = read_liberty_file(corner.liberty, cells, corner.header.time_unit);
+            } catch (const InputError& error) {
+                ADD_FAILURE() << error.what();
+                continue;
+            }
+            ASSERT_EQ(delays.size(), cells.size());
+            for (std::size_t k = 0; k < cells.size(); ++k) {
+                const auto alone = read_cell_delay(corner.liberty, cells[k], corner.header.time_unit);
+                EXPECT_EQ(delays[k].cell, cells[k]);
+                EXPECT_EQ(delays[k].values, alone.values) << name << " " << corner.name << " " << cells[k];
+                EXPECT_DOUBLE_EQ(delays[k].mean, alone.mean) << name << " " << corner.name << " " << cells[k];
+            }
+        }
     }
 }
 
