@@ -914,8 +914,8 @@ The classes of a cell are those that its transistors use, each once, in the orde
 The cells serve the corner-ordering finding, which reads their delays from each corner's Liberty file.
 A cell missing from a Liberty file, a cell without cell_rise or cell_fall values and a value that is not a number are errors that give the file and line.
 
-Liberty header
-~~~~~~~~~~~~~~
+Liberty files
+~~~~~~~~~~~~~
 
 The header of each corner's Liberty file is read when the kit file is read, from the library group that begins the file up to its first cell group.
 A missing attribute, an attribute repeated with another value, a value that is not a number and an unknown unit are errors that give the file and line.
@@ -946,6 +946,15 @@ A missing attribute, an attribute repeated with another value, a value that is n
      - Read and listed, in uV, mV or V.
    * - ``capacitive_load_unit``
      - Read and listed, a positive value in pf or ff.
+
+Before it makes the run folder and starts the first worker, run reads every Liberty file that it needs from beginning to end, each file once.
+It needs the file of each chosen corner of each kit, and every corner's file of a kit with library cells, because the corner-ordering finding reads the cells' delays at every corner of the kit.
+The library group must come first and close at the end of the file, every group must be closed and no statement or string may be cut.
+The cell_rise and cell_fall tables of the kit's cells are read as the corner-ordering finding reads them.
+A fault is an error that gives the file and line, and the run then leaves no run folder.
+A file that ends inside a group gives its last line and every group still open, each with the line that opened it.
+A file with one ``}`` too many gives the line where the library group closes and the line of what follows it.
+The commands ``bench threshold`` and ``bench card`` read the Liberty file of their corner the same way before the extraction starts.
 
 Results
 ~~~~~~~
@@ -1446,7 +1455,7 @@ Exit status
      - The extraction failed for one or more devices. Each is listed on standard error with its class, geometry, role and reason, and the bench prints no figures.
    * - 2
      - all
-     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty header, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results, or a damaged cache entry. The message names the cause.
+     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty file, a Liberty file cut short, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results, or a damaged cache entry. The message names the cause.
    * - 2
      - worker, bench threshold
      - A simulation that failed for the whole circuit. The worker names the folder that holds the deck and log.

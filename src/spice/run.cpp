@@ -7,6 +7,7 @@
 #include "trend/class_trends.h"
 #include "findings/findings.h"
 #include "kit/kit.h"
+#include "kit/liberty.h"
 #include "spice/progress.h"
 #include "report/results.h"
 #include "spice/session.h"
@@ -153,6 +154,40 @@ void print_summary(const std::vector<ResultRow>& rows, const std::vector<Finding
     }
 }
 
+std::vector<std::string> cell_names(const Kit& kit)
+{
+    std::vector<std::string> names;
+    for (const auto& cell : kit.cells)
+        names.push_back(cell.name);
+    return names;
+}
+
+// Reads whole, once each, the Liberty files that the run reads. The
+// corner-ordering finding reads the cells' delays at every corner of the kit,
+// even when fewer corners run, so a kit with cells needs all its files.
+void read_liberty_files(const std::vector<Kit>& kits, const std::vector<std::string>& corners)
+{
+    struct Reading {
+        std::vector<std::string> cells;
+        double time_unit = 0;
+    };
+    std::map<fs::path, Reading> files;
+    for (const auto& kit : kits) {
+        const auto chosen = kit.chosen_corners(corners);
+        for (const auto& corner : kit.corners) {
+            if (kit.cells.empty() && std::find(chosen.begin(), chosen.end(), corner.name) == chosen.end())
+                continue;
+            auto& reading = files[corner.liberty];
+            reading.time_unit = corner.header.time_unit;
+            for (const auto& name : cell_names(kit))
+                reading.cells.push_back(name);
+        }
+    }
+
+    for (const auto& [file, reading] : files)
+        read_liberty_file(file, reading.cells, reading.time_unit);
+}
+
 // lists each failed device on standard error; true when any failed
 bool report_failures(const std::vector<ResultRow>& rows, const std::string& prefix, const fs::path& folder)
 {
@@ -229,6 +264,8 @@ int run_kit(const RunOptions& options)
         for (const auto& corner : kit.chosen_corners(options.corners))
             jobs.push_back({&kit, corner, {}});
     }
+
+    read_liberty_files(kits, options.corners);
 
     fs::path folder = run_folder(options, options.kit == "all" ? "all" : kits[0].name);
     if (fs::exists(folder / "results.csv"))
@@ -444,6 +481,7 @@ int run_bench(const std::string& name, const std::string& kit_name, double ratio
 
     fs::path netlist = variable("SIGNOFF_NETLIST");
     check_cell_devices(netlist, kit);
+    read_liberty_file(corner.liberty, cell_names(kit), corner.header.time_unit);
 
     WorkerOptions options;
     options.corner = corner.name;
