@@ -590,7 +590,7 @@ Commands
    * - ``uvt-kitcheck run``
      - ``--kit KIT``, required, a kit name, a kit file or ``all``.
        ``--corner C``, repeated for more corners, by default every corner of the kit.
-       ``--jobs N``, the most workers at once, by default the number of cores.
+       ``--jobs N``, the most workers at once, by default the number of CPUs in the affinity mask of the process.
        ``--out DIR``, the run folder, by default ``runs/KIT-CORNER-COMMIT-NNN``.
        ``--ratio N``, the current ratio n from 1.5 to 100, by default 4.
        ``--cache DIR``, the cache folder, by default ``cache`` beside the executable.

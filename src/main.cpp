@@ -23,7 +23,7 @@ int main(int argc, char** argv)
     auto* run = app.add_subcommand("run", "the whole flow for a kit, one worker process per corner");
     run->add_option("--kit", run_options.kit, "kit name, kit file or all")->required();
     run->add_option("--corner", run_options.corners, "corner; repeat for more (default: all)");
-    run->add_option("--jobs", run_options.jobs, "worker processes at once (default: cores)")
+    run->add_option("--jobs", run_options.jobs, "worker processes at once (default: the CPUs this process may use)")
         ->check(CLI::PositiveNumber);
     run->add_option("--out", run_options.out, "run folder (default: runs/KIT-CORNER-COMMIT-NNN)");
     run->add_option("--ratio", run_options.ratio, "current ratio n of the two-current method")

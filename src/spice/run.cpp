@@ -14,16 +14,18 @@
 #include "spice/worker.h"
 
 #include <algorithm>
+#include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
 #include <fstream>
 #include <iomanip>
 #include <iostream>
 #include <map>
 #include <sstream>
-#include <thread>
 
+#include <sched.h>
 #include <spawn.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -115,6 +117,17 @@ int check_cards_in_child(const fs::path& folder)
     if (waitpid(pid, &wait_status, 0) < 0)
         throw InputError("waiting for the card check of " + folder.string() + " failed");
     return WIFEXITED(wait_status) ? WEXITSTATUS(wait_status) : 128 + WTERMSIG(wait_status);
+}
+
+// the CPUs of this process's affinity mask, which taskset and cgroup cpusets narrow
+int affinity_cpus()
+{
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    if (sched_getaffinity(0, sizeof set, &set) != 0)
+        throw std::runtime_error(std::string("cannot read the CPU affinity of this process: ") +
+                                 std::strerror(errno));
+    return CPU_COUNT(&set);
 }
 
 void print_summary(const std::vector<ResultRow>& rows, const std::vector<Finding>& findings, std::ostream& out)
@@ -250,7 +263,7 @@ int run_kit(const RunOptions& options)
     about << "cache: " << (cache.empty() ? "none" : cache.string()) << "\n";
     about.close();
 
-    int slots = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    int slots = options.jobs > 0 ? options.jobs : affinity_cpus();
     print_line("run " + folder.filename().string() + ": " + std::to_string(jobs.size()) + " worker" +
                (jobs.size() == 1 ? "" : "s") + ", at most " + std::to_string(slots) + " at once, folder " +
                folder.string());
