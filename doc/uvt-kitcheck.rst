@@ -21,6 +21,21 @@ This keeps the kit's settings in force and a developer's own ``.spiceinit`` out.
 The worker requires ngspice 45 and runs it with one thread.
 It loads the kit models at most once, at the first analysis that the result cache cannot serve.
 
+The run starts at most ``--jobs`` workers at once, by default as many as the CPUs in the affinity mask of its process, which ``taskset`` and cpusets narrow.
+It passes its own process id to each worker and to the card check, which ask the kernel for SIGTERM when the run dies (prctl PR_SET_PDEATHSIG).
+A child whose run died before that request ends at once, so no worker outlives its run, even a run ended by SIGKILL.
+
+A run that catches SIGTERM, SIGINT or SIGHUP starts no more workers, sends SIGTERM to every worker and to the card check, waits for them and exits with 128 plus the signal number.
+It sends SIGTERM whichever signal it caught, because libngspice takes SIGINT to interrupt the running command, which fails the analysis and leaves the worker running.
+The workers and the card check therefore block SIGINT.
+A signal that the run inherits as ignored, as SIGHUP is under nohup, stays ignored.
+A worker that a signal ends while it writes a cache entry or a results file removes the temporary file before it ends, so that a stopped run leaves only whole files.
+Only SIGKILL and a crash can leave a temporary file.
+
+The run locks its folder for its whole life with a flock on ``run.lock``, which holds the run's process id, and a second run into a locked folder is refused.
+The workers and the card check inherit the lock, so the folder stays locked while any of them is alive.
+The kernel drops the lock when the last of them ends, so a lock is never stale.
+
 Kit circuit
 ~~~~~~~~~~~
 
@@ -610,13 +625,13 @@ Commands
      - Extracts the devices of one corner without the ladder, fits the class cards of the cells' classes and the cell cards, measures every card again in a fresh session and prints its figures.
    * - ``uvt-kitcheck cards check``
      - ``--run DIR``, required, a run folder or a bench worker folder.
-     - Measures every card of ``cards.csv`` again from its file, sets each cell card written or not, and writes the card libraries. run starts it in a child process.
+     - Measures every card of ``cards.csv`` again from its file, sets each cell card written or not, and writes the card libraries. run starts it in a child process with the hidden option ``--parent``, as it starts a worker.
    * - ``uvt-kitcheck cache check``
      - ``--cache DIR``, by default ``cache`` beside the executable.
      - Reads every entry of the cache folder and prints the folder and the number of entries. It fails on the first damaged entry.
    * - ``uvt-kitcheck worker``
-     - ``--kit``, ``--corner``, ``--folder``, ``--ratio``, ``--cache``
-     - Internal. Started by run for one corner, and not listed in the help. Without ``--cache`` it uses no cache.
+     - ``--kit``, ``--corner``, ``--folder``, ``--ratio``, ``--cache``, ``--parent``
+     - Internal. Started by run for one corner, and not listed in the help. Without ``--cache`` it uses no cache. With ``--parent PID`` it ends when process PID, its run, ends.
 
 A kit is named by the stem of its file in ``kits/`` of the source tree, or given as the path of a kit file ending in ``.toml``.
 
@@ -643,7 +658,8 @@ KIT is the kit's name, or ``all`` for ``--kit all``.
 CORNER is the corner when exactly one ``--corner`` is given and ``all`` otherwise.
 COMMIT is the short commit of the source tree that the tool was built from, followed by ``+changes`` when tracked files differ from it, or ``nocommit`` when the source tree is no git work tree.
 NNN is the first free counter from 001.
-A folder given with ``--out`` that already holds a ``results.csv`` is refused.
+A folder given with ``--out`` that already holds a ``results.csv`` is refused, and so is a folder that another run holds locked.
+The message names the folder and the process id that ``run.lock`` holds.
 
 .. list-table:: Run folder
    :header-rows: 1
@@ -652,6 +668,9 @@ A folder given with ``--out`` that already holds a ``results.csv`` is refused.
    * - Path
      - Written by
      - Holds
+   * - ``run.lock``
+     - run
+     - The lock of the run folder, holding the process id of the run that holds or last held it.
    * - ``run.txt``
      - run
      - The lines ``command:``, ``commit:``, one ``kit file:`` for each kit, ``jobs:``, ``ratio n:`` and ``cache:``. The cache line gives the absolute path of the cache folder, or ``none`` with ``--no-cache``.
@@ -766,6 +785,8 @@ An analysis line ends in ``, from the cache`` when the cache serves the analysis
      - After the workers, one line for each card, RESULT being ``written``, ``not written`` or ``class card, reported``.
    * - ``KIT/CORNER: worker PID ended with status S``
      - When a worker ends.
+   * - ``run NAME: stopped by SIGNAL, which ended worker PID of KIT/CORNER``, or ``run NAME: stopped by SIGNAL, with no worker running``
+     - When the run has caught a signal and every child has ended, in place of the lines that follow. Each worker that the signal ended is named, and the card check as ``the card check``.
    * - ``worst V_T - reference in mV over geometries (two-current with n = N, linear regression, maximum gm)``, then one line for each class, corner and role with the worst error and its W/L for each of the three methods
      - After the workers, when the run has rows and none of them failed.
    * - ``F method_disagreement findings``, then the same line for bin_jump and corner_ordering
@@ -1446,13 +1467,16 @@ Exit status
      - The extraction failed for one or more devices. Each is listed on standard error with its class, geometry, role and reason, and the bench prints no figures.
    * - 2
      - all
-     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty header, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results, or a damaged cache entry. The message names the cause.
+     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty header, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results or that another run holds locked, or a damaged cache entry. The message names the cause.
    * - 2
      - worker, bench threshold
      - A simulation that failed for the whole circuit. The worker names the folder that holds the deck and log.
    * - 3
      - worker, bench threshold
      - ngspice made a controlled exit. The process ends so that a fresh process reloads the models.
+   * - 128 + N
+     - run
+     - The run caught signal N, one of SIGTERM, SIGINT and SIGHUP, and stopped after its workers and card check had ended. It writes no results file when the signal came before the workers had all ended.
 
 The run reports a worker that a signal ended with the status 128 plus the signal number.
 ``report`` refuses, with status 2, a run whose ``results.csv`` has no row or a failed row, and a run without one of the files that its report reads.
@@ -1531,7 +1555,7 @@ The message names the entry, says what is wrong with it and says that deleting t
 
 ``uvt-kitcheck cache check`` reads every entry of a folder in the same way and fails with status 2 on the first damaged one.
 It also refuses a file ending in ``.entry`` whose name is no 64-character key.
-A worker stopped while it wrote leaves a ``KEY.entry.tmp.PID.COUNTER`` file, which the workers never read and cache check ignores.
+A worker killed by SIGKILL or a crash while it wrote leaves a ``KEY.entry.tmp.PID.COUNTER`` file, which the workers never read and cache check ignores.
 
 Simulation failures
 ~~~~~~~~~~~~~~~~~~~

@@ -2,6 +2,7 @@
 #include "report/report.h"
 #include "spice/run.h"
 #include "spice/session.h"
+#include "spice/signals.h"
 
 #include <CLI/CLI.hpp>
 
@@ -33,12 +34,14 @@ int main(int argc, char** argv)
 
     std::string worker_kit, worker_corner, worker_folder, worker_cache;
     double worker_ratio = 4;
+    pid_t parent = 0;
     auto* worker = app.add_subcommand("worker", "one kit and corner in this process (started by run)");
     worker->add_option("--kit", worker_kit)->required();
     worker->add_option("--corner", worker_corner)->required();
     worker->add_option("--folder", worker_folder)->required();
     worker->add_option("--ratio", worker_ratio)->check(CLI::Range(1.5, 100.0));
     worker->add_option("--cache", worker_cache);
+    worker->add_option("--parent", parent)->check(CLI::PositiveNumber);
     worker->group("");
 
     std::string bench_name, bench_kit = "sky130";
@@ -66,6 +69,7 @@ int main(int argc, char** argv)
     auto* cards_check = cards->add_subcommand("check", "measure every card again in a fresh session and write the card libraries");
     cards->require_subcommand(1);
     cards_check->add_option("--run", cards_run, "run folder")->required();
+    cards_check->add_option("--parent", parent)->check(CLI::PositiveNumber)->group("");
 
     // command-line errors exit 2 like every other bad input
     try {
@@ -80,6 +84,12 @@ int main(int argc, char** argv)
             return uvt::list_kits();
         if (app.got_subcommand(run))
             return uvt::run_kit(run_options);
+
+        // the workers and the card check of run among them
+        uvt::remove_temporary_file_on_signal();
+        if (parent > 0)
+            uvt::follow_parent(parent);
+
         if (app.got_subcommand(worker))
             return uvt::run_worker_process(worker_kit, worker_corner, worker_folder, worker_ratio, worker_cache);
         if (app.got_subcommand(bench))

@@ -1,5 +1,6 @@
 #include "report/csv.h"
 #include "error.h"
+#include "spice/signals.h"
 
 #include <cmath>
 #include <cstdlib>
@@ -99,6 +100,7 @@ void write_whole_file(const fs::path& file, const std::function<void(std::ostrea
 {
     fs::path temporary = file;
     temporary += ".partial";
+    TemporaryFileGuard guard(temporary);
     {
         std::ofstream out(temporary);
         if (!out)

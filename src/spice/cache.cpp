@@ -1,6 +1,7 @@
 #include "spice/cache.h"
 #include "kit/kit.h"
 #include "error.h"
+#include "spice/signals.h"
 #include "text.h"
 
 #include <openssl/evp.h>
@@ -473,6 +474,7 @@ void Cache::write(const std::string& key, const Vectors& vectors) const
         return InputError("cannot write the cache entry " + named.string() + reason);
     };
 
+    TemporaryFileGuard guard(temporary);
     std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
     if (!out)
         throw fail(temporary, "");

@@ -10,10 +10,12 @@
 #include "spice/progress.h"
 #include "report/results.h"
 #include "spice/session.h"
+#include "spice/signals.h"
 #include "text.h"
 #include "spice/worker.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -25,9 +27,10 @@
 #include <map>
 #include <sstream>
 
+#include <fcntl.h>
 #include <sched.h>
 #include <spawn.h>
-#include <sys/wait.h>
+#include <sys/file.h>
 #include <unistd.h>
 
 extern char** environ;
@@ -100,7 +103,8 @@ pid_t start_worker(const std::string& kit, const std::string& corner, const fs::
                    const fs::path& cache)
 {
     std::vector<std::string> arguments = {"worker", "--kit", kit, "--corner", corner,
-                                          "--folder", folder.string(), "--ratio", format(ratio, 10)};
+                                          "--folder", folder.string(), "--ratio", format(ratio, 10),
+                                          "--parent", std::to_string(::getpid())};
     if (!cache.empty()) {
         arguments.push_back("--cache");
         arguments.push_back(cache.string());
@@ -111,12 +115,11 @@ pid_t start_worker(const std::string& kit, const std::string& corner, const fs::
 // measures the cards of a folder again in a child process, which has a fresh ngspice session
 int check_cards_in_child(const fs::path& folder)
 {
-    pid_t pid = start_self({"cards", "check", "--run", fs::absolute(folder).string()},
+    pid_t pid = start_self({"cards", "check", "--run", fs::absolute(folder).string(), "--parent",
+                            std::to_string(::getpid())},
                            "the card check of " + folder.string());
-    int wait_status = 0;
-    if (waitpid(pid, &wait_status, 0) < 0)
-        throw InputError("waiting for the card check of " + folder.string() + " failed");
-    return WIFEXITED(wait_status) ? WEXITSTATUS(wait_status) : 128 + WTERMSIG(wait_status);
+    add_child(pid);
+    return wait_for_child(pid).code;
 }
 
 // the CPUs of this process's affinity mask, which taskset and cgroup cpusets narrow
@@ -128,6 +131,37 @@ int affinity_cpus()
         throw std::runtime_error(std::string("cannot read the CPU affinity of this process: ") +
                                  std::strerror(errno));
     return CPU_COUNT(&set);
+}
+
+// The descriptor stays open and is inherited by the workers and the card
+// check, so that the folder stays locked while any of them is alive. The
+// kernel drops a flock when its last descriptor closes, so no lock is stale.
+void lock_run_folder(const fs::path& folder)
+{
+    fs::path file = folder / "run.lock";
+    int descriptor = ::open(file.c_str(), O_RDWR | O_CREAT, 0644);
+    if (descriptor < 0)
+        throw InputError("cannot open the lock file " + file.string() + ": " + std::strerror(errno));
+    if (::flock(descriptor, LOCK_EX | LOCK_NB) != 0) {
+        int failure = errno;
+        char text[32] = {};
+        ssize_t length = ::pread(descriptor, text, sizeof text - 1, 0);
+        ::close(descriptor);
+        std::string holder = length > 0 ? std::string(text, static_cast<std::size_t>(length)) : "";
+        while (!holder.empty() && std::isspace(static_cast<unsigned char>(holder.back())))
+            holder.pop_back();
+        if (failure != EWOULDBLOCK)
+            throw InputError("cannot lock " + file.string() + ": " + std::strerror(failure));
+        if (holder.empty() || holder.find_first_not_of("0123456789") != std::string::npos)
+            throw InputError("the run folder " + folder.string() + " is in use by another run, which holds " +
+                             file.string() + "; give another --out");
+        throw InputError("the run folder " + folder.string() + " is in use by process " + holder +
+                         ", which holds " + file.string() + "; give another --out");
+    }
+    std::string holder = std::to_string(::getpid()) + "\n";
+    if (::ftruncate(descriptor, 0) != 0 ||
+        ::pwrite(descriptor, holder.data(), holder.size(), 0) != static_cast<ssize_t>(holder.size()))
+        throw InputError("cannot write " + file.string() + ": " + std::strerror(errno));
 }
 
 void print_summary(const std::vector<ResultRow>& rows, const std::vector<Finding>& findings, std::ostream& out)
@@ -244,9 +278,10 @@ int run_kit(const RunOptions& options)
     }
 
     fs::path folder = run_folder(options, options.kit == "all" ? "all" : kits[0].name);
+    fs::create_directories(folder);
+    lock_run_folder(folder);
     if (fs::exists(folder / "results.csv"))
         throw InputError("the run folder " + folder.string() + " already holds results; give another --out");
-    fs::create_directories(folder);
     for (auto& job : jobs)
         job.folder = folder / (job.kit->name + "_" + job.corner);
 
@@ -268,29 +303,42 @@ int run_kit(const RunOptions& options)
                (jobs.size() == 1 ? "" : "s") + ", at most " + std::to_string(slots) + " at once, folder " +
                folder.string());
 
+    // a signal stops the run, which ends its children first
+    RunSignals signals(jobs.size() + 1);
+    std::vector<std::string> stopped;
+    auto stop = [&]() {
+        print_line("run " + folder.filename().string() + ": stopped by " + signal_name(RunSignals::caught()) +
+                   (stopped.empty() ? ", with no worker running" : ", which ended " + join(stopped, ", ")));
+        return 128 + RunSignals::caught();
+    };
+
     std::map<pid_t, const Job*> running;
     std::map<const Job*, int> status;
     std::size_t next = 0;
-    while (next < jobs.size() || !running.empty()) {
-        while (next < jobs.size() && static_cast<int>(running.size()) < slots) {
+    while ((next < jobs.size() && !RunSignals::caught()) || !running.empty()) {
+        while (next < jobs.size() && static_cast<int>(running.size()) < slots && !RunSignals::caught()) {
             const Job& job = jobs[next++];
             pid_t pid = start_worker(job.kit->file.string(), job.corner, job.folder, options.ratio, cache);
             running[pid] = &job;
+            add_child(pid);
             print_line(job.kit->name + "/" + job.corner + ": worker " + std::to_string(pid) + " started");
         }
-        int wait_status = 0;
-        pid_t done = waitpid(-1, &wait_status, 0);
-        if (done < 0)
-            throw InputError("waiting for workers failed");
-        auto it = running.find(done);
+        if (running.empty())
+            break;
+        ChildEnd done = wait_for_child();
+        auto it = running.find(done.pid);
         if (it == running.end())
             continue;
-        int code = WIFEXITED(wait_status) ? WEXITSTATUS(wait_status) : 128 + WTERMSIG(wait_status);
-        status[it->second] = code;
-        print_line(it->second->kit->name + "/" + it->second->corner + ": worker " + std::to_string(done) +
-                   " ended with status " + std::to_string(code));
+        const Job& job = *it->second;
+        status[&job] = done.code;
+        print_line(job.kit->name + "/" + job.corner + ": worker " + std::to_string(done.pid) +
+                   " ended with status " + std::to_string(done.code));
+        if (RunSignals::caught() && done.signalled)
+            stopped.push_back("worker " + std::to_string(done.pid) + " of " + job.kit->name + "/" + job.corner);
         running.erase(it);
     }
+    if (RunSignals::caught())
+        return stop();
 
     std::vector<ResultRow> rows;
     std::vector<LadderRow> ladder;
@@ -330,8 +378,14 @@ int run_kit(const RunOptions& options)
         write_card_check_rows(folder / "card_checks.csv", card_checks);
         print_line("run " + folder.filename().string() + ": measuring " + std::to_string(card_rows.size()) +
                    " cards again in a fresh session");
+        if (RunSignals::caught())
+            return stop();
         card_status = check_cards_in_child(folder);
+        if (RunSignals::caught() && card_status > 128)
+            stopped.push_back("the card check");
     }
+    if (RunSignals::caught())
+        return stop();
 
     std::size_t failed = std::count_if(rows.begin(), rows.end(), [](const ResultRow& row) { return !row.ok; });
     bool all_ok = missing.empty() && failed == 0 && card_status == 0;
