@@ -1,6 +1,7 @@
 #include "spice/cache.h"
 #include "kit/kit.h"
 #include "error.h"
+#include "spice/signals.h"
 #include "text.h"
 
 #include <openssl/evp.h>
@@ -483,6 +484,8 @@ void Cache::write(const std::string& key, const Vectors& vectors) const
         return InputError("cannot write the cache entry " + file.string() + ": the " + step + " of " +
                           temporary.string() + " failed: " + reason);
     };
+
+    TemporaryFileGuard guard(temporary);
 
     // the stream leaves errno as the system call that failed set it, so errno is cleared before each step
     errno = 0;
