@@ -55,7 +55,7 @@ worker_of()
 check_cache()
 {
     "$tool" cache check --cache "$1" > "$1.check" 2>&1 || { cat "$1.check" >&2; fail "cache check failed on $1"; }
-    entries=$(sed -n 's|.*: \([0-9][0-9]* entr[a-z]*\),.*|\1|p' "$1.check")
+    entries=$(sed -n 's|.*: \([0-9][0-9]*\) whole \(entr[a-z]*\).*|\1 \2|p' "$1.check")
     case $entries in
         [1-9]*) ;;
         *) fail "the cache $1 holds no entry" ;;
