@@ -1,5 +1,7 @@
 #pragma once
 
+#include "digest.h"
+
 #include <filesystem>
 #include <map>
 #include <optional>
@@ -12,26 +14,6 @@ namespace uvt {
 constexpr int cache_format = 1;
 
 using Vectors = std::map<std::string, std::vector<double>>;
-
-std::string sha256_hex(const std::string& bytes);
-std::string file_sha256(const std::filesystem::path& file);
-
-// Incremental SHA-256. Each piece is added with its length, so that the
-// pieces "ab" and "c" hash differently from "a" and "bc".
-class KeyHash {
-public:
-    KeyHash();
-    ~KeyHash();
-    KeyHash(const KeyHash&) = delete;
-    KeyHash& operator=(const KeyHash&) = delete;
-
-    void add(const std::string& piece);
-    std::string hex();
-
-private:
-    void* context_;
-    bool finished_ = false;
-};
 
 // What every result of one worker shares: the format number, the ngspice
 // version, the deck, the .spiceinit and every file under the model folders.
