@@ -673,6 +673,9 @@ A folder given with ``--out`` that already holds a ``results.csv`` is refused.
    * - ``card_checks.csv``
      - run
      - The check points of every card with their kit and card currents.
+   * - ``checksums.csv``
+     - run, cards check
+     - The record of each results file of the folder, as described below.
    * - ``cards/KIT_CORNER.lib``
      - cards check
      - The card library of the kit and corner, the written cell cards one after another.
@@ -700,6 +703,19 @@ A folder given with ``--out`` that already holds a ``results.csv`` is refused.
    * - ``KIT_CORNER/ladder.csv``
      - worker
      - The ladder rungs of this corner.
+   * - ``KIT_CORNER/cards.csv``, ``KIT_CORNER/card_checks.csv``
+     - worker
+     - The cards of this corner and their check points, before run merges them.
+   * - ``KIT_CORNER/checksums.csv``
+     - worker
+     - The record of each results file of this folder.
+
+The results files are ``results.csv``, ``ladder.csv``, ``findings.csv``, ``trends.csv``, ``cards.csv`` and ``card_checks.csv``.
+Whatever writes one of them, in a run folder, a worker folder, a bench worker folder or the ``batch`` folder of ``bench/per_deck_batch``, then records it in ``checksums.csv`` in the same folder.
+The record has a header line and one line for each file, with the columns ``file``, ``rows`` and ``sha256``.
+``rows`` counts the lines after the header, and ``sha256`` is the SHA-256 of the whole file in lower-case hexadecimal.
+The record is rewritten whole and renamed into place after each file, so that it is never read half-written, and the results files themselves keep their columns.
+Every command that reads a results file first compares it with its record.
 
 Progress
 ~~~~~~~~
@@ -1446,7 +1462,7 @@ Exit status
      - The extraction failed for one or more devices. Each is listed on standard error with its class, geometry, role and reason, and the bench prints no figures.
    * - 2
      - all
-     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty header, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results, or a damaged cache entry. The message names the cause.
+     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty header, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results, a damaged cache entry, or a damaged results file. The message names the cause.
    * - 2
      - worker, bench threshold
      - A simulation that failed for the whole circuit. The worker names the folder that holds the deck and log.
@@ -1533,6 +1549,14 @@ The message names the entry, says what is wrong with it and says that deleting t
 It also refuses a file ending in ``.entry`` whose name is no 64-character key.
 A worker stopped while it wrote leaves a ``KEY.entry.tmp.PID.COUNTER`` file, which the workers never read and cache check ignores.
 
+Damaged results files
+~~~~~~~~~~~~~~~~~~~~~
+
+A results file whose row count or SHA-256 differs from its record in ``checksums.csv`` is refused with status 2, and so is a results file without a record line, one in a folder without ``checksums.csv`` and one whose record has a garbled line.
+The message names the file, and for a mismatch it gives the row count and SHA-256 found and recorded.
+A file cut at a line end shows as fewer rows, and a changed value as another SHA-256.
+A results file that is edited by hand must be recorded again before a command reads it, as ``tests/report/record_files.sh`` does for the tests.
+
 Simulation failures
 ~~~~~~~~~~~~~~~~~~~
 
@@ -1579,9 +1603,9 @@ The sources lie in one folder per stage of the data flow, and the tests of a sta
    * - ``src/findings/``
      - the findings rules and the model-error term
    * - ``src/report/``
-     - the results, ladder and trends files and the reports
+     - the results, ladder and trends files, the record of the results files and the reports
    * - ``src/``
-     - the command line, the error types and the text helpers that every stage uses
+     - the command line, the error types, SHA-256 and the text helpers that every stage uses
 
 The unit tests use GoogleTest and run under ctest, one ctest test for each GoogleTest case.
 Every test program is linked with ``tests/test_main.cpp``, which makes the program fail when any of its tests is disabled or skipped or when no test matches its filter, because ctest counts a skipped or disabled test as passed.

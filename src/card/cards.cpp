@@ -3,6 +3,7 @@
 #include "error.h"
 #include "extract/two_current.h"
 #include "report/csv.h"
+#include "report/record.h"
 #include "text.h"
 
 #include <algorithm>
@@ -422,7 +423,7 @@ CardRow row_of(const CardResult& result)
 
 void write_card_rows(const fs::path& file, const std::vector<CardRow>& rows)
 {
-    write_whole_file(file, [&](std::ostream& out) {
+    write_recorded_file(file, [&](std::ostream& out) {
         out << csv_header(card_columns);
         for (const auto& row : rows) {
             std::vector<std::string> fields = {
@@ -452,7 +453,7 @@ void write_card_table(const fs::path& file, const std::vector<CardResult>& resul
 
 void write_card_check_rows(const fs::path& file, const std::vector<CardCheck>& checks)
 {
-    write_whole_file(file, [&](std::ostream& out) {
+    write_recorded_file(file, [&](std::ostream& out) {
         out << csv_header(check_columns);
         for (const auto& check : checks) {
             std::vector<std::string> fields = {
@@ -499,6 +500,7 @@ std::vector<CardRow> read_card_table(const fs::path& file)
     std::ifstream in(file);
     if (!in)
         throw InputError("cannot read the card table " + file.string());
+    check_record(file);
     read_csv_header(in, file, card_columns, "card table");
     std::vector<CardRow> rows;
     int line_number = 1;
@@ -567,6 +569,7 @@ std::vector<CardCheck> read_card_checks(const fs::path& file)
     std::ifstream in(file);
     if (!in)
         throw InputError("cannot read the card check points " + file.string());
+    check_record(file);
     read_csv_header(in, file, check_columns, "card check points");
     std::vector<CardCheck> checks;
     int line_number = 1;

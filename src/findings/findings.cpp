@@ -1,5 +1,6 @@
 #include "findings/findings.h"
 #include "report/csv.h"
+#include "report/record.h"
 #include "error.h"
 #include "kit/liberty.h"
 #include "text.h"
@@ -343,7 +344,7 @@ std::vector<Finding> device_findings(const Kit& kit, const std::vector<ResultRow
 
 void write_findings(const fs::path& file, const std::vector<Finding>& findings)
 {
-    write_whole_file(file, [&](std::ostream& out) {
+    write_recorded_file(file, [&](std::ostream& out) {
         out << csv_header(columns);
         for (const auto& f : findings) {
             out << f.kit << ',' << f.device_class << ',' << csv_value(f.width) << ',' << csv_value(f.length) << ','
@@ -358,6 +359,7 @@ std::vector<Finding> read_findings(const fs::path& file)
     std::ifstream in(file);
     if (!in)
         throw InputError("cannot read the findings file " + file.string());
+    check_record(file);
     read_csv_header(in, file, columns, "findings");
 
     std::string line;

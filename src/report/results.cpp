@@ -1,5 +1,6 @@
 #include "report/results.h"
 #include "report/csv.h"
+#include "report/record.h"
 #include "error.h"
 
 #include <cmath>
@@ -134,7 +135,7 @@ double signed_error_mv(const ResultRow& row, Method method)
 
 void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
 {
-    write_whole_file(file, [&](std::ostream& out) {
+    write_recorded_file(file, [&](std::ostream& out) {
         out << csv_header(columns);
         for (const auto& row : rows) {
             double sign = polarity_sign(row);
@@ -178,6 +179,7 @@ std::vector<ResultRow> read_results(const fs::path& file)
     std::ifstream in(file);
     if (!in)
         throw InputError("cannot read the results file " + file.string());
+    check_record(file);
     read_csv_header(in, file, columns, "results");
 
     std::string line;
@@ -324,7 +326,7 @@ constexpr std::size_t ladder_first_measured = 11;
 
 void write_ladder(const fs::path& file, const std::vector<LadderRow>& rows)
 {
-    write_whole_file(file, [&](std::ostream& out) {
+    write_recorded_file(file, [&](std::ostream& out) {
         out << csv_header(ladder_columns);
         for (const auto& row : rows) {
             double sign = row.polarity == "p" ? -1 : 1;
@@ -356,6 +358,7 @@ std::vector<LadderRow> read_ladder(const fs::path& file)
     std::ifstream in(file);
     if (!in)
         throw InputError("cannot read the ladder file " + file.string());
+    check_record(file);
     read_csv_header(in, file, ladder_columns, "ladder");
 
     std::vector<LadderRow> rows;

@@ -1,5 +1,6 @@
 #include "trend/class_trends.h"
 #include "report/csv.h"
+#include "report/record.h"
 #include "error.h"
 #include "text.h"
 #include "trend/trend.h"
@@ -139,7 +140,7 @@ std::vector<ClassTrend> class_trends(const std::vector<ResultRow>& rows)
 
 void write_trends(const fs::path& file, const std::vector<ClassTrend>& trends)
 {
-    write_whole_file(file, [&](std::ostream& out) {
+    write_recorded_file(file, [&](std::ostream& out) {
         out << csv_header(columns);
         for (const auto& t : trends) {
             out << t.kit << ',' << t.device_class << ',' << t.corner << ',' << t.role << ',' << csv_value(t.temperature)
@@ -155,6 +156,7 @@ std::vector<ClassTrend> read_trends(const fs::path& file)
     std::ifstream in(file);
     if (!in)
         throw InputError("cannot read the trends file " + file.string());
+    check_record(file);
     read_csv_header(in, file, columns, "trends");
     std::vector<ClassTrend> trends;
     int number_line = 1;

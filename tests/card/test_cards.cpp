@@ -4,6 +4,8 @@
 #include "extract/two_current.h"
 #include "input_error.h"
 #include "report/csv.h"
+#include "report/record.h"
+#include "test_folder.h"
 #include "text.h"
 
 #include <gtest/gtest.h>
@@ -456,7 +458,7 @@ std::vector<std::string> lines_of(const fs::path& file)
     return lines;
 }
 
-// rewrites the fields of one line, counted from 1
+// rewrites the fields of one line, counted from 1, and records the file as edited
 void edit_line(const fs::path& file, std::size_t line, const std::function<void(std::vector<std::string>&)>& edit)
 {
     auto lines = lines_of(file);
@@ -467,15 +469,16 @@ void edit_line(const fs::path& file, std::size_t line, const std::function<void(
     for (std::size_t k = 0; k < fields.size(); ++k)
         text += (k ? "," : "") + quote_csv(fields[k]);
     lines[line - 1] = text;
-    std::ofstream out(file);
-    for (const auto& each : lines)
-        out << each << "\n";
+    write_recorded_file(file, [&](std::ostream& out) {
+        for (const auto& each : lines)
+            out << each << "\n";
+    });
 }
 
-fs::path edited_table(const std::string& name, std::size_t line,
+fs::path edited_table(const TestFolder& folder, const std::string& name, std::size_t line,
                       const std::function<void(std::vector<std::string>&)>& edit)
 {
-    const auto file = fs::path(::testing::TempDir()) / name;
+    const auto file = folder / name;
     write_card_rows(file, table_rows());
     edit_line(file, line, edit);
     return file;
@@ -483,7 +486,8 @@ fs::path edited_table(const std::string& name, std::size_t line,
 
 TEST(CardTable, RoundTrip)
 {
-    const auto file = fs::path(::testing::TempDir()) / "cards_round_trip.csv";
+    const TestFolder folder("cards_round_trip");
+    const auto file = folder / "cards.csv";
     const auto rows = table_rows();
     write_card_rows(file, rows);
     const auto read = read_card_table(file);
@@ -526,27 +530,31 @@ TEST(CardTable, RoundTrip)
 
 TEST(CardTable, WrongHeaderNamesLine)
 {
-    const auto file = edited_table("cards_header.csv", 1, [](auto& fields) { fields[14] = "worst"; });
+    const TestFolder folder("cards_header");
+    const auto file = edited_table(folder, "cards.csv", 1, [](auto& fields) { fields[14] = "worst"; });
     expect_message_at(input_error_of([&] { read_card_table(file); }, "a wrong header"), file, 1,
                       "'worst', not 'worst_pct'");
 }
 
 TEST(CardTable, MissingFieldNamesLine)
 {
-    const auto file = edited_table("cards_field.csv", 3, [](auto& fields) { fields.pop_back(); });
+    const TestFolder folder("cards_field");
+    const auto file = edited_table(folder, "cards.csv", 3, [](auto& fields) { fields.pop_back(); });
     expect_message_at(input_error_of([&] { read_card_table(file); }, "a short row"), file, 3, "28 fields, not 29");
 }
 
 TEST(CardTable, NonNumericWorstNamesLine)
 {
-    const auto file = edited_table("cards_worst.csv", 2, [](auto& fields) { fields[14] = "high"; });
+    const TestFolder folder("cards_worst");
+    const auto file = edited_table(folder, "cards.csv", 2, [](auto& fields) { fields[14] = "high"; });
     expect_message_at(input_error_of([&] { read_card_table(file); }, "a non-numeric worst_pct"), file, 2,
                       "column worst_pct holds 'high'");
 }
 
 TEST(CardTable, UnknownKindNamesLine)
 {
-    const auto file = edited_table("cards_kind.csv", 3, [](auto& fields) { fields[3] = "bin"; });
+    const TestFolder folder("cards_kind");
+    const auto file = edited_table(folder, "cards.csv", 3, [](auto& fields) { fields[3] = "bin"; });
     expect_message_at(input_error_of([&] { read_card_table(file); }, "kind bin"), file, 3,
                       "kind 'bin' is neither class nor cell");
 }
@@ -554,15 +562,16 @@ TEST(CardTable, UnknownKindNamesLine)
 // a stopped_at_limit other than yes or no is a garbled row, not a fit that ended on its own
 TEST(CardTable, GarbledStoppedAtLimitNamesLine)
 {
-    const auto file = edited_table("cards_stopped.csv", 2, [](auto& fields) { fields[24] = "maybe"; });
+    const TestFolder folder("cards_stopped");
+    const auto file = edited_table(folder, "cards.csv", 2, [](auto& fields) { fields[24] = "maybe"; });
     expect_message_at(input_error_of([&] { read_card_table(file); }, "stopped_at_limit maybe"), file, 2,
                       "stopped_at_limit");
 }
 
 TEST(CardTable, MissingFileFails)
 {
-    const auto file = fs::path(::testing::TempDir()) / "no_cards.csv";
-    fs::remove(file);
+    const TestFolder folder("no_cards");
+    const auto file = folder / "cards.csv";
     expect_mentions(input_error_of([&] { read_card_table(file); }, "a missing card table"), file.string());
 }
 
@@ -598,7 +607,8 @@ std::vector<CardCheck> check_rows()
 
 TEST(CardChecks, RoundTrip)
 {
-    const auto file = fs::path(::testing::TempDir()) / "card_checks_round_trip.csv";
+    const TestFolder folder("card_checks_round_trip");
+    const auto file = folder / "card_checks.csv";
     const auto checks = check_rows();
     write_card_check_rows(file, checks);
     const auto read = read_card_checks(file);
@@ -627,7 +637,8 @@ TEST(CardChecks, KitCurrentNotPositiveNamesLine)
     for (double current : {0.0, -1e-6}) {
         auto checks = check_rows();
         checks[1].kit_current = current;
-        const auto file = fs::path(::testing::TempDir()) / "card_checks_current.csv";
+        const TestFolder folder("card_checks_current");
+        const auto file = folder / "card_checks.csv";
         write_card_check_rows(file, checks);
         expect_message_at(input_error_of([&] { read_card_checks(file); }, "a kit current not positive"), file, 3,
                           "is not positive");
@@ -636,7 +647,8 @@ TEST(CardChecks, KitCurrentNotPositiveNamesLine)
 
 TEST(CardChecks, NonNumericGateNamesLine)
 {
-    const auto file = fs::path(::testing::TempDir()) / "card_checks_gate.csv";
+    const TestFolder folder("card_checks_gate");
+    const auto file = folder / "card_checks.csv";
     write_card_check_rows(file, check_rows());
     edit_line(file, 2, [](auto& fields) { fields[8] = "1.2V"; });
     expect_message_at(input_error_of([&] { read_card_checks(file); }, "a non-numeric gate_v"), file, 2,
@@ -645,8 +657,8 @@ TEST(CardChecks, NonNumericGateNamesLine)
 
 TEST(CardChecks, MissingFileFails)
 {
-    const auto file = fs::path(::testing::TempDir()) / "no_card_checks.csv";
-    fs::remove(file);
+    const TestFolder folder("no_card_checks");
+    const auto file = folder / "card_checks.csv";
     expect_mentions(input_error_of([&] { read_card_checks(file); }, "missing card check points"), file.string());
 }
 

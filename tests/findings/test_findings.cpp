@@ -2,6 +2,7 @@
 #include "findings/findings.h"
 #include "kit/liberty.h"
 #include "input_error.h"
+#include "test_folder.h"
 
 #include <gtest/gtest.h>
 
@@ -469,7 +470,8 @@ TEST(FindingsFile, RoundTrips)
 {
     std::vector<ResultRow> rows = {row_with("n", 0.70, 0.674), row_with("p", 0.80, 0.77)};
     auto findings = method_findings(two_classes(), rows);
-    auto file = fs::path(::testing::TempDir()) / "findings_round_trip.csv";
+    const TestFolder folder("findings_round_trip");
+    auto file = folder / "findings.csv";
     write_findings(file, findings);
     auto read = read_findings(file);
     ASSERT_EQ(read.size(), findings.size());
@@ -485,7 +487,8 @@ TEST(FindingsFile, RoundTrips)
 
 TEST(FindingsFile, EmptyListKeepsItsHeader)
 {
-    auto file = fs::path(::testing::TempDir()) / "findings_empty.csv";
+    const TestFolder folder("findings_empty");
+    auto file = folder / "findings.csv";
     write_findings(file, {});
     EXPECT_TRUE(read_findings(file).empty());
 }

@@ -2,6 +2,7 @@
 #include "error.h"
 #include "report/results.h"
 #include "input_error.h"
+#include "test_folder.h"
 
 #include <gtest/gtest.h>
 
@@ -59,7 +60,8 @@ TEST(LadderFile, RoundTripsRunAndNotRunRows)
     auto not_run = ladder_row("not_run", 0.5);
     not_run.reason = "V_GS2 1.9 V would pass the rated supply 1.8 V";
 
-    const auto file = fs::path(::testing::TempDir()) / "ladder_round_trip.csv";
+    const TestFolder folder("ladder_round_trip");
+    const auto file = folder / "ladder.csv";
     write_ladder(file, {run, not_run});
     const auto rows = read_ladder(file);
     ASSERT_EQ(rows.size(), 2u);
@@ -128,7 +130,8 @@ TEST(LadderFile, PChannelVoltagesArePrintedNegative)
     run.two_current = two_current(BiasChoice{1.0123456789, 3.3333333e-6, 3.7037037e-7}, 9.0, 0.8276543219,
                                   0.7012345678, 1.0134567891, 0.6987654321);
     run.regression = linear_regression({0.8276, 0.9, 1.0134}, {3.7e-7, 1.6e-6, 3.3e-6}, {0.7012, 0.7, 0.6987});
-    const auto file = fs::path(::testing::TempDir()) / "ladder_signs.csv";
+    const TestFolder folder("ladder_signs");
+    const auto file = folder / "ladder.csv";
     write_ladder(file, {run});
 
     const auto fields = fields_of_line(file, 2);

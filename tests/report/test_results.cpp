@@ -1,6 +1,7 @@
 #include "error.h"
 #include "report/results.h"
 #include "input_error.h"
+#include "test_folder.h"
 
 #include <gtest/gtest.h>
 
@@ -247,7 +248,8 @@ TEST(ResultsFile, RoundTripsNAndPRows)
     p_row.regression = linear_regression({0.8276, 0.9, 1.0134}, {3.7e-7, 1.6e-6, 3.3e-6}, {0.7012, 0.7, 0.6987});
     p_row.maximum_gm = {0.1, 1.2012345, 2.2345678e-5, 9.8765432e-6, 0.8712345, 0.8212345, 0.8312345, 0};
 
-    const auto file = fs::path(::testing::TempDir()) / "round_trip.csv";
+    const TestFolder folder("results_round_trip");
+    const auto file = folder / "results.csv";
     write_results(file, {n_row, p_row});
     const auto rows = read_results(file);
     ASSERT_EQ(rows.size(), 2u);

@@ -1,6 +1,7 @@
 #include "trend/class_trends.h"
 #include "error.h"
 #include "input_error.h"
+#include "test_folder.h"
 
 #include <gtest/gtest.h>
 
@@ -193,7 +194,8 @@ TEST(ClassTrends, ClassWithoutWidthSetFails)
 TEST(TrendsFile, RoundTrips)
 {
     auto trends = class_trends(class_rows());
-    const auto file = fs::path(::testing::TempDir()) / "trends_round_trip.csv";
+    const TestFolder folder("trends_round_trip");
+    const auto file = folder / "trends.csv";
     write_trends(file, trends);
     auto read = read_trends(file);
     ASSERT_EQ(read.size(), trends.size());
