@@ -482,6 +482,7 @@ Each stage stops at a count of iterations, 200 for least squares and 80 for each
 A cell card is written to the card library when its worst check-set error is below 5%, both as the fitter recorded it and as measured again.
 After the workers, ``uvt-kitcheck cards check`` runs in a child process with a fresh ngspice session.
 It loads each card file as written, measures it again at its check points against the kit currents that ``card_checks.csv`` holds, marks each cell card written or not, and writes the library ``cards/KIT_CORNER.lib`` of each kit and corner.
+Before it measures the first card, it checks that every card file is whole, as described under Damaged results and card files.
 A card that is not written stays in ``cards/`` beside the library, and the library's head names it with its error.
 
 Temperatures
@@ -1462,7 +1463,7 @@ Exit status
      - The extraction failed for one or more devices. Each is listed on standard error with its class, geometry, role and reason, and the bench prints no figures.
    * - 2
      - all
-     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty header, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results, a damaged cache entry, or a damaged results file. The message names the cause.
+     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty header, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results, a damaged cache entry, or a damaged results file or card file. The message names the cause.
    * - 2
      - worker, bench threshold
      - A simulation that failed for the whole circuit. The worker names the folder that holds the deck and log.
@@ -1549,13 +1550,19 @@ The message names the entry, says what is wrong with it and says that deleting t
 It also refuses a file ending in ``.entry`` whose name is no 64-character key.
 A worker stopped while it wrote leaves a ``KEY.entry.tmp.PID.COUNTER`` file, which the workers never read and cache check ignores.
 
-Damaged results files
-~~~~~~~~~~~~~~~~~~~~~
+Damaged results and card files
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A results file whose row count or SHA-256 differs from its record in ``checksums.csv`` is refused with status 2, and so is a results file without a record line, one in a folder without ``checksums.csv`` and one whose record has a garbled line.
 The message names the file, and for a mismatch it gives the row count and SHA-256 found and recorded.
 A file cut at a line end shows as fewer rows, and a changed value as another SHA-256.
 A results file that is edited by hand must be recorded again before a command reads it, as ``tests/report/record_files.sh`` does for the tests.
+
+``cards check`` reads every card file of ``cards.csv`` whole before it measures the first card.
+A card file holds its comment lines, the ``.model`` line and then each parameter that the fitter writes, one a line in the written order from VTO to TNOM, and it ends after TNOM.
+A card file that lacks a parameter, is cut inside a line or goes on after TNOM is refused with status 2.
+The message names the file and line and the first parameter missing, or the text that follows the card.
+The check comes first because a cut card file that ngspice still loads would be measured as it stands and read as a card that misses its bound.
 
 Simulation failures
 ~~~~~~~~~~~~~~~~~~~

@@ -605,8 +605,19 @@ std::vector<double> remeasure_cards(Session& session, const fs::path& folder, co
                                     const std::vector<CardCheck>& checks)
 {
     constexpr double step = 0.005;
-    std::vector<double> worst;
+
+    // every card file whole before the first is measured
+    std::vector<Polarity> polarities;
     for (const auto& row : rows) {
+        fs::path file = folder / row.file;
+        if (!fs::is_regular_file(file))
+            throw InputError("the card file " + file.string() + " does not exist");
+        polarities.push_back(check_card_text(read_text(file), file));
+    }
+
+    std::vector<double> worst;
+    for (std::size_t r = 0; r < rows.size(); ++r) {
+        const auto& row = rows[r];
         std::vector<const CardCheck*> mine;
         for (const auto& check : checks) {
             if (check.kit == row.kit && check.corner == row.corner && check.model == row.model)
@@ -615,8 +626,6 @@ std::vector<double> remeasure_cards(Session& session, const fs::path& folder, co
         if (mine.empty())
             throw InputError("card " + row.model + " of " + row.kit + " " + row.corner + " has no check point");
         fs::path file = folder / row.file;
-        if (!fs::is_regular_file(file))
-            throw InputError("the card file " + file.string() + " does not exist");
 
         // one instance per geometry, each sweep at one V_SB and V_GS
         std::vector<CardGeometry> geometries;
@@ -637,16 +646,8 @@ std::vector<double> remeasure_cards(Session& session, const fs::path& folder, co
             end = std::max(end, check.drain);
         }
         end = std::ceil(end / step - 1e-6) * step;
-        Polarity polarity = Polarity::n;
-        {
-            std::string text = read_text(file);
-            if (text.find(" pmos level=3") != std::string::npos)
-                polarity = Polarity::p;
-            else if (text.find(" nmos level=3") == std::string::npos)
-                throw InputError("the card file " + file.string() + " holds no level-3 .model line");
-        }
         CardCircuit circuit(session, fs::current_path() / (row.kit + "_" + row.corner + "_" + row.model + "_check.sp"), row.model,
-                            polarity, ".include " + fs::absolute(file).string(), geometries, mine[0]->temperature,
+                            polarities[r], ".include " + fs::absolute(file).string(), geometries, mine[0]->temperature,
                             end, step);
 
         double largest = 0;

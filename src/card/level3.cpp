@@ -3,6 +3,7 @@
 #include "text.h"
 
 #include <cmath>
+#include <cstdlib>
 #include <sstream>
 
 namespace uvt {
@@ -20,6 +21,18 @@ double written_value(const Level3Card& card, std::size_t k)
                          significant(value, 6));
     return k == VTO && card.polarity == Polarity::p ? -value : value;
 }
+
+// parameters written after the fitted ones
+struct DerivedParameter {
+    const char* name;
+    double (*value)(const Level3Card& card);
+};
+
+const DerivedParameter derived_parameters[] = {
+    {"nsub", [](const Level3Card& card) { return substrate_doping(card.values[GAMMA], card.tox); }},
+    {"tox", [](const Level3Card& card) { return card.tox; }},
+    {"tnom", [](const Level3Card& card) { return card.tnom; }},
+};
 
 }
 
@@ -44,10 +57,79 @@ std::string card_text(const Level3Card& card, const std::string& comment)
     out << ".model " << card.name << " " << (card.polarity == Polarity::p ? "pmos" : "nmos") << " level=3\n";
     for (std::size_t k = 0; k < card_parameter_count; ++k)
         out << "+ " << card_parameter_names[k] << "=" << significant(written_value(card, k), 10) << "\n";
-    out << "+ nsub=" << significant(substrate_doping(card.values[GAMMA], card.tox), 10) << "\n";
-    out << "+ tox=" << significant(card.tox, 10) << "\n";
-    out << "+ tnom=" << significant(card.tnom, 10) << "\n";
+    for (const auto& parameter : derived_parameters)
+        out << "+ " << parameter.name << "=" << significant(parameter.value(card), 10) << "\n";
     return out.str();
+}
+
+const std::vector<std::string>& card_file_parameters()
+{
+    static const std::vector<std::string> names = [] {
+        std::vector<std::string> all(card_parameter_names.begin(), card_parameter_names.end());
+        for (const auto& parameter : derived_parameters)
+            all.push_back(parameter.name);
+        return all;
+    }();
+    return names;
+}
+
+Polarity check_card_text(const std::string& text, const std::filesystem::path& file)
+{
+    std::vector<std::string> lines;
+    bool last_line_whole = true;
+    for (std::size_t start = 0; start < text.size();) {
+        std::size_t end = text.find('\n', start);
+        if (end == std::string::npos) {
+            lines.push_back(text.substr(start));
+            last_line_whole = false;
+            break;
+        }
+        lines.push_back(text.substr(start, end - start));
+        start = end + 1;
+    }
+    auto at = [&](std::size_t k) { return file.string() + ":" + std::to_string(k + 1) + ": "; };
+    const auto& names = card_file_parameters();
+    auto missing_from = [&](std::size_t p) {
+        return p + 1 == names.size() ? names[p] + " is missing" : names[p] + " to " + names.back() + " are missing";
+    };
+
+    // comments, then the .model line
+    std::size_t k = 0;
+    while (k < lines.size() && !lines[k].empty() && lines[k][0] == '*')
+        ++k;
+    auto ends_with = [](const std::string& line, const std::string& end) {
+        return line.size() >= end.size() && line.compare(line.size() - end.size(), end.size(), end) == 0;
+    };
+    if (k == lines.size() || lines[k].rfind(".model ", 0) != 0 ||
+        !(ends_with(lines[k], " nmos level=3") || ends_with(lines[k], " pmos level=3")))
+        throw InputError("the card file " + file.string() + " holds no level-3 .model line");
+    Polarity polarity = ends_with(lines[k], " pmos level=3") ? Polarity::p : Polarity::n;
+    ++k;
+
+    // one parameter a line, in the order they are written
+    for (std::size_t p = 0; p < names.size(); ++p, ++k) {
+        if (k == lines.size())
+            throw InputError("the card file " + file.string() + " ends after line " + std::to_string(k) + ", and " +
+                             missing_from(p));
+        const std::string& line = lines[k];
+        if (k + 1 == lines.size() && !last_line_whole) {
+            std::string lacking = p + 1 < names.size() ? " and " + missing_from(p + 1) : std::string();
+            throw InputError(at(k) + "the card file ends inside the line '" + line + "', which has no line end, so " +
+                             names[p] + " may be cut short" + lacking);
+        }
+        const std::string start = "+ " + names[p] + "=";
+        if (line.rfind(start, 0) != 0)
+            throw InputError(at(k) + "the card lacks " + names[p] + " where the line '" + line + "' stands");
+        const std::string value = line.substr(start.size());
+        char* end = nullptr;
+        double number = std::strtod(value.c_str(), &end);
+        if (value.empty() || *end || !std::isfinite(number))
+            throw InputError(at(k) + names[p] + " holds '" + value + "', not a number");
+    }
+    if (k < lines.size())
+        throw InputError(at(k) + "the card ends with " + names.back() + ", and the file goes on with '" + lines[k] +
+                         "'");
+    return polarity;
 }
 
 std::vector<std::string> altermod_lines(const Level3Card& card)

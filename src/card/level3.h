@@ -4,6 +4,7 @@
 
 #include <array>
 #include <cstddef>
+#include <filesystem>
 #include <string>
 #include <vector>
 
@@ -41,6 +42,13 @@ double substrate_doping(double gamma, double tox);
 
 // the .model text, one parameter a line, with NSUB and a note that PHI follows from it
 std::string card_text(const Level3Card& card, const std::string& comment);
+
+// every parameter of a card file in the order card_text writes them
+const std::vector<std::string>& card_file_parameters();
+
+// The polarity of a card file's .model line. InputError naming the file and
+// the first parameter it lacks, or what follows where the card ends.
+Polarity check_card_text(const std::string& text, const std::filesystem::path& file);
 
 // altermod commands for every parameter and NSUB, one parameter a line,
 // because ngspice 45 applies only the first of several on one line

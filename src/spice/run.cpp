@@ -528,8 +528,12 @@ int check_card_folder(const fs::path& run)
                         "%, kept in " + row->file + "\n";
         }
         for (const CardRow* row : members) {
-            if (row->written == "yes")
-                text += "\n" + read_text(folder / "cards" / row->file);
+            if (row->written != "yes")
+                continue;
+            const fs::path file = folder / "cards" / row->file;
+            const std::string card = read_text(file);
+            check_card_text(card, file);
+            text += "\n" + card;
         }
         write_whole_file(folder / "cards" / (name + ".lib"), [&](std::ostream& out) { out << text; });
     }

@@ -1,5 +1,6 @@
 #include "card/cards.h"
 #include "card/level3.h"
+#include "input_error.h"
 #include "kit/kit.h"
 #include "spice/session.h"
 #include "spice/worker.h"
@@ -195,7 +196,8 @@ TEST(GoldenCard, CardFileMeasuredAgainGivesTheRecordedError)
     EXPECT_NEAR(again[0] * 100, rows[0].worst * 100, 0.01) << "percentage points";
 }
 
-// a dropped parameter, NSUB in m^-3 and a rounded KP each move the error measured again by more than 0.1 point
+// A dropped parameter is refused before any card is measured. NSUB in m^-3
+// and a rounded KP each move the error measured again by more than 0.1 point.
 TEST(GoldenCard, CardWrittenWrongIsCaughtWhenMeasuredAgain)
 {
     class_card();
@@ -215,8 +217,17 @@ TEST(GoldenCard, CardWrittenWrongIsCaughtWhenMeasuredAgain)
         double value = std::stod(text.substr(at + 8));
         return "+ nsub=" + std::to_string(value * 1e6);
     };
+    {
+        fs::path place = folder / "wrong" / "theta_dropped";
+        fs::create_directories(place);
+        std::ofstream(place / rows[0].file) << replace_line("+ theta=", "");
+        const auto message = input_error_of([&] { remeasure_cards(Session::instance(), place, rows, checks); },
+                                            "a card without theta");
+        EXPECT_EQ(message.rfind((place / rows[0].file).string() + ":", 0), 0u) << message;
+        EXPECT_NE(message.find("the card lacks theta where the line '+ eta="), std::string::npos) << message;
+    }
+
     const std::map<std::string, std::string> wrong = {
-        {"theta_dropped", replace_line("+ theta=", "")},
         {"nsub_per_cubic_metre", replace_line("+ nsub=", nsub_line())},
         {"kp_rounded", replace_line("+ kp=", "+ kp=1e-4")},
     };

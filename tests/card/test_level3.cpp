@@ -1,11 +1,14 @@
 #include "card/level3.h"
 #include "error.h"
+#include "input_error.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
 #include <limits>
 #include <string>
+#include <vector>
 
 using namespace uvt;
 
@@ -20,6 +23,27 @@ Level3Card card(Polarity polarity)
     result.tnom = 25;
     result.values = {0.7, 1e-4, 0.1, 0.05, 0.5, 1e-7, 0.5, 1e5, 0.2, 1e11, 1e-8, 2e-8};
     return result;
+}
+
+const std::filesystem::path card_file = "cards/hand.lib";
+
+// the text up to and including its first LINES lines
+std::string first_lines(const std::string& text, std::size_t lines)
+{
+    std::size_t end = 0;
+    for (std::size_t k = 0; k < lines; ++k)
+        end = text.find('\n', end) + 1;
+    return text.substr(0, end);
+}
+
+std::string card_file_error(const std::string& text)
+{
+    return input_error_of([&] { check_card_text(text, card_file); }, "a damaged card file");
+}
+
+void expect_mentions(const std::string& message, const std::string& words)
+{
+    EXPECT_NE(message.find(words), std::string::npos) << "message: " << message << "\nexpected to mention: " << words;
 }
 
 }
@@ -72,4 +96,87 @@ TEST(Level3Card, NonFiniteValueOrThicknessIsRefused)
     }
     EXPECT_THROW(substrate_doping(0.5, 0), InputError);
     EXPECT_THROW(substrate_doping(0.5, -1e-9), InputError);
+}
+
+// card files
+TEST(CardFile, ParametersFollowTheWriter)
+{
+    const auto text = card_text(card(Polarity::n), "hand card");
+    std::vector<std::string> written;
+    for (std::size_t at = text.find("\n+ "); at != std::string::npos; at = text.find("\n+ ", at + 1))
+        written.push_back(text.substr(at + 3, text.find('=', at) - at - 3));
+    EXPECT_EQ(written, card_file_parameters());
+    ASSERT_EQ(card_file_parameters().size(), card_parameter_count + 3);
+    for (std::size_t k = 0; k < card_parameter_count; ++k)
+        EXPECT_EQ(card_file_parameters()[k], card_parameter_names[k]);
+}
+
+TEST(CardFile, WholeCardGivesItsPolarity)
+{
+    EXPECT_EQ(check_card_text(card_text(card(Polarity::n), "n card"), card_file), Polarity::n);
+    EXPECT_EQ(check_card_text(card_text(card(Polarity::p), "p card"), card_file), Polarity::p);
+}
+
+// The comment, the PHI note and the .model line come before the parameters.
+// Every cut at a line end fails and names the first parameter missing, and
+// the whole card, one line more, passes.
+TEST(CardFile, CutAtEachLineEndNamesFirstMissingParameter)
+{
+    const auto text = card_text(card(Polarity::n), "hand card");
+    const auto& names = card_file_parameters();
+    for (std::size_t k = 0; k < names.size(); ++k) {
+        const auto message = card_file_error(first_lines(text, 3 + k));
+        expect_mentions(message, "the card file " + card_file.string() + " ends after line " + std::to_string(3 + k));
+        expect_mentions(message, k + 1 < names.size() ? names[k] + " to tnom are missing" : "tnom is missing");
+    }
+    EXPECT_EQ(first_lines(text, 3 + names.size()), text);
+    EXPECT_NO_THROW(check_card_text(first_lines(text, 3 + names.size()), card_file));
+}
+
+TEST(CardFile, CutInsideVtoNamesKp)
+{
+    const auto text = card_text(card(Polarity::n), "hand card");
+    const auto cut = text.substr(0, text.find("vto=0.") + 6);
+    expect_message_at(card_file_error(cut), card_file, 4,
+                      "the card file ends inside the line '+ vto=0.', which has no line end, so vto may be cut "
+                      "short and kp to tnom are missing");
+}
+
+TEST(CardFile, CutInsideTnomNamesIt)
+{
+    const auto text = card_text(card(Polarity::n), "hand card");
+    const auto message = card_file_error(text.substr(0, text.size() - 1));
+    expect_message_at(message, card_file, 18, "the card file ends inside the line '+ tnom=25'");
+    expect_mentions(message, "so tnom may be cut short");
+    EXPECT_EQ(message.find("missing"), std::string::npos) << message;
+}
+
+TEST(CardFile, RemovedParameterLineNamesIt)
+{
+    const auto text = card_text(card(Polarity::n), "hand card");
+    const auto at = text.find("+ kp=");
+    const auto without = text.substr(0, at) + text.substr(text.find('\n', at) + 1);
+    expect_message_at(card_file_error(without), card_file, 5, "the card lacks kp where the line '+ theta=0.1' stands");
+}
+
+TEST(CardFile, TextAfterTheCardFails)
+{
+    const auto text = card_text(card(Polarity::n), "hand card");
+    expect_message_at(card_file_error(text + "+ lambda=0.1\n"), card_file, 19,
+                      "the card ends with tnom, and the file goes on with '+ lambda=0.1'");
+    expect_message_at(card_file_error(text + "\n"), card_file, 19, "the file goes on with ''");
+}
+
+TEST(CardFile, GarbledValueFails)
+{
+    auto text = card_text(card(Polarity::n), "hand card");
+    text.replace(text.find("vto=0.7"), 7, "vto=0.7V");
+    expect_message_at(card_file_error(text), card_file, 4, "vto holds '0.7V', not a number");
+}
+
+TEST(CardFile, NoModelLineFails)
+{
+    const auto text = card_text(card(Polarity::n), "hand card");
+    for (const std::string& damaged : {std::string(), first_lines(text, 2), text.substr(0, text.find(" level=3"))})
+        expect_mentions(card_file_error(damaged), "the card file cards/hand.lib holds no level-3 .model line");
 }
