@@ -497,6 +497,7 @@ Each stage stops at a count of iterations, 200 for least squares and 80 for each
 A cell card is written to the card library when its worst check-set error is below 5%, both as the fitter recorded it and as measured again.
 After the workers, ``uvt-kitcheck cards check`` runs in a child process with a fresh ngspice session.
 It loads each card file as written, measures it again at its check points against the kit currents that ``card_checks.csv`` holds, marks each cell card written or not, and writes the library ``cards/KIT_CORNER.lib`` of each kit and corner.
+Before it measures the first card, it checks that every card file is whole, as described under Damaged results and card files.
 A card that is not written stays in ``cards/`` beside the library, and the library's head names it with its error.
 
 Temperatures
@@ -692,6 +693,9 @@ The message names the folder and the process id that ``run.lock`` holds.
    * - ``card_checks.csv``
      - run
      - The check points of every card with their kit and card currents.
+   * - ``checksums.csv``
+     - run, cards check
+     - The record of each results file of the folder, as described below.
    * - ``cards/KIT_CORNER.lib``
      - cards check
      - The card library of the kit and corner, the written cell cards one after another.
@@ -719,6 +723,19 @@ The message names the folder and the process id that ``run.lock`` holds.
    * - ``KIT_CORNER/ladder.csv``
      - worker
      - The ladder rungs of this corner.
+   * - ``KIT_CORNER/cards.csv``, ``KIT_CORNER/card_checks.csv``
+     - worker
+     - The cards of this corner and their check points, before run merges them.
+   * - ``KIT_CORNER/checksums.csv``
+     - worker
+     - The record of each results file of this folder.
+
+The results files are ``results.csv``, ``ladder.csv``, ``findings.csv``, ``trends.csv``, ``cards.csv`` and ``card_checks.csv``.
+Whatever writes one of them, in a run folder, a worker folder, a bench worker folder or the ``batch`` folder of ``bench/per_deck_batch``, then records it in ``checksums.csv`` in the same folder.
+The record has a header line and one line for each file, with the columns ``file``, ``rows`` and ``sha256``.
+``rows`` counts the lines after the header, and ``sha256`` is the SHA-256 of the whole file in lower-case hexadecimal.
+The record is rewritten whole and renamed into place after each file, so that it is never read half-written, and the results files themselves keep their columns.
+Every command that reads a results file first compares it with its record.
 
 Progress
 ~~~~~~~~
@@ -1484,7 +1501,7 @@ Exit status
      - The extraction failed for one or more devices. Each is listed on standard error with its class, geometry, role and reason, and the bench prints no figures.
    * - 2
      - all
-     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty file, a Liberty file cut short, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results or that another run holds locked, a damaged cache entry, a cache entry that cannot be written, or for cache check a file of the cache folder that is not a whole entry. The message names the cause.
+     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty file, a Liberty file cut short, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results or that another run holds locked, a damaged cache entry, a cache entry that cannot be written, a damaged results file or card file, or for cache check a file of the cache folder that is not a whole entry. The message names the cause.
    * - 2
      - worker, bench threshold
      - A simulation that failed for the whole circuit. The worker names the folder that holds the deck and log.
@@ -1600,6 +1617,20 @@ A worker that cannot write an entry stops with status 2, and the run ends incomp
 The message names the entry, the step that failed and the system's reason, such as ``Permission denied`` for a read-only folder or ``No space left on device`` for a full one.
 The steps are the open, write, flush and close of the temporary file and its rename into place.
 
+Damaged results and card files
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A results file whose row count or SHA-256 differs from its record in ``checksums.csv`` is refused with status 2, and so is a results file without a record line, one in a folder without ``checksums.csv`` and one whose record has a garbled line.
+The message names the file, and for a mismatch it gives the row count and SHA-256 found and recorded.
+A file cut at a line end shows as fewer rows, and a changed value as another SHA-256.
+A results file that is edited by hand must be recorded again before a command reads it, as ``tests/report/record_files.sh`` does for the tests.
+
+``cards check`` reads every card file of ``cards.csv`` whole before it measures the first card.
+A card file holds its comment lines, the ``.model`` line and then each parameter that the fitter writes, one a line in the written order from VTO to TNOM, and it ends after TNOM.
+A card file that lacks a parameter, is cut inside a line or goes on after TNOM is refused with status 2.
+The message names the file and line and the first parameter missing, or the text that follows the card.
+The check comes first because a cut card file that ngspice still loads would be measured as it stands and read as a card that misses its bound.
+
 Simulation failures
 ~~~~~~~~~~~~~~~~~~~
 
@@ -1646,9 +1677,9 @@ The sources lie in one folder per stage of the data flow, and the tests of a sta
    * - ``src/findings/``
      - the findings rules and the model-error term
    * - ``src/report/``
-     - the results, ladder and trends files and the reports
+     - the results, ladder and trends files, the record of the results files and the reports
    * - ``src/``
-     - the command line, the error types and the text helpers that every stage uses
+     - the command line, the error types, SHA-256 and the text helpers that every stage uses
 
 The unit tests use GoogleTest and run under ctest, one ctest test for each GoogleTest case.
 Every test program is linked with ``tests/test_main.cpp``, which makes the program fail when any of its tests is disabled or skipped or when no test matches its filter, because ctest counts a skipped or disabled test as passed.

@@ -3,6 +3,7 @@
 #include "error.h"
 #include "extract/two_current.h"
 #include "report/csv.h"
+#include "report/record.h"
 #include "text.h"
 
 #include <algorithm>
@@ -422,7 +423,7 @@ CardRow row_of(const CardResult& result)
 
 void write_card_rows(const fs::path& file, const std::vector<CardRow>& rows)
 {
-    write_whole_file(file, [&](std::ostream& out) {
+    write_recorded_file(file, [&](std::ostream& out) {
         out << csv_header(card_columns);
         for (const auto& row : rows) {
             std::vector<std::string> fields = {
@@ -452,7 +453,7 @@ void write_card_table(const fs::path& file, const std::vector<CardResult>& resul
 
 void write_card_check_rows(const fs::path& file, const std::vector<CardCheck>& checks)
 {
-    write_whole_file(file, [&](std::ostream& out) {
+    write_recorded_file(file, [&](std::ostream& out) {
         out << csv_header(check_columns);
         for (const auto& check : checks) {
             std::vector<std::string> fields = {
@@ -499,6 +500,7 @@ std::vector<CardRow> read_card_table(const fs::path& file)
     std::ifstream in(file);
     if (!in)
         throw InputError("cannot read the card table " + file.string());
+    check_record(file);
     read_csv_header(in, file, card_columns, "card table");
     std::vector<CardRow> rows;
     int line_number = 1;
@@ -567,6 +569,7 @@ std::vector<CardCheck> read_card_checks(const fs::path& file)
     std::ifstream in(file);
     if (!in)
         throw InputError("cannot read the card check points " + file.string());
+    check_record(file);
     read_csv_header(in, file, check_columns, "card check points");
     std::vector<CardCheck> checks;
     int line_number = 1;
@@ -602,8 +605,19 @@ std::vector<double> remeasure_cards(Session& session, const fs::path& folder, co
                                     const std::vector<CardCheck>& checks)
 {
     constexpr double step = 0.005;
-    std::vector<double> worst;
+
+    // every card file whole before the first is measured
+    std::vector<Polarity> polarities;
     for (const auto& row : rows) {
+        fs::path file = folder / row.file;
+        if (!fs::is_regular_file(file))
+            throw InputError("the card file " + file.string() + " does not exist");
+        polarities.push_back(check_card_text(read_text(file), file));
+    }
+
+    std::vector<double> worst;
+    for (std::size_t r = 0; r < rows.size(); ++r) {
+        const auto& row = rows[r];
         std::vector<const CardCheck*> mine;
         for (const auto& check : checks) {
             if (check.kit == row.kit && check.corner == row.corner && check.model == row.model)
@@ -612,8 +626,6 @@ std::vector<double> remeasure_cards(Session& session, const fs::path& folder, co
         if (mine.empty())
             throw InputError("card " + row.model + " of " + row.kit + " " + row.corner + " has no check point");
         fs::path file = folder / row.file;
-        if (!fs::is_regular_file(file))
-            throw InputError("the card file " + file.string() + " does not exist");
 
         // one instance per geometry, each sweep at one V_SB and V_GS
         std::vector<CardGeometry> geometries;
@@ -634,16 +646,8 @@ std::vector<double> remeasure_cards(Session& session, const fs::path& folder, co
             end = std::max(end, check.drain);
         }
         end = std::ceil(end / step - 1e-6) * step;
-        Polarity polarity = Polarity::n;
-        {
-            std::string text = read_text(file);
-            if (text.find(" pmos level=3") != std::string::npos)
-                polarity = Polarity::p;
-            else if (text.find(" nmos level=3") == std::string::npos)
-                throw InputError("the card file " + file.string() + " holds no level-3 .model line");
-        }
         CardCircuit circuit(session, fs::current_path() / (row.kit + "_" + row.corner + "_" + row.model + "_check.sp"), row.model,
-                            polarity, ".include " + fs::absolute(file).string(), geometries, mine[0]->temperature,
+                            polarities[r], ".include " + fs::absolute(file).string(), geometries, mine[0]->temperature,
                             end, step);
 
         double largest = 0;
