@@ -2,7 +2,9 @@
 #include "error.h"
 #include "spice/signals.h"
 
+#include <cerrno>
 #include <cmath>
+#include <cstring>
 #include <cstdlib>
 #include <fstream>
 #include <iomanip>
@@ -101,15 +103,32 @@ void write_whole_file(const fs::path& file, const std::function<void(std::ostrea
     fs::path temporary = file;
     temporary += ".partial";
     TemporaryFileGuard guard(temporary);
-    {
+    auto fail = [&](const std::string& reason) {
+        std::error_code ignored;
+        fs::remove(temporary, ignored);
+        return InputError("cannot write " + temporary.string() + ": " + reason);
+    };
+
+    // the stream leaves errno as the system call that failed set it
+    errno = 0;
+    try {
         std::ofstream out(temporary);
         if (!out)
-            throw InputError("cannot write " + temporary.string());
+            throw fail(errno ? std::strerror(errno) : "the system gives no reason");
         write(out);
+        out.close();
         if (!out)
-            throw InputError("cannot write " + temporary.string());
+            throw fail(errno ? std::strerror(errno) : "the system gives no reason");
+    } catch (...) {
+        std::error_code ignored;
+        fs::remove(temporary, ignored);
+        throw;
     }
-    fs::rename(temporary, file);
+
+    std::error_code error;
+    fs::rename(temporary, file, error);
+    if (error)
+        throw fail("the rename to " + file.string() + " failed: " + error.message());
 }
 
 }

@@ -1,4 +1,5 @@
 #include "error.h"
+#include "report/csv.h"
 #include "report/results.h"
 #include "input_error.h"
 #include "test_folder.h"
@@ -364,6 +365,40 @@ TEST(ResultsFile, RejectsFailedRowWithValue)
 TEST(ResultsFile, RejectsUnknownStatus)
 {
     expect_error_at("bad_status.csv", 2, "status 'skipped'");
+}
+
+TEST(WholeFile, WriterThatThrowsLeavesNoFile)
+{
+    TestFolder folder("whole_file_throws");
+    EXPECT_THROW(write_whole_file(folder / "results.csv",
+                                  [](std::ostream& out) {
+                                      out << "half a file\n";
+                                      throw std::runtime_error("the writer stopped");
+                                  }),
+                 std::runtime_error);
+    EXPECT_FALSE(fs::exists(folder / "results.csv"));
+    EXPECT_FALSE(fs::exists(folder / "results.csv.partial"));
+}
+
+TEST(WholeFile, MissingFolderGivesSystemReason)
+{
+    TestFolder folder("whole_file_missing");
+    auto message = input_error_of(
+        [&] { write_whole_file(folder / "no_such_folder" / "results.csv", [](std::ostream& out) { out << "x\n"; }); },
+        "a file in a missing folder");
+    EXPECT_NE(message.find("no_such_folder/results.csv.partial: No such file or directory"), std::string::npos)
+        << message;
+}
+
+TEST(WholeFile, FolderInPlaceOfFileGivesRenameReason)
+{
+    TestFolder folder("whole_file_rename");
+    fs::create_directories(folder / "results.csv" / "inside");
+    auto message = input_error_of([&] { write_whole_file(folder / "results.csv", [](std::ostream& out) { out << "x\n"; }); },
+                                  "a file whose name is taken by a folder");
+    EXPECT_NE(message.find("the rename to " + (folder / "results.csv").string() + " failed"), std::string::npos)
+        << message;
+    EXPECT_FALSE(fs::exists(folder / "results.csv.partial"));
 }
 
 }
