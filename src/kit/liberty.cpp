@@ -779,10 +779,12 @@ LibertyHeader read_liberty_header(const std::filesystem::path& file)
     return Reader(in, file).read();
 }
 
-CellDelay read_cell_delay(const std::filesystem::path& liberty, const std::string& cell, double time_unit)
+namespace {
+
+std::ifstream open_liberty(const std::filesystem::path& liberty, double time_unit, const std::string& what)
 {
     if (!(time_unit > 0) || !std::isfinite(time_unit))
-        throw InputError(liberty.string() + ": time unit " + significant(time_unit, 6) + " s for cell " + cell +
+        throw InputError(liberty.string() + ": time unit " + significant(time_unit, 6) + " s" + what +
                          " is not a positive number");
 
     std::error_code error;
@@ -792,24 +794,21 @@ CellDelay read_cell_delay(const std::filesystem::path& liberty, const std::strin
     std::ifstream in(liberty);
     if (!in)
         throw InputError(liberty.string() + ": cannot open the Liberty file");
+    return in;
+}
 
+}
+
+CellDelay read_cell_delay(const std::filesystem::path& liberty, const std::string& cell, double time_unit)
+{
+    std::ifstream in = open_liberty(liberty, time_unit, " for cell " + cell);
     return Reader(in, liberty).read_delay(cell, time_unit);
 }
 
 std::vector<CellDelay> read_liberty_file(const std::filesystem::path& liberty, const std::vector<std::string>& cells,
                                          double time_unit)
 {
-    if (!(time_unit > 0) || !std::isfinite(time_unit))
-        throw InputError(liberty.string() + ": time unit " + significant(time_unit, 6) + " s is not a positive number");
-
-    std::error_code error;
-    if (std::filesystem::is_directory(liberty, error))
-        throw InputError(liberty.string() + ": is a directory, not a Liberty file");
-
-    std::ifstream in(liberty);
-    if (!in)
-        throw InputError(liberty.string() + ": cannot open the Liberty file");
-
+    std::ifstream in = open_liberty(liberty, time_unit, "");
     return Reader(in, liberty).read_whole(cells, time_unit);
 }
 
