@@ -76,7 +76,7 @@ It holds the card output sweeps of the kit circuit, the class cards of the cells
 
 At ff and ss the ihp-sg13g2 Liberty supply, 1.32 V or 1.08 V, lies off the 50 mV grid of the card drain voltages, so the card circuit sweeps the drain in 10 mV steps and each evaluation of a card takes about five times as long as at tt.
 
-The main job's named runs on six cores, each started on a fresh clone with the command in the table, took these times.
+The main job's named runs, each started on a fresh clone with the command in the table and on six cores unless the table says otherwise, took these times.
 A worker holds every device of its kit and corner, 188 instances on sky130 and 58 on ihp-sg13g2, and fits the class cards of every class of its kit and the cell cards.
 
 .. list-table::
@@ -107,9 +107,26 @@ A worker holds every device of its kit and corner, 188 instances on sky130 and 5
      - the cache of run ihp-sg13g2-all-ea3a107c9b-001
      - 11 min 0 s
      - 1184 s
+   * - all-all-357678f5b1-001
+     - ``build/uvt-kitcheck run --kit all --cache CACHE``, with the default ``--jobs`` of 8
+     - empty
+     - 15 min 13 s
+     - 3438 s
+   * - sky130-all-357678f5b1-001
+     - ``build/uvt-kitcheck run --kit sky130 --jobs 3 --cache CACHE``
+     - the cache of run all-all-357678f5b1-001
+     - 4 min 19 s
+     - not measured
+   * - ihp-sg13g2-all-357678f5b1-001
+     - ``build/uvt-kitcheck run --kit ihp-sg13g2 --jobs 3 --cache CACHE``
+     - the cache of run all-all-357678f5b1-001
+     - 12 min 27 s
+     - not measured
 
 A warm run loads no models, and its time is nearly all card fits.
 The ihp-sg13g2 extraction of a cold run ends within 40 s at every corner, and its cards take the rest, where the hv class cards at ff and ss on the 10 mV drain grid take the longest.
 The sky130 run sky130-all-e4e277e4d9-001 shared the cores with the ihp-sg13g2 run of the same commit.
+The runs of commit 357678f5b1 came from one fresh clone. The two warm runs of that commit ran at once on six cores, with ``taskset -c 2-7``, while a CI run held the other two, and their times were taken from the first and last progress lines.
+Run all-all-357678f5b1-001 wrote results, trends, findings, ladder, cards and card_checks files equal byte for byte to those of the same command at commit 8651d7c134.
 A sweep of the output template on the sky130 kit circuit takes 2 to 5 s however few its points, because every analysis first sends the bias state of all 188 instances.
 The per-deck batch that extracts the same devices with one ``ngspice -b`` for each device and deck is timed in sky130_per_deck_batch.rst.

@@ -735,11 +735,12 @@ std::string percent_pair(double worst, double median)
     return fixed(worst * 100, 2) + " / " + fixed(median * 100, 2);
 }
 
-// cards.csv holds magnitudes, so the sign of the class is applied here
+// Cards.csv holds magnitudes, so the sign of the class is applied here. Zero
+// is added so that a V_SB of 0 does not print as -0.000.
 std::string bias_point(const CardRow& row, double sign)
 {
-    return fixed(sign * row.worst_gate, 3) + ", " + fixed(sign * row.worst_drain, 3) + ", " +
-           fixed(sign * row.worst_body, 3);
+    return fixed(sign * row.worst_gate + 0.0, 3) + ", " + fixed(sign * row.worst_drain + 0.0, 3) + ", " +
+           fixed(sign * row.worst_body + 0.0, 3);
 }
 
 std::string card_label(const CardRow& row)
