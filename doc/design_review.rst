@@ -22,7 +22,7 @@ A part that is not built yet says so and names its row in signoff/pending.
      - Built.
        Every corner runs at its Liberty temperature and again at 25 C (run_worker in src/spice/worker.cpp), and results.csv marks the rows with the roles liberty and 25C.
        The corner-ordering finding (corner_ordering_findings in src/findings/findings.cpp) ranks the maximum-gm abs(V_TH) of each geometry at 25 C against the mean shipped Liberty delay of each kit cell that uses the class, and prints the Liberty-temperature values beside them.
-       The cells and their classes are read from the kit's cell netlist, and the delay is the mean of every cell_rise and cell_fall entry of the cell (read_cell_delay in src/kit/liberty.cpp).
+       The cells and their classes are read from the kit's cell netlist, and the delay is the mean of every cell_rise and cell_fall entry of the cell (read_liberty_file in src/kit/liberty.cpp).
        In run sky130-all-8f64fadf8e-001 both sky130 cells order ff < tt < ss, and no geometry of nfet_01v8 or pfet_01v8_hvt orders its 25 C abs(V_TH) otherwise, so the run has no corner-ordering finding.
      - Ascending.*, OrderingReversal.* and CornerOrderingFindings.*, and the corner-ordering part of doc/results/sky130_findings.rst.
    * - R2

@@ -990,7 +990,7 @@ A missing attribute, an attribute repeated with another value, a value that is n
 Before it makes the run folder and starts the first worker, run reads every Liberty file that it needs from beginning to end, each file once.
 It needs the file of each chosen corner of each kit, and every corner's file of a kit with library cells, because the corner-ordering finding reads the cells' delays at every corner of the kit.
 The library group must come first and close at the end of the file, every group must be closed and no statement or string may be cut.
-The cell_rise and cell_fall tables of the kit's cells are read as the corner-ordering finding reads them.
+The same pass reads the cell_rise and cell_fall tables of the kit's cells, and the corner-ordering finding takes the cells' delays from it, so no file is read a second time.
 A fault is an error that gives the file and line, and the run then leaves no run folder.
 A file that ends inside a group gives its last line and every group still open, each with the line that opened it.
 A file with one ``}`` too many gives the line where the library group closes and the line of what follows it.

@@ -6,6 +6,9 @@
 namespace uvt {
 
 std::string sha256_hex(const std::string& bytes);
+
+// 64 lower-case hexadecimal digits, as sha256_hex writes them
+bool is_sha256_hex(const std::string& text);
 std::string file_sha256(const std::filesystem::path& file);
 
 // Incremental SHA-256. Each piece is added with its length, so that the

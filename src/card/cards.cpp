@@ -497,10 +497,7 @@ void write_card_checks(const fs::path& file, const std::vector<CardResult>& resu
 
 std::vector<CardRow> read_card_table(const fs::path& file)
 {
-    std::ifstream in(file);
-    if (!in)
-        throw InputError("cannot read the card table " + file.string());
-    check_record(file);
+    std::istringstream in(read_recorded_file(file, "the card table"));
     read_csv_header(in, file, card_columns, "card table");
     std::vector<CardRow> rows;
     int line_number = 1;
@@ -566,10 +563,7 @@ std::vector<CardRow> read_card_table(const fs::path& file)
 
 std::vector<CardCheck> read_card_checks(const fs::path& file)
 {
-    std::ifstream in(file);
-    if (!in)
-        throw InputError("cannot read the card check points " + file.string());
-    check_record(file);
+    std::istringstream in(read_recorded_file(file, "the card check points"));
     read_csv_header(in, file, check_columns, "card check points");
     std::vector<CardCheck> checks;
     int line_number = 1;

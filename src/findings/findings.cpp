@@ -252,14 +252,49 @@ std::optional<double> ordering_reversal_mv(const std::vector<Ranked>& thresholds
     return worst;
 }
 
-std::vector<Finding> corner_ordering_findings(const Kit& kit, const std::vector<ResultRow>& rows)
+ShippedDelays read_shipped_delays(const std::vector<Kit>& kits, const std::vector<std::string>& corners)
+{
+    struct Reading {
+        std::vector<std::string> cells;
+        double time_unit = 0;
+    };
+    std::map<fs::path, Reading> files;
+    for (const auto& kit : kits) {
+        const auto chosen = kit.chosen_corners(corners);
+        for (const auto& corner : kit.corners) {
+            if (kit.cells.empty() && std::find(chosen.begin(), chosen.end(), corner.name) == chosen.end())
+                continue;
+            auto& reading = files[corner.liberty];
+            reading.time_unit = corner.header.time_unit;
+            for (const auto& cell : kit.cells) {
+                if (std::find(reading.cells.begin(), reading.cells.end(), cell.name) == reading.cells.end())
+                    reading.cells.push_back(cell.name);
+            }
+        }
+    }
+
+    ShippedDelays shipped;
+    for (const auto& [file, reading] : files) {
+        for (const auto& delay : read_liberty_file(file, reading.cells, reading.time_unit))
+            shipped[{file, delay.cell}] = delay.mean;
+    }
+    return shipped;
+}
+
+std::vector<Finding> corner_ordering_findings(const Kit& kit, const std::vector<ResultRow>& rows,
+                                              const ShippedDelays& shipped)
 {
     std::vector<Finding> findings;
     for (const auto& cell : kit.cells) {
         // shipped delay of the cell at every corner
         std::vector<Ranked> delays;
-        for (const auto& corner : kit.corners)
-            delays.push_back({corner.name, read_cell_delay(corner.liberty, cell.name, corner.header.time_unit).mean});
+        for (const auto& corner : kit.corners) {
+            auto delay = shipped.find({corner.liberty, cell.name});
+            if (delay == shipped.end())
+                throw std::logic_error("the delay of cell " + cell.name + " in " + corner.liberty.string() +
+                                       " was not read before the findings");
+            delays.push_back({corner.name, delay->second});
+        }
 
         for (const auto& class_name : cell.classes) {
             for (const auto& geometry : class_of(kit, class_name).geometries) {
@@ -329,7 +364,8 @@ std::vector<Finding> corner_ordering_findings(const Kit& kit, const std::vector<
     return findings;
 }
 
-std::vector<Finding> device_findings(const Kit& kit, const std::vector<ResultRow>& rows)
+std::vector<Finding> device_findings(const Kit& kit, const std::vector<ResultRow>& rows,
+                                     const ShippedDelays& shipped)
 {
     std::vector<ResultRow> own;
     for (const auto& row : rows) {
@@ -337,7 +373,7 @@ std::vector<Finding> device_findings(const Kit& kit, const std::vector<ResultRow
             own.push_back(row);
     }
     auto findings = method_findings(kit, own);
-    for (auto part : {bin_jump_findings(kit, own), corner_ordering_findings(kit, own)})
+    for (auto part : {bin_jump_findings(kit, own), corner_ordering_findings(kit, own, shipped)})
         findings.insert(findings.end(), part.begin(), part.end());
     return findings;
 }
@@ -356,10 +392,7 @@ void write_findings(const fs::path& file, const std::vector<Finding>& findings)
 
 std::vector<Finding> read_findings(const fs::path& file)
 {
-    std::ifstream in(file);
-    if (!in)
-        throw InputError("cannot read the findings file " + file.string());
-    check_record(file);
+    std::istringstream in(read_recorded_file(file, "the findings file"));
     read_csv_header(in, file, columns, "findings");
 
     std::string line;

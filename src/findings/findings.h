@@ -4,6 +4,7 @@
 #include "report/results.h"
 
 #include <filesystem>
+#include <map>
 #include <optional>
 #include <string>
 #include <vector>
@@ -56,12 +57,22 @@ std::vector<std::string> ascending(const std::vector<Ranked>& values);
 // delay, both over the same corners, or no value when the orders agree.
 std::optional<double> ordering_reversal_mv(const std::vector<Ranked>& thresholds, const std::vector<Ranked>& delays);
 
+// mean shipped cell_rise and cell_fall delay in seconds, by Liberty file and cell
+using ShippedDelays = std::map<std::pair<std::filesystem::path, std::string>, double>;
+
+// Reads whole, once each, the Liberty files that a run of these kits and
+// corners needs, with the delays of the kits' cells. Corner ordering reads
+// every corner of a kit with cells, so such a kit needs all its files.
+ShippedDelays read_shipped_delays(const std::vector<Kit>& kits, const std::vector<std::string>& corners);
+
 // abs(V_TH) by maximum gm at 25 C against the shipped Liberty delay of each
 // kit cell that uses the class (R1); no finding unless all corners of the kit ran
-std::vector<Finding> corner_ordering_findings(const Kit& kit, const std::vector<ResultRow>& rows);
+std::vector<Finding> corner_ordering_findings(const Kit& kit, const std::vector<ResultRow>& rows,
+                                              const ShippedDelays& shipped);
 
 // every finding of one kit's rows
-std::vector<Finding> device_findings(const Kit& kit, const std::vector<ResultRow>& rows);
+std::vector<Finding> device_findings(const Kit& kit, const std::vector<ResultRow>& rows,
+                                     const ShippedDelays& shipped);
 
 // names a finding may carry
 extern const std::vector<std::string> finding_names;

@@ -285,26 +285,6 @@ public:
         return header;
     }
 
-    CellDelay read_delay(const std::string& cell, double time_unit)
-    {
-        const auto library = statement();
-        if (library.kind != Statement::Kind::group || library.name != "library")
-            fail(file_, std::max(library.line, 1), "expected the library group first");
-
-        // the cell group
-        while (true) {
-            const auto item = statement();
-            if (item.kind == Statement::Kind::end || item.kind == Statement::Kind::close)
-                fail(file_, library.line, "library " + (library.values.empty() ? "" : library.values[0])
-                                              + " has no cell " + cell);
-            if (item.kind != Statement::Kind::group)
-                continue;
-            if (item.name == "cell" && item.values.size() == 1 && item.values[0] == cell)
-                return cell_delay(item, time_unit);
-            skip_group();
-        }
-    }
-
     std::vector<CellDelay> read_whole(const std::vector<std::string>& cells, double time_unit)
     {
         const auto library = statement();
@@ -779,13 +759,11 @@ LibertyHeader read_liberty_header(const std::filesystem::path& file)
     return Reader(in, file).read();
 }
 
-namespace {
-
-std::ifstream open_liberty(const std::filesystem::path& liberty, double time_unit, const std::string& what)
+std::vector<CellDelay> read_liberty_file(const std::filesystem::path& liberty, const std::vector<std::string>& cells,
+                                         double time_unit)
 {
     if (!(time_unit > 0) || !std::isfinite(time_unit))
-        throw InputError(liberty.string() + ": time unit " + significant(time_unit, 6) + " s" + what +
-                         " is not a positive number");
+        throw InputError(liberty.string() + ": time unit " + significant(time_unit, 6) + " s is not a positive number");
 
     std::error_code error;
     if (std::filesystem::is_directory(liberty, error))
@@ -794,21 +772,6 @@ std::ifstream open_liberty(const std::filesystem::path& liberty, double time_uni
     std::ifstream in(liberty);
     if (!in)
         throw InputError(liberty.string() + ": cannot open the Liberty file");
-    return in;
-}
-
-}
-
-CellDelay read_cell_delay(const std::filesystem::path& liberty, const std::string& cell, double time_unit)
-{
-    std::ifstream in = open_liberty(liberty, time_unit, " for cell " + cell);
-    return Reader(in, liberty).read_delay(cell, time_unit);
-}
-
-std::vector<CellDelay> read_liberty_file(const std::filesystem::path& liberty, const std::vector<std::string>& cells,
-                                         double time_unit)
-{
-    std::ifstream in = open_liberty(liberty, time_unit, "");
     return Reader(in, liberty).read_whole(cells, time_unit);
 }
 

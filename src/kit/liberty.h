@@ -48,16 +48,12 @@ struct CellDelay {
     double mean = 0;           // mean of every cell_rise and cell_fall table entry of the cell, in seconds
 };
 
-// Streams the file to the cell group and reads the cell_rise and cell_fall
-// tables of its timing groups, scaled to seconds by time_unit. Throws
-// InputError naming the file and line for a missing cell, a cell without such
-// tables and a table entry that is not a number.
-CellDelay read_cell_delay(const std::filesystem::path& liberty, const std::string& cell, double time_unit);
-
 // Reads the whole file once: the library group comes first and closes at the
 // end of the file, every group opened is closed and no statement is cut. The
-// cell_rise and cell_fall tables of each named cell are read as
-// read_cell_delay reads them, and their delays come back in the order given.
+// cell_rise and cell_fall tables of the timing groups of each named cell are
+// read, scaled to seconds by time_unit, and their delays come back in the
+// order given. A missing cell, a cell without such tables and a table entry
+// that is not a number are errors too.
 // Throws InputError naming the file and line. A file that ends inside a group
 // is named with its last line and every group still open, each with the line
 // that opened it.

@@ -32,12 +32,6 @@ bool is_count(const std::string& text, std::size_t& count)
     return parsed.ec == std::errc() && parsed.ptr == text.data() + text.size();
 }
 
-bool is_sha256(const std::string& text)
-{
-    auto digit = [](char c) { return (c >= '0' && c <= '9') || (c >= 'a' && c <= 'f'); };
-    return text.size() == 64 && std::all_of(text.begin(), text.end(), digit);
-}
-
 FileRecord record_of_text(const fs::path& file, const std::string& text)
 {
     return {file.filename().string(), csv_rows(text), sha256_hex(text)};
@@ -101,7 +95,7 @@ std::vector<FileRecord> read_records(const fs::path& record)
         if (!is_count(f[1], entry.rows))
             throw InputError(at + "column rows holds '" + f[1] + "', not a count");
         entry.sha256 = f[2];
-        if (!is_sha256(entry.sha256))
+        if (!is_sha256_hex(entry.sha256))
             throw InputError(at + "column sha256 holds '" + f[2] + "', not 64 lower-case hexadecimal digits");
         for (const auto& earlier : records) {
             if (earlier.file == entry.file)
@@ -122,8 +116,15 @@ void write_recorded_file(const fs::path& file, const std::function<void(std::ost
     store(file, records, record_of_text(file, bytes));
 }
 
-void check_record(const fs::path& file)
+std::string read_recorded_file(const fs::path& file, const std::string& what)
 {
+    std::ifstream in(file, std::ios::binary);
+    if (!in)
+        throw InputError("cannot read " + what + " " + file.string());
+    std::ostringstream stream;
+    stream << in.rdbuf();
+    const std::string text = stream.str();
+
     const fs::path record = checksum_file_of(file);
     if (!fs::exists(record))
         throw InputError(file.string() + " has no record of its rows and SHA-256: " + record.string() +
@@ -135,7 +136,7 @@ void check_record(const fs::path& file)
         throw InputError(std::string(error.what()) + ", so " + file.string() + " cannot be checked");
     }
 
-    const FileRecord found = record_of_text(file, read_text(file));
+    const FileRecord found = record_of_text(file, text);
     auto recorded = std::find_if(records.begin(), records.end(), [&](const FileRecord& r) { return r.file == found.file; });
     if (recorded == records.end())
         throw InputError(file.string() + " has no record of its rows and SHA-256 in " + record.string());
@@ -144,6 +145,7 @@ void check_record(const fs::path& file)
                          described(found.rows, found.sha256) + ", and the record gives " +
                          described(recorded->rows, recorded->sha256) +
                          ". The file was cut or changed after it was written.");
+    return text;
 }
 
 }

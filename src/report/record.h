@@ -28,7 +28,9 @@ std::vector<FileRecord> read_records(const std::filesystem::path& record);
 // FILE through write_whole_file, then its rows and SHA-256 into the record beside it
 void write_recorded_file(const std::filesystem::path& file, const std::function<void(std::ostream&)>& write);
 
-// InputError naming the file when it has no record or does not match it
-void check_record(const std::filesystem::path& file);
+// The text of FILE, read once and compared with its record. InputError
+// "cannot read WHAT FILE" when it cannot be read, and naming the file when
+// it has no record or does not match it.
+std::string read_recorded_file(const std::filesystem::path& file, const std::string& what);
 
 }

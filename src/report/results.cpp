@@ -176,10 +176,7 @@ void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
 
 std::vector<ResultRow> read_results(const fs::path& file)
 {
-    std::ifstream in(file);
-    if (!in)
-        throw InputError("cannot read the results file " + file.string());
-    check_record(file);
+    std::istringstream in(read_recorded_file(file, "the results file"));
     read_csv_header(in, file, columns, "results");
 
     std::string line;
@@ -355,10 +352,7 @@ void write_ladder(const fs::path& file, const std::vector<LadderRow>& rows)
 
 std::vector<LadderRow> read_ladder(const fs::path& file)
 {
-    std::ifstream in(file);
-    if (!in)
-        throw InputError("cannot read the ladder file " + file.string());
-    check_record(file);
+    std::istringstream in(read_recorded_file(file, "the ladder file"));
     read_csv_header(in, file, ladder_columns, "ladder");
 
     std::vector<LadderRow> rows;

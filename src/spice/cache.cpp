@@ -38,12 +38,6 @@ constexpr std::size_t block_size = 1 << 16;
 
 std::atomic<unsigned long> temporary_count{0};
 
-bool is_hash(const std::string& text)
-{
-    auto digit = [](char c) { return (c >= '0' && c <= '9') || (c >= 'a' && c <= 'f'); };
-    return text.size() == 64 && std::all_of(text.begin(), text.end(), digit);
-}
-
 bool parse_count(const std::string& text, std::uint64_t& count)
 {
     if (text.empty() || text[0] < '0' || text[0] > '9')
@@ -60,15 +54,19 @@ struct CloseFile {
 
 using File = std::unique_ptr<std::FILE, CloseFile>;
 
-// zero, or the errno of the read that failed
-int read_all(File& file, std::string& bytes)
+// zero, or the errno of the open or the read that failed
+int read_entry_file(const fs::path& file, std::string& bytes)
 {
+    File stream(std::fopen(file.c_str(), "rb"));
+    if (!stream)
+        return errno;
     char block[block_size];
     std::size_t count;
-    while ((count = std::fread(block, 1, sizeof(block), file.get())) > 0)
+    while ((count = std::fread(block, 1, sizeof(block), stream.get())) > 0)
         bytes.append(block, count);
-    const int failure = errno;
-    return std::ferror(file.get()) ? failure : 0;
+    if (!std::ferror(stream.get()))
+        return 0;
+    return errno != 0 ? errno : EIO;
 }
 
 std::string system_reason(int failure)
@@ -162,7 +160,7 @@ Vectors parse_entry(const std::string& bytes, const std::string& key)
 
     if (!take_line(bytes, position, line))
         throw Damage("is truncated inside its header");
-    if (line.rfind("key ", 0) != 0 || !is_hash(line.substr(4)))
+    if (line.rfind("key ", 0) != 0 || !is_sha256_hex(line.substr(4)))
         throw Damage("has the garbled key line '" + shown(line) + "'");
     if (line.substr(4) != key)
         throw Damage("holds the key " + line.substr(4) + ", which differs from its file name");
@@ -171,7 +169,7 @@ Vectors parse_entry(const std::string& bytes, const std::string& key)
         throw Damage("is truncated inside its header, before the payload line");
     const std::string hash = line.size() > 72 ? line.substr(8, 64) : std::string();
     std::uint64_t size = 0;
-    if (line.rfind("payload ", 0) != 0 || !is_hash(hash) || line[72] != ' ' || !parse_count(line.substr(73), size))
+    if (line.rfind("payload ", 0) != 0 || !is_sha256_hex(hash) || line[72] != ' ' || !parse_count(line.substr(73), size))
         throw Damage("has the garbled payload line '" + shown(line) + "'");
 
     // payload
@@ -359,7 +357,7 @@ Cache::Cache(fs::path folder) : folder_(std::move(folder))
 
 fs::path Cache::entry(const std::string& key) const
 {
-    if (!is_hash(key))
+    if (!is_sha256_hex(key))
         throw std::invalid_argument("cache key '" + key + "' is not 64 lower-case hex characters");
     return folder_ / (key + entry_extension);
 }
@@ -367,14 +365,11 @@ fs::path Cache::entry(const std::string& key) const
 std::optional<Vectors> Cache::read(const std::string& key) const
 {
     const fs::path file = entry(key);
-    File stream(std::fopen(file.c_str(), "rb"));
-    int failure = errno;
-    if (!stream && failure == ENOENT)
-        return std::nullopt;
     std::string bytes;
-    if (stream)
-        failure = read_all(stream, bytes);
-    if (!stream || failure != 0)
+    const int failure = read_entry_file(file, bytes);
+    if (failure == ENOENT)
+        return std::nullopt;
+    if (failure != 0)
         throw InputError("cannot read the cache entry " + file.string() + ": " + system_reason(failure));
 
     try {
@@ -436,7 +431,7 @@ namespace {
 bool temporary_name(const std::string& name, std::string& process)
 {
     const std::string middle = entry_extension + ".tmp.";
-    if (name.size() <= 64 + middle.size() || !is_hash(name.substr(0, 64)) ||
+    if (name.size() <= 64 + middle.size() || !is_sha256_hex(name.substr(0, 64)) ||
         name.compare(64, middle.size(), middle) != 0)
         return false;
     const std::string rest = name.substr(64 + middle.size());
@@ -452,12 +447,9 @@ bool temporary_name(const std::string& name, std::string& process)
 // no value for a whole entry
 std::optional<CacheFinding> examine_entry(const fs::path& file, const std::string& key)
 {
-    File stream(std::fopen(file.c_str(), "rb"));
-    int failure = errno;
     std::string bytes;
-    if (stream)
-        failure = read_all(stream, bytes);
-    if (!stream || failure != 0)
+    const int failure = read_entry_file(file, bytes);
+    if (failure != 0)
         return CacheFinding{CacheFinding::Kind::unreadable, file, "cannot be read: " + system_reason(failure)};
 
     try {
@@ -498,7 +490,7 @@ CacheCheck check_cache(const fs::path& folder)
                 {CacheFinding::Kind::other, file, "is neither a cache entry nor a temporary file"});
             continue;
         }
-        if (!is_hash(file.stem().string())) {
+        if (!is_sha256_hex(file.stem().string())) {
             check.findings.push_back({CacheFinding::Kind::other, file,
                                       "ends in .entry but is not named by a 64-character cache key"});
             continue;

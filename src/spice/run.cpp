@@ -188,27 +188,28 @@ void print_summary(const std::vector<ResultRow>& rows, const std::vector<Finding
         out << "    " << std::left << std::setw(18) << method_title(method) << std::right;
     out << "\n";
 
+    // a corner at 25 C gives its 25 C rows from the Liberty run, so they are printed once
+    auto temperature_of = [&](const std::string& device, const std::string& corner,
+                              const std::string& role) -> std::optional<double> {
+        for (const auto& row : rows) {
+            if (row.device_class == device && row.corner == corner && row.role == role)
+                return row.temperature;
+        }
+        return std::nullopt;
+    };
     bool shared = false;
     for (const auto& device : classes) {
         for (const auto& corner : corners) {
-            for (const char* role : {"liberty", "25C"}) {
-                std::optional<Worst> first;
-                for (Method method : methods) {
-                    if ((first = worst_error(rows, device, corner, role, method)))
-                        break;
-                }
-                double temperature = first ? rows[first->row].temperature : 0;
-                bool at_room = first && std::fabs(temperature - room_temperature) < 1e-9;
-                if (std::string(role) == "25C" && first) {
-                    auto liberty = worst_error(rows, device, corner, "liberty", methods[0]);
-                    if (liberty && std::fabs(rows[liberty->row].temperature - room_temperature) < 1e-9)
-                        continue;
-                }
-                std::string label = !first ? std::string(role)
-                                           : std::string(role) == "liberty"
-                                                 ? "Liberty " + format(temperature) + " C" + (at_room ? " *" : "")
-                                                 : format(temperature) + " C";
-                shared = shared || (std::string(role) == "liberty" && at_room);
+            auto liberty = temperature_of(device, corner, "liberty");
+            bool at_room = liberty && std::fabs(*liberty - room_temperature) < 1e-9;
+            shared = shared || at_room;
+            for (const std::string role : {"liberty", "25C"}) {
+                if (role == "25C" && at_room)
+                    continue;
+                auto temperature = temperature_of(device, corner, role);
+                std::string label = !temperature  ? role
+                                    : role == "25C" ? format(*temperature) + " C"
+                                                    : "Liberty " + format(*temperature) + " C" + (at_room ? " *" : "");
                 out << "  " << std::left << std::setw(16) << device << " " << std::setw(8) << corner << " "
                     << std::setw(16) << label << std::right;
                 bool any = false;
@@ -231,40 +232,6 @@ void print_summary(const std::vector<ResultRow>& rows, const std::vector<Finding
         auto count = std::count_if(findings.begin(), findings.end(), [&](const Finding& f) { return f.finding == name; });
         out << count << " " << name << " finding" << (count == 1 ? "" : "s") << "\n";
     }
-}
-
-std::vector<std::string> cell_names(const Kit& kit)
-{
-    std::vector<std::string> names;
-    for (const auto& cell : kit.cells)
-        names.push_back(cell.name);
-    return names;
-}
-
-// Reads whole, once each, the Liberty files that the run reads. The
-// corner-ordering finding reads the cells' delays at every corner of the kit,
-// even when fewer corners run, so a kit with cells needs all its files.
-void read_liberty_files(const std::vector<Kit>& kits, const std::vector<std::string>& corners)
-{
-    struct Reading {
-        std::vector<std::string> cells;
-        double time_unit = 0;
-    };
-    std::map<fs::path, Reading> files;
-    for (const auto& kit : kits) {
-        const auto chosen = kit.chosen_corners(corners);
-        for (const auto& corner : kit.corners) {
-            if (kit.cells.empty() && std::find(chosen.begin(), chosen.end(), corner.name) == chosen.end())
-                continue;
-            auto& reading = files[corner.liberty];
-            reading.time_unit = corner.header.time_unit;
-            for (const auto& name : cell_names(kit))
-                reading.cells.push_back(name);
-        }
-    }
-
-    for (const auto& [file, reading] : files)
-        read_liberty_file(file, reading.cells, reading.time_unit);
 }
 
 // lists each failed device on standard error; true when any failed
@@ -374,7 +341,7 @@ int run_kit(const RunOptions& options)
             jobs.push_back({&kit, corner, {}});
     }
 
-    read_liberty_files(kits, options.corners);
+    const ShippedDelays shipped = read_shipped_delays(kits, options.corners);
 
     fs::path folder = run_folder(options, options.kit == "all" ? "all" : kits[0].name);
     fs::create_directories(folder);
@@ -495,7 +462,7 @@ int run_kit(const RunOptions& options)
     if (failed == 0 && !rows.empty()) {
         std::vector<Finding> findings;
         for (const auto& kit : kits) {
-            auto part = device_findings(kit, rows);
+            auto part = device_findings(kit, rows, shipped);
             findings.insert(findings.end(), part.begin(), part.end());
         }
         write_findings(folder / "findings.csv", findings);
@@ -612,7 +579,10 @@ int run_bench(const std::string& name, const std::string& kit_name, double ratio
 
     fs::path netlist = variable("SIGNOFF_NETLIST");
     check_cell_devices(netlist, kit);
-    read_liberty_file(corner.liberty, cell_names(kit), corner.header.time_unit);
+    std::vector<std::string> cells;
+    for (const auto& cell : kit.cells)
+        cells.push_back(cell.name);
+    read_liberty_file(corner.liberty, cells, corner.header.time_unit);
 
     WorkerOptions options;
     options.corner = corner.name;
@@ -697,12 +667,8 @@ int check_card_folder(const fs::path& run)
                         "%, kept in " + row->file + "\n";
         }
         for (const CardRow* row : members) {
-            if (row->written != "yes")
-                continue;
-            const fs::path file = folder / "cards" / row->file;
-            const std::string card = read_text(file);
-            check_card_text(card, file);
-            text += "\n" + card;
+            if (row->written == "yes")
+                text += "\n" + read_text(folder / "cards" / row->file);
         }
         write_whole_file(folder / "cards" / (name + ".lib"), [&](std::ostream& out) { out << text; });
     }

@@ -53,6 +53,25 @@ extern "C" void remove_and_end(int signal)
     ::raise(signal);
 }
 
+// Installs the handler for one stop signal, unless the process inherited it
+// as ignored. False when it was left ignored.
+bool catch_stop_signal(int signal, void (*handler)(int), int flags, struct sigaction* earlier)
+{
+    struct sigaction action {};
+    action.sa_handler = handler;
+    sigemptyset(&action.sa_mask);
+    for (int other : stop_signals)
+        sigaddset(&action.sa_mask, other);
+    action.sa_flags = flags;
+    if (::sigaction(signal, nullptr, earlier) != 0)
+        throw std::runtime_error("cannot read the action of " + signal_name(signal));
+    if (earlier->sa_handler == SIG_IGN)
+        return false;
+    if (::sigaction(signal, &action, nullptr) != 0)
+        throw std::runtime_error("cannot catch " + signal_name(signal));
+    return true;
+}
+
 void clear_slot(pid_t child)
 {
     std::size_t capacity = child_capacity.load();
@@ -73,21 +92,8 @@ RunSignals::RunSignals(std::size_t children)
         child_slots[k] = 0;
     child_capacity = children;
 
-    for (std::size_t k = 0; k < stop_count; ++k) {
-        struct sigaction action {};
-        action.sa_handler = stop_children;
-        sigemptyset(&action.sa_mask);
-        for (int signal : stop_signals)
-            sigaddset(&action.sa_mask, signal);
-        action.sa_flags = SA_RESTART;
-        if (::sigaction(stop_signals[k], nullptr, &earlier_actions[k]) != 0)
-            throw std::runtime_error("cannot read the action of " + signal_name(stop_signals[k]));
-        if (earlier_actions[k].sa_handler == SIG_IGN)
-            continue;
-        if (::sigaction(stop_signals[k], &action, nullptr) != 0)
-            throw std::runtime_error("cannot catch " + signal_name(stop_signals[k]));
-        installed[k] = true;
-    }
+    for (std::size_t k = 0; k < stop_count; ++k)
+        installed[k] = catch_stop_signal(stop_signals[k], stop_children, SA_RESTART, &earlier_actions[k]);
 }
 
 RunSignals::~RunSignals()
@@ -161,19 +167,8 @@ void follow_parent(pid_t parent)
 void remove_temporary_file_on_signal()
 {
     for (int signal : stop_signals) {
-        struct sigaction action {};
-        action.sa_handler = remove_and_end;
-        sigemptyset(&action.sa_mask);
-        for (int other : stop_signals)
-            sigaddset(&action.sa_mask, other);
-        action.sa_flags = SA_RESETHAND;
         struct sigaction earlier {};
-        if (::sigaction(signal, nullptr, &earlier) != 0)
-            throw std::runtime_error("cannot read the action of " + signal_name(signal));
-        if (earlier.sa_handler == SIG_IGN)
-            continue;
-        if (::sigaction(signal, &action, nullptr) != 0)
-            throw std::runtime_error("cannot catch " + signal_name(signal));
+        catch_stop_signal(signal, remove_and_end, SA_RESETHAND, &earlier);
     }
 }
 

@@ -153,10 +153,7 @@ void write_trends(const fs::path& file, const std::vector<ClassTrend>& trends)
 
 std::vector<ClassTrend> read_trends(const fs::path& file)
 {
-    std::ifstream in(file);
-    if (!in)
-        throw InputError("cannot read the trends file " + file.string());
-    check_record(file);
+    std::istringstream in(read_recorded_file(file, "the trends file"));
     read_csv_header(in, file, columns, "trends");
     std::vector<ClassTrend> trends;
     int number_line = 1;

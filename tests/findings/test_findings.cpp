@@ -440,14 +440,46 @@ TEST(OrderingReversal, CornerWithoutThresholdFails)
                  std::invalid_argument);
 }
 
+std::vector<Finding> ordering_findings(const std::vector<ResultRow>& rows)
+{
+    const Kit kit = ordered_kit();
+    return corner_ordering_findings(kit, rows, read_shipped_delays({kit}, {}));
+}
+
+TEST(ShippedDelays, KitWithCellsReadsEveryCornerWhenOneRuns)
+{
+    const Kit kit = ordered_kit();
+    const auto shipped = read_shipped_delays({kit}, {"tt"});
+    ASSERT_EQ(shipped.size(), 3u);
+    for (const auto& corner : kit.corners)
+        EXPECT_EQ(shipped.count({corner.liberty, "kitcheck_inv"}), 1u) << corner.name;
+}
+
+TEST(ShippedDelays, KitWithoutCellsReadsOnlyTheChosenCorner)
+{
+    Kit kit = ordered_kit();
+    kit.cells.clear();
+    kit.corners[0].liberty = cases / "no_such_ordering_ff.lib";
+    EXPECT_TRUE(read_shipped_delays({kit}, {"tt"}).empty());
+    EXPECT_THROW(read_shipped_delays({kit}, {"ff"}), InputError);
+}
+
+TEST(CornerOrderingFindings, DelayNotReadFails)
+{
+    const Kit kit = ordered_kit();
+    auto shipped = read_shipped_delays({kit}, {});
+    shipped.erase({kit.corners[1].liberty, "kitcheck_inv"});
+    EXPECT_THROW(corner_ordering_findings(kit, ordering_rows({0.40, 0.45, 0.50}), shipped), std::logic_error);
+}
+
 TEST(CornerOrderingFindings, ThresholdsInDelayOrderGiveNone)
 {
-    EXPECT_TRUE(corner_ordering_findings(ordered_kit(), ordering_rows({0.40, 0.45, 0.50})).empty());
+    EXPECT_TRUE(ordering_findings(ordering_rows({0.40, 0.45, 0.50})).empty());
 }
 
 TEST(CornerOrderingFindings, ReversedThresholdsGiveLargestReversal)
 {
-    auto findings = corner_ordering_findings(ordered_kit(), ordering_rows({0.50, 0.45, 0.40}));
+    auto findings = ordering_findings(ordering_rows({0.50, 0.45, 0.40}));
     ASSERT_EQ(findings.size(), 1u);
     EXPECT_EQ(findings[0].kit, "sky130");
     EXPECT_EQ(findings[0].device_class, "nfet_01v8");
@@ -462,7 +494,7 @@ TEST(CornerOrderingFindings, ReversedThresholdsGiveLargestReversal)
 
 TEST(CornerOrderingFindings, CornerWithoutRowsGivesNone)
 {
-    EXPECT_TRUE(corner_ordering_findings(ordered_kit(), ordering_rows({0.50, 0.45, 0.40}, 2)).empty());
+    EXPECT_TRUE(ordering_findings(ordering_rows({0.50, 0.45, 0.40}, 2)).empty());
 }
 
 // findings file

@@ -217,7 +217,7 @@ TEST(Liberty, RejectsMissingFile)
 // cell delay tables
 std::string delay_error(const std::filesystem::path& file, const std::string& cell, double time_unit = 1e-9)
 {
-    return input_error_of([&] { read_cell_delay(file, cell, time_unit); }, "cell " + cell + " of " + file.string());
+    return input_error_of([&] { read_liberty_file(file, {cell}, time_unit); }, "cell " + cell + " of " + file.string());
 }
 
 void expect_delay_error_at(const std::string& cell, int line, const std::string& words)
@@ -229,7 +229,7 @@ TEST(CellDelay, AveragesCellRiseAndFallOfEveryTimingGroup)
 {
     // the transition and power tables hold 5, 7 and 8 ns, which would show in the mean
     const auto file = cases / "delays.lib";
-    const auto delay = read_cell_delay(file, "kitcheck_nand2_1", read_liberty_header(file).time_unit);
+    const auto delay = read_liberty_file(file, {"kitcheck_nand2_1"}, read_liberty_header(file).time_unit).at(0);
     EXPECT_EQ(delay.cell, "kitcheck_nand2_1");
     EXPECT_EQ(delay.values, 9u);
     const double sum_ns = (0.010 + 0.030 + 0.050 + 0.110) + (0.020 + 0.040 + 0.060 + 0.140) + 0.300;
@@ -239,10 +239,10 @@ TEST(CellDelay, AveragesCellRiseAndFallOfEveryTimingGroup)
 TEST(CellDelay, ReadsQuotedCellNameAndScalesByTimeUnit)
 {
     const auto file = cases / "delays.lib";
-    const auto in_ns = read_cell_delay(file, "kitcheck_buf_1", 1e-9);
+    const auto in_ns = read_liberty_file(file, {"kitcheck_buf_1"}, 1e-9).at(0);
     EXPECT_EQ(in_ns.values, 2u);
     EXPECT_NEAR(in_ns.mean, 1e-9, 1e-24);
-    EXPECT_NEAR(read_cell_delay(file, "kitcheck_buf_1", 1e-12).mean, 1e-12, 1e-27);
+    EXPECT_NEAR(read_liberty_file(file, {"kitcheck_buf_1"}, 1e-12).at(0).mean, 1e-12, 1e-27);
 }
 
 TEST(CellDelay, RefusesMissingCell)
@@ -290,7 +290,7 @@ TEST(CellDelay, OrdersSky130CornersFastTypicalSlow)
         std::map<std::string, double> means;
         for (const auto& corner : kit.corners) {
             ASSERT_TRUE(std::filesystem::exists(corner.liberty)) << corner.liberty << " is not installed";
-            const auto delay = read_cell_delay(corner.liberty, cell.name, corner.header.time_unit);
+            const auto delay = read_liberty_file(corner.liberty, {cell.name}, corner.header.time_unit).at(0);
             EXPECT_EQ(delay.values, cell.name == "sky130_fd_sc_hd__inv_1" ? 98u : 294u) << cell.name << " " << corner.name;
             means[corner.name] = delay.mean;
         }
@@ -347,7 +347,7 @@ std::string whole_error(const std::filesystem::path& file, const std::vector<std
     return input_error_of([&] { read_liberty_file(file, cells, time_unit); }, file.string() + " whole");
 }
 
-TEST(LibertyFile, ReadsWholeFileAndCellTablesAsCellDelayDoes)
+TEST(LibertyFile, ReadsCellTablesInTheOrderAsked)
 {
     const auto file = cases / "delays.lib";
     EXPECT_TRUE(read_liberty_file(file, {}, 1e-9).empty());
@@ -356,7 +356,8 @@ TEST(LibertyFile, ReadsWholeFileAndCellTablesAsCellDelayDoes)
     ASSERT_EQ(delays.size(), 2u);
     EXPECT_EQ(delays[0].cell, "kitcheck_nand2_1");
     EXPECT_EQ(delays[0].values, 9u);
-    EXPECT_DOUBLE_EQ(delays[0].mean, read_cell_delay(file, "kitcheck_nand2_1", 1e-9).mean);
+    const double sum_ns = (0.010 + 0.030 + 0.050 + 0.110) + (0.020 + 0.040 + 0.060 + 0.140) + 0.300;
+    EXPECT_NEAR(delays[0].mean, sum_ns / 9 * 1e-9, 1e-22);
     EXPECT_EQ(delays[1].cell, "kitcheck_buf_1");
     EXPECT_EQ(delays[1].values, 2u);
     EXPECT_NEAR(delays[1].mean, 1e-9, 1e-24);
@@ -428,14 +429,11 @@ TEST(LibertyFile, RefusesCellGivenTwice)
                       "cell kitcheck_buf_1 is given again, first on line 48");
 }
 
-TEST(LibertyFile, RefusesCellTableAsCellDelayDoes)
+TEST(LibertyFile, RefusesMissingCellAfterOneFound)
 {
     const auto file = cases / "delays.lib";
     expect_message_at(whole_error(file, {"kitcheck_buf_1", "kitcheck_nor2_1"}), file, 2,
                       "library kitcheck_delays has no cell kitcheck_nor2_1");
-    expect_message_at(whole_error(file, {"kitcheck_tiehi_1"}), file, 101,
-                      "cell kitcheck_tiehi_1 has no cell_rise or cell_fall values");
-    expect_message_at(whole_error(file, {"kitcheck_inv_1"}), file, 112, "'0.1l0'");
 }
 
 TEST(LibertyFile, RefusesMissingOrEmptyFileAndTimeUnitThatIsNotPositive)
@@ -451,7 +449,7 @@ TEST(LibertyFile, RefusesMissingOrEmptyFileAndTimeUnitThatIsNotPositive)
     EXPECT_NE(unit.find("time unit"), std::string::npos) << "message: " << unit;
 }
 
-// Every corner file of both kits reads whole, and its cell tables give what read_cell_delay gives.
+// Every corner file of both kits reads whole, with the tables of both kit cells.
 TEST(LibertyFile, ReadsEveryCornerOfBothKitsWhole)
 {
     setenv("PDK_ROOT", "/opt/pdk", 0);
@@ -478,10 +476,9 @@ TEST(LibertyFile, ReadsEveryCornerOfBothKitsWhole)
             }
             ASSERT_EQ(delays.size(), cells.size());
             for (std::size_t k = 0; k < cells.size(); ++k) {
-                const auto alone = read_cell_delay(corner.liberty, cells[k], corner.header.time_unit);
                 EXPECT_EQ(delays[k].cell, cells[k]);
-                EXPECT_EQ(delays[k].values, alone.values) << name << " " << corner.name << " " << cells[k];
-                EXPECT_DOUBLE_EQ(delays[k].mean, alone.mean) << name << " " << corner.name << " " << cells[k];
+                EXPECT_GT(delays[k].values, 0u) << name << " " << corner.name << " " << cells[k];
+                EXPECT_GT(delays[k].mean, 0) << name << " " << corner.name << " " << cells[k];
             }
         }
     }

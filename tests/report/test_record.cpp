@@ -32,7 +32,7 @@ void write_table(const fs::path& file, const std::string& text)
 
 std::string check_error(const fs::path& file)
 {
-    return input_error_of([&] { check_record(file); }, file.string());
+    return input_error_of([&] { read_recorded_file(file, "the file"); }, file.string());
 }
 
 void expect_mentions(const std::string& message, const std::string& words)
@@ -77,7 +77,7 @@ TEST(FileRecord, WriterRecordsRowsAndHashBeside)
     EXPECT_EQ(records[0].rows, 3u);
     EXPECT_EQ(records[0].sha256, sha256_hex(table));
     EXPECT_EQ(read_text(folder / checksum_file_name), "file,rows,sha256\nresults.csv,3," + sha256_hex(table) + "\n");
-    EXPECT_NO_THROW(check_record(folder / "results.csv"));
+    EXPECT_NO_THROW(read_recorded_file(folder / "results.csv", "the file"));
     EXPECT_FALSE(fs::exists(folder / "checksums.csv.partial"));
 }
 
@@ -96,8 +96,8 @@ TEST(FileRecord, RewrittenFileReplacesItsLineAndKeepsTheOthers)
     EXPECT_EQ(records[0].sha256, sha256_hex(shorter));
     EXPECT_EQ(records[1].file, "ladder.csv");
     EXPECT_EQ(records[1].rows, 0u);
-    EXPECT_NO_THROW(check_record(folder / "results.csv"));
-    EXPECT_NO_THROW(check_record(folder / "ladder.csv"));
+    EXPECT_NO_THROW(read_recorded_file(folder / "results.csv", "the file"));
+    EXPECT_NO_THROW(read_recorded_file(folder / "ladder.csv", "the file"));
 }
 
 TEST(FileRecord, WriterRefusesGarbledChecksumFile)
@@ -232,7 +232,7 @@ TEST(FileRecord, WholeLineOfTheGarbledCasesMatches)
     const TestFolder folder("record_whole");
     write_text(folder / "results.csv", table);
     write_text(folder / checksum_file_name, "file,rows,sha256\nresults.csv,3," + sha256_hex(table) + "\n");
-    EXPECT_NO_THROW(check_record(folder / "results.csv"));
+    EXPECT_NO_THROW(read_recorded_file(folder / "results.csv", "the file"));
 }
 
 }
