@@ -1,8 +1,11 @@
 #include "error.h"
 #include "report/report.h"
-#include "spice/run.h"
+#include "run/bench.h"
+#include "run/commands.h"
+#include "run/pool.h"
+#include "run/worker.h"
+#include "signals.h"
 #include "spice/session.h"
-#include "spice/signals.h"
 
 #include <CLI/CLI.hpp>
 

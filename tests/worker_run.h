@@ -1,7 +1,7 @@
 #pragma once
 
 #include "kit/kit.h"
-#include "spice/worker.h"
+#include "run/worker.h"
 
 #include <filesystem>
 #include <map>

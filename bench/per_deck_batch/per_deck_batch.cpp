@@ -3,13 +3,14 @@
 #include "kit/kit.h"
 #include "extract/linear_regression.h"
 #include "extract/maximum_gm.h"
-#include "spice/progress.h"
-#include "report/results.h"
-#include "spice/run.h"
+#include "run/progress.h"
+#include "extract/results.h"
+#include "run/pool.h"
 #include "spice/session.h"
 #include "text.h"
 #include "extract/two_current.h"
-#include "spice/worker.h"
+#include "extract/thresholds.h"
+#include "run/worker.h"
 
 #include <CLI/CLI.hpp>
 

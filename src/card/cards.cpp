@@ -2,8 +2,8 @@
 #include "card/card_circuit.h"
 #include "error.h"
 #include "extract/two_current.h"
-#include "report/csv.h"
-#include "report/record.h"
+#include "csv.h"
+#include "record.h"
 #include "text.h"
 
 #include <algorithm>

@@ -1,7 +1,7 @@
 #pragma once
 
 #include "card/check_set.h"
-#include "card/fit.h"
+#include "levenberg_marquardt.h"
 #include "card/level3.h"
 #include "spice/session.h"
 

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "error.h"
+
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -29,11 +31,6 @@ double two_current_threshold(double low_gate_voltage, double high_gate_voltage, 
 constexpr double landing_limit = 0.005;
 
 bool landed(double gate_voltage, double target);
-
-class ExtractionError : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
 
 struct TwoCurrentResult {
     double ratio = 0;

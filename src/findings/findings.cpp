@@ -1,11 +1,10 @@
 #include "findings/findings.h"
-#include "report/csv.h"
-#include "report/record.h"
+#include "csv.h"
+#include "record.h"
 #include "error.h"
 #include "kit/liberty.h"
 #include "text.h"
 #include "trend/trend.h"
-#include "spice/worker.h"
 
 #include <algorithm>
 #include <cmath>

@@ -1,7 +1,7 @@
 #pragma once
 
 #include "kit/kit.h"
-#include "report/results.h"
+#include "extract/results.h"
 
 #include <filesystem>
 #include <map>

@@ -1,5 +1,4 @@
 #include "kit/kit.h"
-#include "spice/deck.h"
 #include "error.h"
 #include "text.h"
 

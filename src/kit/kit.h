@@ -95,6 +95,9 @@ struct LibraryCell {
     std::vector<CellGeometry> geometries;   // each class and size once, in order of first use
 };
 
+// every corner runs at its Liberty temperature and again at this one, in C
+constexpr double room_temperature = 25;
+
 struct Corner {
     std::string name;
     std::string models;

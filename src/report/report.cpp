@@ -1,13 +1,14 @@
-#include "trend/class_trends.h"
+#include "report/report.h"
 #include "card/cards.h"
 #include "error.h"
+#include "extract/ladder.h"
+#include "extract/results.h"
 #include "findings/findings.h"
-#include "trend/trend.h"
-#include "spice/worker.h"
-#include "report/report.h"
-#include "report/results.h"
-#include "spice/run.h"
+#include "run/pool.h"
 #include "text.h"
+#include "trend/class_trends.h"
+#include "trend/device_trends.h"
+#include "trend/trend.h"
 
 #include <algorithm>
 #include <cctype>

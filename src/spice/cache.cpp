@@ -1,7 +1,7 @@
 #include "spice/cache.h"
 #include "kit/kit.h"
 #include "error.h"
-#include "spice/signals.h"
+#include "signals.h"
 #include "text.h"
 
 #include <unistd.h>

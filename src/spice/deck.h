@@ -1,17 +1,12 @@
 #pragma once
 
+#include "text.h"
+
 #include <filesystem>
-#include <map>
 #include <string>
 #include <vector>
 
 namespace uvt {
-
-using Fields = std::map<std::string, std::string>;
-
-// Replaces every {name} in the text. A placeholder without a field, or a
-// field that the text does not use, is an error naming the template.
-std::string fill_template(const std::string& text, const Fields& fields, const std::string& template_name);
 
 std::string read_template(const std::string& name);
 
@@ -19,8 +14,5 @@ std::string read_template(const std::string& name);
 std::vector<std::string> command_lines(const std::string& text);
 
 std::filesystem::path decks_folder();
-
-// a SPICE number with its scale suffix; NaN when it does not parse
-double parse_spice_number(const std::string& text);
 
 }

@@ -1,10 +1,10 @@
 #include "trend/class_trends.h"
-#include "report/csv.h"
-#include "report/record.h"
+#include "csv.h"
+#include "record.h"
 #include "error.h"
 #include "text.h"
 #include "trend/trend.h"
-#include "spice/worker.h"
+#include "trend/device_trends.h"
 
 #include <algorithm>
 #include <fstream>

@@ -1,6 +1,6 @@
 #pragma once
 
-#include "report/results.h"
+#include "extract/results.h"
 
 #include <filesystem>
 #include <string>

@@ -3,8 +3,8 @@
 #include "card/level3.h"
 #include "extract/two_current.h"
 #include "input_error.h"
-#include "report/csv.h"
-#include "report/record.h"
+#include "csv.h"
+#include "record.h"
 #include "test_folder.h"
 #include "text.h"
 

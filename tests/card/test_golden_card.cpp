@@ -3,7 +3,7 @@
 #include "input_error.h"
 #include "kit/kit.h"
 #include "spice/session.h"
-#include "spice/worker.h"
+#include "run/worker.h"
 #include "text.h"
 
 #include <gtest/gtest.h>

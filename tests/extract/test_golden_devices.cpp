@@ -1,5 +1,5 @@
 #include "kit/kit.h"
-#include "spice/worker.h"
+#include "run/worker.h"
 #include "worker_run.h"
 
 #include <gtest/gtest.h>

@@ -1,6 +1,6 @@
 #include "kit/kit.h"
-#include "report/results.h"
-#include "spice/worker.h"
+#include "extract/results.h"
+#include "run/worker.h"
 #include "worker_run.h"
 
 #include <gtest/gtest.h>

@@ -1,4 +1,4 @@
-#include "spice/progress.h"
+#include "run/progress.h"
 
 #include <cerrno>
 #include <iomanip>

@@ -1,6 +1,6 @@
-#include "report/csv.h"
+#include "csv.h"
 #include "error.h"
-#include "spice/signals.h"
+#include "signals.h"
 
 #include <cerrno>
 #include <cmath>

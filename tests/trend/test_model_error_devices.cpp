@@ -1,6 +1,6 @@
 #include "kit/kit.h"
 #include "trend/trend.h"
-#include "spice/worker.h"
+#include "run/worker.h"
 #include "worker_run.h"
 
 #include <gtest/gtest.h>

@@ -1,6 +1,6 @@
 #include "error.h"
 #include "spice/deck.h"
-#include "spice/worker.h"
+#include "spice/kit_circuit.h"
 
 #include <gtest/gtest.h>
 

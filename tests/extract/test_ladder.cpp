@@ -1,6 +1,6 @@
-#include "report/csv.h"
+#include "csv.h"
 #include "error.h"
-#include "report/results.h"
+#include "extract/results.h"
 #include "input_error.h"
 #include "test_folder.h"
 

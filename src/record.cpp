@@ -1,7 +1,7 @@
-#include "report/record.h"
+#include "record.h"
 #include "digest.h"
 #include "error.h"
-#include "report/csv.h"
+#include "csv.h"
 #include "text.h"
 
 #include <algorithm>

@@ -1,5 +1,5 @@
 #include "card/cards.h"
-#include "spice/run.h"
+#include "run/summary.h"
 #include "input_error.h"
 
 #include <gtest/gtest.h>

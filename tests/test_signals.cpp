@@ -1,4 +1,4 @@
-#include "spice/signals.h"
+#include "signals.h"
 
 #include <gtest/gtest.h>
 

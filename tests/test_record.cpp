@@ -1,7 +1,7 @@
 #include "digest.h"
 #include "error.h"
 #include "input_error.h"
-#include "report/record.h"
+#include "record.h"
 #include "test_folder.h"
 #include "text.h"
 

@@ -1,4 +1,4 @@
-#include "spice/signals.h"
+#include "signals.h"
 #include "error.h"
 
 #include <atomic>

@@ -1,6 +1,6 @@
 #include "error.h"
-#include "report/csv.h"
-#include "report/results.h"
+#include "csv.h"
+#include "extract/results.h"
 #include "input_error.h"
 #include "test_folder.h"
 

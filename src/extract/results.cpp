@@ -1,6 +1,6 @@
-#include "report/results.h"
-#include "report/csv.h"
-#include "report/record.h"
+#include "extract/results.h"
+#include "csv.h"
+#include "record.h"
 #include "error.h"
 
 #include <cmath>

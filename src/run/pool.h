@@ -1,0 +1,34 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include <sys/types.h>
+
+namespace uvt {
+
+struct RunOptions {
+    std::string kit;
+    std::vector<std::string> corners;
+    int jobs = 0;
+    std::filesystem::path out;
+    double ratio = 4;
+    std::filesystem::path cache;
+    bool no_cache = false;
+    std::string command_line;
+};
+
+// Starts one worker process per kit and corner, at most jobs at a time, and
+// merges their results. Returns the process exit status.
+int run_kit(const RunOptions& options);
+
+// this program again, in a child process with arguments after the program's own name
+pid_t start_self(const std::vector<std::string>& arguments, const std::string& what);
+
+// measures the cards of a folder again in a child process, which has a fresh ngspice session
+int check_cards_in_child(const std::filesystem::path& folder);
+
+std::string project_commit();
+
+}

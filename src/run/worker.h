@@ -1,0 +1,52 @@
+#pragma once
+
+#include "card/stage.h"
+#include "extract/results.h"
+#include "kit/kit.h"
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace uvt {
+
+struct WorkerOptions {
+    std::string corner;
+    std::filesystem::path folder;
+    double ratio = 4;
+    double excess = 0.3;
+
+    // no cache when empty
+    std::filesystem::path cache;
+
+    // bench mode: this include replaces the corner's own model line
+    std::string models;
+    std::string progress_prefix;
+    CardClasses cards = CardClasses::all;
+
+    // the card bench needs no V_ex2 ladder
+    bool ladder = true;
+};
+
+struct WorkerResults {
+    std::vector<ResultRow> rows;
+    std::vector<LadderRow> ladder;
+    std::vector<CardResult> cards;
+    std::vector<CardJob> card_jobs;
+};
+
+// Runs in this process: prepares the folder, changes into it, sets HOME and
+// the kit's environment, initialises libngspice and measures every device.
+// Rows of devices whose extraction failed are returned with their reason.
+// The results are written before the cards are fitted, so that a card that
+// cannot be fitted loses no extraction result.
+WorkerResults run_worker(const Kit& kit, const WorkerOptions& options);
+
+// the folder cache beside the executable, build/cache in a normal build
+std::filesystem::path default_cache();
+
+// the worker process of run; 1 when a device failed
+int run_worker_process(const std::string& kit, const std::string& corner, const std::filesystem::path& folder,
+                       double ratio, const std::filesystem::path& cache);
+
+}

@@ -1,0 +1,161 @@
+#include "spice/kit_circuit.h"
+#include "error.h"
+#include "spice/deck.h"
+
+#include <algorithm>
+#include <cmath>
+
+namespace uvt {
+
+std::string bias_value(double value)
+{
+    return significant(value, 10);
+}
+
+double sweep_end(const DeviceClass& device, const Corner& corner)
+{
+    return std::max(device.rated_supply, corner.header.nominal_voltage);
+}
+
+double highest_supply(const Kit& kit, const Corner& corner)
+{
+    double supply = 0;
+    for (const auto& device : kit.classes)
+        supply = std::max(supply, sweep_end(device, corner));
+    return supply;
+}
+
+KitCircuit build_kit_circuit(const Kit& kit, const Corner& corner, const std::string& models)
+{
+    KitCircuit circuit;
+    auto& instances = circuit.instances;
+    const std::string nmos = read_template("fixture_nmos");
+    const std::string pmos = read_template("fixture_pmos");
+    std::string body;
+    std::vector<std::string> saves;
+    int index = 0;
+    for (const auto& device : kit.classes) {
+        for (const auto& geometry : device.geometries) {
+            ++index;
+            std::string name = "dut" + std::to_string(index);
+            bool p = device.polarity == Polarity::p;
+            std::string drain = "drain" + std::to_string(index);
+            std::string gate = "gate" + std::to_string(index);
+            Fields fields = {{"name", name},
+                             {"drain", drain},
+                             {"gate", gate},
+                             {"source", p ? "supply" : "0"},
+                             {"bulk", p ? "bulkp" : "bulkn"},
+                             {"width", bias_value(geometry.width)},
+                             {"length", bias_value(geometry.length)}};
+            if (device.instance.find("{fingers}") != std::string::npos)
+                fields["fingers"] = std::to_string(geometry.fingers);
+            std::string line = fill_template(device.instance, fields, "instance of class " + device.name);
+            std::string label = device.name + " W=" + bias_value(geometry.width) + " L=" + bias_value(geometry.length) +
+                                (geometry.fingers > 1 ? " ng=" + std::to_string(geometry.fingers) : std::string()) +
+                                " (" + join(geometry.sets, " ") + ")";
+            body += fill_template(p ? pmos : nmos,
+                                  {{"label", label},
+                                   {"index", std::to_string(index)},
+                                   {"closed", bias_value(resistance_closed)},
+                                   {"open", bias_value(resistance_open)},
+                                   {"device", line}},
+                                  p ? "fixture_pmos" : "fixture_nmos");
+            Instance instance;
+            instance.device = &device;
+            instance.geometry = &geometry;
+            instance.index = index;
+            instance.vth_vector = lower(fill_template(device.vth_vector, {{"name", name}}, "vth of " + device.name));
+            saves.push_back(instance.vth_vector);
+            instances.push_back(instance);
+        }
+    }
+    circuit.supply = highest_supply(kit, corner);
+    circuit.points = static_cast<std::size_t>(std::lround(circuit.supply / sweep_step)) + 1;
+    circuit.text = fill_template(read_template("kit_circuit"),
+                                 {{"kit", kit.name},
+                                  {"corner", corner.name},
+                                  {"models", models},
+                                  {"supply", bias_value(circuit.supply)},
+                                  {"instances", body},
+                                  {"saves", join(saves, " ")}},
+                                 "kit_circuit");
+    return circuit;
+}
+
+std::string gate_vector(const Instance& instance)
+{
+    return "gate" + std::to_string(instance.index);
+}
+
+std::string sense_vector(const Instance& instance)
+{
+    return "vsense" + std::to_string(instance.index) + "#branch";
+}
+
+double gate_source(const Instance& instance, double gate, double supply)
+{
+    return instance.device->polarity == Polarity::p ? supply - gate : gate;
+}
+
+std::vector<std::string> curve_vectors(const std::vector<Instance>& instances)
+{
+    std::vector<std::string> names = {"supply"};
+    for (const auto& instance : instances) {
+        names.push_back(gate_vector(instance));
+        names.push_back(sense_vector(instance));
+        names.push_back(instance.vth_vector);
+    }
+    return names;
+}
+
+std::vector<double> rated_supplies(const std::vector<Instance>& instances)
+{
+    std::vector<double> supplies;
+    for (const auto& instance : instances) {
+        double rated = instance.device->rated_supply;
+        if (std::none_of(supplies.begin(), supplies.end(), [&](double s) { return std::fabs(s - rated) < 1e-9; }))
+            supplies.push_back(rated);
+    }
+    return supplies;
+}
+
+bool rated_at(const Instance& instance, double rated)
+{
+    return std::fabs(instance.device->rated_supply - rated) < 1e-9;
+}
+
+AnalysisCommands analysis_commands(const std::string& script, const BiasState& state, const Fields& fields)
+{
+    const std::string instance_text = read_template("instance_bias");
+    std::string block;
+    for (const auto& bias : state.instances) {
+        block += fill_template(instance_text,
+                               {{"index", std::to_string(bias.index)},
+                                {"drive", bias_value(bias.drive)},
+                                {"tie", bias_value(bias.tie)},
+                                {"drain", bias_value(bias.drain)},
+                                {"current", bias_value(bias.current)},
+                                {"offset", bias_value(bias.offset)},
+                                {"gain", bias_value(bias.gain)}},
+                               "instance_bias");
+    }
+    Fields all = fields;
+    all["temperature"] = bias_value(state.temperature);
+    all["supply"] = bias_value(state.supply);
+    all["drain_voltage"] = bias_value(state.drain_voltage);
+    all["body_voltage"] = bias_value(state.body_voltage);
+    all["instances"] = block;
+    std::string text = fill_template(read_template(script), all, script);
+
+    std::vector<std::string> lines = command_lines(text);
+    if (lines.empty())
+        throw InputError("command script " + script + " holds no command");
+    AnalysisCommands commands;
+    commands.analysis = lines.back();
+    lines.pop_back();
+    commands.state = lines;
+    return commands;
+}
+
+}
