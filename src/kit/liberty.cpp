@@ -50,7 +50,7 @@ struct Conditions {
     int line = 0;
 };
 
-[[noreturn]] void fail(const std::filesystem::path& file, int line, const std::string& what)
+[[noreturn]] void fail_at(const std::filesystem::path& file, int line, const std::string& what)
 {
     throw InputError(file.string() + ":" + std::to_string(line) + ": " + what);
 }
@@ -138,7 +138,7 @@ private:
     {
         if (!std::getline(in_, text_)) {
             if (in_.bad())
-                fail(file_, line_, "read error");
+                fail_at(file_, line_, "read error");
             return false;
         }
         if (!text_.empty() && text_.back() == '\r')
@@ -157,7 +157,7 @@ private:
             if (pos_ >= text_.size()) {
                 if (!read_line()) {
                     if (comment_line_ != 0)
-                        fail(file_, std::max(line_, 1),
+                        fail_at(file_, std::max(line_, 1),
                              "the file ends inside a comment begun on line " + std::to_string(comment_line_));
                     return Token{Token::Kind::end, "", line_, true};
                 }
@@ -236,7 +236,7 @@ private:
             if (rest.empty() || rest.back() != '\\') {
                 if (!read_line())
                     fail_inside_string(start);
-                fail(file_, start, "string is not closed on its line");
+                fail_at(file_, start, "string is not closed on its line");
             }
             rest.pop_back();
             value += rest;
@@ -249,7 +249,7 @@ private:
 
     [[noreturn]] void fail_inside_string(int start) const
     {
-        fail(file_, line_, "the file ends inside a string begun on line " + std::to_string(start));
+        fail_at(file_, line_, "the file ends inside a string begun on line " + std::to_string(start));
     }
 
     std::istream& in_;
@@ -274,9 +274,9 @@ public:
 
         const auto library = statement();
         if (library.kind != Statement::Kind::group || library.name != "library")
-            fail(file_, std::max(library.line, 1), "expected the library group first");
+            fail_at(file_, std::max(library.line, 1), "expected the library group first");
         if (library.values.size() != 1 || library.values[0].empty())
-            fail(file_, library.line, "library group needs one name");
+            fail_at(file_, library.line, "library group needs one name");
         header.library = library.values[0];
         library_line_ = library.line;
 
@@ -289,7 +289,7 @@ public:
     {
         const auto library = statement();
         if (library.kind != Statement::Kind::group || library.name != "library")
-            fail(file_, std::max(library.line, 1), "expected the library group first");
+            fail_at(file_, std::max(library.line, 1), "expected the library group first");
 
         // every group of the library, and the tables of the named cells
         std::vector<CellDelay> delays(cells.size());
@@ -316,7 +316,7 @@ public:
             const auto& cell = *wanted;
             const auto first = static_cast<std::size_t>(wanted - cells.begin());
             if (lines[first] != 0)
-                fail(file_, item.line, "cell " + cell + " is given again, first on line " + std::to_string(lines[first]));
+                fail_at(file_, item.line, "cell " + cell + " is given again, first on line " + std::to_string(lines[first]));
             const auto delay = cell_delay(item, time_unit);
             for (std::size_t k = 0; k < cells.size(); ++k) {
                 if (cells[k] == cell) {
@@ -329,13 +329,13 @@ public:
         // nothing after the library group
         const auto after = statement();
         if (after.kind != Statement::Kind::end)
-            fail(file_, close_line,
+            fail_at(file_, close_line,
                  "the library group closes here, before " + named(after) + " on line " + std::to_string(after.line)
                      + ", so a '}' on or before this line is one too many");
 
         for (std::size_t k = 0; k < cells.size(); ++k) {
             if (lines[k] == 0)
-                fail(file_, library.line, "library " + (library.values.empty() ? "" : library.values[0])
+                fail_at(file_, library.line, "library " + (library.values.empty() ? "" : library.values[0])
                                               + " has no cell " + cells[k]);
         }
         return delays;
@@ -350,7 +350,7 @@ private:
         double sum = 0;
         read_timing(group, false, cell, delay.values, sum);
         if (delay.values == 0)
-            fail(file_, group.line, "cell " + cell + " has no cell_rise or cell_fall values");
+            fail_at(file_, group.line, "cell " + cell + " has no cell_rise or cell_fall values");
         delay.mean = sum / static_cast<double>(delay.values) * time_unit;
         return delay;
     }
@@ -375,12 +375,12 @@ private:
                 what += ", in ";
             what += named(*group) + " opened on line " + std::to_string(group->line);
         }
-        fail(file_, std::max(lexer_.line(), 1), what);
+        fail_at(file_, std::max(lexer_.line(), 1), what);
     }
 
     [[noreturn]] void fail_inside_statement(const Statement& owner) const
     {
-        fail(file_, std::max(lexer_.line(), 1),
+        fail_at(file_, std::max(lexer_.line(), 1),
              "the file ends inside the " + owner.name + " statement begun on line " + std::to_string(owner.line));
     }
 
@@ -408,7 +408,7 @@ private:
                     const auto text = first == std::string::npos ? "" : entry.substr(first, last - first + 1);
                     const auto value = parse_number(text);
                     if (!value)
-                        fail(file_, item.value_lines[k],
+                        fail_at(file_, item.value_lines[k],
                              group.name + " value '" + text + "' of cell " + cell + " is not a number");
                     sum += *value;
                     ++count;
@@ -434,7 +434,7 @@ private:
             return result;
         }
         if (token.kind != Token::Kind::word)
-            fail(file_, token.line, "unexpected '" + token.text + "'");
+            fail_at(file_, token.line, "unexpected '" + token.text + "'");
         result.name = token.text;
 
         const auto separator = lexer_.next();
@@ -459,7 +459,7 @@ private:
         }
         if (separator.kind == Token::Kind::end)
             fail_inside_statement(result);
-        fail(file_, separator.line, "expected ':' or '(' after " + result.name);
+        fail_at(file_, separator.line, "expected ':' or '(' after " + result.name);
     }
 
     // the semicolon is optional, so a new line also ends the value
@@ -479,7 +479,7 @@ private:
             first = false;
         }
         if (first)
-            fail(file_, owner.line, owner.name + " has no value");
+            fail_at(file_, owner.line, owner.name + " has no value");
 
         const auto& end = lexer_.peek();
         if (end.kind == Token::Kind::symbol && end.text == ";")
@@ -509,7 +509,7 @@ private:
                 continue;
             }
             if (token.kind == Token::Kind::symbol)
-                fail(file_, token.line, "unexpected '" + token.text + "' in " + owner.name);
+                fail_at(file_, token.line, "unexpected '" + token.text + "' in " + owner.name);
             if (empty)
                 line = token.line;
             if (!value.empty())
@@ -540,7 +540,7 @@ private:
             return;
         }
         if (!same_values(found->second.values, attribute.values))
-            fail(file_, attribute.line,
+            fail_at(file_, attribute.line,
                  attribute.name + " repeated as " + quoted(attribute.values) + ", line "
                      + std::to_string(found->second.line) + " has " + quoted(found->second.values));
     }
@@ -588,7 +588,7 @@ private:
     void read_conditions(const Statement& group)
     {
         if (group.values.size() != 1 || group.values[0].empty())
-            fail(file_, group.line, "operating_conditions group needs one name");
+            fail_at(file_, group.line, "operating_conditions group needs one name");
 
         auto& conditions = conditions_[group.values[0]];
         if (conditions.line == 0)
@@ -612,14 +612,14 @@ private:
     {
         const auto found = attributes.find(name);
         if (found == attributes.end())
-            fail(file_, line, name + " is missing from " + where);
+            fail_at(file_, line, name + " is missing from " + where);
         return found->second;
     }
 
     const std::string& single(const std::string& name, const Attribute& attribute) const
     {
         if (attribute.values.size() != 1)
-            fail(file_, attribute.line, name + " needs one value, not " + quoted(attribute.values));
+            fail_at(file_, attribute.line, name + " needs one value, not " + quoted(attribute.values));
         return attribute.values[0];
     }
 
@@ -630,7 +630,7 @@ private:
         const auto& text = single(name, attribute);
         const auto value = parse_number(text);
         if (!value)
-            fail(file_, attribute.line, name + " value '" + text + "' is not a number");
+            fail_at(file_, attribute.line, name + " value '" + text + "' is not a number");
         return *value;
     }
 
@@ -643,7 +643,7 @@ private:
     {
         const double value = number(name);
         if (value < 0 || value > 100)
-            fail(file_, attributes_.at(name).line,
+            fail_at(file_, attributes_.at(name).line,
                  name + " value " + single(name, attributes_.at(name)) + " is outside 0..100");
         return value;
     }
@@ -660,7 +660,7 @@ private:
             if (value && *value > 0)
                 return *value * scale;
         }
-        fail(file_, attribute.line, name + " value '" + text + "' is not a unit this reader knows");
+        fail_at(file_, attribute.line, name + " value '" + text + "' is not a unit this reader knows");
     }
 
     double capacitance_unit() const
@@ -668,18 +668,18 @@ private:
         const std::string name = "capacitive_load_unit";
         const auto& attribute = require(attributes_, name, library_line_, "the library group");
         if (attribute.values.size() != 2)
-            fail(file_, attribute.line, name + " needs a value and a unit, not " + quoted(attribute.values));
+            fail_at(file_, attribute.line, name + " needs a value and a unit, not " + quoted(attribute.values));
 
         const auto value = parse_number(attribute.values[0]);
         if (!value || *value <= 0)
-            fail(file_, attribute.line, name + " value '" + attribute.values[0] + "' is not a positive number");
+            fail_at(file_, attribute.line, name + " value '" + attribute.values[0] + "' is not a positive number");
 
         const auto scale = lower(attribute.values[1]);
         if (scale == "pf")
             return *value * 1e-12;
         if (scale == "ff")
             return *value * 1e-15;
-        fail(file_, attribute.line, name + " unit '" + attribute.values[1] + "' is not pf or ff");
+        fail_at(file_, attribute.line, name + " unit '" + attribute.values[1] + "' is not pf or ff");
     }
 
     void resolve(LibertyHeader& header) const
@@ -712,7 +712,7 @@ private:
         header.operating_conditions = single("default_operating_conditions", selected);
         const auto found = conditions_.find(header.operating_conditions);
         if (found == conditions_.end())
-            fail(file_, selected.line,
+            fail_at(file_, selected.line,
                  "default_operating_conditions names '" + header.operating_conditions
                      + "', but no operating_conditions group has that name");
 
@@ -730,7 +730,7 @@ private:
             std::ostringstream what;
             what << where << " " << name << " " << value << " differs from " << nominal_name << " " << nominal
                  << " on line " << attributes_.at(nominal_name).line;
-            fail(file_, conditions.attributes.at(name).line, what.str());
+            fail_at(file_, conditions.attributes.at(name).line, what.str());
         };
         differs("voltage", header.operating_voltage, "nom_voltage", header.nominal_voltage);
         differs("temperature", header.operating_temperature, "nom_temperature", header.nominal_temperature);
