@@ -1660,26 +1660,33 @@ Sources and tests
 -----------------
 
 The sources lie in one folder per stage of the data flow, and the tests of a stage lie in the folder of the same name under ``tests/``.
+Each stage's driver lies in the folder of its stage, and ``src/run/`` only calls the drivers in order.
+The folders stand in layers, each including only the folders below it in the table, apart from the files at the root of ``src/``, which every folder may include.
+No stage folder includes a header of ``src/run/`` or ``src/report/``, and the test Layers.StagesIncludeNoRunOrReport fails when one does.
 
 .. list-table:: Source folders
    :header-rows: 1
 
    * - Folder
      - Holds
+   * - ``src/report/``
+     - the reports of a run folder
+   * - ``src/run/``
+     - the worker of one kit and corner, the process pool and the merge of the workers' results, the benches, progress lines, the console summary and the commands that list kits and check the cache and the cards
+   * - ``src/findings/``
+     - the findings rules
+   * - ``src/card/``
+     - the level-3 card, its circuit, the check set, the card stage and the card library
+   * - ``src/trend/``
+     - the DIBL, body and output sweeps of each device, the model-error term, the DIBL, width, roll-off and body fits and the class trends
+   * - ``src/extract/``
+     - the two-current, linear-regression and maximum-gm methods, the extraction stage, the V_ex2 ladder and the results and ladder files
+   * - ``src/spice/``
+     - the libngspice session, the deck templates, the kit circuit, the cached analyses and the result cache
    * - ``src/kit/``
      - the kit file, the model-bin reader and the Liberty reader
-   * - ``src/spice/``
-     - the libngspice session, the deck templates, the worker, the result cache, progress lines and the run of the workers
-   * - ``src/extract/``
-     - the two-current, linear-regression and maximum-gm methods
-   * - ``src/trend/``
-     - the DIBL, width, roll-off and body fits and the class trends
-   * - ``src/findings/``
-     - the findings rules and the model-error term
-   * - ``src/report/``
-     - the results, ladder and trends files, the record of the results files and the reports
    * - ``src/``
-     - the command line, the error types, SHA-256 and the text helpers that every stage uses
+     - the command line, the error types, SHA-256, the text helpers, CSV files and their record, the signal handling and the Levenberg-Marquardt solver
 
 The unit tests use GoogleTest and run under ctest, one ctest test for each GoogleTest case.
 Every test program is linked with ``tests/test_main.cpp``, which makes the program fail when any of its tests is disabled or skipped or when no test matches its filter, because ctest counts a skipped or disabled test as passed.

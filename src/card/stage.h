@@ -27,9 +27,7 @@ struct CardInputs {
     Failures failures;
 };
 
-// The class card of each chosen class over its geometries, then a cell card
-// from it on each geometry that the kit's cells use. Writes the card files,
-// cards.csv and card_checks.csv into the folder.
+// class and cell cards, with their files and tables
 std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Kit& kit, const Corner& corner,
                                   const KitCircuit& circuit, const CardInputs& in, CardClasses chosen,
                                   const std::filesystem::path& folder, const ProgressLine& progress,

@@ -35,11 +35,7 @@ struct WorkerResults {
     std::vector<CardJob> card_jobs;
 };
 
-// Runs in this process: prepares the folder, changes into it, sets HOME and
-// the kit's environment, initialises libngspice and measures every device.
-// Rows of devices whose extraction failed are returned with their reason.
-// The results are written before the cards are fitted, so that a card that
-// cannot be fitted loses no extraction result.
+// one kit and corner in this process
 WorkerResults run_worker(const Kit& kit, const WorkerOptions& options);
 
 // the folder cache beside the executable, build/cache in a normal build
