@@ -85,18 +85,18 @@ std::vector<FileRecord> read_records(const fs::path& record)
     for (std::string line; std::getline(in, line);) {
         ++line_number;
         const std::string at = record.string() + ":" + std::to_string(line_number) + ": ";
-        auto f = split_csv(line);
-        if (f.size() != record_columns.size())
-            throw InputError(at + std::to_string(f.size()) + " fields, not " + std::to_string(record_columns.size()));
+        auto fields = split_csv(line);
+        if (fields.size() != record_columns.size())
+            throw InputError(at + std::to_string(fields.size()) + " fields, not " + std::to_string(record_columns.size()));
         FileRecord entry;
-        entry.file = f[0];
+        entry.file = fields[0];
         if (entry.file.empty() || entry.file.find('/') != std::string::npos || entry.file == "." || entry.file == "..")
-            throw InputError(at + "column file holds '" + f[0] + "', not the name of a file in this folder");
-        if (!is_count(f[1], entry.rows))
-            throw InputError(at + "column rows holds '" + f[1] + "', not a count");
-        entry.sha256 = f[2];
+            throw InputError(at + "column file holds '" + fields[0] + "', not the name of a file in this folder");
+        if (!is_count(fields[1], entry.rows))
+            throw InputError(at + "column rows holds '" + fields[1] + "', not a count");
+        entry.sha256 = fields[2];
         if (!is_sha256_hex(entry.sha256))
-            throw InputError(at + "column sha256 holds '" + f[2] + "', not 64 lower-case hexadecimal digits");
+            throw InputError(at + "column sha256 holds '" + fields[2] + "', not 64 lower-case hexadecimal digits");
         for (const auto& earlier : records) {
             if (earlier.file == entry.file)
                 throw InputError(at + entry.file + " is recorded a second time");

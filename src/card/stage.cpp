@@ -224,9 +224,9 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
                 own.push_back(k);
         }
         std::sort(own.begin(), own.end(), [&](std::size_t a, std::size_t b) {
-            const auto& x = *instances[a].geometry;
-            const auto& y = *instances[b].geometry;
-            return x.length != y.length ? x.length < y.length : x.width < y.width;
+            const auto& first = *instances[a].geometry;
+            const auto& second = *instances[b].geometry;
+            return first.length != second.length ? first.length < second.length : first.width < second.width;
         });
         std::size_t longest = own.front();
         double shortest_length = 1e300, least_width = 1e300;

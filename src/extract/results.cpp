@@ -38,20 +38,20 @@ void write_device(std::ostream& out, const DeviceRow& row)
         << csv_value(row.temperature) << ',';
 }
 
-void read_device(const std::vector<std::string>& f, const fs::path& file, int line,
+void read_device(const std::vector<std::string>& fields, const fs::path& file, int line,
                  const std::vector<std::string>& names, DeviceRow& row)
 {
-    row.kit = f[0];
-    row.device_class = f[1];
-    row.polarity = f[2];
+    row.kit = fields[0];
+    row.device_class = fields[1];
+    row.polarity = fields[2];
     if (row.polarity != "n" && row.polarity != "p")
-        throw InputError(file.string() + ":" + std::to_string(line) + ": polarity '" + f[2] + "' is neither n nor p");
-    row.width = csv_number(f[3], file, line, names[3]);
-    row.length = csv_number(f[4], file, line, names[4]);
-    row.sets = f[5];
-    row.corner = f[6];
-    row.role = f[7];
-    row.temperature = csv_number(f[8], file, line, names[8]);
+        throw InputError(file.string() + ":" + std::to_string(line) + ": polarity '" + fields[2] + "' is neither n nor p");
+    row.width = csv_number(fields[3], file, line, names[3]);
+    row.length = csv_number(fields[4], file, line, names[4]);
+    row.sets = fields[5];
+    row.corner = fields[6];
+    row.role = fields[7];
+    row.temperature = csv_number(fields[8], file, line, names[8]);
 }
 
 }
@@ -139,17 +139,17 @@ void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
         out << csv_header(columns);
         for (const auto& row : rows) {
             double sign = polarity_sign(row);
-            const auto& t = row.two_current;
+            const auto& measured = row.two_current;
             const auto& r = row.regression;
             const auto& g = row.maximum_gm;
             write_device(out, row);
             out << (row.ok ? "ok" : "failed") << ',';
             if (row.ok) {
-                out << csv_value(t.ratio) << ',' << csv_value(t.low_current) << ',' << csv_value(t.high_current) << ','
-                    << csv_value(sign * t.target_gate_voltage) << ',' << csv_value(sign * t.low_gate_voltage) << ','
-                    << csv_value(sign * t.high_gate_voltage) << ',' << csv_value(t.landing * 1e3, 4) << ','
-                    << csv_value(sign * t.low_vth) << ',' << csv_value(sign * t.high_vth) << ',' << csv_value(t.low_excess)
-                    << ',' << csv_value(t.high_excess) << ',' << csv_value(reported_threshold(row)) << ','
+                out << csv_value(measured.ratio) << ',' << csv_value(measured.low_current) << ',' << csv_value(measured.high_current) << ','
+                    << csv_value(sign * measured.target_gate_voltage) << ',' << csv_value(sign * measured.low_gate_voltage) << ','
+                    << csv_value(sign * measured.high_gate_voltage) << ',' << csv_value(measured.landing * 1e3, 4) << ','
+                    << csv_value(sign * measured.low_vth) << ',' << csv_value(sign * measured.high_vth) << ',' << csv_value(measured.low_excess)
+                    << ',' << csv_value(measured.high_excess) << ',' << csv_value(reported_threshold(row)) << ','
                     << csv_value(reported_mean_vth(row)) << ',' << csv_value(signed_error_mv(row), 5) << ',';
                 out << r.points << ',' << csv_value(sign * r.low_gate_voltage) << ','
                     << csv_value(sign * r.high_gate_voltage) << ',' << csv_value(r.slope) << ','
@@ -184,44 +184,44 @@ std::vector<ResultRow> read_results(const fs::path& file)
     int number_line = 1;
     while (std::getline(in, line)) {
         ++number_line;
-        std::vector<std::string> f = split_csv(line);
-        if (f.size() != column_count)
-            throw InputError(file.string() + ":" + std::to_string(number_line) + ": " + std::to_string(f.size()) +
+        std::vector<std::string> fields = split_csv(line);
+        if (fields.size() != column_count)
+            throw InputError(file.string() + ":" + std::to_string(number_line) + ": " + std::to_string(fields.size()) +
                              " fields, not " + std::to_string(column_count));
         std::size_t next = first_measured;
-        auto value = [&](std::size_t k) { return csv_number(f[k], file, number_line, columns[k]); };
+        auto value = [&](std::size_t k) { return csv_number(fields[k], file, number_line, columns[k]); };
         auto take = [&]() { return value(next++); };
         ResultRow row;
-        read_device(f, file, number_line, columns, row);
-        if (f[9] != "ok" && f[9] != "failed")
-            throw InputError(file.string() + ":" + std::to_string(number_line) + ": status '" + f[9] +
+        read_device(fields, file, number_line, columns, row);
+        if (fields[9] != "ok" && fields[9] != "failed")
+            throw InputError(file.string() + ":" + std::to_string(number_line) + ": status '" + fields[9] +
                              "' is neither ok nor failed");
-        row.ok = f[9] == "ok";
-        row.reason = f[column_count - 1];
+        row.ok = fields[9] == "ok";
+        row.reason = fields[column_count - 1];
         if (row.ok) {
             double sign = polarity_sign(row);
-            auto& t = row.two_current;
-            t.ratio = take();
-            t.low_current = take();
-            t.high_current = take();
-            t.target_gate_voltage = sign * take();
-            t.low_gate_voltage = sign * take();
-            t.high_gate_voltage = sign * take();
-            t.landing = take() * 1e-3;
-            t.low_vth = sign * take();
-            t.high_vth = sign * take();
-            t.low_excess = take();
-            t.high_excess = take();
-            t.threshold = sign * take();
-            t.mean_vth = sign * take();
-            t.error = t.threshold - t.mean_vth;
+            auto& measured = row.two_current;
+            measured.ratio = take();
+            measured.low_current = take();
+            measured.high_current = take();
+            measured.target_gate_voltage = sign * take();
+            measured.low_gate_voltage = sign * take();
+            measured.high_gate_voltage = sign * take();
+            measured.landing = take() * 1e-3;
+            measured.low_vth = sign * take();
+            measured.high_vth = sign * take();
+            measured.low_excess = take();
+            measured.high_excess = take();
+            measured.threshold = sign * take();
+            measured.mean_vth = sign * take();
+            measured.error = measured.threshold - measured.mean_vth;
             ++next;
 
             auto& r = row.regression;
             double points = take();
             if (points != std::floor(points) || points < 3)
                 throw InputError(file.string() + ":" + std::to_string(number_line) + ": column lr_points holds '" +
-                                 f[next - 1] + "', not a count of three or more");
+                                 fields[next - 1] + "', not a count of three or more");
             r.points = static_cast<int>(points);
             r.low_gate_voltage = sign * take();
             r.high_gate_voltage = sign * take();
@@ -259,9 +259,9 @@ std::vector<ResultRow> read_results(const fs::path& file)
             d.model_error = sign * take() * 1e-3;
         } else {
             for (std::size_t k = first_measured; k + 1 < column_count; ++k) {
-                if (!f[k].empty())
+                if (!fields[k].empty())
                     throw InputError(file.string() + ":" + std::to_string(number_line) + ": a failed row holds '" +
-                                     f[k] + "' in column " + columns[k]);
+                                     fields[k] + "' in column " + columns[k]);
             }
         }
         rows.push_back(row);
@@ -327,18 +327,18 @@ void write_ladder(const fs::path& file, const std::vector<LadderRow>& rows)
         out << csv_header(ladder_columns);
         for (const auto& row : rows) {
             double sign = row.polarity == "p" ? -1 : 1;
-            const auto& t = row.two_current;
+            const auto& measured = row.two_current;
             const auto& r = row.regression;
             write_device(out, row);
             out << csv_value(row.excess_target) << ',' << row.status << ',';
             if (row.status == "run") {
-                out << csv_value(t.low_current) << ',' << csv_value(t.high_current) << ','
-                    << csv_value(sign * t.target_gate_voltage) << ',' << csv_value(sign * t.low_gate_voltage) << ','
-                    << csv_value(sign * t.high_gate_voltage) << ',' << csv_value(t.landing * 1e3, 4) << ','
-                    << csv_value(sign * t.low_vth) << ',' << csv_value(sign * t.high_vth) << ','
-                    << csv_value(t.low_excess) << ',' << csv_value(t.high_excess) << ','
-                    << csv_value(sign * t.threshold) << ',' << csv_value(sign * t.mean_vth) << ','
-                    << csv_value(sign * t.error * 1e3, 5) << ',' << csv_value(sign * r.low_gate_voltage) << ','
+                out << csv_value(measured.low_current) << ',' << csv_value(measured.high_current) << ','
+                    << csv_value(sign * measured.target_gate_voltage) << ',' << csv_value(sign * measured.low_gate_voltage) << ','
+                    << csv_value(sign * measured.high_gate_voltage) << ',' << csv_value(measured.landing * 1e3, 4) << ','
+                    << csv_value(sign * measured.low_vth) << ',' << csv_value(sign * measured.high_vth) << ','
+                    << csv_value(measured.low_excess) << ',' << csv_value(measured.high_excess) << ','
+                    << csv_value(sign * measured.threshold) << ',' << csv_value(sign * measured.mean_vth) << ','
+                    << csv_value(sign * measured.error * 1e3, 5) << ',' << csv_value(sign * r.low_gate_voltage) << ','
                     << csv_value(sign * r.high_gate_voltage) << ',' << csv_value(sign * r.threshold) << ','
                     << csv_value(sign * r.low_vth) << ',' << csv_value(sign * r.high_vth) << ','
                     << csv_value(sign * r.error * 1e3, 5) << ',';
@@ -359,45 +359,45 @@ std::vector<LadderRow> read_ladder(const fs::path& file)
     int number_line = 1;
     for (std::string line; std::getline(in, line);) {
         ++number_line;
-        auto f = split_csv(line);
+        auto fields = split_csv(line);
         auto at = [&]() { return file.string() + ":" + std::to_string(number_line) + ": "; };
-        if (f.size() != ladder_columns.size())
-            throw InputError(at() + std::to_string(f.size()) + " fields, not " +
+        if (fields.size() != ladder_columns.size())
+            throw InputError(at() + std::to_string(fields.size()) + " fields, not " +
                              std::to_string(ladder_columns.size()));
-        auto value = [&](std::size_t k) { return csv_number(f[k], file, number_line, ladder_columns[k]); };
+        auto value = [&](std::size_t k) { return csv_number(fields[k], file, number_line, ladder_columns[k]); };
         LadderRow row;
-        read_device(f, file, number_line, ladder_columns, row);
+        read_device(fields, file, number_line, ladder_columns, row);
         row.excess_target = value(9);
-        row.status = f[10];
+        row.status = fields[10];
         if (row.status != "run" && row.status != "not_run" && row.status != "failed")
-            throw InputError(at() + "status '" + f[10] + "' is not run, not_run or failed");
-        row.reason = f.back();
+            throw InputError(at() + "status '" + fields[10] + "' is not run, not_run or failed");
+        row.reason = fields.back();
         if (row.status != "run") {
             if (row.reason.empty())
                 throw InputError(at() + "a rung that was not run gives no reason");
             for (std::size_t k = ladder_first_measured; k + 1 < ladder_columns.size(); ++k) {
-                if (!f[k].empty())
-                    throw InputError(at() + "a rung that was not run holds '" + f[k] + "' in column " +
+                if (!fields[k].empty())
+                    throw InputError(at() + "a rung that was not run holds '" + fields[k] + "' in column " +
                                      ladder_columns[k]);
             }
             rows.push_back(row);
             continue;
         }
         double sign = row.polarity == "p" ? -1 : 1;
-        auto& t = row.two_current;
-        t.low_current = value(11);
-        t.high_current = value(12);
-        t.target_gate_voltage = sign * value(13);
-        t.low_gate_voltage = sign * value(14);
-        t.high_gate_voltage = sign * value(15);
-        t.landing = value(16) * 1e-3;
-        t.low_vth = sign * value(17);
-        t.high_vth = sign * value(18);
-        t.low_excess = value(19);
-        t.high_excess = value(20);
-        t.threshold = sign * value(21);
-        t.mean_vth = sign * value(22);
-        t.error = t.threshold - t.mean_vth;
+        auto& measured = row.two_current;
+        measured.low_current = value(11);
+        measured.high_current = value(12);
+        measured.target_gate_voltage = sign * value(13);
+        measured.low_gate_voltage = sign * value(14);
+        measured.high_gate_voltage = sign * value(15);
+        measured.landing = value(16) * 1e-3;
+        measured.low_vth = sign * value(17);
+        measured.high_vth = sign * value(18);
+        measured.low_excess = value(19);
+        measured.high_excess = value(20);
+        measured.threshold = sign * value(21);
+        measured.mean_vth = sign * value(22);
+        measured.error = measured.threshold - measured.mean_vth;
         value(23);
         value(29);
         auto& r = row.regression;

@@ -24,12 +24,12 @@ void fail_once(Failures& failures, std::size_t k, const std::string& stage, cons
 
 double vth_magnitude(const DeviceClass& device, double value)
 {
-    bool p = device.polarity == Polarity::p;
-    double magnitude = device.vth_signed && p ? -value : value;
+    bool p_channel = device.polarity == Polarity::p;
+    double magnitude = device.vth_signed && p_channel ? -value : value;
     if (!(magnitude > 0)) {
         std::ostringstream out;
         out << "vth of " << device.name << " reads " << value << " V, which does not fit the kit's "
-            << (device.vth_signed ? "signed" : "magnitude") << " convention for " << (p ? "a p" : "an n")
+            << (device.vth_signed ? "signed" : "magnitude") << " convention for " << (p_channel ? "a p" : "an n")
             << "-channel enhancement device";
         throw ExtractionError(out.str());
     }

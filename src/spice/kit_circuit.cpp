@@ -38,14 +38,14 @@ KitCircuit build_kit_circuit(const Kit& kit, const Corner& corner, const std::st
         for (const auto& geometry : device.geometries) {
             ++index;
             std::string name = "dut" + std::to_string(index);
-            bool p = device.polarity == Polarity::p;
+            bool p_channel = device.polarity == Polarity::p;
             std::string drain = "drain" + std::to_string(index);
             std::string gate = "gate" + std::to_string(index);
             Fields fields = {{"name", name},
                              {"drain", drain},
                              {"gate", gate},
-                             {"source", p ? "supply" : "0"},
-                             {"bulk", p ? "bulkp" : "bulkn"},
+                             {"source", p_channel ? "supply" : "0"},
+                             {"bulk", p_channel ? "bulkp" : "bulkn"},
                              {"width", bias_value(geometry.width)},
                              {"length", bias_value(geometry.length)}};
             if (device.instance.find("{fingers}") != std::string::npos)
@@ -54,13 +54,13 @@ KitCircuit build_kit_circuit(const Kit& kit, const Corner& corner, const std::st
             std::string label = device.name + " W=" + bias_value(geometry.width) + " L=" + bias_value(geometry.length) +
                                 (geometry.fingers > 1 ? " ng=" + std::to_string(geometry.fingers) : std::string()) +
                                 " (" + join(geometry.sets, " ") + ")";
-            body += fill_template(p ? pmos : nmos,
+            body += fill_template(p_channel ? pmos : nmos,
                                   {{"label", label},
                                    {"index", std::to_string(index)},
                                    {"closed", bias_value(resistance_closed)},
                                    {"open", bias_value(resistance_open)},
                                    {"device", line}},
-                                  p ? "fixture_pmos" : "fixture_nmos");
+                                  p_channel ? "fixture_pmos" : "fixture_nmos");
             Instance instance;
             instance.device = &device;
             instance.geometry = &geometry;
