@@ -49,7 +49,7 @@ double two_current_threshold(double low_gate_voltage, double high_gate_voltage, 
 
 bool landed(double gate_voltage, double target)
 {
-    // a difference of exactly 5 mV in decimal can come out a few 1e-18 V over in binary
+    // a difference of exactly the limit in decimal can come out a few 1e-18 V over in binary
     return std::fabs(gate_voltage - target) <= landing_limit + 1e-12;
 }
 
@@ -71,7 +71,8 @@ TwoCurrentResult two_current(const BiasChoice& bias, double ratio, double low_ga
     if (!landed(high_gate_voltage, bias.target_gate_voltage)) {
         std::ostringstream out;
         out << "V_GS2 landed at " << high_gate_voltage << " V, " << result.landing * 1e3
-            << " mV from its target " << bias.target_gate_voltage << " V (limit 5 mV)";
+            << " mV from its target " << bias.target_gate_voltage << " V (the specification's limit "
+            << landing_limit * 1e3 << " mV)";
         throw ExtractionError(out.str());
     }
     result.threshold = two_current_threshold(low_gate_voltage, high_gate_voltage, ratio);

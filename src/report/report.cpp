@@ -40,10 +40,10 @@ void table(std::ostream& out, const std::vector<std::string>& header, const std:
     for (const auto& row : rows)
         for (std::size_t k = 0; k < row.size(); ++k)
             width[k] = std::max(width[k], row[k].size());
-    auto rule = [&](char c) {
+    auto rule = [&](char fill) {
         out << "+";
-        for (auto w : width)
-            out << std::string(w + 2, c) << "+";
+        for (auto size : width)
+            out << std::string(size + 2, fill) << "+";
         out << "\n";
     };
     auto line = [&](const std::vector<std::string>& cells) {
@@ -205,18 +205,18 @@ void two_current_report(const fs::path& run, std::ostream& out)
                            '-');
             std::vector<std::vector<std::string>> lines;
             for (std::size_t k = 0; k < liberty.size(); ++k) {
-                const ResultRow& a = *liberty[k];
-                double sign = polarity_sign(a);
-                std::vector<std::string> line = {plain(a.width), plain(a.length), a.sets,
-                                                 fixed(sign * a.two_current.low_gate_voltage, 4),
-                                                 fixed(sign * a.two_current.high_gate_voltage, 4),
-                                                 fixed(a.two_current.high_excess, 4),
-                                                 fixed(reported_threshold(a), 4),
-                                                 fixed(reported_mean_vth(a), 4),
-                                                 fixed(signed_error_mv(a), 2)};
-                const ResultRow* b = same_device(room, a);
-                line.push_back(b ? fixed(reported_threshold(*b), 4) : "not run");
-                line.push_back(b ? fixed(signed_error_mv(*b), 2) : "");
+                const ResultRow& liberty_row = *liberty[k];
+                double sign = polarity_sign(liberty_row);
+                std::vector<std::string> line = {plain(liberty_row.width), plain(liberty_row.length), liberty_row.sets,
+                                                 fixed(sign * liberty_row.two_current.low_gate_voltage, 4),
+                                                 fixed(sign * liberty_row.two_current.high_gate_voltage, 4),
+                                                 fixed(liberty_row.two_current.high_excess, 4),
+                                                 fixed(reported_threshold(liberty_row), 4),
+                                                 fixed(reported_mean_vth(liberty_row), 4),
+                                                 fixed(signed_error_mv(liberty_row), 2)};
+                const ResultRow* room_row = same_device(room, liberty_row);
+                line.push_back(room_row ? fixed(reported_threshold(*room_row), 4) : "not run");
+                line.push_back(room_row ? fixed(signed_error_mv(*room_row), 2) : "");
                 lines.push_back(line);
             }
             table(out,
@@ -272,7 +272,8 @@ void findings_report(const fs::path& run, std::ostream& out)
     auto classes = ordered(rows, &ResultRow::device_class);
     auto corners = ordered(rows, &ResultRow::corner);
     auto count_of = [&](const std::string& name) {
-        return std::count_if(findings.begin(), findings.end(), [&](const Finding& f) { return f.finding == name; });
+        return std::count_if(findings.begin(), findings.end(),
+                             [&](const Finding& finding) { return finding.finding == name; });
     };
 
     out << heading(kit + " trends and device findings", '=');
@@ -297,13 +298,14 @@ void findings_report(const fs::path& run, std::ostream& out)
     for (const auto& name : trend_names) {
         std::vector<std::vector<std::string>> lines;
         std::string unit;
-        for (const auto& t : trends) {
-            auto roles = roles_of(rows, t.corner);
-            if (t.trend != name || std::find(roles.begin(), roles.end(), t.role) == roles.end())
+        for (const auto& trend : trends) {
+            auto roles = roles_of(rows, trend.corner);
+            if (trend.trend != name || std::find(roles.begin(), roles.end(), trend.role) == roles.end())
                 continue;
-            unit = t.unit;
-            lines.push_back({t.device_class, t.corner, temperature_label(t.role, t.temperature), t.devices,
-                             fixed(t.slope, 2), fixed(t.slope_error, 2), fixed(t.reference_slope, 2)});
+            unit = trend.unit;
+            lines.push_back({trend.device_class, trend.corner, temperature_label(trend.role, trend.temperature),
+                             trend.devices, fixed(trend.slope, 2), fixed(trend.slope_error, 2),
+                             fixed(trend.reference_slope, 2)});
         }
         static const std::map<std::string, std::string> titles = {
             {"dibl", "DIBL"}, {"width", "Width term"}, {"rolloff", "Length roll-off"}, {"body", "Body term"}};
@@ -318,8 +320,9 @@ void findings_report(const fs::path& run, std::ostream& out)
     out << heading("Bin jumps", '-');
     out << "Each model-bin edge with a bin on both sides is probed along the width of the length set and along the "
            "length of the width set, by two devices inside each neighbouring bin, 1 nm and 5 nm from the edge. The "
-           "maximum-gm V_TH of each side is extrapolated linearly to the edge, and a step of "
-        << plain(bin_jump_limit_mv) << " mV or more is a finding. The value is the upper side less the lower side.";
+           "maximum-gm V_TH of each side is extrapolated linearly to the edge, and a step that reaches the "
+           "specification's limit of "
+        << plain(bin_jump_limit_mv) << " mV is a finding. The value is the upper side less the lower side.";
     auto kits = ordered(rows, &ResultRow::kit);
     bool probed = false;
     for (const auto& name : kits) {
@@ -340,11 +343,13 @@ void findings_report(const fs::path& run, std::ostream& out)
     out << "\n\n";
     if (count_of("bin_jump") > 0) {
         std::vector<std::vector<std::string>> lines;
-        for (const auto& f : findings) {
-            if (f.finding == "bin_jump")
-                lines.push_back({f.device_class, plain(f.width), plain(f.length), f.detail, f.corner,
-                                 temperature_label(f.role, f.temperature),
-                                 fixed(class_sign(rows, f.kit, f.device_class, run / "results.csv") * f.value_mv, 2)});
+        for (const auto& finding : findings) {
+            if (finding.finding == "bin_jump")
+                lines.push_back({finding.device_class, plain(finding.width), plain(finding.length), finding.detail,
+                                 finding.corner, temperature_label(finding.role, finding.temperature),
+                                 fixed(class_sign(rows, finding.kit, finding.device_class, run / "results.csv") *
+                                           finding.value_mv,
+                                       2)});
         }
         table(out, {"Class", "W (um)", "L (um)", "Edge", "Corner", "T", "Step (mV)"}, lines);
     } else if (probed) {
@@ -354,7 +359,7 @@ void findings_report(const fs::path& run, std::ostream& out)
     // method disagreement
     out << heading("Method disagreement", '-');
     out << "The two diode methods share the bias window, and a device whose two-current and linear-regression V_T "
-           "differ by more than "
+           "differ by more than the specification's limit of "
         << plain(diode_method_limit_mv)
         << " mV is a finding. Maximum gm runs at a low V_DS, so its V_TH is first moved to the diode's mean V_DS, "
            "(V_GS1 + V_GS2)/2, by the device's own DIBL, and a device whose two-current V_T differs from it by more "
@@ -390,11 +395,11 @@ void findings_report(const fs::path& run, std::ostream& out)
         out << "The run has no method-disagreement finding.\n\n";
     } else {
         std::vector<std::vector<std::string>> lines;
-        for (const auto& f : findings) {
-            if (f.finding == "method_disagreement")
-                lines.push_back({f.device_class, plain(f.width), plain(f.length), f.corner,
-                                 temperature_label(f.role, f.temperature), f.detail, fixed(f.value_mv, 2),
-                                 plain(f.limit_mv)});
+        for (const auto& finding : findings) {
+            if (finding.finding == "method_disagreement")
+                lines.push_back({finding.device_class, plain(finding.width), plain(finding.length), finding.corner,
+                                 temperature_label(finding.role, finding.temperature), finding.detail,
+                                 fixed(finding.value_mv, 2), plain(finding.limit_mv)});
         }
         table(out, {"Class", "W (um)", "L (um)", "Corner", "T", "Rule", "Difference (mV)", "Limit (mV)"}, lines);
     }
@@ -429,9 +434,9 @@ void findings_report(const fs::path& run, std::ostream& out)
                     }
                     if (term.empty())
                         continue;
-                    auto range = [](const std::vector<double>& v) {
-                        return fixed(*std::min_element(v.begin(), v.end()), 2) + " to " +
-                               fixed(*std::max_element(v.begin(), v.end()), 2);
+                    auto range = [](const std::vector<double>& values) {
+                        return fixed(*std::min_element(values.begin(), values.end()), 2) + " to " +
+                               fixed(*std::max_element(values.begin(), values.end()), 2);
                     };
                     lines.push_back({device, corner, temperature_label(role, temperature), fixed(median(lambda), 3),
                                      fixed(median(theta), 3), range(term), range(error),
@@ -457,9 +462,10 @@ void findings_report(const fs::path& run, std::ostream& out)
         out << "The run has no corner-ordering finding.\n\n";
     } else {
         std::vector<std::vector<std::string>> lines;
-        for (const auto& f : findings) {
-            if (f.finding == "corner_ordering")
-                lines.push_back({f.device_class, plain(f.width), plain(f.length), f.detail, fixed(f.value_mv, 2)});
+        for (const auto& finding : findings) {
+            if (finding.finding == "corner_ordering")
+                lines.push_back({finding.device_class, plain(finding.width), plain(finding.length), finding.detail,
+                                 fixed(finding.value_mv, 2)});
         }
         table(out, {"Class", "W (um)", "L (um)", "Order", "Reversal (mV)"}, lines);
     }
@@ -579,7 +585,9 @@ void findings_report(const fs::path& run, std::ostream& out)
             }
             if (lengths.empty())
                 continue;
-            auto by_length = [](const ResultRow* a, const ResultRow* b) { return a->length < b->length; };
+            auto by_length = [](const ResultRow* first, const ResultRow* second) {
+                return first->length < second->length;
+            };
             const ResultRow* ends[] = {*std::min_element(lengths.begin(), lengths.end(), by_length),
                                        *std::max_element(lengths.begin(), lengths.end(), by_length)};
             for (const ResultRow* end : ends) {
@@ -600,14 +608,15 @@ void findings_report(const fs::path& run, std::ostream& out)
                 for (const LadderRow* rung : {low, high}) {
                     if (!rung)
                         continue;
-                    const auto& t = rung->two_current;
-                    const auto& r = rung->regression;
+                    const auto& two_current = rung->two_current;
+                    const auto& regression = rung->regression;
                     double sign = polarity_sign(*end);
-                    lines.push_back({device, plain(end->width) + "/" + plain(end->length), plain(rung->excess_target),
-                                     fixed(sign * t.low_gate_voltage, 3) + "/" + fixed(sign * t.low_vth, 3),
-                                     fixed(sign * t.high_gate_voltage, 3) + "/" + fixed(sign * t.high_vth, 3),
-                                     fixed(sign * r.threshold, 4), fixed(sign * r.error * 1e3, 2),
-                                     fixed(sign * t.threshold, 4), fixed(sign * t.error * 1e3, 2)});
+                    lines.push_back(
+                        {device, plain(end->width) + "/" + plain(end->length), plain(rung->excess_target),
+                         fixed(sign * two_current.low_gate_voltage, 3) + "/" + fixed(sign * two_current.low_vth, 3),
+                         fixed(sign * two_current.high_gate_voltage, 3) + "/" + fixed(sign * two_current.high_vth, 3),
+                         fixed(sign * regression.threshold, 4), fixed(sign * regression.error * 1e3, 2),
+                         fixed(sign * two_current.threshold, 4), fixed(sign * two_current.error * 1e3, 2)});
                 }
             }
         }
@@ -660,22 +669,23 @@ void methods_report(const fs::path& run, std::ostream& out)
           summary);
 
     findings.erase(std::remove_if(findings.begin(), findings.end(),
-                                  [](const Finding& f) {
-                                      return f.finding != "method_disagreement" ||
-                                             f.detail != "two-current less linear regression";
+                                  [](const Finding& finding) {
+                                      return finding.finding != "method_disagreement" ||
+                                             finding.detail != "two-current less linear regression";
                                   }),
                    findings.end());
     out << heading("Method disagreement", '-');
     out << "A finding is written where the two-current and the linear-regression V_T of a device differ by more than "
+           "the specification's limit of "
         << plain(diode_method_limit_mv) << " mV. The value is the two-current V_T less the linear-regression V_T. "
         << "The maximum-gm rule is in the findings report.\n\n";
     if (findings.empty()) {
         out << "The run has no such finding.\n\n";
     } else {
         std::vector<std::vector<std::string>> lines;
-        for (const auto& f : findings)
-            lines.push_back({f.device_class, plain(f.width), plain(f.length), f.corner, plain(f.temperature),
-                             fixed(f.value_mv, 2)});
+        for (const auto& finding : findings)
+            lines.push_back({finding.device_class, plain(finding.width), plain(finding.length), finding.corner,
+                             plain(finding.temperature), fixed(finding.value_mv, 2)});
         table(out, {"Class", "W (um)", "L (um)", "Corner", "T (C)", "Difference (mV)"}, lines);
     }
 
@@ -793,7 +803,7 @@ void cards_report(const fs::path& run, std::ostream& out)
     out << "Each card is fitted at the Liberty temperature of its corner. A class card is fitted over every "
            "geometry of its class, with one geometry held for the check set, and it is reported, not gated. A cell "
            "card is fitted on one geometry that the kit's cells use, and it is written to the card library only "
-           "when the worst current error over its check set is below "
+           "when the worst current error over its check set is below the specification's bound of "
         << plain(card_error_bound * 100)
         << "%, both as the fitter recorded it and as measured again from its file in a fresh session. "
            "Errors are relative current errors over the check set, in %. The least-squares columns give the "
@@ -805,9 +815,9 @@ void cards_report(const fs::path& run, std::ostream& out)
     std::vector<const CardRow*> cells, classes;
     for (const auto& row : rows)
         (row.kind == "cell" ? cells : classes).push_back(&row);
-    std::stable_sort(cells.begin(), cells.end(), [](const CardRow* a, const CardRow* b) {
-        return std::make_pair(a->device_class, corner_order(a->corner)) <
-               std::make_pair(b->device_class, corner_order(b->corner));
+    std::stable_sort(cells.begin(), cells.end(), [](const CardRow* first, const CardRow* second) {
+        return std::make_pair(first->device_class, corner_order(first->corner)) <
+               std::make_pair(second->device_class, corner_order(second->corner));
     });
 
     out << heading("Cell cards", '-');
@@ -909,13 +919,14 @@ const ResultRow& width_set_device(const std::vector<ResultRow>& rows, const std:
 double class_dibl(const std::vector<ClassTrend>& trends, const std::string& kit, const std::string& device,
                   const std::string& corner, const fs::path& file)
 {
-    for (const auto& t : trends) {
-        if (t.kit != kit || t.device_class != device || t.corner != corner || t.role != "liberty" || t.trend != "dibl")
+    for (const auto& trend : trends) {
+        if (trend.kit != kit || trend.device_class != device || trend.corner != corner || trend.role != "liberty" ||
+            trend.trend != "dibl")
             continue;
-        if (t.unit != "mV/V")
+        if (trend.unit != "mV/V")
             throw InputError(file.string() + " gives the DIBL of " + kit + " " + device + " at " + corner + " in '" +
-                             t.unit + "', not mV/V");
-        return t.slope;
+                             trend.unit + "', not mV/V");
+        return trend.slope;
     }
     throw InputError(file.string() + " has no DIBL of " + kit + " " + device + " at " + corner +
                      " at the Liberty temperature");

@@ -144,6 +144,7 @@ TEST(Landing, TwoCurrentHoldsFiveMillivoltsEitherSide)
         } else {
             EXPECT_NE(message.find("V_GS2 landed"), std::string::npos) << message;
             EXPECT_NE(message.find("5.01 mV"), std::string::npos) << message;
+            EXPECT_NE(message.find("(the specification's limit 5 mV)"), std::string::npos) << message;
         }
     }
 }
