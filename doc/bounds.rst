@@ -12,7 +12,7 @@ Bounds are not widened after they are set.
 The V_T figures are taken over the length, width and cell geometries of the kit file, the population over which the bounds were set.
 The bin-edge probes that the kit reader adds at the model-bin edges are left out of them, and their errors are listed in the run's results.csv and in the methods report.
 In run sky130-all-8f64fadf8e-001 two probes exceed a bound.
-pfet_01v8_hvt at W/L 4/0.179 um and 4/0.175 um, in the bin below the length edge at 0.18 um, give a two-current error up to 95.79 mV and a linear-regression error up to 92.55 mV at ss and 100 C, against the class's 85 mV bounds.
+pfet_01v8_hvt at W/L 4/0.179 um and 4/0.175 um, in the bin below the length edge at 0.18 um, give a two-current error up to 95.79 mV and a linear-regression error up to 92.55 mV at ss and 100 C, above the two bounds of that class.
 No other probe exceeds the bound of its class and method.
 
 Each V_T bound is the measured worst plus 5 mV, rounded up to a multiple of 5 mV.
@@ -70,7 +70,7 @@ That run added ``.option reltol=1e-7`` to the kit circuit and the fixture's driv
    * - landing
      - 0.018 mV
      - ff
-     - 5 mV, the landing limit of the op at n I_D
+     - the landing limit
    * - sweep_margin
      - 0 V
      - tt
@@ -83,7 +83,7 @@ These figures are the stated error of the two diode methods against ngspice's vt
 They do not claim that the methods meet the few millivolts that An Accurate and Matching-Free Threshold Voltage Extraction Scheme for MOS Transistors reports in its Model Error Consideration and Table 2, which were shown with level-2 models on devices of 4 um and 40 um length.
 
 Both methods assume the square law of that document's equations (1) and (2), and both work on the same diode-connected device between V_GS1 and V_GS2.
-The device runs at V_DS = V_GS, about 1 V at V_ex2 = 0.3 V, and at the minimum length of 0.15 um the current departs from the square law.
+The device runs at V_DS = V_GS, about 1 V at the V_ex2 target, and at the minimum length of 0.15 um the current departs from the square law.
 The error falls with length in the run.
 For nfet_01v8 at tt and W = 4 um it is -77.6 mV (two-current) and -78.5 mV (linear regression) at L = 0.15 um, -10.0 and -9.2 mV at L = 1.5 um, and -4.3 and -3.6 mV at L = 3 um.
 At L = 15 um the two-current error of the three classes is still -6.3 mV (nfet_01v8), -22.4 mV (nfet_01v8_lvt) and +33.6 mV (pfet_01v8_hvt) at tt, so part of the error is the distance between the models' vth and the threshold that the square law extrapolates from their currents.
@@ -132,14 +132,14 @@ tt at 25 C is the condition of the reference documents, so a device or corner th
 Other rows
 ~~~~~~~~~~
 
-The landing row holds the 5 mV limit of the op at n I_D.
+The landing row holds the op at n I_D to the landing limit, which the manual doc/uvt-kitcheck.rst gives under Two-current extraction.
 The sweep_margin row holds the end of the diode_transfer sweep at or above the corner's supply, so that the sweep covers the corner's operating range.
 
 ihp-sg13g2
 ----------
 
 The [[spec]] rows of ``signoff/ihp-sg13g2.toml`` hold the same figures of ``uvt-kitcheck bench threshold --kit ihp-sg13g2`` at its tt, ff and ss corners, with the same references and the same rule as sky130.
-Each bound is the measured worst of run ihp-sg13g2-all-ea3a107c9b-001 (``build/uvt-kitcheck run --kit ihp-sg13g2`` on a fresh clone of commit ea3a107c9b with an empty cache) plus 5 mV, rounded up to a multiple of 5 mV.
+Each bound follows the sky130 rule from the measured worst of run ihp-sg13g2-all-ea3a107c9b-001 (``build/uvt-kitcheck run --kit ihp-sg13g2`` on a fresh clone of commit ea3a107c9b with an empty cache).
 The kit has no bin-edge probes, because its PSP models are not binned, so the figures take every geometry of the kit file and of the cells.
 The signoff bench loaded the models through the signoff header and gave the same worst values to 0.001 mV, in a run of the configuration with its bounds not yet set.
 
@@ -204,7 +204,7 @@ The worst figures of the two diode methods differ by less than 4 mV on every cla
 The maximum-gm error of sg13_hv_nmos is the largest of either kit.
 On that long device the maximum-gm V_TH lies about 200 mV from the PSP vth at -40 C, a difference between the tangent construction and the model's own threshold that the bound states and does not explain.
 
-The limits of the maximum-gm method-disagreement rule follow the sky130 rule, the worst difference over the geometries of the class at tt and 25 C in the same run, rounded up to a multiple of 5 mV.
+The limits of the maximum-gm method-disagreement rule follow the sky130 rule, from the worst difference over the geometries of the class at tt and 25 C in the same run.
 
 .. list-table::
    :header-rows: 1

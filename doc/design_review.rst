@@ -1,9 +1,11 @@
 Design review
 =============
 
-This table follows the findings R1 to R12 of the design review of the architecture into the releases built so far, which build the three threshold methods, the result cache, the trends, the device findings and the level-3 cards on sky130 and ihp-sg13g2.
-Each row gives the failing case with the figures of the reviewers' own ngspice 45 runs (tt and 25 C unless stated), the severity, the fix or the reason there is none, and the test or signoff row that covers it.
-A part that is not built yet says so and names its row in signoff/pending.
+These tables follow the findings of the design review of the architecture into the releases built so far, which build the three threshold methods, the result cache, the trends, the device findings and the level-3 cards on sky130 and ihp-sg13g2.
+The first table holds the findings R1 to R12 of the review of the first plan.
+The sections below hold the cases S1 to S4 of the second review, the findings C1 to C4 of the review of the card and second-kit work, and the findings C5 to C12 of the review of the card redesign, the third kit and playback.
+Each row of an R or C table gives the failing case with the figures of the reviewers' own ngspice 45 runs (tt and 25 C unless stated), the severity, the fix or the reason there is none, and the test or signoff row that covers it.
+A part that is not built yet says so, names the step that will build it, and names its row in signoff/pending where it has one.
 
 .. list-table::
    :header-rows: 1
@@ -42,9 +44,9 @@ A part that is not built yet says so and names its row in signoff/pending.
      - Built.
        Every geometry of the kit file is checked against the model bins when the file is read (find_bin and read_model_bins in src/kit/kit.cpp), and a geometry that no bin covers is an error that names it.
        The kit reader adds probe geometries at every edge that has a bin on both sides, along the width of the length set and along the length of the width set, two inside each neighbouring bin at 1 nm and 5 nm from the edge.
-       Each side's maximum-gm V_TH is extrapolated to the edge, and a step of 1 mV or more is a bin-jump finding (bin_jump_findings in src/findings/findings.cpp).
+       Each side's maximum-gm V_TH is extrapolated to the edge, and a step that reaches the bin-jump limit of doc/uvt-kitcheck.rst is a finding (bin_jump_findings in src/findings/findings.cpp).
        Edges along other widths, such as the W=0.42 um line of the failing case, are not probed.
-       In run sky130-all-8f64fadf8e-001 no edge steps by 1 mV at tt, and the ff and ss corners give 43 findings of up to 12.2 mV (nfet_01v8 at the W edge 0.55 um, ff at -40 C).
+       In run sky130-all-8f64fadf8e-001 no edge reaches the limit at tt, and the ff and ss corners give 43 findings of up to 12.2 mV (nfet_01v8 at the W edge 0.55 um, ff at -40 C).
      - LoadKit.ProbesSky130BinEdges, LoadKit.ProbesEdgeBetweenTwoBins, LoadKit.LeavesOneSidedEdgesUnprobed, LoadKit.LeavesGapBetweenBinsUnprobed, BinJump.*, EdgeThreshold.*, BinJumpFindings.*, LoadKit.RefusesGeometryOutsideEveryBin, LoadKit.RefusesGeometryOneNanometrePastEdge, FindBin.* and ReadModelBins.*.
    * - R4
      - The ASAP7 line "M0 ... nmos_rvt L=2e-08 W=8.1e-08 nfin=3" with bsimcmg.osdi gives "incorrect model type", and renamed to N0 it gives "unknown parameter (w)".
@@ -61,7 +63,8 @@ A part that is not built yet says so and names its row in signoff/pending.
        The 0.6 V ladder rung needs V_GS2 of 0.75 to 0.88 V on ASAP7 against a 0.70 V supply, and the hv classes were swept only to the 1.08 V core supply although their gm peaks at 1.085 to 1.12 V.
      - high
      - Built for the two-current method.
-       The diode_transfer sweep chooses I_D by interpolating log I_D so that V_ex2 = V_GS2 - vth is 0.3 V with ngspice's vth, and the op at n I_D must land within 5 mV of the target V_GS2 (src/extract/two_current.cpp).
+       The diode_transfer sweep chooses I_D by interpolating log I_D so that V_ex2 = V_GS2 - vth meets the V_ex2 target with ngspice's vth, and the op at n I_D must land within the landing limit of the target V_GS2 (src/extract/two_current.cpp).
+       The manual, doc/uvt-kitcheck.rst, gives the target and the limit under Two-current extraction.
        Each class is swept to the larger of its rated supply and the corner's Liberty supply (sweep_end in src/spice/worker.cpp).
        The V_ex2 ladder (run_ladder in src/spice/worker.cpp) repeats the two-current method and linear regression at V_ex2 from 0.1 V to 0.6 V, each rung with the same landing limit.
        A rung whose V_GS2 would pass the class's rated supply is written as not_run with its reason.
@@ -102,7 +105,7 @@ A part that is not built yet says so and names its row in signoff/pending.
      - high
      - Built for the cards, playback not yet.
        A class card is fitted over every geometry of the class and reported, and a cell card at each geometry that the cells use starts from it and keeps its DELTA and XJ (run_cards in src/spice/worker.cpp, fit_card in src/card/cards.cpp).
-       A cell card that misses 5% is not written to the card library and stands in signoff/pending by name with its measured error and bias point.
+       A cell card that misses the card bound of doc/bounds.rst is not written to the card library and stands in signoff/pending by name with its measured error and bias point.
      - The cards table of doc/results/sky130_cards.rst, the uvt-kitcheck:card rows of signoff/pending and CardWritten.*.
        Playback stays with pending row uvt-kitcheck:playback:sky130.
    * - R9
@@ -120,10 +123,10 @@ A part that is not built yet says so and names its row in signoff/pending.
        The 75 mV gap is mostly DIBL, so the 25 mV method-disagreement rule fired on every short device.
      - medium
      - Built.
-       The 25 mV rule compares the two diode methods (src/findings/findings.cpp), and each finding is a row of findings.csv with kit, class, geometry, corner, temperature and the difference.
+       The diode-method limit of doc/uvt-kitcheck.rst compares the two diode methods alone (src/findings/findings.cpp), and each finding is a row of findings.csv with kit, class, geometry, corner, temperature and the difference.
        On sky130 the two diode methods differ by at most 7.5 mV, so that rule gives no finding.
        Maximum gm is moved from 100 mV to the diode's mean V_DS, (V_GS1 + V_GS2)/2, by the device's own DIBL from the transfer_dibl sweeps, and compared with the two-current V_T against the class's maximum_gm_limit_mv.
-       The limits, 40 mV for nfet_01v8 and pfet_01v8_hvt and 30 mV for nfet_01v8_lvt, and their reason are in doc/bounds.rst.
+       The limits of each class and their reason are in doc/bounds.rst.
        In run sky130-all-8f64fadf8e-001 the moved gap is at most 39.2 mV at tt, against 75 mV before the move in the failing case, and the rule finds the devices that exceed it at ff and ss.
      - DiodeMethodDisagreement.*, MaximumGmDisagreement.*, MovedMaximumGm.ByHand, MethodFindings.*, ModelErrorDevices.DiblOfTheLambdaCardByHand and the method-disagreement part of doc/results/sky130_findings.rst.
    * - R11
@@ -208,7 +211,7 @@ C3 is built for both kits, sky130 with toxe and ihp-sg13g2 with toxo.
        A first fit of sky130 nfet_01v8 W=0.65 L=0.15 at tt with twelve free parameters and an rms objective had a check-set worst of 14.2% at V_SB = 0 and 22.7% with the body points, at non-physical values (VTO 1.416 V against a measured V_TH of 0.735 V, XJ 25 um).
      - high
      - Built.
-       The card bench fits every cell card of the corner, writes those under 5%, keeps the rest marked as not written, and measures every kept card file again in a fresh session.
+       The card bench fits every cell card of the corner, writes those under the card bound of doc/bounds.rst, keeps the rest marked as not written, and measures every kept card file again in a fresh session.
        Its row card_remeasure is the largest difference between the error measured again and the recorded one.
        The fit starts from the device's own figures and ends with a refinement on the worst error.
      - The signoff row card_remeasure, CardWritten.*, GoldenCard.CardFileMeasuredAgainGivesTheRecordedError and GoldenCard.CardWrittenWrongIsCaughtWhenMeasuredAgain, which drops THETA, writes NSUB in m^-3 and rounds KP.
@@ -216,7 +219,7 @@ C3 is built for both kits, sky130 with toxe and ihp-sg13g2 with toxo.
      - The kit gives I_D of about 1e-32 A at V_DS = 0, the card gives 0, and the relative error is 1 at every such check point.
      - high
      - Built.
-       The current error is taken where V_GS is at least 0.1 V above V_TH and V_DS is at least 50 mV (card_error in src/card/check_set.cpp).
+       The current error is taken only in the strong-inversion region that doc/uvt-kitcheck.rst gives under Level-3 cards, away from V_DS = 0 (card_error in src/card/check_set.cpp).
      - CardError.OnlyInTheRegion and GoldenCard.NoCheckPointBelowTheFloorCurrent.
    * - C3
      - On ihp-sg13g2 ``showmod`` answers toxe with ``?????????`` and toxo with 2.2404e-09.
@@ -230,3 +233,93 @@ C3 is built for both kits, sky130 with toxe and ihp-sg13g2 with toxo.
      - Built.
        The test compares a card with NSUB alone, from which ngspice derives GAMMA, with the card holding GAMMA and NSUB.
      - CardCircuit.NsubAloneGivesTheCurrentOfGammaAndNsub, to 0.2% at V_SB = 0.5 V.
+
+Review of the card redesign, the third kit and playback
+-------------------------------------------------------
+
+A review of the changed plan for the cards, the asap7 kit, playback and the stand-alone deck followed a study of the level-3 form on three cell devices, fitted from sixteen starts on every point.
+The study set C5 to C7.
+C5, C6, C7 and C10 belong to the level-3 card step, which adds several starts, iteration counts, capacitance terms, the model-form floor and a fit cache.
+C8 and C9 belong to playback of the cell cards in the kits' cell netlists.
+C12 is built, and C11 is built in part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C5
+     - Fitted on every point, the fit set and the check set together, with RS and RD added and THETA free down to -1, the best level-3 card had a worst current error of 12.6% on sky130 nfet_01v8 W/L 0.65/0.15 um at tt, at V_GS = V_TH + 0.1 V and V_DS = 1.8 V.
+       The same study gave 11.0% on pfet_01v8_hvt 1/0.15 um and 8.5% on sg13_lv_nmos 0.74/0.13 um, always near threshold.
+       RS and RD gained at most 1.2 points on sky130, and holding LD and WD fixed gained nothing.
+     - high
+     - Not built yet (level-3 card step).
+       The card bound of doc/bounds.rst stays, so cell cards are expected to stand in signoff/pending.
+       The plan reports each cell card with its model-form floor, a fit on the fit set and the check set together that is never written and decides nothing, beside the card's own error.
+       Playback measures every card, so that the error a designer sees is the delay and slew error of each arc.
+     - The floor column of the cards report and the playback report, when built.
+       Until then each cell card that misses stands in a uvt-kitcheck:card row of signoff/pending.
+   * - C6
+     - sg13_lv_nmos W/L 0.74/0.13 um at tt, fitted from the single start of the built fitter, ends with VMAX at its lower bound of 1e3 and a worst error of 27.1%.
+       12 of 16 starts stay in that minimum, and the best of the 16 reaches 13.8%, or 11.5% with RS and RD.
+     - high
+     - Not built yet (level-3 card step).
+       The plan fits from a fixed set of starts, the device's own figures, the class card and six seeded draws inside the parameter bounds.
+       The starts share one evaluation count, and the best two go on to the full count.
+     - A golden-card test in which the device start leads the fit into a known poor minimum and the starts recover the golden card, and the cards report's count of starts that reached the kept card, when built.
+   * - C7
+     - With extreme level-3 values a dc sweep in one session ran for minutes, four times in sixteen starts.
+     - medium
+     - Not built yet (level-3 card step).
+       The plan sets .option itl1, itl2, gminsteps and srcsteps in the card circuit.
+       A trial card whose sweep does not converge within those counts is a rejected step of the fit, never an error of the run and never a default value.
+       No time-out is used.
+     - A test with a card that does not converge, which ends within the counts and is rejected, when built.
+   * - C8
+     - Every sky130 and ihp-sg13g2 cell card misses the card bound, at 15.9% to 31.4% against floors of 8.5% to 12.9%, so no card on the sky130 path from inv_1 to nand3_2 is written.
+       A path gate over the written cards would have nothing to judge, and a path row in signoff/pending would put an accuracy figure there, which CI refuses.
+     - high
+     - Not built yet (timed path, after playback).
+       The plan runs the path on the fitted cell cards, written or not, and its [[spec]] row fails CI above 10%.
+       The path is its own step after playback has measured every arc, so that the step knows the error it has to meet.
+     - Pending row uvt-kitcheck:playback:timed_path, which says that the path is not built, until the timed-path [[spec]] row is built.
+   * - C9
+     - With no card written, a bench that plays the written library again takes the largest difference over an empty set, which is 0 or no value.
+     - high
+     - Not built yet (playback).
+       The plan's bench plays every kept cell card again, written or not, from its card file in a fresh session, and an empty set of cards fails it.
+       The card bench's row card_remeasure already measures every kept card file, written or not, for the same reason (C1).
+     - Pending rows uvt-kitcheck:playback:sky130 and uvt-kitcheck:playback:ihp-sg13g2, until the playback re-check [[spec]] row is built.
+   * - C10
+     - On ASAP7 ``showmod`` answers toxp (2.1e-9) and eot (1e-9).
+       A kit file changed from toxp to eot changes none of the fit inputs of the first key (kit currents, split, starts, bounds and evaluation count), so a warm run would return the card fitted with 2.1 nm, its NSUB 4.4 times off.
+       The re-check would read the same stale card and agree.
+     - medium
+     - Not built yet (level-3 card step).
+       The built card stage caches no fit, so every run fits every card again and returns no stale card.
+       The plan's key holds the full card-circuit text and every fixed input (TOX, W, L, junction geometry and options), the ngspice version and a hash of the card sources taken at build time.
+     - A test with two fits that differ only in TOX, which must not share an entry, when built.
+   * - C11
+     - No sky130_fd_sc_hd cell uses nfet_01v8_lvt, no ihp-sg13g2 standard cell uses an hv device, and the planned ASAP7 corners named only the INVBUF RVT and SIMPLE SLVT Liberty files.
+       Five classes therefore had an empty cell set and no corner-ordering row, which reads the same as a class checked with no contradiction.
+     - medium
+     - Built in part.
+       The corner-ordering finding (corner_ordering_findings in src/findings/findings.cpp) ranks each class that a cell of the kit's [library] table uses, nfet_01v8 and pfet_01v8_hvt on sky130 and sg13_lv_nmos and sg13_lv_pmos on ihp-sg13g2.
+       A class that no cell uses, such as nfet_01v8_lvt, sg13_hv_nmos and sg13_hv_pmos, gets no row in findings.csv, and the findings report says only that it judges the classes that the kit's cells use.
+       The row that names such a class as not judged, with the reason, is not built, and neither is the ASAP7 part, a cell of each threshold flavour (INVx1_ASAP7_75t_L for the lvt classes).
+       Both come with the asap7 kit step, which also ranks corners by edge.
+     - CornerOrderingFindings.* for the classes that cells use.
+       A test in which an empty cell set gives the not-judged row comes with the asap7 kit step.
+       No row of signoff/pending names the not-judged row.
+   * - C12
+     - The ihp-sg13g2 .spiceinit loads ``$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi``.
+       Run with PDK=sky130A, as this machine sets it, a deck looks for the file under sky130A, where it does not exist, and ngspice prints "Error opening osdi lib".
+       A test run from the worker's own environment passes and hides it.
+     - medium
+     - Built.
+       ``uvt-kitcheck deck`` writes a stand-alone deck for one device and analysis with absolute .lib lines, and a .spiceinit beside it with absolute osdi and sourcepath lines, so that the deck gives the same answer whatever PDK, PDK_ROOT or HOME the caller has.
+     - Command.StandaloneDeckIgnoresCallerEnvironment, which runs a written ihp-sg13g2 deck with ``ngspice -b``, PDK=sky130A and HOME set to an empty folder, and compares one point with the tool's own value.

@@ -494,7 +494,7 @@ Levenberg-Marquardt fits the relative current error, with every parameter but VT
 The card written is the refined one, and both errors are reported.
 Each stage stops at a count of iterations, 200 for least squares and 80 for each power, and a fit that stops at its count or leaves a parameter at a bound says so in ``cards.csv``.
 
-A cell card is written to the card library when its worst check-set error is below 5%, both as the fitter recorded it and as measured again.
+A cell card is written to the card library when its worst check-set error is below the card bound of ``doc/bounds.rst``, both as the fitter recorded it and as measured again.
 After the workers, ``uvt-kitcheck cards check`` runs in a child process with a fresh ngspice session.
 It loads each card file as written, measures it again at its check points against the kit currents that ``card_checks.csv`` holds, marks each cell card written or not, and writes the library ``cards/KIT_CORNER.lib`` of each kit and corner.
 Before it measures the first card, it checks that every card file is whole, as described under Damaged results and card files.
@@ -1472,7 +1472,7 @@ A fit that cannot run fails the bench, and a bench that fits no cell card fails 
      - The number of card files measured again, class and cell cards.
    * - ``cell_cards_written``, ``cell_cards_not_written``
      -
-     - The cell cards that meet the 5% bound and those that miss it.
+     - The cell cards that meet the card bound and those that miss it.
    * - ``card_remeasure_difference_pp``
      - percentage points
      - The largest abs(measured again - recorded) of the worst check-set error over every kept card.
@@ -1647,13 +1647,13 @@ Sign-off
 signoff is a tool that the project needs and does not build, and ``scripts/setup.sh`` stops when it is not on the PATH.
 ``signoff run signoff/sky130.toml`` and ``signoff run signoff/ihp-sg13g2.toml``, from the project's root, run the threshold bench and the card bench of their kit once for each corner and hold their figures to the ``[[spec]]`` rows of the file.
 Each method has a V_T row for each class, and landing_mv and sweep_margin_v have one row each.
-The row card_remeasure holds card_remeasure_difference_pp of the card bench to 0.1 percentage point, so that a card file written wrong fails it whether or not the card meets the 5% bound.
+The row card_remeasure holds card_remeasure_difference_pp of the card bench to its bound, so that a card file written wrong fails it whether or not the card meets the card bound.
 method_disagreements is printed and held to no row.
 The last line that signoff prints is the verdict, and only SIGNOFF PASS is signed off.
 The ``[[spec]]`` bounds are given and reasoned in ``doc/bounds.rst``.
 The ``[[fault]]`` entries of ``signoff/sky130.toml`` apply the four planted faults of ``tests/faults/``, swapped_gate_voltages, ratio_for_root, p_channel_sign and dropped_vds_half, and run the golden-device test on each.
 The parts that are not built yet stand in ``signoff/pending``, one row each.
-They are the capacitance template, each cell card of either kit that misses the 5% bound with its measured error, the playback of the cells and of a timed path on the cards, the kit-model delay against the shipped Liberty tables, the error histograms, the asap7 kit and its signoff file, the jobs command and the one-stage commands, and the release studies of mismatch statistics, temperature drift and the Gn0/ID and gm/ID threshold definitions.
+They are the capacitance template, each cell card of either kit that misses the card bound with its measured error, the playback of the cells and of a timed path on the cards, the kit-model delay against the shipped Liberty tables, the error histograms, the asap7 kit and its signoff file, the jobs command and the one-stage commands, and the release studies of mismatch statistics, temperature drift and the Gn0/ID and gm/ID threshold definitions.
 CI runs ``.ci/run``, which builds, runs the unit tests and runs signoff on the sky130 and then the ihp-sg13g2 configuration, and fails when either fails or when an accuracy row stands in ``signoff/pending``.
 
 Sources and tests
