@@ -43,13 +43,13 @@ CardCircuit::CardCircuit(Session& session, const fs::path& deck, const std::stri
 
     const std::string fixture = read_template("card_fixture");
     std::string instances;
-    for (std::size_t g = 0; g < geometries.size(); ++g) {
+    for (std::size_t index = 0; index < geometries.size(); ++index) {
         instances += fill_template(fixture,
-                                   {{"label", geometries[g].label},
-                                    {"index", std::to_string(g)},
+                                   {{"label", geometries[index].label},
+                                    {"index", std::to_string(index)},
                                     {"model", model},
-                                    {"width", format(geometries[g].width)},
-                                    {"length", format(geometries[g].length)}},
+                                    {"width", format(geometries[index].width)},
+                                    {"length", format(geometries[index].length)}},
                                    "card_fixture");
     }
     std::string text = fill_template(read_template("card_circuit"),
@@ -93,8 +93,8 @@ std::vector<std::vector<std::vector<double>>> CardCircuit::currents(const std::v
     const std::string gate_text = "alter vgate{index} dc = {gate}";
     const std::string output = read_template("card_output");
     std::vector<std::string> names;
-    for (std::size_t g = 0; g < geometries_; ++g)
-        names.push_back(sense_vector(g));
+    for (std::size_t index = 0; index < geometries_; ++index)
+        names.push_back(sense_vector(index));
 
     std::vector<std::vector<std::vector<double>>> result;
     for (const auto& sweep : sweeps) {
@@ -102,9 +102,11 @@ std::vector<std::vector<std::vector<double>>> CardCircuit::currents(const std::v
             throw InputError("a card sweep of " + model_ + " gives " + std::to_string(sweep.gate.size()) +
                              " gate voltages for " + std::to_string(geometries_) + " geometries");
         std::string gates;
-        for (std::size_t g = 0; g < geometries_; ++g)
-            gates += fill_template(gate_text, {{"index", std::to_string(g)}, {"gate", format(sign * sweep.gate[g])}},
-                                   "card gate") + "\n";
+        for (std::size_t index = 0; index < geometries_; ++index)
+            gates += fill_template(gate_text,
+                                   {{"index", std::to_string(index)}, {"gate", format(sign * sweep.gate[index])}},
+                                   "card gate") +
+                     "\n";
         std::string text = fill_template(output,
                                          {{"temperature", format(temperature_)},
                                           {"body", format(-sign * sweep.body)},
@@ -121,8 +123,8 @@ std::vector<std::vector<std::vector<double>>> CardCircuit::currents(const std::v
         session_.command("destroy all");
 
         std::vector<std::vector<double>> per_geometry;
-        for (std::size_t g = 0; g < geometries_; ++g) {
-            std::vector<double> currents = vectors[sense_vector(g)];
+        for (std::size_t index = 0; index < geometries_; ++index) {
+            std::vector<double> currents = vectors[sense_vector(index)];
             for (auto& current : currents)
                 current = std::fabs(current);
             per_geometry.push_back(std::move(currents));

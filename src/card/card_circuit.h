@@ -21,10 +21,8 @@ struct CardSweep {
     std::vector<double> gate;
 };
 
-// The card's own small circuit, one instance per geometry, loaded once into
-// the session. The card text may be a .model card or an include of a card
-// file, and alter changes the card with altermod, one parameter a line. The
-// circuit runs only while it is the deck that the session loaded last.
+// The card's own circuit, one instance per geometry. It runs only while it is
+// the deck that the session loaded last.
 class CardCircuit {
 public:
     CardCircuit(Session& session, const std::filesystem::path& deck, const std::string& model, Polarity polarity,

@@ -105,7 +105,7 @@ std::vector<double> drain_values(double end, double liberty_supply)
     drain.push_back(end);
 
     std::sort(drain.begin(), drain.end());
-    auto same = [](double a, double b) { return std::fabs(a - b) <= same_voltage; };
+    auto same = [](double first, double second) { return std::fabs(first - second) <= same_voltage; };
     drain.erase(std::unique(drain.begin(), drain.end(), same), drain.end());
     return drain;
 }

@@ -12,10 +12,7 @@ constexpr double card_least_drain_voltage = 0.05;
 // the drain grid of a card, in V from the source
 constexpr double card_drain_spacing = 0.05;
 
-// V_GS values of one device at one V_SB: count values evenly from the
-// threshold plus the overdrive to the sweep end, and the Liberty supply added
-// when it lies between them. check marks every second value counted down from
-// the top, and the Liberty supply.
+// V_GS values at one V_SB
 struct GateValues {
     std::vector<double> values;
     std::vector<bool> check;
@@ -23,8 +20,7 @@ struct GateValues {
 
 GateValues gate_values(double threshold, double end, double liberty_supply, int count);
 
-// drain voltages from the spacing up to the end in steps of the spacing, with
-// the Liberty supply and the end added when they are not on that grid
+// drain values of a card
 std::vector<double> drain_values(double end, double liberty_supply);
 
 struct CardPoint {

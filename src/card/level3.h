@@ -24,14 +24,12 @@ constexpr std::size_t card_parameter_count = 12;
 // names as ngspice takes them, in the order of CardParameter
 extern const std::array<const char*, card_parameter_count> card_parameter_names;
 
-// A level-3 card in SI units, NFS in cm^-2. Values are magnitudes, and VTO
-// is written negative on a p-channel card. TNOM is the fit temperature, so
-// that ngspice applies no temperature change at that temperature.
+// magnitudes in SI units, NFS in cm^-2
 struct Level3Card {
     std::string name;
     Polarity polarity = Polarity::n;
     double tox = 0;
-    double tnom = 27;
+    double tnom = 27;  // the fit temperature, at which ngspice then applies no temperature change
     std::array<double, card_parameter_count> values{};
 };
 
@@ -46,8 +44,7 @@ std::string card_text(const Level3Card& card, const std::string& comment);
 // every parameter of a card file in the order card_text writes them
 const std::vector<std::string>& card_file_parameters();
 
-// The polarity of a card file's .model line. InputError naming the file and
-// the first parameter it lacks, or what follows where the card ends.
+// card file check, giving its polarity
 Polarity check_card_text(const std::string& text, const std::filesystem::path& file);
 
 // altermod commands for every parameter and NSUB, one parameter a line,

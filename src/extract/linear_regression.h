@@ -19,10 +19,7 @@ struct RegressionResult {
     double error = 0;
 };
 
-// Fits sqrt(I_D) against V_GS by least squares, magnitudes throughout, and
-// takes V_T as the V_GS intercept. The reference is the mean of vth at the
-// lowest and the highest point. Throws ExtractionError on fewer than three
-// points, a current that is not positive or a slope that is not positive.
+// V_T by linear regression, on magnitudes
 RegressionResult linear_regression(const std::vector<double>& gate_voltage, const std::vector<double>& drain_current,
                                    const std::vector<double>& vth);
 

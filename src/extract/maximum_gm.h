@@ -8,8 +8,7 @@ namespace uvt {
 
 constexpr double linear_drain_voltage = 0.1;
 
-// dy/dx at every interior point by the three-point formula for unequal
-// steps, which is exact for a quadratic; the two end points have none
+// dy/dx, NaN at both ends
 std::vector<double> central_derivative(const std::vector<double>& x, const std::vector<double>& y);
 
 struct MaximumGmResult {
@@ -23,11 +22,7 @@ struct MaximumGmResult {
     double error = 0;
 };
 
-// Finds the largest gm of the transfer curve (magnitudes, V_GS rising),
-// refines its place with a parabola through the three points around it,
-// and takes the tangent there. V_TH is the tangent's V_GS intercept less
-// V_DS/2, and the reference is vth at the same V_GS. Throws ExtractionError
-// when gm is largest at either end of the sweep or the curve is malformed.
+// V_TH by maximum gm
 MaximumGmResult maximum_gm(const TransferCurve& curve, double drain_voltage);
 
 }

@@ -19,9 +19,7 @@ struct BiasChoice {
     double low_current = 0;
 };
 
-// Finds V_GS where V_GS - vth first reaches the excess target and takes
-// I_D there by interpolating log I_D. Throws ExtractionError when the sweep
-// never reaches the target or the current there is not positive.
+// bias for an excess target
 BiasChoice choose_bias(const TransferCurve& curve, double excess_target, double ratio);
 
 double two_current_threshold(double low_gate_voltage, double high_gate_voltage, double ratio);
@@ -52,8 +50,7 @@ struct TwoCurrentResult {
     double landing = 0;
 };
 
-// Builds the result from the two operating points, all magnitudes. Throws
-// ExtractionError when V_GS2 missed its target by more than the landing limit.
+// result of the two operating points
 TwoCurrentResult two_current(const BiasChoice& bias, double ratio, double low_gate_voltage, double low_vth,
                              double high_gate_voltage, double high_vth);
 

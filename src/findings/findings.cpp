@@ -138,9 +138,9 @@ std::vector<Finding> bin_jump_findings(const Kit& kit, const std::vector<ResultR
         for (const auto& geometry : device.geometries) {
             for (const auto& probe : geometry.probes) {
                 double fixed = probe.axis == Axis::length ? geometry.width : geometry.length;
-                auto it = std::find_if(edges.begin(), edges.end(), [&](const Edge& e) {
-                    return e.axis == probe.axis && std::fabs(e.edge - probe.edge) < 1e-9 &&
-                           std::fabs(e.fixed - fixed) < 1e-9;
+                auto it = std::find_if(edges.begin(), edges.end(), [&](const Edge& candidate) {
+                    return candidate.axis == probe.axis && std::fabs(candidate.edge - probe.edge) < 1e-9 &&
+                           std::fabs(candidate.fixed - fixed) < 1e-9;
                 });
                 if (it == edges.end()) {
                     edges.push_back({probe.axis, probe.edge, fixed, {}, {}});
@@ -210,7 +210,8 @@ std::vector<std::string> ascending(const std::vector<Ranked>& values)
         if (!std::isfinite(value.value))
             throw std::invalid_argument("the value of corner " + value.corner + " is not finite");
     }
-    std::stable_sort(sorted.begin(), sorted.end(), [](const Ranked& a, const Ranked& b) { return a.value < b.value; });
+    std::stable_sort(sorted.begin(), sorted.end(),
+                     [](const Ranked& first, const Ranked& second) { return first.value < second.value; });
     std::vector<std::string> names;
     for (const auto& value : sorted)
         names.push_back(value.corner);
@@ -237,13 +238,13 @@ std::optional<double> ordering_reversal_mv(const std::vector<Ranked>& thresholds
     }
     ascending(delays);
     std::optional<double> worst;
-    for (const auto& a : thresholds) {
-        for (const auto& b : thresholds) {
-            if (!std::isfinite(a.value) || !std::isfinite(b.value))
+    for (const auto& faster : thresholds) {
+        for (const auto& slower : thresholds) {
+            if (!std::isfinite(faster.value) || !std::isfinite(slower.value))
                 throw std::invalid_argument("a threshold of the ordering rule is not finite");
-            // a is faster than b by delay but has the higher threshold
-            if (delay_of(a.corner) < delay_of(b.corner) && a.value > b.value) {
-                double reversal = (a.value - b.value) * 1e3;
+            // a faster corner with the higher threshold
+            if (delay_of(faster.corner) < delay_of(slower.corner) && faster.value > slower.value) {
+                double reversal = (faster.value - slower.value) * 1e3;
                 if (!worst || reversal > *worst)
                     worst = reversal;
             }
@@ -382,10 +383,11 @@ void write_findings(const fs::path& file, const std::vector<Finding>& findings)
 {
     write_recorded_file(file, [&](std::ostream& out) {
         out << csv_header(columns);
-        for (const auto& f : findings) {
-            out << f.kit << ',' << f.device_class << ',' << csv_value(f.width) << ',' << csv_value(f.length) << ','
-                << f.corner << ',' << f.role << ',' << csv_value(f.temperature) << ',' << f.finding << ','
-                << quote_csv(f.detail) << ',' << csv_value(f.value_mv, 5) << ',' << csv_value(f.limit_mv) << '\n';
+        for (const auto& finding : findings) {
+            out << finding.kit << ',' << finding.device_class << ',' << csv_value(finding.width) << ','
+                << csv_value(finding.length) << ',' << finding.corner << ',' << finding.role << ','
+                << csv_value(finding.temperature) << ',' << finding.finding << ',' << quote_csv(finding.detail) << ','
+                << csv_value(finding.value_mv, 5) << ',' << csv_value(finding.limit_mv) << '\n';
         }
     });
 }
@@ -400,25 +402,26 @@ std::vector<Finding> read_findings(const fs::path& file)
     int number_line = 1;
     while (std::getline(in, line)) {
         ++number_line;
-        auto f = split_csv(line);
-        if (f.size() != columns.size())
-            throw InputError(file.string() + ":" + std::to_string(number_line) + ": " + std::to_string(f.size()) +
+        auto fields = split_csv(line);
+        if (fields.size() != columns.size())
+            throw InputError(file.string() + ":" + std::to_string(number_line) + ": " + std::to_string(fields.size()) +
                              " fields, not " + std::to_string(columns.size()));
-        auto value = [&](std::size_t k) { return csv_number(f[k], file, number_line, columns[k]); };
+        auto value = [&](std::size_t k) { return csv_number(fields[k], file, number_line, columns[k]); };
         Finding finding;
-        finding.kit = f[0];
-        finding.device_class = f[1];
+        finding.kit = fields[0];
+        finding.device_class = fields[1];
         finding.width = value(2);
         finding.length = value(3);
-        finding.corner = f[4];
-        finding.role = f[5];
+        finding.corner = fields[4];
+        finding.role = fields[5];
         finding.temperature = value(6);
-        finding.finding = f[7];
-        finding.detail = f[8];
+        finding.finding = fields[7];
+        finding.detail = fields[8];
         finding.value_mv = value(9);
         finding.limit_mv = value(10);
         if (std::find(finding_names.begin(), finding_names.end(), finding.finding) == finding_names.end())
-            throw InputError(file.string() + ":" + std::to_string(number_line) + ": unknown finding '" + f[7] + "'");
+            throw InputError(file.string() + ":" + std::to_string(number_line) + ": unknown finding '" + fields[7] +
+                             "'");
         findings.push_back(finding);
     }
     return findings;

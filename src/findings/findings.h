@@ -11,7 +11,6 @@
 
 namespace uvt {
 
-// the two diode methods share the bias window, so they may differ by no more than this (R10)
 constexpr double diode_method_limit_mv = 25;
 
 struct Finding {
@@ -33,7 +32,7 @@ struct Finding {
 std::optional<double> diode_method_disagreement(double two_current_threshold, double regression_threshold);
 
 // V_T(two-current) - V_TH(maximum gm, moved) in mV when the two differ by
-// more than the class's limit, and no value otherwise (R10)
+// more than the class's limit, and no value otherwise
 std::optional<double> maximum_gm_disagreement(double two_current_threshold, double moved_threshold, double limit_mv);
 
 // maximum-gm V_TH moved from its V_DS to the diode's mean V_DS by the device's own DIBL, as a magnitude
@@ -42,7 +41,7 @@ double moved_maximum_gm(const ResultRow& row);
 // both method rules over the rows of one kit; a failed row is an error
 std::vector<Finding> method_findings(const Kit& kit, const std::vector<ResultRow>& rows);
 
-// steps of the maximum-gm V_TH at the kit's probed bin edges (R3)
+// steps at the probed bin edges
 std::vector<Finding> bin_jump_findings(const Kit& kit, const std::vector<ResultRow>& rows);
 
 struct Ranked {
@@ -60,13 +59,11 @@ std::optional<double> ordering_reversal_mv(const std::vector<Ranked>& thresholds
 // mean shipped cell_rise and cell_fall delay in seconds, by Liberty file and cell
 using ShippedDelays = std::map<std::pair<std::filesystem::path, std::string>, double>;
 
-// Reads whole, once each, the Liberty files that a run of these kits and
-// corners needs, with the delays of the kits' cells. Corner ordering reads
-// every corner of a kit with cells, so such a kit needs all its files.
+// shipped delays, each file once
 ShippedDelays read_shipped_delays(const std::vector<Kit>& kits, const std::vector<std::string>& corners);
 
-// abs(V_TH) by maximum gm at 25 C against the shipped Liberty delay of each
-// kit cell that uses the class (R1); no finding unless all corners of the kit ran
+// Ranks abs(V_TH) at 25 C against the shipped delay. A class that no cell
+// uses, and a geometry without a row at every corner and temperature, get no row.
 std::vector<Finding> corner_ordering_findings(const Kit& kit, const std::vector<ResultRow>& rows,
                                               const ShippedDelays& shipped);
 

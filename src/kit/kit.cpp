@@ -136,8 +136,7 @@ double clean_size(double metres, double scale)
     return picometres / per_unit;
 }
 
-// Probe each edge along one axis at a fixed size of the other, 1 nm and
-// 5 nm on each side, where a different bin lies on each side (R3).
+// bin-edge probes along one axis
 void add_probes(DeviceClass& device, Axis axis, double fixed, double scale)
 {
     const double fixed_m = fixed * scale;
@@ -155,9 +154,10 @@ void add_probes(DeviceClass& device, Axis axis, double fixed, double scale)
         }
     }
     std::sort(edges.begin(), edges.end());
-    edges.erase(std::unique(edges.begin(), edges.end(),
-                            [](double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(a, b); }),
-                edges.end());
+    auto same_edge = [](double first, double second) {
+        return std::fabs(first - second) <= 1e-9 * std::max(first, second);
+    };
+    edges.erase(std::unique(edges.begin(), edges.end(), same_edge), edges.end());
 
     const double offsets[] = {-5e-9, -1e-9, 1e-9, 5e-9};
     for (double edge : edges) {

@@ -60,7 +60,7 @@ struct DeviceClass {
     bool vth_signed = false;
     double rated_supply = 0;
 
-    // two-current against maximum gm moved by DIBL, set from a measured run (R10)
+    // set from a measured run
     double maximum_gm_limit_mv = 0;
 
     // the model parameter that ngspice answers with the oxide thickness; a
@@ -123,8 +123,7 @@ struct Kit {
     std::vector<std::string> chosen_corners(const std::vector<std::string>& asked) const;
 };
 
-// A bare name is looked up as kits/NAME.toml under the source tree, and a
-// name ending in .toml is read as a path.
+// a kit name or a path ending in .toml
 Kit load_kit(const std::string& name);
 
 std::filesystem::path kits_folder();
@@ -140,10 +139,7 @@ std::string expand_variables(const std::string& text);
 // every card of a SPICE netlist with its continuation lines joined, and the line it starts on
 void for_each_card(std::istream& in, const std::function<void(int line, const std::string& card)>& take);
 
-// One transistor card of a cell netlist: the model it names, the class whose
-// subcircuit that is (none when no class has it), and its size in the kit's
-// units. A size that does not read, or a class device without w and l, is an
-// error at the given place.
+// a transistor of a cell netlist, in kit units
 struct NetlistDevice {
     std::string model;
     const DeviceClass* device = nullptr;

@@ -55,14 +55,15 @@ struct Conditions {
     throw InputError(file.string() + ":" + std::to_string(line) + ": " + what);
 }
 
-bool is_symbol(char c)
+bool is_symbol(char character)
 {
-    return c == ':' || c == ';' || c == '(' || c == ')' || c == '{' || c == '}' || c == ',';
+    return character == ':' || character == ';' || character == '(' || character == ')' || character == '{' ||
+           character == '}' || character == ',';
 }
 
-bool is_blank(char c)
+bool is_blank(char character)
 {
-    return std::isspace(static_cast<unsigned char>(c)) != 0;
+    return std::isspace(static_cast<unsigned char>(character)) != 0;
 }
 
 bool only_blanks_after(const std::string& text, std::size_t pos)
@@ -95,22 +96,22 @@ std::string quoted(const std::vector<std::string>& values)
     return text;
 }
 
-bool same_values(const std::vector<std::string>& a, const std::vector<std::string>& b)
+bool same_values(const std::vector<std::string>& first, const std::vector<std::string>& second)
 {
-    if (a.size() != b.size())
+    if (first.size() != second.size())
         return false;
-    for (std::size_t i = 0; i < a.size(); ++i) {
-        const auto x = parse_number(a[i]);
-        const auto y = parse_number(b[i]);
-        if (x && y ? *x != *y : a[i] != b[i])
+    for (std::size_t k = 0; k < first.size(); ++k) {
+        const auto first_number = parse_number(first[k]);
+        const auto second_number = parse_number(second[k]);
+        if (first_number && second_number ? *first_number != *second_number : first[k] != second[k])
             return false;
     }
     return true;
 }
 
-bool close_enough(double a, double b)
+bool close_enough(double value, double other)
 {
-    return std::abs(a - b) <= 1e-9 * std::max({1.0, std::abs(a), std::abs(b)});
+    return std::abs(value - other) <= 1e-9 * std::max({1.0, std::abs(value), std::abs(other)});
 }
 
 class Lexer {
@@ -176,8 +177,8 @@ private:
                 continue;
             }
 
-            const char c = text_[pos_];
-            if (is_blank(c)) {
+            const char character = text_[pos_];
+            if (is_blank(character)) {
                 ++pos_;
                 continue;
             }
@@ -187,7 +188,7 @@ private:
                 continue;
             }
             // line continuation
-            if (c == '\\' && only_blanks_after(text_, pos_ + 1)) {
+            if (character == '\\' && only_blanks_after(text_, pos_ + 1)) {
                 continued_ = true;
                 pos_ = text_.size();
                 continue;
@@ -197,12 +198,12 @@ private:
             token.line = line_;
             token.starts_line = std::exchange(new_line_, false);
 
-            if (c == '"') {
+            if (character == '"') {
                 token.kind = Token::Kind::string;
                 token.text = scan_string();
-            } else if (is_symbol(c)) {
+            } else if (is_symbol(character)) {
                 token.kind = Token::Kind::symbol;
-                token.text = std::string(1, c);
+                token.text = std::string(1, character);
                 ++pos_;
             } else {
                 token.kind = Token::Kind::word;

@@ -36,10 +36,7 @@ struct LibertyHeader {
     double capacitive_load_unit = 0;
 };
 
-// Reads the library group's attributes up to the first cell group. Throws
-// InputError naming the file and line for a missing, repeated or garbled
-// attribute, and when the operating_conditions group named by
-// default_operating_conditions disagrees with nom_voltage or nom_temperature.
+// header up to the first cell group
 LibertyHeader read_liberty_header(const std::filesystem::path& file);
 
 struct CellDelay {
@@ -48,15 +45,7 @@ struct CellDelay {
     double mean = 0;           // mean of every cell_rise and cell_fall table entry of the cell, in seconds
 };
 
-// Reads the whole file once: the library group comes first and closes at the
-// end of the file, every group opened is closed and no statement is cut. The
-// cell_rise and cell_fall tables of the timing groups of each named cell are
-// read, scaled to seconds by time_unit, and their delays come back in the
-// order given. A missing cell, a cell without such tables and a table entry
-// that is not a number are errors too.
-// Throws InputError naming the file and line. A file that ends inside a group
-// is named with its last line and every group still open, each with the line
-// that opened it.
+// whole-file check and cell delays
 std::vector<CellDelay> read_liberty_file(const std::filesystem::path& liberty, const std::vector<std::string>& cells,
                                          double time_unit);
 

@@ -98,7 +98,7 @@ std::vector<ClassTrend> class_trends(const std::vector<ResultRow>& rows)
         if (lengths.empty() || widths.empty())
             throw InputError("class " + where + " has no " + (lengths.empty() ? "length" : "width") +
                              " set, so its trends cannot be fitted");
-        auto by_length = [](const ResultRow* a, const ResultRow* b) { return a->length < b->length; };
+        auto by_length = [](const ResultRow* first, const ResultRow* second) { return first->length < second->length; };
         const ResultRow* shortest = *std::min_element(lengths.begin(), lengths.end(), by_length);
         const ResultRow* longest = *std::max_element(lengths.begin(), lengths.end(), by_length);
 
@@ -120,13 +120,13 @@ std::vector<ClassTrend> class_trends(const std::vector<ResultRow>& rows)
         body.reference_slope = longest->trends.body_vth * 1e3;
         body.unit = "mV/V";
 
-        std::vector<ClassTrend> four;
+        std::vector<ClassTrend> group_trends;
         try {
-            four = {dibl, fitted(widths, "width", true), fitted(lengths, "length", false), body};
+            group_trends = {dibl, fitted(widths, "width", true), fitted(lengths, "length", false), body};
         } catch (const ExtractionError& error) {
             throw InputError("class " + where + ": " + error.what());
         }
-        for (auto& trend : four) {
+        for (auto& trend : group_trends) {
             trend.kit = std::get<0>(key);
             trend.device_class = std::get<1>(key);
             trend.corner = std::get<2>(key);
@@ -142,11 +142,11 @@ void write_trends(const fs::path& file, const std::vector<ClassTrend>& trends)
 {
     write_recorded_file(file, [&](std::ostream& out) {
         out << csv_header(columns);
-        for (const auto& t : trends) {
-            out << t.kit << ',' << t.device_class << ',' << t.corner << ',' << t.role << ',' << csv_value(t.temperature)
-                << ',' << t.trend << ',' << quote_csv(t.devices) << ',' << t.points << ',' << csv_value(t.slope, 5)
-                << ',' << csv_value(t.slope_error, 3) << ',' << csv_value(t.reference_slope, 5) << ','
-                << quote_csv(t.unit) << '\n';
+        for (const auto& trend : trends) {
+            out << trend.kit << ',' << trend.device_class << ',' << trend.corner << ',' << trend.role << ','
+                << csv_value(trend.temperature) << ',' << trend.trend << ',' << quote_csv(trend.devices) << ','
+                << trend.points << ',' << csv_value(trend.slope, 5) << ',' << csv_value(trend.slope_error, 3) << ','
+                << csv_value(trend.reference_slope, 5) << ',' << quote_csv(trend.unit) << '\n';
         }
     });
 }
@@ -159,30 +159,30 @@ std::vector<ClassTrend> read_trends(const fs::path& file)
     int number_line = 1;
     for (std::string line; std::getline(in, line);) {
         ++number_line;
-        auto f = split_csv(line);
+        auto fields = split_csv(line);
         std::string at = file.string() + ":" + std::to_string(number_line) + ": ";
-        if (f.size() != columns.size())
-            throw InputError(at + std::to_string(f.size()) + " fields, not " + std::to_string(columns.size()));
-        auto value = [&](std::size_t k) { return csv_number(f[k], file, number_line, columns[k]); };
-        ClassTrend t;
-        t.kit = f[0];
-        t.device_class = f[1];
-        t.corner = f[2];
-        t.role = f[3];
-        t.temperature = value(4);
-        t.trend = f[5];
-        if (std::find(trend_names.begin(), trend_names.end(), t.trend) == trend_names.end())
-            throw InputError(at + "unknown trend '" + f[5] + "'");
-        t.devices = f[6];
+        if (fields.size() != columns.size())
+            throw InputError(at + std::to_string(fields.size()) + " fields, not " + std::to_string(columns.size()));
+        auto value = [&](std::size_t k) { return csv_number(fields[k], file, number_line, columns[k]); };
+        ClassTrend trend;
+        trend.kit = fields[0];
+        trend.device_class = fields[1];
+        trend.corner = fields[2];
+        trend.role = fields[3];
+        trend.temperature = value(4);
+        trend.trend = fields[5];
+        if (std::find(trend_names.begin(), trend_names.end(), trend.trend) == trend_names.end())
+            throw InputError(at + "unknown trend '" + fields[5] + "'");
+        trend.devices = fields[6];
         double points = value(7);
         if (points < 1 || points != static_cast<double>(static_cast<std::size_t>(points)))
-            throw InputError(at + "points holds '" + f[7] + "', not a count");
-        t.points = static_cast<std::size_t>(points);
-        t.slope = value(8);
-        t.slope_error = value(9);
-        t.reference_slope = value(10);
-        t.unit = f[11];
-        trends.push_back(t);
+            throw InputError(at + "points holds '" + fields[7] + "', not a count");
+        trend.points = static_cast<std::size_t>(points);
+        trend.slope = value(8);
+        trend.slope_error = value(9);
+        trend.reference_slope = value(10);
+        trend.unit = fields[11];
+        trends.push_back(trend);
     }
     return trends;
 }

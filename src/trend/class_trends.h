@@ -8,9 +8,7 @@
 
 namespace uvt {
 
-// One geometry or bias trend of a class at one corner and temperature.
-// Slopes are of the maximum-gm abs(V_TH), and reference slopes of ngspice's
-// vth at the same points.
+// one trend of a class
 struct ClassTrend {
     std::string kit;
     std::string device_class;
@@ -29,10 +27,7 @@ struct ClassTrend {
 // trend names in the order they are reported
 extern const std::vector<std::string> trend_names;
 
-// DIBL of the shortest device of the length set, the width term against
-// 1/W over the width set, the roll-off against 1/L over the length set and
-// the body term of the longest device of the length set. A failed row of
-// the class is an error.
+// trends of every class, corner and role
 std::vector<ClassTrend> class_trends(const std::vector<ResultRow>& rows);
 
 void write_trends(const std::filesystem::path& file, const std::vector<ClassTrend>& trends);

@@ -158,7 +158,7 @@ std::optional<double> bin_jump_mv(double lower_edge_threshold, double upper_edge
         throw std::invalid_argument("an edge threshold of the bin-jump rule is not finite");
     double difference = (upper_edge_threshold - lower_edge_threshold) * 1e3;
 
-    // a step of exactly 1 mV in decimal can come out a few 1e-13 mV under in binary
+    // a step of exactly the limit in decimal can come out a few 1e-13 mV under in binary
     if (std::fabs(difference) >= bin_jump_limit_mv - 1e-9)
         return difference;
     return std::nullopt;

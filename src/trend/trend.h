@@ -16,20 +16,13 @@ struct LineFit {
     std::size_t points = 0;
 };
 
-// least squares y = intercept + slope x; standard errors from the residual
-// variance with points - 2 degrees of freedom. Throws ExtractionError on
-// fewer than three points, sizes that differ, a value that is not finite or
-// x values all equal.
+// least-squares line with standard errors
 LineFit fit_line(const std::vector<double>& x, const std::vector<double>& y);
 
-// current per square of W/L at which DIBL is read, low enough that series
-// resistance and velocity saturation do not enter
+// in A, per square of W/L
 constexpr double dibl_current_per_square = 100e-9;
 
-// V_GS where I_D first reaches the target on a rising sweep, by linear
-// interpolation of log I_D between the two sweep points around it. Throws
-// ExtractionError when the crossing lies outside the sweep or the current at
-// either point around it is not positive.
+// V_GS at a constant current
 double constant_current_voltage(const std::vector<double>& gate_voltage, const std::vector<double>& drain_current,
                                 double target);
 
@@ -43,8 +36,7 @@ struct DiblResult {
 
 DiblResult dibl_fit(const std::vector<double>& drain_voltage, const std::vector<double>& threshold);
 
-// V_TH moved from one V_DS to another along V_TH = V_TH0 - dibl V_DS (used to
-// bring the maximum-gm V_TH at 100 mV to the diode's mean V_DS)
+// V_TH moved along its DIBL
 double moved_threshold(double threshold, double dibl, double from_drain_voltage, double to_drain_voltage);
 
 // a probe inside one bin near a model-bin edge

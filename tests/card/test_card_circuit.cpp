@@ -40,7 +40,7 @@ Session& session()
     return instance;
 }
 
-// the card of the review's NSUB case, W/L 1/0.5 um
+// NSUB unit case, W/L 1/0.5 um
 Level3Card reference_card(const std::string& name, Polarity polarity = Polarity::n)
 {
     Level3Card card;
@@ -54,7 +54,7 @@ Level3Card reference_card(const std::string& name, Polarity polarity = Polarity:
 
 const std::vector<CardGeometry> one_device = {{1e-6, 0.5e-6, "W/L 1/0.5 um"}};
 
-// I_D at V_GS 1 V, V_DS 0.1 V and V_SB 0.5 V, the review's bias point
+// I_D at V_GS 1 V, V_DS 0.1 V and V_SB 0.5 V
 double review_current(CardCircuit& circuit)
 {
     auto currents = circuit.currents({{0.5, {1.0}}});
@@ -111,9 +111,10 @@ TEST(CardCircuit, SeveralAlteredParametersMatchAFreshLoad)
     auto fresh = load(fresh_card, card_text(fresh_card, "fresh load"));
     auto loaded = fresh.currents({{0.5, {1.0}}, {0.0, {0.8}}});
 
-    for (std::size_t s = 0; s < 2; ++s) {
-        for (std::size_t d = 1; d < loaded[s][0].size(); ++d)
-            EXPECT_NEAR(altered[s][0][d] / loaded[s][0][d], 1.0, 1e-9) << "sweep " << s << " point " << d;
+    for (std::size_t sweep = 0; sweep < 2; ++sweep) {
+        for (std::size_t point = 1; point < loaded[sweep][0].size(); ++point)
+            EXPECT_NEAR(altered[sweep][0][point] / loaded[sweep][0][point], 1.0, 1e-9)
+                << "sweep " << sweep << " point " << point;
     }
 }
 
@@ -143,12 +144,12 @@ TEST(CardCircuit, SaturationFieldFactorMovesTheCurrent)
 
 TEST(CardCircuit, PChannelCardGivesTheNChannelCurrentOfTheSameMagnitudes)
 {
-    auto n = reference_card("mirror_n");
-    auto p = reference_card("mirror_p", Polarity::p);
-    EXPECT_NE(card_text(p, "p").find("+ vto=-0.5\n"), std::string::npos) << card_text(p, "p");
-    auto n_circuit = load(n, card_text(n, "n"));
+    auto n_card = reference_card("mirror_n");
+    auto p_card = reference_card("mirror_p", Polarity::p);
+    EXPECT_NE(card_text(p_card, "p").find("+ vto=-0.5\n"), std::string::npos) << card_text(p_card, "p");
+    auto n_circuit = load(n_card, card_text(n_card, "n"));
     double n_current = review_current(n_circuit);
-    auto p_circuit = load(p, card_text(p, "p"));
+    auto p_circuit = load(p_card, card_text(p_card, "p"));
     double p_current = review_current(p_circuit);
     EXPECT_GT(n_current, 1e-7);
     EXPECT_NEAR(p_current / n_current, 1.0, 1e-6);

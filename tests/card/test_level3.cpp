@@ -48,7 +48,7 @@ void expect_mentions(const std::string& message, const std::string& words)
 
 }
 
-// the review's case: GAMMA 0.5 and TOX 4.148 nm give 5.2193e23 m^-3, which ngspice takes as 5.2193e17 cm^-3
+// GAMMA 0.5 and TOX 4.148 nm give 5.2193e23 m^-3, which ngspice takes as 5.2193e17 cm^-3
 TEST(Level3Card, SubstrateDopingInPerCubicCentimetre)
 {
     EXPECT_NEAR(substrate_doping(0.5, 4.148e-9) / 5.2193e17, 1.0, 2e-4);

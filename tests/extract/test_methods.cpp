@@ -40,8 +40,11 @@ struct GaussianGm {
     double centre = 0.6123;
     double spread = 0.3;
 
-    double gm(double v) const { return peak * std::exp(-std::pow((v - centre) / spread, 2)); }
-    double current(double v) const { return peak * spread * std::sqrt(pi) / 2 * (1 + std::erf((v - centre) / spread)); }
+    double gm(double voltage) const { return peak * std::exp(-std::pow((voltage - centre) / spread, 2)); }
+    double current(double voltage) const
+    {
+        return peak * spread * std::sqrt(pi) / 2 * (1 + std::erf((voltage - centre) / spread));
+    }
     double intercept() const { return centre - spread * std::sqrt(pi) / 2; }
 };
 
@@ -50,10 +53,10 @@ TransferCurve sampled(const GaussianGm& shape, double end, double step, double v
     TransferCurve curve;
     int count = static_cast<int>(std::lround(end / step));
     for (int k = 0; k <= count; ++k) {
-        double v = k * step;
-        curve.gate_voltage.push_back(v);
-        curve.drain_current.push_back(shape.current(v));
-        curve.vth.push_back(vth_offset - 0.01 * v);
+        double voltage = k * step;
+        curve.gate_voltage.push_back(voltage);
+        curve.drain_current.push_back(shape.current(voltage));
+        curve.vth.push_back(vth_offset - 0.01 * voltage);
     }
     return curve;
 }
@@ -63,10 +66,10 @@ TEST(LinearRegression, SquareLawGivesItsThreshold)
 {
     std::vector<double> gate, current, vth;
     for (int k = 0; k < regression_points; ++k) {
-        double v = 0.6 + 0.15 * k / (regression_points - 1);
-        gate.push_back(v);
-        current.push_back(2.5e-4 * (v - 0.45) * (v - 0.45));
-        vth.push_back(0.47 - 0.02 * v);
+        double voltage = 0.6 + 0.15 * k / (regression_points - 1);
+        gate.push_back(voltage);
+        current.push_back(2.5e-4 * (voltage - 0.45) * (voltage - 0.45));
+        vth.push_back(0.47 - 0.02 * voltage);
     }
     auto result = linear_regression(gate, current, vth);
     EXPECT_NEAR(result.threshold, 0.45, 1e-12);
@@ -117,8 +120,8 @@ TEST(CentralDerivative, ExactForQuadraticWithUnequalSteps)
 {
     std::vector<double> x = {0.0, 0.1, 0.25, 0.3, 0.5, 0.53};
     std::vector<double> y;
-    for (double v : x)
-        y.push_back(3 * v * v - 2 * v + 1);
+    for (double value : x)
+        y.push_back(3 * value * value - 2 * value + 1);
     auto slope = central_derivative(x, y);
     ASSERT_EQ(slope.size(), x.size());
     EXPECT_TRUE(std::isnan(slope.front()));
@@ -131,9 +134,9 @@ TEST(CentralDerivative, FollowsAnalyticGmOffTheGrid)
 {
     GaussianGm shape;
     std::vector<double> x, y;
-    for (double v = 0.0013; v < 1.2; v += 0.005) {
-        x.push_back(v);
-        y.push_back(shape.current(v));
+    for (double voltage = 0.0013; voltage < 1.2; voltage += 0.005) {
+        x.push_back(voltage);
+        y.push_back(shape.current(voltage));
     }
     auto slope = central_derivative(x, y);
     for (std::size_t k = 1; k + 1 < x.size(); ++k)
@@ -187,13 +190,13 @@ TEST(MaximumGm, PeakAtEitherEndFails)
 {
     TransferCurve rising, falling;
     for (int k = 0; k <= 100; ++k) {
-        double v = 0.01 * k;
+        double voltage = 0.01 * k;
         for (TransferCurve* curve : {&rising, &falling}) {
-            curve->gate_voltage.push_back(v);
+            curve->gate_voltage.push_back(voltage);
             curve->vth.push_back(0.4);
         }
-        rising.drain_current.push_back(v * v * v);
-        falling.drain_current.push_back(1 - std::exp(-v));
+        rising.drain_current.push_back(voltage * voltage * voltage);
+        falling.drain_current.push_back(1 - std::exp(-voltage));
     }
     EXPECT_NE(maximum_error(rising, 0.1).find("end of the sweep"), std::string::npos);
     EXPECT_NE(maximum_error(falling, 0.1).find("start of the sweep"), std::string::npos);

@@ -282,12 +282,12 @@ TEST(LoadKit, ReadsIhpSg13g2)
         {{"sg13_lv_nmos", 1.48, 0.13, 2}, {"sg13_lv_pmos", 2.24, 0.13, 2}},
         {{"sg13_lv_nmos", 0.74, 0.13, 1}, {"sg13_lv_pmos", 1.12, 0.13, 1}},
     };
-    for (std::size_t c = 0; c < 2; ++c) {
-        const auto& cell = kit.cells[c];
-        ASSERT_EQ(cell.geometries.size(), used[c].size()) << cell.name;
-        for (std::size_t k = 0; k < used[c].size(); ++k) {
+    for (std::size_t index = 0; index < 2; ++index) {
+        const auto& cell = kit.cells[index];
+        ASSERT_EQ(cell.geometries.size(), used[index].size()) << cell.name;
+        for (std::size_t k = 0; k < used[index].size(); ++k) {
             const auto& geometry = cell.geometries[k];
-            const auto& want = used[c][k];
+            const auto& want = used[index][k];
             EXPECT_EQ(geometry.device_class, want.device_class) << cell.name;
             EXPECT_DOUBLE_EQ(geometry.width, want.width) << cell.name << " " << want.device_class;
             EXPECT_DOUBLE_EQ(geometry.length, want.length) << cell.name << " " << want.device_class;

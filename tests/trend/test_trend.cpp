@@ -70,8 +70,8 @@ TEST(ConstantCurrentVoltage, ExponentialCrossingOffTheGrid)
 {
     auto gate = grid(0.0, 0.01, 101);
     std::vector<double> current;
-    for (double v : gate)
-        current.push_back(subthreshold_current(v));
+    for (double voltage : gate)
+        current.push_back(subthreshold_current(voltage));
     EXPECT_NEAR(constant_current_voltage(gate, current, subthreshold_current(0.4537)), 0.4537, 1e-9);
 }
 
@@ -79,8 +79,8 @@ TEST(ConstantCurrentVoltage, CrossingInTheLastInterval)
 {
     auto gate = grid(0.0, 0.01, 101);
     std::vector<double> current;
-    for (double v : gate)
-        current.push_back(subthreshold_current(v));
+    for (double voltage : gate)
+        current.push_back(subthreshold_current(voltage));
     EXPECT_NEAR(constant_current_voltage(gate, current, subthreshold_current(0.9958)), 0.9958, 1e-9);
 }
 
@@ -114,8 +114,8 @@ TEST(DiblFit, FallingThresholdGivesPositiveDibl)
 {
     std::vector<double> drain = {0.05, 0.3, 0.6, 0.9, 1.2, 1.8};
     std::vector<double> threshold;
-    for (double v : drain)
-        threshold.push_back(0.7 - 0.05 * v);
+    for (double voltage : drain)
+        threshold.push_back(0.7 - 0.05 * voltage);
     auto result = dibl_fit(drain, threshold);
     EXPECT_NEAR(result.dibl, 0.05, exact);
     EXPECT_NEAR(result.fit.intercept, 0.7, exact);
@@ -126,10 +126,10 @@ TEST(DiblFit, AgreesWithTwoPointsByHand)
 {
     std::vector<double> drain = {0.05, 0.3, 0.6, 0.9, 1.2, 1.8};
     std::vector<double> threshold, doubled, swapped;
-    for (double v : drain) {
-        threshold.push_back(0.7 - 0.05 * v);
-        doubled.push_back(0.7 - 0.10 * v);
-        swapped.push_back(0.7 + 0.05 * v);
+    for (double voltage : drain) {
+        threshold.push_back(0.7 - 0.05 * voltage);
+        doubled.push_back(0.7 - 0.10 * voltage);
+        swapped.push_back(0.7 + 0.05 * voltage);
     }
 
     // (0.64 - 0.6925) / (1.2 - 0.05)
