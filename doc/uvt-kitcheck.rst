@@ -800,7 +800,7 @@ An analysis line ends in ``, from the cache`` when the cache serves the analysis
      - When a device failed, so that no card is fitted.
    * - ``run NAME: measuring C cards again in a fresh session``, then ``card MODEL of KIT/CORNER: recorded X%, measured again Y%, RESULT``
      - After the workers, one line for each card, RESULT being ``written``, ``not written`` or ``class card, reported``.
-   * - ``run NAME: W of C cell cards written to the card library (cards/KIT_CORNER.lib, ...)``, then ``run NAME: M cell cards not written, because the check-set error is 5% or more; each stands in signoff/pending by name until it passes`` and ``run NAME: K class cards reported in cards.csv and never written to the card library``
+   * - ``run NAME: W of C cell cards written to the card library (cards/KIT_CORNER.lib, ...)``, then ``run NAME: M cell cards not written, because the check-set error is at or above the specification's 5% bound; each stands in signoff/pending by name until it passes`` and ``run NAME: K class cards reported in cards.csv and never written to the card library``
      - After the card check. The first line ends with ``which holds no card`` when W is 0, and reads ``no cell card fitted, so the run writes no card library`` when the run has no cell card. The second line is left out when M is 0.
    * - ``KIT/CORNER: worker PID ended with status S``
      - When a worker ends.

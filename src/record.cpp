@@ -50,7 +50,7 @@ std::vector<FileRecord> records_beside(const fs::path& file)
 
 void store(const fs::path& file, std::vector<FileRecord> records, const FileRecord& entry)
 {
-    auto same = std::find_if(records.begin(), records.end(), [&](const FileRecord& r) { return r.file == entry.file; });
+    auto same = std::find_if(records.begin(), records.end(), [&](const FileRecord& record) { return record.file == entry.file; });
     if (same == records.end())
         records.push_back(entry);
     else
@@ -58,8 +58,8 @@ void store(const fs::path& file, std::vector<FileRecord> records, const FileReco
 
     write_whole_file(checksum_file_of(file), [&](std::ostream& out) {
         out << csv_header(record_columns);
-        for (const auto& r : records)
-            out << quote_csv(r.file) << ',' << r.rows << ',' << r.sha256 << '\n';
+        for (const auto& record : records)
+            out << quote_csv(record.file) << ',' << record.rows << ',' << record.sha256 << '\n';
     });
 }
 
@@ -137,7 +137,7 @@ std::string read_recorded_file(const fs::path& file, const std::string& what)
     }
 
     const FileRecord found = record_of_text(file, text);
-    auto recorded = std::find_if(records.begin(), records.end(), [&](const FileRecord& r) { return r.file == found.file; });
+    auto recorded = std::find_if(records.begin(), records.end(), [&](const FileRecord& record) { return record.file == found.file; });
     if (recorded == records.end())
         throw InputError(file.string() + " has no record of its rows and SHA-256 in " + record.string());
     if (recorded->rows != found.rows || recorded->sha256 != found.sha256)

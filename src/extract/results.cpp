@@ -140,8 +140,8 @@ void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
         for (const auto& row : rows) {
             double sign = polarity_sign(row);
             const auto& measured = row.two_current;
-            const auto& r = row.regression;
-            const auto& g = row.maximum_gm;
+            const auto& regression = row.regression;
+            const auto& maximum = row.maximum_gm;
             write_device(out, row);
             out << (row.ok ? "ok" : "failed") << ',';
             if (row.ok) {
@@ -151,21 +151,21 @@ void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
                     << csv_value(sign * measured.low_vth) << ',' << csv_value(sign * measured.high_vth) << ',' << csv_value(measured.low_excess)
                     << ',' << csv_value(measured.high_excess) << ',' << csv_value(reported_threshold(row)) << ','
                     << csv_value(reported_mean_vth(row)) << ',' << csv_value(signed_error_mv(row), 5) << ',';
-                out << r.points << ',' << csv_value(sign * r.low_gate_voltage) << ','
-                    << csv_value(sign * r.high_gate_voltage) << ',' << csv_value(r.slope) << ','
-                    << csv_value(sign * r.threshold) << ',' << csv_value(sign * r.low_vth) << ','
-                    << csv_value(sign * r.high_vth) << ',' << csv_value(sign * r.mean_vth) << ','
+                out << regression.points << ',' << csv_value(sign * regression.low_gate_voltage) << ','
+                    << csv_value(sign * regression.high_gate_voltage) << ',' << csv_value(regression.slope) << ','
+                    << csv_value(sign * regression.threshold) << ',' << csv_value(sign * regression.low_vth) << ','
+                    << csv_value(sign * regression.high_vth) << ',' << csv_value(sign * regression.mean_vth) << ','
                     << csv_value(signed_error_mv(row, Method::linear_regression), 5) << ',';
-                out << csv_value(sign * g.drain_voltage) << ',' << csv_value(sign * g.gate_voltage) << ','
-                    << csv_value(g.transconductance) << ',' << csv_value(g.current) << ',' << csv_value(sign * g.intercept)
-                    << ',' << csv_value(sign * g.threshold) << ',' << csv_value(sign * g.vth) << ','
+                out << csv_value(sign * maximum.drain_voltage) << ',' << csv_value(sign * maximum.gate_voltage) << ','
+                    << csv_value(maximum.transconductance) << ',' << csv_value(maximum.current) << ',' << csv_value(sign * maximum.intercept)
+                    << ',' << csv_value(sign * maximum.threshold) << ',' << csv_value(sign * maximum.vth) << ','
                     << csv_value(signed_error_mv(row, Method::maximum_gm), 5) << ',';
-                const auto& d = row.trends;
-                out << csv_value(d.dibl) << ',' << csv_value(d.dibl_error) << ',' << csv_value(d.dibl_current) << ','
-                    << csv_value(d.dibl_vth) << ',' << csv_value(d.body) << ',' << csv_value(d.body_error) << ','
-                    << csv_value(d.body_vth) << ',' << csv_value(d.lambda) << ',' << csv_value(d.theta) << ','
-                    << csv_value(sign * d.theta_threshold) << ',' << csv_value(d.theta_fit_error, 3) << ','
-                    << csv_value(sign * d.model_error * 1e3, 5) << ',';
+                const auto& trends = row.trends;
+                out << csv_value(trends.dibl) << ',' << csv_value(trends.dibl_error) << ',' << csv_value(trends.dibl_current) << ','
+                    << csv_value(trends.dibl_vth) << ',' << csv_value(trends.body) << ',' << csv_value(trends.body_error) << ','
+                    << csv_value(trends.body_vth) << ',' << csv_value(trends.lambda) << ',' << csv_value(trends.theta) << ','
+                    << csv_value(sign * trends.theta_threshold) << ',' << csv_value(trends.theta_fit_error, 3) << ','
+                    << csv_value(sign * trends.model_error * 1e3, 5) << ',';
             } else {
                 out << std::string(column_count - first_measured - 1, ',');
             }
@@ -217,46 +217,46 @@ std::vector<ResultRow> read_results(const fs::path& file)
             measured.error = measured.threshold - measured.mean_vth;
             ++next;
 
-            auto& r = row.regression;
+            auto& regression = row.regression;
             double points = take();
             if (points != std::floor(points) || points < 3)
                 throw InputError(file.string() + ":" + std::to_string(number_line) + ": column lr_points holds '" +
                                  fields[next - 1] + "', not a count of three or more");
-            r.points = static_cast<int>(points);
-            r.low_gate_voltage = sign * take();
-            r.high_gate_voltage = sign * take();
-            r.slope = take();
-            r.threshold = sign * take();
-            r.low_vth = sign * take();
-            r.high_vth = sign * take();
-            r.mean_vth = sign * take();
-            r.error = r.threshold - r.mean_vth;
+            regression.points = static_cast<int>(points);
+            regression.low_gate_voltage = sign * take();
+            regression.high_gate_voltage = sign * take();
+            regression.slope = take();
+            regression.threshold = sign * take();
+            regression.low_vth = sign * take();
+            regression.high_vth = sign * take();
+            regression.mean_vth = sign * take();
+            regression.error = regression.threshold - regression.mean_vth;
             ++next;
 
-            auto& g = row.maximum_gm;
-            g.drain_voltage = sign * take();
-            g.gate_voltage = sign * take();
-            g.transconductance = take();
-            g.current = take();
-            g.intercept = sign * take();
-            g.threshold = sign * take();
-            g.vth = sign * take();
-            g.error = g.threshold - g.vth;
+            auto& maximum = row.maximum_gm;
+            maximum.drain_voltage = sign * take();
+            maximum.gate_voltage = sign * take();
+            maximum.transconductance = take();
+            maximum.current = take();
+            maximum.intercept = sign * take();
+            maximum.threshold = sign * take();
+            maximum.vth = sign * take();
+            maximum.error = maximum.threshold - maximum.vth;
             ++next;
 
-            auto& d = row.trends;
-            d.dibl = take();
-            d.dibl_error = take();
-            d.dibl_current = take();
-            d.dibl_vth = take();
-            d.body = take();
-            d.body_error = take();
-            d.body_vth = take();
-            d.lambda = take();
-            d.theta = take();
-            d.theta_threshold = sign * take();
-            d.theta_fit_error = take();
-            d.model_error = sign * take() * 1e-3;
+            auto& trends = row.trends;
+            trends.dibl = take();
+            trends.dibl_error = take();
+            trends.dibl_current = take();
+            trends.dibl_vth = take();
+            trends.body = take();
+            trends.body_error = take();
+            trends.body_vth = take();
+            trends.lambda = take();
+            trends.theta = take();
+            trends.theta_threshold = sign * take();
+            trends.theta_fit_error = take();
+            trends.model_error = sign * take() * 1e-3;
         } else {
             for (std::size_t k = first_measured; k + 1 < column_count; ++k) {
                 if (!fields[k].empty())
@@ -328,7 +328,7 @@ void write_ladder(const fs::path& file, const std::vector<LadderRow>& rows)
         for (const auto& row : rows) {
             double sign = row.polarity == "p" ? -1 : 1;
             const auto& measured = row.two_current;
-            const auto& r = row.regression;
+            const auto& regression = row.regression;
             write_device(out, row);
             out << csv_value(row.excess_target) << ',' << row.status << ',';
             if (row.status == "run") {
@@ -338,10 +338,10 @@ void write_ladder(const fs::path& file, const std::vector<LadderRow>& rows)
                     << csv_value(sign * measured.low_vth) << ',' << csv_value(sign * measured.high_vth) << ','
                     << csv_value(measured.low_excess) << ',' << csv_value(measured.high_excess) << ','
                     << csv_value(sign * measured.threshold) << ',' << csv_value(sign * measured.mean_vth) << ','
-                    << csv_value(sign * measured.error * 1e3, 5) << ',' << csv_value(sign * r.low_gate_voltage) << ','
-                    << csv_value(sign * r.high_gate_voltage) << ',' << csv_value(sign * r.threshold) << ','
-                    << csv_value(sign * r.low_vth) << ',' << csv_value(sign * r.high_vth) << ','
-                    << csv_value(sign * r.error * 1e3, 5) << ',';
+                    << csv_value(sign * measured.error * 1e3, 5) << ',' << csv_value(sign * regression.low_gate_voltage) << ','
+                    << csv_value(sign * regression.high_gate_voltage) << ',' << csv_value(sign * regression.threshold) << ','
+                    << csv_value(sign * regression.low_vth) << ',' << csv_value(sign * regression.high_vth) << ','
+                    << csv_value(sign * regression.error * 1e3, 5) << ',';
             } else {
                 out << std::string(ladder_columns.size() - ladder_first_measured - 1, ',');
             }
@@ -400,14 +400,14 @@ std::vector<LadderRow> read_ladder(const fs::path& file)
         measured.error = measured.threshold - measured.mean_vth;
         value(23);
         value(29);
-        auto& r = row.regression;
-        r.low_gate_voltage = sign * value(24);
-        r.high_gate_voltage = sign * value(25);
-        r.threshold = sign * value(26);
-        r.low_vth = sign * value(27);
-        r.high_vth = sign * value(28);
-        r.mean_vth = 0.5 * (r.low_vth + r.high_vth);
-        r.error = r.threshold - r.mean_vth;
+        auto& regression = row.regression;
+        regression.low_gate_voltage = sign * value(24);
+        regression.high_gate_voltage = sign * value(25);
+        regression.threshold = sign * value(26);
+        regression.low_vth = sign * value(27);
+        regression.high_vth = sign * value(28);
+        regression.mean_vth = 0.5 * (regression.low_vth + regression.high_vth);
+        regression.error = regression.threshold - regression.mean_vth;
         rows.push_back(row);
     }
     return rows;

@@ -128,8 +128,8 @@ void print_card_summary(const fs::path& folder)
                    (written == 0 ? ", which holds no card" : ""));
     if (missed > 0)
         print_line("run " + name + ": " + std::to_string(missed) + " cell card" + (missed == 1 ? "" : "s") +
-                   " not written, because the check-set error is " + fixed(card_error_bound * 100, 0) +
-                   "% or more; each stands in signoff/pending by name until it passes");
+                   " not written, because the check-set error is at or above the specification's " +
+                   fixed(card_error_bound * 100, 0) + "% bound; each stands in signoff/pending by name until it passes");
     print_line("run " + name + ": " + std::to_string(classes) + " class card" + (classes == 1 ? "" : "s") +
                " reported in cards.csv and never written to the card library");
 }

@@ -59,7 +59,7 @@ TEST(CardSummary, CountsWrittenAndMissedCellCards)
     EXPECT_NE(text.find("1 of 2 cell cards written to the card library (cards/sky130_tt.lib, cards/sky130_ff.lib)\n"),
               std::string::npos)
         << text;
-    EXPECT_NE(text.find("1 cell card not written, because the check-set error is 5% or more"), std::string::npos)
+    EXPECT_NE(text.find("1 cell card not written, because the check-set error is at or above the specification's 5% bound"), std::string::npos)
         << text;
     EXPECT_NE(text.find("1 class card reported in cards.csv and never written to the card library"), std::string::npos)
         << text;
