@@ -22,7 +22,7 @@ A part that is not built yet says so, names the step that will build it, and nam
        Temperature moves V_TH by about 1 mV/K, more than the process split, so the corner-ordering rule fired on every class and buried a real case (ASAP7 pmos_rvt at 25 C, 329.9, 322.8 and 318.2 mV at ff, tt and ss).
      - high
      - Built.
-       Every corner runs at its Liberty temperature and again at 25 C (run_worker in src/spice/worker.cpp), and results.csv marks the rows with the roles liberty and 25C.
+       Every corner runs at its Liberty temperature and again at 25 C (corner_temperatures in src/run/worker.cpp), and results.csv marks the rows with the roles liberty and 25C.
        The corner-ordering finding (corner_ordering_findings in src/findings/findings.cpp) ranks the maximum-gm abs(V_TH) of each geometry at 25 C against the mean shipped Liberty delay of each kit cell that uses the class, and prints the Liberty-temperature values beside them.
        The cells and their classes are read from the kit's cell netlist, and the delay is the mean of every cell_rise and cell_fall entry of the cell (read_liberty_file in src/kit/liberty.cpp).
        In run sky130-all-8f64fadf8e-001 both sky130 cells order ff < tt < ss, and no geometry of nfet_01v8 or pfet_01v8_hvt orders its 25 C abs(V_TH) otherwise, so the run has no corner-ordering finding.
@@ -65,8 +65,8 @@ A part that is not built yet says so, names the step that will build it, and nam
      - Built for the two-current method.
        The diode_transfer sweep chooses I_D by interpolating log I_D so that V_ex2 = V_GS2 - vth meets the V_ex2 target with ngspice's vth, and the op at n I_D must land within the landing limit of the target V_GS2 (src/extract/two_current.cpp).
        The manual, doc/uvt-kitcheck.rst, gives the target and the limit under Two-current extraction.
-       Each class is swept to the larger of its rated supply and the corner's Liberty supply (sweep_end in src/spice/worker.cpp).
-       The V_ex2 ladder (run_ladder in src/spice/worker.cpp) repeats the two-current method and linear regression at V_ex2 from 0.1 V to 0.6 V, each rung with the same landing limit.
+       Each class is swept to the larger of its rated supply and the corner's Liberty supply (sweep_end in src/spice/kit_circuit.cpp).
+       The V_ex2 ladder (run_ladder in src/extract/ladder.cpp) repeats the two-current method and linear regression at V_ex2 from 0.1 V to 0.6 V, each rung with the same landing limit.
        A rung whose V_GS2 would pass the class's rated supply is written as not_run with its reason.
        In run sky130-all-8f64fadf8e-001 every rung of every sky130 device ran.
      - GoldenDevices.SecondBiasLandsWithinFiveMillivolts, ChooseBias.InterpolatesOffGridInLastInterval, Landing.LandedHoldsFiveMillivoltsEitherSide, Landing.TwoCurrentHoldsFiveMillivoltsEitherSide, LadderFile.*, the signoff rows landing and sweep_margin, and the ladder tables of doc/results/sky130_findings.rst.
@@ -77,7 +77,7 @@ A part that is not built yet says so, names the step that will build it, and nam
        After a fatal error libngspice still runs the next op on the previous circuit, and ngSpice_Command returns 0.
      - high
      - Built.
-       The worker copies the kit's .spiceinit into its run folder, changes into it, and sets HOME to it and the kit's environment before ngSpice_Init (prepare_folder in src/spice/worker.cpp, src/spice/session.cpp).
+       The worker copies the kit's .spiceinit into its run folder, changes into it, and sets HOME to it and the kit's environment before ngSpice_Init (prepare_folder in src/run/worker.cpp, src/spice/session.cpp).
        kits/ihp-sg13g2.toml sets PDK=ihp-sg13g2, because the kit's .spiceinit loads its OSDI files from $PDK_ROOT/$PDK and this machine sets PDK=sky130A.
        An error line, a line saying a file could not be loaded, or a controlled exit fails the run, and after a controlled exit the worker exits with status 3.
        A result is accepted only from a new plot of the expected length (Session::analysis).
@@ -104,7 +104,7 @@ A part that is not built yet says so, names the step that will build it, and nam
        In playback of inv_1 on the 7 by 7 Liberty grid, 14 to 18 of 49 points missed 5% or 2 ps, and at a 1.5 ns input slew 2 ps is 1.4 mV of switching threshold.
      - high
      - Built for the cards, playback not yet.
-       A class card is fitted over every geometry of the class and reported, and a cell card at each geometry that the cells use starts from it and keeps its DELTA and XJ (run_cards in src/spice/worker.cpp, fit_card in src/card/cards.cpp).
+       A class card is fitted over every geometry of the class and reported, and a cell card at each geometry that the cells use starts from it and keeps its DELTA and XJ (fit_cards in src/card/stage.cpp, fit_card in src/card/cards.cpp).
        A cell card that misses the card bound of doc/bounds.rst is not written to the card library and stands in signoff/pending by name with its measured error and bias point.
      - The cards table of doc/results/sky130_cards.rst, the uvt-kitcheck:card rows of signoff/pending and CardWritten.*.
        Playback stays with pending row uvt-kitcheck:playback:sky130.
@@ -180,7 +180,7 @@ It found the four cases below.
        After ``option temp=100`` and an op, a second op with no temperature command also ran at 100 C.
      - Sweeps on the shared worker circuit, and the cache
      - Handled in the sweep code and the cache.
-       Every analysis first sends the whole bias state from its template in decks/, which is option temp, the supply, drain and force sources, and six lines for every instance (src/spice/worker.cpp).
+       Every analysis first sends the whole bias state from its template in decks/, which is option temp, the supply, drain and force sources, and six lines for every instance (analysis_commands in src/spice/kit_circuit.cpp).
        The cache key holds every one of those commands.
      - WorkerState.EveryAnalysisSendsTheWholeState and CacheKey.OneDifferentCommandGivesDifferentKey.
    * - S4
