@@ -1653,7 +1653,6 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 The ``[[spec]]`` bounds are given and reasoned in ``doc/bounds.rst``.
 The ``[[fault]]`` entries of ``signoff/sky130.toml`` apply the four planted faults of ``tests/faults/``, swapped_gate_voltages, ratio_for_root, p_channel_sign and dropped_vds_half, and run the golden-device test on each.
 The parts that are not built yet stand in ``signoff/pending``, one row each.
-They are the capacitance template, each cell card of either kit that misses the card bound with its measured error, the playback of the cells and of a timed path on the cards, the kit-model delay against the shipped Liberty tables, the error histograms, the asap7 kit and its signoff file, the jobs command and the one-stage commands, and the release studies of mismatch statistics, temperature drift and the Gn0/ID and gm/ID threshold definitions.
 CI runs ``.ci/run``, which builds, runs the unit tests and runs signoff on the sky130 and then the ihp-sg13g2 configuration, and fails when either fails or when an accuracy row stands in ``signoff/pending``.
 
 Sources and tests
