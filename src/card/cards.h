@@ -1,8 +1,8 @@
 #pragma once
 
 #include "card/check_set.h"
-#include "card/fit.h"
 #include "card/level3.h"
+#include "levenberg_marquardt.h"
 #include "spice/session.h"
 
 #include <cstddef>

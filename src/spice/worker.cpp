@@ -2,7 +2,7 @@
 #include "report/csv.h"
 #include "trend/class_trends.h"
 #include "spice/cache.h"
-#include "findings/model_error.h"
+#include "trend/model_error.h"
 #include "trend/trend.h"
 #include "spice/deck.h"
 #include "error.h"

@@ -1,4 +1,4 @@
-#include "findings/model_error.h"
+#include "trend/model_error.h"
 
 #include <gtest/gtest.h>
 

@@ -1,4 +1,4 @@
-#include "findings/model_error.h"
+#include "trend/model_error.h"
 #include "extract/maximum_gm.h"
 
 #include <Eigen/Dense>

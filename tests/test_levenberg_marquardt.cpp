@@ -1,4 +1,4 @@
-#include "card/fit.h"
+#include "levenberg_marquardt.h"
 
 #include "error.h"
 #include "extract/two_current.h"
