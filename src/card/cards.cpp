@@ -125,10 +125,10 @@ CardStart start_card(const CardFigures& figures, const std::string& name, Polari
     v[ETA] = figures.dibl * cox * shortest * shortest * shortest / level3_sigma_factor;
     v[DELTA] = 2 * cox * figures.width_slope / (pi * silicon_permittivity * phi);
 
-    // the short-channel term is about GAMMA sqrt(PHI) (0.0631 XJ + 0.8013 W_P) / L
+    // junction depth from the roll-off
     double depletion = depletion_width(phi, doping);
     double slope_per_gamma = -figures.roll_off_slope / (v[GAMMA] * std::sqrt(phi));
-    v[XJ] = (slope_per_gamma - 0.8013292 * depletion) / 0.0631353;
+    v[XJ] = (slope_per_gamma - level3_depletion_factor * depletion) / level3_junction_factor;
     if (!(v[XJ] > 0))
         start.notes.push_back("the roll-off of " + significant(figures.roll_off_slope * 1e9, 4) +
                               " mV um is reverse or smaller than the depletion term, so XJ starts at its lower bound");

@@ -18,6 +18,10 @@ constexpr double oxide_permittivity = 3.453133e-11;
 // ngspice scales ETA by this factor over Cox Leff^3 to give the DIBL slope sigma
 constexpr double level3_sigma_factor = 8.15e-22;
 
+// ngspice's level-3 short-channel term is about GAMMA sqrt(PHI) (junction XJ + depletion W_P) / L
+constexpr double level3_junction_factor = 0.0631353;
+constexpr double level3_depletion_factor = 0.8013292;
+
 enum CardParameter : std::size_t { VTO, KP, THETA, ETA, DELTA, XJ, GAMMA, VMAX, KAPPA, NFS, LD, WD };
 constexpr std::size_t card_parameter_count = 12;
 

@@ -152,9 +152,10 @@ TEST(CardStart, HandCalculation)
     const double phi = 2 * 0.025852 * std::log(doping / 1.45e10);
     expect_relative(v[DELTA], 2 * hand_cox * 20e-9 / (hand_pi * hand_silicon_permittivity * phi), tight, "DELTA");
 
-    // roll-off as GAMMA sqrt(PHI) (0.0631353 XJ + 0.8013292 W_P) / L
+    // roll-off as GAMMA sqrt(PHI) (junction XJ + depletion W_P) / L
     const double depletion = std::sqrt(2 * hand_silicon_permittivity * phi / (hand_charge * doping * 1e6));
-    const double xj = (25e-9 / (v[GAMMA] * std::sqrt(phi)) - 0.8013292 * depletion) / 0.0631353;
+    const double xj =
+        (25e-9 / (v[GAMMA] * std::sqrt(phi)) - level3_depletion_factor * depletion) / level3_junction_factor;
     expect_relative(v[XJ], xj, tight, "XJ");
 }
 
