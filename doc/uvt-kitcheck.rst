@@ -399,8 +399,10 @@ theta comes from a fit of equation (5) to the 20 diode_sweep points, where V_DS 
 
 by least squares on the relative error of the current.
 The fit starts from the best of 300 trial V_T, spaced in proportion to their depth from 1 mV to 3 V below the lowest V_GS, each with beta and theta from a linear least squares.
-A Levenberg-Marquardt polish follows, which ends when a step lowers the error by less than a part in 1e12 or no damping lowers it.
-It fails when it does not end within 200 steps.
+A Levenberg-Marquardt polish follows on the solver of the card fit, without its refinement, and with the model's own slopes in place of differences.
+It ends when a step lowers the error by less than a part in 1e12, or when the next step would move no parameter by more than a part in 1e12 of its value.
+A trial step that leaves the model, with V_GS - V_T or 1 + theta (V_GS - V_T) not positive at a point, is rejected.
+It fails when it does not end within 200 trial steps, the rejected ones included.
 theta may come out negative, and series resistance shows as part of it.
 The fit's V_T and the worst relative error of its current over the points are recorded beside lambda and theta.
 
@@ -1673,13 +1675,13 @@ The sources lie in one folder per stage of the data flow, and the tests of a sta
    * - ``src/extract/``
      - the two-current, linear-regression and maximum-gm methods
    * - ``src/trend/``
-     - the DIBL, width, roll-off and body fits and the class trends
+     - the DIBL, width, roll-off and body fits, the class trends, and lambda, theta and the model-error term of each device
    * - ``src/findings/``
-     - the findings rules and the model-error term
+     - the findings rules
    * - ``src/report/``
      - the results, ladder and trends files, the record of the results files and the reports
    * - ``src/``
-     - the command line, the error types, SHA-256 and the text helpers that every stage uses
+     - the command line, the error types, SHA-256, the text helpers and the Levenberg-Marquardt solver of the card and theta fits
 
 The unit tests use GoogleTest and run under ctest, one ctest test for each GoogleTest case.
 Every test program is linked with ``tests/test_main.cpp``, which makes the program fail when any of its tests is disabled or skipped or when no test matches its filter, because ctest counts a skipped or disabled test as passed.

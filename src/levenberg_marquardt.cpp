@@ -65,6 +65,13 @@ struct Weighting {
         return weighted;
     }
 
+    // derivative of a weighted residual by its residual, exactly 1 for least squares
+    double slope(double residual) const
+    {
+        double ratio = residual / scale;
+        return power / 2 * std::pow(std::abs(ratio), power / 2 - 1) / scale;
+    }
+
     // for a power above 2 the Gauss-Newton matrix of the weighted residuals holds only
     // p / (2 (p - 1)) of the curvature of the sum of |r|^p. Scale it up by the inverse, or
     // every step overshoots and the refinement zig-zags towards the minimum.
@@ -80,8 +87,8 @@ struct Point {
 
 class Problem {
 public:
-    Problem(const std::vector<FitParameter>& parameters, const Residuals& residuals)
-        : parameters_(parameters), residuals_(residuals)
+    Problem(const std::vector<FitParameter>& parameters, const Residuals& residuals, const Jacobian& jacobian)
+        : parameters_(parameters), residuals_(residuals), jacobian_(jacobian)
     {
         for (std::size_t k = 0; k < parameters.size(); ++k) {
             const FitParameter& parameter = parameters[k];
@@ -90,12 +97,17 @@ public:
             if (parameter.fixed)
                 continue;
 
-            if (!std::isfinite(parameter.lower) || !std::isfinite(parameter.upper))
+            if (std::isnan(parameter.lower) || std::isnan(parameter.upper))
                 throw InputError("fit parameter " + parameter.name + " has bounds [" + number(parameter.lower) + ", " +
-                                 number(parameter.upper) + "], and both must be finite");
+                                 number(parameter.upper) + "], and both must be numbers");
             if (parameter.lower >= parameter.upper)
                 throw InputError("fit parameter " + parameter.name + " has lower bound " + number(parameter.lower) +
                                  " not below its upper bound " + number(parameter.upper));
+
+            // the difference step falls back on the bound span where a value is near zero
+            if (!jacobian && (std::isinf(parameter.lower) || std::isinf(parameter.upper)))
+                throw InputError("fit parameter " + parameter.name + " has bounds [" + number(parameter.lower) + ", " +
+                                 number(parameter.upper) + "], and an infinite bound needs the jacobian");
             if (parameter.logarithmic && parameter.lower <= 0)
                 throw InputError("fit parameter " + parameter.name + " is logarithmic but its lower bound " +
                                  number(parameter.lower) + " is not positive");
@@ -119,6 +131,7 @@ public:
     const FreeParameter& free(Eigen::Index j) const { return free_[static_cast<std::size_t>(j)]; }
     const std::string& name(Eigen::Index j) const { return parameters_[free(j).index].name; }
     int evaluations() const { return evaluations_; }
+    bool analytic() const { return static_cast<bool>(jacobian_); }
 
     Eigen::VectorXd start() const
     {
@@ -165,11 +178,41 @@ public:
         return residuals;
     }
 
+    // slopes of the residuals by the free parameters in the fitted space, from the jacobian
+    Eigen::MatrixXd slopes(const Eigen::VectorXd& fitted) const
+    {
+        std::vector<double> at = values(fitted);
+        std::vector<std::vector<double>> rows = jacobian_(at);
+        if (rows.size() != count_)
+            throw ExtractionError("the jacobian has " + std::to_string(rows.size()) + " rows for " +
+                                  std::to_string(count_) + " residuals");
+
+        Eigen::MatrixXd result(static_cast<Eigen::Index>(count_), size());
+        for (std::size_t k = 0; k < count_; ++k) {
+            if (rows[k].size() != parameters_.size())
+                throw ExtractionError("row " + std::to_string(k) + " of the jacobian has " +
+                                      std::to_string(rows[k].size()) + " slopes for " +
+                                      std::to_string(parameters_.size()) + " parameters");
+            for (Eigen::Index j = 0; j < size(); ++j) {
+                std::size_t index = free(j).index;
+                double slope = rows[k][index];
+                if (!std::isfinite(slope))
+                    throw ExtractionError("the jacobian gives slope " + number(slope) + " of the residual at index " +
+                                          std::to_string(k) + " by " + name(j) + " at " + name(j) + " = " +
+                                          number(at[index]));
+                result(static_cast<Eigen::Index>(k), j) = parameters_[index].logarithmic ? slope * at[index] : slope;
+            }
+        }
+        return result;
+    }
+
     double difference_step(Eigen::Index j, double at) const
     {
         double span = free(j).upper - free(j).lower;
-        double step = std::max(difference_fraction * std::abs(at), least_difference_span * span);
-        return std::min(step, span / 2);
+        double step = difference_fraction * std::abs(at);
+        if (!std::isfinite(span))
+            return step;
+        return std::min(std::max(step, least_difference_span * span), span / 2);
     }
 
 private:
@@ -180,6 +223,7 @@ private:
 
     const std::vector<FitParameter>& parameters_;
     const Residuals& residuals_;
+    const Jacobian& jacobian_;
     std::vector<FreeParameter> free_;
     std::size_t count_ = 0;
     int evaluations_ = 0;
@@ -193,6 +237,13 @@ void weigh(Point& point, const Weighting& weighting)
 
 Eigen::MatrixXd jacobian(Problem& problem, const Point& point, const Weighting& weighting)
 {
+    if (problem.analytic()) {
+        Eigen::MatrixXd slopes = problem.slopes(point.fitted);
+        for (Eigen::Index k = 0; k < slopes.rows(); ++k)
+            slopes.row(k) *= weighting.slope(point.residuals[static_cast<std::size_t>(k)]);
+        return slopes;
+    }
+
     Eigen::MatrixXd result(point.weighted.size(), problem.size());
     for (Eigen::Index j = 0; j < problem.size(); ++j) {
         double at = point.fitted[j];
@@ -353,13 +404,14 @@ FitStage stage_of(const Problem& problem, const Point& point)
 
 bool near(double value, double bound)
 {
-    return std::abs(value - bound) <= std::max(bound_relative * std::abs(bound), bound_absolute);
+    return std::isfinite(bound) &&
+           std::abs(value - bound) <= std::max(bound_relative * std::abs(bound), bound_absolute);
 }
 
 }
 
 FitOutcome fit_relative_error(const std::vector<FitParameter>& parameters, const Residuals& residuals,
-                              const FitLimits& limits)
+                              const FitLimits& limits, const Jacobian& jacobian)
 {
     if (limits.least_squares_iterations < 0 || limits.refinement_iterations < 0)
         throw InputError("the fit limits are " + std::to_string(limits.least_squares_iterations) + " and " +
@@ -368,7 +420,7 @@ FitOutcome fit_relative_error(const std::vector<FitParameter>& parameters, const
         if (power < 2)
             throw InputError("refinement power " + std::to_string(power) + " is below 2");
 
-    Problem problem(parameters, residuals);
+    Problem problem(parameters, residuals, jacobian);
 
     // start point
     Point start;

@@ -43,6 +43,18 @@ std::vector<double> exponential_errors(const std::vector<double>& values)
     return errors;
 }
 
+// slopes of exponential_errors by a, b and c
+std::vector<std::vector<double>> exponential_slopes(const std::vector<double>& values)
+{
+    std::vector<std::vector<double>> slopes;
+    for (double x : grid(30)) {
+        double measured = 2 * std::exp(-3 * x) + 0.5;
+        double decay = std::exp(-values[1] * x);
+        slopes.push_back({decay / measured, -values[0] * x * decay / measured, 1 / measured});
+    }
+    return slopes;
+}
+
 std::vector<FitParameter> exponential_parameters()
 {
     return {parameter("a", 2.4, 0.5, 10), parameter("b", 2.4, 0.1, 30, true), parameter("c", 0.6, -1, 2)};
@@ -64,10 +76,10 @@ FitOutcome fit_line_slope(double start, double lower, double upper)
 
 template <typename Error>
 std::string fit_error(const std::vector<FitParameter>& parameters, const Residuals& residuals,
-                      const FitLimits& limits = {})
+                      const FitLimits& limits = {}, const Jacobian& jacobian = {})
 {
     try {
-        fit_relative_error(parameters, residuals, limits);
+        fit_relative_error(parameters, residuals, limits, jacobian);
     } catch (const Error& error) {
         return error.what();
     }
@@ -182,6 +194,118 @@ TEST(FitRelativeError, NonFiniteTrialIsRejected)
     EXPECT_FALSE(outcome.least_squares.stopped_at_limit);
 }
 
+// jacobian
+TEST(FitRelativeError, JacobianStepMatchesDifferenceStep)
+{
+    FitLimits one_step;
+    one_step.least_squares_iterations = 1;
+    one_step.refinement_iterations = 0;
+    auto difference = fit_relative_error(exponential_parameters(), exponential_errors, one_step);
+    auto analytic = fit_relative_error(exponential_parameters(), exponential_errors, one_step, exponential_slopes);
+    auto parameters = exponential_parameters();
+    for (std::size_t k = 0; k < parameters.size(); ++k) {
+        double step = difference.least_squares.values[k] - parameters[k].start;
+        EXPECT_GT(std::abs(step), 0.01) << "parameter " << k;
+        EXPECT_NEAR(analytic.least_squares.values[k] - parameters[k].start, step, 1e-3 * std::abs(step))
+            << "parameter " << k;
+    }
+}
+
+TEST(FitRelativeError, JacobianFitRecoversExponentialWithOneEvaluationAStep)
+{
+    auto outcome = fit_relative_error(exponential_parameters(), exponential_errors, {}, exponential_slopes);
+    const std::vector<double> truth = {2, 3, 0.5};
+    for (std::size_t k = 0; k < truth.size(); ++k)
+        EXPECT_NEAR(outcome.refined.values[k], truth[k], 1e-6 * truth[k]) << "parameter " << k;
+    EXPECT_LT(outcome.refined.worst, 1e-9);
+    EXPECT_EQ(outcome.evaluations, 1 + outcome.least_squares.iterations + outcome.refined.iterations);
+}
+
+TEST(FitRelativeError, JacobianRefinementEndsWhereSumOfFourthPowersIsFlat)
+{
+    auto errors = [](const std::vector<double>& values) {
+        std::vector<double> result;
+        for (double x : grid(30))
+            result.push_back((values[0] + values[1] * x) / std::exp(x) - 1);
+        return result;
+    };
+    auto slopes = [](const std::vector<double>&) {
+        std::vector<std::vector<double>> result;
+        for (double x : grid(30))
+            result.push_back({1 / std::exp(x), x / std::exp(x)});
+        return result;
+    };
+    FitLimits fourth_power;
+    fourth_power.refinement_powers = {4};
+    auto outcome =
+        fit_relative_error({parameter("a", 1, 0, 3), parameter("b", 1.5, 0, 3)}, errors, fourth_power, slopes);
+    EXPECT_LT(outcome.refined.worst, outcome.least_squares.worst);
+
+    // the gradient of the sum of r^4 against the sum of its terms' magnitudes
+    auto residuals = errors(outcome.refined.values);
+    auto slope_rows = slopes(outcome.refined.values);
+    for (std::size_t j = 0; j < 2; ++j) {
+        double gradient = 0, magnitude = 0;
+        for (std::size_t k = 0; k < residuals.size(); ++k) {
+            double term = std::pow(residuals[k], 3) * slope_rows[k][j];
+            gradient += term;
+            magnitude += std::abs(term);
+        }
+        EXPECT_LT(std::abs(gradient), 1e-6 * magnitude) << "parameter " << j;
+    }
+}
+
+TEST(FitRelativeError, NonFiniteTrialIsRejectedWithJacobian)
+{
+    int calls = 0;
+    auto errors = [&calls](const std::vector<double>& values) {
+        // the first trial step is the second call
+        if (++calls == 2)
+            return std::vector<double>(30, std::numeric_limits<double>::infinity());
+        return exponential_errors(values);
+    };
+    auto parameters = exponential_parameters();
+    for (auto& each : parameters) {
+        each.logarithmic = false;
+        each.lower = -std::numeric_limits<double>::infinity();
+        each.upper = std::numeric_limits<double>::infinity();
+    }
+    auto outcome = fit_relative_error(parameters, errors, {}, exponential_slopes);
+    EXPECT_NEAR(outcome.refined.values[1], 3, 3e-6);
+    EXPECT_FALSE(outcome.least_squares.stopped_at_limit);
+    EXPECT_TRUE(outcome.at_bound.empty());
+}
+
+TEST(FitRelativeError, GarbledJacobianFails)
+{
+    auto short_of_a_row = [](const std::vector<double>& values) {
+        auto slopes = exponential_slopes(values);
+        slopes.pop_back();
+        return slopes;
+    };
+    EXPECT_NE(fit_error<ExtractionError>(exponential_parameters(), exponential_errors, {}, short_of_a_row)
+                  .find("the jacobian has 29 rows for 30 residuals"),
+              std::string::npos);
+
+    auto short_of_a_slope = [](const std::vector<double>& values) {
+        auto slopes = exponential_slopes(values);
+        slopes[3].pop_back();
+        return slopes;
+    };
+    EXPECT_NE(fit_error<ExtractionError>(exponential_parameters(), exponential_errors, {}, short_of_a_slope)
+                  .find("row 3 of the jacobian has 2 slopes for 3 parameters"),
+              std::string::npos);
+
+    auto not_a_number = [](const std::vector<double>& values) {
+        auto slopes = exponential_slopes(values);
+        slopes[5][2] = std::numeric_limits<double>::quiet_NaN();
+        return slopes;
+    };
+    EXPECT_NE(fit_error<ExtractionError>(exponential_parameters(), exponential_errors, {}, not_a_number)
+                  .find("slope nan of the residual at index 5 by c at c = 0.6"),
+              std::string::npos);
+}
+
 // bad input
 TEST(FitRelativeError, StartOutsideBoundsFails)
 {
@@ -211,6 +335,22 @@ TEST(FitRelativeError, BadBoundsFail)
                             " is not positive"),
                   std::string::npos);
     }
+}
+
+TEST(FitRelativeError, InfiniteBoundWithoutJacobianFails)
+{
+    for (double bound : {-std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity()}) {
+        auto parameters = exponential_parameters();
+        (bound < 0 ? parameters[2].lower : parameters[2].upper) = bound;
+        EXPECT_NE(fit_error<InputError>(parameters, exponential_errors).find("an infinite bound needs the jacobian"),
+                  std::string::npos);
+    }
+
+    auto parameters = exponential_parameters();
+    parameters[2].upper = std::numeric_limits<double>::quiet_NaN();
+    EXPECT_NE(fit_error<InputError>(parameters, exponential_errors, {}, exponential_slopes)
+                  .find("fit parameter c has bounds [-1, nan], and both must be numbers"),
+              std::string::npos);
 }
 
 TEST(FitRelativeError, NoFreeParameterFails)

@@ -1,5 +1,6 @@
 #include "trend/model_error.h"
 #include "extract/maximum_gm.h"
+#include "levenberg_marquardt.h"
 
 #include <Eigen/Dense>
 
@@ -18,19 +19,88 @@ struct DiodeModel {
     double theta = 0;
 };
 
-// sum of squared relative errors of the current, infinite where the model does not apply
-double relative_cost(const std::vector<double>& gate, const std::vector<double>& reduced, const DiodeModel& model)
+DiodeModel diode_model(const std::vector<double>& values)
 {
-    double cost = 0;
+    DiodeModel model;
+    model.threshold = values[0];
+    model.beta = values[1];
+    model.theta = values[2];
+    return model;
+}
+
+// relative errors of the current, not a number where the model does not apply
+std::vector<double> relative_errors(const std::vector<double>& gate, const std::vector<double>& reduced,
+                                    const DiodeModel& model)
+{
+    std::vector<double> errors(gate.size());
     for (std::size_t k = 0; k < gate.size(); ++k) {
         double excess = gate[k] - model.threshold;
         double mobility = 1 + model.theta * excess;
         if (!(excess > 0) || !(mobility > 0))
+            errors[k] = std::numeric_limits<double>::quiet_NaN();
+        else
+            errors[k] = 0.5 * model.beta * excess * excess / mobility / reduced[k] - 1;
+    }
+    return errors;
+}
+
+// sum of squared relative errors, infinite where the model does not apply
+double relative_cost(const std::vector<double>& gate, const std::vector<double>& reduced, const DiodeModel& model)
+{
+    double cost = 0;
+    for (double error : relative_errors(gate, reduced, model)) {
+        if (std::isnan(error))
             return std::numeric_limits<double>::infinity();
-        double residual = 0.5 * model.beta * excess * excess / mobility / reduced[k] - 1;
-        cost += residual * residual;
+        cost += error * error;
     }
     return cost;
+}
+
+// Slopes of the relative errors by V_T, beta and theta. The rank is taken with
+// the columns scaled to unit length, because the beta column, near 1/beta, dwarfs the others.
+std::vector<std::vector<double>> relative_slopes(const std::vector<double>& gate, const std::vector<double>& reduced,
+                                                 const DiodeModel& model)
+{
+    const auto rows = static_cast<Eigen::Index>(gate.size());
+    Eigen::MatrixXd jacobian(rows, 3);
+    for (Eigen::Index k = 0; k < rows; ++k) {
+        double excess = gate[static_cast<std::size_t>(k)] - model.threshold;
+        double mobility = 1 + model.theta * excess;
+        double ratio = 0.5 * model.beta * excess * excess / mobility / reduced[static_cast<std::size_t>(k)];
+        jacobian(k, 0) = -ratio * (2 + model.theta * excess) / (excess * mobility);
+        jacobian(k, 1) = ratio / model.beta;
+        jacobian(k, 2) = -ratio * excess / mobility;
+    }
+
+    Eigen::Vector3d scale = jacobian.colwise().norm().transpose();
+    if (!(scale.minCoeff() > 0)) {
+        std::ostringstream out;
+        out << "the theta fit lost its sensitivity at V_T " << model.threshold << " V, beta " << model.beta
+            << " A/V^2, theta " << model.theta << " 1/V";
+        throw ExtractionError(out.str());
+    }
+    Eigen::MatrixXd scaled = jacobian * scale.cwiseInverse().asDiagonal();
+    if (Eigen::ColPivHouseholderQR<Eigen::MatrixXd>(scaled).rank() < 3) {
+        std::ostringstream out;
+        out << "the " << gate.size() << " points from V_GS " << gate.front() << " to " << gate.back()
+            << " V do not determine V_T, beta and theta apart";
+        throw ExtractionError(out.str());
+    }
+
+    std::vector<std::vector<double>> slopes(gate.size());
+    for (Eigen::Index k = 0; k < rows; ++k)
+        slopes[static_cast<std::size_t>(k)] = {jacobian(k, 0), jacobian(k, 1), jacobian(k, 2)};
+    return slopes;
+}
+
+FitParameter unbounded(const std::string& name, double start)
+{
+    FitParameter parameter;
+    parameter.name = name;
+    parameter.start = start;
+    parameter.lower = -std::numeric_limits<double>::infinity();
+    parameter.upper = std::numeric_limits<double>::infinity();
+    return parameter;
 }
 
 // for a trial V_T, y = (V_GS - V_T)^2 / reduced is linear in V_GS - V_T with
@@ -179,75 +249,26 @@ ThetaFit fit_theta(const std::vector<double>& gate_voltage, const std::vector<do
         throw ExtractionError(out.str());
     }
 
-    // Levenberg-Marquardt polish. It ends when a step lowers the error by less
-    // than a part in 1e12, or when no damping finds a lower error, which is the
-    // least error to the precision of the arithmetic.
+    // polish, on the solver of the cards with no refinement
     constexpr int iterations = 200;
-    constexpr int damping_tries = 40;
-    constexpr double settled = 1e-12;
-    const auto rows = static_cast<Eigen::Index>(count);
-    double damping = 1e-3;
-    for (int iteration = 0;; ++iteration) {
-        if (iteration == iterations) {
-            std::ostringstream out;
-            out << "the theta fit did not settle in " << iterations << " Levenberg-Marquardt steps, last at V_T "
-                << model.threshold << " V, beta " << model.beta << " A/V^2, theta " << model.theta << " 1/V";
-            throw ExtractionError(out.str());
-        }
-
-        // relative residuals and their jacobian in V_T, beta and theta
-        Eigen::MatrixXd jacobian(rows, 3);
-        Eigen::VectorXd residual(rows);
-        for (Eigen::Index k = 0; k < rows; ++k) {
-            double excess = gate_voltage[k] - model.threshold;
-            double mobility = 1 + model.theta * excess;
-            double ratio = 0.5 * model.beta * excess * excess / mobility / reduced[k];
-            residual(k) = ratio - 1;
-            jacobian(k, 0) = -ratio * (2 + model.theta * excess) / (excess * mobility);
-            jacobian(k, 1) = ratio / model.beta;
-            jacobian(k, 2) = -ratio * excess / mobility;
-        }
-
-        // columns scaled to unit length, as the beta column, near 1/beta, dwarfs the others
-        Eigen::Vector3d scale = jacobian.colwise().norm().transpose();
-        if (!(scale.minCoeff() > 0)) {
-            std::ostringstream out;
-            out << "the theta fit lost its sensitivity at V_T " << model.threshold << " V, beta " << model.beta
-                << " A/V^2, theta " << model.theta << " 1/V";
-            throw ExtractionError(out.str());
-        }
-        Eigen::MatrixXd scaled = jacobian * scale.cwiseInverse().asDiagonal();
-        if (Eigen::ColPivHouseholderQR<Eigen::MatrixXd>(scaled).rank() < 3) {
-            std::ostringstream out;
-            out << "the " << count << " points from V_GS " << lowest << " to " << gate_voltage.back()
-                << " V do not determine V_T, beta and theta apart";
-            throw ExtractionError(out.str());
-        }
-        Eigen::Matrix3d normal = scaled.transpose() * scaled;
-        Eigen::Vector3d gradient = scaled.transpose() * residual;
-
-        bool improved = false;
-        double before = cost;
-        for (int attempt = 0; attempt < damping_tries && !improved; ++attempt) {
-            Eigen::Matrix3d damped = normal;
-            damped.diagonal() *= 1 + damping;
-            Eigen::Vector3d step = (damped.ldlt().solve(-gradient).array() / scale.array()).matrix();
-            DiodeModel trial;
-            trial.threshold = model.threshold + step(0);
-            trial.beta = model.beta + step(1);
-            trial.theta = model.theta + step(2);
-            double trial_cost = relative_cost(gate_voltage, reduced, trial);
-            if (trial_cost < cost) {
-                model = trial;
-                cost = trial_cost;
-                improved = true;
-                damping = std::max(damping * 0.1, 1e-12);
-            } else {
-                damping *= 10;
-            }
-        }
-        if (!improved || before - cost <= settled * before)
-            break;
+    const std::vector<FitParameter> parameters = {unbounded("V_T", model.threshold), unbounded("beta", model.beta),
+                                                  unbounded("theta", model.theta)};
+    FitLimits limits;
+    limits.least_squares_iterations = iterations;
+    limits.refinement_powers.clear();
+    auto errors = [&](const std::vector<double>& values) {
+        return relative_errors(gate_voltage, reduced, diode_model(values));
+    };
+    auto slopes = [&](const std::vector<double>& values) {
+        return relative_slopes(gate_voltage, reduced, diode_model(values));
+    };
+    const FitStage polish = fit_relative_error(parameters, errors, limits, slopes).least_squares;
+    model = diode_model(polish.values);
+    if (polish.stopped_at_limit) {
+        std::ostringstream out;
+        out << "the theta fit did not settle in " << iterations << " Levenberg-Marquardt steps, last at V_T "
+            << model.threshold << " V, beta " << model.beta << " A/V^2, theta " << model.theta << " 1/V";
+        throw ExtractionError(out.str());
     }
     if (!(model.beta > 0)) {
         std::ostringstream out;
@@ -259,12 +280,8 @@ ThetaFit fit_theta(const std::vector<double>& gate_voltage, const std::vector<do
     fit.theta = model.theta;
     fit.threshold = model.threshold;
     fit.beta = model.beta;
+    fit.worst_relative_error = polish.worst;
     fit.points = count;
-    for (std::size_t k = 0; k < count; ++k) {
-        double excess = gate_voltage[k] - model.threshold;
-        double fitted = 0.5 * model.beta * excess * excess / (1 + model.theta * excess);
-        fit.worst_relative_error = std::max(fit.worst_relative_error, std::fabs(fitted / reduced[k] - 1));
-    }
     return fit;
 }
 
