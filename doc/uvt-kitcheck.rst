@@ -399,8 +399,10 @@ theta comes from a fit of equation (5) to the 20 diode_sweep points, where V_DS 
 
 by least squares on the relative error of the current.
 The fit starts from the best of 300 trial V_T, spaced in proportion to their depth from 1 mV to 3 V below the lowest V_GS, each with beta and theta from a linear least squares.
-A Levenberg-Marquardt polish follows, which ends when a step lowers the error by less than a part in 1e12 or no damping lowers it.
-It fails when it does not end within 200 steps.
+A Levenberg-Marquardt polish follows on the solver of the card fit, without its refinement, and with the model's own slopes in place of differences.
+It ends when a step lowers the error by less than a part in 1e12, or when the next step would move no parameter by more than a part in 1e12 of its value.
+A trial step that leaves the model, with V_GS - V_T or 1 + theta (V_GS - V_T) not positive at a point, is rejected.
+It fails when it does not end within 200 trial steps, the rejected ones included.
 theta may come out negative, and series resistance shows as part of it.
 The fit's V_T and the worst relative error of its current over the points are recorded beside lambda and theta.
 
