@@ -47,17 +47,9 @@ using Residuals = std::function<std::vector<double>(const std::vector<double>& v
 // slopes of those errors, [error][parameter] over every parameter, fixed ones included
 using Jacobian = std::function<std::vector<std::vector<double>>(const std::vector<double>& values)>;
 
-// Levenberg-Marquardt on the relative errors, then a refinement on the worst
-// relative error through a growing power of the errors under the same solver.
-// The refined stage sums the iterations of all powers and is stopped at its limit
-// when any power was. When the refinement ends with a larger worst error than
-// least squares, the refined values, worst and rms are those of least squares.
-// A trial step with an error that is not finite is rejected. The slopes are
-// differences unless a jacobian is given, and a bound may be infinite only then.
-// Throws InputError for a bad parameter, limit or empty residual vector, and
-// ExtractionError for residuals that are not finite at the start point or on
-// both sides of a difference step, or a garbled jacobian. An exception from the
-// residual or jacobian function passes through.
+// least squares, then refinement on the worst error
+// The slopes are differences unless a jacobian is given, and a bound may be
+// infinite only then.
 FitOutcome fit_relative_error(const std::vector<FitParameter>& parameters, const Residuals& residuals,
                               const FitLimits& limits = {}, const Jacobian& jacobian = {});
 

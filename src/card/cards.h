@@ -61,12 +61,7 @@ struct CardStart {
     std::vector<std::string> notes;
 };
 
-// Start point from the figures, all lengths in m: VTO from the maximum-gm
-// V_TH of the longest device, KP from its linear gm, THETA from its theta
-// fit, GAMMA from its V_TH against V_SB, ETA from the DIBL of the shortest
-// device, DELTA from the width term and XJ from the roll-off. VMAX, KAPPA,
-// NFS, LD and WD start from typical values. A start outside its bound is
-// moved to the bound and noted. The body figures start at V_SB = 0.
+// start point from the class figures, lengths in m
 CardStart start_card(const CardFigures& figures, const std::string& name, Polarity polarity, double tox,
                      double temperature);
 
@@ -117,12 +112,11 @@ struct CardResult {
     std::vector<double> scales;
 };
 
-// The card's bias points in order, the check flag set by the check set:
-// every second V_GS, the V_DS at the Liberty supply and the held-out device.
+// bias points in order, the check set flagged
 std::vector<CardPoint> card_points(const std::vector<CardDevice>& devices, double liberty_supply,
                                    std::size_t held_out);
 
-// Fits the card in its own circuit in the session, which the fit leaves loaded.
+// fitted in its own circuit, which stays loaded
 CardResult fit_card(Session& session, const CardJob& job, double liberty_supply);
 
 // card files and tables
