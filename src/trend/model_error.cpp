@@ -172,12 +172,12 @@ OutputConductance output_lambda(const std::vector<double>& drain_voltage, const 
         throw ExtractionError(out.str());
     }
 
-    // I_D + g_ds V_DS equals I_D / (1 - lambda V_DS), which equation (5) keeps positive
+    // I_D + g_ds V_DS equals I_D / (1 - lambda V_DS), which the model keeps positive
     double denominator = result.current + result.conductance * at;
     if (!(denominator > 0)) {
         std::ostringstream out;
         out << "g_ds " << result.conductance << " S with I_D " << result.current << " A at V_DS " << at
-            << " V gives I_D + g_ds V_DS = " << denominator << " A, which equation (5) cannot reach";
+            << " V gives I_D + g_ds V_DS = " << denominator << " A, which the output model I_D = I0 / (1 - lambda V_DS) cannot reach";
         throw ExtractionError(out.str());
     }
     result.lambda = result.conductance / denominator;
@@ -217,7 +217,7 @@ ThetaFit fit_theta(const std::vector<double>& gate_voltage, const std::vector<do
         if (!(factor > 0)) {
             std::ostringstream out;
             out << "1 - lambda V_GS is " << factor << " at V_GS " << gate << " V with lambda " << lambda
-                << " 1/V, and equation (5) needs it positive";
+                << " 1/V, and the output model needs it positive";
             throw ExtractionError(out.str());
         }
         reduced[k] = current * factor;

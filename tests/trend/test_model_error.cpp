@@ -30,7 +30,7 @@ struct LevelOneOutput {
     double lambda(double v) const { return modulation / (1 + 2 * modulation * v); }
 };
 
-// equation (5) with V_DS = V_GS at 20 points from 0.65 to 0.8 V
+// diode current with lambda and theta at 20 points from 0.65 to 0.8 V
 struct DiodeCurve {
     std::vector<double> gate_voltage;
     std::vector<double> drain_current;
@@ -148,7 +148,7 @@ TEST(FitTheta, GarbledInputFails)
     EXPECT_THROW(fit_theta(curve.gate_voltage, curve.drain_current, 0.05), ExtractionError);
 }
 
-// equation (6)
+// model-error term
 TEST(ModelErrorTerm, ByHand)
 {
     // 1/4 (0.1 - 0.02) 0.4^2 = 3.2 mV
