@@ -110,37 +110,45 @@ Ebulkn holds the bulk of the n-channel devices at -V(body), and Ebulkp holds the
      - the class's instance line
      - Drain at drainK, gate at gateK, source at ground (n) or at supply (p), and bulk at bulkn (n) or at bulkp (p).
 
-The templates are plain ngspice text with placeholders in braces.
-Every placeholder of a template must be given and every field given must be used, or the worker stops with an error that names the template.
+The circuits are filled from the netlist templates in ``decks/``, which are decks.
+The analyses are filled from the command scripts in ``decks/commands/``, which are not decks but the ngspice commands that the worker sends to the loaded circuit one line at a time.
+Both are plain ngspice text with placeholders in braces.
+Every placeholder of a template or command script must be given and every field given must be used, or the worker stops with an error that names the file.
 A placeholder in a comment line counts as used.
 
-.. list-table:: Deck templates
+.. list-table:: Netlist templates and command scripts
    :header-rows: 1
    :widths: 40 60
 
-   * - Template
+   * - File
      - Placeholders
    * - ``decks/kit_circuit.sp``
      - ``{kit}``, ``{corner}``, ``{models}``, ``{supply}``, ``{instances}``, ``{saves}``
    * - ``decks/fixture_nmos.sp``, ``decks/fixture_pmos.sp``
      - ``{label}``, ``{index}``, ``{closed}``, ``{open}``, ``{device}``
-   * - ``decks/instance_bias.sp``
+   * - ``decks/card_circuit.sp``
+     - ``{name}``, ``{polarity}``, ``{count}``, ``{card}``, ``{instances}``
+   * - ``decks/card_fixture.sp``
+     - ``{label}``, ``{index}``, ``{model}``, ``{width}``, ``{length}``
+   * - ``decks/commands/instance_bias.cmd``
      - ``{index}``, ``{drive}``, ``{tie}``, ``{drain}``, ``{current}``, ``{offset}``, ``{gain}``
-   * - ``decks/diode_transfer.sp``, ``decks/transfer_lin.sp``, ``decks/transfer_dibl.sp``, ``decks/body.sp``, ``decks/output.sp``
+   * - ``decks/commands/diode_transfer.cmd``, ``decks/commands/transfer_lin.cmd``, ``decks/commands/transfer_dibl.cmd``, ``decks/commands/body.cmd``, ``decks/commands/output.cmd``
      - ``{temperature}``, ``{supply}``, ``{drain_voltage}``, ``{body_voltage}``, ``{instances}``, ``{end}``, ``{step}``
-   * - ``decks/diode.sp``
+   * - ``decks/commands/diode.cmd``
      - ``{temperature}``, ``{supply}``, ``{drain_voltage}``, ``{body_voltage}``, ``{instances}``
-   * - ``decks/diode_sweep.sp``
+   * - ``decks/commands/diode_sweep.cmd``
      - ``{temperature}``, ``{supply}``, ``{drain_voltage}``, ``{body_voltage}``, ``{instances}``, ``{points}``, ``{last}``
+   * - ``decks/commands/card_output.cmd``
+     - ``{temperature}``, ``{body}``, ``{gates}``, ``{end}``, ``{step}``
 
 Analyses
 ~~~~~~~~
 
-Each analysis is filled from one of the seven analysis templates diode_transfer, diode, diode_sweep, transfer_lin, transfer_dibl, body and output.
-A template sends the whole bias state before its analysis, so that nothing that an earlier analysis left on the shared circuit carries over.
-The state is ``option temp=T``, ``alter vsupply dc = S``, ``alter vdrain dc = D``, ``alter vbody dc = B`` and ``alter vforce dc = 0``, followed by the six lines of ``decks/instance_bias.sp`` for every instance.
+Each analysis is filled from one of the seven command scripts diode_transfer, diode, diode_sweep, transfer_lin, transfer_dibl, body and output.
+A command script sends the whole bias state before its analysis, so that nothing that an earlier analysis left on the shared circuit carries over.
+The state is ``option temp=T``, ``alter vsupply dc = S``, ``alter vdrain dc = D``, ``alter vbody dc = B`` and ``alter vforce dc = 0``, followed by the six lines of ``decks/commands/instance_bias.cmd`` for every instance.
 Those lines alter the resistance of RdriveK, RtieK and RdrainK, the dc value of IbiasK and VoffsetK, and the gain of EdriveK.
-The last command line of the template is the analysis line.
+The last command line of the script is the analysis line.
 Blank lines and comment lines, whose first character other than a blank is ``*``, are not sent.
 
 S is the highest sweep end of the kit's classes at the corner.
@@ -647,7 +655,7 @@ A kit is named by the stem of its file in ``kits/`` of the source tree, or given
    * - UVT_KITS
      - Replaces ``kits/`` of the source tree as the folder of kit files.
    * - UVT_DECKS
-     - Replaces ``decks/`` of the source tree as the folder of deck templates.
+     - Replaces ``decks/`` of the source tree as the folder of netlist templates, whose ``commands/`` folder holds the command scripts.
    * - HOME
      - Set by each worker to its own folder.
 

@@ -91,7 +91,7 @@ std::vector<std::vector<std::vector<double>>> CardCircuit::currents(const std::v
     // a p-channel device has its source at ground, so its gate, drain and bulk voltages change sign
     double sign = polarity_ == Polarity::p ? -1 : 1;
     const std::string gate_text = "alter vgate{index} dc = {gate}";
-    const std::string output = read_template("card_output");
+    const std::string output = read_command_script("card_output");
     std::vector<std::string> names;
     for (std::size_t g = 0; g < geometries_; ++g)
         names.push_back(sense_vector(g));
@@ -111,7 +111,7 @@ std::vector<std::vector<std::vector<double>>> CardCircuit::currents(const std::v
                                           {"gates", gates},
                                           {"end", format(sign * drain_end_)},
                                           {"step", format(sign * drain_step_)}},
-                                         "card_output");
+                                         command_script_file("card_output").string());
         std::vector<std::string> lines = command_lines(text);
         for (std::size_t j = 0; j + 1 < lines.size(); ++j)
             session_.command(lines[j]);

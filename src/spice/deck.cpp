@@ -16,15 +16,33 @@ fs::path decks_folder()
     return fs::path(UVT_SOURCE_DIR) / "decks";
 }
 
-std::string read_template(const std::string& name)
+namespace {
+
+std::string read_whole(const fs::path& file, const std::string& what)
 {
-    fs::path file = decks_folder() / (name + ".sp");
     std::ifstream in(file);
     if (!in)
-        throw InputError("cannot read the deck template " + file.string());
+        throw InputError("cannot read the " + what + " " + file.string());
     std::ostringstream text;
     text << in.rdbuf();
     return text.str();
+}
+
+}
+
+std::string read_template(const std::string& name)
+{
+    return read_whole(decks_folder() / (name + ".sp"), "deck template");
+}
+
+fs::path command_script_file(const std::string& name)
+{
+    return decks_folder() / "commands" / (name + ".cmd");
+}
+
+std::string read_command_script(const std::string& name)
+{
+    return read_whole(command_script_file(name), "command script");
 }
 
 std::vector<std::string> command_lines(const std::string& text)

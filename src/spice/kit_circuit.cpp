@@ -127,7 +127,7 @@ bool rated_at(const Instance& instance, double rated)
 
 AnalysisCommands analysis_commands(const std::string& script, const BiasState& state, const Fields& fields)
 {
-    const std::string instance_text = read_template("instance_bias");
+    const std::string instance_text = read_command_script("instance_bias");
     std::string block;
     for (const auto& bias : state.instances) {
         block += fill_template(instance_text,
@@ -138,7 +138,7 @@ AnalysisCommands analysis_commands(const std::string& script, const BiasState& s
                                 {"current", bias_value(bias.current)},
                                 {"offset", bias_value(bias.offset)},
                                 {"gain", bias_value(bias.gain)}},
-                               "instance_bias");
+                               command_script_file("instance_bias").string());
     }
     Fields all = fields;
     all["temperature"] = bias_value(state.temperature);
@@ -146,11 +146,11 @@ AnalysisCommands analysis_commands(const std::string& script, const BiasState& s
     all["drain_voltage"] = bias_value(state.drain_voltage);
     all["body_voltage"] = bias_value(state.body_voltage);
     all["instances"] = block;
-    std::string text = fill_template(read_template(script), all, script);
+    std::string text = fill_template(read_command_script(script), all, command_script_file(script).string());
 
     std::vector<std::string> lines = command_lines(text);
     if (lines.empty())
-        throw InputError("command script " + script + " holds no command");
+        throw InputError("the command script " + command_script_file(script).string() + " holds no command");
     AnalysisCommands commands;
     commands.analysis = lines.back();
     lines.pop_back();

@@ -52,7 +52,7 @@ double gate_source(const Instance& instance, double gate, double supply);
 std::vector<double> rated_supplies(const std::vector<Instance>& instances);
 bool rated_at(const Instance& instance, double rated);
 
-// the state of one fixture, as decks/instance_bias.sp sends it
+// the state of one fixture, as decks/commands/instance_bias.cmd sends it
 struct InstanceBias {
     int index = 0;
     double drive = resistance_closed;

@@ -14,14 +14,15 @@ mkdir -p "$work"
 
 # Root writes through permission bits, so as root the run goes as the user
 # nobody. The clone may lie in a folder that nobody cannot enter, so the
-# program, the kit and the deck templates are copied to a folder of /tmp.
+# program, the kit, the netlist templates and the command scripts are copied
+# to a folder of /tmp.
 if [ "$(id -u)" -eq 0 ]; then
     stage=$(mktemp -d /tmp/uvt_read_only_cache.XXXXXX) || fail "cannot make a folder in /tmp"
     trap 'rm -rf "$stage"' EXIT
     chmod 755 "$stage"
     cp "$tool" "$stage/uvt-kitcheck" || fail "cannot copy $tool"
     cp -r "$(dirname "$kit")" "$stage/kit" || fail "cannot copy the kit folder of $kit"
-    cp -r "$(dirname "$0")/../../decks" "$stage/decks" || fail "cannot copy the deck templates"
+    cp -r "$(dirname "$0")/../../decks" "$stage/decks" || fail "cannot copy the netlist templates and command scripts"
     chmod -R a+rX "$stage"
     tool=$stage/uvt-kitcheck
     kit=$stage/kit/$(basename "$kit")
