@@ -93,8 +93,15 @@ DeviceRow device_row(const Kit& kit, const Corner& corner, const Instance& insta
     return row;
 }
 
-Operating operating_point(Analyses& analyses, const std::string& title, const std::vector<Instance>& instances,
-                          double temperature, double supply, const std::vector<double>& currents)
+AnalysisRequest diode_transfer_request(const KitCircuit& circuit, double temperature)
+{
+    BiasState state = base_state(circuit.instances, temperature, circuit.supply);
+    return {analysis_commands("diode_transfer", state, sweep_fields(circuit)), circuit.points,
+            curve_vectors(circuit.instances)};
+}
+
+AnalysisRequest diode_request(const std::vector<Instance>& instances, double temperature, double supply,
+                              const std::vector<double>& currents)
 {
     BiasState state = base_state(instances, temperature, supply);
     for (std::size_t k = 0; k < instances.size(); ++k) {
@@ -106,7 +113,43 @@ Operating operating_point(Analyses& analyses, const std::string& title, const st
         names.push_back(gate_vector(instance));
         names.push_back(instance.vth_vector);
     }
-    auto vectors = analyses.run(title, analysis_commands("diode", state, {}), 1, names);
+    return {analysis_commands("diode", state, {}), 1, names};
+}
+
+AnalysisRequest diode_sweep_request(const KitCircuit& circuit, double temperature,
+                                    const std::vector<TwoCurrentResult>& measured, const Failures& failures)
+{
+    BiasState state = base_state(circuit.instances, temperature, circuit.supply);
+    for (std::size_t k = 0; k < circuit.instances.size(); ++k) {
+        if (!failures[k].empty()) {
+            state.instances[k].gain = 0;
+            continue;
+        }
+        state.instances[k].offset = measured[k].low_gate_voltage;
+        state.instances[k].gain =
+            (measured[k].high_gate_voltage - measured[k].low_gate_voltage) / (regression_points - 1);
+    }
+    return {analysis_commands("diode_sweep", state,
+                              {{"points", std::to_string(regression_points)},
+                               {"last", std::to_string(regression_points - 1)}}),
+            regression_points, curve_vectors(circuit.instances)};
+}
+
+AnalysisRequest transfer_lin_request(const KitCircuit& circuit, double temperature)
+{
+    BiasState state = base_state(circuit.instances, temperature, circuit.supply);
+    for (auto& bias : state.instances) {
+        bias.tie = resistance_open;
+        bias.drain = resistance_closed;
+    }
+    return {analysis_commands("transfer_lin", state, sweep_fields(circuit)), circuit.points,
+            curve_vectors(circuit.instances)};
+}
+
+Operating operating_point(Analyses& analyses, const std::string& title, const std::vector<Instance>& instances,
+                          double temperature, double supply, const std::vector<double>& currents)
+{
+    auto vectors = analyses.run(title, diode_request(instances, temperature, supply, currents));
     Operating result;
     double supply_node = vectors["supply"][0];
     for (const auto& instance : instances) {
@@ -129,7 +172,6 @@ Thresholds measure_thresholds(Analyses& analyses, const KitCircuit& circuit, con
     const std::size_t count = instances.size();
     const double supply = circuit.supply;
     const std::size_t points = circuit.points;
-    const std::vector<std::string> names = curve_vectors(instances);
     const std::string at = bias_value(temperature) + " C";
     Thresholds result;
     result.transfer.resize(count);
@@ -139,11 +181,8 @@ Thresholds measure_thresholds(Analyses& analyses, const KitCircuit& circuit, con
     result.maximum_gm.resize(count);
 
     // diode_transfer
-    BiasState state = base_state(instances, temperature, supply);
     auto vectors = analyses.run("diode_transfer at " + at + ", " + std::to_string(points) + " points",
-                                analysis_commands("diode_transfer", state,
-                                                  {{"end", bias_value(supply)}, {"step", bias_value(sweep_step)}}),
-                                points, names);
+                                diode_transfer_request(circuit, temperature));
     std::vector<BiasChoice> choices(count);
     std::vector<double> low(count, 0.0), high(count, 0.0);
     for (std::size_t k = 0; k < count; ++k) {
@@ -178,21 +217,8 @@ Thresholds measure_thresholds(Analyses& analyses, const KitCircuit& circuit, con
     }
 
     // diode_sweep from V_GS1 to V_GS2
-    state = base_state(instances, temperature, supply);
-    for (std::size_t k = 0; k < count; ++k) {
-        const auto& measured = result.two_current[k];
-        if (!failures[k].empty()) {
-            state.instances[k].gain = 0;
-            continue;
-        }
-        state.instances[k].offset = measured.low_gate_voltage;
-        state.instances[k].gain = (measured.high_gate_voltage - measured.low_gate_voltage) / (regression_points - 1);
-    }
     vectors = analyses.run("diode_sweep at " + at + ", " + std::to_string(regression_points) + " points",
-                           analysis_commands("diode_sweep", state,
-                                             {{"points", std::to_string(regression_points)},
-                                              {"last", std::to_string(regression_points - 1)}}),
-                           regression_points, names);
+                           diode_sweep_request(circuit, temperature, result.two_current, failures));
     for (std::size_t k = 0; k < count; ++k) {
         if (!failures[k].empty())
             continue;
@@ -206,21 +232,14 @@ Thresholds measure_thresholds(Analyses& analyses, const KitCircuit& circuit, con
     }
 
     // transfer_lin
-    state = base_state(instances, temperature, supply);
-    for (auto& bias : state.instances) {
-        bias.tie = resistance_open;
-        bias.drain = resistance_closed;
-    }
     vectors = analyses.run("transfer_lin at " + at + ", " + std::to_string(points) + " points",
-                           analysis_commands("transfer_lin", state,
-                                             {{"end", bias_value(supply)}, {"step", bias_value(sweep_step)}}),
-                           points, names);
+                           transfer_lin_request(circuit, temperature));
     for (std::size_t k = 0; k < count; ++k) {
         if (!failures[k].empty())
             continue;
         try {
             TransferCurve curve = device_curve(instances[k], vectors, sweep_end(*instances[k].device, corner));
-            result.maximum_gm[k] = maximum_gm(curve, state.drain_voltage);
+            result.maximum_gm[k] = maximum_gm(curve, linear_drain_voltage);
         } catch (const ExtractionError& error) {
             fail_once(failures, k, "transfer_lin", error.what());
         }

@@ -31,6 +31,14 @@ BiasState base_state(const std::vector<Instance>& instances, double temperature,
 
 DeviceRow device_row(const Kit& kit, const Corner& corner, const Instance& instance, double temperature);
 
+// the analyses of the three methods, as measure_thresholds sends them
+AnalysisRequest diode_transfer_request(const KitCircuit& circuit, double temperature);
+AnalysisRequest diode_request(const std::vector<Instance>& instances, double temperature, double supply,
+                              const std::vector<double>& currents);
+AnalysisRequest diode_sweep_request(const KitCircuit& circuit, double temperature,
+                                    const std::vector<TwoCurrentResult>& measured, const Failures& failures);
+AnalysisRequest transfer_lin_request(const KitCircuit& circuit, double temperature);
+
 // V_GS and vth of each diode-connected instance fed its current
 struct Operating {
     std::vector<double> gate_voltage;

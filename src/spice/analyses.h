@@ -12,6 +12,13 @@
 
 namespace uvt {
 
+// an analysis as a stage sends it, and the vectors that it reads
+struct AnalysisRequest {
+    AnalysisCommands commands;
+    std::size_t points = 0;
+    std::vector<std::string> names;
+};
+
 // one progress line of a stage
 using ProgressLine = std::function<void(const std::string& text)>;
 
@@ -30,6 +37,10 @@ public:
 
     Vectors run(const std::string& title, const AnalysisCommands& commands, std::size_t length,
                 const std::vector<std::string>& names);
+    Vectors run(const std::string& title, const AnalysisRequest& request)
+    {
+        return run(title, request.commands, request.points, request.names);
+    }
 
     void note(const std::string& text) const { progress_(text); }
 

@@ -25,51 +25,54 @@ double highest_supply(const Kit& kit, const Corner& corner)
     return supply;
 }
 
-KitCircuit build_kit_circuit(const Kit& kit, const Corner& corner, const std::string& models)
-{
-    KitCircuit circuit;
-    auto& instances = circuit.instances;
-    const std::string nmos = read_template("fixture_nmos");
-    const std::string pmos = read_template("fixture_pmos");
+namespace {
+
+struct CircuitParts {
+    std::string nmos = read_template("fixture_nmos");
+    std::string pmos = read_template("fixture_pmos");
     std::string body;
     std::vector<std::string> saves;
-    int index = 0;
-    for (const auto& device : kit.classes) {
-        for (const auto& geometry : device.geometries) {
-            ++index;
-            std::string name = "dut" + std::to_string(index);
-            bool p = device.polarity == Polarity::p;
-            std::string drain = "drain" + std::to_string(index);
-            std::string gate = "gate" + std::to_string(index);
-            Fields fields = {{"name", name},
-                             {"drain", drain},
-                             {"gate", gate},
-                             {"source", p ? "supply" : "0"},
-                             {"bulk", p ? "bulkp" : "bulkn"},
-                             {"width", bias_value(geometry.width)},
-                             {"length", bias_value(geometry.length)}};
-            if (device.instance.find("{fingers}") != std::string::npos)
-                fields["fingers"] = std::to_string(geometry.fingers);
-            std::string line = fill_template(device.instance, fields, "instance of class " + device.name);
-            std::string label = device.name + " W=" + bias_value(geometry.width) + " L=" + bias_value(geometry.length) +
-                                (geometry.fingers > 1 ? " ng=" + std::to_string(geometry.fingers) : std::string()) +
-                                " (" + join(geometry.sets, " ") + ")";
-            body += fill_template(p ? pmos : nmos,
-                                  {{"label", label},
-                                   {"index", std::to_string(index)},
-                                   {"closed", bias_value(resistance_closed)},
-                                   {"open", bias_value(resistance_open)},
-                                   {"device", line}},
-                                  p ? "fixture_pmos" : "fixture_nmos");
-            Instance instance;
-            instance.device = &device;
-            instance.geometry = &geometry;
-            instance.index = index;
-            instance.vth_vector = lower(fill_template(device.vth_vector, {{"name", name}}, "vth of " + device.name));
-            saves.push_back(instance.vth_vector);
-            instances.push_back(instance);
-        }
-    }
+};
+
+void add_instance(KitCircuit& circuit, CircuitParts& parts, const DeviceClass& device, const Geometry& geometry,
+                  int index)
+{
+    std::string name = "dut" + std::to_string(index);
+    bool p = device.polarity == Polarity::p;
+    std::string drain = "drain" + std::to_string(index);
+    std::string gate = "gate" + std::to_string(index);
+    Fields fields = {{"name", name},
+                     {"drain", drain},
+                     {"gate", gate},
+                     {"source", p ? "supply" : "0"},
+                     {"bulk", p ? "bulkp" : "bulkn"},
+                     {"width", bias_value(geometry.width)},
+                     {"length", bias_value(geometry.length)}};
+    if (device.instance.find("{fingers}") != std::string::npos)
+        fields["fingers"] = std::to_string(geometry.fingers);
+    std::string line = fill_template(device.instance, fields, "instance of class " + device.name);
+    std::string label = device.name + " W=" + bias_value(geometry.width) + " L=" + bias_value(geometry.length) +
+                        (geometry.fingers > 1 ? " ng=" + std::to_string(geometry.fingers) : std::string()) +
+                        " (" + join(geometry.sets, " ") + ")";
+    parts.body += fill_template(p ? parts.pmos : parts.nmos,
+                                {{"label", label},
+                                 {"index", std::to_string(index)},
+                                 {"closed", bias_value(resistance_closed)},
+                                 {"open", bias_value(resistance_open)},
+                                 {"device", line}},
+                                p ? "fixture_pmos" : "fixture_nmos");
+    Instance instance;
+    instance.device = &device;
+    instance.geometry = &geometry;
+    instance.index = index;
+    instance.vth_vector = lower(fill_template(device.vth_vector, {{"name", name}}, "vth of " + device.name));
+    parts.saves.push_back(instance.vth_vector);
+    circuit.instances.push_back(instance);
+}
+
+void finish_circuit(KitCircuit& circuit, const CircuitParts& parts, const Kit& kit, const Corner& corner,
+                    const std::string& models)
+{
     circuit.supply = highest_supply(kit, corner);
     circuit.points = static_cast<std::size_t>(std::lround(circuit.supply / sweep_step)) + 1;
     circuit.text = fill_template(read_template("kit_circuit"),
@@ -77,10 +80,39 @@ KitCircuit build_kit_circuit(const Kit& kit, const Corner& corner, const std::st
                                   {"corner", corner.name},
                                   {"models", models},
                                   {"supply", bias_value(circuit.supply)},
-                                  {"instances", body},
-                                  {"saves", join(saves, " ")}},
+                                  {"instances", parts.body},
+                                  {"saves", join(parts.saves, " ")}},
                                  "kit_circuit");
+}
+
+}
+
+KitCircuit build_kit_circuit(const Kit& kit, const Corner& corner, const std::string& models)
+{
+    KitCircuit circuit;
+    CircuitParts parts;
+    int index = 0;
+    for (const auto& device : kit.classes) {
+        for (const auto& geometry : device.geometries)
+            add_instance(circuit, parts, device, geometry, ++index);
+    }
+    finish_circuit(circuit, parts, kit, corner, models);
     return circuit;
+}
+
+KitCircuit build_device_circuit(const Kit& kit, const Corner& corner, const std::string& models,
+                                const DeviceClass& device, const Geometry& geometry)
+{
+    KitCircuit circuit;
+    CircuitParts parts;
+    add_instance(circuit, parts, device, geometry, 1);
+    finish_circuit(circuit, parts, kit, corner, models);
+    return circuit;
+}
+
+Fields sweep_fields(const KitCircuit& circuit)
+{
+    return {{"end", bias_value(circuit.supply)}, {"step", bias_value(sweep_step)}};
 }
 
 std::string gate_vector(const Instance& instance)

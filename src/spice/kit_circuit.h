@@ -40,6 +40,13 @@ double highest_supply(const Kit& kit, const Corner& corner);
 // the instances point into the kit, which must outlive the circuit
 KitCircuit build_kit_circuit(const Kit& kit, const Corner& corner, const std::string& models);
 
+// one device of the kit as instance 1, with the supply and sweep of the whole kit
+KitCircuit build_device_circuit(const Kit& kit, const Corner& corner, const std::string& models,
+                                const DeviceClass& device, const Geometry& geometry);
+
+// end and step of the gate and drain sweeps
+Fields sweep_fields(const KitCircuit& circuit);
+
 // vectors of one instance
 std::string gate_vector(const Instance& instance);
 std::string sense_vector(const Instance& instance);

@@ -31,8 +31,8 @@ struct Family {
     std::string analysis;
     std::string bias_name;
     std::function<std::vector<double>(double rated)> values;
-    std::function<void(BiasState&, double value)> apply;
-    std::function<std::pair<double, double>(const Instance&, const TransferCurve&, const BiasState&)> read;
+    std::function<AnalysisRequest(double rated, double value)> request;
+    std::function<std::pair<double, double>(const Instance&, const TransferCurve&)> read;
 };
 
 // one transfer sweep for each rated supply of the kit and each bias value of that supply
@@ -40,26 +40,19 @@ void sweep_family(Analyses& analyses, const KitCircuit& circuit, const Corner& c
                   const Family& family, Failures& failures, std::vector<Series>& series)
 {
     const auto& instances = circuit.instances;
-    const double supply = circuit.supply;
     const std::size_t points = circuit.points;
-    const auto names = curve_vectors(instances);
     for (double rated : rated_supplies(instances)) {
         for (double value : family.values(rated)) {
             std::string stage = family.analysis + " at " + bias_value(temperature) + " C, " + family.bias_name + " " +
                                 bias_value(value) + " V";
-            BiasState state = linear_state(instances, temperature, supply, rated, failures);
-            family.apply(state, value);
-            auto vectors = analyses.run(stage + ", " + std::to_string(points) + " points",
-                                        analysis_commands(family.analysis, state,
-                                                          {{"end", bias_value(supply)}, {"step", bias_value(sweep_step)}}),
-                                        points, names);
+            auto vectors = analyses.run(stage + ", " + std::to_string(points) + " points", family.request(rated, value));
             for (std::size_t k = 0; k < instances.size(); ++k) {
                 if (!rated_at(instances[k], rated) || !failures[k].empty())
                     continue;
                 try {
                     const Instance& instance = instances[k];
                     TransferCurve curve = device_curve(instance, vectors, sweep_end(*instance.device, corner));
-                    auto [threshold, vth] = family.read(instance, curve, state);
+                    auto [threshold, vth] = family.read(instance, curve);
                     series[k].bias.push_back(value);
                     series[k].threshold.push_back(threshold);
                     series[k].vth.push_back(vth);
@@ -79,14 +72,11 @@ void measure_dibl(Analyses& analyses, const KitCircuit& circuit, const Corner& c
     Family family;
     family.analysis = "transfer_dibl";
     family.bias_name = "V_DS";
-    family.values = [](double rated) {
-        std::vector<double> values;
-        for (int j = 0; j < dibl_points; ++j)
-            values.push_back(dibl_first_drain_voltage + j * (rated - dibl_first_drain_voltage) / (dibl_points - 1));
-        return values;
+    family.values = dibl_drain_voltages;
+    family.request = [&](double rated, double value) {
+        return transfer_dibl_request(circuit, temperature, rated, value, failures);
     };
-    family.apply = [](BiasState& state, double value) { state.drain_voltage = value; };
-    family.read = [](const Instance& instance, const TransferCurve& curve, const BiasState&) {
+    family.read = [](const Instance& instance, const TransferCurve& curve) {
         double target = dibl_current_per_square * instance.geometry->width / instance.geometry->length;
         double gate = constant_current_voltage(curve.gate_voltage, curve.drain_current, target);
         return std::pair{gate, interpolate_linear(curve.gate_voltage, curve.vth, gate)};
@@ -125,15 +115,12 @@ void measure_body(Analyses& analyses, const KitCircuit& circuit, const Corner& c
     Family family;
     family.analysis = "body";
     family.bias_name = "V_SB";
-    family.values = [](double rated) {
-        std::vector<double> values;
-        for (double fraction : body_fractions)
-            values.push_back(fraction * rated);
-        return values;
+    family.values = body_voltages;
+    family.request = [&](double rated, double value) {
+        return body_request(circuit, temperature, rated, value, failures);
     };
-    family.apply = [](BiasState& state, double value) { state.body_voltage = value; };
-    family.read = [](const Instance&, const TransferCurve& curve, const BiasState& state) {
-        auto gm = maximum_gm(curve, state.drain_voltage);
+    family.read = [](const Instance&, const TransferCurve& curve) {
+        auto gm = maximum_gm(curve, linear_drain_voltage);
         return std::pair{gm.threshold, gm.vth};
     };
     sweep_family(analyses, circuit, corner, temperature, family, failures, series);
@@ -157,26 +144,12 @@ void measure_model_error(Analyses& analyses, const KitCircuit& circuit, double t
                          const Thresholds& thresholds, Failures& failures, std::vector<DeviceTrends>& trends)
 {
     const auto& instances = circuit.instances;
-    const double supply = circuit.supply;
     const std::size_t points = circuit.points;
     const auto& measured = thresholds.two_current;
     const std::size_t count = instances.size();
-    BiasState state = base_state(instances, temperature, supply);
-    for (std::size_t k = 0; k < count; ++k) {
-        auto& bias = state.instances[k];
-        bias.tie = resistance_open;
-        bias.drain = resistance_closed;
-        bias.gain = 0;
-        bias.offset = failures[k].empty() ? measured[k].high_gate_voltage : 0;
-    }
-    std::vector<std::string> names = {"drainbias"};
-    for (const auto& instance : instances)
-        names.push_back(sense_vector(instance));
     std::string stage = "output at " + bias_value(temperature) + " C";
     auto vectors = analyses.run(stage + ", V_GS2 of each device, " + std::to_string(points) + " points",
-                                analysis_commands("output", state,
-                                                  {{"end", bias_value(supply)}, {"step", bias_value(sweep_step)}}),
-                                points, names);
+                                output_request(circuit, temperature, measured, failures));
     std::string term = "model-error term at " + bias_value(temperature) + " C";
     for (std::size_t k = 0; k < count; ++k) {
         if (!failures[k].empty())
@@ -202,6 +175,58 @@ void measure_model_error(Analyses& analyses, const KitCircuit& circuit, double t
     }
 }
 
+}
+
+std::vector<double> dibl_drain_voltages(double rated)
+{
+    std::vector<double> values;
+    for (int j = 0; j < dibl_points; ++j)
+        values.push_back(dibl_first_drain_voltage + j * (rated - dibl_first_drain_voltage) / (dibl_points - 1));
+    return values;
+}
+
+std::vector<double> body_voltages(double rated)
+{
+    std::vector<double> values;
+    for (double fraction : body_fractions)
+        values.push_back(fraction * rated);
+    return values;
+}
+
+AnalysisRequest transfer_dibl_request(const KitCircuit& circuit, double temperature, double rated,
+                                      double drain_voltage, const Failures& failures)
+{
+    BiasState state = linear_state(circuit.instances, temperature, circuit.supply, rated, failures);
+    state.drain_voltage = drain_voltage;
+    return {analysis_commands("transfer_dibl", state, sweep_fields(circuit)), circuit.points,
+            curve_vectors(circuit.instances)};
+}
+
+AnalysisRequest body_request(const KitCircuit& circuit, double temperature, double rated, double body_voltage,
+                             const Failures& failures)
+{
+    BiasState state = linear_state(circuit.instances, temperature, circuit.supply, rated, failures);
+    state.body_voltage = body_voltage;
+    return {analysis_commands("body", state, sweep_fields(circuit)), circuit.points,
+            curve_vectors(circuit.instances)};
+}
+
+AnalysisRequest output_request(const KitCircuit& circuit, double temperature,
+                               const std::vector<TwoCurrentResult>& measured, const Failures& failures)
+{
+    const auto& instances = circuit.instances;
+    BiasState state = base_state(instances, temperature, circuit.supply);
+    for (std::size_t k = 0; k < instances.size(); ++k) {
+        auto& bias = state.instances[k];
+        bias.tie = resistance_open;
+        bias.drain = resistance_closed;
+        bias.gain = 0;
+        bias.offset = failures[k].empty() ? measured[k].high_gate_voltage : 0;
+    }
+    std::vector<std::string> names = {"drainbias"};
+    for (const auto& instance : instances)
+        names.push_back(sense_vector(instance));
+    return {analysis_commands("output", state, sweep_fields(circuit)), circuit.points, names};
 }
 
 DeviceTrendMeasurement measure_device_trends(Analyses& analyses, const KitCircuit& circuit, const Corner& corner,

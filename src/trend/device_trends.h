@@ -28,6 +28,17 @@ struct DeviceTrendMeasurement {
     std::vector<Series> body;
 };
 
+std::vector<double> dibl_drain_voltages(double rated);
+std::vector<double> body_voltages(double rated);
+
+// the trend analyses of the group of one rated supply, as measure_device_trends sends them
+AnalysisRequest transfer_dibl_request(const KitCircuit& circuit, double temperature, double rated,
+                                      double drain_voltage, const Failures& failures);
+AnalysisRequest body_request(const KitCircuit& circuit, double temperature, double rated, double body_voltage,
+                             const Failures& failures);
+AnalysisRequest output_request(const KitCircuit& circuit, double temperature,
+                               const std::vector<TwoCurrentResult>& measured, const Failures& failures);
+
 // DIBL from transfer_dibl, the body slope from body, lambda and theta from
 // output and the diode_sweep curves
 DeviceTrendMeasurement measure_device_trends(Analyses& analyses, const KitCircuit& circuit, const Corner& corner,
