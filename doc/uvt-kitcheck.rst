@@ -625,6 +625,12 @@ Commands
        ``--report R``, ``two_current``, ``methods`` or ``findings``, by default ``two_current``.
        ``--out FILE``, by default standard output.
      - Writes a reStructuredText report of a run, as the table of reports gives.
+   * - ``uvt-kitcheck deck``
+     - ``--kit KIT``, ``--corner C``, ``--class X``, ``--geometry W/L`` and ``--analysis A``, all required. W/L is a geometry of the class in the size unit of the kit file, and A is diode_transfer, diode, diode_sweep, transfer_lin, transfer_dibl, body or output.
+       ``--temperature T``, the corner's Liberty temperature or 25, by default the Liberty temperature.
+       ``--run DIR``, the run folder whose ``results.csv`` gives the measured bias, required for diode, diode_sweep and output.
+       ``--out DIR``, the folder of the deck, by default ``KIT_CORNER_CLASS_WW_LL_A_TC`` in the current folder, for example ``sky130_tt_nfet_01v8_W1_L0.15_transfer_lin_25C``.
+     - Writes the worker's analysis of one device as a stand-alone deck with its ``.spiceinit``, prints the path of the deck on standard output and the data files that it writes on standard error, as described under Stand-alone deck.
    * - ``uvt-kitcheck bench threshold``
      - ``--kit KIT``, by default sky130.
        ``--ratio N``, as for run.
@@ -744,6 +750,76 @@ The record has a header line and one line for each file, with the columns ``file
 ``rows`` counts the lines after the header, and ``sha256`` is the SHA-256 of the whole file in lower-case hexadecimal.
 The record is rewritten whole and renamed into place after each file, so that it is never read half-written, and the results files themselves keep their columns.
 Every command that reads a results file first compares it with its record.
+
+Stand-alone deck
+~~~~~~~~~~~~~~~~
+
+``uvt-kitcheck deck`` writes the worker's own analysis of one device as a deck that ``ngspice -b deck.sp`` runs alone in its folder, so that a figure of a run can be simulated again by hand.
+The deck holds the device as instance 1 of the kit circuit, with the same fixture template, instance line, supply and sweeps as the worker's circuit of the whole kit.
+Its control block sends the command scripts of the analysis with the bias state that the worker sends and writes the vectors that the worker reads.
+For a kit of one device the deck therefore sends the worker's commands byte for byte.
+
+.. list-table:: Parts of the deck
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Holds
+   * - Title line
+     - The kit, corner, class, geometry, analysis and temperature.
+   * - Kit circuit
+     - The worker's kit circuit with the one instance and without its ``.end`` line, its own title kept as a comment. It gives the corner's model lines, ``.option reltol=1e-7``, the sources and the fixture.
+   * - ``.temp T``
+     - The temperature of the analysis.
+   * - ``.control`` block
+     - ``set num_threads=1``, ``set wr_singlescale``, ``set wr_vecnames`` and ``set numdgt=15``, then for each analysis a comment naming it, its state commands, its analysis line and one ``wrdata`` line.
+
+.. list-table:: Files of the deck folder
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - File
+     - Written by
+     - Holds
+   * - ``deck.sp``
+     - deck
+     - The deck.
+   * - ``.spiceinit``
+     - deck
+     - The kit's spiceinit file with every variable expanded.
+   * - ``A.data``
+     - ngspice
+     - The vectors of analysis A, when A is diode_transfer, diode_sweep, transfer_lin or output.
+   * - ``diode_low_current.data``, ``diode_high_current.data``
+     - ngspice
+     - The operating points of diode at I_D and at n I_D.
+   * - ``transfer_dibl_1.data`` to ``transfer_dibl_6.data``
+     - ngspice
+     - One file for each drain voltage of transfer_dibl, in rising order.
+   * - ``body_1.data``, ``body_2.data``
+     - ngspice
+     - The body sweeps at 0.3 and 0.6 times the rated supply.
+
+A data file begins with a line of names and holds one line for each point.
+The first column is the scale of the analysis and the others are the vectors that the worker reads, in the order of the header.
+They are ``supply``, ``gate1``, ``vsense1#branch`` and the class's vth vector for the gate sweeps and diode_sweep, ``supply``, ``gate1`` and the vth vector for diode, and ``drainbias`` and ``vsense1#branch`` for output.
+The values have 16 significant digits.
+
+The deck does not depend on the caller's environment.
+The kit load expands the variables of the corner's model lines, and the writer refuses a ``.lib`` or ``.include`` line whose file is not an absolute path.
+The writer copies the kit's spiceinit file with every variable expanded, taking the kit's environment ahead of the caller's, so that PDK is ihp-sg13g2 for the ihp-sg13g2 kit whatever the caller has set.
+A reference in a set line to the variable that the line itself sets, such as ``$sourcepath`` in ``setcs sourcepath = ( $sourcepath ... )``, belongs to ngspice and stays.
+Comment lines are copied as they are.
+A variable that neither the kit nor the environment sets, an osdi file that is not an absolute path or does not exist, and a sourcepath folder that is not an absolute path each stop the writer with a message that names the file and line.
+The deck therefore gives the same answer whatever PDK, PDK_ROOT or HOME the caller has (design review C12).
+
+The deck runs at the corner's Liberty temperature, or at 25 C with ``--temperature 25``, the two temperatures of a worker.
+The analyses diode_transfer, transfer_lin, transfer_dibl and body take their bias from the kit and corner alone.
+diode needs the measured I_D and n I_D of the device, diode_sweep its V_GS1 and V_GS2, and output its V_GS2.
+The command takes them from the row of ``results.csv`` in the ``--run`` folder that matches the kit, class, geometry, corner and temperature, and refuses a run without that row or with that row failed.
+``results.csv`` gives seven significant digits where the worker sends ten, so these decks repeat the worker's analysis to the precision of that file.
+card_output runs on the card circuit of a fitted card and has no stand-alone deck.
+An unknown kit, corner, class or analysis, a geometry that the class does not list, a temperature other than the two of the corner and a missing ``--run`` each end the command with status 2.
 
 Progress
 ~~~~~~~~

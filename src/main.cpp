@@ -3,6 +3,7 @@
 #include "run/bench.h"
 #include "run/commands.h"
 #include "run/pool.h"
+#include "run/standalone_deck.h"
 #include "run/worker.h"
 #include "signals.h"
 #include "spice/session.h"
@@ -61,6 +62,20 @@ int main(int argc, char** argv)
         ->check(CLI::IsMember({"two_current", "methods", "findings", "cards", "kits"}));
     report->add_option("--out", report_out, "report file (default: standard output)");
 
+    uvt::DeckOptions deck_options;
+    auto* deck = app.add_subcommand("deck", "a stand-alone ngspice deck of one device and analysis");
+    deck->add_option("--kit", deck_options.kit, "kit name or kit file")->required();
+    deck->add_option("--corner", deck_options.corner, "corner")->required();
+    deck->add_option("--class", deck_options.device_class, "device class")->required();
+    deck->add_option("--geometry", deck_options.geometry, "W/L in the size unit of the kit file")->required();
+    deck->add_option("--analysis", deck_options.analysis,
+                     "diode_transfer, diode, diode_sweep, transfer_lin, transfer_dibl, body or output")
+        ->required();
+    auto* deck_temperature = deck->add_option("--temperature", deck_options.temperature,
+                                              "the corner's Liberty temperature or 25 (default: the Liberty temperature)");
+    deck->add_option("--run", deck_options.run, "run folder whose results.csv gives the bias of diode, diode_sweep and output");
+    deck->add_option("--out", deck_options.out, "folder of the deck (default: KIT_CORNER_CLASS_WW_LL_ANALYSIS_TC)");
+
     std::string cache_folder;
     auto* cache = app.add_subcommand("cache", "the result cache");
     auto* cache_check = cache->add_subcommand("check", "list every file of a cache folder that is not a whole entry");
@@ -87,6 +102,10 @@ int main(int argc, char** argv)
             return uvt::list_kits();
         if (app.got_subcommand(run))
             return uvt::run_kit(run_options);
+        if (app.got_subcommand(deck)) {
+            deck_options.temperature_given = deck_temperature->count() > 0;
+            return uvt::write_deck(deck_options);
+        }
 
         // the workers and the card check of run among them
         uvt::remove_temporary_file_on_signal();

@@ -1,0 +1,1 @@
+osdi '$UVT_DECK_ROOT/kit_b/device.osdi'

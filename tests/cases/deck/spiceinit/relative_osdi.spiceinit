@@ -1,0 +1,1 @@
+osdi 'kit_a/device.osdi'

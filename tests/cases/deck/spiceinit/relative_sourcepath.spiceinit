@@ -1,0 +1,1 @@
+setcs sourcepath = ( $sourcepath kit_a/models )
