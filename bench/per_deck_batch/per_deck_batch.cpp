@@ -1,4 +1,3 @@
-#include "spice/deck.h"
 #include "error.h"
 #include "kit/kit.h"
 #include "extract/linear_regression.h"
@@ -6,6 +5,7 @@
 #include "run/progress.h"
 #include "extract/results.h"
 #include "run/pool.h"
+#include "run/standalone_deck.h"
 #include "spice/session.h"
 #include "text.h"
 #include "extract/two_current.h"
@@ -265,9 +265,7 @@ struct Chain {
     const Geometry* geometry = nullptr;
     fs::path folder;
     Stage stage = Stage::diode_transfer;
-    std::string vth_vector;
-    double supply = 0;
-    double end = 0;
+    StandaloneDeck deck;
     BiasChoice choice;
     TwoCurrentResult two;
     RegressionResult regression;
@@ -284,213 +282,50 @@ struct Chain {
     fs::path deck_folder() const { return folder / stage_name(stage); }
 };
 
-const char* const deck_template = R"(* {title}
-{models}
-
-.option reltol=1e-7
-.temp {temperature}
-
-{bias}
-{device}
-.save all {vth}
-
-.control
-* one thread per run, as the tool sets it, so that J runs take J cores
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-* wrdata keeps 9 significant digits unless numdgt is raised
-set numdgt=15
-{analysis}
-.endc
-.end
-)";
-
-std::string bias_elements(const Chain& chain)
+// the stage's deck as uvt-kitcheck deck writes it, with the bias of the stages before it
+StandaloneDeck stage_deck(const Chain& chain, const Kit& kit)
 {
-    // The p-channel elements are the n-channel ones mirrored about the
-    // supply. Every sense source points into the drain, so that i(vsense) is
-    // the positive I_D. A negated argument of wrdata would be read as a
-    // difference with the one before it, so none is negated.
-    const bool p = chain.p();
-    auto between = [p](const std::string& name, const std::string& node, const std::string& value) {
-        return name + " " + (p ? "supply " + node : node + " 0") + " " + value;
-    };
-    auto sense = [p](const std::string& from) {
-        return std::string("Vsense ") + (p ? "drain " + from : from + " drain") + " 0";
-    };
-
-    std::vector<std::string> lines;
-    if (p)
-        lines.push_back("Vsupply supply 0 " + format(chain.supply));
-    switch (chain.stage) {
-    case Stage::diode_transfer:
-        lines.push_back(between("Vgate", "gate", "0"));
-        lines.push_back(sense("gate"));
-        break;
-    case Stage::diode:
-        lines.push_back(p ? "Ibias gate 0 " + format(chain.choice.low_current, 17)
-                          : "Ibias 0 gate " + format(chain.choice.low_current, 17));
-        lines.push_back(sense("gate"));
-        break;
-    case Stage::diode_sweep: {
-        double gain = (chain.two.high_gate_voltage - chain.two.low_gate_voltage) / (regression_points - 1);
-        lines.push_back("Vforce force 0 0");
-        lines.push_back(between("Voffset", "offset", format(chain.two.low_gate_voltage, 17)));
-        lines.push_back(p ? "Egate offset gate force 0 " + format(gain, 17)
-                          : "Egate gate offset force 0 " + format(gain, 17));
-        lines.push_back(sense("gate"));
-        break;
+    TwoCurrentResult measured = chain.two;
+    if (chain.stage == Stage::diode) {
+        measured.low_current = chain.choice.low_current;
+        measured.high_current = chain.choice.high_current;
     }
-    case Stage::transfer_lin:
-        lines.push_back(between("Vgate", "gate", "0"));
-        lines.push_back(between("Vdrain", "bias", format(linear_drain_voltage)));
-        lines.push_back(sense("bias"));
-        break;
-    case Stage::done:
-        break;
-    }
-    return join(lines, "\n");
+    return standalone_deck(kit, *chain.condition->corner, *chain.device, *chain.geometry, stage_name(chain.stage),
+                           chain.condition->temperature, needs_measured_bias(stage_name(chain.stage)) ? &measured : nullptr);
 }
 
-std::string analysis_lines(const Chain& chain)
-{
-    std::string vectors = "v(gate) i(vsense) " + chain.vth_vector;
-    switch (chain.stage) {
-    case Stage::diode_transfer:
-    case Stage::transfer_lin:
-        return "dc vgate 0 " + format(chain.end) + " " + format(sweep_step) + "\nwrdata curve.txt " + vectors;
-    case Stage::diode:
-        return "op\nwrdata low.txt " + vectors + "\nalter ibias dc = " + format(chain.choice.high_current, 17) +
-               "\nop\nwrdata high.txt " + vectors;
-    case Stage::diode_sweep:
-        return "dc vforce 0 " + std::to_string(regression_points - 1) + " 1\nwrdata curve.txt " + vectors;
-    case Stage::done:
-        break;
-    }
-    return "";
-}
-
-std::string deck_text(const Chain& chain)
-{
-    std::string instance = fill_template(chain.device->instance,
-                                         {{"name", "dut"},
-                                          {"drain", "drain"},
-                                          {"gate", "gate"},
-                                          {"source", chain.p() ? "supply" : "0"},
-                                          {"bulk", chain.p() ? "supply" : "0"},
-                                          {"width", format(chain.geometry->width)},
-                                          {"length", format(chain.geometry->length)}},
-                                         "instance of class " + chain.device->name);
-    return fill_template(deck_template,
-                         {{"title", std::string(stage_name(chain.stage)) + ", " + chain.label()},
-                          {"models", chain.condition->corner->models},
-                          {"temperature", format(chain.condition->temperature)},
-                          {"bias", bias_elements(chain)},
-                          {"device", instance},
-                          {"vth", chain.vth_vector},
-                          {"analysis", analysis_lines(chain)}},
-                         "per-deck batch deck");
-}
-
-struct Output {
-    std::vector<double> gate;
-    std::vector<double> current;
-    std::vector<double> vth;
-};
-
-// wrdata with wr_singlescale writes the scale first, then the vectors in the order asked
-Output read_output(const Chain& chain, const fs::path& file, std::size_t points)
-{
-    fs::path deck = file.parent_path() / "deck.sp";
-    std::ifstream in(file);
-    if (!in)
-        throw BenchError("deck " + deck.string() + " wrote no " + file.filename().string());
-    std::string line;
-    std::getline(in, line);
-    std::istringstream header(line);
-    std::vector<std::string> names;
-    for (std::string name; header >> name;)
-        names.push_back(lower(name));
-    const std::vector<std::string> expected = {"v(gate)", "i(vsense)", chain.vth_vector};
-    if (names.size() != expected.size() + 1 || !std::equal(expected.begin(), expected.end(), names.begin() + 1))
-        throw BenchError("deck " + deck.string() + " wrote the header '" + line + "' to " +
-                         file.filename().string() + ", not the scale and " + join(expected, " "));
-
-    Output output;
-    while (std::getline(in, line)) {
-        if (line.find_first_not_of(" \t\r") == std::string::npos)
-            continue;
-        std::istringstream words(line);
-        double scale = 0, gate = 0, current = 0, vth = 0;
-        if (!(words >> scale >> gate >> current >> vth))
-            throw BenchError("deck " + deck.string() + " wrote the line '" + line + "' to " +
-                             file.filename().string());
-        output.gate.push_back(gate);
-        output.current.push_back(current);
-        output.vth.push_back(vth);
-    }
-    if (output.gate.size() != points)
-        throw BenchError("deck " + deck.string() + " wrote " + std::to_string(output.gate.size()) + " points to " +
-                         file.filename().string() + ", not " + std::to_string(points));
-    return output;
-}
-
-double magnitude_vth(const Chain& chain, double value)
-{
-    return vth_magnitude(*chain.device, value);
-}
-
-double gate_source(const Chain& chain, double gate)
-{
-    return chain.p() ? chain.supply - gate : gate;
-}
-
-TransferCurve curve_of(const Chain& chain, const Output& output, double end)
-{
-    TransferCurve curve;
-    for (std::size_t k = 0; k < output.gate.size(); ++k) {
-        double vgs = gate_source(chain, output.gate[k]);
-        if (vgs > end + 1e-9)
-            break;
-        curve.gate_voltage.push_back(vgs);
-        curve.drain_current.push_back(output.current[k]);
-        curve.vth.push_back(magnitude_vth(chain, output.vth[k]));
-    }
-    return curve;
-}
-
-std::size_t sweep_points(const Chain& chain)
-{
-    return static_cast<std::size_t>(std::lround(chain.end / sweep_step)) + 1;
-}
-
-// reads the deck's output and computes the stage's result
+// reads the deck's output and computes the stage's result with the worker's own functions
 void finish_stage(Chain& chain)
 {
-    fs::path folder = chain.deck_folder();
+    const fs::path folder = chain.deck_folder();
+    const auto& data = chain.deck.data;
+    const Instance& instance = chain.deck.circuit.instances.at(0);
+    const double end = sweep_end(*chain.device, *chain.condition->corner);
     switch (chain.stage) {
     case Stage::diode_transfer: {
-        Output output = read_output(chain, folder / "curve.txt", sweep_points(chain));
-        chain.choice = choose_bias(curve_of(chain, output, chain.end), excess, ratio);
+        Vectors vectors = read_deck_data(folder, data.at(0));
+        chain.choice = choose_bias(device_curve(instance, vectors, end), excess, ratio);
         break;
     }
     case Stage::diode: {
-        Output low = read_output(chain, folder / "low.txt", 1);
-        Output high = read_output(chain, folder / "high.txt", 1);
-        chain.two = two_current(chain.choice, ratio, gate_source(chain, low.gate[0]), magnitude_vth(chain, low.vth[0]),
-                                gate_source(chain, high.gate[0]), magnitude_vth(chain, high.vth[0]));
+        Vectors low = read_deck_data(folder, data.at(0));
+        Vectors high = read_deck_data(folder, data.at(1));
+        auto gate = [&](Vectors& vectors) {
+            return gate_source(instance, vectors[gate_vector(instance)].at(0), vectors["supply"].at(0));
+        };
+        auto vth = [&](Vectors& vectors) { return vth_magnitude(*chain.device, vectors[instance.vth_vector].at(0)); };
+        chain.two = two_current(chain.choice, ratio, gate(low), vth(low), gate(high), vth(high));
         break;
     }
     case Stage::diode_sweep: {
-        Output output = read_output(chain, folder / "curve.txt", regression_points);
-        TransferCurve curve = curve_of(chain, output, 1e9);
+        Vectors vectors = read_deck_data(folder, data.at(0));
+        TransferCurve curve = device_curve(instance, vectors, 1e9);
         chain.regression = linear_regression(curve.gate_voltage, curve.drain_current, curve.vth);
         break;
     }
     case Stage::transfer_lin: {
-        Output output = read_output(chain, folder / "curve.txt", sweep_points(chain));
-        chain.maximum = maximum_gm(curve_of(chain, output, chain.end), linear_drain_voltage);
+        Vectors vectors = read_deck_data(folder, data.at(0));
+        chain.maximum = maximum_gm(device_curve(instance, vectors, end), linear_drain_voltage);
         break;
     }
     case Stage::done:
@@ -542,9 +377,6 @@ void build_chains(Batch& batch, const Kit& kit, const std::vector<std::string>& 
                 chain.geometry = &geometry;
                 chain.folder = condition_folder /
                                (device.name + "_W" + format(geometry.width) + "_L" + format(geometry.length));
-                chain.vth_vector = lower(fill_template(device.vth_vector, {{"name", "dut"}}, "vth of " + device.name));
-                chain.supply = sweep_end(device, *condition.corner);
-                chain.end = chain.supply;
                 batch.chains.push_back(chain);
             }
         }
@@ -556,15 +388,13 @@ std::size_t device_count(const Batch& batch)
     return batch.conditions.empty() ? 0 : batch.chains.size() / batch.conditions.size();
 }
 
-pid_t start_deck(const Chain& chain, const Kit& kit, const fs::path& ngspice)
+pid_t start_deck(Chain& chain, const Kit& kit, const fs::path& ngspice)
 {
     fs::path folder = chain.deck_folder();
-    fs::create_directories(folder);
-    fs::copy_file(kit.spiceinit, folder / ".spiceinit", fs::copy_options::overwrite_existing);
-    write_text(folder / "deck.sp", deck_text(chain));
-    std::map<std::string, std::string> environment = kit.environment;
-    environment["HOME"] = folder.string();
-    return start_process({ngspice.string(), "-b", "deck.sp"}, folder, folder / "ngspice.log", environment);
+    chain.deck = stage_deck(chain, kit);
+    write_standalone_deck(chain.deck, folder);
+    return start_process({ngspice.string(), "-b", "deck.sp"}, folder, folder / "ngspice.log",
+                         {{"HOME", folder.string()}});
 }
 
 void run_batch(Batch& batch, const Kit& kit, const fs::path& ngspice, int jobs, const Progress& progress)
@@ -616,6 +446,8 @@ void run_batch(Batch& batch, const Kit& kit, const fs::path& ngspice, int jobs, 
             } catch (const ExtractionError& failure) {
                 throw BenchError(chain.label() + ", " + stage_name(chain.stage) + ": " + failure.what() +
                                  " (deck " + (folder / "deck.sp").string() + ")");
+            } catch (const InputError& failure) {
+                throw BenchError(chain.label() + ", " + stage_name(chain.stage) + ": " + failure.what());
             }
             chain.stage = static_cast<Stage>(static_cast<int>(chain.stage) + 1);
             if (chain.stage != Stage::done)
@@ -792,6 +624,7 @@ void write_report(std::ostream& out, const Findings& findings)
            "loading the kit models again. "
            "Each device takes four decks in order (diode_transfer, diode, diode_sweep and transfer_lin), and each "
            "deck's inputs come from the results of the decks before it. "
+           "Each deck is the stand-alone deck that ``uvt-kitcheck deck`` writes for the device and analysis. "
            "The batch extracts V_T with the tool's own functions, so the comparison at the end is a second "
            "simulation of the tool's figures.\n\n";
 
