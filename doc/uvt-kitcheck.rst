@@ -496,9 +496,14 @@ Each stage stops at a count of iterations, 200 for least squares and 80 for each
 
 A cell card is written to the card library when its worst check-set error is below 5%, both as the fitter recorded it and as measured again.
 After the workers, ``uvt-kitcheck cards check`` runs in a child process with a fresh ngspice session.
-It loads each card file as written, measures it again at its check points against the kit currents that ``card_checks.csv`` holds, marks each cell card written or not, and writes the library ``cards/KIT_CORNER.lib`` of each kit and corner.
+It loads each card file as written and measures it again at its check points, with the polarity that ``cards.csv`` records, against the kit currents that ``card_checks.csv`` holds.
+It marks each cell card written or not and writes the card library ``cards/KIT.lib.spice`` of each kit.
 Before it measures the first card, it checks that every card file is whole, as described under Damaged results and card files.
-A card that is not written stays in ``cards/`` beside the library, and the library's head names it with its error.
+
+The card library of a kit holds one section for each corner at which the kit has cell cards, in the order of ``cards.csv``.
+A section begins with ``.lib CORNER`` and ends with ``.endl CORNER``, and it holds the written cell cards of its corner one after another.
+A card that is not written stays in ``cards/`` beside the library, and a comment line at the head of its corner's section names it with its error.
+A deck loads the cards of one corner as it loads the kit's own model library, for example ``.lib /path/to/RUN/cards/sky130.lib.spice tt``.
 
 Temperatures
 ~~~~~~~~~~~~
@@ -696,9 +701,9 @@ The message names the folder and the process id that ``run.lock`` holds.
    * - ``checksums.csv``
      - run, cards check
      - The record of each results file of the folder, as described below.
-   * - ``cards/KIT_CORNER.lib``
+   * - ``cards/KIT.lib.spice``
      - cards check
-     - The card library of the kit and corner, the written cell cards one after another.
+     - The card library of the kit, one ``.lib`` section for each corner with its written cell cards.
    * - ``cards/KIT_CORNER_MODEL.lib``
      - worker, copied by run
      - Each card file as the fitter wrote it, class cards and cell cards alike.
@@ -800,7 +805,7 @@ An analysis line ends in ``, from the cache`` when the cache serves the analysis
      - When a device failed, so that no card is fitted.
    * - ``run NAME: measuring C cards again in a fresh session``, then ``card MODEL of KIT/CORNER: recorded X%, measured again Y%, RESULT``
      - After the workers, one line for each card, RESULT being ``written``, ``not written`` or ``class card, reported``.
-   * - ``run NAME: W of C cell cards written to the card library (cards/KIT_CORNER.lib, ...)``, then ``run NAME: M cell cards not written, because the check-set error is 5% or more; each stands in signoff/pending by name until it passes`` and ``run NAME: K class cards reported in cards.csv and never written to the card library``
+   * - ``run NAME: W of C cell cards written to the card library (cards/KIT.lib.spice, ...)``, then ``run NAME: M cell cards not written, because the check-set error is 5% or more; each stands in signoff/pending by name until it passes`` and ``run NAME: K class cards reported in cards.csv and never written to the card library``
      - After the card check. The first line ends with ``which holds no card`` when W is 0, and reads ``no cell card fitted, so the run writes no card library`` when the run has no cell card. The second line is left out when M is 0.
    * - ``KIT/CORNER: worker PID ended with status S``
      - When a worker ends.
@@ -1320,6 +1325,9 @@ Errors are in percent of the kit current, and voltages are magnitudes.
    * - ``kit``, ``corner``, ``class``, ``temperature``
      -
      - The class and the corner, and the fit temperature in C.
+   * - ``polarity``
+     -
+     - ``n`` or ``p``, the polarity of the class, with which cards check measures the card again.
    * - ``kind``, ``model``, ``file``
      -
      - ``class`` or ``cell``, the model name in the card and the card file in ``cards/``.
@@ -1369,7 +1377,7 @@ Reports
      - ``results.csv``, ``findings.csv``, ``run.txt``
      - The worst error of each method, the findings of the two diode methods and, for each class and corner, a table of every device by the three methods.
    * - ``cards``
-     - ``cards.csv``, ``results.csv`` for the polarity of each class, ``run.txt``
+     - ``cards.csv``, ``run.txt``
      - The cell cards with their least-squares, refined and measured-again errors and whether each is written, the class cards, the fits that stopped at their count or left a parameter at a bound, and the start notes.
    * - ``kits``
      - ``results.csv``, ``trends.csv``, ``cards.csv`` when the run has cards, ``run.txt``
@@ -1380,7 +1388,7 @@ Reports
 
 Every report follows the sign convention of ``results.csv`` and states it once, below its title.
 Voltages are signed as the device sees them, so that p-channel V_GS, V_DS, V_SB, vth, V_T and V_TH are negative, and an error is the signed value less its signed reference.
-The cards report applies the sign of the class to the bias points of ``cards.csv``, which holds magnitudes.
+The cards report applies the sign of each card's ``polarity`` column to the bias points of ``cards.csv``, which holds magnitudes.
 Quantities taken on magnitudes, currents, excess voltages, trend slopes, lambda, theta and the model-error term, have the same sign for both polarities.
 The findings report compares the model-error term with the measured error, so the term of a p-channel class predicts the negated error.
 The corner ordering is defined on abs(V_TH) and says so.
@@ -1627,8 +1635,8 @@ A results file that is edited by hand must be recorded again before a command re
 
 ``cards check`` reads every card file of ``cards.csv`` whole before it measures the first card.
 A card file holds its comment lines, the ``.model`` line and then each parameter that the fitter writes, one a line in the written order from VTO to TNOM, and it ends after TNOM.
-A card file that lacks a parameter, is cut inside a line or goes on after TNOM is refused with status 2.
-The message names the file and line and the first parameter missing, or the text that follows the card.
+A card file that lacks a parameter, is cut inside a line or goes on after TNOM is refused with status 2, and so is a card file whose ``.model`` line is not of the polarity that ``cards.csv`` records.
+The message names the file and line and the first parameter missing, the text that follows the card or the ``.model`` line.
 The check comes first because a cut card file that ngspice still loads would be measured as it stands and read as a card that misses its bound.
 
 Simulation failures

@@ -376,8 +376,8 @@ std::string card_comment(const CardResult& result)
 namespace {
 
 const std::vector<std::string> card_columns = {
-    "kit", "corner", "class", "kind", "model", "file", "temperature", "width", "length", "devices", "fit_points",
-    "check_points", "least_squares_worst_pct", "least_squares_median_pct", "worst_pct", "median_pct",
+    "kit", "corner", "class", "polarity", "kind", "model", "file", "temperature", "width", "length", "devices",
+    "fit_points", "check_points", "least_squares_worst_pct", "least_squares_median_pct", "worst_pct", "median_pct",
     "worst_gate_v", "worst_drain_v", "worst_body_v", "worst_device", "worst_kit_current", "worst_card_current",
     "iterations", "evaluations", "stopped_at_limit", "at_bound", "notes", "remeasured_worst_pct", "written"};
 
@@ -390,6 +390,7 @@ CardRow row_of(const CardResult& result)
     row.kit = result.kit;
     row.corner = result.corner;
     row.device_class = result.device_class;
+    row.polarity = result.card.polarity;
     row.kind = result.kind;
     row.model = result.card.name;
     row.file = card_file_name(result);
@@ -427,7 +428,8 @@ void write_card_rows(const fs::path& file, const std::vector<CardRow>& rows)
         out << csv_header(card_columns);
         for (const auto& row : rows) {
             std::vector<std::string> fields = {
-                row.kit, row.corner, row.device_class, row.kind, row.model, row.file, csv_value(row.temperature),
+                row.kit, row.corner, row.device_class, row.polarity == Polarity::p ? "p" : "n", row.kind, row.model,
+                row.file, csv_value(row.temperature),
                 row.kind == "cell" ? csv_value(row.width) : "", row.kind == "cell" ? csv_value(row.length) : "",
                 row.devices, std::to_string(row.fit_points), std::to_string(row.check_points),
                 csv_value(row.least_squares_worst * 100), csv_value(row.least_squares_median * 100),
@@ -525,37 +527,38 @@ std::vector<CardRow> read_card_table(const fs::path& file)
         row.kit = f[0];
         row.corner = f[1];
         row.device_class = f[2];
-        row.kind = f[3];
-        row.model = f[4];
-        row.file = f[5];
-        row.temperature = number(6);
+        row.polarity = one_of(3, {"n", "p"}) == "p" ? Polarity::p : Polarity::n;
+        row.kind = f[4];
+        row.model = f[5];
+        row.file = f[6];
+        row.temperature = number(7);
         if (row.kind == "cell") {
-            row.width = number(7);
-            row.length = number(8);
+            row.width = number(8);
+            row.length = number(9);
         } else if (row.kind != "class") {
             throw InputError(file.string() + ":" + std::to_string(line_number) + ": kind '" + row.kind +
                              "' is neither class nor cell");
         }
-        row.devices = f[9];
-        row.fit_points = count(10);
-        row.check_points = count(11);
-        row.least_squares_worst = number(12) / 100;
-        row.least_squares_median = number(13) / 100;
-        row.worst = number(14) / 100;
-        row.median = number(15) / 100;
-        row.worst_gate = number(16);
-        row.worst_drain = number(17);
-        row.worst_body = number(18);
-        row.worst_device = f[19];
-        row.worst_kit_current = number(20);
-        row.worst_card_current = number(21);
-        row.iterations = static_cast<int>(count(22));
-        row.evaluations = static_cast<int>(count(23));
-        row.stopped_at_limit = one_of(24, {"yes", "no"}) == "yes";
-        row.at_bound = f[25];
-        row.notes = f[26];
-        row.remeasured = f[27].empty() ? -1 : number(27) / 100;
-        row.written = one_of(28, {"yes", "no", "reported", "pending"});
+        row.devices = f[10];
+        row.fit_points = count(11);
+        row.check_points = count(12);
+        row.least_squares_worst = number(13) / 100;
+        row.least_squares_median = number(14) / 100;
+        row.worst = number(15) / 100;
+        row.median = number(16) / 100;
+        row.worst_gate = number(17);
+        row.worst_drain = number(18);
+        row.worst_body = number(19);
+        row.worst_device = f[20];
+        row.worst_kit_current = number(21);
+        row.worst_card_current = number(22);
+        row.iterations = static_cast<int>(count(23));
+        row.evaluations = static_cast<int>(count(24));
+        row.stopped_at_limit = one_of(25, {"yes", "no"}) == "yes";
+        row.at_bound = f[26];
+        row.notes = f[27];
+        row.remeasured = f[28].empty() ? -1 : number(28) / 100;
+        row.written = one_of(29, {"yes", "no", "reported", "pending"});
         rows.push_back(row);
     }
     return rows;
@@ -601,12 +604,11 @@ std::vector<double> remeasure_cards(Session& session, const fs::path& folder, co
     constexpr double step = 0.005;
 
     // every card file whole before the first is measured
-    std::vector<Polarity> polarities;
     for (const auto& row : rows) {
         fs::path file = folder / row.file;
         if (!fs::is_regular_file(file))
             throw InputError("the card file " + file.string() + " does not exist");
-        polarities.push_back(check_card_text(read_text(file), file));
+        check_card_text(read_text(file), file, row.polarity);
     }
 
     std::vector<double> worst;
@@ -641,7 +643,7 @@ std::vector<double> remeasure_cards(Session& session, const fs::path& folder, co
         }
         end = std::ceil(end / step - 1e-6) * step;
         CardCircuit circuit(session, fs::current_path() / (row.kit + "_" + row.corner + "_" + row.model + "_check.sp"), row.model,
-                            polarities[r], ".include " + fs::absolute(file).string(), geometries, mine[0]->temperature,
+                            row.polarity, ".include " + fs::absolute(file).string(), geometries, mine[0]->temperature,
                             end, step);
 
         double largest = 0;

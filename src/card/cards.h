@@ -136,6 +136,7 @@ struct CardRow {
     std::string kit;
     std::string corner;
     std::string device_class;
+    Polarity polarity = Polarity::n;
     std::string kind;
     std::string model;
     std::string file;
@@ -186,9 +187,9 @@ struct CardCheck {
 std::vector<CardCheck> read_card_checks(const std::filesystem::path& file);
 void write_card_check_rows(const std::filesystem::path& file, const std::vector<CardCheck>& checks);
 
-// Measures each card file of the rows again in this session, at the check
-// points and against the kit currents of card_checks.csv, and returns the
-// worst relative error of each row.
+// Measures each card file of the rows again in this session, with the
+// polarity of its row, at the check points and against the kit currents of
+// card_checks.csv, and returns the worst relative error of each row.
 std::vector<double> remeasure_cards(Session& session, const std::filesystem::path& folder,
                                     const std::vector<CardRow>& rows, const std::vector<CardCheck>& checks);
 

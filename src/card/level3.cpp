@@ -73,7 +73,7 @@ const std::vector<std::string>& card_file_parameters()
     return names;
 }
 
-Polarity check_card_text(const std::string& text, const std::filesystem::path& file)
+void check_card_text(const std::string& text, const std::filesystem::path& file, Polarity polarity)
 {
     std::vector<std::string> lines;
     bool last_line_whole = true;
@@ -103,7 +103,10 @@ Polarity check_card_text(const std::string& text, const std::filesystem::path& f
     if (k == lines.size() || lines[k].rfind(".model ", 0) != 0 ||
         !(ends_with(lines[k], " nmos level=3") || ends_with(lines[k], " pmos level=3")))
         throw InputError("the card file " + file.string() + " holds no level-3 .model line");
-    Polarity polarity = ends_with(lines[k], " pmos level=3") ? Polarity::p : Polarity::n;
+    const std::string recorded = polarity == Polarity::p ? "pmos" : "nmos";
+    if (!ends_with(lines[k], " " + recorded + " level=3"))
+        throw InputError(at(k) + "the .model line '" + lines[k] + "' is not " + recorded + ", the polarity " +
+                         (polarity == Polarity::p ? "p" : "n") + " that cards.csv records for the card");
     ++k;
 
     // one parameter a line, in the order they are written
@@ -129,7 +132,6 @@ Polarity check_card_text(const std::string& text, const std::filesystem::path& f
     if (k < lines.size())
         throw InputError(at(k) + "the card ends with " + names.back() + ", and the file goes on with '" + lines[k] +
                          "'");
-    return polarity;
 }
 
 std::vector<std::string> altermod_lines(const Level3Card& card)

@@ -46,9 +46,10 @@ std::string card_text(const Level3Card& card, const std::string& comment);
 // every parameter of a card file in the order card_text writes them
 const std::vector<std::string>& card_file_parameters();
 
-// The polarity of a card file's .model line. InputError naming the file and
-// the first parameter it lacks, or what follows where the card ends.
-Polarity check_card_text(const std::string& text, const std::filesystem::path& file);
+// Checks a card file against the polarity that cards.csv records for it.
+// InputError naming the file and the first parameter it lacks, or what
+// follows where the card ends.
+void check_card_text(const std::string& text, const std::filesystem::path& file, Polarity polarity);
 
 // altermod commands for every parameter and NSUB, one parameter a line,
 // because ngspice 45 applies only the first of several on one line

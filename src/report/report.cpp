@@ -780,8 +780,7 @@ void cards_report(const fs::path& run, std::ostream& out)
     auto rows = read_card_table(file);
     if (rows.empty())
         throw InputError(file.string() + " holds no cards");
-    auto results = read_results(run / "results.csv");
-    auto sign = [&](const CardRow& row) { return class_sign(results, row.kit, row.device_class, run / "results.csv"); };
+    auto sign = [](const CardRow& row) { return row.polarity == Polarity::p ? -1.0 : 1.0; };
 
     std::vector<std::string> kits;
     for (const auto& row : rows) {

@@ -1,5 +1,6 @@
 #include "run/summary.h"
 #include "card/cards.h"
+#include "card/library.h"
 #include "run/progress.h"
 #include "text.h"
 
@@ -115,7 +116,7 @@ void print_card_summary(const fs::path& folder)
             continue;
         }
         (row.written == "yes" ? written : missed) += 1;
-        std::string library = row.kit + "_" + row.corner + ".lib";
+        std::string library = card_library_name(row.kit);
         if (std::find(libraries.begin(), libraries.end(), library) == libraries.end())
             libraries.push_back(library);
     }

@@ -1,12 +1,15 @@
 #include "card/card_circuit.h"
+#include "card/cards.h"
 #include "card/level3.h"
 #include "error.h"
+#include "input_error.h"
 #include "spice/session.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <string>
 
 #include <unistd.h>
@@ -182,4 +185,61 @@ TEST(CardCircuit, GateCountMustMatchTheGeometries)
         EXPECT_NE(std::string(error.what()).find("2 gate voltages for 1 geometries"), std::string::npos)
             << error.what();
     }
+}
+
+// The kit currents come from the p-channel card's own circuit, so the card
+// file measured again with the polarity of its row gives no error. The same
+// row recorded n is refused before anything is measured.
+TEST(CardRemeasure, PChannelCardIsMeasuredWithItsRecordedPolarity)
+{
+    auto card = reference_card("remeasured_p", Polarity::p);
+    const fs::path cards = folder() / "remeasured";
+    fs::create_directories(cards);
+    std::ofstream(cards / "sky130_tt_remeasured_p.lib") << card_text(card, "p card measured again");
+
+    CardRow row;
+    row.kit = "sky130";
+    row.corner = "tt";
+    row.device_class = "pfet_01v8_hvt";
+    row.polarity = Polarity::p;
+    row.kind = "cell";
+    row.model = card.name;
+    row.file = "sky130_tt_remeasured_p.lib";
+    row.temperature = 27;
+
+    constexpr double step = 0.005;
+    CardCircuit kit(session(), folder() / "remeasured_p_kit.sp", card.name, Polarity::p, card_text(card, "kit"),
+                    one_device, 27, 0.1, step);
+    std::vector<CardCheck> checks;
+    for (double body : {0.0, 0.5}) {
+        for (double gate : {1.0, 1.2}) {
+            auto currents = kit.currents({{body, {gate}}});
+            for (double drain : {0.05, 0.1}) {
+                CardCheck check;
+                check.kit = row.kit;
+                check.corner = row.corner;
+                check.model = row.model;
+                check.temperature = 27;
+                check.width = 1;
+                check.length = 0.5;
+                check.scale = 1e-6;
+                check.body = body;
+                check.gate = gate;
+                check.drain = drain;
+                check.kit_current = currents[0][0].at(static_cast<std::size_t>(std::lround(drain / step)));
+                check.card_current = check.kit_current;
+                ASSERT_GT(check.kit_current, 1e-7) << "V_SB " << body << " V_GS " << gate << " V_DS " << drain;
+                checks.push_back(check);
+            }
+        }
+    }
+
+    auto again = remeasure_cards(session(), cards, {row}, checks);
+    ASSERT_EQ(again.size(), 1u);
+    EXPECT_LT(again[0], 1e-6);
+
+    row.polarity = Polarity::n;
+    const auto message =
+        input_error_of([&] { remeasure_cards(session(), cards, {row}, checks); }, "a p card recorded n");
+    expect_message_at(message, cards / row.file, 3, "is not nmos, the polarity n that cards.csv records");
 }

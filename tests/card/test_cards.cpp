@@ -388,6 +388,7 @@ std::vector<CardRow> table_rows()
     class_row.kit = "sky130";
     class_row.corner = "ss";
     class_row.device_class = "pfet_01v8";
+    class_row.polarity = Polarity::p;
     class_row.kind = "class";
     class_row.model = "pfet_01v8_class";
     class_row.file = "sky130_ss_pfet_01v8_class.lib";
@@ -417,6 +418,7 @@ std::vector<CardRow> table_rows()
     cell_row.kit = "sky130";
     cell_row.corner = "ss";
     cell_row.device_class = "pfet_01v8";
+    cell_row.polarity = Polarity::p;
     cell_row.kind = "cell";
     cell_row.model = "pfet_01v8_w042_l015";
     cell_row.file = "sky130_ss_pfet_01v8_w042_l015.lib";
@@ -499,6 +501,7 @@ TEST(CardTable, RoundTrip)
         EXPECT_EQ(a.kit, b.kit) << row;
         EXPECT_EQ(a.corner, b.corner) << row;
         EXPECT_EQ(a.device_class, b.device_class) << row;
+        EXPECT_EQ(a.polarity, b.polarity) << row;
         EXPECT_EQ(a.kind, b.kind) << row;
         EXPECT_EQ(a.model, b.model) << row;
         EXPECT_EQ(a.file, b.file) << row;
@@ -528,10 +531,59 @@ TEST(CardTable, RoundTrip)
     }
 }
 
+// the class row n and the cell row p, so that each value is read back in its own row
+TEST(CardTable, PolarityColumnHoldsNOrP)
+{
+    const TestFolder folder("cards_polarity");
+    const auto file = folder / "cards.csv";
+    auto rows = table_rows();
+    rows[0].polarity = Polarity::n;
+    write_card_rows(file, rows);
+    const auto lines = lines_of(file);
+    ASSERT_EQ(lines.size(), 3u);
+    EXPECT_EQ(split_csv(lines[0])[3], "polarity");
+    EXPECT_EQ(split_csv(lines[1])[3], "n");
+    EXPECT_EQ(split_csv(lines[2])[3], "p");
+    const auto read = read_card_table(file);
+    ASSERT_EQ(read.size(), 2u);
+    EXPECT_EQ(read[0].polarity, Polarity::n);
+    EXPECT_EQ(read[1].polarity, Polarity::p);
+}
+
+// a table written before the polarity column
+TEST(CardTable, WithoutPolarityColumnNamesLine)
+{
+    const TestFolder folder("cards_without_polarity");
+    const auto file = folder / "cards.csv";
+    write_card_rows(file, table_rows());
+    for (std::size_t line = 1; line <= 3; ++line)
+        edit_line(file, line, [](auto& fields) { fields.erase(fields.begin() + 3); });
+    expect_message_at(input_error_of([&] { read_card_table(file); }, "a table without the polarity column"), file,
+                      1, "the header has 29 columns, not 30");
+}
+
+TEST(CardTable, RowWithoutPolarityNamesLine)
+{
+    const TestFolder folder("cards_row_without_polarity");
+    const auto file = edited_table(folder, "cards.csv", 3, [](auto& fields) { fields.erase(fields.begin() + 3); });
+    expect_message_at(input_error_of([&] { read_card_table(file); }, "a row without its polarity"), file, 3,
+                      "29 fields, not 30");
+}
+
+TEST(CardTable, GarbledPolarityNamesLine)
+{
+    for (const std::string garbled : {"pmos", "N", ""}) {
+        const TestFolder folder("cards_garbled_polarity");
+        const auto file = edited_table(folder, "cards.csv", 2, [&](auto& fields) { fields[3] = garbled; });
+        expect_message_at(input_error_of([&] { read_card_table(file); }, "polarity '" + garbled + "'"), file, 2,
+                          "column polarity holds '" + garbled + "', not one of n, p");
+    }
+}
+
 TEST(CardTable, WrongHeaderNamesLine)
 {
     const TestFolder folder("cards_header");
-    const auto file = edited_table(folder, "cards.csv", 1, [](auto& fields) { fields[14] = "worst"; });
+    const auto file = edited_table(folder, "cards.csv", 1, [](auto& fields) { fields[15] = "worst"; });
     expect_message_at(input_error_of([&] { read_card_table(file); }, "a wrong header"), file, 1,
                       "'worst', not 'worst_pct'");
 }
@@ -540,13 +592,13 @@ TEST(CardTable, MissingFieldNamesLine)
 {
     const TestFolder folder("cards_field");
     const auto file = edited_table(folder, "cards.csv", 3, [](auto& fields) { fields.pop_back(); });
-    expect_message_at(input_error_of([&] { read_card_table(file); }, "a short row"), file, 3, "28 fields, not 29");
+    expect_message_at(input_error_of([&] { read_card_table(file); }, "a short row"), file, 3, "29 fields, not 30");
 }
 
 TEST(CardTable, NonNumericWorstNamesLine)
 {
     const TestFolder folder("cards_worst");
-    const auto file = edited_table(folder, "cards.csv", 2, [](auto& fields) { fields[14] = "high"; });
+    const auto file = edited_table(folder, "cards.csv", 2, [](auto& fields) { fields[15] = "high"; });
     expect_message_at(input_error_of([&] { read_card_table(file); }, "a non-numeric worst_pct"), file, 2,
                       "column worst_pct holds 'high'");
 }
@@ -554,7 +606,7 @@ TEST(CardTable, NonNumericWorstNamesLine)
 TEST(CardTable, UnknownKindNamesLine)
 {
     const TestFolder folder("cards_kind");
-    const auto file = edited_table(folder, "cards.csv", 3, [](auto& fields) { fields[3] = "bin"; });
+    const auto file = edited_table(folder, "cards.csv", 3, [](auto& fields) { fields[4] = "bin"; });
     expect_message_at(input_error_of([&] { read_card_table(file); }, "kind bin"), file, 3,
                       "kind 'bin' is neither class nor cell");
 }
@@ -563,7 +615,7 @@ TEST(CardTable, UnknownKindNamesLine)
 TEST(CardTable, GarbledStoppedAtLimitNamesLine)
 {
     const TestFolder folder("cards_stopped");
-    const auto file = edited_table(folder, "cards.csv", 2, [](auto& fields) { fields[24] = "maybe"; });
+    const auto file = edited_table(folder, "cards.csv", 2, [](auto& fields) { fields[25] = "maybe"; });
     expect_message_at(input_error_of([&] { read_card_table(file); }, "stopped_at_limit maybe"), file, 2,
                       "stopped_at_limit");
 }

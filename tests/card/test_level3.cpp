@@ -38,7 +38,7 @@ std::string first_lines(const std::string& text, std::size_t lines)
 
 std::string card_file_error(const std::string& text)
 {
-    return input_error_of([&] { check_card_text(text, card_file); }, "a damaged card file");
+    return input_error_of([&] { check_card_text(text, card_file, Polarity::n); }, "a damaged card file");
 }
 
 void expect_mentions(const std::string& message, const std::string& words)
@@ -111,10 +111,20 @@ TEST(CardFile, ParametersFollowTheWriter)
         EXPECT_EQ(card_file_parameters()[k], card_parameter_names[k]);
 }
 
-TEST(CardFile, WholeCardGivesItsPolarity)
+TEST(CardFile, WholeCardOfTheRecordedPolarityPasses)
 {
-    EXPECT_EQ(check_card_text(card_text(card(Polarity::n), "n card"), card_file), Polarity::n);
-    EXPECT_EQ(check_card_text(card_text(card(Polarity::p), "p card"), card_file), Polarity::p);
+    EXPECT_NO_THROW(check_card_text(card_text(card(Polarity::n), "n card"), card_file, Polarity::n));
+    EXPECT_NO_THROW(check_card_text(card_text(card(Polarity::p), "p card"), card_file, Polarity::p));
+}
+
+TEST(CardFile, ModelLineOfTheOtherPolarityNamesLine)
+{
+    const auto n_card = card_text(card(Polarity::n), "n card");
+    expect_message_at(input_error_of([&] { check_card_text(n_card, card_file, Polarity::p); }, "an n card recorded p"),
+                      card_file, 3, "the .model line '.model hand nmos level=3' is not pmos, the polarity p");
+    const auto p_card = card_text(card(Polarity::p), "p card");
+    expect_message_at(input_error_of([&] { check_card_text(p_card, card_file, Polarity::n); }, "a p card recorded n"),
+                      card_file, 3, "the .model line '.model hand pmos level=3' is not nmos, the polarity n");
 }
 
 // The comment, the PHI note and the .model line come before the parameters.
@@ -130,7 +140,7 @@ TEST(CardFile, CutAtEachLineEndNamesFirstMissingParameter)
         expect_mentions(message, k + 1 < names.size() ? names[k] + " to tnom are missing" : "tnom is missing");
     }
     EXPECT_EQ(first_lines(text, 3 + names.size()), text);
-    EXPECT_NO_THROW(check_card_text(first_lines(text, 3 + names.size()), card_file));
+    EXPECT_NO_THROW(check_card_text(first_lines(text, 3 + names.size()), card_file, Polarity::n));
 }
 
 TEST(CardFile, CutInsideVtoNamesKp)

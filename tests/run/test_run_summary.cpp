@@ -15,10 +15,10 @@ namespace {
 namespace fs = std::filesystem;
 
 uvt::CardRow card(const std::string& corner, const std::string& kind, const std::string& model,
-                  const std::string& written)
+                  const std::string& written, const std::string& kit = "sky130")
 {
     uvt::CardRow row;
-    row.kit = "sky130";
+    row.kit = kit;
     row.corner = corner;
     row.device_class = "nfet_01v8";
     row.kind = kind;
@@ -56,7 +56,7 @@ TEST(CardSummary, CountsWrittenAndMissedCellCards)
                                         card("tt", "cell", "nfet_01v8_w650n_l150n", "yes"),
                                         card("ff", "cell", "nfet_01v8_w650n_l150n_ff", "no")});
     std::string text = summary_of(folder);
-    EXPECT_NE(text.find("1 of 2 cell cards written to the card library (cards/sky130_tt.lib, cards/sky130_ff.lib)\n"),
+    EXPECT_NE(text.find("1 of 2 cell cards written to the card library (cards/sky130.lib.spice)\n"),
               std::string::npos)
         << text;
     EXPECT_NE(text.find("1 cell card not written, because the check-set error is 5% or more"), std::string::npos)
@@ -71,11 +71,25 @@ TEST(CardSummary, SaysTheLibraryHoldsNoCardWhenNoneIsWritten)
     auto folder = folder_with("none", {card("tt", "cell", "nfet_01v8_w650n_l150n", "no"),
                                        card("tt", "cell", "pfet_01v8_hvt_w1000n_l150n", "no")});
     std::string text = summary_of(folder);
-    EXPECT_NE(text.find("0 of 2 cell cards written to the card library (cards/sky130_tt.lib), which holds no card"),
+    EXPECT_NE(text.find("0 of 2 cell cards written to the card library (cards/sky130.lib.spice), which holds no card"),
               std::string::npos)
         << text;
     EXPECT_NE(text.find("2 cell cards not written"), std::string::npos) << text;
     EXPECT_NE(text.find("0 class cards reported"), std::string::npos) << text;
+    fs::remove_all(folder);
+}
+
+TEST(CardSummary, NamesOneLibraryForEachKit)
+{
+    auto folder = folder_with("two_kits", {card("tt", "cell", "nfet_01v8_w650n_l150n", "yes"),
+                                           card("tt", "cell", "sg13_lv_nmos_w740n_l130n", "no", "ihp-sg13g2"),
+                                           card("ss", "cell", "nfet_01v8_w650n_l150n", "yes"),
+                                           card("ss", "cell", "sg13_lv_nmos_w740n_l130n", "yes", "ihp-sg13g2")});
+    std::string text = summary_of(folder);
+    EXPECT_NE(text.find("3 of 4 cell cards written to the card library (cards/sky130.lib.spice, "
+                        "cards/ihp-sg13g2.lib.spice)\n"),
+              std::string::npos)
+        << text;
     fs::remove_all(folder);
 }
 

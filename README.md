@@ -23,7 +23,7 @@ A first run of one kit at one corner shows the whole flow in a few minutes:
 
 The main job, `build/uvt-kitcheck run --kit all` with an empty cache and the default `--jobs` of 8 on this 8-core machine, took 15 min 13 s of wall time and 3438 s of CPU time in run all-all-357678f5b1-001. It starts six workers, one for each kit and corner, and a CI run held two of the cores for its last five minutes. The ihp-sg13g2 tt worker of that run ended after 194 s.
 
-The run writes `runs/all-all-COMMIT-NNN/results.csv`, `findings.csv`, `trends.csv`, `ladder.csv`, `cards.csv` and the card files and libraries in `cards/`, records the row count and SHA-256 of each results file in `checksums.csv`, and prints the worst error of each method per class and corner and the number of findings of each kind. A file that no longer matches its record is refused by every command that reads it. The run folder is locked while the run lasts, and a second run into it is refused. Sweep results are kept in `build/cache` (`--cache DIR` moves it, `--no-cache` runs without it). `build/uvt-kitcheck kits` lists the kits, classes, corners and what each corner's Liberty header gives, `build/uvt-kitcheck report --run runs/RUN --report methods` writes the report of a run (or `--report two_current`, `--report findings` for the trends, findings and the V_ex2 ladder, or `--report cards` for the level-3 cards), and `build/uvt-kitcheck cache check` reads every cache entry, checks its hashes and lists every damaged entry and leftover temporary file, exiting 2 when it finds one.
+The run writes `runs/all-all-COMMIT-NNN/results.csv`, `findings.csv`, `trends.csv`, `ladder.csv`, `cards.csv` and the card files in `cards/`, records the row count and SHA-256 of each results file in `checksums.csv`, and prints the worst error of each method per class and corner and the number of findings of each kind. The card library of each kit, `cards/KIT.lib.spice`, holds one `.lib` section for each corner, so that a deck loads it as it loads the kit's own model library. A file that no longer matches its record is refused by every command that reads it. The run folder is locked while the run lasts, and a second run into it is refused. Sweep results are kept in `build/cache` (`--cache DIR` moves it, `--no-cache` runs without it). `build/uvt-kitcheck kits` lists the kits, classes, corners and what each corner's Liberty header gives, `build/uvt-kitcheck report --run runs/RUN --report methods` writes the report of a run (or `--report two_current`, `--report findings` for the trends, findings and the V_ex2 ladder, or `--report cards` for the level-3 cards), and `build/uvt-kitcheck cache check` reads every cache entry, checks its hashes and lists every damaged entry and leftover temporary file, exiting 2 when it finds one.
 
 `bench/per_deck_batch` measures the run against one `ngspice -b` per device and deck, the way the extraction is done by hand. It is a benchmark and gates nothing. Its last figures are in [doc/results/sky130_per_deck_batch.rst](doc/results/sky130_per_deck_batch.rst).
 
