@@ -48,8 +48,8 @@ std::string card_text(const Level3Card& card, const std::string& comment);
 // every parameter of a card file in the order card_text writes them
 const std::vector<std::string>& card_file_parameters();
 
-// card file check, giving its polarity
-Polarity check_card_text(const std::string& text, const std::filesystem::path& file);
+// card file check against the polarity that cards.csv records
+void check_card_text(const std::string& text, const std::filesystem::path& file, Polarity polarity);
 
 // altermod commands for every parameter and NSUB, one parameter a line,
 // because ngspice 45 applies only the first of several on one line
