@@ -356,7 +356,7 @@ void build_chains(Batch& batch, const Kit& kit, const std::vector<std::string>& 
 {
     for (const auto& name : corners) {
         const Corner& corner = kit.corner(name);
-        double liberty = corner.header.nominal_temperature;
+        double liberty = corner.header.nom_temperature;
         if (std::fabs(liberty - room_temperature) < 1e-9) {
             batch.conditions.push_back({&corner, liberty, {"liberty", "25C"}});
         } else {

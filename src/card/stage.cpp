@@ -52,8 +52,8 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
 {
     const auto& instances = circuit.instances;
     const double supply = circuit.supply;
-    const double temperature = corner.header.nominal_temperature;
-    const double liberty = corner.header.nominal_voltage;
+    const double temperature = corner.header.nom_temperature;
+    const double liberty = corner.header.nom_voltage;
 
     // classes and their devices
     std::set<std::string> cell_classes;

@@ -686,19 +686,19 @@ private:
     void resolve(LibertyHeader& header) const
     {
         // nominal values
-        header.nominal_voltage = number("nom_voltage");
-        header.nominal_temperature = number("nom_temperature");
-        header.nominal_process = number("nom_process");
+        header.nom_voltage = number("nom_voltage");
+        header.nom_temperature = number("nom_temperature");
+        header.nom_process = number("nom_process");
 
         // thresholds
-        header.input_threshold_pct_rise = percent("input_threshold_pct_rise");
-        header.input_threshold_pct_fall = percent("input_threshold_pct_fall");
-        header.output_threshold_pct_rise = percent("output_threshold_pct_rise");
-        header.output_threshold_pct_fall = percent("output_threshold_pct_fall");
-        header.slew_lower_threshold_pct_rise = percent("slew_lower_threshold_pct_rise");
-        header.slew_lower_threshold_pct_fall = percent("slew_lower_threshold_pct_fall");
-        header.slew_upper_threshold_pct_rise = percent("slew_upper_threshold_pct_rise");
-        header.slew_upper_threshold_pct_fall = percent("slew_upper_threshold_pct_fall");
+        header.input_threshold_pct.rise = percent("input_threshold_pct_rise");
+        header.input_threshold_pct.fall = percent("input_threshold_pct_fall");
+        header.output_threshold_pct.rise = percent("output_threshold_pct_rise");
+        header.output_threshold_pct.fall = percent("output_threshold_pct_fall");
+        header.slew_lower_threshold_pct.rise = percent("slew_lower_threshold_pct_rise");
+        header.slew_lower_threshold_pct.fall = percent("slew_lower_threshold_pct_fall");
+        header.slew_upper_threshold_pct.rise = percent("slew_upper_threshold_pct_rise");
+        header.slew_upper_threshold_pct.fall = percent("slew_upper_threshold_pct_fall");
         header.slew_derate_from_library = number("slew_derate_from_library");
 
         // units
@@ -710,18 +710,19 @@ private:
 
         // operating conditions
         const auto& selected = require(attributes_, "default_operating_conditions", library_line_, "the library group");
-        header.operating_conditions = single("default_operating_conditions", selected);
-        const auto found = conditions_.find(header.operating_conditions);
+        header.default_operating_conditions = single("default_operating_conditions", selected);
+        header.operating_conditions.name = header.default_operating_conditions;
+        const auto found = conditions_.find(header.default_operating_conditions);
         if (found == conditions_.end())
             fail_at(file_, selected.line,
-                 "default_operating_conditions names '" + header.operating_conditions
+                 "default_operating_conditions names '" + header.default_operating_conditions
                      + "', but no operating_conditions group has that name");
 
         const auto& conditions = found->second;
-        const auto where = "operating_conditions '" + header.operating_conditions + "'";
-        header.operating_voltage = number(conditions.attributes, "voltage", conditions.line, where);
-        header.operating_temperature = number(conditions.attributes, "temperature", conditions.line, where);
-        header.operating_process = number(conditions.attributes, "process", conditions.line, where);
+        const auto where = "operating_conditions '" + header.default_operating_conditions + "'";
+        header.operating_conditions.voltage = number(conditions.attributes, "voltage", conditions.line, where);
+        header.operating_conditions.temperature = number(conditions.attributes, "temperature", conditions.line, where);
+        header.operating_conditions.process = number(conditions.attributes, "process", conditions.line, where);
 
         // agreement with nominal values
         const auto differs = [&](const std::string& name, double value,
@@ -733,8 +734,8 @@ private:
                  << " on line " << attributes_.at(nominal_name).line;
             fail_at(file_, conditions.attributes.at(name).line, what.str());
         };
-        differs("voltage", header.operating_voltage, "nom_voltage", header.nominal_voltage);
-        differs("temperature", header.operating_temperature, "nom_temperature", header.nominal_temperature);
+        differs("voltage", header.operating_conditions.voltage, "nom_voltage", header.nom_voltage);
+        differs("temperature", header.operating_conditions.temperature, "nom_temperature", header.nom_temperature);
     }
 
     Lexer lexer_;

@@ -7,27 +7,35 @@
 
 namespace uvt {
 
+// a Liberty threshold of rising and falling edges, in percent of the supply
+struct ThresholdPair {
+    double rise = 0;
+    double fall = 0;
+};
+
+// the operating_conditions group that default_operating_conditions names
+struct OperatingConditions {
+    std::string name;
+    double process = 0;
+    double temperature = 0;
+    double voltage = 0;
+};
+
 struct LibertyHeader {
     std::filesystem::path path;
     std::string library;
 
-    double nominal_voltage = 0;
-    double nominal_temperature = 0;
-    double nominal_process = 0;
+    double nom_voltage = 0;
+    double nom_temperature = 0;
+    double nom_process = 0;
 
-    std::string operating_conditions;
-    double operating_voltage = 0;
-    double operating_temperature = 0;
-    double operating_process = 0;
+    std::string default_operating_conditions;
+    OperatingConditions operating_conditions;
 
-    double input_threshold_pct_rise = 0;
-    double input_threshold_pct_fall = 0;
-    double output_threshold_pct_rise = 0;
-    double output_threshold_pct_fall = 0;
-    double slew_lower_threshold_pct_rise = 0;
-    double slew_lower_threshold_pct_fall = 0;
-    double slew_upper_threshold_pct_rise = 0;
-    double slew_upper_threshold_pct_fall = 0;
+    ThresholdPair input_threshold_pct;
+    ThresholdPair output_threshold_pct;
+    ThresholdPair slew_lower_threshold_pct;
+    ThresholdPair slew_upper_threshold_pct;
     double slew_derate_from_library = 0;
 
     // units in SI: seconds, volts, farads

@@ -118,13 +118,13 @@ int run_bench(const std::string& name, const std::string& kit_name, double ratio
     double temperature = number("SIGNOFF_TEMP");
     fs::path header = variable("SIGNOFF_HEADER");
     fs::path folder = variable("SIGNOFF_DIR");
-    if (std::fabs(vdd - corner.header.nominal_voltage) > 1e-6)
+    if (std::fabs(vdd - corner.header.nom_voltage) > 1e-6)
         throw InputError("SIGNOFF_VDD is " + format(vdd) + " V but " + corner.liberty.filename().string() +
-                         " gives nom_voltage " + format(corner.header.nominal_voltage) + " V for corner " +
+                         " gives nom_voltage " + format(corner.header.nom_voltage) + " V for corner " +
                          corner.name);
-    if (std::fabs(temperature - corner.header.nominal_temperature) > 1e-6)
+    if (std::fabs(temperature - corner.header.nom_temperature) > 1e-6)
         throw InputError("SIGNOFF_TEMP is " + format(temperature) + " C but " + corner.liberty.filename().string() +
-                         " gives nom_temperature " + format(corner.header.nominal_temperature) + " C for corner " +
+                         " gives nom_temperature " + format(corner.header.nom_temperature) + " C for corner " +
                          corner.name);
     if (!fs::is_regular_file(header))
         throw InputError("SIGNOFF_HEADER " + header.string() + " does not exist");

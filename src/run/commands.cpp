@@ -96,15 +96,15 @@ int list_kits()
         for (const auto& corner : kit.corners) {
             const auto& header = corner.header;
             std::cout << "  corner " << corner.name << ": " << corner.liberty.filename().string() << "\n"
-                      << "    nom_voltage " << format(header.nominal_voltage) << " V, nom_temperature "
-                      << format(header.nominal_temperature) << " C, operating_conditions " << header.operating_conditions
+                      << "    nom_voltage " << format(header.nom_voltage) << " V, nom_temperature "
+                      << format(header.nom_temperature) << " C, default_operating_conditions " << header.default_operating_conditions
                       << "\n"
-                      << "    input_threshold_pct rise/fall " << format(header.input_threshold_pct_rise) << "/"
-                      << format(header.input_threshold_pct_fall) << ", output_threshold_pct rise/fall "
-                      << format(header.output_threshold_pct_rise) << "/" << format(header.output_threshold_pct_fall) << "\n"
-                      << "    slew thresholds lower/upper rise " << format(header.slew_lower_threshold_pct_rise) << "/"
-                      << format(header.slew_upper_threshold_pct_rise) << ", fall " << format(header.slew_lower_threshold_pct_fall)
-                      << "/" << format(header.slew_upper_threshold_pct_fall) << ", slew_derate_from_library "
+                      << "    input_threshold_pct rise/fall " << format(header.input_threshold_pct.rise) << "/"
+                      << format(header.input_threshold_pct.fall) << ", output_threshold_pct rise/fall "
+                      << format(header.output_threshold_pct.rise) << "/" << format(header.output_threshold_pct.fall) << "\n"
+                      << "    slew thresholds lower/upper rise " << format(header.slew_lower_threshold_pct.rise) << "/"
+                      << format(header.slew_upper_threshold_pct.rise) << ", fall " << format(header.slew_lower_threshold_pct.fall)
+                      << "/" << format(header.slew_upper_threshold_pct.fall) << ", slew_derate_from_library "
                       << format(header.slew_derate_from_library) << "\n"
                       << "    time_unit " << format(header.time_unit) << " s, voltage_unit " << format(header.voltage_unit)
                       << " V, capacitive_load_unit " << format(header.capacitive_load_unit) << " F\n";

@@ -354,7 +354,7 @@ const Geometry& find_geometry(const Kit& kit, const DeviceClass& device, const s
 
 double chosen_temperature(const Kit& kit, const Corner& corner, const DeckOptions& options)
 {
-    double liberty = corner.header.nominal_temperature;
+    double liberty = corner.header.nom_temperature;
     if (!options.temperature_given || std::fabs(options.temperature - liberty) < 1e-9)
         return liberty;
     if (std::fabs(options.temperature - room_temperature) < 1e-9)

@@ -45,7 +45,7 @@ struct Temperature {
 
 std::vector<Temperature> corner_temperatures(const Corner& corner)
 {
-    double liberty = corner.header.nominal_temperature;
+    double liberty = corner.header.nom_temperature;
     if (std::fabs(liberty - room_temperature) < 1e-9)
         return {{liberty, {"liberty", "25C"}}};
     return {{liberty, {"liberty"}}, {room_temperature, {"25C"}}};

@@ -14,7 +14,7 @@ std::string bias_value(double value)
 
 double sweep_end(const DeviceClass& device, const Corner& corner)
 {
-    return std::max(device.rated_supply, corner.header.nominal_voltage);
+    return std::max(device.rated_supply, corner.header.nom_voltage);
 }
 
 double highest_supply(const Kit& kit, const Corner& corner)

@@ -153,8 +153,8 @@ TEST(LoadKit, ReadsSky130)
     const double temperatures[] = {25, -40, 100};
     for (std::size_t k = 0; k < 3; ++k) {
         EXPECT_EQ(kit.corners[k].name, corners[k]);
-        EXPECT_DOUBLE_EQ(kit.corners[k].header.nominal_voltage, voltages[k]) << corners[k];
-        EXPECT_DOUBLE_EQ(kit.corners[k].header.nominal_temperature, temperatures[k]) << corners[k];
+        EXPECT_DOUBLE_EQ(kit.corners[k].header.nom_voltage, voltages[k]) << corners[k];
+        EXPECT_DOUBLE_EQ(kit.corners[k].header.nom_temperature, temperatures[k]) << corners[k];
     }
 
     ASSERT_EQ(kit.classes.size(), 3u);
@@ -219,8 +219,8 @@ TEST(LoadKit, ReadsIhpSg13g2)
     const double temperatures[] = {25, -40, 125};
     for (std::size_t k = 0; k < 3; ++k) {
         EXPECT_EQ(kit.corners[k].name, corners[k]);
-        EXPECT_DOUBLE_EQ(kit.corners[k].header.nominal_voltage, voltages[k]) << corners[k];
-        EXPECT_DOUBLE_EQ(kit.corners[k].header.nominal_temperature, temperatures[k]) << corners[k];
+        EXPECT_DOUBLE_EQ(kit.corners[k].header.nom_voltage, voltages[k]) << corners[k];
+        EXPECT_DOUBLE_EQ(kit.corners[k].header.nom_temperature, temperatures[k]) << corners[k];
         const auto models = root / "libs.tech/ngspice/models";
         EXPECT_NE(kit.corners[k].models.find(".lib " + (models / "cornerMOSlv.lib").string() + " mos_" + corners[k]),
                   std::string::npos) << kit.corners[k].models;
@@ -346,7 +346,7 @@ TEST(LoadKit, AcceptsGeometriesOnBinEdges)
     const auto kit = load_kit((kits / "binned.toml").string());
     EXPECT_EQ(kit.spiceinit, (fs::path(UVT_CASES) / "golden" / "spiceinit").lexically_normal());
     ASSERT_EQ(kit.corners.size(), 1u);
-    EXPECT_DOUBLE_EQ(kit.corners[0].header.nominal_voltage, 1.8);
+    EXPECT_DOUBLE_EQ(kit.corners[0].header.nom_voltage, 1.8);
     ASSERT_EQ(kit.classes.size(), 1u);
 
     const auto& device = kit.classes[0];

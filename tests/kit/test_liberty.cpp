@@ -80,23 +80,23 @@ TEST_P(Sky130Corner, ReadsHeader)
 
     EXPECT_EQ(header.path, file);
     EXPECT_EQ(header.library, "sky130_fd_sc_hd__" + corner.name);
-    EXPECT_EQ(header.operating_conditions, corner.name);
+    EXPECT_EQ(header.default_operating_conditions, corner.name);
 
-    EXPECT_DOUBLE_EQ(header.nominal_voltage, corner.voltage);
-    EXPECT_DOUBLE_EQ(header.nominal_temperature, corner.temperature);
-    EXPECT_DOUBLE_EQ(header.nominal_process, 1.0);
-    EXPECT_DOUBLE_EQ(header.operating_voltage, corner.voltage);
-    EXPECT_DOUBLE_EQ(header.operating_temperature, corner.temperature);
-    EXPECT_DOUBLE_EQ(header.operating_process, 1.0);
+    EXPECT_DOUBLE_EQ(header.nom_voltage, corner.voltage);
+    EXPECT_DOUBLE_EQ(header.nom_temperature, corner.temperature);
+    EXPECT_DOUBLE_EQ(header.nom_process, 1.0);
+    EXPECT_DOUBLE_EQ(header.operating_conditions.voltage, corner.voltage);
+    EXPECT_DOUBLE_EQ(header.operating_conditions.temperature, corner.temperature);
+    EXPECT_DOUBLE_EQ(header.operating_conditions.process, 1.0);
 
-    EXPECT_DOUBLE_EQ(header.input_threshold_pct_rise, 50.0);
-    EXPECT_DOUBLE_EQ(header.input_threshold_pct_fall, 50.0);
-    EXPECT_DOUBLE_EQ(header.output_threshold_pct_rise, 50.0);
-    EXPECT_DOUBLE_EQ(header.output_threshold_pct_fall, 50.0);
-    EXPECT_DOUBLE_EQ(header.slew_lower_threshold_pct_rise, 20.0);
-    EXPECT_DOUBLE_EQ(header.slew_lower_threshold_pct_fall, 20.0);
-    EXPECT_DOUBLE_EQ(header.slew_upper_threshold_pct_rise, 80.0);
-    EXPECT_DOUBLE_EQ(header.slew_upper_threshold_pct_fall, 80.0);
+    EXPECT_DOUBLE_EQ(header.input_threshold_pct.rise, 50.0);
+    EXPECT_DOUBLE_EQ(header.input_threshold_pct.fall, 50.0);
+    EXPECT_DOUBLE_EQ(header.output_threshold_pct.rise, 50.0);
+    EXPECT_DOUBLE_EQ(header.output_threshold_pct.fall, 50.0);
+    EXPECT_DOUBLE_EQ(header.slew_lower_threshold_pct.rise, 20.0);
+    EXPECT_DOUBLE_EQ(header.slew_lower_threshold_pct.fall, 20.0);
+    EXPECT_DOUBLE_EQ(header.slew_upper_threshold_pct.rise, 80.0);
+    EXPECT_DOUBLE_EQ(header.slew_upper_threshold_pct.fall, 80.0);
     EXPECT_DOUBLE_EQ(header.slew_derate_from_library, 1.0);
 
     EXPECT_DOUBLE_EQ(header.time_unit, 1e-9);
@@ -118,23 +118,23 @@ TEST(Liberty, ReadsGoodHeader)
 
     EXPECT_EQ(header.path, file);
     EXPECT_EQ(header.library, "kitcheck_tt_025C_1v80");
-    EXPECT_EQ(header.operating_conditions, "tt_025C_1v80");
+    EXPECT_EQ(header.default_operating_conditions, "tt_025C_1v80");
 
-    EXPECT_DOUBLE_EQ(header.nominal_voltage, 1.8);
-    EXPECT_DOUBLE_EQ(header.nominal_temperature, 25.0);
-    EXPECT_DOUBLE_EQ(header.nominal_process, 1.0);
-    EXPECT_DOUBLE_EQ(header.operating_voltage, 1.8);
-    EXPECT_DOUBLE_EQ(header.operating_temperature, 25.0);
-    EXPECT_DOUBLE_EQ(header.operating_process, 1.0);
+    EXPECT_DOUBLE_EQ(header.nom_voltage, 1.8);
+    EXPECT_DOUBLE_EQ(header.nom_temperature, 25.0);
+    EXPECT_DOUBLE_EQ(header.nom_process, 1.0);
+    EXPECT_DOUBLE_EQ(header.operating_conditions.voltage, 1.8);
+    EXPECT_DOUBLE_EQ(header.operating_conditions.temperature, 25.0);
+    EXPECT_DOUBLE_EQ(header.operating_conditions.process, 1.0);
 
-    EXPECT_DOUBLE_EQ(header.input_threshold_pct_rise, 50.0);
-    EXPECT_DOUBLE_EQ(header.input_threshold_pct_fall, 50.0);
-    EXPECT_DOUBLE_EQ(header.output_threshold_pct_rise, 50.0);
-    EXPECT_DOUBLE_EQ(header.output_threshold_pct_fall, 50.0);
-    EXPECT_DOUBLE_EQ(header.slew_lower_threshold_pct_rise, 20.0);
-    EXPECT_DOUBLE_EQ(header.slew_lower_threshold_pct_fall, 20.0);
-    EXPECT_DOUBLE_EQ(header.slew_upper_threshold_pct_rise, 80.0);
-    EXPECT_DOUBLE_EQ(header.slew_upper_threshold_pct_fall, 80.0);
+    EXPECT_DOUBLE_EQ(header.input_threshold_pct.rise, 50.0);
+    EXPECT_DOUBLE_EQ(header.input_threshold_pct.fall, 50.0);
+    EXPECT_DOUBLE_EQ(header.output_threshold_pct.rise, 50.0);
+    EXPECT_DOUBLE_EQ(header.output_threshold_pct.fall, 50.0);
+    EXPECT_DOUBLE_EQ(header.slew_lower_threshold_pct.rise, 20.0);
+    EXPECT_DOUBLE_EQ(header.slew_lower_threshold_pct.fall, 20.0);
+    EXPECT_DOUBLE_EQ(header.slew_upper_threshold_pct.rise, 80.0);
+    EXPECT_DOUBLE_EQ(header.slew_upper_threshold_pct.fall, 80.0);
     EXPECT_DOUBLE_EQ(header.slew_derate_from_library, 1.0);
 
     EXPECT_DOUBLE_EQ(header.time_unit, 1e-9);
@@ -145,7 +145,7 @@ TEST(Liberty, ReadsGoodHeader)
 TEST(Liberty, AcceptsPercentAtLimit)
 {
     const auto header = read_liberty_header(cases / "percent_100.lib");
-    EXPECT_DOUBLE_EQ(header.output_threshold_pct_fall, 100.0);
+    EXPECT_DOUBLE_EQ(header.output_threshold_pct.fall, 100.0);
 }
 
 TEST(Liberty, ReadsUnitSpellings)

@@ -99,7 +99,7 @@ inline void expect_deck_matches_worker(const std::string& kit_file, const std::s
     ASSERT_EQ(kit.classes.size(), 1u);
     ASSERT_EQ(kit.classes[0].geometries.size(), 1u);
     const uvt::Corner& corner = kit.corner(corner_name);
-    const double temperature = corner.header.nominal_temperature;
+    const double temperature = corner.header.nom_temperature;
     const std::filesystem::path cache = folder / "cache";
     std::filesystem::create_directories(cache);
     const CachedWorker worker = run_cached_worker(kit, corner_name, folder / "worker", cache);

@@ -15,7 +15,7 @@ TEST(StandaloneDeck, EveryAnalysisIsTheWorkersOwn)
     TestFolder folder("standalone_deck_golden");
     const uvt::Kit kit = uvt::load_kit(std::string(UVT_CASES) + "/deck/golden_pmos.toml");
     const uvt::Corner& corner = kit.corner("typical");
-    const double temperature = corner.header.nominal_temperature;
+    const double temperature = corner.header.nom_temperature;
     const auto cache = folder / "cache";
     std::filesystem::create_directories(cache);
     const CachedWorker worker = run_cached_worker(kit, "typical", folder / "worker", cache);
