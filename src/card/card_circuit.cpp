@@ -2,6 +2,7 @@
 #include "error.h"
 #include "spice/deck.h"
 #include "text.h"
+#include "tolerance.h"
 
 #include <cmath>
 #include <fstream>
@@ -37,7 +38,7 @@ CardCircuit::CardCircuit(Session& session, const fs::path& deck, const std::stri
         throw InputError("the card circuit of " + model + " needs a drain end above its step, not " +
                          format(drain_end) + " V in " + format(drain_step) + " V steps");
     drain_points_ = static_cast<std::size_t>(std::lround(drain_end / drain_step)) + 1;
-    if (std::fabs((drain_points_ - 1) * drain_step - drain_end) > 1e-9)
+    if (std::fabs((drain_points_ - 1) * drain_step - drain_end) > voltage_tolerance)
         throw InputError("the card drain end " + format(drain_end) + " V is not a whole number of " +
                          format(drain_step) + " V steps");
 

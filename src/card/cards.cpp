@@ -5,6 +5,7 @@
 #include "csv.h"
 #include "record.h"
 #include "text.h"
+#include "tolerance.h"
 
 #include <algorithm>
 #include <cmath>
@@ -211,7 +212,7 @@ std::vector<CardPoint> card_points(const std::vector<CardDevice>& devices, doubl
                     point.drain = device.drain[d];
                     point.threshold = device.threshold[s];
                     point.kit_current = device.current[s][j][d];
-                    point.check = gates.check[j] || std::fabs(point.drain - liberty_supply) < 1e-9 || g == held_out;
+                    point.check = gates.check[j] || std::fabs(point.drain - liberty_supply) < voltage_tolerance || g == held_out;
                     points.push_back(point);
                 }
             }
@@ -265,7 +266,7 @@ CardResult fit_card(Session& session, const CardJob& job, double liberty_supply)
             CardSweep sweep;
             sweep.body = job.devices[0].body[s];
             for (const auto& device : job.devices) {
-                if (device.body.size() != bodies || std::fabs(device.body[s] - sweep.body) > 1e-9)
+                if (device.body.size() != bodies || std::fabs(device.body[s] - sweep.body) > voltage_tolerance)
                     throw InputError("the devices of the " + job.kind + " card of " + job.device_class +
                                      " differ in V_SB");
                 const auto& values = device.gates[s].values;
@@ -301,8 +302,8 @@ CardResult fit_card(Session& session, const CardJob& job, double liberty_supply)
     std::vector<std::size_t> fit_points;
     for (std::size_t k = 0; k < result.points.size(); ++k) {
         const auto& point = result.points[k];
-        if (!point.check && point.gate >= point.threshold + card_gate_overdrive - 1e-9 &&
-            point.drain >= card_least_drain_voltage - 1e-9) {
+        if (!point.check && point.gate >= point.threshold + card_gate_overdrive - voltage_tolerance &&
+            point.drain >= card_least_drain_voltage - voltage_tolerance) {
             if (!(point.kit_current > 0) || !std::isfinite(point.kit_current))
                 throw ExtractionError("the kit current of " + job.devices[point.geometry].label + " at V_GS " +
                                       volts(point.gate) + ", V_DS " + volts(point.drain) + " is " +
@@ -475,8 +476,8 @@ void write_card_checks(const fs::path& file, const std::vector<CardResult>& resu
     for (const auto& result : results) {
         for (std::size_t k = 0; k < result.points.size(); ++k) {
             const auto& point = result.points[k];
-            if (!point.check || point.gate < point.threshold + card_gate_overdrive - 1e-9 ||
-                point.drain < card_least_drain_voltage - 1e-9)
+            if (!point.check || point.gate < point.threshold + card_gate_overdrive - voltage_tolerance ||
+                point.drain < card_least_drain_voltage - voltage_tolerance)
                 continue;
             CardCheck check;
             check.kit = result.kit;

@@ -1,6 +1,7 @@
 #include "card/check_set.h"
 #include "error.h"
 #include "text.h"
+#include "tolerance.h"
 
 #include <algorithm>
 #include <cmath>
@@ -11,7 +12,6 @@ namespace uvt {
 
 namespace {
 
-constexpr double same_voltage = 1e-9;
 
 std::string volts(double value)
 {
@@ -65,7 +65,7 @@ GateValues gate_values(double threshold, double end, double liberty_supply, int 
 
     // liberty supply, marked where it falls on a value and inserted between two
     for (std::size_t k = 0; k < gate.values.size(); ++k) {
-        if (std::fabs(gate.values[k] - liberty_supply) <= same_voltage) {
+        if (std::fabs(gate.values[k] - liberty_supply) <= voltage_tolerance) {
             gate.check[k] = true;
             return gate;
         }
@@ -93,11 +93,11 @@ std::vector<double> drain_values(double end, double liberty_supply)
     // grid values near the end or the supply take their exact value, so that
     // the duplicates below compare equal
     std::vector<double> drain;
-    for (int k = 1; k * card_drain_spacing <= end + same_voltage; ++k) {
+    for (int k = 1; k * card_drain_spacing <= end + voltage_tolerance; ++k) {
         double value = k * card_drain_spacing;
-        if (std::fabs(value - end) <= same_voltage)
+        if (std::fabs(value - end) <= voltage_tolerance)
             value = end;
-        else if (std::fabs(value - liberty_supply) <= same_voltage)
+        else if (std::fabs(value - liberty_supply) <= voltage_tolerance)
             value = liberty_supply;
         drain.push_back(value);
     }
@@ -105,7 +105,7 @@ std::vector<double> drain_values(double end, double liberty_supply)
     drain.push_back(end);
 
     std::sort(drain.begin(), drain.end());
-    auto same = [](double first, double second) { return std::fabs(first - second) <= same_voltage; };
+    auto same = [](double first, double second) { return std::fabs(first - second) <= voltage_tolerance; };
     drain.erase(std::unique(drain.begin(), drain.end(), same), drain.end());
     return drain;
 }
@@ -131,8 +131,8 @@ CardError card_error(const std::vector<CardPoint>& points, const std::vector<dou
             if (!std::isfinite(value))
                 throw InputError(what + ": point " + std::to_string(k) + " has " + figure + " " +
                                  significant(value, 6) + ", not a finite number");
-        bool in_region = point.gate >= point.threshold + card_gate_overdrive - same_voltage &&
-                         point.drain >= card_least_drain_voltage - same_voltage;
+        bool in_region = point.gate >= point.threshold + card_gate_overdrive - voltage_tolerance &&
+                         point.drain >= card_least_drain_voltage - voltage_tolerance;
         if (!in_region)
             continue;
 

@@ -3,6 +3,7 @@
 #include "error.h"
 #include "text.h"
 #include "trend/class_trends.h"
+#include "tolerance.h"
 
 #include <algorithm>
 #include <cmath>
@@ -172,7 +173,7 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
                     const auto& sense = vectors[sense_vector(instances[k])];
                     for (std::size_t d = 0; d < device.drain.size(); ++d) {
                         auto index = static_cast<std::size_t>(std::lround(device.drain[d] / step));
-                        if (index >= drain.size() || std::fabs(drain[index] - device.drain[d]) > 1e-9)
+                        if (index >= drain.size() || std::fabs(drain[index] - device.drain[d]) > voltage_tolerance)
                             throw ExtractionError("the card output sweep has no point at V_DS " +
                                                   bias_value(device.drain[d]) + " V");
                         device.current[s][j][d] = std::fabs(sense[index]);
@@ -291,7 +292,7 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
                 std::size_t at = 0;
                 for (std::size_t k : own) {
                     const auto& candidate = *instances[k].geometry;
-                    if (std::fabs(candidate.width - used.width) < 1e-9 && std::fabs(candidate.length - used.length) < 1e-9 &&
+                    if (std::fabs(candidate.width - used.width) < size_tolerance && std::fabs(candidate.length - used.length) < size_tolerance &&
                         candidate.fingers == used.fingers) {
                         geometry = &candidate;
                         at = k;

@@ -1,6 +1,7 @@
 #include "extract/ladder.h"
 #include "error.h"
 #include "text.h"
+#include "tolerance.h"
 
 #include <algorithm>
 #include <cmath>
@@ -15,7 +16,7 @@ std::vector<Rung> run_ladder(Analyses& analyses, const KitCircuit& circuit, doub
     const std::size_t count = instances.size();
     std::vector<Rung> rungs;
     for (double excess : ladder_excess) {
-        bool main = std::fabs(excess - excess_target) < 1e-9;
+        bool main = std::fabs(excess - excess_target) < voltage_tolerance;
         std::string at = "V_ex2 " + bias_value(excess) + " V at " + bias_value(temperature) + " C";
         std::vector<LadderRow> rows(count);
         std::vector<BiasChoice> choices(count);

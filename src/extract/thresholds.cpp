@@ -1,6 +1,7 @@
 #include "extract/thresholds.h"
 #include "error.h"
 #include "text.h"
+#include "tolerance.h"
 
 #include <cmath>
 #include <sstream>
@@ -45,7 +46,7 @@ TransferCurve device_curve(const Instance& instance, Vectors& vectors, double en
     const auto& vth = vectors[instance.vth_vector];
     for (std::size_t j = 0; j < gate.size(); ++j) {
         double vgs = gate_source(instance, gate[j], supply[j]);
-        if (vgs > end + 1e-9)
+        if (vgs > end + voltage_tolerance)
             break;
         curve.gate_voltage.push_back(vgs);
         curve.drain_current.push_back(sense[j]);
@@ -57,7 +58,7 @@ TransferCurve device_curve(const Instance& instance, Vectors& vectors, double en
 TransferCurve up_to(const TransferCurve& curve, double end)
 {
     TransferCurve part;
-    for (std::size_t j = 0; j < curve.gate_voltage.size() && curve.gate_voltage[j] <= end + 1e-9; ++j) {
+    for (std::size_t j = 0; j < curve.gate_voltage.size() && curve.gate_voltage[j] <= end + voltage_tolerance; ++j) {
         part.gate_voltage.push_back(curve.gate_voltage[j]);
         part.drain_current.push_back(curve.drain_current[j]);
         part.vth.push_back(curve.vth[j]);

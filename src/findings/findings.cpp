@@ -5,6 +5,7 @@
 #include "kit/liberty.h"
 #include "text.h"
 #include "trend/trend.h"
+#include "tolerance.h"
 
 #include <algorithm>
 #include <cmath>
@@ -138,8 +139,8 @@ std::vector<Finding> bin_jump_findings(const Kit& kit, const std::vector<ResultR
             for (const auto& probe : geometry.probes) {
                 double fixed = probe.axis == Axis::length ? geometry.width : geometry.length;
                 auto it = std::find_if(edges.begin(), edges.end(), [&](const Edge& candidate) {
-                    return candidate.axis == probe.axis && std::fabs(candidate.edge - probe.edge) < 1e-9 &&
-                           std::fabs(candidate.fixed - fixed) < 1e-9;
+                    return candidate.axis == probe.axis && std::fabs(candidate.edge - probe.edge) < size_tolerance &&
+                           std::fabs(candidate.fixed - fixed) < size_tolerance;
                 });
                 if (it == edges.end()) {
                     edges.push_back({probe.axis, probe.edge, fixed, {}, {}});
@@ -156,8 +157,8 @@ std::vector<Finding> bin_jump_findings(const Kit& kit, const std::vector<ResultR
                 auto threshold_at = [&](const Geometry* geometry) {
                     for (const auto& row : rows) {
                         if (row.kit == kit.name && row.device_class == device.name && row.corner == corner &&
-                            row.role == role && std::fabs(row.width - geometry->width) < 1e-9 &&
-                            std::fabs(row.length - geometry->length) < 1e-9) {
+                            row.role == role && std::fabs(row.width - geometry->width) < size_tolerance &&
+                            std::fabs(row.length - geometry->length) < size_tolerance) {
                             if (!row.ok)
                                 throw InputError("probe " + device.name + " W=" + csv_value(row.width) + " L=" +
                                                  csv_value(row.length) + " at " + corner + " " + role +
@@ -304,8 +305,8 @@ std::vector<Finding> corner_ordering_findings(const Kit& kit, const std::vector<
                 auto row_at = [&](const std::string& corner, const std::string& role) -> const ResultRow* {
                     for (const auto& row : rows) {
                         if (row.kit == kit.name && row.device_class == class_name && row.corner == corner &&
-                            row.role == role && std::fabs(row.width - geometry.width) < 1e-9 &&
-                            std::fabs(row.length - geometry.length) < 1e-9)
+                            row.role == role && std::fabs(row.width - geometry.width) < size_tolerance &&
+                            std::fabs(row.length - geometry.length) < size_tolerance)
                             return &row;
                     }
                     return nullptr;

@@ -1,6 +1,7 @@
 #include "kit/kit.h"
 #include "error.h"
 #include "text.h"
+#include "tolerance.h"
 
 #include <toml++/toml.hpp>
 
@@ -103,7 +104,7 @@ Geometry& add_geometry(std::vector<Geometry>& geometries, double width, double l
                        int fingers = 1)
 {
     for (auto& geometry : geometries) {
-        if (std::fabs(geometry.width - width) < 1e-9 && std::fabs(geometry.length - length) < 1e-9) {
+        if (std::fabs(geometry.width - width) < size_tolerance && std::fabs(geometry.length - length) < size_tolerance) {
             if (geometry.fingers != fingers)
                 throw InputError("geometry W=" + format_size(width) + " L=" + format_size(length) + " is given with ng=" +
                                  std::to_string(geometry.fingers) + " and ng=" + std::to_string(fingers));
@@ -286,7 +287,7 @@ DeviceClass read_class(const fs::path& file, const toml::table& table, double sc
     double width_length = require_number(file, widths, "length");
     std::vector<double> width_values = number_array(file, require(file, widths, "values"), "widths.values");
     double shortest = *std::min_element(length_values.begin(), length_values.end());
-    if (std::fabs(width_length - shortest) > 1e-9)
+    if (std::fabs(width_length - shortest) > size_tolerance)
         throw InputError(where(file, widths_node) + ": the width array of class " + device.name +
                          " must be at the shortest length " + format_size(shortest) + ", not " +
                          format_size(width_length));
@@ -493,8 +494,8 @@ std::vector<LibraryCell> read_library_cells(const fs::path& netlist, const std::
         const CellGeometry& geometry = used.geometry;
         bool seen = false;
         for (const auto& other : open->geometries)
-            seen = seen || (other.device_class == geometry.device_class && std::fabs(other.width - geometry.width) < 1e-9 &&
-                             std::fabs(other.length - geometry.length) < 1e-9 && other.fingers == geometry.fingers);
+            seen = seen || (other.device_class == geometry.device_class && std::fabs(other.width - geometry.width) < size_tolerance &&
+                             std::fabs(other.length - geometry.length) < size_tolerance && other.fingers == geometry.fingers);
         if (!seen)
             open->geometries.push_back(geometry);
     };

@@ -9,6 +9,7 @@
 #include "trend/class_trends.h"
 #include "trend/device_trends.h"
 #include "trend/trend.h"
+#include "tolerance.h"
 
 #include <algorithm>
 #include <cctype>
@@ -202,7 +203,7 @@ void two_current_report(const fs::path& run, std::ostream& out)
                 continue;
             double temperature = liberty[0]->temperature;
             out << heading(device + " at " + corner + " (" + plain(temperature) + " C" +
-                               (std::fabs(temperature - 25) > 1e-9 ? " and 25 C)" : ")"),
+                               (std::fabs(temperature - 25) > temperature_tolerance ? " and 25 C)" : ")"),
                            '-');
             std::vector<std::vector<std::string>> lines;
             for (std::size_t k = 0; k < liberty.size(); ++k) {
@@ -247,7 +248,7 @@ std::vector<std::string> roles_of(const std::vector<ResultRow>& rows, const std:
 {
     for (const auto& row : rows) {
         if (row.corner == corner && row.role == "liberty")
-            return std::fabs(row.temperature - room_temperature) < 1e-9 ? std::vector<std::string>{"liberty"}
+            return std::fabs(row.temperature - room_temperature) < temperature_tolerance ? std::vector<std::string>{"liberty"}
                                                                         : std::vector<std::string>{"liberty", "25C"};
     }
     return {};
@@ -485,7 +486,7 @@ void findings_report(const fs::path& run, std::ostream& out)
         std::vector<const LadderRow*> part;
         for (const auto& rung : ladder) {
             if (rung.device_class == device && rung.corner == corner && rung.role == role &&
-                std::fabs(rung.excess_target - excess) < 1e-9 && plain_geometry(rung.sets))
+                std::fabs(rung.excess_target - excess) < voltage_tolerance && plain_geometry(rung.sets))
                 part.push_back(&rung);
         }
         return part;
@@ -552,7 +553,7 @@ void findings_report(const fs::path& run, std::ostream& out)
                     std::vector<double> error;
                     double temperature = 0;
                     for (double excess : ladder_excess) {
-                        if (excess > 0.4 + 1e-9)
+                        if (excess > 0.4 + voltage_tolerance)
                             continue;
                         for (const LadderRow* rung : rung_rows(device, corner, role, excess)) {
                             temperature = rung->temperature;
@@ -601,7 +602,7 @@ void findings_report(const fs::path& run, std::ostream& out)
                 const LadderRow* low = nullptr;
                 const LadderRow* high = nullptr;
                 for (const LadderRow* rung : run_rungs) {
-                    if (std::fabs(rung->excess_target - 0.3) < 1e-9)
+                    if (std::fabs(rung->excess_target - 0.3) < voltage_tolerance)
                         low = rung;
                     if (!high || rung->excess_target > high->excess_target)
                         high = rung;
@@ -696,7 +697,7 @@ void methods_report(const fs::path& run, std::ostream& out)
             if (liberty.empty())
                 continue;
             double temperature = liberty[0]->temperature;
-            bool separate = std::fabs(temperature - 25) > 1e-9;
+            bool separate = std::fabs(temperature - 25) > temperature_tolerance;
             out << heading(device + " at " + corner, '-');
             std::vector<std::pair<std::string, std::vector<const ResultRow*>>> parts = {
                 {plain(temperature) + " C", liberty}};

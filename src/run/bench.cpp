@@ -10,6 +10,7 @@
 #include "run/worker.h"
 #include "spice/kit_circuit.h"
 #include "text.h"
+#include "tolerance.h"
 
 #include <algorithm>
 #include <cctype>
@@ -48,8 +49,8 @@ void check_cell_devices(const fs::path& netlist, const Kit& kit)
         bool listed = false;
         for (const auto& geometry : used.device->geometries) {
             bool cell = std::find(geometry.sets.begin(), geometry.sets.end(), "cell") != geometry.sets.end();
-            if (cell && std::fabs(geometry.width - size.width) < 1e-9 &&
-                std::fabs(geometry.length - size.length) < 1e-9 && geometry.fingers == size.fingers)
+            if (cell && std::fabs(geometry.width - size.width) < size_tolerance &&
+                std::fabs(geometry.length - size.length) < size_tolerance && geometry.fingers == size.fingers)
                 listed = true;
         }
         if (!listed)

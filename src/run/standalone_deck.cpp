@@ -6,6 +6,7 @@
 #include "spice/deck.h"
 #include "text.h"
 #include "trend/device_trends.h"
+#include "tolerance.h"
 
 #include <algorithm>
 #include <cctype>
@@ -344,7 +345,7 @@ const Geometry& find_geometry(const Kit& kit, const DeviceClass& device, const s
         throw InputError("--geometry takes W/L in the size unit of the kit file, as 1/0.15, not '" + text + "'");
     std::vector<std::string> sizes;
     for (const auto& geometry : device.geometries) {
-        if (std::fabs(geometry.width - width) < 1e-9 && std::fabs(geometry.length - length) < 1e-9)
+        if (std::fabs(geometry.width - width) < size_tolerance && std::fabs(geometry.length - length) < size_tolerance)
             return geometry;
         sizes.push_back(bias_value(geometry.width) + "/" + bias_value(geometry.length));
     }
@@ -355,9 +356,9 @@ const Geometry& find_geometry(const Kit& kit, const DeviceClass& device, const s
 double chosen_temperature(const Kit& kit, const Corner& corner, const DeckOptions& options)
 {
     double liberty = corner.header.nom_temperature;
-    if (!options.temperature_given || std::fabs(options.temperature - liberty) < 1e-9)
+    if (!options.temperature_given || std::fabs(options.temperature - liberty) < temperature_tolerance)
         return liberty;
-    if (std::fabs(options.temperature - room_temperature) < 1e-9)
+    if (std::fabs(options.temperature - room_temperature) < temperature_tolerance)
         return room_temperature;
     throw InputError("corner " + corner.name + " of kit " + kit.name + " runs at its Liberty temperature " +
                      bias_value(liberty) + " C and at " + bias_value(room_temperature) + " C, not at --temperature " +
@@ -383,7 +384,7 @@ TwoCurrentResult measured_bias(const DeckOptions& options, const Kit& kit, const
     for (const auto& row : read_results(file)) {
         if (row.kit != kit.name || row.device_class != device.name || row.corner != corner.name ||
             !same_size(row.width, geometry.width) || !same_size(row.length, geometry.length) ||
-            std::fabs(row.temperature - temperature) > 1e-9)
+            std::fabs(row.temperature - temperature) > temperature_tolerance)
             continue;
         if (!row.ok)
             throw InputError(file.string() + " gives " + device_text + " as failed (" + row.reason +

@@ -3,6 +3,7 @@
 #include "card/library.h"
 #include "run/progress.h"
 #include "text.h"
+#include "tolerance.h"
 
 #include <algorithm>
 #include <cmath>
@@ -57,7 +58,7 @@ void print_summary(const std::vector<ResultRow>& rows, const std::vector<Finding
     for (const auto& device : classes) {
         for (const auto& corner : corners) {
             auto liberty = temperature_of(device, corner, "liberty");
-            bool at_room = liberty && std::fabs(*liberty - room_temperature) < 1e-9;
+            bool at_room = liberty && std::fabs(*liberty - room_temperature) < temperature_tolerance;
             shared = shared || at_room;
             for (const std::string role : {"liberty", "25C"}) {
                 if (role == "25C" && at_room)

@@ -11,6 +11,7 @@
 #include "spice/session.h"
 #include "text.h"
 #include "trend/device_trends.h"
+#include "tolerance.h"
 
 #include <algorithm>
 #include <cmath>
@@ -46,7 +47,7 @@ struct Temperature {
 std::vector<Temperature> corner_temperatures(const Corner& corner)
 {
     double liberty = corner.header.nom_temperature;
-    if (std::fabs(liberty - room_temperature) < 1e-9)
+    if (std::fabs(liberty - room_temperature) < temperature_tolerance)
         return {{liberty, {"liberty", "25C"}}};
     return {{liberty, {"liberty"}}, {room_temperature, {"25C"}}};
 }

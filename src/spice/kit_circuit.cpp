@@ -1,6 +1,7 @@
 #include "spice/kit_circuit.h"
 #include "error.h"
 #include "spice/deck.h"
+#include "tolerance.h"
 
 #include <algorithm>
 #include <cmath>
@@ -146,7 +147,7 @@ std::vector<double> rated_supplies(const std::vector<Instance>& instances)
     std::vector<double> supplies;
     for (const auto& instance : instances) {
         double rated = instance.device->rated_supply;
-        if (std::none_of(supplies.begin(), supplies.end(), [&](double s) { return std::fabs(s - rated) < 1e-9; }))
+        if (std::none_of(supplies.begin(), supplies.end(), [&](double supply) { return std::fabs(supply - rated) < voltage_tolerance; }))
             supplies.push_back(rated);
     }
     return supplies;
@@ -154,7 +155,7 @@ std::vector<double> rated_supplies(const std::vector<Instance>& instances)
 
 bool rated_at(const Instance& instance, double rated)
 {
-    return std::fabs(instance.device->rated_supply - rated) < 1e-9;
+    return std::fabs(instance.device->rated_supply - rated) < voltage_tolerance;
 }
 
 AnalysisCommands analysis_commands(const std::string& script, const BiasState& state, const Fields& fields)
