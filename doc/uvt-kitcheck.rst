@@ -612,11 +612,27 @@ Commands
        ``--cache DIR``, the cache folder, by default ``cache`` beside the executable.
        ``--no-cache``, no cache, so that every analysis runs and nothing is stored. It cannot be given with ``--cache``.
      - Extracts every device of the kit at the corners, one worker process per kit and corner, merges the results and the ladder, judges the findings, fits the class trends, fits the level-3 cards and prints the run folder's path on standard output. With ``--kit all`` it runs every kit of the kits folder.
+   * - ``uvt-kitcheck extract``
+     - The options of run.
+     - Runs every stage of run up to the findings and fits no card. Its results, ladder, findings and trends files equal those of run with the same kit, corners and ratio, byte for byte.
+   * - ``uvt-kitcheck fit``
+     - ``--run DIR``, required, a run folder that extract made.
+       ``--jobs N``, as for run.
+       ``--cache DIR``, by default the cache folder that ``run.txt`` of the run folder names.
+     - Fits the cards of each kit and corner of the run folder, one worker process per kit and corner, and merges them and measures them again in a fresh session as run does, as described under Job lists.
+   * - ``uvt-kitcheck jobs``
+     - ``--kit KIT``, required, and ``--corner C``, as for run.
+       ``--out FOLDER``, required, the folder of the run folders.
+       ``--cache DIR``, the cache folder of every line, by default ``cache`` beside the executable.
+       ``--ratio N``, as for run.
+       ``--stage S``, ``extract`` or ``fit``, by default both.
+     - Prints one command line for each kit, corner and stage, as described under Job lists.
    * - ``uvt-kitcheck report``
      - ``--run DIR``, required.
-       ``--report R``, ``two_current``, ``methods`` or ``findings``, by default ``two_current``.
+       ``--report R``, ``two_current``, ``methods``, ``findings``, ``cards`` or ``kits``, by default ``two_current``.
        ``--out FILE``, by default standard output.
-     - Writes a reStructuredText report of a run, as the table of reports gives.
+       ``--merge DIR ...``, run folders that are merged into the ``--run`` folder before the report.
+     - Writes a reStructuredText report of a run, as the table of reports gives. With ``--merge`` it first makes the run folder from the run folders of a job list, as described under Job lists.
    * - ``uvt-kitcheck bench threshold``
      - ``--kit KIT``, by default sky130.
        ``--ratio N``, as for run.
@@ -631,8 +647,8 @@ Commands
      - ``--cache DIR``, by default ``cache`` beside the executable.
      - Reads every file of the cache folder, prints one line for each file that is not a whole entry and then the number of whole entries. It ends with status 2 when it lists any file.
    * - ``uvt-kitcheck worker``
-     - ``--kit``, ``--corner``, ``--folder``, ``--ratio``, ``--cache``, ``--parent``
-     - Internal. Started by run for one corner, and not listed in the help. Without ``--cache`` it uses no cache. With ``--parent PID`` it ends when process PID, its run, ends.
+     - ``--kit``, ``--corner``, ``--folder``, ``--ratio``, ``--cache``, ``--parent``, ``--no-cards``, ``--refit``
+     - Internal. Started by run, extract and fit for one corner, and not listed in the help. Without ``--cache`` it uses no cache. With ``--parent PID`` it ends when process PID, its run, ends. With ``--no-cards``, which extract gives, it fits no card. With ``--refit FILE``, which fit gives, it compares its rows with those of FILE and writes no results.
 
 A kit is named by the stem of its file in ``kits/`` of the source tree, or given as the path of a kit file ending in ``.toml``.
 
@@ -651,6 +667,59 @@ A kit is named by the stem of its file in ``kits/`` of the source tree, or given
    * - HOME
      - Set by each worker to its own folder.
 
+Job lists
+~~~~~~~~~
+
+A run can be split by kit, corner and stage over processes that share a cache folder and a file system, on one machine or on several.
+``uvt-kitcheck jobs`` prints one command line for each kit, corner and stage, the extract lines of every kit and corner first and then the fit lines in the same order.
+The order is fixed, so that line N can be job N of a batch array.
+Each line calls the program that printed the list by its absolute path and works on its own run folder ``FOLDER/KIT-CORNER``.
+Every extract line names the same cache folder, and each fit line takes the cache folder from ``run.txt`` of its run folder.
+
+The fit line of a kit and corner must start after the extract line of that kit and corner has ended.
+GNU parallel runs the lines one stage after the other, here two jobs at a time, and ``report --merge`` then merges the run folders.
+
+.. code-block:: sh
+
+   uvt-kitcheck jobs --kit sky130 --out jobs --stage extract | parallel --jobs 2
+   uvt-kitcheck jobs --kit sky130 --out jobs --stage fit | parallel --jobs 2
+   uvt-kitcheck report --merge jobs/* --run merged --report methods
+
+fit refuses a folder without ``results.csv``, a folder that extract did not make and a folder that already holds ``cards.csv``.
+Its workers run the extraction again, served by the cache where the cache holds the analyses, to rebuild what the cards start from.
+Each worker then compares its rows, as the merge of run would write them, with the rows of its kit and corner in the folder's ``results.csv``.
+At the first difference it stops and names the line, the column and both values.
+fit merges the cards only when every worker has ended with status 0, so that a failed fit leaves no ``cards.csv`` and can be run again.
+
+``report --merge`` takes the worker folders that ``run.txt`` of each run folder lists.
+It writes the ``--run`` folder by the same merge that run uses and then writes its report of that folder.
+The worker folders are taken in the order of run, the kits by name and the corners of each kit in the order of its kit file.
+The merged folder then holds the same results, ladder, findings, trends, cards and card_checks files, card files, card libraries and ``checksums.csv`` as run of the same kits, byte for byte, when that run takes the corners in the order of the kit file.
+Its ``run.txt`` gives the commit of the merged run folders and their paths on the line ``merged from:``.
+
+.. list-table:: Run folders that report --merge refuses
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Folders
+     - Reason
+   * - A folder without ``run.txt``
+     - It is no run folder.
+   * - A merged folder
+     - It holds no worker folders.
+   * - Two run folders of one kit and corner
+     - The merge takes one run of each.
+   * - One kit name read from two kit files
+     - The two runs may have measured different devices.
+   * - Run folders made at different commits or with different ratio n
+     - Their figures are not comparable.
+   * - Run folders of which some hold ``cards.csv`` and others do not
+     - The merged folder would hold the cards of only some corners.
+   * - A run folder whose worker folder holds no ``results.csv`` or ``ladder.csv``
+     - The run of that kit and corner is not complete.
+
+The merge refuses before it makes the ``--run`` folder, with status 2.
+
 Run folder
 ~~~~~~~~~~
 
@@ -661,6 +730,8 @@ COMMIT is the short commit of the source tree that the tool was built from, foll
 NNN is the first free counter from 001.
 A folder given with ``--out`` that already holds a ``results.csv`` is refused, and so is a folder that another run holds locked.
 The message names the folder and the process id that ``run.lock`` holds.
+extract writes the files of run but ``cards.csv``, ``card_checks.csv`` and ``cards/``, which fit adds, and fit locks the folder as run does.
+The folder of ``report --merge`` holds the files of run but the worker folders.
 
 .. list-table:: Run folder
    :header-rows: 1
@@ -674,7 +745,7 @@ The message names the folder and the process id that ``run.lock`` holds.
      - The lock of the run folder, holding the process id of the run that holds or last held it.
    * - ``run.txt``
      - run
-     - The lines ``command:``, ``commit:``, one ``kit file:`` for each kit, ``jobs:``, ``ratio n:`` and ``cache:``. The cache line gives the absolute path of the cache folder, or ``none`` with ``--no-cache``.
+     - The lines ``command:``, ``commit:``, one ``kit file:`` for each kit, ``jobs:``, ``ratio n:`` and ``cache:``. The cache line gives the absolute path of the cache folder, or ``none`` with ``--no-cache``. extract adds the line ``stage: extract``, and fit appends ``fit command:``, ``fit commit:`` and ``fit cache:``. A folder of ``report --merge`` has ``merged from:`` in place of ``cache:``.
    * - ``results.csv``
      - run
      - The rows of every worker, merged in the order of the jobs.
@@ -717,6 +788,9 @@ The message names the folder and the process id that ``run.lock`` holds.
    * - ``KIT_CORNER/ngspice.log``
      - worker
      - Every line that ngspice printed, and every command sent to it after ``>``.
+   * - ``KIT_CORNER/ngspice_fit.log``
+     - worker of fit
+     - The same for the worker of fit, which keeps the log of the extraction.
    * - ``KIT_CORNER/results.csv``
      - worker
      - The rows of this corner.
@@ -784,6 +858,8 @@ An analysis line ends in ``, from the cache`` when the cache serves the analysis
      - Before each diode_sweep of a ladder rung.
    * - ``KIT/CORNER: T s  wrote R rows, F failed``
      - When the worker has written its results.
+   * - ``KIT/CORNER: T s  R rows, F failed, the same as in FILE``
+     - When the worker of fit has compared its rows with the run folder's ``results.csv``.
    * - ``KIT/CORNER: T s  card output at TEMP C, V_SB B V, V_GS step J of K, P points``
      - Before each output sweep of the card grid.
    * - ``KIT/CORNER: T s  oxide thickness PARAMETER of CLASS: X nm on N card devices, M from the cache``
@@ -814,6 +890,12 @@ An analysis line ends in ``, from the cache`` when the cache serves the analysis
      - For a worker that wrote no results.
    * - ``run NAME: R rows, F failed, M of N workers without results: complete``
      - At the end. The last word is ``INCOMPLETE`` when the run exits 1.
+   * - ``run NAME: merging W worker folders of R run folders, folder PATH``
+     - When ``report --merge`` starts, in place of the lines of the workers.
+   * - ``KIT/CORNER: no cards; the deck and log are in FOLDER``
+     - For a worker of fit that ended with another status than 0.
+   * - ``run NAME: C of N workers fitted cards: complete``
+     - At the end of fit. The last word is ``INCOMPLETE`` when fit exits 1.
 
 Kit file
 ~~~~~~~~
@@ -1494,14 +1576,17 @@ Exit status
      - all
      - Done. Every device was extracted, or for cache check every file of the folder is a whole entry.
    * - 1
-     - run
+     - run, extract, report --merge
      - A worker ended with another status, a corner has no ``results.csv`` or no ``ladder.csv``, or a row failed. The run still merges and writes the results and the ladder that the workers wrote.
+   * - 1
+     - fit
+     - A worker ended with another status, for example because its rows differ from those of the run folder, or the card check failed.
    * - 1
      - worker, bench threshold
      - The extraction failed for one or more devices. Each is listed on standard error with its class, geometry, role and reason, and the bench prints no figures.
    * - 2
      - all
-     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty file, a Liberty file cut short, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results or that another run holds locked, a damaged cache entry, a cache entry that cannot be written, a damaged results file or card file, or for cache check a file of the cache folder that is not a whole entry. The message names the cause.
+     - Bad input, such as a command line that the parser refuses, an unknown kit or corner, a corner given twice, a missing file, a garbled kit file or Liberty file, a Liberty file cut short, a geometry outside every model bin, a library cell missing from the cell netlist or from a corner's Liberty file, a SIGNOFF variable that disagrees with the Liberty header, a run folder that already holds results or that another run holds locked, a run folder that fit or report --merge refuses, a damaged cache entry, a cache entry that cannot be written, a damaged results file or card file, or for cache check a file of the cache folder that is not a whole entry. The message names the cause.
    * - 2
      - worker, bench threshold
      - A simulation that failed for the whole circuit. The worker names the folder that holds the deck and log.
@@ -1509,7 +1594,7 @@ Exit status
      - worker, bench threshold
      - ngspice made a controlled exit. The process ends so that a fresh process reloads the models.
    * - 128 + N
-     - run
+     - run, extract, fit, report --merge
      - The run caught signal N, one of SIGTERM, SIGINT and SIGHUP, and stopped after its workers and card check had ended. It writes no results file when the signal came before the workers had all ended.
 
 The run reports a worker that a signal ended with the status 128 plus the signal number.
@@ -1653,7 +1738,7 @@ The last line that signoff prints is the verdict, and only SIGNOFF PASS is signe
 The ``[[spec]]`` bounds are given and reasoned in ``doc/bounds.rst``.
 The ``[[fault]]`` entries of ``signoff/sky130.toml`` apply the four planted faults of ``tests/faults/``, swapped_gate_voltages, ratio_for_root, p_channel_sign and dropped_vds_half, and run the golden-device test on each.
 The parts that are not built yet stand in ``signoff/pending``, one row each.
-They are the capacitance template, each cell card of either kit that misses the 5% bound with its measured error, the playback of the cells and of a timed path on the cards, the kit-model delay against the shipped Liberty tables, the error histograms, the asap7 kit and its signoff file, the jobs command and the one-stage commands, and the release studies of mismatch statistics, temperature drift and the Gn0/ID and gm/ID threshold definitions.
+They are the capacitance template, each cell card of either kit that misses the 5% bound with its measured error, the playback of the cells and of a timed path on the cards, the kit-model delay against the shipped Liberty tables, the error histograms, the asap7 kit and its signoff file, the one-stage playback command, and the release studies of mismatch statistics, temperature drift and the Gn0/ID and gm/ID threshold definitions.
 CI runs ``.ci/run``, which builds, runs the unit tests and runs signoff on the sky130 and then the ihp-sg13g2 configuration, and fails when either fails or when an accuracy row stands in ``signoff/pending``.
 
 Sources and tests

@@ -2,7 +2,7 @@
 set -eu
 cd "$(dirname "$0")/.."
 
-packages="cmake g++ pkg-config googletest libgtest-dev libeigen3-dev libtomlplusplus-dev nlohmann-json3-dev libcli11-dev libssl-dev zlib1g-dev time python3-docutils"
+packages="cmake g++ pkg-config googletest libgtest-dev libeigen3-dev libtomlplusplus-dev nlohmann-json3-dev libcli11-dev libssl-dev zlib1g-dev time python3-docutils parallel"
 
 # apt packages
 missing=""

@@ -133,45 +133,176 @@ double signed_error_mv(const ResultRow& row, Method method)
     return (reported_threshold(row, method) - reported_reference(row, method)) * 1e3;
 }
 
+namespace {
+
+void write_result_row(std::ostream& out, const ResultRow& row)
+{
+    double sign = polarity_sign(row);
+    const auto& t = row.two_current;
+    const auto& r = row.regression;
+    const auto& g = row.maximum_gm;
+    write_device(out, row);
+    out << (row.ok ? "ok" : "failed") << ',';
+    if (row.ok) {
+        out << csv_value(t.ratio) << ',' << csv_value(t.low_current) << ',' << csv_value(t.high_current) << ','
+            << csv_value(sign * t.target_gate_voltage) << ',' << csv_value(sign * t.low_gate_voltage) << ','
+            << csv_value(sign * t.high_gate_voltage) << ',' << csv_value(t.landing * 1e3, 4) << ','
+            << csv_value(sign * t.low_vth) << ',' << csv_value(sign * t.high_vth) << ',' << csv_value(t.low_excess)
+            << ',' << csv_value(t.high_excess) << ',' << csv_value(reported_threshold(row)) << ','
+            << csv_value(reported_mean_vth(row)) << ',' << csv_value(signed_error_mv(row), 5) << ',';
+        out << r.points << ',' << csv_value(sign * r.low_gate_voltage) << ','
+            << csv_value(sign * r.high_gate_voltage) << ',' << csv_value(r.slope) << ','
+            << csv_value(sign * r.threshold) << ',' << csv_value(sign * r.low_vth) << ','
+            << csv_value(sign * r.high_vth) << ',' << csv_value(sign * r.mean_vth) << ','
+            << csv_value(signed_error_mv(row, Method::linear_regression), 5) << ',';
+        out << csv_value(sign * g.drain_voltage) << ',' << csv_value(sign * g.gate_voltage) << ','
+            << csv_value(g.transconductance) << ',' << csv_value(g.current) << ',' << csv_value(sign * g.intercept)
+            << ',' << csv_value(sign * g.threshold) << ',' << csv_value(sign * g.vth) << ','
+            << csv_value(signed_error_mv(row, Method::maximum_gm), 5) << ',';
+        const auto& d = row.trends;
+        out << csv_value(d.dibl) << ',' << csv_value(d.dibl_error) << ',' << csv_value(d.dibl_current) << ','
+            << csv_value(d.dibl_vth) << ',' << csv_value(d.body) << ',' << csv_value(d.body_error) << ','
+            << csv_value(d.body_vth) << ',' << csv_value(d.lambda) << ',' << csv_value(d.theta) << ','
+            << csv_value(sign * d.theta_threshold) << ',' << csv_value(d.theta_fit_error, 3) << ','
+            << csv_value(sign * d.model_error * 1e3, 5) << ',';
+    } else {
+        out << std::string(column_count - first_measured - 1, ',');
+    }
+    out << quote_csv(row.reason);
+}
+
+ResultRow read_result_row(const std::vector<std::string>& f, const fs::path& file, int number_line)
+{
+    if (f.size() != column_count)
+        throw InputError(file.string() + ":" + std::to_string(number_line) + ": " + std::to_string(f.size()) +
+                         " fields, not " + std::to_string(column_count));
+    std::size_t next = first_measured;
+    auto value = [&](std::size_t k) { return csv_number(f[k], file, number_line, columns[k]); };
+    auto take = [&]() { return value(next++); };
+    ResultRow row;
+    read_device(f, file, number_line, columns, row);
+    if (f[9] != "ok" && f[9] != "failed")
+        throw InputError(file.string() + ":" + std::to_string(number_line) + ": status '" + f[9] +
+                         "' is neither ok nor failed");
+    row.ok = f[9] == "ok";
+    row.reason = f[column_count - 1];
+    if (row.ok) {
+        double sign = polarity_sign(row);
+        auto& t = row.two_current;
+        t.ratio = take();
+        t.low_current = take();
+        t.high_current = take();
+        t.target_gate_voltage = sign * take();
+        t.low_gate_voltage = sign * take();
+        t.high_gate_voltage = sign * take();
+        t.landing = take() * 1e-3;
+        t.low_vth = sign * take();
+        t.high_vth = sign * take();
+        t.low_excess = take();
+        t.high_excess = take();
+        t.threshold = sign * take();
+        t.mean_vth = sign * take();
+        t.error = t.threshold - t.mean_vth;
+        ++next;
+
+        auto& r = row.regression;
+        double points = take();
+        if (points != std::floor(points) || points < 3)
+            throw InputError(file.string() + ":" + std::to_string(number_line) + ": column lr_points holds '" +
+                             f[next - 1] + "', not a count of three or more");
+        r.points = static_cast<int>(points);
+        r.low_gate_voltage = sign * take();
+        r.high_gate_voltage = sign * take();
+        r.slope = take();
+        r.threshold = sign * take();
+        r.low_vth = sign * take();
+        r.high_vth = sign * take();
+        r.mean_vth = sign * take();
+        r.error = r.threshold - r.mean_vth;
+        ++next;
+
+        auto& g = row.maximum_gm;
+        g.drain_voltage = sign * take();
+        g.gate_voltage = sign * take();
+        g.transconductance = take();
+        g.current = take();
+        g.intercept = sign * take();
+        g.threshold = sign * take();
+        g.vth = sign * take();
+        g.error = g.threshold - g.vth;
+        ++next;
+
+        auto& d = row.trends;
+        d.dibl = take();
+        d.dibl_error = take();
+        d.dibl_current = take();
+        d.dibl_vth = take();
+        d.body = take();
+        d.body_error = take();
+        d.body_vth = take();
+        d.lambda = take();
+        d.theta = take();
+        d.theta_threshold = sign * take();
+        d.theta_fit_error = take();
+        d.model_error = sign * take() * 1e-3;
+    } else {
+        for (std::size_t k = first_measured; k + 1 < column_count; ++k) {
+            if (!f[k].empty())
+                throw InputError(file.string() + ":" + std::to_string(number_line) + ": a failed row holds '" +
+                                 f[k] + "' in column " + columns[k]);
+        }
+    }
+    return row;
+}
+
+}
+
 void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
 {
     write_recorded_file(file, [&](std::ostream& out) {
         out << csv_header(columns);
         for (const auto& row : rows) {
-            double sign = polarity_sign(row);
-            const auto& t = row.two_current;
-            const auto& r = row.regression;
-            const auto& g = row.maximum_gm;
-            write_device(out, row);
-            out << (row.ok ? "ok" : "failed") << ',';
-            if (row.ok) {
-                out << csv_value(t.ratio) << ',' << csv_value(t.low_current) << ',' << csv_value(t.high_current) << ','
-                    << csv_value(sign * t.target_gate_voltage) << ',' << csv_value(sign * t.low_gate_voltage) << ','
-                    << csv_value(sign * t.high_gate_voltage) << ',' << csv_value(t.landing * 1e3, 4) << ','
-                    << csv_value(sign * t.low_vth) << ',' << csv_value(sign * t.high_vth) << ',' << csv_value(t.low_excess)
-                    << ',' << csv_value(t.high_excess) << ',' << csv_value(reported_threshold(row)) << ','
-                    << csv_value(reported_mean_vth(row)) << ',' << csv_value(signed_error_mv(row), 5) << ',';
-                out << r.points << ',' << csv_value(sign * r.low_gate_voltage) << ','
-                    << csv_value(sign * r.high_gate_voltage) << ',' << csv_value(r.slope) << ','
-                    << csv_value(sign * r.threshold) << ',' << csv_value(sign * r.low_vth) << ','
-                    << csv_value(sign * r.high_vth) << ',' << csv_value(sign * r.mean_vth) << ','
-                    << csv_value(signed_error_mv(row, Method::linear_regression), 5) << ',';
-                out << csv_value(sign * g.drain_voltage) << ',' << csv_value(sign * g.gate_voltage) << ','
-                    << csv_value(g.transconductance) << ',' << csv_value(g.current) << ',' << csv_value(sign * g.intercept)
-                    << ',' << csv_value(sign * g.threshold) << ',' << csv_value(sign * g.vth) << ','
-                    << csv_value(signed_error_mv(row, Method::maximum_gm), 5) << ',';
-                const auto& d = row.trends;
-                out << csv_value(d.dibl) << ',' << csv_value(d.dibl_error) << ',' << csv_value(d.dibl_current) << ','
-                    << csv_value(d.dibl_vth) << ',' << csv_value(d.body) << ',' << csv_value(d.body_error) << ','
-                    << csv_value(d.body_vth) << ',' << csv_value(d.lambda) << ',' << csv_value(d.theta) << ','
-                    << csv_value(sign * d.theta_threshold) << ',' << csv_value(d.theta_fit_error, 3) << ','
-                    << csv_value(sign * d.model_error * 1e3, 5) << ',';
-            } else {
-                out << std::string(column_count - first_measured - 1, ',');
-            }
-            out << quote_csv(row.reason) << '\n';
+            write_result_row(out, row);
+            out << '\n';
         }
     });
+}
+
+void check_same_rows(const fs::path& file, const std::string& kit, const std::string& corner,
+                     const std::vector<ResultRow>& rows)
+{
+    std::istringstream in(read_recorded_file(file, "the results file"));
+    read_csv_header(in, file, columns, "results");
+    const std::string which = kit + "/" + corner;
+
+    std::size_t next = 0;
+    int number_line = 1;
+    for (std::string line; std::getline(in, line);) {
+        ++number_line;
+        const std::string at = file.string() + ":" + std::to_string(number_line) + ": ";
+        std::vector<std::string> recorded = split_csv(line);
+        if (recorded.size() != column_count)
+            throw InputError(at + std::to_string(recorded.size()) + " fields, not " + std::to_string(column_count));
+        if (recorded[0] != kit || recorded[6] != corner)
+            continue;
+        if (next == rows.size())
+            throw InputError(at + "a row of " + which + " beyond the " + std::to_string(rows.size()) +
+                             " that the extraction now gives");
+
+        // the row as the worker writes it and the run's merge writes it again
+        std::ostringstream written, merged;
+        write_result_row(written, rows[next++]);
+        write_result_row(merged, read_result_row(split_csv(written.str()), file, number_line));
+        std::vector<std::string> again = split_csv(merged.str());
+        for (std::size_t k = 0; k < column_count; ++k) {
+            if (again[k] != recorded[k])
+                throw InputError(at + "column " + columns[k] + " holds '" + recorded[k] + "', and the extraction of " +
+                                 which + " now gives '" + again[k] + "'");
+        }
+    }
+    if (next < rows.size())
+        throw InputError(file.string() + " holds " + std::to_string(next) + " rows of " + which +
+                         ", and the extraction now gives " + std::to_string(rows.size()));
 }
 
 std::vector<ResultRow> read_results(const fs::path& file)
@@ -184,87 +315,7 @@ std::vector<ResultRow> read_results(const fs::path& file)
     int number_line = 1;
     while (std::getline(in, line)) {
         ++number_line;
-        std::vector<std::string> f = split_csv(line);
-        if (f.size() != column_count)
-            throw InputError(file.string() + ":" + std::to_string(number_line) + ": " + std::to_string(f.size()) +
-                             " fields, not " + std::to_string(column_count));
-        std::size_t next = first_measured;
-        auto value = [&](std::size_t k) { return csv_number(f[k], file, number_line, columns[k]); };
-        auto take = [&]() { return value(next++); };
-        ResultRow row;
-        read_device(f, file, number_line, columns, row);
-        if (f[9] != "ok" && f[9] != "failed")
-            throw InputError(file.string() + ":" + std::to_string(number_line) + ": status '" + f[9] +
-                             "' is neither ok nor failed");
-        row.ok = f[9] == "ok";
-        row.reason = f[column_count - 1];
-        if (row.ok) {
-            double sign = polarity_sign(row);
-            auto& t = row.two_current;
-            t.ratio = take();
-            t.low_current = take();
-            t.high_current = take();
-            t.target_gate_voltage = sign * take();
-            t.low_gate_voltage = sign * take();
-            t.high_gate_voltage = sign * take();
-            t.landing = take() * 1e-3;
-            t.low_vth = sign * take();
-            t.high_vth = sign * take();
-            t.low_excess = take();
-            t.high_excess = take();
-            t.threshold = sign * take();
-            t.mean_vth = sign * take();
-            t.error = t.threshold - t.mean_vth;
-            ++next;
-
-            auto& r = row.regression;
-            double points = take();
-            if (points != std::floor(points) || points < 3)
-                throw InputError(file.string() + ":" + std::to_string(number_line) + ": column lr_points holds '" +
-                                 f[next - 1] + "', not a count of three or more");
-            r.points = static_cast<int>(points);
-            r.low_gate_voltage = sign * take();
-            r.high_gate_voltage = sign * take();
-            r.slope = take();
-            r.threshold = sign * take();
-            r.low_vth = sign * take();
-            r.high_vth = sign * take();
-            r.mean_vth = sign * take();
-            r.error = r.threshold - r.mean_vth;
-            ++next;
-
-            auto& g = row.maximum_gm;
-            g.drain_voltage = sign * take();
-            g.gate_voltage = sign * take();
-            g.transconductance = take();
-            g.current = take();
-            g.intercept = sign * take();
-            g.threshold = sign * take();
-            g.vth = sign * take();
-            g.error = g.threshold - g.vth;
-            ++next;
-
-            auto& d = row.trends;
-            d.dibl = take();
-            d.dibl_error = take();
-            d.dibl_current = take();
-            d.dibl_vth = take();
-            d.body = take();
-            d.body_error = take();
-            d.body_vth = take();
-            d.lambda = take();
-            d.theta = take();
-            d.theta_threshold = sign * take();
-            d.theta_fit_error = take();
-            d.model_error = sign * take() * 1e-3;
-        } else {
-            for (std::size_t k = first_measured; k + 1 < column_count; ++k) {
-                if (!f[k].empty())
-                    throw InputError(file.string() + ":" + std::to_string(number_line) + ": a failed row holds '" +
-                                     f[k] + "' in column " + columns[k]);
-            }
-        }
-        rows.push_back(row);
+        rows.push_back(read_result_row(split_csv(line), file, number_line));
     }
     return rows;
 }

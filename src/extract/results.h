@@ -81,6 +81,10 @@ std::string figure_prefix(Method method);
 void write_results(const std::filesystem::path& file, const std::vector<ResultRow>& rows);
 std::vector<ResultRow> read_results(const std::filesystem::path& file);
 
+// the rows of one kit and corner as written, against that kit and corner's rows of the file
+void check_same_rows(const std::filesystem::path& file, const std::string& kit, const std::string& corner,
+                     const std::vector<ResultRow>& rows);
+
 // +1 for n-channel rows, -1 for p-channel rows, whose V_T is reported negative
 double polarity_sign(const ResultRow& row);
 

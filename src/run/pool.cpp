@@ -1,15 +1,12 @@
 #include "run/pool.h"
-#include "card/cards.h"
 #include "error.h"
-#include "extract/results.h"
 #include "findings/findings.h"
 #include "kit/kit.h"
+#include "run/merge.h"
 #include "run/progress.h"
-#include "run/summary.h"
 #include "run/worker.h"
 #include "signals.h"
 #include "text.h"
-#include "trend/class_trends.h"
 
 #include <algorithm>
 #include <cctype>
@@ -17,6 +14,7 @@
 #include <cstdio>
 #include <cstring>
 #include <fstream>
+#include <functional>
 #include <iomanip>
 #include <iostream>
 #include <map>
@@ -73,17 +71,16 @@ fs::path run_folder(const RunOptions& options, const std::string& kit)
     }
 }
 
-pid_t start_worker(const std::string& kit, const std::string& corner, const fs::path& folder, double ratio,
-                   const fs::path& cache)
+std::vector<std::string> worker_arguments(const WorkerFolder& worker, const std::string& ratio, const fs::path& cache)
 {
-    std::vector<std::string> arguments = {"worker", "--kit", kit, "--corner", corner,
-                                          "--folder", folder.string(), "--ratio", format(ratio, 10),
+    std::vector<std::string> arguments = {"worker", "--kit", worker.kit->file.string(), "--corner", worker.corner,
+                                          "--folder", worker.folder.string(), "--ratio", ratio,
                                           "--parent", std::to_string(::getpid())};
     if (!cache.empty()) {
         arguments.push_back("--cache");
         arguments.push_back(cache.string());
     }
-    return start_self(arguments, "a worker for " + kit + "/" + corner);
+    return arguments;
 }
 
 // the CPUs of this process's affinity mask, which taskset and cgroup cpusets narrow
@@ -95,6 +92,47 @@ int affinity_cpus()
         throw std::runtime_error(std::string("cannot read the CPU affinity of this process: ") +
                                  std::strerror(errno));
     return CPU_COUNT(&set);
+}
+
+// Starts a worker for each folder, at most slots at once, with the arguments
+// that the function gives, and waits for them. Returns the exit status of
+// each, in their order.
+std::vector<int> run_workers(const fs::path& folder, const std::vector<WorkerFolder>& workers, int slots,
+                             const std::function<std::vector<std::string>(const WorkerFolder&)>& arguments,
+                             std::vector<std::string>& stopped)
+{
+    print_line("run " + folder.filename().string() + ": " + std::to_string(workers.size()) + " worker" +
+               (workers.size() == 1 ? "" : "s") + ", at most " + std::to_string(slots) + " at once, folder " +
+               folder.string());
+
+    std::map<pid_t, std::size_t> running;
+    std::vector<int> status(workers.size(), -1);
+    std::size_t next = 0;
+    while ((next < workers.size() && !RunSignals::caught()) || !running.empty()) {
+        while (next < workers.size() && static_cast<int>(running.size()) < slots && !RunSignals::caught()) {
+            const WorkerFolder& worker = workers[next];
+            pid_t pid = start_self(arguments(worker), "a worker for " + worker.kit->name + "/" + worker.corner);
+            running[pid] = next++;
+            add_child(pid);
+            print_line(worker.kit->name + "/" + worker.corner + ": worker " + std::to_string(pid) + " started");
+        }
+        if (running.empty())
+            break;
+        ChildEnd done = wait_for_child();
+        auto it = running.find(done.pid);
+        if (it == running.end())
+            continue;
+        const WorkerFolder& worker = workers[it->second];
+        status[it->second] = done.code;
+        print_line(worker.kit->name + "/" + worker.corner + ": worker " + std::to_string(done.pid) +
+                   " ended with status " + std::to_string(done.code));
+        if (RunSignals::caught() && done.signalled)
+            stopped.push_back("worker " + std::to_string(done.pid) + " of " + worker.kit->name + "/" + worker.corner);
+        running.erase(it);
+    }
+    return status;
+}
+
 }
 
 // The descriptor stays open and is inherited by the workers and the card
@@ -126,8 +164,6 @@ void lock_run_folder(const fs::path& folder)
     if (::ftruncate(descriptor, 0) != 0 ||
         ::pwrite(descriptor, holder.data(), holder.size(), 0) != static_cast<ssize_t>(holder.size()))
         throw InputError("cannot write " + file.string() + ": " + std::strerror(errno));
-}
-
 }
 
 pid_t start_self(const std::vector<std::string>& arguments, const std::string& what)
@@ -176,16 +212,11 @@ int run_kit(const RunOptions& options)
         kits.push_back(load_kit(options.kit));
     }
 
-    // jobs: one worker per kit and corner
-    struct Job {
-        const Kit* kit;
-        std::string corner;
-        fs::path folder;
-    };
-    std::vector<Job> jobs;
+    // one worker per kit and corner
+    std::vector<WorkerFolder> workers;
     for (const auto& kit : kits) {
         for (const auto& corner : kit.chosen_corners(options.corners))
-            jobs.push_back({&kit, corner, {}});
+            workers.push_back({&kit, corner, {}});
     }
 
     const ShippedDelays shipped = read_shipped_delays(kits, options.corners);
@@ -195,133 +226,115 @@ int run_kit(const RunOptions& options)
     lock_run_folder(folder);
     if (fs::exists(folder / "results.csv"))
         throw InputError("the run folder " + folder.string() + " already holds results; give another --out");
-    for (auto& job : jobs)
-        job.folder = folder / (job.kit->name + "_" + job.corner);
+    for (auto& worker : workers)
+        worker.folder = folder / (worker.kit->name + "_" + worker.corner);
 
-    std::ofstream about(folder / "run.txt");
-    about << "command: " << options.command_line << "\n"
-          << "commit: " << project_commit() << "\n";
-    for (const auto& kit : kits)
-        about << "kit file: " << kit.file.string() << "\n";
-    about << "jobs:";
-    for (const auto& job : jobs)
-        about << " " << job.kit->name << "/" << job.corner;
-    about << "\nratio n: " << format(options.ratio) << "\n";
     fs::path cache = options.no_cache ? fs::path() : fs::absolute(options.cache.empty() ? default_cache() : options.cache);
-    about << "cache: " << (cache.empty() ? "none" : cache.string()) << "\n";
-    about.close();
-
-    int slots = options.jobs > 0 ? options.jobs : affinity_cpus();
-    print_line("run " + folder.filename().string() + ": " + std::to_string(jobs.size()) + " worker" +
-               (jobs.size() == 1 ? "" : "s") + ", at most " + std::to_string(slots) + " at once, folder " +
-               folder.string());
+    RunAbout about;
+    about.command = options.command_line;
+    about.commit = project_commit();
+    for (const auto& kit : kits)
+        about.kit_files.push_back(kit.file);
+    for (const auto& worker : workers)
+        about.jobs.push_back({worker.kit->name, worker.corner});
+    about.ratio = format(options.ratio, 10);
+    about.cache = cache.empty() ? "none" : cache.string();
+    about.stage = options.extract ? "extract" : "";
+    write_run_about(folder, about);
 
     // a signal stops the run, which ends its children first
-    RunSignals signals(jobs.size() + 1);
+    RunSignals signals(workers.size() + 1);
     std::vector<std::string> stopped;
-    auto stop = [&]() {
-        print_line("run " + folder.filename().string() + ": stopped by " + signal_name(RunSignals::caught()) +
-                   (stopped.empty() ? ", with no worker running" : ", which ended " + join(stopped, ", ")));
-        return 128 + RunSignals::caught();
-    };
-
-    std::map<pid_t, const Job*> running;
-    std::map<const Job*, int> status;
-    std::size_t next = 0;
-    while ((next < jobs.size() && !RunSignals::caught()) || !running.empty()) {
-        while (next < jobs.size() && static_cast<int>(running.size()) < slots && !RunSignals::caught()) {
-            const Job& job = jobs[next++];
-            pid_t pid = start_worker(job.kit->file.string(), job.corner, job.folder, options.ratio, cache);
-            running[pid] = &job;
-            add_child(pid);
-            print_line(job.kit->name + "/" + job.corner + ": worker " + std::to_string(pid) + " started");
-        }
-        if (running.empty())
-            break;
-        ChildEnd done = wait_for_child();
-        auto it = running.find(done.pid);
-        if (it == running.end())
-            continue;
-        const Job& job = *it->second;
-        status[&job] = done.code;
-        print_line(job.kit->name + "/" + job.corner + ": worker " + std::to_string(done.pid) +
-                   " ended with status " + std::to_string(done.code));
-        if (RunSignals::caught() && done.signalled)
-            stopped.push_back("worker " + std::to_string(done.pid) + " of " + job.kit->name + "/" + job.corner);
-        running.erase(it);
-    }
+    int slots = options.jobs > 0 ? options.jobs : affinity_cpus();
+    auto status = run_workers(folder, workers, slots, [&](const WorkerFolder& worker) {
+        auto arguments = worker_arguments(worker, about.ratio, cache);
+        if (options.extract)
+            arguments.push_back("--no-cards");
+        return arguments;
+    }, stopped);
     if (RunSignals::caught())
-        return stop();
+        return report_stop(folder, stopped);
 
-    std::vector<ResultRow> rows;
-    std::vector<LadderRow> ladder;
-    std::vector<const Job*> missing;
-    for (const auto& job : jobs) {
-        fs::path file = job.folder / "results.csv";
-        if (!fs::exists(file) || !fs::exists(job.folder / "ladder.csv")) {
-            missing.push_back(&job);
-            continue;
-        }
-        auto part = read_results(file);
-        rows.insert(rows.end(), part.begin(), part.end());
-        auto rungs = read_ladder(job.folder / "ladder.csv");
-        ladder.insert(ladder.end(), rungs.begin(), rungs.end());
-    }
-    write_results(folder / "results.csv", rows);
-    write_ladder(folder / "ladder.csv", ladder);
+    bool workers_ok = std::all_of(status.begin(), status.end(), [](int code) { return code == 0; });
+    int result = merge_workers(folder, kits, workers, shipped, workers_ok, stopped);
+    if (!RunSignals::caught())
+        std::cout << folder.string() << std::endl;
+    return result;
+}
 
-    // cards of every worker, measured again in a fresh session
-    std::vector<CardRow> card_rows;
-    std::vector<CardCheck> card_checks;
-    for (const auto& job : jobs) {
-        if (!fs::exists(job.folder / "cards.csv"))
-            continue;
-        auto part = read_card_table(job.folder / "cards.csv");
-        auto checks = read_card_checks(job.folder / "card_checks.csv");
-        fs::create_directories(folder / "cards");
-        for (const auto& row : part)
-            fs::copy_file(job.folder / "cards" / row.file, folder / "cards" / row.file,
-                          fs::copy_options::overwrite_existing);
-        card_rows.insert(card_rows.end(), part.begin(), part.end());
-        card_checks.insert(card_checks.end(), checks.begin(), checks.end());
+int fit_run(const FitOptions& options)
+{
+    const fs::path folder = fs::absolute(options.run);
+    if (!fs::is_directory(folder))
+        throw InputError("the run folder " + folder.string() + " does not exist");
+    if (!fs::exists(folder / "results.csv"))
+        throw InputError(folder.string() + " holds no results.csv; fit takes a run folder that extract made");
+    const RunAbout about = read_run_about(folder);
+    if (about.stage != "extract")
+        throw InputError(folder.string() + " was not made by extract, as its run.txt has no line 'stage: extract'; "
+                         "fit takes a run folder that extract made");
+    lock_run_folder(folder);
+    if (fs::exists(folder / "cards.csv"))
+        throw InputError(folder.string() + " already holds cards in cards.csv; fit takes a run folder of extract "
+                         "without cards");
+
+    // the jobs of the extract run
+    std::vector<Kit> kits;
+    for (const auto& file : about.kit_files)
+        kits.push_back(load_kit(file.string()));
+    std::vector<WorkerFolder> workers;
+    for (const auto& [name, corner] : about.jobs) {
+        auto kit = std::find_if(kits.begin(), kits.end(), [&](const Kit& k) { return k.name == name; });
+        if (kit == kits.end())
+            throw InputError((folder / "run.txt").string() + " names job " + name + "/" + corner +
+                             " but no kit file of kit " + name);
+        kit->corner(corner);
+        workers.push_back({&*kit, corner, folder / (name + "_" + corner)});
     }
-    int card_status = 0;
-    if (!card_rows.empty()) {
-        write_card_rows(folder / "cards.csv", card_rows);
-        write_card_check_rows(folder / "card_checks.csv", card_checks);
-        print_line("run " + folder.filename().string() + ": measuring " + std::to_string(card_rows.size()) +
-                   " cards again in a fresh session");
-        if (RunSignals::caught())
-            return stop();
-        card_status = check_cards_in_child(folder);
-        if (RunSignals::caught() && card_status > 128)
-            stopped.push_back("the card check");
-        else if (card_status == 0)
-            print_card_summary(folder);
-    }
+    fs::path cache = !options.cache.empty() ? fs::absolute(options.cache)
+                     : about.cache == "none"  ? fs::path()
+                                              : fs::path(about.cache);
+    std::ofstream note(folder / "run.txt", std::ios::app);
+    note << "fit command: " << options.command_line << "\n"
+         << "fit commit: " << project_commit() << "\n"
+         << "fit cache: " << (cache.empty() ? "none" : cache.string()) << "\n";
+    note.close();
+    if (!note)
+        throw InputError("cannot write " + (folder / "run.txt").string());
+
+    RunSignals signals(workers.size() + 1);
+    std::vector<std::string> stopped;
+    int slots = options.jobs > 0 ? options.jobs : affinity_cpus();
+    const fs::path results = folder / "results.csv";
+    auto status = run_workers(folder, workers, slots, [&](const WorkerFolder& worker) {
+        auto arguments = worker_arguments(worker, about.ratio, cache);
+        arguments.push_back("--refit");
+        arguments.push_back(results.string());
+        return arguments;
+    }, stopped);
     if (RunSignals::caught())
-        return stop();
+        return report_stop(folder, stopped);
 
-    std::size_t failed = std::count_if(rows.begin(), rows.end(), [](const ResultRow& row) { return !row.ok; });
-    bool all_ok = missing.empty() && failed == 0 && card_status == 0;
-    for (const auto& [job, code] : status)
-        all_ok = all_ok && code == 0;
-    if (failed == 0 && !rows.empty()) {
-        std::vector<Finding> findings;
-        for (const auto& kit : kits) {
-            auto part = device_findings(kit, rows, shipped);
-            findings.insert(findings.end(), part.begin(), part.end());
+    // The cards are merged only when every worker ended well, so that a
+    // failed fit leaves no cards.csv in the run folder and can be run again.
+    std::size_t fitted = 0;
+    bool workers_ok = true;
+    for (std::size_t k = 0; k < workers.size(); ++k) {
+        if (status[k] != 0) {
+            workers_ok = false;
+            print_line(workers[k].kit->name + "/" + workers[k].corner + ": no cards; the deck and log are in " +
+                       workers[k].folder.string());
+        } else if (fs::exists(workers[k].folder / "cards.csv")) {
+            ++fitted;
         }
-        write_findings(folder / "findings.csv", findings);
-        write_trends(folder / "trends.csv", class_trends(rows));
-        print_summary(rows, findings, std::cerr);
     }
-    for (const Job* job : missing)
-        print_line(job->kit->name + "/" + job->corner + ": no results; the deck and log are in " +
-                   job->folder.string());
-    print_line("run " + folder.filename().string() + ": " + std::to_string(rows.size()) + " rows, " +
-               std::to_string(failed) + " failed, " + std::to_string(missing.size()) + " of " +
-               std::to_string(jobs.size()) + " workers without results: " + (all_ok ? "complete" : "INCOMPLETE"));
+    int card_status = workers_ok ? merge_cards(folder, workers, stopped) : 0;
+    if (RunSignals::caught())
+        return report_stop(folder, stopped);
+
+    bool all_ok = workers_ok && card_status == 0;
+    print_line("run " + folder.filename().string() + ": " + std::to_string(fitted) + " of " +
+               std::to_string(workers.size()) + " workers fitted cards: " + (all_ok ? "complete" : "INCOMPLETE"));
     std::cout << folder.string() << std::endl;
     return all_ok ? 0 : 1;
 }

@@ -76,7 +76,7 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
     prepare_folder(kit, folder);
 
     Session& session = Session::instance();
-    session.initialize(folder / "ngspice.log");
+    session.initialize(folder / (options.run_results.empty() ? "ngspice.log" : "ngspice_fit.log"));
 
     // kit circuit
     std::string models = options.models.empty() ? corner.models : options.models;
@@ -145,9 +145,15 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
 
     const auto& rows = results.rows;
     std::size_t failed = std::count_if(rows.begin(), rows.end(), [](const ResultRow& row) { return !row.ok; });
-    write_results(folder / "results.csv", rows);
-    write_ladder(folder / "ladder.csv", results.ladder);
-    progress.stage("wrote " + std::to_string(rows.size()) + " rows, " + std::to_string(failed) + " failed");
+    if (options.run_results.empty()) {
+        write_results(folder / "results.csv", rows);
+        write_ladder(folder / "ladder.csv", results.ladder);
+        progress.stage("wrote " + std::to_string(rows.size()) + " rows, " + std::to_string(failed) + " failed");
+    } else {
+        check_same_rows(options.run_results, kit.name, corner.name, rows);
+        progress.stage(std::to_string(rows.size()) + " rows, " + std::to_string(failed) + " failed, the same as in " +
+                       options.run_results.string());
+    }
 
     // cards
     if (failed > 0) {
@@ -166,22 +172,17 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
     return results;
 }
 
-int run_worker_process(const std::string& kit_name, const std::string& corner, const fs::path& folder, double ratio,
-                       const fs::path& cache)
+int run_worker_process(const std::string& kit_name, const WorkerOptions& options)
 {
     Kit kit = load_kit(kit_name);
-    WorkerOptions options;
-    options.corner = corner;
-    options.folder = folder;
-    options.ratio = ratio;
-    options.cache = cache;
+    const std::string prefix = kit.name + "/" + options.corner + ": ";
     try {
         auto rows = run_worker(kit, options).rows;
-        bool failed = report_failures(rows, kit.name + "/" + corner + ": ", folder);
+        bool failed = report_failures(rows, prefix, options.folder);
         return failed ? 1 : 0;
     } catch (const std::exception& error) {
-        print_line(kit.name + "/" + corner + ": " + error.what());
-        print_line(kit.name + "/" + corner + ": deck and log in " + fs::absolute(folder).string());
+        print_line(prefix + error.what());
+        print_line(prefix + "deck and log in " + fs::absolute(options.folder).string());
         return Session::instance().exited() ? 3 : 2;
     }
 }

@@ -26,6 +26,11 @@ struct WorkerOptions {
 
     // the card bench needs no V_ex2 ladder
     bool ladder = true;
+
+    // Fit of an extract run: the run's results file, whose rows of this kit
+    // and corner the extraction must give again. The worker then writes no
+    // results and keeps the log of the extraction.
+    std::filesystem::path run_results;
 };
 
 struct WorkerResults {
@@ -45,8 +50,7 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options);
 // the folder cache beside the executable, build/cache in a normal build
 std::filesystem::path default_cache();
 
-// the worker process of run; 1 when a device failed
-int run_worker_process(const std::string& kit, const std::string& corner, const std::filesystem::path& folder,
-                       double ratio, const std::filesystem::path& cache);
+// the worker process of run, extract and fit; 1 when a device failed
+int run_worker_process(const std::string& kit, const WorkerOptions& options);
 
 }

@@ -2,6 +2,7 @@
 #include "csv.h"
 #include "extract/results.h"
 #include "input_error.h"
+#include "record.h"
 #include "test_folder.h"
 
 #include <gtest/gtest.h>
@@ -399,6 +400,99 @@ TEST(WholeFile, FolderInPlaceOfFileGivesRenameReason)
     EXPECT_NE(message.find("the rename to " + (folder / "results.csv").string() + " failed"), std::string::npos)
         << message;
     EXPECT_FALSE(fs::exists(folder / "results.csv.partial"));
+}
+
+
+// rows given again, as fit compares them with the run's results file
+ResultRow measured_row(const std::string& corner, double width, double threshold)
+{
+    auto row = make_row("nfet_01v8", corner, "liberty", width, 0);
+    row.sets = "width";
+    row.two_current.threshold = threshold;
+    row.regression.points = 3;
+    return row;
+}
+
+std::string same_rows_error(const fs::path& file, const std::vector<ResultRow>& rows)
+{
+    return input_error_of([&] { check_same_rows(file, "sky130", "tt", rows); }, file.string());
+}
+
+TEST(SameRows, AcceptsRowsOfTheirKitAndCornerAmongOthers)
+{
+    const TestFolder folder("same_rows");
+    const auto file = folder / "results.csv";
+    const auto first = measured_row("tt", 0.42, 0.451);
+    const auto second = measured_row("tt", 1.0, 0.447);
+    write_results(file, {first, measured_row("ff", 0.42, 0.401), second});
+    EXPECT_NO_THROW(check_same_rows(file, "sky130", "tt", {first, second}));
+    EXPECT_NO_THROW(check_same_rows(file, "sky130", "ff", {measured_row("ff", 0.42, 0.401)}));
+}
+
+TEST(SameRows, NamesFirstLineAndColumnThatDiffer)
+{
+    const TestFolder folder("same_rows_differ");
+    const auto file = folder / "results.csv";
+    const auto first = measured_row("tt", 0.42, 0.451);
+    const auto second = measured_row("tt", 1.0, 0.447);
+    write_results(file, {first, measured_row("ff", 0.42, 0.401), second});
+
+    expect_message_at(same_rows_error(file, {first, measured_row("tt", 1.0, 0.448)}), file, 4,
+                      "column vt holds '0.447', and the extraction of sky130/tt now gives '0.448'");
+    expect_message_at(same_rows_error(file, {measured_row("tt", 0.42, 0.452), measured_row("tt", 1.0, 0.448)}),
+                      file, 2, "column vt holds '0.451', and the extraction of sky130/tt now gives '0.452'");
+    expect_message_at(same_rows_error(file, {second, first}), file, 2,
+                      "column width holds '0.42', and the extraction of sky130/tt now gives '1'");
+}
+
+TEST(SameRows, FileWithFewerOrMoreRowsFails)
+{
+    const TestFolder folder("same_rows_count");
+    const auto file = folder / "results.csv";
+    const auto first = measured_row("tt", 0.42, 0.451);
+    const auto second = measured_row("tt", 1.0, 0.447);
+    write_results(file, {first, measured_row("ff", 0.42, 0.401), second});
+
+    auto fewer = same_rows_error(file, {first, second, measured_row("tt", 2.0, 0.444)});
+    EXPECT_NE(fewer.find(file.string() + " holds 2 rows of sky130/tt, and the extraction now gives 3"),
+              std::string::npos)
+        << fewer;
+    expect_message_at(same_rows_error(file, {first}), file, 4,
+                      "a row of sky130/tt beyond the 1 that the extraction now gives");
+}
+
+// A row written by a worker and merged by run is read and written again, and
+// the errors are then taken from the rounded values. This one changes.
+TEST(SameRows, ComparesWithTheRowAsTheMergeWritesIt)
+{
+    const TestFolder worker("same_rows_worker");
+    const TestFolder run("same_rows_run");
+    auto row = measured_row("tt", 0.42, 0.451);
+    row.maximum_gm.threshold = 4.9708996;
+    row.maximum_gm.vth = 5.0000002;
+    write_results(worker / "results.csv", {row});
+    write_results(run / "results.csv", read_results(worker / "results.csv"));
+
+    const std::string worker_text = read_recorded_file(worker / "results.csv", "the results file");
+    const std::string run_text = read_recorded_file(run / "results.csv", "the results file");
+    ASSERT_NE(worker_text.find(",-29.101,"), std::string::npos) << worker_text;
+    ASSERT_NE(run_text.find(",-29.1,"), std::string::npos) << run_text;
+    EXPECT_NO_THROW(check_same_rows(run / "results.csv", "sky130", "tt", {row}));
+}
+
+TEST(SameRows, MissingOrGarbledFileFails)
+{
+    const TestFolder folder("same_rows_garbled");
+    const auto row = measured_row("tt", 0.42, 0.451);
+    auto missing = same_rows_error(folder / "results.csv", {row});
+    EXPECT_NE(missing.find("cannot read the results file " + (folder / "results.csv").string()), std::string::npos)
+        << missing;
+
+    const auto file = folder / "results.csv";
+    write_results(file, {});
+    const std::string header = read_recorded_file(file, "the results file");
+    write_recorded_file(file, [&](std::ostream& out) { out << header << "sky130,nfet_01v8,n\n"; });
+    expect_message_at(same_rows_error(file, {row}), file, 2, "3 fields, not 54");
 }
 
 }

@@ -25,6 +25,8 @@ The main job, `build/uvt-kitcheck run --kit all` with an empty cache and the def
 
 The run writes `runs/all-all-COMMIT-NNN/results.csv`, `findings.csv`, `trends.csv`, `ladder.csv`, `cards.csv` and the card files and libraries in `cards/`, records the row count and SHA-256 of each results file in `checksums.csv`, and prints the worst error of each method per class and corner and the number of findings of each kind. A file that no longer matches its record is refused by every command that reads it. The run folder is locked while the run lasts, and a second run into it is refused. Sweep results are kept in `build/cache` (`--cache DIR` moves it, `--no-cache` runs without it). `build/uvt-kitcheck kits` lists the kits, classes, corners and what each corner's Liberty header gives, `build/uvt-kitcheck report --run runs/RUN --report methods` writes the report of a run (or `--report two_current`, `--report findings` for the trends, findings and the V_ex2 ladder, or `--report cards` for the level-3 cards), and `build/uvt-kitcheck cache check` reads every cache entry, checks its hashes and lists every damaged entry and leftover temporary file, exiting 2 when it finds one.
 
+`build/uvt-kitcheck extract --kit KIT` runs every stage up to the findings without fitting a card, and `build/uvt-kitcheck fit --run runs/RUN` fits the cards of such a run folder. `build/uvt-kitcheck jobs --kit KIT --out FOLDER` prints one command line for each kit, corner and stage, which GNU parallel or a batch array runs stage by stage against one cache folder, and `build/uvt-kitcheck report --merge FOLDER/* --run DIR` merges their run folders into one that holds the files of `run`. The manual's section Job lists gives the commands.
+
 `bench/per_deck_batch` measures the run against one `ngspice -b` per device and deck, the way the extraction is done by hand. It is a benchmark and gates nothing. Its last figures are in [doc/results/sky130_per_deck_batch.rst](doc/results/sky130_per_deck_batch.rst).
 
 ## What the project needs on the machine
@@ -34,7 +36,7 @@ The run writes `runs/all-all-COMMIT-NNN/results.csv`, `findings.csv`, `trends.cs
 | ngspice 45 with libngspice and `ngspice/sharedspice.h` (in /usr/local) | every simulation; configuration stops when the ngspice found is not version 45 |
 | the sky130A and ihp-sg13g2 kits in `$PDK_ROOT` | models, .spiceinit, OSDI files, cell netlists and Liberty files |
 | `signoff` | the project's sign-off |
-| Debian packages googletest, libeigen3-dev, libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev, libssl-dev, zlib1g-dev, python3-docutils | installed by `scripts/setup.sh`; docutils renders the generated reports in the tests |
+| Debian packages googletest, libeigen3-dev, libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev, libssl-dev, zlib1g-dev, python3-docutils, parallel | installed by `scripts/setup.sh`; docutils renders the generated reports in the tests, and GNU parallel runs the job list in its test |
 
 ngspice 45 and `signoff` come with the machine image of this kind. ngspice 45 and libngspice are built from the ngspice sources into /usr/local, because Debian's libngspice0-dev is version 44 and is not used. `signoff` lies in /opt/signoff with its command in /usr/local/bin. `scripts/setup.sh` installs neither. It stops with exit 1 before the build and names the tool when `ngspice` or `signoff` is not on PATH, and the configuration stops when the ngspice found is not version 45. Every named Debian package is served, so none is replaced.
 
