@@ -717,6 +717,8 @@ Its ``run.txt`` gives the commit of the merged run folders and their paths on th
      - The merged folder would hold the cards of only some corners.
    * - A run folder whose worker folder holds no ``results.csv`` or ``ladder.csv``
      - The run of that kit and corner is not complete.
+   * - A run folder without ``cards.csv`` whose worker folder holds one
+     - The fit of that run folder did not end well and must be run again.
 
 The merge refuses before it makes the ``--run`` folder, with status 2.
 

@@ -12,7 +12,7 @@ struct JobListOptions {
     std::filesystem::path out;
     std::filesystem::path cache;
 
-    // as run gives it to its workers, or empty for run's default
+    // the text of --ratio, or empty for run's default
     std::string ratio;
 
     // extract or fit, or empty for both

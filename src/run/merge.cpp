@@ -289,6 +289,9 @@ int merge_run_folders(const std::vector<fs::path>& sources, const fs::path& run,
             if (!fs::exists(folder / "results.csv") || !fs::exists(folder / "ladder.csv"))
                 throw InputError(folder.string() + " holds no results or no ladder, so " + source.folder.string() +
                                  " is no complete run of " + name + "/" + corner);
+            if (!source.cards && fs::exists(folder / "cards.csv"))
+                throw InputError(folder.string() + " holds the cards of a fit that did not end well, and " +
+                                 source.folder.string() + " holds none; run fit on it again");
             workers.push_back({&*kit, corner, folder});
         }
     }
