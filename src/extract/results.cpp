@@ -133,45 +133,176 @@ double signed_error_mv(const ResultRow& row, Method method)
     return (reported_threshold(row, method) - reported_reference(row, method)) * 1e3;
 }
 
+namespace {
+
+void write_result_row(std::ostream& out, const ResultRow& row)
+{
+    double sign = polarity_sign(row);
+    const auto& measured = row.two_current;
+    const auto& regression = row.regression;
+    const auto& maximum = row.maximum_gm;
+    write_device(out, row);
+    out << (row.ok ? "ok" : "failed") << ',';
+    if (row.ok) {
+        out << csv_value(measured.ratio) << ',' << csv_value(measured.low_current) << ',' << csv_value(measured.high_current) << ','
+            << csv_value(sign * measured.target_gate_voltage) << ',' << csv_value(sign * measured.low_gate_voltage) << ','
+            << csv_value(sign * measured.high_gate_voltage) << ',' << csv_value(measured.landing * 1e3, 4) << ','
+            << csv_value(sign * measured.low_vth) << ',' << csv_value(sign * measured.high_vth) << ',' << csv_value(measured.low_excess)
+            << ',' << csv_value(measured.high_excess) << ',' << csv_value(reported_threshold(row)) << ','
+            << csv_value(reported_mean_vth(row)) << ',' << csv_value(signed_error_mv(row), 5) << ',';
+        out << regression.points << ',' << csv_value(sign * regression.low_gate_voltage) << ','
+            << csv_value(sign * regression.high_gate_voltage) << ',' << csv_value(regression.slope) << ','
+            << csv_value(sign * regression.threshold) << ',' << csv_value(sign * regression.low_vth) << ','
+            << csv_value(sign * regression.high_vth) << ',' << csv_value(sign * regression.mean_vth) << ','
+            << csv_value(signed_error_mv(row, Method::linear_regression), 5) << ',';
+        out << csv_value(sign * maximum.drain_voltage) << ',' << csv_value(sign * maximum.gate_voltage) << ','
+            << csv_value(maximum.transconductance) << ',' << csv_value(maximum.current) << ',' << csv_value(sign * maximum.intercept)
+            << ',' << csv_value(sign * maximum.threshold) << ',' << csv_value(sign * maximum.vth) << ','
+            << csv_value(signed_error_mv(row, Method::maximum_gm), 5) << ',';
+        const auto& trends = row.trends;
+        out << csv_value(trends.dibl) << ',' << csv_value(trends.dibl_error) << ',' << csv_value(trends.dibl_current) << ','
+            << csv_value(trends.dibl_vth) << ',' << csv_value(trends.body) << ',' << csv_value(trends.body_error) << ','
+            << csv_value(trends.body_vth) << ',' << csv_value(trends.lambda) << ',' << csv_value(trends.theta) << ','
+            << csv_value(sign * trends.theta_threshold) << ',' << csv_value(trends.theta_fit_error, 3) << ','
+            << csv_value(sign * trends.model_error * 1e3, 5) << ',';
+    } else {
+        out << std::string(column_count - first_measured - 1, ',');
+    }
+    out << quote_csv(row.reason);
+}
+
+ResultRow read_result_row(const std::vector<std::string>& fields, const fs::path& file, int number_line)
+{
+    if (fields.size() != column_count)
+        throw InputError(file.string() + ":" + std::to_string(number_line) + ": " + std::to_string(fields.size()) +
+                         " fields, not " + std::to_string(column_count));
+    std::size_t next = first_measured;
+    auto value = [&](std::size_t k) { return csv_number(fields[k], file, number_line, columns[k]); };
+    auto take = [&]() { return value(next++); };
+    ResultRow row;
+    read_device(fields, file, number_line, columns, row);
+    if (fields[9] != "ok" && fields[9] != "failed")
+        throw InputError(file.string() + ":" + std::to_string(number_line) + ": status '" + fields[9] +
+                         "' is neither ok nor failed");
+    row.ok = fields[9] == "ok";
+    row.reason = fields[column_count - 1];
+    if (row.ok) {
+        double sign = polarity_sign(row);
+        auto& measured = row.two_current;
+        measured.ratio = take();
+        measured.low_current = take();
+        measured.high_current = take();
+        measured.target_gate_voltage = sign * take();
+        measured.low_gate_voltage = sign * take();
+        measured.high_gate_voltage = sign * take();
+        measured.landing = take() * 1e-3;
+        measured.low_vth = sign * take();
+        measured.high_vth = sign * take();
+        measured.low_excess = take();
+        measured.high_excess = take();
+        measured.threshold = sign * take();
+        measured.mean_vth = sign * take();
+        measured.error = measured.threshold - measured.mean_vth;
+        ++next;
+
+        auto& regression = row.regression;
+        double points = take();
+        if (points != std::floor(points) || points < 3)
+            throw InputError(file.string() + ":" + std::to_string(number_line) + ": column lr_points holds '" +
+                             fields[next - 1] + "', not a count of three or more");
+        regression.points = static_cast<int>(points);
+        regression.low_gate_voltage = sign * take();
+        regression.high_gate_voltage = sign * take();
+        regression.slope = take();
+        regression.threshold = sign * take();
+        regression.low_vth = sign * take();
+        regression.high_vth = sign * take();
+        regression.mean_vth = sign * take();
+        regression.error = regression.threshold - regression.mean_vth;
+        ++next;
+
+        auto& maximum = row.maximum_gm;
+        maximum.drain_voltage = sign * take();
+        maximum.gate_voltage = sign * take();
+        maximum.transconductance = take();
+        maximum.current = take();
+        maximum.intercept = sign * take();
+        maximum.threshold = sign * take();
+        maximum.vth = sign * take();
+        maximum.error = maximum.threshold - maximum.vth;
+        ++next;
+
+        auto& trends = row.trends;
+        trends.dibl = take();
+        trends.dibl_error = take();
+        trends.dibl_current = take();
+        trends.dibl_vth = take();
+        trends.body = take();
+        trends.body_error = take();
+        trends.body_vth = take();
+        trends.lambda = take();
+        trends.theta = take();
+        trends.theta_threshold = sign * take();
+        trends.theta_fit_error = take();
+        trends.model_error = sign * take() * 1e-3;
+    } else {
+        for (std::size_t k = first_measured; k + 1 < column_count; ++k) {
+            if (!fields[k].empty())
+                throw InputError(file.string() + ":" + std::to_string(number_line) + ": a failed row holds '" +
+                                 fields[k] + "' in column " + columns[k]);
+        }
+    }
+    return row;
+}
+
+}
+
 void write_results(const fs::path& file, const std::vector<ResultRow>& rows)
 {
     write_recorded_file(file, [&](std::ostream& out) {
         out << csv_header(columns);
         for (const auto& row : rows) {
-            double sign = polarity_sign(row);
-            const auto& measured = row.two_current;
-            const auto& regression = row.regression;
-            const auto& maximum = row.maximum_gm;
-            write_device(out, row);
-            out << (row.ok ? "ok" : "failed") << ',';
-            if (row.ok) {
-                out << csv_value(measured.ratio) << ',' << csv_value(measured.low_current) << ',' << csv_value(measured.high_current) << ','
-                    << csv_value(sign * measured.target_gate_voltage) << ',' << csv_value(sign * measured.low_gate_voltage) << ','
-                    << csv_value(sign * measured.high_gate_voltage) << ',' << csv_value(measured.landing * 1e3, 4) << ','
-                    << csv_value(sign * measured.low_vth) << ',' << csv_value(sign * measured.high_vth) << ',' << csv_value(measured.low_excess)
-                    << ',' << csv_value(measured.high_excess) << ',' << csv_value(reported_threshold(row)) << ','
-                    << csv_value(reported_mean_vth(row)) << ',' << csv_value(signed_error_mv(row), 5) << ',';
-                out << regression.points << ',' << csv_value(sign * regression.low_gate_voltage) << ','
-                    << csv_value(sign * regression.high_gate_voltage) << ',' << csv_value(regression.slope) << ','
-                    << csv_value(sign * regression.threshold) << ',' << csv_value(sign * regression.low_vth) << ','
-                    << csv_value(sign * regression.high_vth) << ',' << csv_value(sign * regression.mean_vth) << ','
-                    << csv_value(signed_error_mv(row, Method::linear_regression), 5) << ',';
-                out << csv_value(sign * maximum.drain_voltage) << ',' << csv_value(sign * maximum.gate_voltage) << ','
-                    << csv_value(maximum.transconductance) << ',' << csv_value(maximum.current) << ',' << csv_value(sign * maximum.intercept)
-                    << ',' << csv_value(sign * maximum.threshold) << ',' << csv_value(sign * maximum.vth) << ','
-                    << csv_value(signed_error_mv(row, Method::maximum_gm), 5) << ',';
-                const auto& trends = row.trends;
-                out << csv_value(trends.dibl) << ',' << csv_value(trends.dibl_error) << ',' << csv_value(trends.dibl_current) << ','
-                    << csv_value(trends.dibl_vth) << ',' << csv_value(trends.body) << ',' << csv_value(trends.body_error) << ','
-                    << csv_value(trends.body_vth) << ',' << csv_value(trends.lambda) << ',' << csv_value(trends.theta) << ','
-                    << csv_value(sign * trends.theta_threshold) << ',' << csv_value(trends.theta_fit_error, 3) << ','
-                    << csv_value(sign * trends.model_error * 1e3, 5) << ',';
-            } else {
-                out << std::string(column_count - first_measured - 1, ',');
-            }
-            out << quote_csv(row.reason) << '\n';
+            write_result_row(out, row);
+            out << '\n';
         }
     });
+}
+
+void check_same_rows(const fs::path& file, const std::string& kit, const std::string& corner,
+                     const std::vector<ResultRow>& rows)
+{
+    std::istringstream in(read_recorded_file(file, "the results file"));
+    read_csv_header(in, file, columns, "results");
+    const std::string which = kit + "/" + corner;
+
+    std::size_t next = 0;
+    int number_line = 1;
+    for (std::string line; std::getline(in, line);) {
+        ++number_line;
+        const std::string at = file.string() + ":" + std::to_string(number_line) + ": ";
+        std::vector<std::string> recorded = split_csv(line);
+        if (recorded.size() != column_count)
+            throw InputError(at + std::to_string(recorded.size()) + " fields, not " + std::to_string(column_count));
+        if (recorded[0] != kit || recorded[6] != corner)
+            continue;
+        if (next == rows.size())
+            throw InputError(at + "a row of " + which + " beyond the " + std::to_string(rows.size()) +
+                             " that the extraction now gives");
+
+        // the row as the worker writes it and the run's merge writes it again
+        std::ostringstream written, merged;
+        write_result_row(written, rows[next++]);
+        write_result_row(merged, read_result_row(split_csv(written.str()), file, number_line));
+        std::vector<std::string> again = split_csv(merged.str());
+        for (std::size_t k = 0; k < column_count; ++k) {
+            if (again[k] != recorded[k])
+                throw InputError(at + "column " + columns[k] + " holds '" + recorded[k] + "', and the extraction of " +
+                                 which + " now gives '" + again[k] + "'");
+        }
+    }
+    if (next < rows.size())
+        throw InputError(file.string() + " holds " + std::to_string(next) + " rows of " + which +
+                         ", and the extraction now gives " + std::to_string(rows.size()));
 }
 
 std::vector<ResultRow> read_results(const fs::path& file)
@@ -184,87 +315,7 @@ std::vector<ResultRow> read_results(const fs::path& file)
     int number_line = 1;
     while (std::getline(in, line)) {
         ++number_line;
-        std::vector<std::string> fields = split_csv(line);
-        if (fields.size() != column_count)
-            throw InputError(file.string() + ":" + std::to_string(number_line) + ": " + std::to_string(fields.size()) +
-                             " fields, not " + std::to_string(column_count));
-        std::size_t next = first_measured;
-        auto value = [&](std::size_t k) { return csv_number(fields[k], file, number_line, columns[k]); };
-        auto take = [&]() { return value(next++); };
-        ResultRow row;
-        read_device(fields, file, number_line, columns, row);
-        if (fields[9] != "ok" && fields[9] != "failed")
-            throw InputError(file.string() + ":" + std::to_string(number_line) + ": status '" + fields[9] +
-                             "' is neither ok nor failed");
-        row.ok = fields[9] == "ok";
-        row.reason = fields[column_count - 1];
-        if (row.ok) {
-            double sign = polarity_sign(row);
-            auto& measured = row.two_current;
-            measured.ratio = take();
-            measured.low_current = take();
-            measured.high_current = take();
-            measured.target_gate_voltage = sign * take();
-            measured.low_gate_voltage = sign * take();
-            measured.high_gate_voltage = sign * take();
-            measured.landing = take() * 1e-3;
-            measured.low_vth = sign * take();
-            measured.high_vth = sign * take();
-            measured.low_excess = take();
-            measured.high_excess = take();
-            measured.threshold = sign * take();
-            measured.mean_vth = sign * take();
-            measured.error = measured.threshold - measured.mean_vth;
-            ++next;
-
-            auto& regression = row.regression;
-            double points = take();
-            if (points != std::floor(points) || points < 3)
-                throw InputError(file.string() + ":" + std::to_string(number_line) + ": column lr_points holds '" +
-                                 fields[next - 1] + "', not a count of three or more");
-            regression.points = static_cast<int>(points);
-            regression.low_gate_voltage = sign * take();
-            regression.high_gate_voltage = sign * take();
-            regression.slope = take();
-            regression.threshold = sign * take();
-            regression.low_vth = sign * take();
-            regression.high_vth = sign * take();
-            regression.mean_vth = sign * take();
-            regression.error = regression.threshold - regression.mean_vth;
-            ++next;
-
-            auto& maximum = row.maximum_gm;
-            maximum.drain_voltage = sign * take();
-            maximum.gate_voltage = sign * take();
-            maximum.transconductance = take();
-            maximum.current = take();
-            maximum.intercept = sign * take();
-            maximum.threshold = sign * take();
-            maximum.vth = sign * take();
-            maximum.error = maximum.threshold - maximum.vth;
-            ++next;
-
-            auto& trends = row.trends;
-            trends.dibl = take();
-            trends.dibl_error = take();
-            trends.dibl_current = take();
-            trends.dibl_vth = take();
-            trends.body = take();
-            trends.body_error = take();
-            trends.body_vth = take();
-            trends.lambda = take();
-            trends.theta = take();
-            trends.theta_threshold = sign * take();
-            trends.theta_fit_error = take();
-            trends.model_error = sign * take() * 1e-3;
-        } else {
-            for (std::size_t k = first_measured; k + 1 < column_count; ++k) {
-                if (!fields[k].empty())
-                    throw InputError(file.string() + ":" + std::to_string(number_line) + ": a failed row holds '" +
-                                     fields[k] + "' in column " + columns[k]);
-            }
-        }
-        rows.push_back(row);
+        rows.push_back(read_result_row(split_csv(line), file, number_line));
     }
     return rows;
 }
