@@ -201,13 +201,11 @@ struct ToolRun {
     int from_cache = 0;
 };
 
-// Counts the analysis titles that the workers print, and those served from
-// the cache, anywhere in the log rather than line by line, so that the count
-// does not rest on how the workers' lines are written.
+// extraction analyses of the log, and those of them served from the cache
 void count_analyses(ToolRun& run)
 {
     static const std::regex analysis(R"((diode_transfer|diode_sweep|transfer_lin|diode) at )");
-    static const std::regex cached(", from the cache");
+    static const std::regex cached(R"((diode_transfer|diode_sweep|transfer_lin|diode) at [^\n]*, from the cache)");
     std::string text = read_text(run.log);
     run.analyses = static_cast<int>(
         std::distance(std::sregex_iterator(text.begin(), text.end(), analysis), std::sregex_iterator()));
