@@ -26,6 +26,15 @@ std::string join(const std::vector<std::string>& items, const std::string& separ
     return result;
 }
 
+std::vector<std::string> split_words(const std::string& line)
+{
+    std::istringstream in(line);
+    std::vector<std::string> words;
+    for (std::string word; in >> word;)
+        words.push_back(word);
+    return words;
+}
+
 std::string significant(double value, int digits)
 {
     std::ostringstream out;

@@ -10,6 +10,9 @@ namespace uvt {
 std::string lower(std::string text);
 std::string join(const std::vector<std::string>& items, const std::string& separator);
 
+// the words of a line, split at blanks
+std::vector<std::string> split_words(const std::string& line);
+
 // a number with this many significant digits, as a stream prints it
 std::string significant(double value, int digits);
 

@@ -21,15 +21,6 @@ namespace uvt {
 
 namespace {
 
-std::vector<std::string> words(const std::string& text)
-{
-    std::istringstream in(text);
-    std::vector<std::string> items;
-    for (std::string item; in >> item;)
-        items.push_back(item);
-    return items;
-}
-
 fs::path worker_folder(const fs::path& run, const std::string& kit, const std::string& corner)
 {
     return run / (kit + "_" + corner);
@@ -60,7 +51,7 @@ RunAbout read_run_about(const fs::path& folder)
             about.kit_files.push_back(value);
         } else if (key == "jobs") {
             has_jobs = true;
-            for (const auto& job : words(value)) {
+            for (const auto& job : split_words(value)) {
                 auto slash = job.find('/');
                 if (slash == std::string::npos || slash == 0 || slash + 1 == job.size())
                     throw InputError(file.string() + ":" + std::to_string(number) + ": job '" + job +
@@ -75,7 +66,7 @@ RunAbout read_run_about(const fs::path& folder)
         } else if (key == "stage") {
             about.stage = value;
         } else if (key == "merged from") {
-            for (const auto& source : words(value))
+            for (const auto& source : split_words(value))
                 about.merged_from.push_back(source);
         }
     }

@@ -33,15 +33,6 @@ namespace {
 
 const char* const deck_file = "deck.sp";
 
-std::vector<std::string> words_of(const std::string& line)
-{
-    std::istringstream in(line);
-    std::vector<std::string> words;
-    for (std::string word; in >> word;)
-        words.push_back(word);
-    return words;
-}
-
 std::string unquoted(std::string word)
 {
     if (word.size() >= 2 && (word.front() == '"' || word.front() == '\'') && word.back() == word.front())
@@ -60,7 +51,7 @@ void check_model_paths(const Kit& kit, const Corner& corner)
 {
     std::istringstream in(corner.models);
     for (std::string line; std::getline(in, line);) {
-        auto words = words_of(line);
+        auto words = split_words(line);
         if (words.size() < 2)
             continue;
         std::string first = lower(words[0]);
@@ -88,7 +79,7 @@ std::string set_variable(const std::vector<std::string>& words)
 std::string expand_line(const std::string& line, const Kit& kit, int number)
 {
     static const std::regex variable(R"(\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?)");
-    const std::string own = set_variable(words_of(line));
+    const std::string own = set_variable(split_words(line));
     std::string result;
     std::size_t last = 0;
     for (auto it = std::sregex_iterator(line.begin(), line.end(), variable); it != std::sregex_iterator(); ++it) {
@@ -114,7 +105,7 @@ std::string expand_line(const std::string& line, const Kit& kit, int number)
 
 void check_spiceinit_paths(const std::string& line, const Kit& kit, int number)
 {
-    auto words = words_of(line);
+    auto words = split_words(line);
     if (words.empty())
         return;
     std::string where = kit.spiceinit.string() + ":" + std::to_string(number) + ": ";
@@ -132,7 +123,7 @@ void check_spiceinit_paths(const std::string& line, const Kit& kit, int number)
         auto close = list.rfind(')');
         if (open != std::string::npos && close != std::string::npos && close > open)
             list = list.substr(open + 1, close - open - 1);
-        for (const auto& word : words_of(list)) {
+        for (const auto& word : split_words(list)) {
             if (word[0] != '$' && fs::path(unquoted(word)).is_relative())
                 throw InputError(where + "the sourcepath folder " + word + " is a relative path");
         }
@@ -274,7 +265,7 @@ Vectors read_deck_data(const fs::path& folder, const DeckData& data)
 
     std::string line;
     std::getline(in, line);
-    auto header = words_of(line);
+    auto header = split_words(line);
     const auto& names = data.request.names;
     bool named = header.size() == names.size() + 1;
     for (std::size_t k = 0; named && k < names.size(); ++k)
@@ -285,7 +276,7 @@ Vectors read_deck_data(const fs::path& folder, const DeckData& data)
     Vectors vectors;
     std::size_t rows = 0;
     for (int number = 2; std::getline(in, line); ++number) {
-        auto words = words_of(line);
+        auto words = split_words(line);
         if (words.empty())
             continue;
         if (words.size() != header.size())
