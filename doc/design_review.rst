@@ -180,7 +180,7 @@ It found the four cases below.
        After ``option temp=100`` and an op, a second op with no temperature command also ran at 100 C.
      - Sweeps on the shared worker circuit, and the cache
      - Handled in the sweep code and the cache.
-       Every analysis first sends the whole bias state from its template in decks/, which is option temp, the supply, drain and force sources, and six lines for every instance (analysis_commands in src/spice/kit_circuit.cpp).
+       Every analysis first sends the whole bias state from its command script in decks/commands/, which is option temp, the supply, drain and force sources, and six lines for every instance (analysis_commands in src/spice/kit_circuit.cpp).
        The cache key holds every one of those commands.
      - WorkerState.EveryAnalysisSendsTheWholeState and CacheKey.OneDifferentCommandGivesDifferentKey.
    * - S4

@@ -457,8 +457,8 @@ A card is a ``.model NAME nmos|pmos level=3`` text with every value in SI units,
 NSUB is written from NSUB = (GAMMA Cox)^2 / (2 q eps_si) with Cox = eps_ox / TOX, and PHI follows from NSUB, which the card states.
 TOX is the kit model's oxide thickness as ``showmod`` answers it for the fitted instance, under the parameter name that the kit file gives, and TNOM is the fit temperature.
 
-The kit currents come from the output template on the kit circuit, through the cache like every other analysis.
-Each card device has its own grid at V_SB = 0 and at the body template's V_SB values.
+The kit currents come from the output command script on the kit circuit, through the cache like every other analysis.
+Each card device has its own grid at V_SB = 0 and at the V_SB values of the body command script.
 At each V_SB the grid holds 8 V_GS values evenly from the device's maximum-gm V_TH at that V_SB plus 0.1 V to the class's sweep end, and the corner's Liberty supply when it lies between them.
 The V_DS values are every 50 mV up to the sweep end, and the Liberty supply.
 The drain is swept in the coarsest of 50, 10 and 5 mV steps that holds all of them.
@@ -1852,21 +1852,21 @@ No stage folder includes a header of ``src/run/`` or ``src/report/``, and the te
    * - ``src/report/``
      - the reports of a run folder
    * - ``src/run/``
-     - the worker of one kit and corner, the process pool and the merge of the workers' results, the benches, progress lines, the console summary and the commands that list kits and check the cache and the cards
+     - the worker of one kit and corner, the process pool, the merge of the workers' run folders, the fit of a run folder, the job list, the stand-alone deck writer, the benches, progress lines, the console summary and the commands that list kits and check the cache and the cards
    * - ``src/findings/``
      - the findings rules
    * - ``src/card/``
      - the level-3 card, its circuit, the check set, the card stage and the card library
    * - ``src/trend/``
-     - the DIBL, body and output sweeps of each device, the model-error term, the DIBL, width, roll-off and body fits and the class trends
+     - the DIBL, body and output analyses of each device, the model-error term, the DIBL, width, roll-off and body fits and the class trends
    * - ``src/extract/``
-     - the two-current, linear-regression and maximum-gm methods, the extraction stage, the V_ex2 ladder and the results and ladder files
+     - the two-current, linear-regression and maximum-gm methods, the extraction stage and its analyses, the V_ex2 ladder and the results and ladder files
    * - ``src/spice/``
-     - the libngspice session, the deck templates, the kit circuit, the cached analyses and the result cache
+     - the libngspice session, the netlist templates and command scripts, the kit circuit, the cached analyses and the result cache
    * - ``src/kit/``
      - the kit file, the model-bin reader and the Liberty reader
    * - ``src/``
-     - the command line, the error types, SHA-256, the text helpers, CSV files and their record, the signal handling and the Levenberg-Marquardt solver
+     - the command line, the error types, the tolerances, SHA-256, the text helpers, CSV files and their record, the signal handling and the Levenberg-Marquardt solver
 
 The unit tests use GoogleTest and run under ctest, one ctest test for each GoogleTest case.
 Every test program is linked with ``tests/test_main.cpp``, which makes the program fail when any of its tests is disabled or skipped or when no test matches its filter, because ctest counts a skipped or disabled test as passed.
