@@ -262,7 +262,7 @@ C12 is built, and C11 is built in part.
        The plan reports each cell card with its model-form floor, a fit on the fit set and the check set together that is never written and decides nothing, beside the card's own error.
        Playback measures every card, so that the error a designer sees is the delay and slew error of each arc.
      - The floor column of the cards report and the playback report, when built.
-       Until then each cell card that misses stands in a uvt-kitcheck:card row of signoff/pending.
+       Until then each cell card that misses stands in a uvt-kitcheck:card row of signoff/pending, and the floor in the row uvt-kitcheck:card:model_form_floor.
    * - C6
      - sg13_lv_nmos W/L 0.74/0.13 um at tt, fitted from the single start of the built fitter, ends with VMAX at its lower bound of 1e3 and a worst error of 27.1%.
        12 of 16 starts stay in that minimum, and the best of the 16 reaches 13.8%, or 11.5% with RS and RD.
@@ -271,6 +271,7 @@ C12 is built, and C11 is built in part.
        The plan fits from a fixed set of starts, the device's own figures, the class card and six seeded draws inside the parameter bounds.
        The starts share one evaluation count, and the best two go on to the full count.
      - A golden-card test in which the device start leads the fit into a known poor minimum and the starts recover the golden card, and the cards report's count of starts that reached the kept card, when built.
+       Pending row uvt-kitcheck:card:starts until then.
    * - C7
      - With extreme level-3 values a dc sweep in one session ran for minutes, four times in sixteen starts.
      - medium
@@ -279,6 +280,7 @@ C12 is built, and C11 is built in part.
        A trial card whose sweep does not converge within those counts is a rejected step of the fit, never an error of the run and never a default value.
        No time-out is used.
      - A test with a card that does not converge, which ends within the counts and is rejected, when built.
+       Pending row uvt-kitcheck:card:iteration_counts until then.
    * - C8
      - Every sky130 and ihp-sg13g2 cell card misses the card bound, at 15.9% to 31.4% against floors of 8.5% to 12.9%, so no card on the sky130 path from inv_1 to nand3_2 is written.
        A path gate over the written cards would have nothing to judge, and a path row in signoff/pending would put an accuracy figure there, which CI refuses.
@@ -303,6 +305,7 @@ C12 is built, and C11 is built in part.
        The built card stage caches no fit, so every run fits every card again and returns no stale card.
        The plan's key holds the full card-circuit text and every fixed input (TOX, W, L, junction geometry and options), the ngspice version and a hash of the card sources taken at build time.
      - A test with two fits that differ only in TOX, which must not share an entry, when built.
+       Pending row uvt-kitcheck:card:fit_cache until then.
    * - C11
      - No sky130_fd_sc_hd cell uses nfet_01v8_lvt, no ihp-sg13g2 standard cell uses an hv device, and the planned ASAP7 corners named only the INVBUF RVT and SIMPLE SLVT Liberty files.
        Five classes therefore had an empty cell set and no corner-ordering row, which reads the same as a class checked with no contradiction.
@@ -314,7 +317,7 @@ C12 is built, and C11 is built in part.
        Both come with the asap7 kit step, which also ranks corners by edge.
      - CornerOrderingFindings.* for the classes that cells use.
        A test in which an empty cell set gives the not-judged row comes with the asap7 kit step.
-       No row of signoff/pending names the not-judged row.
+       Pending row uvt-kitcheck:findings:not_judged until then.
    * - C12
      - The ihp-sg13g2 .spiceinit loads ``$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi``.
        Run with PDK=sky130A, as this machine sets it, a deck looks for the file under sky130A, where it does not exist, and ngspice prints "Error opening osdi lib".
