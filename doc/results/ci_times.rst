@@ -122,6 +122,16 @@ A worker holds every device of its kit and corner, 188 instances on sky130 and 5
      - the cache of run all-all-357678f5b1-001
      - 12 min 27 s
      - not measured
+   * - all-all-837330b208-001
+     - ``build/uvt-kitcheck run --kit all --cache CACHE``, with the default ``--jobs`` of 8
+     - a copy of the cache of run all-all-a088f19f5b-001
+     - 12 min 44 s
+     - 1775 s
+   * - sky130-all-661ca7edd9-001
+     - ``build/uvt-kitcheck run --kit sky130 --cache CACHE``
+     - the cache of run all-all-837330b208-001
+     - not measured
+     - not measured
 
 A warm run loads no models, and its time is nearly all card fits.
 The ihp-sg13g2 extraction of a cold run ends within 40 s at every corner, and its cards take the rest, where the hv class cards at ff and ss on the 10 mV drain grid take the longest.
@@ -130,3 +140,38 @@ The runs of commit 357678f5b1 came from one fresh clone. The two warm runs of th
 Run all-all-357678f5b1-001 wrote results, trends, findings, ladder, cards and card_checks files equal byte for byte to those of the same command at commit 8651d7c134.
 A sweep of the output template on the sky130 kit circuit takes 2 to 5 s however few its points, because every analysis first sends the bias state of all 188 instances.
 The per-deck batch that extracts the same devices with one ``ngspice -b`` for each device and deck is timed in sky130_per_deck_batch.rst.
+
+The two runs of commits 837330b208 and 661ca7edd9 ran at the same time on the eight cores, so their wall times are longer than alone.
+
+``uvt-kitcheck extract`` runs every stage up to the findings without fitting a card.
+These are its wall times on the built program of commit 837330b208, one kit after the other, each first with an empty cache folder and then again with the cache that the first run wrote.
+The runs on two cores were started under ``taskset -c 4,5`` with ``--jobs 2``, and those on eight under ``taskset -c 0-7`` with ``--jobs 8``, which starts all three workers of a kit at once.
+The runs on eight cores had the machine to themselves, and those on two cores shared it with the last worker of run all-all-837330b208-001, whose process was not tied to any core.
+The results, trends, findings and ladder files of the sky130 runs are equal byte for byte to those of run sky130-all-661ca7edd9-001.
+
+.. list-table:: Wall times of extract
+   :header-rows: 1
+
+   * - Kit
+     - Cores
+     - Empty cache
+     - Warm cache
+   * - sky130
+     - 8
+     - 200 s
+     - 1.0 s
+   * - sky130
+     - 2
+     - 238 s
+     - 1.8 s
+   * - ihp-sg13g2
+     - 8
+     - 32 s
+     - 0.4 s
+   * - ihp-sg13g2
+     - 2
+     - 52 s
+     - 0.6 s
+
+A warm extract loads no models, so its time is the reading of the cache entries and the writing of the results files.
+
