@@ -637,7 +637,7 @@ Commands
      - Fits the cards of each kit and corner of the run folder, one worker process per kit and corner, and merges them and measures them again in a fresh session as run does, as described under Job lists.
    * - ``uvt-kitcheck jobs``
      - ``--kit KIT``, required, and ``--corner C``, as for run.
-       ``--out FOLDER``, required, the folder of the run folders.
+       ``--out FOLDER``, the folder of the run folders, by default ``runs/KIT-jobs-COMMIT`` in the current folder, where KIT is ``all`` for ``--kit all``.
        ``--cache DIR``, the cache folder of every line, by default ``cache`` beside the executable.
        ``--ratio N``, as for run.
        ``--stage S``, ``extract`` or ``fit``, by default both.

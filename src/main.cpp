@@ -57,7 +57,8 @@ int main(int argc, char** argv)
     auto* jobs = app.add_subcommand("jobs", "one command line per kit, corner and stage, for GNU parallel or a batch array");
     jobs->add_option("--kit", job_options.kit, "kit name, kit file or all")->required();
     jobs->add_option("--corner", job_options.corners, "corner; repeat for more (default: all)");
-    jobs->add_option("--out", job_options.out, "folder that holds the run folder of each kit and corner")->required();
+    jobs->add_option("--out", job_options.out,
+                    "folder that holds the run folder of each kit and corner (default: runs/KIT-jobs-COMMIT)");
     jobs->add_option("--cache", job_options.cache, "cache folder that every job shares (default: build/cache)");
     jobs->add_option("--ratio", job_options.ratio, "current ratio n of the two-current method")
         ->check(CLI::Range(1.5, 100.0));

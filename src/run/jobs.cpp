@@ -1,6 +1,7 @@
 #include "run/jobs.h"
 #include "error.h"
 #include "kit/kit.h"
+#include "run/pool.h"
 #include "run/worker.h"
 
 #include <iostream>
@@ -52,7 +53,10 @@ int print_job_list(const JobListOptions& options)
     }
 
     const std::string program = fs::read_symlink("/proc/self/exe").string();
-    const fs::path out = fs::absolute(options.out).lexically_normal();
+    const std::string stem = options.kit == "all" ? std::string("all") : kits.front().second.name;
+    const fs::path out =
+        fs::absolute(options.out.empty() ? fs::path("runs") / (stem + "-jobs-" + project_commit()) : options.out)
+            .lexically_normal();
     const fs::path cache = fs::absolute(options.cache.empty() ? default_cache() : options.cache).lexically_normal();
     std::vector<std::string> extract, fit;
     for (const auto& [argument, kit] : kits) {

@@ -19,8 +19,9 @@ struct JobListOptions {
     std::string stage;
 };
 
-// One command line for each kit, corner and stage on standard output, the
-// extract lines first, each with its run folder under the out folder.
+// one command line for each kit, corner and stage, the extract lines first
+// The out folder is runs/KIT-jobs-COMMIT when none is given, the same for
+// every stage, so that the fit lines find the folders of the extract lines.
 int print_job_list(const JobListOptions& options);
 
 }
