@@ -110,49 +110,49 @@ CardStart start_card(const CardFigures& figures, const std::string& name, Polari
     card.tnom = temperature;
     double cox = oxide_capacitance(tox);
 
-    auto& v = card.values;
-    v[LD] = start_lateral_diffusion * figures.shortest_length;
-    v[WD] = start_lateral_diffusion * figures.least_width;
-    v[VTO] = figures.threshold;
-    double effective_width = figures.longest_width - 2 * v[WD];
-    double effective_length = figures.longest_length - 2 * v[LD];
-    v[KP] = figures.transconductance * effective_length / (effective_width * figures.linear_drain_voltage);
-    v[THETA] = figures.theta;
-    v[GAMMA] = body_gamma(figures.longest_body, figures.longest_threshold, tox);
-    double doping = substrate_doping(v[GAMMA], tox);
+    auto& values = card.values;
+    values[LD] = start_lateral_diffusion * figures.shortest_length;
+    values[WD] = start_lateral_diffusion * figures.least_width;
+    values[VTO] = figures.threshold;
+    double effective_width = figures.longest_width - 2 * values[WD];
+    double effective_length = figures.longest_length - 2 * values[LD];
+    values[KP] = figures.transconductance * effective_length / (effective_width * figures.linear_drain_voltage);
+    values[THETA] = figures.theta;
+    values[GAMMA] = body_gamma(figures.longest_body, figures.longest_threshold, tox);
+    double doping = substrate_doping(values[GAMMA], tox);
     double phi = surface_potential(doping);
 
-    double shortest = figures.shortest_length - 2 * v[LD];
-    v[ETA] = figures.dibl * cox * shortest * shortest * shortest / level3_sigma_factor;
-    v[DELTA] = 2 * cox * figures.width_slope / (pi * silicon_permittivity * phi);
+    double shortest = figures.shortest_length - 2 * values[LD];
+    values[ETA] = figures.dibl * cox * shortest * shortest * shortest / level3_sigma_factor;
+    values[DELTA] = 2 * cox * figures.width_slope / (pi * silicon_permittivity * phi);
 
     // junction depth from the roll-off
     double depletion = depletion_width(phi, doping);
-    double slope_per_gamma = -figures.roll_off_slope / (v[GAMMA] * std::sqrt(phi));
-    v[XJ] = (slope_per_gamma - level3_depletion_factor * depletion) / level3_junction_factor;
-    if (!(v[XJ] > 0))
+    double slope_per_gamma = -figures.roll_off_slope / (values[GAMMA] * std::sqrt(phi));
+    values[XJ] = (slope_per_gamma - level3_depletion_factor * depletion) / level3_junction_factor;
+    if (!(values[XJ] > 0))
         start.notes.push_back("the roll-off of " + significant(figures.roll_off_slope * 1e9, 4) +
                               " mV um is reverse or smaller than the depletion term, so XJ starts at its lower bound");
-    if (!(v[DELTA] > 0))
+    if (!(values[DELTA] > 0))
         start.notes.push_back("the width term of " + significant(figures.width_slope * 1e9, 4) +
                               " mV um is not a narrow-width rise, so DELTA starts at its lower bound");
 
-    v[VMAX] = start_saturation_velocity;
-    v[KAPPA] = start_saturation_field_factor;
-    v[NFS] = start_surface_states;
+    values[VMAX] = start_saturation_velocity;
+    values[KAPPA] = start_saturation_field_factor;
+    values[NFS] = start_surface_states;
 
     for (std::size_t k = 0; k < card_parameter_count; ++k) {
-        if (!std::isfinite(v[k]))
+        if (!std::isfinite(values[k]))
             throw ExtractionError(std::string("the start value of ") + card_parameter_names[k] + " of " + name +
                                   " is not a number");
     }
     auto parameters = card_parameters(card, figures);
     for (std::size_t k = 0; k < card_parameter_count; ++k) {
-        double bounded = std::clamp(v[k], parameters[k].lower, parameters[k].upper);
-        if (bounded != v[k] && !(k == XJ && !(v[XJ] > 0)) && !(k == DELTA && !(v[DELTA] > 0)))
+        double bounded = std::clamp(values[k], parameters[k].lower, parameters[k].upper);
+        if (bounded != values[k] && !(k == XJ && !(values[XJ] > 0)) && !(k == DELTA && !(values[DELTA] > 0)))
             start.notes.push_back(std::string(card_parameter_names[k]) + " starts at its bound " +
-                                  significant(bounded, 4) + " in place of " + significant(v[k], 4));
-        v[k] = bounded;
+                                  significant(bounded, 4) + " in place of " + significant(values[k], 4));
+        values[k] = bounded;
     }
     return start;
 }
@@ -463,8 +463,8 @@ void write_card_check_rows(const fs::path& file, const std::vector<CardCheck>& c
                 check.kit, check.corner, check.model, csv_value(check.temperature), csv_value(check.width),
                 csv_value(check.length), csv_value(check.scale), csv_value(check.body, 10), csv_value(check.gate, 10),
                 csv_value(check.drain, 10), csv_value(check.kit_current, 10), csv_value(check.card_current, 10)};
-            for (std::size_t f = 0; f < fields.size(); ++f)
-                out << (f ? "," : "") << quote_csv(fields[f]);
+            for (std::size_t k = 0; k < fields.size(); ++k)
+                out << (k ? "," : "") << quote_csv(fields[k]);
             out << "\n";
         }
     });
@@ -506,32 +506,32 @@ std::vector<CardRow> read_card_table(const fs::path& file)
     int line_number = 1;
     for (std::string line; std::getline(in, line);) {
         ++line_number;
-        auto f = split_csv(line);
-        if (f.size() != card_columns.size())
-            throw InputError(file.string() + ":" + std::to_string(line_number) + ": " + std::to_string(f.size()) +
+        auto fields = split_csv(line);
+        if (fields.size() != card_columns.size())
+            throw InputError(file.string() + ":" + std::to_string(line_number) + ": " + std::to_string(fields.size()) +
                              " fields, not " + std::to_string(card_columns.size()));
-        auto number = [&](std::size_t k) { return csv_number(f[k], file, line_number, card_columns[k]); };
+        auto number = [&](std::size_t k) { return csv_number(fields[k], file, line_number, card_columns[k]); };
         auto count = [&](std::size_t k) {
             double value = number(k);
             if (value < 0 || value != std::floor(value))
                 throw InputError(file.string() + ":" + std::to_string(line_number) + ": column " + card_columns[k] +
-                                 " holds '" + f[k] + "', not a count");
+                                 " holds '" + fields[k] + "', not a count");
             return static_cast<std::size_t>(value);
         };
         auto one_of = [&](std::size_t k, const std::vector<std::string>& words) {
-            if (std::find(words.begin(), words.end(), f[k]) == words.end())
+            if (std::find(words.begin(), words.end(), fields[k]) == words.end())
                 throw InputError(file.string() + ":" + std::to_string(line_number) + ": column " + card_columns[k] +
-                                 " holds '" + f[k] + "', not one of " + join(words, ", "));
-            return f[k];
+                                 " holds '" + fields[k] + "', not one of " + join(words, ", "));
+            return fields[k];
         };
         CardRow row;
-        row.kit = f[0];
-        row.corner = f[1];
-        row.device_class = f[2];
+        row.kit = fields[0];
+        row.corner = fields[1];
+        row.device_class = fields[2];
         row.polarity = one_of(3, {"n", "p"}) == "p" ? Polarity::p : Polarity::n;
-        row.kind = f[4];
-        row.model = f[5];
-        row.file = f[6];
+        row.kind = fields[4];
+        row.model = fields[5];
+        row.file = fields[6];
         row.temperature = number(7);
         if (row.kind == "cell") {
             row.width = number(8);
@@ -540,7 +540,7 @@ std::vector<CardRow> read_card_table(const fs::path& file)
             throw InputError(file.string() + ":" + std::to_string(line_number) + ": kind '" + row.kind +
                              "' is neither class nor cell");
         }
-        row.devices = f[10];
+        row.devices = fields[10];
         row.fit_points = count(11);
         row.check_points = count(12);
         row.least_squares_worst = number(13) / 100;
@@ -550,15 +550,15 @@ std::vector<CardRow> read_card_table(const fs::path& file)
         row.worst_gate = number(17);
         row.worst_drain = number(18);
         row.worst_body = number(19);
-        row.worst_device = f[20];
+        row.worst_device = fields[20];
         row.worst_kit_current = number(21);
         row.worst_card_current = number(22);
         row.iterations = static_cast<int>(count(23));
         row.evaluations = static_cast<int>(count(24));
         row.stopped_at_limit = one_of(25, {"yes", "no"}) == "yes";
-        row.at_bound = f[26];
-        row.notes = f[27];
-        row.remeasured = f[28].empty() ? -1 : number(28) / 100;
+        row.at_bound = fields[26];
+        row.notes = fields[27];
+        row.remeasured = fields[28].empty() ? -1 : number(28) / 100;
         row.written = one_of(29, {"yes", "no", "reported", "pending"});
         rows.push_back(row);
     }
@@ -573,15 +573,15 @@ std::vector<CardCheck> read_card_checks(const fs::path& file)
     int line_number = 1;
     for (std::string line; std::getline(in, line);) {
         ++line_number;
-        auto f = split_csv(line);
-        if (f.size() != check_columns.size())
-            throw InputError(file.string() + ":" + std::to_string(line_number) + ": " + std::to_string(f.size()) +
+        auto fields = split_csv(line);
+        if (fields.size() != check_columns.size())
+            throw InputError(file.string() + ":" + std::to_string(line_number) + ": " + std::to_string(fields.size()) +
                              " fields, not " + std::to_string(check_columns.size()));
-        auto number = [&](std::size_t k) { return csv_number(f[k], file, line_number, check_columns[k]); };
+        auto number = [&](std::size_t k) { return csv_number(fields[k], file, line_number, check_columns[k]); };
         CardCheck check;
-        check.kit = f[0];
-        check.corner = f[1];
-        check.model = f[2];
+        check.kit = fields[0];
+        check.corner = fields[1];
+        check.model = fields[2];
         check.temperature = number(3);
         check.width = number(4);
         check.length = number(5);
@@ -592,7 +592,7 @@ std::vector<CardCheck> read_card_checks(const fs::path& file)
         check.kit_current = number(10);
         check.card_current = number(11);
         if (!(check.kit_current > 0))
-            throw InputError(file.string() + ":" + std::to_string(line_number) + ": the kit current " + f[10] +
+            throw InputError(file.string() + ":" + std::to_string(line_number) + ": the kit current " + fields[10] +
                              " is not positive");
         checks.push_back(check);
     }
