@@ -653,8 +653,8 @@ std::vector<double> remeasure_cards(Session& session, const fs::path& folder, co
             auto currents = circuit.currents({sweep});
             for (std::size_t k : members) {
                 const auto& check = *mine[k];
-                auto d = static_cast<std::size_t>(std::lround(check.drain / step));
-                double card = currents[0][geometry_of[k]].at(d);
+                auto drain_point = static_cast<std::size_t>(std::lround(check.drain / step));
+                double card = currents[0][geometry_of[k]].at(drain_point);
                 largest = std::max(largest, std::fabs(card - check.kit_current) / check.kit_current);
             }
         }
