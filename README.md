@@ -25,7 +25,7 @@ The main job, `build/uvt-kitcheck run --kit all` with an empty cache and the def
 
 The run writes `runs/all-all-COMMIT-NNN/results.csv`, `findings.csv`, `trends.csv`, `ladder.csv`, `cards.csv` and the card files in `cards/`, records the row count and SHA-256 of each results file in `checksums.csv`, and prints the worst error of each method per class and corner and the number of findings of each kind. The card library of each kit, `cards/KIT.lib.spice`, holds one `.lib` section for each corner, so that a deck loads it as it loads the kit's own model library. A file that no longer matches its record is refused by every command that reads it. The run folder is locked while the run lasts, and a second run into it is refused. Sweep results are kept in `build/cache` (`--cache DIR` moves it, `--no-cache` runs without it). `build/uvt-kitcheck kits` lists the kits, classes, corners and what each corner's Liberty header gives, `build/uvt-kitcheck report --run runs/RUN --report methods` writes the report of a run (or `--report two_current`, `--report findings` for the trends, findings and the V_ex2 ladder, or `--report cards` for the level-3 cards), and `build/uvt-kitcheck cache check` reads every cache entry, checks its hashes and lists every damaged entry and leftover temporary file, exiting 2 when it finds one. `build/uvt-kitcheck deck --kit KIT --corner C --class X --geometry W/L --analysis A` writes the worker's analysis of one device as a deck that `ngspice -b deck.sp` runs alone in its folder.
 
-`build/uvt-kitcheck extract --kit KIT` runs every stage up to the findings without fitting a card, and `build/uvt-kitcheck fit --run runs/RUN` fits the cards of such a run folder. `build/uvt-kitcheck jobs --kit KIT` prints one command line for each kit, corner and stage, each with its run folder under `runs/KIT-jobs-COMMIT` unless `--out` names another,, which GNU parallel or a batch array runs stage by stage against one cache folder, and `build/uvt-kitcheck report --merge FOLDER/* --run DIR` merges their run folders into one that holds the files of `run`. The manual's section Job lists gives the commands.
+`build/uvt-kitcheck extract --kit KIT` runs every stage up to the findings without fitting a card, and `build/uvt-kitcheck fit --run runs/RUN` fits the cards of such a run folder. `build/uvt-kitcheck jobs --kit KIT` prints one command line for each kit, corner and stage, each with its run folder under `runs/KIT-jobs-COMMIT` unless `--out` names another, which GNU parallel or a batch array runs stage by stage against one cache folder, and `build/uvt-kitcheck report --merge FOLDER/* --run DIR` merges their run folders into one that holds the files of `run`. The manual's section Job lists gives the commands.
 
 `bench/per_deck_batch` measures the run against one `ngspice -b` per device and deck, the way the extraction is done by hand. It is a benchmark and gates nothing. Its last figures are in [doc/results/sky130_per_deck_batch.rst](doc/results/sky130_per_deck_batch.rst).
 
