@@ -52,6 +52,48 @@ std::vector<Temperature> corner_temperatures(const Corner& corner)
     return {{liberty, {"liberty"}}, {room_temperature, {"25C"}}};
 }
 
+// Each row goes into the results once for each role of its temperature, and
+// comes back once, under the first role.
+std::vector<ResultRow> temperature_rows(const Kit& kit, const Corner& corner, const KitCircuit& circuit,
+                                       const Temperature& temperature, const Thresholds& thresholds,
+                                       const DeviceTrendMeasurement& trends, const Failures& failures,
+                                       std::vector<ResultRow>& results)
+{
+    std::vector<ResultRow> rows;
+    for (std::size_t k = 0; k < circuit.instances.size(); ++k) {
+        ResultRow row;
+        static_cast<DeviceRow&>(row) = device_row(kit, corner, circuit.instances[k], temperature.value);
+        row.ok = failures[k].empty();
+        row.reason = failures[k];
+        if (row.ok) {
+            row.two_current = thresholds.two_current[k];
+            row.regression = thresholds.regression[k];
+            row.maximum_gm = thresholds.maximum_gm[k];
+            row.trends = trends.trends[k];
+        }
+        for (const auto& role : temperature.roles) {
+            row.role = role;
+            results.push_back(row);
+        }
+        row.role = temperature.roles.front();
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+void add_ladder_rows(const Kit& kit, const Corner& corner, const KitCircuit& circuit, const Temperature& temperature,
+                     const std::vector<Rung>& ladder, std::vector<LadderRow>& results)
+{
+    for (const auto& rung : ladder) {
+        LadderRow row = rung.row;
+        static_cast<DeviceRow&>(row) = device_row(kit, corner, circuit.instances[rung.index], temperature.value);
+        for (const auto& role : temperature.roles) {
+            row.role = role;
+            results.push_back(row);
+        }
+    }
+}
+
 std::string count_of(std::size_t number, const std::string& what)
 {
     return std::to_string(number) + " " + what + (number == 1 ? "" : "s");
@@ -113,35 +155,11 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
             ladder = run_ladder(analyses, circuit, temperature.value, options.ratio, options.excess, thresholds,
                                 failures);
 
-        std::vector<ResultRow> rows;
-        for (std::size_t k = 0; k < circuit.instances.size(); ++k) {
-            ResultRow row;
-            static_cast<DeviceRow&>(row) = device_row(kit, corner, circuit.instances[k], temperature.value);
-            row.ok = failures[k].empty();
-            row.reason = failures[k];
-            if (row.ok) {
-                row.two_current = thresholds.two_current[k];
-                row.regression = thresholds.regression[k];
-                row.maximum_gm = thresholds.maximum_gm[k];
-                row.trends = trends.trends[k];
-            }
-            for (const auto& role : temperature.roles) {
-                row.role = role;
-                results.rows.push_back(row);
-            }
-            row.role = temperature.roles.front();
-            rows.push_back(row);
-        }
+        std::vector<ResultRow> rows =
+            temperature_rows(kit, corner, circuit, temperature, thresholds, trends, failures, results.rows);
         if (temperature.roles.front() == "liberty")
             card_inputs = {rows, thresholds.maximum_gm, trends.trends, trends.body, failures};
-        for (const auto& rung : ladder) {
-            LadderRow row = rung.row;
-            static_cast<DeviceRow&>(row) = device_row(kit, corner, circuit.instances[rung.index], temperature.value);
-            for (const auto& role : temperature.roles) {
-                row.role = role;
-                results.ladder.push_back(row);
-            }
-        }
+        add_ladder_rows(kit, corner, circuit, temperature, ladder, results.ladder);
     }
 
     const auto& rows = results.rows;
