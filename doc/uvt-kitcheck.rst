@@ -707,7 +707,7 @@ GNU parallel runs the lines one stage after the other, here two jobs at a time, 
    uvt-kitcheck report --merge jobs/* --run merged --report methods
 
 fit refuses a folder without ``results.csv``, a folder that extract did not make and a folder that already holds ``cards.csv``.
-Its workers run the extraction again, served by the cache where the cache holds the analyses, to rebuild what the cards start from.
+Its workers run the extraction again without the V_ex2 ladder, served by the cache where the cache holds the analyses, to rebuild what the cards start from.
 Each worker then compares its rows, as the merge of run would write them, with the rows of its kit and corner in the folder's ``results.csv``.
 At the first difference it stops and names the line, the column and both values.
 fit merges the cards only when every worker has ended with status 0, so that a failed fit leaves no ``cards.csv`` and can be run again.

@@ -37,8 +37,9 @@ void write_card_libraries(const fs::path& folder, const std::vector<CardRow>& ro
 
     for (const auto& kit : kits) {
         std::string text = "* uvt-kitcheck card library " + kit + ", written by uvt-kitcheck cards check\n"
-                           "* cell cards whose worst check-set error, recorded and measured again, is below " +
-                           fixed(card_error_bound * 100, 0) + "%\n" +
+                           "* cell cards whose worst check-set error, recorded and measured again, is below the "
+                           "specification's " +
+                           fixed(card_error_bound * 100, 0) + "% bound\n" +
                            "* one section for each corner, loaded with .lib FILE CORNER\n";
         for (const auto& corner : corners[kit]) {
             const auto& cards = members[{kit, corner}];

@@ -547,24 +547,31 @@ void read_library(const fs::path& file, const toml::node& node, Kit& kit)
 
 }
 
-std::string expand_variables(const std::string& text)
+std::string replace_variables(const std::string& text,
+                              const std::function<std::optional<std::string>(const std::string& name)>& lookup)
 {
     static const std::regex variable(R"(\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?)");
     std::string result;
-    auto begin = std::sregex_iterator(text.begin(), text.end(), variable);
     std::size_t last = 0;
-    for (auto it = begin; it != std::sregex_iterator(); ++it) {
+    for (auto it = std::sregex_iterator(text.begin(), text.end(), variable); it != std::sregex_iterator(); ++it) {
         const std::smatch& match = *it;
         result += text.substr(last, match.position() - last);
-        std::string name = match[1];
-        const char* value = std::getenv(name.c_str());
-        if (!value || !*value)
-            throw InputError("the environment variable " + name + " used in '" + text + "' is not set");
-        result += value;
         last = match.position() + match.length();
+        auto value = lookup(match[1]);
+        result += value ? *value : match.str();
     }
     result += text.substr(last);
     return result;
+}
+
+std::string expand_variables(const std::string& text)
+{
+    return replace_variables(text, [&](const std::string& name) -> std::optional<std::string> {
+        const char* value = std::getenv(name.c_str());
+        if (!value || !*value)
+            throw InputError("the environment variable " + name + " used in '" + text + "' is not set");
+        return std::string(value);
+    });
 }
 
 fs::path kits_folder()

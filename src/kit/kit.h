@@ -6,6 +6,7 @@
 #include <functional>
 #include <istream>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -137,7 +138,13 @@ std::vector<ModelBin> read_model_bins(const std::filesystem::path& file, const s
 // ngspice takes a bin whose limits hold the size, ends included
 const ModelBin* find_bin(const std::vector<ModelBin>& bins, double length_m, double width_m);
 
+// every $NAME and ${NAME} from the environment; InputError naming an unset one
 std::string expand_variables(const std::string& text);
+
+// Every $NAME and ${NAME} replaced by what the lookup gives. A lookup that
+// gives no value leaves the variable as written.
+std::string replace_variables(const std::string& text,
+                              const std::function<std::optional<std::string>(const std::string& name)>& lookup);
 
 // every card of a SPICE netlist with its continuation lines joined, and the line it starts on
 void for_each_card(std::istream& in, const std::function<void(int line, const std::string& card)>& take);

@@ -19,13 +19,20 @@ namespace fs = std::filesystem;
 
 namespace uvt {
 
-namespace {
-
 fs::path worker_folder(const fs::path& run, const std::string& kit, const std::string& corner)
 {
     return run / (kit + "_" + corner);
 }
 
+const Kit& job_kit(const std::vector<Kit>& kits, const std::string& name, const std::string& corner,
+                   const fs::path& run)
+{
+    auto kit = std::find_if(kits.begin(), kits.end(), [&](const Kit& known) { return known.name == name; });
+    if (kit == kits.end())
+        throw InputError((run / "run.txt").string() + " names job " + name + "/" + corner +
+                         " but no kit file of kit " + name);
+    kit->corner(corner);
+    return *kit;
 }
 
 RunAbout read_run_about(const fs::path& folder)
@@ -266,11 +273,7 @@ int merge_run_folders(const std::vector<fs::path>& sources, const fs::path& run,
     std::map<std::pair<std::string, std::string>, fs::path> taken;
     for (const auto& source : read) {
         for (const auto& [name, corner] : source.about.jobs) {
-            auto kit = std::find_if(kits.begin(), kits.end(), [&](const Kit& k) { return k.name == name; });
-            if (kit == kits.end())
-                throw InputError((source.folder / "run.txt").string() + " names job " + name + "/" + corner +
-                                 " but no kit file of kit " + name);
-            kit->corner(corner);
+            const Kit& kit = job_kit(kits, name, corner, source.folder);
             auto earlier = taken.find({name, corner});
             if (earlier != taken.end())
                 throw InputError(name + "/" + corner + " stands in " + earlier->second.string() + " and in " +
@@ -283,7 +286,7 @@ int merge_run_folders(const std::vector<fs::path>& sources, const fs::path& run,
             if (!source.cards && fs::exists(folder / "cards.csv"))
                 throw InputError(folder.string() + " holds the cards of a fit that did not end well, and " +
                                  source.folder.string() + " holds none; run fit on it again");
-            workers.push_back({&*kit, corner, folder});
+            workers.push_back({&kit, corner, folder});
         }
     }
     order_as_run(workers);

@@ -36,6 +36,14 @@ struct RunAbout {
 };
 
 RunAbout read_run_about(const std::filesystem::path& folder);
+
+// the folder that the worker of one kit and corner writes in a run folder
+std::filesystem::path worker_folder(const std::filesystem::path& run, const std::string& kit,
+                                    const std::string& corner);
+
+// the kit of a job of run.txt, whose corner it must have
+const Kit& job_kit(const std::vector<Kit>& kits, const std::string& name, const std::string& corner,
+                   const std::filesystem::path& run);
 void write_run_about(const std::filesystem::path& folder, const RunAbout& about);
 
 // the line of a run stopped by a signal, and 128 plus the signal

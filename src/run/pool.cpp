@@ -227,7 +227,7 @@ int run_kit(const RunOptions& options)
     if (fs::exists(folder / "results.csv"))
         throw InputError("the run folder " + folder.string() + " already holds results; give another --out");
     for (auto& worker : workers)
-        worker.folder = folder / (worker.kit->name + "_" + worker.corner);
+        worker.folder = worker_folder(folder, worker.kit->name, worker.corner);
 
     fs::path cache = options.no_cache ? fs::path() : fs::absolute(options.cache.empty() ? default_cache() : options.cache);
     RunAbout about;
@@ -283,14 +283,8 @@ int fit_run(const FitOptions& options)
     for (const auto& file : about.kit_files)
         kits.push_back(load_kit(file.string()));
     std::vector<WorkerFolder> workers;
-    for (const auto& [name, corner] : about.jobs) {
-        auto kit = std::find_if(kits.begin(), kits.end(), [&](const Kit& k) { return k.name == name; });
-        if (kit == kits.end())
-            throw InputError((folder / "run.txt").string() + " names job " + name + "/" + corner +
-                             " but no kit file of kit " + name);
-        kit->corner(corner);
-        workers.push_back({&*kit, corner, folder / (name + "_" + corner)});
-    }
+    for (const auto& [name, corner] : about.jobs)
+        workers.push_back({&job_kit(kits, name, corner, folder), corner, worker_folder(folder, name, corner)});
     fs::path cache = !options.cache.empty() ? fs::absolute(options.cache)
                      : about.cache == "none"  ? fs::path()
                                               : fs::path(about.cache);

@@ -14,7 +14,6 @@
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
-#include <regex>
 #include <sstream>
 
 namespace fs = std::filesystem;
@@ -76,31 +75,22 @@ std::string set_variable(const std::vector<std::string>& words)
     return name.substr(0, name.find('='));
 }
 
+// the kit's environment first, then the caller's; the variable that the line sets stays
 std::string expand_line(const std::string& line, const Kit& kit, int number)
 {
-    static const std::regex variable(R"(\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?)");
     const std::string own = set_variable(split_words(line));
-    std::string result;
-    std::size_t last = 0;
-    for (auto it = std::sregex_iterator(line.begin(), line.end(), variable); it != std::sregex_iterator(); ++it) {
-        const std::smatch& match = *it;
-        result += line.substr(last, match.position() - last);
-        last = match.position() + match.length();
-        std::string name = match[1];
+    return replace_variables(line, [&](const std::string& name) -> std::optional<std::string> {
         auto given = kit.environment.find(name);
-        const char* value = std::getenv(name.c_str());
         if (given != kit.environment.end())
-            result += given->second;
-        else if (name == own)
-            result += match.str();
-        else if (value && *value)
-            result += value;
-        else
-            throw InputError(kit.spiceinit.string() + ":" + std::to_string(number) + ": the variable " + name +
-                             " is set neither by kit " + kit.name + " nor in the environment");
-    }
-    result += line.substr(last);
-    return result;
+            return given->second;
+        if (name == own)
+            return std::nullopt;
+        const char* value = std::getenv(name.c_str());
+        if (value && *value)
+            return std::string(value);
+        throw InputError(kit.spiceinit.string() + ":" + std::to_string(number) + ": the variable " + name +
+                         " is set neither by kit " + kit.name + " nor in the environment");
+    });
 }
 
 void check_spiceinit_paths(const std::string& line, const Kit& kit, int number)

@@ -151,7 +151,7 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
         DeviceTrendMeasurement trends =
             measure_device_trends(analyses, circuit, corner, temperature.value, thresholds, failures);
         std::vector<Rung> ladder;
-        if (options.ladder)
+        if (options.ladder && options.run_results.empty())
             ladder = run_ladder(analyses, circuit, temperature.value, options.ratio, options.excess, thresholds,
                                 failures);
 

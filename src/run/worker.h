@@ -28,8 +28,8 @@ struct WorkerOptions {
     bool ladder = true;
 
     // Fit of an extract run: the run's results file, whose rows of this kit
-    // and corner the extraction must give again. The worker then writes no
-    // results and keeps the log of the extraction.
+    // and corner the extraction must give again. The worker then runs no
+    // ladder, writes no results and keeps the log of the extraction.
     std::filesystem::path run_results;
 };
 

@@ -143,7 +143,7 @@ TEST(CardLibrary, Layout)
     const auto& texts = library.texts;
     const std::string expected =
         "* uvt-kitcheck card library sky130, written by uvt-kitcheck cards check\n"
-        "* cell cards whose worst check-set error, recorded and measured again, is below 5%\n"
+        "* cell cards whose worst check-set error, recorded and measured again, is below the specification's 5% bound\n"
         "* one section for each corner, loaded with .lib FILE CORNER\n"
         "\n"
         ".lib tt\n"
