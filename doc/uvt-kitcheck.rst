@@ -544,6 +544,7 @@ The edge gets a finding when the upper side's value and the lower side's value d
 Corner ordering is judged for each cell of the kit's ``[library]`` table, for each class that the cell uses and each geometry of the class that is not only a bin-edge probe.
 The maximum-gm abs(V_TH) of the geometry at 25 C is ranked over the corners against the cell's mean delay in each corner's Liberty file, the mean of every cell_rise and cell_fall table entry of the cell's timing groups.
 A faster corner, one with the lower mean delay, should have the lower abs(V_TH).
+The design ranks by edge instead, cell_fall for the n-channel classes and cell_rise for the p-channel classes at each index point, and that ranking is not built yet; it stands in ``signoff/pending``.
 A corner that is faster than another but has the higher abs(V_TH) is a reversal, and any reversal is a finding.
 The values at the Liberty temperature are listed in the finding and not judged.
 A kit without a ``[library]`` table, and a run that lacks a corner of the kit at either role, get no corner-ordering finding.
