@@ -380,7 +380,8 @@ const std::vector<std::string> card_columns = {
     "kit", "corner", "class", "polarity", "kind", "model", "file", "temperature", "width", "length", "devices",
     "fit_points", "check_points", "least_squares_worst_pct", "least_squares_median_pct", "worst_pct", "median_pct",
     "worst_gate_v", "worst_drain_v", "worst_body_v", "worst_device", "worst_kit_current", "worst_card_current",
-    "iterations", "evaluations", "stopped_at_limit", "at_bound", "notes", "remeasured_worst_pct", "written"};
+    "iterations", "evaluations", "stopped_at_limit", "at_bound", "notes", "remeasured_worst_pct", "written", "starts",
+    "starts_reached", "floor_worst_pct", "floor_median_pct", "junction"};
 
 const std::vector<std::string> check_columns = {"kit", "corner", "model", "temperature", "width", "length", "scale",
                                                 "body_v", "gate_v", "drain_v", "kit_current", "card_current"};
@@ -418,6 +419,13 @@ CardRow row_of(const CardResult& result)
     row.at_bound = join(result.outcome.at_bound, "; ");
     row.notes = join(result.notes, "; ");
     row.written = result.kind == "cell" ? "pending" : "reported";
+    row.starts = result.starts;
+    row.starts_reached = result.starts_reached;
+    if (result.floor_fitted) {
+        row.floor_worst = result.floor.worst;
+        row.floor_median = result.floor.median;
+    }
+    row.junction = result.junction;
     return row;
 }
 
@@ -438,7 +446,9 @@ void write_card_rows(const fs::path& file, const std::vector<CardRow>& rows)
                 csv_value(row.worst_drain), csv_value(row.worst_body), row.worst_device,
                 csv_value(row.worst_kit_current), csv_value(row.worst_card_current), std::to_string(row.iterations),
                 std::to_string(row.evaluations), row.stopped_at_limit ? "yes" : "no", row.at_bound, row.notes,
-                row.remeasured < 0 ? "" : csv_value(row.remeasured * 100), row.written};
+                row.remeasured < 0 ? "" : csv_value(row.remeasured * 100), row.written, std::to_string(row.starts),
+                std::to_string(row.starts_reached), row.floor_worst < 0 ? "" : csv_value(row.floor_worst * 100),
+                row.floor_median < 0 ? "" : csv_value(row.floor_median * 100), row.junction};
             for (std::size_t k = 0; k < fields.size(); ++k)
                 out << (k ? "," : "") << quote_csv(fields[k]);
             out << "\n";
@@ -560,6 +570,17 @@ std::vector<CardRow> read_card_table(const fs::path& file)
         row.notes = fields[27];
         row.remeasured = fields[28].empty() ? -1 : number(28) / 100;
         row.written = one_of(29, {"yes", "no", "reported", "pending"});
+        row.starts = static_cast<int>(count(30));
+        row.starts_reached = static_cast<int>(count(31));
+        if (row.starts_reached > row.starts)
+            throw InputError(file.string() + ":" + std::to_string(line_number) + ": " + fields[31] +
+                             " starts reached the kept card of " + fields[30]);
+        row.floor_worst = fields[32].empty() ? -1 : number(32) / 100;
+        row.floor_median = fields[33].empty() ? -1 : number(33) / 100;
+        if ((row.floor_worst < 0) != (row.floor_median < 0))
+            throw InputError(file.string() + ":" + std::to_string(line_number) +
+                             ": the floor has one of its worst and median errors only");
+        row.junction = fields[34];
         rows.push_back(row);
     }
     return rows;

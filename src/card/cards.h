@@ -110,6 +110,17 @@ struct CardResult {
     std::vector<double> widths;
     std::vector<double> lengths;
     std::vector<double> scales;
+
+    // starts run, and those whose fit-set worst came within card_start_reach of the kept card's
+    int starts = 0;
+    int starts_reached = 0;
+
+    // model-form floor, a fit on the fit and check set together that is never written
+    bool floor_fitted = false;
+    CardError floor;
+
+    // where the junction areas and perimeters of the capacitance terms come from
+    std::string junction;
 };
 
 // bias points in order, the check set flagged
@@ -157,6 +168,11 @@ struct CardRow {
     std::string notes;
     double remeasured = -1;
     std::string written;
+    int starts = 0;
+    int starts_reached = 0;
+    double floor_worst = -1;
+    double floor_median = -1;
+    std::string junction;
 };
 
 std::vector<CardRow> read_card_table(const std::filesystem::path& file);

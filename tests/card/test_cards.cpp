@@ -414,6 +414,8 @@ std::vector<CardRow> table_rows()
     class_row.notes = "the roll-off of 12.5 mV um is reverse, so XJ starts at its lower bound; theta starts at its bound";
     class_row.remeasured = -1;
     class_row.written = "reported";
+    class_row.starts = 7;
+    class_row.starts_reached = 2;
 
     CardRow cell_row;
     cell_row.kit = "sky130";
@@ -444,6 +446,11 @@ std::vector<CardRow> table_rows()
     cell_row.stopped_at_limit = false;
     cell_row.remeasured = 0.04876543;
     cell_row.written = "yes";
+    cell_row.starts = 8;
+    cell_row.starts_reached = 3;
+    cell_row.floor_worst = 0.02765432;
+    cell_row.floor_median = 0.003456789;
+    cell_row.junction = "netlist";
     return {class_row, cell_row};
 }
 
@@ -529,7 +536,28 @@ TEST(CardTable, RoundTrip)
         EXPECT_EQ(a.notes, b.notes) << row;
         expect_close(a.remeasured, b.remeasured, row + "remeasured");
         EXPECT_EQ(a.written, b.written) << row;
+        EXPECT_EQ(a.starts, b.starts) << row;
+        EXPECT_EQ(a.starts_reached, b.starts_reached) << row;
+        expect_close(a.floor_worst, b.floor_worst, row + "floor_worst");
+        expect_close(a.floor_median, b.floor_median, row + "floor_median");
+        EXPECT_EQ(a.junction, b.junction) << row;
     }
+}
+
+TEST(CardTable, MoreStartsReachedThanRunNamesLine)
+{
+    const TestFolder folder("cards_starts");
+    const auto file = edited_table(folder, "cards.csv", 3, [](auto& fields) { fields[31] = "9"; });
+    expect_message_at(input_error_of([&] { read_card_table(file); }, "9 of 8 starts"), file, 3,
+                      "9 starts reached the kept card of 8");
+}
+
+TEST(CardTable, FloorWithoutMedianNamesLine)
+{
+    const TestFolder folder("cards_floor");
+    const auto file = edited_table(folder, "cards.csv", 3, [](auto& fields) { fields[33] = ""; });
+    expect_message_at(input_error_of([&] { read_card_table(file); }, "a floor without its median"), file, 3,
+                      "the floor has one of its worst and median errors only");
 }
 
 // the class row n and the cell row p, so that each value is read back in its own row
@@ -560,7 +588,7 @@ TEST(CardTable, WithoutPolarityColumnNamesLine)
     for (std::size_t line = 1; line <= 3; ++line)
         edit_line(file, line, [](auto& fields) { fields.erase(fields.begin() + 3); });
     expect_message_at(input_error_of([&] { read_card_table(file); }, "a table without the polarity column"), file,
-                      1, "the header has 29 columns, not 30");
+                      1, "the header has 34 columns, not 35");
 }
 
 TEST(CardTable, RowWithoutPolarityNamesLine)
@@ -568,7 +596,7 @@ TEST(CardTable, RowWithoutPolarityNamesLine)
     const TestFolder folder("cards_row_without_polarity");
     const auto file = edited_table(folder, "cards.csv", 3, [](auto& fields) { fields.erase(fields.begin() + 3); });
     expect_message_at(input_error_of([&] { read_card_table(file); }, "a row without its polarity"), file, 3,
-                      "29 fields, not 30");
+                      "34 fields, not 35");
 }
 
 TEST(CardTable, GarbledPolarityNamesLine)
@@ -593,7 +621,7 @@ TEST(CardTable, MissingFieldNamesLine)
 {
     const TestFolder folder("cards_field");
     const auto file = edited_table(folder, "cards.csv", 3, [](auto& fields) { fields.pop_back(); });
-    expect_message_at(input_error_of([&] { read_card_table(file); }, "a short row"), file, 3, "29 fields, not 30");
+    expect_message_at(input_error_of([&] { read_card_table(file); }, "a short row"), file, 3, "34 fields, not 35");
 }
 
 TEST(CardTable, NonNumericWorstNamesLine)
