@@ -5,7 +5,11 @@
 .option scale=1
 .option reltol=1e-7
 
-Vdrain drain 0 0
+* extreme level-3 values can keep the default gmin and source stepping going for minutes, so the counts are fixed
+.option itl1=100 itl2=50 gminsteps=10 srcsteps=10
+
+Vindex drainindex 0 0
+Bdrain drain 0 V = pwl(V(drainindex){drain_table})
 Vbody body 0 0
 
 {instances}

@@ -130,6 +130,7 @@ public:
     const FreeParameter& free(Eigen::Index j) const { return free_[static_cast<std::size_t>(j)]; }
     const std::string& name(Eigen::Index j) const { return parameters_[free(j).index].name; }
     int evaluations() const { return evaluations_; }
+    int rejected() const { return rejected_; }
     bool analytic() const { return static_cast<bool>(jacobian_); }
 
     Eigen::VectorXd start() const
@@ -166,6 +167,8 @@ public:
     {
         ++evaluations_;
         std::vector<double> residuals = residuals_(values(fitted));
+        if (!all_finite(residuals))
+            ++rejected_;
         if (count_ == 0) {
             if (residuals.empty())
                 throw InputError("the residual function returned no values at the start point");
@@ -226,6 +229,7 @@ private:
     std::vector<FreeParameter> free_;
     std::size_t count_ = 0;
     int evaluations_ = 0;
+    int rejected_ = 0;
 };
 
 void weigh(Point& point, const Weighting& weighting)
@@ -259,10 +263,10 @@ Eigen::MatrixXd jacobian(Problem& problem, const Point& point, const Weighting& 
             moved[j] = at + step;
             residuals = problem.evaluate(moved);
         }
-        if (!all_finite(residuals))
-            throw ExtractionError("the residuals are not finite on either side of " + problem.name(j) + " = " +
-                                  number(problem.values(point.fitted)[problem.free(j).index]) +
-                                  ", so the fit has no slope for it");
+        if (!all_finite(residuals)) {
+            result.col(j).setZero();
+            continue;
+        }
 
         result.col(j) = (weighting.apply(residuals) - point.weighted) / step;
     }
@@ -323,8 +327,10 @@ struct StageRun {
     bool stopped_at_limit = false;
 };
 
-// one iteration is one trial step, accepted or rejected
-StageRun levenberg_marquardt(Problem& problem, Point point, const Weighting& weighting, int limit)
+// One iteration is one trial step, accepted or rejected. The stage also ends
+// before an evaluation that would pass the evaluation limit, when there is one.
+StageRun levenberg_marquardt(Problem& problem, Point point, const Weighting& weighting, int limit,
+                             int evaluation_limit)
 {
     StageRun run;
     weigh(point, weighting);
@@ -335,6 +341,11 @@ StageRun levenberg_marquardt(Problem& problem, Point point, const Weighting& wei
 
     while (point.cost > 0) {
         if (run.iterations >= limit) {
+            run.stopped_at_limit = true;
+            break;
+        }
+        int needed = (fresh || problem.analytic() ? 0 : static_cast<int>(problem.size())) + 1;
+        if (evaluation_limit > 0 && problem.evaluations() + needed > evaluation_limit) {
             run.stopped_at_limit = true;
             break;
         }
@@ -415,6 +426,8 @@ FitOutcome fit_relative_error(const std::vector<FitParameter>& parameters, const
     if (limits.least_squares_iterations < 0 || limits.refinement_iterations < 0)
         throw InputError("the fit limits are " + std::to_string(limits.least_squares_iterations) + " and " +
                          std::to_string(limits.refinement_iterations) + " iterations, and neither may be negative");
+    if (limits.evaluations < 0)
+        throw InputError("the fit limit of " + std::to_string(limits.evaluations) + " evaluations is negative");
     for (int power : limits.refinement_powers)
         if (power < 2)
             throw InputError("refinement power " + std::to_string(power) + " is below 2");
@@ -427,13 +440,21 @@ FitOutcome fit_relative_error(const std::vector<FitParameter>& parameters, const
     start.residuals = problem.evaluate(start.fitted);
     for (std::size_t k = 0; k < start.residuals.size(); ++k)
         if (!std::isfinite(start.residuals[k]))
-            throw ExtractionError("the residual at index " + std::to_string(k) + " of " +
-                                  std::to_string(start.residuals.size()) + " is " + number(start.residuals[k]) +
-                                  " at the start point");
+            throw StartNotFinite("the residual at index " + std::to_string(k) + " of " +
+                                 std::to_string(start.residuals.size()) + " is " + number(start.residuals[k]) +
+                                 " at the start point");
+
+    // evaluation shares
+    auto share = [&](int parts) {
+        if (limits.evaluations == 0)
+            return 0;
+        return problem.evaluations() + std::max(0, limits.evaluations - problem.evaluations()) / parts;
+    };
 
     // least squares
     FitOutcome outcome;
-    StageRun least = levenberg_marquardt(problem, start, Weighting{}, limits.least_squares_iterations);
+    StageRun least = levenberg_marquardt(problem, start, Weighting{}, limits.least_squares_iterations,
+                                         limits.evaluations == 0 ? 0 : limits.evaluations / 2);
     outcome.least_squares = stage_of(problem, least.point);
     outcome.least_squares.iterations = least.iterations;
     outcome.least_squares.stopped_at_limit = least.stopped_at_limit;
@@ -442,6 +463,7 @@ FitOutcome fit_relative_error(const std::vector<FitParameter>& parameters, const
     Point point = least.point;
     int iterations = 0;
     bool stopped_at_limit = false;
+    int powers_left = static_cast<int>(limits.refinement_powers.size());
     for (int power : limits.refinement_powers) {
         double worst = worst_of(point.residuals);
         if (worst == 0)
@@ -449,7 +471,7 @@ FitOutcome fit_relative_error(const std::vector<FitParameter>& parameters, const
 
         // scaling by the worst error keeps the high powers inside the double range
         StageRun run = levenberg_marquardt(problem, point, Weighting{static_cast<double>(power), worst},
-                                           limits.refinement_iterations);
+                                           limits.refinement_iterations, share(powers_left--));
         point = run.point;
         iterations += run.iterations;
         stopped_at_limit = stopped_at_limit || run.stopped_at_limit;
@@ -471,6 +493,7 @@ FitOutcome fit_relative_error(const std::vector<FitParameter>& parameters, const
     }
 
     outcome.evaluations = problem.evaluations();
+    outcome.rejected = problem.rejected();
     return outcome;
 }
 

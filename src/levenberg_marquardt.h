@@ -1,5 +1,7 @@
 #pragma once
 
+#include "error.h"
+
 #include <functional>
 #include <string>
 #include <vector>
@@ -17,11 +19,13 @@ struct FitParameter {
     bool fixed = false;
 };
 
-// iteration limits are counts, never times
+// Limits are counts, never times. With an evaluation count the least squares
+// may take half of it and each refinement power an equal share of the rest.
 struct FitLimits {
     int least_squares_iterations = 200;
     int refinement_iterations = 80;
     std::vector<int> refinement_powers = {4, 8, 16};
+    int evaluations = 0;
 };
 
 struct FitStage {
@@ -37,8 +41,17 @@ struct FitOutcome {
     FitStage refined;
     int evaluations = 0;
 
+    // evaluations whose residuals were not finite, each a rejected trial
+    int rejected = 0;
+
     // "NAME lower" or "NAME upper" for every free parameter left at a bound by the refined fit
     std::vector<std::string> at_bound;
+};
+
+// the residuals at the start point are not finite, so the fit has nowhere to begin
+class StartNotFinite : public ExtractionError {
+public:
+    using ExtractionError::ExtractionError;
 };
 
 // relative errors of the model at every fit point for the given parameter values
@@ -49,7 +62,8 @@ using Jacobian = std::function<std::vector<std::vector<double>>(const std::vecto
 
 // least squares, then refinement on the worst error
 // The slopes are differences unless a jacobian is given, and a bound may be
-// infinite only then.
+// infinite only then. Residuals that are not finite reject the trial that
+// gave them, and a slope that cannot be had on either side is taken as zero.
 FitOutcome fit_relative_error(const std::vector<FitParameter>& parameters, const Residuals& residuals,
                               const FitLimits& limits = {}, const Jacobian& jacobian = {});
 

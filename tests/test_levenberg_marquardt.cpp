@@ -381,7 +381,8 @@ TEST(FitRelativeError, NonFiniteStartFails)
     }
 }
 
-TEST(FitRelativeError, NoSlopeFails)
+// every move of c gives no finite residual, so c keeps its start and the trials are counted as rejected
+TEST(FitRelativeError, NoSlopeHoldsTheParameterAndCountsTheTrials)
 {
     auto errors = [](const std::vector<double>& values) {
         auto result = exponential_errors(values);
@@ -389,7 +390,36 @@ TEST(FitRelativeError, NoSlopeFails)
             result[0] = std::numeric_limits<double>::quiet_NaN();
         return result;
     };
-    EXPECT_NE(fit_error<ExtractionError>(exponential_parameters(), errors).find("either side of c = 0.6"),
+    auto outcome = fit_relative_error(exponential_parameters(), errors);
+    EXPECT_EQ(outcome.refined.values[2], 0.6);
+    EXPECT_GT(outcome.rejected, 0);
+    EXPECT_LT(outcome.rejected, outcome.evaluations);
+    EXPECT_TRUE(std::isfinite(outcome.refined.worst));
+}
+
+// each difference jacobian costs three evaluations here and a trial one more
+TEST(FitRelativeError, EvaluationCountIsNeverPassed)
+{
+    for (int count : {5, 9, 10, 20}) {
+        FitLimits limits;
+        limits.evaluations = count;
+        auto outcome = fit_relative_error(exponential_parameters(), exponential_errors, limits);
+        EXPECT_LE(outcome.evaluations, count) << count;
+        EXPECT_GE(outcome.evaluations, count - 4) << count;
+        EXPECT_TRUE(outcome.least_squares.stopped_at_limit || outcome.refined.stopped_at_limit) << count;
+    }
+    auto unlimited = fit_relative_error(exponential_parameters(), exponential_errors);
+    EXPECT_GT(unlimited.evaluations, 20);
+}
+
+TEST(FitRelativeError, NonFiniteStartIsItsOwnError)
+{
+    auto errors = [](const std::vector<double>& values) {
+        auto result = exponential_errors(values);
+        result[3] = std::numeric_limits<double>::infinity();
+        return result;
+    };
+    EXPECT_NE(fit_error<StartNotFinite>(exponential_parameters(), errors).find("at the start point"),
               std::string::npos);
 }
 
@@ -411,6 +441,12 @@ TEST(FitRelativeError, BadLimitsFail)
     FitLimits negative;
     negative.refinement_iterations = -1;
     EXPECT_NE(fit_error<InputError>(exponential_parameters(), exponential_errors, negative).find("negative"),
+              std::string::npos);
+
+    FitLimits negative_count;
+    negative_count.evaluations = -1;
+    EXPECT_NE(fit_error<InputError>(exponential_parameters(), exponential_errors, negative_count)
+                  .find("-1 evaluations is negative"),
               std::string::npos);
 
     FitLimits low_power;

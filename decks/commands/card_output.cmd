@@ -1,5 +1,5 @@
-* card output: each gate at its own V_GS, bulk V_SB behind the source, drain swept from the source to {end} V in {step} V steps
+* card output: each gate at its own V_GS, bulk V_SB behind the source, drain stepped through its values by the index source
 option temp={temperature}
 alter vbody dc = {body}
 {gates}
-dc vdrain 0 {end} {step}
+dc vindex 0 {last} 1

@@ -26,21 +26,39 @@ std::string sense_vector(std::size_t index)
 
 }
 
+bool is_convergence_failure(const std::string& line)
+{
+    for (const char* words : {"gmin stepping failed", "source stepping failed", "iteration limit reached",
+                              "could not be simulated successfully", "timestep too small"}) {
+        if (lower(line).find(words) != std::string::npos)
+            return true;
+    }
+    return false;
+}
+
 CardCircuit::CardCircuit(Session& session, const fs::path& deck, const std::string& model, Polarity polarity,
                          const std::string& card, const std::vector<CardGeometry>& geometries, double temperature,
-                         double drain_end, double drain_step)
+                         const std::vector<double>& drain)
     : session_(session), deck_(deck), model_(model), polarity_(polarity), geometries_(geometries.size()),
-      temperature_(temperature), drain_end_(drain_end), drain_step_(drain_step)
+      temperature_(temperature), drain_(drain)
 {
     if (geometries.empty())
         throw InputError("the card circuit of " + model + " has no geometry");
-    if (!(drain_step > 0) || !(drain_end >= drain_step))
-        throw InputError("the card circuit of " + model + " needs a drain end above its step, not " +
-                         format(drain_end) + " V in " + format(drain_step) + " V steps");
-    drain_points_ = static_cast<std::size_t>(std::lround(drain_end / drain_step)) + 1;
-    if (std::fabs((drain_points_ - 1) * drain_step - drain_end) > voltage_tolerance)
-        throw InputError("the card drain end " + format(drain_end) + " V is not a whole number of " +
-                         format(drain_step) + " V steps");
+    if (drain.size() < 2)
+        throw InputError("the card circuit of " + model + " needs two or more drain voltages, not " +
+                         std::to_string(drain.size()));
+    for (std::size_t k = 0; k < drain.size(); ++k) {
+        if (!std::isfinite(drain[k]) || drain[k] < 0 || (k > 0 && !(drain[k] > drain[k - 1])))
+            throw InputError("the drain voltages of the card circuit of " + model +
+                             " must rise from 0 V or more, and value " + std::to_string(k + 1) + " is " +
+                             format(drain[k]) + " V");
+    }
+
+    // the drain follows the index source through a table, so a sweep of the index gives every drain value exactly
+    double sign = polarity == Polarity::p ? -1 : 1;
+    std::string table;
+    for (std::size_t k = 0; k < drain.size(); ++k)
+        table += ", " + std::to_string(k) + ", " + format(sign * drain[k]);
 
     const std::string fixture = read_template("card_fixture");
     std::string instances;
@@ -57,6 +75,7 @@ CardCircuit::CardCircuit(Session& session, const fs::path& deck, const std::stri
                                      {{"name", model},
                                       {"polarity", polarity == Polarity::p ? "p" : "n"},
                                       {"count", std::to_string(geometries.size())},
+                                      {"drain_table", table},
                                       {"card", card},
                                       {"instances", instances}},
                                      "card_circuit");
@@ -83,6 +102,21 @@ void CardCircuit::alter(const Level3Card& card)
         throw InputError("card " + card.name + " sent to the circuit of " + model_);
     for (const auto& line : altermod_lines(card))
         session_.command(line);
+}
+
+std::optional<std::vector<std::vector<std::vector<double>>>>
+CardCircuit::converged_currents(const std::vector<CardSweep>& sweeps)
+{
+    try {
+        return currents(sweeps);
+    } catch (const SimulationError&) {
+        bool converged = true;
+        for (const auto& line : session_.last_output())
+            converged = converged && !is_convergence_failure(line);
+        if (converged)
+            throw;
+        return std::nullopt;
+    }
 }
 
 std::vector<std::vector<std::vector<double>>> CardCircuit::currents(const std::vector<CardSweep>& sweeps)
@@ -112,13 +146,12 @@ std::vector<std::vector<std::vector<double>>> CardCircuit::currents(const std::v
                                          {{"temperature", format(temperature_)},
                                           {"body", format(-sign * sweep.body)},
                                           {"gates", gates},
-                                          {"end", format(sign * drain_end_)},
-                                          {"step", format(sign * drain_step_)}},
+                                          {"last", std::to_string(drain_.size() - 1)}},
                                          command_script_file("card_output").string());
         std::vector<std::string> lines = command_lines(text);
         for (std::size_t j = 0; j + 1 < lines.size(); ++j)
             session_.command(lines[j]);
-        auto vectors = session_.analysis(lines.back(), drain_points_, names);
+        auto vectors = session_.analysis(lines.back(), drain_.size(), names);
 
         // old plots are dropped, because a fit runs thousands of sweeps
         session_.command("destroy all");

@@ -4,6 +4,7 @@
 #include "spice/session.h"
 
 #include <filesystem>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -27,16 +28,17 @@ class CardCircuit {
 public:
     CardCircuit(Session& session, const std::filesystem::path& deck, const std::string& model, Polarity polarity,
                 const std::string& card, const std::vector<CardGeometry>& geometries, double temperature,
-                double drain_end, double drain_step);
+                const std::vector<double>& drain);
 
     void alter(const Level3Card& card);
 
-    // drain current magnitudes, [sweep][geometry][drain point], drain points
-    // from 0 to the end in steps
+    // drain current magnitudes, [sweep][geometry][drain value]
     std::vector<std::vector<std::vector<double>>> currents(const std::vector<CardSweep>& sweeps);
 
-    std::size_t drain_points() const { return drain_points_; }
-    double drain_step() const { return drain_step_; }
+    // no value when a sweep did not converge within the circuit's iteration counts
+    std::optional<std::vector<std::vector<std::vector<double>>>> converged_currents(const std::vector<CardSweep>& sweeps);
+
+    std::size_t drain_points() const { return drain_.size(); }
 
 private:
     void require_current() const;
@@ -47,9 +49,10 @@ private:
     Polarity polarity_;
     std::size_t geometries_;
     double temperature_;
-    double drain_end_;
-    double drain_step_;
-    std::size_t drain_points_;
+    std::vector<double> drain_;
 };
+
+// an ngspice line that says an operating point or sweep point did not converge
+bool is_convergence_failure(const std::string& line);
 
 }

@@ -11,6 +11,8 @@
 #include <cmath>
 #include <fstream>
 #include <map>
+#include <optional>
+#include <random>
 #include <sstream>
 
 namespace fs = std::filesystem;
@@ -251,14 +253,18 @@ CardResult fit_card(Session& session, const CardJob& job, double liberty_supply)
 
     // card circuit and its sweeps
     std::vector<CardGeometry> geometries;
-    double drain_end = 0;
+    std::vector<double> drain;
     std::size_t gate_count = 0;
     for (const auto& device : job.devices) {
         geometries.push_back({device.width * device.scale, device.length * device.scale, device.label});
-        drain_end = std::max(drain_end, device.drain.back());
+        drain.insert(drain.end(), device.drain.begin(), device.drain.end());
         for (const auto& gates : device.gates)
             gate_count = std::max(gate_count, gates.values.size());
     }
+    std::sort(drain.begin(), drain.end());
+    drain.erase(std::unique(drain.begin(), drain.end(),
+                            [](double first, double second) { return std::fabs(first - second) <= voltage_tolerance; }),
+                drain.end());
     const std::size_t bodies = job.devices[0].body.size();
     std::vector<CardSweep> sweeps;
     for (std::size_t s = 0; s < bodies; ++s) {
@@ -281,20 +287,23 @@ CardResult fit_card(Session& session, const CardJob& job, double liberty_supply)
         return point.sweep * gate_count + static_cast<std::size_t>(j);
     };
     auto drain_of = [&](const CardPoint& point) {
-        return static_cast<std::size_t>(std::lround(point.drain / job.drain_step));
+        auto at = std::lower_bound(drain.begin(), drain.end(), point.drain - voltage_tolerance) - drain.begin();
+        return static_cast<std::size_t>(at);
     };
 
     fs::create_directories(job.folder);
     Level3Card card = job.start.card;
     CardCircuit circuit(session, job.folder / (card.name + ".sp"), card.name, card.polarity,
-                        card_text(card, "start card"), geometries, job.temperature, drain_end, job.drain_step);
+                        card_text(card, "start card"), geometries, job.temperature, drain);
 
-    auto all_currents = [&](const Level3Card& trial) {
+    auto all_currents = [&](const Level3Card& trial) -> std::optional<std::vector<double>> {
         circuit.alter(trial);
-        auto currents = circuit.currents(sweeps);
+        auto currents = circuit.converged_currents(sweeps);
+        if (!currents)
+            return std::nullopt;
         std::vector<double> values;
         for (const auto& point : result.points)
-            values.push_back(currents[sweep_of(point)][point.geometry][drain_of(point)]);
+            values.push_back((*currents)[sweep_of(point)][point.geometry][drain_of(point)]);
         return values;
     };
 
@@ -302,7 +311,7 @@ CardResult fit_card(Session& session, const CardJob& job, double liberty_supply)
     std::vector<std::size_t> fit_points;
     for (std::size_t k = 0; k < result.points.size(); ++k) {
         const auto& point = result.points[k];
-        if (!point.check && point.gate >= point.threshold + card_gate_overdrive - voltage_tolerance &&
+        if ((!point.check || job.every_point) && point.gate >= point.threshold + card_gate_overdrive - voltage_tolerance &&
             point.drain >= card_least_drain_voltage - voltage_tolerance) {
             if (!(point.kit_current > 0) || !std::isfinite(point.kit_current))
                 throw ExtractionError("the kit current of " + job.devices[point.geometry].label + " at V_GS " +
@@ -326,34 +335,139 @@ CardResult fit_card(Session& session, const CardJob& job, double liberty_supply)
     double least_worst = 1e300;
     Residuals residuals = [&](const std::vector<double>& values) {
         auto currents = all_currents(to_card(values));
+        if (++evaluations % card_progress_evaluations == 0 && job.progress)
+            job.progress(evaluations, least_worst);
+        if (!currents)
+            return std::vector<double>(fit_points.size(), std::numeric_limits<double>::quiet_NaN());
         std::vector<double> errors;
         errors.reserve(fit_points.size());
         double worst = 0;
         for (std::size_t k : fit_points) {
-            errors.push_back((currents[k] - result.points[k].kit_current) / result.points[k].kit_current);
+            errors.push_back(((*currents)[k] - result.points[k].kit_current) / result.points[k].kit_current);
             worst = std::max(worst, std::fabs(errors.back()));
         }
         least_worst = std::min(least_worst, worst);
-        if (++evaluations % card_progress_evaluations == 0 && job.progress)
-            job.progress(evaluations, least_worst);
         return errors;
     };
 
+    // short fits from every start
+    std::vector<Level3Card> starts = {card};
+    for (const auto& given : job.given_starts) {
+        Level3Card start = given;
+        start.name = card.name;
+        start.tox = card.tox;
+        starts.push_back(start);
+    }
+    for (const auto& drawn : drawn_starts(parameters, job.drawn_starts, job.seed))
+        starts.push_back(to_card(drawn));
+    result.starts = static_cast<int>(starts.size());
+
+    FitLimits short_limits = job.limits;
+    short_limits.evaluations = job.short_evaluations;
+    std::vector<FitOutcome> outcomes(starts.size());
+    std::vector<bool> finite(starts.size(), false);
+    int rejected = 0, total = 0;
     session.set_quiet(true);
     try {
-        result.outcome = fit_relative_error(parameters, residuals, job.limits);
+        for (std::size_t k = 0; k < starts.size(); ++k) {
+            auto from = parameters;
+            for (std::size_t j = 0; j < card_parameter_count; ++j)
+                from[j].start = std::clamp(starts[k].values[j], from[j].lower, from[j].upper);
+            try {
+                outcomes[k] = fit_relative_error(from, residuals, short_limits);
+                finite[k] = true;
+            } catch (const StartNotFinite&) {
+                ++rejected;
+                ++total;
+                continue;
+            }
+            rejected += outcomes[k].rejected;
+            total += outcomes[k].evaluations;
+        }
+
+        // the two least fit-set worst errors go on to the full count
+        std::vector<std::size_t> order;
+        for (std::size_t k = 0; k < starts.size(); ++k) {
+            if (finite[k])
+                order.push_back(k);
+        }
+        if (order.empty())
+            throw ExtractionError("no start of the " + job.kind + " card " + card.name +
+                                  " gave finite currents at every fit point");
+        std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) {
+            return outcomes[a].refined.worst < outcomes[b].refined.worst;
+        });
+        order.resize(std::min<std::size_t>(order.size(), card_continued_starts));
+        std::size_t kept = order.front();
+        for (std::size_t k : order) {
+            auto from = parameters;
+            for (std::size_t j = 0; j < card_parameter_count; ++j)
+                from[j].start = outcomes[k].refined.values[j];
+            FitLimits full_limits = job.limits;
+            full_limits.evaluations = std::max(1, job.limits.evaluations - outcomes[k].evaluations);
+            FitOutcome continued = fit_relative_error(from, residuals, full_limits);
+            rejected += continued.rejected;
+            total += continued.evaluations;
+            continued.least_squares.iterations += outcomes[k].least_squares.iterations;
+            continued.refined.iterations += outcomes[k].refined.iterations;
+            outcomes[k] = continued;
+        }
+        for (std::size_t k : order) {
+            if (outcomes[k].refined.worst < outcomes[kept].refined.worst)
+                kept = k;
+        }
+        for (std::size_t k = 0; k < starts.size(); ++k) {
+            if (finite[k] && outcomes[k].refined.worst <= outcomes[kept].refined.worst + card_start_reach)
+                ++result.starts_reached;
+        }
+        result.outcome = outcomes[kept];
+        result.outcome.evaluations = total;
+        result.outcome.rejected = rejected;
     } catch (...) {
         session.set_quiet(false);
         throw;
     }
+    if (rejected > 0)
+        result.notes.push_back(std::to_string(rejected) + " trial cards gave no finite current and were rejected");
 
     auto least_squares_currents = all_currents(to_card(result.outcome.least_squares.values));
-    result.least_squares = card_error(result.points, least_squares_currents, true);
     result.card = to_card(result.outcome.refined.values);
-    result.card_currents = all_currents(result.card);
+    auto card_currents = all_currents(result.card);
     session.set_quiet(false);
+    if (!least_squares_currents || !card_currents)
+        throw ExtractionError("the kept " + job.kind + " card " + card.name + " no longer converges");
+    result.card_currents = *card_currents;
+    result.least_squares = card_error(result.points, *least_squares_currents, true);
     result.check = card_error(result.points, result.card_currents, true);
+    auto every = result.points;
+    for (auto& point : every)
+        point.check = true;
+    result.every_point = card_error(every, result.card_currents, true);
     return result;
+}
+
+std::vector<std::vector<double>> drawn_starts(const std::vector<FitParameter>& parameters, int count,
+                                              std::uint32_t seed)
+{
+    if (count < 0)
+        throw InputError("the card fit asks for " + std::to_string(count) + " drawn starts");
+    std::mt19937 generator(seed);
+    std::vector<std::vector<double>> starts;
+    for (int n = 0; n < count; ++n) {
+        std::vector<double> values;
+        for (const auto& parameter : parameters) {
+            double fraction = static_cast<double>(generator()) / 4294967296.0;
+            if (parameter.fixed)
+                values.push_back(parameter.start);
+            else if (parameter.logarithmic)
+                values.push_back(std::exp(std::log(parameter.lower) +
+                                          fraction * (std::log(parameter.upper) - std::log(parameter.lower))));
+            else
+                values.push_back(parameter.lower + fraction * (parameter.upper - parameter.lower));
+        }
+        starts.push_back(values);
+    }
+    return starts;
 }
 
 std::string card_file_name(const CardResult& result)
@@ -623,8 +737,6 @@ std::vector<CardCheck> read_card_checks(const fs::path& file)
 std::vector<double> remeasure_cards(Session& session, const fs::path& folder, const std::vector<CardRow>& rows,
                                     const std::vector<CardCheck>& checks)
 {
-    constexpr double step = 0.005;
-
     // every card file whole before the first is measured
     for (const auto& row : rows) {
         fs::path file = folder / row.file;
@@ -649,7 +761,7 @@ std::vector<double> remeasure_cards(Session& session, const fs::path& folder, co
         std::vector<CardGeometry> geometries;
         std::vector<std::size_t> geometry_of;
         std::map<std::pair<double, double>, std::vector<std::size_t>> sweeps_of;
-        double end = 0;
+        std::vector<double> drain;
         for (std::size_t k = 0; k < mine.size(); ++k) {
             const auto& check = *mine[k];
             std::size_t g = 0;
@@ -661,12 +773,17 @@ std::vector<double> remeasure_cards(Session& session, const fs::path& folder, co
                                       geometry_text(check.width, check.length)});
             geometry_of.push_back(g);
             sweeps_of[{check.body, check.gate}].push_back(k);
-            end = std::max(end, check.drain);
+            drain.push_back(check.drain);
         }
-        end = std::ceil(end / step - 1e-6) * step;
-        CardCircuit circuit(session, fs::current_path() / (row.kit + "_" + row.corner + "_" + row.model + "_check.sp"), row.model,
-                            row.polarity, ".include " + fs::absolute(file).string(), geometries, mine[0]->temperature,
-                            end, step);
+        std::sort(drain.begin(), drain.end());
+        drain.erase(std::unique(drain.begin(), drain.end(),
+                                [](double first, double second) { return std::fabs(first - second) <= voltage_tolerance; }),
+                    drain.end());
+        if (drain.size() < 2)
+            drain.insert(drain.begin(), 0.0);
+        CardCircuit circuit(session, fs::current_path() / (row.kit + "_" + row.corner + "_" + row.model + "_check.sp"),
+                            row.model, row.polarity, ".include " + fs::absolute(file).string(), geometries,
+                            mine[0]->temperature, drain);
 
         double largest = 0;
         for (const auto& [bias, members] : sweeps_of) {
@@ -674,7 +791,8 @@ std::vector<double> remeasure_cards(Session& session, const fs::path& folder, co
             auto currents = circuit.currents({sweep});
             for (std::size_t k : members) {
                 const auto& check = *mine[k];
-                auto drain_point = static_cast<std::size_t>(std::lround(check.drain / step));
+                auto drain_point = static_cast<std::size_t>(
+                    std::lower_bound(drain.begin(), drain.end(), check.drain - voltage_tolerance) - drain.begin());
                 double card = currents[0][geometry_of[k]].at(drain_point);
                 largest = std::max(largest, std::fabs(card - check.kit_current) / check.kit_current);
             }

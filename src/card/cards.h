@@ -6,6 +6,7 @@
 #include "spice/session.h"
 
 #include <cstddef>
+#include <cstdint>
 #include <filesystem>
 #include <functional>
 #include <limits>
@@ -68,19 +69,50 @@ CardStart start_card(const CardFigures& figures, const std::string& name, Polari
 // fit bounds of every parameter; LD and WD stay below 40% of the shortest length and least width
 std::vector<FitParameter> card_parameters(const Level3Card& start, const CardFigures& figures);
 
+// several starts
+constexpr int card_drawn_starts = 6;
+constexpr std::uint32_t card_start_seed = 1;
+constexpr std::size_t card_continued_starts = 2;
+constexpr int card_short_evaluations = 120;
+constexpr int card_full_evaluations = 900;
+
+// a start that ends within this much of the kept card's fit-set worst error reached it
+constexpr double card_start_reach = 0.001;
+
+// Starts drawn inside the bounds from the seed, uniform in the fitted space,
+// so log-uniform for the logarithmic parameters; a fixed parameter keeps its start.
+std::vector<std::vector<double>> drawn_starts(const std::vector<FitParameter>& parameters, int count,
+                                              std::uint32_t seed);
+
+inline FitLimits full_count_limits()
+{
+    FitLimits limits;
+    limits.evaluations = card_full_evaluations;
+    return limits;
+}
+
 struct CardJob {
     std::string kit;
     std::string corner;
     std::string device_class;
     std::string kind;
     double temperature = 0;
-    double drain_step = 0.005;
     std::vector<CardDevice> devices;
     std::size_t held_out = std::numeric_limits<std::size_t>::max();
+
+    // the start from the device's own figures, then the given starts such as the class card
     CardStart start;
+    std::vector<Level3Card> given_starts;
+    int drawn_starts = card_drawn_starts;
+    std::uint32_t seed = card_start_seed;
+    int short_evaluations = card_short_evaluations;
+
+    // the model-form floor fits the check set too
+    bool every_point = false;
+
     CardFigures figures;
     std::vector<std::size_t> fixed;
-    FitLimits limits;
+    FitLimits limits = full_count_limits();
     std::filesystem::path folder;
 
     // called every card_progress_evaluations evaluations with the count and the worst fit-set error so far
@@ -103,6 +135,9 @@ struct CardResult {
     FitOutcome outcome;
     CardError least_squares;
     CardError check;
+
+    // every point in the error region, fit and check set together
+    CardError every_point;
     std::size_t fit_points = 0;
     std::vector<CardPoint> points;
     std::vector<double> card_currents;

@@ -49,7 +49,8 @@ std::string cell_card_name(const DeviceClass& device, const Geometry& geometry, 
 
 std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Kit& kit, const Corner& corner,
                                   const KitCircuit& circuit, const CardInputs& in, CardClasses chosen,
-                                  const fs::path& folder, const ProgressLine& progress, std::vector<CardJob>& jobs)
+                                  bool floors, const fs::path& folder, const ProgressLine& progress,
+                                  std::vector<CardJob>& jobs)
 {
     const auto& instances = circuit.instances;
     const double supply = circuit.supply;
@@ -101,7 +102,6 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
     }
 
     // kit output sweeps at every V_SB and V_GS step
-    double card_step = 1;
     std::vector<Instance> member_instances;
     for (std::size_t k : members)
         member_instances.push_back(instances[k]);
@@ -142,7 +142,6 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
         if (step == 0)
             throw ExtractionError("the card drain voltages of " + bias_value(rated) + " V classes lie on no " +
                                   bias_value(card_sweep_steps[std::size(card_sweep_steps) - 1]) + " V grid");
-        card_step = std::min(card_step, step);
         std::size_t card_points = static_cast<std::size_t>(std::lround(supply / step)) + 1;
         for (std::size_t s = 0; s < bodies.size(); ++s) {
             for (std::size_t j = 0; j < steps; ++j) {
@@ -262,7 +261,6 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
         job.device_class = device->name;
         job.kind = "class";
         job.temperature = temperature;
-        job.drain_step = card_step;
         for (std::size_t k : own)
             job.devices.push_back(data[k]);
         job.held_out = own.size() / 2;
@@ -306,14 +304,28 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
                     continue;
                 done.push_back(geometry);
 
+                // the device's own figures with the class trends
+                CardFigures own_figures = figures;
+                own_figures.threshold = in.maximum[at].threshold;
+                own_figures.transconductance = in.maximum[at].transconductance;
+                own_figures.linear_drain_voltage = in.maximum[at].drain_voltage;
+                own_figures.theta = in.trends[at].theta;
+                own_figures.longest_width = geometry->width * scale;
+                own_figures.longest_length = geometry->length * scale;
+                own_figures.longest_body = data[at].body;
+                own_figures.longest_threshold = data[at].threshold;
+
                 CardJob cell_job = job;
                 cell_job.kind = "cell";
                 cell_job.devices = {data[at]};
                 cell_job.held_out = std::numeric_limits<std::size_t>::max();
-                cell_job.start.card = class_card;
-                cell_job.start.card.name = cell_card_name(*device, *geometry, scale);
-                cell_job.start.card.tox = tox[at];
-                cell_job.start.notes = {"starts from the class card and keeps its DELTA and XJ"};
+                cell_job.figures = own_figures;
+                cell_job.start = start_card(own_figures, cell_card_name(*device, *geometry, scale), device->polarity,
+                                            tox[at], temperature);
+                cell_job.start.card.values[DELTA] = class_card.values[DELTA];
+                cell_job.start.card.values[XJ] = class_card.values[XJ];
+                cell_job.start.notes.push_back("keeps DELTA and XJ of the class card");
+                cell_job.given_starts = {class_card};
                 cell_job.fixed = {DELTA, XJ};
                 cell_job.progress = [progress, name = cell_card_name(*device, *geometry, scale)](int evaluations,
                                                                                                  double worst) {
@@ -327,7 +339,26 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
                 progress("cell card " + cell_job.start.card.name + ": check-set worst " +
                                fixed(cell_fitted.check.worst * 100, 2) + "%, median " +
                                fixed(cell_fitted.check.median * 100, 2) + "%, " +
+                               std::to_string(cell_fitted.starts_reached) + " of " +
+                               std::to_string(cell_fitted.starts) + " starts reached it, " +
                                std::to_string(cell_fitted.outcome.evaluations) + " evaluations");
+
+                // model-form floor
+                if (floors) {
+                    CardJob floor_job = cell_job;
+                    floor_job.every_point = true;
+                    floor_job.folder = folder / "cards" / "floor";
+                    floor_job.progress = [progress, name = cell_job.start.card.name](int evaluations, double worst) {
+                        progress("floor of cell card " + name + ", " + std::to_string(evaluations) +
+                                 " evaluations, least worst so far " + fixed(worst * 100, 2) + "%");
+                    };
+                    auto floor = fit_card(session, floor_job, liberty);
+                    cell_fitted.floor_fitted = true;
+                    cell_fitted.floor = floor.every_point;
+                    progress("floor of cell card " + cell_job.start.card.name + ": worst " +
+                             fixed(floor.every_point.worst * 100, 2) + "% over the fit and check set, " +
+                             std::to_string(floor.outcome.evaluations) + " evaluations");
+                }
                 results.push_back(cell_fitted);
             }
         }

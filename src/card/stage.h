@@ -27,9 +27,9 @@ struct CardInputs {
     Failures failures;
 };
 
-// class and cell cards, with their files and tables
+// class and cell cards, with their files and tables, and the model-form floor of each cell card when asked
 std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Kit& kit, const Corner& corner,
-                                  const KitCircuit& circuit, const CardInputs& in, CardClasses chosen,
+                                  const KitCircuit& circuit, const CardInputs& in, CardClasses chosen, bool floors,
                                   const std::filesystem::path& folder, const ProgressLine& progress,
                                   std::vector<CardJob>& jobs);
 

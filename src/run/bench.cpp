@@ -145,6 +145,7 @@ int run_bench(const std::string& name, const std::string& kit_name, double ratio
     options.progress_prefix = "bench " + name + " " + kit.name + "/" + corner.name + ": ";
     options.cards = name == "card" ? CardClasses::cell_classes : CardClasses::none;
     options.ladder = name != "card";
+    options.floors = false;
     auto results = run_worker(kit, options);
     const auto& rows = results.rows;
 

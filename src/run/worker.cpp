@@ -180,7 +180,7 @@ WorkerResults run_worker(const Kit& kit, const WorkerOptions& options)
             progress.stage("no cards fitted, because " + std::to_string(failed) + " rows failed");
         return results;
     }
-    results.cards = fit_cards(analyses, session, kit, corner, circuit, card_inputs, options.cards, folder, note,
+    results.cards = fit_cards(analyses, session, kit, corner, circuit, card_inputs, options.cards, options.floors, folder, note,
                               results.card_jobs);
     if (!results.cards.empty()) {
         auto cells = std::count_if(results.cards.begin(), results.cards.end(),

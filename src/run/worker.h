@@ -24,8 +24,9 @@ struct WorkerOptions {
     std::string progress_prefix;
     CardClasses cards = CardClasses::all;
 
-    // the card bench needs no V_ex2 ladder
+    // the card bench needs no V_ex2 ladder and fits no model-form floor
     bool ladder = true;
+    bool floors = true;
 
     // Fit of an extract run: the run's results file, whose rows of this kit
     // and corner the extraction must give again. The worker then runs no

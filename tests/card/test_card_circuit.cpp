@@ -67,7 +67,7 @@ double review_current(CardCircuit& circuit)
 CardCircuit load(const Level3Card& card, const std::string& text)
 {
     return CardCircuit(session(), folder() / (card.name + ".sp"), card.name, card.polarity, text, one_device, 27,
-                       0.1, 0.05);
+                       {0, 0.05, 0.1});
 }
 
 std::string without_line(std::string text, const std::string& start)
@@ -137,7 +137,7 @@ TEST(CardCircuit, SaturationFieldFactorMovesTheCurrent)
 {
     auto card = reference_card("kappa");
     CardCircuit circuit(session(), folder() / "kappa.sp", card.name, card.polarity, card_text(card, "KAPPA"),
-                        one_device, 27, 1.8, 0.05);
+                        one_device, 27, {0.6, 1.2, 1.8});
     auto before = circuit.currents({{0.0, {1.2}}})[0][0].back();
     card.values[KAPPA] *= 2;
     circuit.alter(card);
@@ -175,6 +175,73 @@ TEST(CardCircuit, CircuitLoadedBeforeAnotherIsRefused)
     EXPECT_GT(review_current(second_circuit), 1e-7);
 }
 
+// A negative source resistance leaves the internal source node without a
+// solution, so gmin and source stepping both end at their counts.
+TEST(CardCircuit, NonConvergingCardIsRejectedWithinTheCounts)
+{
+    auto card = reference_card("diverging");
+    std::string text = card_text(card, "diverging");
+    text.insert(text.find("+ vto="), "+ rs=-10000\n");
+    auto circuit = load(card, text);
+    EXPECT_FALSE(circuit.converged_currents({{0.0, {1.0}}}).has_value());
+    bool counted = false;
+    for (const auto& line : Session::instance().last_output())
+        counted = counted || is_convergence_failure(line);
+    EXPECT_TRUE(counted);
+
+    auto good = reference_card("converging");
+    auto next = load(good, card_text(good, "converging"));
+    auto currents = next.converged_currents({{0.0, {1.0}}});
+    ASSERT_TRUE(currents.has_value());
+    EXPECT_GT((*currents)[0][0][2], 1e-7);
+}
+
+TEST(CardCircuit, IterationCountsAreInTheDeck)
+{
+    auto card = reference_card("counts");
+    load(card, card_text(card, "counts"));
+    std::ifstream in(folder() / "counts.sp");
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    EXPECT_NE(text.find(".option itl1=100 itl2=50 gminsteps=10 srcsteps=10"), std::string::npos) << text;
+}
+
+TEST(CardCircuit, ConvergenceFailureLinesAreKnownAndOthersAreNot)
+{
+    EXPECT_TRUE(is_convergence_failure("Warning: source stepping failed"));
+    EXPECT_TRUE(is_convergence_failure("Error: The operating point could not be simulated successfully."));
+    EXPECT_FALSE(is_convergence_failure("Fatal error: m0: effective channel length less than zero"));
+    EXPECT_FALSE(is_convergence_failure("Error: no such vector vsense0#branch"));
+}
+
+// the index table puts the drain on 1.32 V exactly, off every 50 mV step
+TEST(CardCircuit, DrainValueOffTheGridEqualsTheSameValueOnAnother)
+{
+    auto card = reference_card("off_grid");
+    auto first = CardCircuit(session(), folder() / "off_grid.sp", card.name, card.polarity,
+                             card_text(card, "off grid"), one_device, 27, {0.05, 0.1, 1.32})
+                     .currents({{0.3, {1.1}}})[0][0][2];
+    auto second = CardCircuit(session(), folder() / "on_grid.sp", card.name, card.polarity,
+                              card_text(card, "on grid"), one_device, 27, {0, 0.66, 1.32})
+                      .currents({{0.3, {1.1}}})[0][0][2];
+    EXPECT_GT(first, 1e-6);
+    EXPECT_NEAR(first, second, 1e-6 * second);
+}
+
+TEST(CardCircuit, DrainValuesMustRise)
+{
+    auto card = reference_card("falling");
+    for (const std::vector<double>& drain : {std::vector<double>{0.1, 0.05}, std::vector<double>{0.1},
+                                             std::vector<double>{-0.05, 0.1}}) {
+        try {
+            CardCircuit(session(), folder() / "falling.sp", card.name, card.polarity, card_text(card, "falling"),
+                        one_device, 27, drain);
+            ADD_FAILURE() << "drain values of count " << drain.size() << " were taken";
+        } catch (const InputError& error) {
+            EXPECT_NE(std::string(error.what()).find("drain"), std::string::npos) << error.what();
+        }
+    }
+}
+
 TEST(CardCircuit, GateCountMustMatchTheGeometries)
 {
     auto card = reference_card("count");
@@ -208,9 +275,8 @@ TEST(CardRemeasure, PChannelCardIsMeasuredWithItsRecordedPolarity)
     row.file = "sky130_tt_remeasured_p.lib";
     row.temperature = 27;
 
-    constexpr double step = 0.005;
     CardCircuit kit(session(), folder() / "remeasured_p_kit.sp", card.name, Polarity::p, card_text(card, "kit"),
-                    one_device, 27, 0.1, step);
+                    one_device, 27, {0.05, 0.1});
     std::vector<CardCheck> checks;
     for (double body : {0.0, 0.5}) {
         for (double gate : {1.0, 1.2}) {
@@ -227,7 +293,7 @@ TEST(CardRemeasure, PChannelCardIsMeasuredWithItsRecordedPolarity)
                 check.body = body;
                 check.gate = gate;
                 check.drain = drain;
-                check.kit_current = currents[0][0].at(static_cast<std::size_t>(std::lround(drain / step)));
+                check.kit_current = currents[0][0].at(drain < 0.075 ? 0 : 1);
                 check.card_current = check.kit_current;
                 ASSERT_GT(check.kit_current, 1e-7) << "V_SB " << body << " V_GS " << gate << " V_DS " << drain;
                 checks.push_back(check);
