@@ -161,6 +161,8 @@ CardStart start_card(const CardFigures& figures, const std::string& name, Polari
 
 std::vector<FitParameter> card_parameters(const Level3Card& start, const CardFigures& figures)
 {
+    // NFS stays at or below 1e12 cm^-2, so that the weak-inversion knee VON lies
+    // within about 40 mV of the threshold and below the error region.
     const Bound bounds[card_parameter_count] = {
         {0.01, 3.0, false},                          // VTO
         {1e-7, 1e-2, true},                          // KP
@@ -171,7 +173,7 @@ std::vector<FitParameter> card_parameters(const Level3Card& start, const CardFig
         {1e-3, 5, true},                             // GAMMA
         {1e3, 1e7, true},                            // VMAX
         {1e-3, 20, true},                            // KAPPA
-        {1e8, 1e14, true},                           // NFS
+        {1e8, 1e12, true},                           // NFS
         {1e-11, 0.4 * figures.shortest_length, true}, // LD
         {1e-11, 0.4 * figures.least_width, true},    // WD
     };

@@ -76,6 +76,10 @@ constexpr std::size_t card_continued_starts = 2;
 constexpr int card_short_evaluations = 120;
 constexpr int card_full_evaluations = 900;
 
+// a class card's circuit holds every geometry of its class, so an evaluation costs more and it gets fewer
+constexpr int class_card_short_evaluations = 60;
+constexpr int class_card_full_evaluations = 1000;
+
 // a start that ends within this much of the kept card's fit-set worst error reached it
 constexpr double card_start_reach = 0.001;
 
