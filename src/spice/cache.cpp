@@ -87,12 +87,6 @@ std::string serialize(const Vectors& vectors)
     return payload;
 }
 
-// what is wrong with an entry, worded to follow its path
-class Damage : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
 // a garbled line may be binary, so only its start goes into a message
 std::string shown(const std::string& line)
 {
@@ -119,16 +113,16 @@ Vectors parse_payload(const std::string& payload)
         std::string count_text;
         std::uint64_t count = 0;
         if (!take_line(payload, position, name))
-            throw Damage(unparsed + "no newline after the vector name at byte " + std::to_string(position));
+            throw EntryDamage(unparsed + "no newline after the vector name at byte " + std::to_string(position));
         if (!take_line(payload, position, count_text))
-            throw Damage(unparsed + "no newline after the count of vector '" + name + "'");
+            throw EntryDamage(unparsed + "no newline after the count of vector '" + name + "'");
         if (!parse_count(count_text, count))
-            throw Damage(unparsed + "vector '" + name + "' has the count '" + shown(count_text) + "'");
+            throw EntryDamage(unparsed + "vector '" + name + "' has the count '" + shown(count_text) + "'");
         if (count > (payload.size() - position) / sizeof(double))
-            throw Damage(unparsed + "the " + count_text + " values of vector '" + name +
-                         "' run past the end of the payload");
+            throw EntryDamage(unparsed + "the " + count_text + " values of vector '" + name +
+                              "' run past the end of the payload");
         if (vectors.count(name))
-            throw Damage(unparsed + "vector '" + name + "' appears twice");
+            throw EntryDamage(unparsed + "vector '" + name + "' appears twice");
 
         std::vector<double> values(count);
         if (count > 0)
@@ -139,52 +133,117 @@ Vectors parse_payload(const std::string& payload)
     return vectors;
 }
 
-Vectors parse_entry(const std::string& bytes, const std::string& key)
+// the payload of an entry whose header and payload hash are whole
+std::string entry_payload(const std::string& bytes, const std::string& key, const std::string& title, int expected)
 {
     std::size_t position = 0;
     std::string line;
 
     // header
     if (!take_line(bytes, position, line))
-        throw Damage("is truncated inside its header");
-    if (line != entry_title)
-        throw Damage("does not start with the line '" + entry_title + "'");
+        throw EntryDamage("is truncated inside its header");
+    if (line != title)
+        throw EntryDamage("does not start with the line '" + title + "'");
 
     if (!take_line(bytes, position, line))
-        throw Damage("is truncated inside its header");
+        throw EntryDamage("is truncated inside its header");
     std::uint64_t format = 0;
     if (line.rfind("format ", 0) != 0 || !parse_count(line.substr(7), format))
-        throw Damage("has the format line '" + shown(line) + "', not 'format " + std::to_string(cache_format) + "'");
-    if (format != static_cast<std::uint64_t>(cache_format))
-        throw Damage("is in cache format " + line.substr(7) + ", not " + std::to_string(cache_format));
+        throw EntryDamage("has the format line '" + shown(line) + "', not 'format " + std::to_string(expected) + "'");
+    if (format != static_cast<std::uint64_t>(expected))
+        throw EntryDamage("is in cache format " + line.substr(7) + ", not " + std::to_string(expected));
 
     if (!take_line(bytes, position, line))
-        throw Damage("is truncated inside its header");
+        throw EntryDamage("is truncated inside its header");
     if (line.rfind("key ", 0) != 0 || !is_sha256_hex(line.substr(4)))
-        throw Damage("has the garbled key line '" + shown(line) + "'");
+        throw EntryDamage("has the garbled key line '" + shown(line) + "'");
     if (line.substr(4) != key)
-        throw Damage("holds the key " + line.substr(4) + ", which differs from its file name");
+        throw EntryDamage("holds the key " + line.substr(4) + ", which differs from its file name");
 
     if (!take_line(bytes, position, line))
-        throw Damage("is truncated inside its header, before the payload line");
+        throw EntryDamage("is truncated inside its header, before the payload line");
     const std::string hash = line.size() > 72 ? line.substr(8, 64) : std::string();
     std::uint64_t size = 0;
     if (line.rfind("payload ", 0) != 0 || !is_sha256_hex(hash) || line[72] != ' ' || !parse_count(line.substr(73), size))
-        throw Damage("has the garbled payload line '" + shown(line) + "'");
+        throw EntryDamage("has the garbled payload line '" + shown(line) + "'");
 
     // payload
     const std::size_t present = bytes.size() - position;
     if (present < size)
-        throw Damage("is truncated: its payload has " + std::to_string(present) + " of " + std::to_string(size) +
-                     " bytes");
+        throw EntryDamage("is truncated: its payload has " + std::to_string(present) + " of " +
+                          std::to_string(size) + " bytes");
     if (present > size)
-        throw Damage("has " + std::to_string(present - size) + " bytes more than the " + std::to_string(size) +
-                     " payload bytes its header states");
+        throw EntryDamage("has " + std::to_string(present - size) + " bytes more than the " +
+                          std::to_string(size) + " payload bytes its header states");
     const std::string payload = bytes.substr(position);
     const std::string actual = sha256_hex(payload);
     if (actual != hash)
-        throw Damage("fails its payload hash: the header states " + hash + " and the payload hashes to " + actual);
-    return parse_payload(payload);
+        throw EntryDamage("fails its payload hash: the header states " + hash + " and the payload hashes to " + actual);
+    return payload;
+}
+
+// no value when there is no entry; InputError naming the entry when it is damaged
+template <class Parse>
+auto read_entry(const fs::path& folder, const fs::path& file, const std::string& key, const std::string& title,
+                int format, const Parse& parse) -> std::optional<decltype(parse(std::string()))>
+{
+    std::string bytes;
+    const int failure = read_entry_file(file, bytes);
+    if (failure == ENOENT)
+        return std::nullopt;
+    if (failure != 0)
+        throw InputError("cannot read the cache entry " + file.string() + ": " + system_reason(failure));
+
+    try {
+        return parse(entry_payload(bytes, key, title, format));
+    } catch (const EntryDamage& damage) {
+        throw InputError("cache entry " + file.string() + " " + damage.what() +
+                         ". Deleting the entry makes the next run recompute it, and uvt-kitcheck cache check --cache " +
+                         folder.string() + " lists every damaged entry of the folder.");
+    }
+}
+
+void write_entry(const fs::path& file, const std::string& key, const std::string& title, int format,
+                 const std::string& payload)
+{
+    const std::string header = title + "\nformat " + std::to_string(format) + "\nkey " + key + "\npayload " +
+                               sha256_hex(payload) + " " + std::to_string(payload.size()) + "\n";
+
+    // other workers may write the same key, so each writes its own file and renames it into place
+    fs::path temporary = file;
+    temporary += ".tmp." + std::to_string(::getpid()) + "." + std::to_string(temporary_count++);
+    auto fail = [&](const std::string& step, const std::string& reason) {
+        std::error_code ignored;
+        fs::remove(temporary, ignored);
+        return InputError("cannot write the cache entry " + file.string() + ": the " + step + " of " +
+                          temporary.string() + " failed: " + reason);
+    };
+
+    TemporaryFileGuard guard(temporary);
+
+    // the stream leaves errno as the system call that failed set it, so errno is cleared before each step
+    errno = 0;
+    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+    if (!out)
+        throw fail("open", system_reason(errno));
+    errno = 0;
+    out.write(header.data(), static_cast<std::streamsize>(header.size()));
+    out.write(payload.data(), static_cast<std::streamsize>(payload.size()));
+    if (!out)
+        throw fail("write", system_reason(errno));
+    errno = 0;
+    out.flush();
+    if (!out)
+        throw fail("flush", system_reason(errno));
+    errno = 0;
+    out.close();
+    if (!out)
+        throw fail("close", system_reason(errno));
+
+    std::error_code error;
+    fs::rename(temporary, file, error);
+    if (error)
+        throw fail("rename", error.message());
 }
 
 }
@@ -364,65 +423,26 @@ fs::path Cache::entry(const std::string& key) const
 
 std::optional<Vectors> Cache::read(const std::string& key) const
 {
-    const fs::path file = entry(key);
-    std::string bytes;
-    const int failure = read_entry_file(file, bytes);
-    if (failure == ENOENT)
-        return std::nullopt;
-    if (failure != 0)
-        throw InputError("cannot read the cache entry " + file.string() + ": " + system_reason(failure));
-
-    try {
-        return parse_entry(bytes, key);
-    } catch (const Damage& damage) {
-        throw InputError("cache entry " + file.string() + " " + damage.what() +
-                         ". Deleting the entry makes the next run recompute it, and uvt-kitcheck cache check --cache " +
-                         folder_.string() + " lists every damaged entry of the folder.");
-    }
+    return read_entry(folder_, entry(key), key, entry_title, cache_format,
+                      [](const std::string& payload) { return parse_payload(payload); });
 }
 
 void Cache::write(const std::string& key, const Vectors& vectors) const
 {
-    const fs::path file = entry(key);
-    const std::string payload = serialize(vectors);
-    const std::string header = entry_title + "\nformat " + std::to_string(cache_format) + "\nkey " + key +
-                               "\npayload " + sha256_hex(payload) + " " + std::to_string(payload.size()) + "\n";
+    write_entry(entry(key), key, entry_title, cache_format, serialize(vectors));
+}
 
-    // other workers may write the same key, so each writes its own file and renames it into place
-    fs::path temporary = file;
-    temporary += ".tmp." + std::to_string(::getpid()) + "." + std::to_string(temporary_count++);
-    auto fail = [&](const std::string& step, const std::string& reason) {
-        std::error_code ignored;
-        fs::remove(temporary, ignored);
-        return InputError("cannot write the cache entry " + file.string() + ": the " + step + " of " +
-                          temporary.string() + " failed: " + reason);
-    };
+std::optional<std::string> Cache::read(const std::string& key, const EntryKind& kind) const
+{
+    return read_entry(folder_, entry(key), key, kind.title, kind.format, [&](const std::string& payload) {
+        kind.check(payload);
+        return payload;
+    });
+}
 
-    TemporaryFileGuard guard(temporary);
-
-    // the stream leaves errno as the system call that failed set it, so errno is cleared before each step
-    errno = 0;
-    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-    if (!out)
-        throw fail("open", system_reason(errno));
-    errno = 0;
-    out.write(header.data(), static_cast<std::streamsize>(header.size()));
-    out.write(payload.data(), static_cast<std::streamsize>(payload.size()));
-    if (!out)
-        throw fail("write", system_reason(errno));
-    errno = 0;
-    out.flush();
-    if (!out)
-        throw fail("flush", system_reason(errno));
-    errno = 0;
-    out.close();
-    if (!out)
-        throw fail("close", system_reason(errno));
-
-    std::error_code error;
-    fs::rename(temporary, file, error);
-    if (error)
-        throw fail("rename", error.message());
+void Cache::write(const std::string& key, const EntryKind& kind, const std::string& payload) const
+{
+    write_entry(entry(key), key, kind.title, kind.format, payload);
 }
 
 namespace {
@@ -444,8 +464,29 @@ bool temporary_name(const std::string& name, std::string& process)
     return true;
 }
 
+// the kind whose title line starts the entry, the vectors when none does
+void check_entry(const std::string& bytes, const std::string& key, const std::vector<EntryKind>& kinds)
+{
+    const std::size_t end = bytes.find('\n');
+    const std::string title = end == std::string::npos ? std::string() : bytes.substr(0, end);
+    for (const auto& kind : kinds) {
+        if (!title.empty() && title == kind.title) {
+            kind.check(entry_payload(bytes, key, kind.title, kind.format));
+            return;
+        }
+    }
+    if (!kinds.empty() && end != std::string::npos && title != entry_title) {
+        std::vector<std::string> titles = {"'" + entry_title + "'"};
+        for (const auto& kind : kinds)
+            titles.push_back("'" + kind.title + "'");
+        throw EntryDamage("does not start with one of the lines " + join(titles, ", "));
+    }
+    parse_payload(entry_payload(bytes, key, entry_title, cache_format));
+}
+
 // no value for a whole entry
-std::optional<CacheFinding> examine_entry(const fs::path& file, const std::string& key)
+std::optional<CacheFinding> examine_entry(const fs::path& file, const std::string& key,
+                                          const std::vector<EntryKind>& kinds)
 {
     std::string bytes;
     const int failure = read_entry_file(file, bytes);
@@ -453,8 +494,8 @@ std::optional<CacheFinding> examine_entry(const fs::path& file, const std::strin
         return CacheFinding{CacheFinding::Kind::unreadable, file, "cannot be read: " + system_reason(failure)};
 
     try {
-        parse_entry(bytes, key);
-    } catch (const Damage& damage) {
+        check_entry(bytes, key, kinds);
+    } catch (const EntryDamage& damage) {
         return CacheFinding{CacheFinding::Kind::damaged, file, damage.what()};
     }
     return std::nullopt;
@@ -462,7 +503,7 @@ std::optional<CacheFinding> examine_entry(const fs::path& file, const std::strin
 
 }
 
-CacheCheck check_cache(const fs::path& folder)
+CacheCheck check_cache(const fs::path& folder, const std::vector<EntryKind>& kinds)
 {
     std::error_code error;
     if (!fs::is_directory(fs::status(folder, error)))
@@ -496,7 +537,7 @@ CacheCheck check_cache(const fs::path& folder)
             continue;
         }
 
-        if (auto finding = examine_entry(file, file.stem().string()))
+        if (auto finding = examine_entry(file, file.stem().string(), kinds))
             check.findings.push_back(*finding);
         else
             ++check.whole;

@@ -3,8 +3,10 @@
 #include "digest.h"
 
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <optional>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -39,6 +41,21 @@ std::vector<std::filesystem::path> reached_model_files(const std::string& models
 void check_model_coverage(const std::vector<std::filesystem::path>& reached,
                           const std::vector<std::filesystem::path>& model_folders, const std::string& kit_file);
 
+// what is wrong with an entry, worded to follow its path
+class EntryDamage : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// An entry that holds text other than vectors, such as a card fit: its
+// title line, its format number and the check of its payload, which throws
+// EntryDamage. The header and the payload hash are those of a vectors entry.
+struct EntryKind {
+    std::string title;
+    int format = 1;
+    std::function<void(const std::string& payload)> check;
+};
+
 class Cache {
 public:
     explicit Cache(std::filesystem::path folder);
@@ -48,6 +65,10 @@ public:
 
     // written to a temporary file in the folder and renamed into place
     void write(const std::string& key, const Vectors& vectors) const;
+
+    // the same for an entry of another kind, whose payload has passed the kind's check
+    std::optional<std::string> read(const std::string& key, const EntryKind& kind) const;
+    void write(const std::string& key, const EntryKind& kind, const std::string& payload) const;
 
     std::filesystem::path entry(const std::string& key) const;
     const std::filesystem::path& folder() const { return folder_; }
@@ -69,8 +90,9 @@ struct CacheCheck {
     std::vector<CacheFinding> findings;
 };
 
-// Reads every file of the folder, in the order of their names. InputError
-// only when the folder itself cannot be listed.
-CacheCheck check_cache(const std::filesystem::path& folder);
+// Reads every file of the folder, in the order of their names, and takes an
+// entry whose title line is that of one of the kinds as an entry of that
+// kind. InputError only when the folder itself cannot be listed.
+CacheCheck check_cache(const std::filesystem::path& folder, const std::vector<EntryKind>& kinds = {});
 
 }
