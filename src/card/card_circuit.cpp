@@ -26,6 +26,29 @@ std::string sense_vector(std::size_t index)
 
 }
 
+std::string card_circuit_text(const std::string& model, Polarity polarity, const std::string& card,
+                              const std::vector<CardGeometry>& geometries)
+{
+    const std::string fixture = read_template("card_fixture");
+    std::string instances;
+    for (std::size_t index = 0; index < geometries.size(); ++index) {
+        instances += fill_template(fixture,
+                                   {{"label", geometries[index].label},
+                                    {"index", std::to_string(index)},
+                                    {"model", model},
+                                    {"width", format(geometries[index].width)},
+                                    {"length", format(geometries[index].length)}},
+                                   "card_fixture");
+    }
+    return fill_template(read_template("card_circuit"),
+                         {{"name", model},
+                          {"polarity", polarity == Polarity::p ? "p" : "n"},
+                          {"count", std::to_string(geometries.size())},
+                          {"card", card},
+                          {"instances", instances}},
+                         "card_circuit");
+}
+
 CardCircuit::CardCircuit(Session& session, const fs::path& deck, const std::string& model, Polarity polarity,
                          const std::string& card, const std::vector<CardGeometry>& geometries, double temperature,
                          double drain_end, double drain_step)
@@ -42,24 +65,7 @@ CardCircuit::CardCircuit(Session& session, const fs::path& deck, const std::stri
         throw InputError("the card drain end " + format(drain_end) + " V is not a whole number of " +
                          format(drain_step) + " V steps");
 
-    const std::string fixture = read_template("card_fixture");
-    std::string instances;
-    for (std::size_t index = 0; index < geometries.size(); ++index) {
-        instances += fill_template(fixture,
-                                   {{"label", geometries[index].label},
-                                    {"index", std::to_string(index)},
-                                    {"model", model},
-                                    {"width", format(geometries[index].width)},
-                                    {"length", format(geometries[index].length)}},
-                                   "card_fixture");
-    }
-    std::string text = fill_template(read_template("card_circuit"),
-                                     {{"name", model},
-                                      {"polarity", polarity == Polarity::p ? "p" : "n"},
-                                      {"count", std::to_string(geometries.size())},
-                                      {"card", card},
-                                      {"instances", instances}},
-                                     "card_circuit");
+    const std::string text = card_circuit_text(model, polarity, card, geometries);
     std::ofstream out(deck);
     out << text;
     out.close();

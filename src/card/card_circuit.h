@@ -21,6 +21,10 @@ struct CardSweep {
     std::vector<double> gate;
 };
 
+// the deck text of a card circuit, as CardCircuit writes it
+std::string card_circuit_text(const std::string& model, Polarity polarity, const std::string& card,
+                              const std::vector<CardGeometry>& geometries);
+
 // The card's own circuit, one instance per geometry. It runs only while it is
 // the deck that the session loaded last.
 class CardCircuit {
