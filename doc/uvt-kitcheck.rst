@@ -601,6 +601,32 @@ An analysis that ngspice completed is stored even when a device then fails its e
 The worker initialises libngspice before it reads the cache, because the ngspice version is part of the key.
 It loads the kit circuit only at the first analysis that the cache cannot serve, so a run that the cache serves whole loads no models.
 
+A card fit is kept in the same folder, as an entry with the title line ``uvt-kitcheck card fit entry`` and a format number of its own, so that a warm run serves every card from the folder and fits none again.
+Its key is the SHA-256 of the pieces below in order, each hashed after its length as above.
+
+.. list-table:: Pieces of a fit key
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Key
+     - Pieces
+   * - fit
+     - The fit format number, the card-source hash, the ngspice version, the text of the card circuit with the start card, the text of the card_output command script and the Liberty supply. Then each fixed input of the fit under its name. These are the kit, corner, class, kind and temperature and the drain step, and for each device its label, W, L, size scale, V_SB and V_TH values, V_GS values with their check-set flags, V_DS values and kit currents. After them come the held-out geometry, the start card with its TOX and TNOM, its notes, the class figures that set the start and the bounds, the fixed parameters and the iteration counts.
+
+The card-source hash is the SHA-256 of the path and the SHA-256 of each file of ``src/card``, ``src/levenberg_marquardt.*``, ``decks/card_*.sp`` and ``decks/commands/card_*.cmd``.
+The build takes it again whenever one of these files changes, so that a changed fitter or card circuit never returns a card of the old one.
+A kit file that names another oxide-thickness parameter changes the TOX of the start card, and so the key, even where the card text rounds TOX to the same digits.
+
+The payload of a fit entry is text.
+Its first line is ``sources HASH``, with the card-source hash of the build that wrote the entry, and each further line holds one field of the fit result as its name, a space and its value.
+A text value escapes the backslash, the tab and the newline, a list gives its count and then each item after a tab, and a number is written in the shortest form that reads back to the same double.
+A warm run therefore writes the same card files and card tables, byte for byte, as the run that fitted the cards.
+A fit that fails is never stored.
+
+Besides the damage of any entry, a fit entry is damaged when its payload does not begin with the ``sources`` line, when its card-source hash is not the one that its key names, or when a field is missing, repeated, unknown or does not parse.
+``cache check`` reads the fields of the fit entries of its own build only.
+In an entry that another build wrote it checks that each line holds a name and a value, because the fields of that build may differ.
+
 A run uses the cache folder beside the executable unless its options move or drop it, and in a normal build that folder is ``build/cache``.
 
 Normal operation
@@ -963,7 +989,7 @@ An analysis line ends in ``, from the cache`` when the cache serves the analysis
    * - ``KIT/CORNER: T s  class card of CLASS, E evaluations, least fit-set worst so far X%``, and the same for a cell card
      - Every 250 evaluations of a card during its fit.
    * - ``KIT/CORNER: T s  class card of CLASS: check-set worst X%, median Y%, E evaluations``, and the same for a cell card
-     - After each card fit.
+     - After each card fit. The line ends in ``, from the cache`` when the cache serves the card, and E is then the count of the fit that stored it.
    * - ``KIT/CORNER: T s  fitted A class cards and B cell cards; the card check decides which go into the card library``
      - When the worker has written its cards. The word is ``card`` when the count is 1.
    * - ``KIT/CORNER: T s  no cards fitted, because F rows failed``

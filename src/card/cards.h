@@ -68,6 +68,7 @@ CardStart start_card(const CardFigures& figures, const std::string& name, Polari
 // fit bounds of every parameter; LD and WD stay below 40% of the shortest length and least width
 std::vector<FitParameter> card_parameters(const Level3Card& start, const CardFigures& figures);
 
+// a field added here also goes into job_fields of card/fit_cache.cpp, which keys the cached fit
 struct CardJob {
     std::string kit;
     std::string corner;
@@ -89,6 +90,7 @@ struct CardJob {
 
 constexpr int card_progress_evaluations = 250;
 
+// a field added here also goes into card_result_fields of card/fit_cache.cpp, which stores the cached fit
 struct CardResult {
     std::string kit;
     std::string corner;

@@ -1,4 +1,5 @@
 #include "card/stage.h"
+#include "card/fit_cache.h"
 #include "csv.h"
 #include "error.h"
 #include "text.h"
@@ -217,6 +218,13 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
         }
         throw ExtractionError("class " + device.name + " has no " + name + " trend at " + bias_value(temperature) + " C");
     };
+    auto fit = [&](const CardJob& card_job, std::string& source) {
+        bool from_cache = false;
+        auto fitted = cached_fit(analyses.cache(), fit_key(card_job, liberty, session.version()),
+                                 [&] { return fit_card(session, card_job, liberty); }, from_cache);
+        source = from_cache ? ", from the cache" : "";
+        return fitted;
+    };
     std::vector<CardResult> results;
     for (const DeviceClass* device : classes) {
         std::vector<std::size_t> own;
@@ -276,10 +284,11 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
         progress("class card of " + device->name + ", " + std::to_string(own.size()) + " geometries, " +
                        job.devices[job.held_out].label + " held for the check set");
         jobs.push_back(job);
-        auto fitted = fit_card(session, job, liberty);
+        std::string source;
+        auto fitted = fit(job, source);
         progress("class card of " + device->name + ": check-set worst " + fixed(fitted.check.worst * 100, 2) +
                        "%, median " + fixed(fitted.check.median * 100, 2) + "%, " +
-                       std::to_string(fitted.outcome.evaluations) + " evaluations");
+                       std::to_string(fitted.outcome.evaluations) + " evaluations" + source);
         results.push_back(fitted);
         const Level3Card class_card = fitted.card;
 
@@ -323,11 +332,11 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
                 progress("cell card " + cell_job.start.card.name + " of " + data[at].label + ", used by " +
                                cell.name);
                 jobs.push_back(cell_job);
-                auto cell_fitted = fit_card(session, cell_job, liberty);
+                auto cell_fitted = fit(cell_job, source);
                 progress("cell card " + cell_job.start.card.name + ": check-set worst " +
                                fixed(cell_fitted.check.worst * 100, 2) + "%, median " +
                                fixed(cell_fitted.check.median * 100, 2) + "%, " +
-                               std::to_string(cell_fitted.outcome.evaluations) + " evaluations");
+                               std::to_string(cell_fitted.outcome.evaluations) + " evaluations" + source);
                 results.push_back(cell_fitted);
             }
         }

@@ -1,5 +1,6 @@
 #include "run/commands.h"
 #include "card/cards.h"
+#include "card/fit_cache.h"
 #include "card/library.h"
 #include "error.h"
 #include "kit/kit.h"
@@ -42,7 +43,7 @@ int check_card_folder(const fs::path& run)
 
 int check_cache_folder(const fs::path& folder)
 {
-    const CacheCheck check = check_cache(folder);
+    const CacheCheck check = check_cache(folder, {fit_entry_kind()});
 
     // one line for each file that is not a whole entry
     const std::map<CacheFinding::Kind, std::pair<std::string, std::string>> kinds = {

@@ -44,6 +44,9 @@ public:
 
     void note(const std::string& text) const { progress_(text); }
 
+    // null when the worker runs without a cache
+    const Cache* cache() const { return cache_ ? &*cache_ : nullptr; }
+
 private:
     void ensure_loaded();
 
