@@ -36,6 +36,36 @@ bool is_convergence_failure(const std::string& line)
     return false;
 }
 
+std::string card_circuit_text(const std::string& model, Polarity polarity, const std::string& card,
+                              const std::vector<CardGeometry>& geometries, const std::vector<double>& drain)
+{
+    // the drain follows the index source through a table, so a sweep of the index gives every drain value exactly
+    double sign = polarity == Polarity::p ? -1 : 1;
+    std::string table;
+    for (std::size_t k = 0; k < drain.size(); ++k)
+        table += ", " + std::to_string(k) + ", " + format(sign * drain[k]);
+
+    const std::string fixture = read_template("card_fixture");
+    std::string instances;
+    for (std::size_t index = 0; index < geometries.size(); ++index) {
+        instances += fill_template(fixture,
+                                   {{"label", geometries[index].label},
+                                    {"index", std::to_string(index)},
+                                    {"model", model},
+                                    {"width", format(geometries[index].width)},
+                                    {"length", format(geometries[index].length)}},
+                                   "card_fixture");
+    }
+    return fill_template(read_template("card_circuit"),
+                         {{"name", model},
+                          {"polarity", polarity == Polarity::p ? "p" : "n"},
+                          {"count", std::to_string(geometries.size())},
+                          {"drain_table", table},
+                          {"card", card},
+                          {"instances", instances}},
+                         "card_circuit");
+}
+
 CardCircuit::CardCircuit(Session& session, const fs::path& deck, const std::string& model, Polarity polarity,
                          const std::string& card, const std::vector<CardGeometry>& geometries, double temperature,
                          const std::vector<double>& drain)
@@ -54,31 +84,7 @@ CardCircuit::CardCircuit(Session& session, const fs::path& deck, const std::stri
                              format(drain[k]) + " V");
     }
 
-    // the drain follows the index source through a table, so a sweep of the index gives every drain value exactly
-    double sign = polarity == Polarity::p ? -1 : 1;
-    std::string table;
-    for (std::size_t k = 0; k < drain.size(); ++k)
-        table += ", " + std::to_string(k) + ", " + format(sign * drain[k]);
-
-    const std::string fixture = read_template("card_fixture");
-    std::string instances;
-    for (std::size_t index = 0; index < geometries.size(); ++index) {
-        instances += fill_template(fixture,
-                                   {{"label", geometries[index].label},
-                                    {"index", std::to_string(index)},
-                                    {"model", model},
-                                    {"width", format(geometries[index].width)},
-                                    {"length", format(geometries[index].length)}},
-                                   "card_fixture");
-    }
-    std::string text = fill_template(read_template("card_circuit"),
-                                     {{"name", model},
-                                      {"polarity", polarity == Polarity::p ? "p" : "n"},
-                                      {"count", std::to_string(geometries.size())},
-                                      {"drain_table", table},
-                                      {"card", card},
-                                      {"instances", instances}},
-                                     "card_circuit");
+    const std::string text = card_circuit_text(model, polarity, card, geometries, drain);
     std::ofstream out(deck);
     out << text;
     out.close();

@@ -225,6 +225,18 @@ std::vector<CardPoint> card_points(const std::vector<CardDevice>& devices, doubl
     return points;
 }
 
+std::vector<double> card_drain_values(const std::vector<CardDevice>& devices)
+{
+    std::vector<double> drain;
+    for (const auto& device : devices)
+        drain.insert(drain.end(), device.drain.begin(), device.drain.end());
+    std::sort(drain.begin(), drain.end());
+    drain.erase(std::unique(drain.begin(), drain.end(),
+                            [](double first, double second) { return std::fabs(first - second) <= voltage_tolerance; }),
+                drain.end());
+    return drain;
+}
+
 CardResult fit_card(Session& session, const CardJob& job, double liberty_supply)
 {
     CardResult result;
@@ -255,18 +267,13 @@ CardResult fit_card(Session& session, const CardJob& job, double liberty_supply)
 
     // card circuit and its sweeps
     std::vector<CardGeometry> geometries;
-    std::vector<double> drain;
+    const std::vector<double> drain = card_drain_values(job.devices);
     std::size_t gate_count = 0;
     for (const auto& device : job.devices) {
         geometries.push_back({device.width * device.scale, device.length * device.scale, device.label});
-        drain.insert(drain.end(), device.drain.begin(), device.drain.end());
         for (const auto& gates : device.gates)
             gate_count = std::max(gate_count, gates.values.size());
     }
-    std::sort(drain.begin(), drain.end());
-    drain.erase(std::unique(drain.begin(), drain.end(),
-                            [](double first, double second) { return std::fabs(first - second) <= voltage_tolerance; }),
-                drain.end());
     const std::size_t bodies = job.devices[0].body.size();
     std::vector<CardSweep> sweeps;
     for (std::size_t s = 0; s < bodies; ++s) {

@@ -74,11 +74,10 @@ constexpr int card_drawn_starts = 6;
 constexpr std::uint32_t card_start_seed = 1;
 constexpr std::size_t card_continued_starts = 2;
 constexpr int card_short_evaluations = 120;
-constexpr int card_full_evaluations = 900;
+constexpr int card_full_evaluations = 1000;
 
-// a class card's circuit holds every geometry of its class, so an evaluation costs more and it gets fewer
+// a class card's circuit holds every geometry of its class, so its short fits get fewer evaluations
 constexpr int class_card_short_evaluations = 60;
-constexpr int class_card_full_evaluations = 1000;
 
 // a start that ends within this much of the kept card's fit-set worst error reached it
 constexpr double card_start_reach = 0.001;
@@ -95,6 +94,7 @@ inline FitLimits full_count_limits()
     return limits;
 }
 
+// a field added here also goes into job_fields of card/fit_cache.cpp, which keys the cached fit
 struct CardJob {
     std::string kit;
     std::string corner;
@@ -125,6 +125,7 @@ struct CardJob {
 
 constexpr int card_progress_evaluations = 250;
 
+// a field added here also goes into card_result_fields of card/fit_cache.cpp, which stores the cached fit
 struct CardResult {
     std::string kit;
     std::string corner;
@@ -165,6 +166,9 @@ struct CardResult {
 // bias points in order, the check set flagged
 std::vector<CardPoint> card_points(const std::vector<CardDevice>& devices, double liberty_supply,
                                    std::size_t held_out);
+
+// every drain value of the devices, rising, each once
+std::vector<double> card_drain_values(const std::vector<CardDevice>& devices);
 
 // fitted in its own circuit, which stays loaded
 CardResult fit_card(Session& session, const CardJob& job, double liberty_supply);

@@ -1,4 +1,5 @@
 #include "card/stage.h"
+#include "card/fit_cache.h"
 #include "csv.h"
 #include "error.h"
 #include "text.h"
@@ -216,6 +217,13 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
         }
         throw ExtractionError("class " + device.name + " has no " + name + " trend at " + bias_value(temperature) + " C");
     };
+    auto fit = [&](const CardJob& card_job, std::string& source) {
+        bool from_cache = false;
+        auto fitted = cached_fit(analyses.cache(), fit_key(card_job, liberty, session.version()),
+                                 [&] { return fit_card(session, card_job, liberty); }, from_cache);
+        source = from_cache ? ", from the cache" : "";
+        return fitted;
+    };
     std::vector<CardResult> results;
     for (const DeviceClass* device : classes) {
         std::vector<std::size_t> own;
@@ -265,7 +273,6 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
             job.devices.push_back(data[k]);
         job.held_out = own.size() / 2;
         job.short_evaluations = class_card_short_evaluations;
-        job.limits.evaluations = class_card_full_evaluations;
         job.figures = figures;
         job.start = start_card(figures, lower(device->name) + "_class", device->polarity, tox[longest], temperature);
         job.folder = folder / "cards";
@@ -276,10 +283,11 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
         progress("class card of " + device->name + ", " + std::to_string(own.size()) + " geometries, " +
                        job.devices[job.held_out].label + " held for the check set");
         jobs.push_back(job);
-        auto fitted = fit_card(session, job, liberty);
+        std::string source;
+        auto fitted = fit(job, source);
         progress("class card of " + device->name + ": check-set worst " + fixed(fitted.check.worst * 100, 2) +
                        "%, median " + fixed(fitted.check.median * 100, 2) + "%, " +
-                       std::to_string(fitted.outcome.evaluations) + " evaluations");
+                       std::to_string(fitted.outcome.evaluations) + " evaluations" + source);
         results.push_back(fitted);
         const Level3Card class_card = fitted.card;
 
@@ -330,7 +338,6 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
                 cell_job.given_starts = {class_card};
                 cell_job.fixed = {DELTA, XJ};
                 cell_job.short_evaluations = card_short_evaluations;
-                cell_job.limits.evaluations = card_full_evaluations;
                 cell_job.progress = [progress, name = cell_card_name(*device, *geometry, scale)](int evaluations,
                                                                                                  double worst) {
                     progress("cell card " + name + ", " + std::to_string(evaluations) +
@@ -339,13 +346,13 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
                 progress("cell card " + cell_job.start.card.name + " of " + data[at].label + ", used by " +
                                cell.name);
                 jobs.push_back(cell_job);
-                auto cell_fitted = fit_card(session, cell_job, liberty);
+                auto cell_fitted = fit(cell_job, source);
                 progress("cell card " + cell_job.start.card.name + ": check-set worst " +
                                fixed(cell_fitted.check.worst * 100, 2) + "%, median " +
                                fixed(cell_fitted.check.median * 100, 2) + "%, " +
                                std::to_string(cell_fitted.starts_reached) + " of " +
                                std::to_string(cell_fitted.starts) + " starts reached it, " +
-                               std::to_string(cell_fitted.outcome.evaluations) + " evaluations");
+                               std::to_string(cell_fitted.outcome.evaluations) + " evaluations" + source);
 
                 // model-form floor
                 if (floors) {
@@ -356,12 +363,13 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
                         progress("floor of cell card " + name + ", " + std::to_string(evaluations) +
                                  " evaluations, least worst so far " + fixed(worst * 100, 2) + "%");
                     };
-                    auto floor = fit_card(session, floor_job, liberty);
+                    std::string floor_source;
+                    auto floor = fit(floor_job, floor_source);
                     cell_fitted.floor_fitted = true;
                     cell_fitted.floor = floor.every_point;
                     progress("floor of cell card " + cell_job.start.card.name + ": worst " +
                              fixed(floor.every_point.worst * 100, 2) + "% over the fit and check set, " +
-                             std::to_string(floor.outcome.evaluations) + " evaluations");
+                             std::to_string(floor.outcome.evaluations) + " evaluations" + floor_source);
                 }
                 results.push_back(cell_fitted);
             }
