@@ -1548,8 +1548,8 @@ Reports
      - ``results.csv``, ``findings.csv``, ``run.txt``
      - The worst error of each method, the findings of the two diode methods and, for each class and corner, a table of every device by the three methods.
    * - ``cards``
-     - ``cards.csv``, ``run.txt``
-     - The cell cards with their least-squares, refined and measured-again errors and whether each is written, the class cards, the fits that stopped at their count or left a parameter at a bound, and the start notes.
+     - ``cards.csv``, ``card_checks.csv``, the card files in ``cards/``, ``run.txt``
+     - The cell cards and the class cards with their least-squares, refined, floor and measured-again errors, the starts that reached the kept card, the junction source and whether each cell card is written. Then a table of every card-file parameter with its unit for each kit and corner, a check-set error histogram for each class, the fits that stopped at their count or left a parameter at a bound, and the start notes.
    * - ``kits``
      - ``results.csv``, ``trends.csv``, ``cards.csv`` when the run has cards, ``run.txt``
      - The kits of the run side by side, for each class and corner at the Liberty temperature, at the widest device of the shortest length: V_T by each method with its error, the class DIBL and the worst cell-card error.
@@ -1565,6 +1565,12 @@ The findings report compares the model-error term with the measured error, so th
 The corner ordering is defined on abs(V_TH) and says so.
 The worst errors of every report are taken over the length, width and cell geometries, and the findings report leaves the bin-edge probes out of every table but the bin-jump table.
 The measured trends, findings, model-error terms and ladder of the sky130 run stand in ``doc/results/sky130_findings.rst``.
+
+The cards report reads each parameter from the card file itself and gives it as the file writes it, with its unit.
+It fails, naming the card file and line, on a parameter that its unit table lacks, so that a parameter added to the card files cannot go unreported.
+The histogram counts the check points of ``card_checks.csv`` by their relative current error, abs(I_card - I_kit)/I_kit, in the bins 0 to 1, 1 to 2, 2 to 5, 5 to 10, 10 to 20, 20 to 50, and 50% and over, with the class card and the cell cards of each corner apart.
+A bin holds its lower edge, so an error of exactly 1% counts in the bin from 1% to 2%.
+The report fails when ``card_checks.csv`` holds a card that ``cards.csv`` lacks, or a number of check points for a card other than its ``check_points``.
 
 Bench threshold
 ~~~~~~~~~~~~~~~
@@ -1812,6 +1818,7 @@ A card file holds its comment lines, the ``.model`` line and then each parameter
 A card file that lacks a parameter, is cut inside a line or goes on after TNOM is refused with status 2, and so is a card file whose ``.model`` line is not of the polarity that ``cards.csv`` records.
 The message names the file and line and the first parameter missing, the text that follows the card or the ``.model`` line.
 The check comes first because a cut card file that ngspice still loads would be measured as it stands and read as a card that misses its bound.
+The cards report checks each card file in the same way before it reads its parameters.
 
 Simulation failures
 ~~~~~~~~~~~~~~~~~~~

@@ -4,6 +4,8 @@
 #include "extract/ladder.h"
 #include "extract/results.h"
 #include "findings/findings.h"
+#include "report/card_parameters.h"
+#include "report/error_bins.h"
 #include "run/pool.h"
 #include "text.h"
 #include "trend/class_trends.h"
@@ -785,6 +787,186 @@ std::string bound_text(const CardRow& row, const fs::path& file)
     return listed(parts);
 }
 
+// "3 of 8", or "not recorded" where cards.csv counts no start
+std::string starts_text(const CardRow& row)
+{
+    if (row.starts == 0)
+        return "not recorded";
+    return std::to_string(row.starts_reached) + " of " + std::to_string(row.starts);
+}
+
+std::string floor_text(const CardRow& row)
+{
+    if (row.floor_worst >= 0)
+        return percent_pair(row.floor_worst, row.floor_median);
+    return row.kind == "class" ? "not fitted, class card" : "not fitted, card bench";
+}
+
+std::string junction_text(const CardRow& row)
+{
+    return row.junction.empty() ? "not recorded" : row.junction;
+}
+
+std::string upper(std::string text)
+{
+    for (auto& letter : text)
+        letter = static_cast<char>(std::toupper(static_cast<unsigned char>(letter)));
+    return text;
+}
+
+// the kit's name before a heading, when the run has more than one kit
+std::string kit_prefix(const std::vector<std::string>& kits, const std::string& kit)
+{
+    return kits.size() > 1 ? kit + " " : "";
+}
+
+// class cards first, then cell cards, each by class
+std::vector<const CardRow*> cards_of(const std::vector<CardRow>& rows, const std::string& kit,
+                                     const std::string& corner)
+{
+    std::vector<const CardRow*> part;
+    for (const auto& row : rows) {
+        if (row.kit == kit && row.corner == corner)
+            part.push_back(&row);
+    }
+    std::stable_sort(part.begin(), part.end(), [](const CardRow* first, const CardRow* second) {
+        return std::make_pair(first->kind != "class", first->device_class) <
+               std::make_pair(second->kind != "class", second->device_class);
+    });
+    return part;
+}
+
+std::vector<std::string> corners_of(const std::vector<CardRow>& rows, const std::string& kit)
+{
+    std::vector<std::string> corners;
+    for (const auto& row : rows) {
+        if (row.kit == kit && std::find(corners.begin(), corners.end(), row.corner) == corners.end())
+            corners.push_back(row.corner);
+    }
+    std::stable_sort(corners.begin(), corners.end(), [](const std::string& first, const std::string& second) {
+        return corner_order(first) < corner_order(second);
+    });
+    return corners;
+}
+
+// one table per kit and corner, a card to a column, every value as its card file writes it
+void parameter_tables(std::ostream& out, const fs::path& run, const std::vector<CardRow>& rows,
+                      const std::vector<std::string>& kits)
+{
+    out << heading("Card parameters", '-');
+    out << "Each table gives every parameter of the card files of one kit and corner, one card to a column, read "
+           "from the card files in the run folder's cards folder. Each value is the text of the card file, so VTO of "
+           "a p-channel card is negative, as ngspice takes it. NSUB follows from GAMMA and TOX, and TOX is the kit "
+           "model's oxide thickness. A unit of none marks a parameter without a unit.\n\n";
+    for (const auto& kit : kits) {
+        for (const auto& corner : corners_of(rows, kit)) {
+            auto part = cards_of(rows, kit, corner);
+            std::vector<std::string> header = {"Parameter", "Unit"};
+            std::vector<std::vector<std::string>> lines;
+            std::vector<std::string> first_names;
+            fs::path first_file;
+            for (const CardRow* row : part) {
+                const fs::path file = run / "cards" / row->file;
+                auto values = read_card_file_values(file, row->polarity, card_parameter_units());
+                std::vector<std::string> names;
+                for (const auto& value : values)
+                    names.push_back(value.name);
+                if (first_file.empty()) {
+                    first_file = file;
+                    first_names = names;
+                    for (const auto& value : values)
+                        lines.push_back({upper(value.name), value.unit});
+                }
+                if (names != first_names)
+                    throw InputError("the card file " + file.string() + " holds the parameters " + join(names, ", ") +
+                                     ", and " + first_file.string() + " holds " + join(first_names, ", "));
+                header.push_back(row->model);
+                for (std::size_t k = 0; k < values.size(); ++k)
+                    lines[k].push_back(values[k].text);
+            }
+            out << heading(kit_prefix(kits, kit) + corner + " at " + plain(part.front()->temperature) + " C", '~');
+            table(out, header, lines);
+        }
+    }
+}
+
+// check-set errors in bins, for each class and corner, class cards and cell cards apart
+void histogram_tables(std::ostream& out, const fs::path& run, const std::vector<CardRow>& rows,
+                      const std::vector<std::string>& kits)
+{
+    const fs::path file = run / "card_checks.csv";
+    auto checks = read_card_checks(file);
+
+    // errors of each card of cards.csv
+    std::vector<std::vector<double>> errors(rows.size());
+    for (std::size_t k = 0; k < checks.size(); ++k) {
+        const auto& check = checks[k];
+        auto row = std::find_if(rows.begin(), rows.end(), [&](const CardRow& candidate) {
+            return candidate.kit == check.kit && candidate.corner == check.corner && candidate.model == check.model;
+        });
+        if (row == rows.end())
+            throw InputError(file.string() + ":" + std::to_string(k + 2) + ": card " + check.model + " of " +
+                             check.kit + " " + check.corner + " has no row in cards.csv");
+        errors[static_cast<std::size_t>(row - rows.begin())].push_back(
+            std::fabs(check.card_current - check.kit_current) / check.kit_current);
+    }
+    for (std::size_t r = 0; r < rows.size(); ++r) {
+        if (errors[r].size() != rows[r].check_points)
+            throw InputError(file.string() + " holds " + std::to_string(errors[r].size()) + " check points of card " +
+                             rows[r].model + " of " + rows[r].kit + " " + rows[r].corner + ", and cards.csv gives " +
+                             std::to_string(rows[r].check_points));
+    }
+
+    const auto labels = error_bin_labels();
+    out << heading("Check-set error histogram", '-');
+    out << "Each table counts the check points of one class by their relative current error, "
+           "abs(I_card - I_kit)/I_kit, over the points of card_checks.csv, at which the check-set errors above are taken. "
+           "The bins, in %, are "
+        << join(std::vector<std::string>(labels.begin(), labels.end() - 1), ", ") << ", and " << labels.back()
+        << ". A bin holds its lower edge, so an error of exactly 1% counts in the bin from 1 to 2%. The class card "
+           "and the cell cards of a corner are counted apart, and the last column gives the number of check points.\n\n";
+    std::vector<std::string> header = {"Corner", "Cards"};
+    for (const auto& label : labels)
+        header.push_back(label + " %");
+    header.push_back("Points");
+    for (const auto& kit : kits) {
+        std::vector<std::string> classes;
+        for (const auto& row : rows) {
+            if (row.kit == kit && std::find(classes.begin(), classes.end(), row.device_class) == classes.end())
+                classes.push_back(row.device_class);
+        }
+        std::sort(classes.begin(), classes.end());
+        for (const auto& device : classes) {
+            std::vector<std::vector<std::string>> lines;
+            for (const auto& corner : corners_of(rows, kit)) {
+                for (const std::string kind : {"class", "cell"}) {
+                    std::vector<double> group;
+                    std::size_t cards = 0;
+                    for (std::size_t r = 0; r < rows.size(); ++r) {
+                        const auto& row = rows[r];
+                        if (row.kit != kit || row.corner != corner || row.device_class != device || row.kind != kind)
+                            continue;
+                        ++cards;
+                        group.insert(group.end(), errors[r].begin(), errors[r].end());
+                    }
+                    if (cards == 0)
+                        continue;
+                    auto counts = count_in_bins(group, file.string() + ", the " + kind + " cards of " + kit + " " +
+                                                           device + " at " + corner);
+                    std::vector<std::string> line = {corner, std::to_string(cards) + " " + kind +
+                                                                 (cards == 1 ? " card" : " cards")};
+                    for (auto count : counts)
+                        line.push_back(std::to_string(count));
+                    line.push_back(std::to_string(group.size()));
+                    lines.push_back(line);
+                }
+            }
+            out << heading(kit_prefix(kits, kit) + device, '~');
+            table(out, header, lines);
+        }
+    }
+}
+
 void cards_report(const fs::path& run, std::ostream& out)
 {
     const fs::path file = run / "cards.csv";
@@ -808,8 +990,13 @@ void cards_report(const fs::path& run, std::ostream& out)
         << plain(card_error_bound * 100)
         << "%, both as the fitter recorded it and as measured again from its file in a fresh session. "
            "Errors are relative current errors over the check set, in %. The least-squares columns give the "
-           "Levenberg-Marquardt card, and the refined columns give the refined card, which is the card in the file. The "
-           "cell geometry W/L is in the kit's units. "
+           "Levenberg-Marquardt card, and the refined columns give the refined card, which is the card in the file. "
+           "The floor is the model-form floor, a fit of the cell card on its fit set and check set together that is "
+           "never written and decides nothing, so that the refined error less the floor is the part of the miss "
+           "that the fitter leaves. A class card has no floor, and the CI card bench fits none, so their floor reads "
+           "not fitted with that reason. The starts column gives how many of the card's starts reached the kept "
+           "card, as cards.csv counts them. The junction column names where the AD, AS, PD and PS of the capacitance "
+           "terms come from. The cell geometry W/L is in the kit's units. "
         << sign_convention << "\n\n";
 
     // cell cards
@@ -829,12 +1016,13 @@ void cards_report(const fs::path& run, std::ostream& out)
         for (const CardRow* row : cells)
             lines.push_back({row->device_class, plain(row->width) + "/" + plain(row->length), row->corner,
                              plain(row->temperature), percent_pair(row->least_squares_worst, row->least_squares_median),
-                             percent_pair(row->worst, row->median),
+                             percent_pair(row->worst, row->median), floor_text(*row), starts_text(*row),
                              row->remeasured < 0 ? "not measured" : fixed(row->remeasured * 100, 2),
-                             bias_point(*row, sign(*row)), row->written});
+                             bias_point(*row, sign(*row)), junction_text(*row), row->written});
         table(out,
               {"Class", "Geometry (W/L)", "Corner", "Temperature (C)", "Least squares worst / median (%)",
-               "Refined worst / median (%)", "Measured again (%)", "Worst at (V_GS, V_DS, V_SB in V)", "Written"},
+               "Refined worst / median (%)", "Floor worst / median (%)", "Starts reached", "Measured again (%)",
+               "Worst at (V_GS, V_DS, V_SB in V)", "Junction", "Written"},
               lines);
     }
 
@@ -848,13 +1036,17 @@ void cards_report(const fs::path& run, std::ostream& out)
             lines.push_back({row->device_class, row->corner, row->devices, std::to_string(row->fit_points),
                              std::to_string(row->check_points),
                              percent_pair(row->least_squares_worst, row->least_squares_median),
-                             percent_pair(row->worst, row->median),
-                             bias_point(*row, sign(*row)) + " on " + row->worst_device});
+                             percent_pair(row->worst, row->median), floor_text(*row), starts_text(*row),
+                             bias_point(*row, sign(*row)) + " on " + row->worst_device, junction_text(*row)});
         table(out,
               {"Class", "Corner", "Geometries", "Fit points", "Check points", "Least squares worst / median (%)",
-               "Refined worst / median (%)", "Worst at (V_GS, V_DS, V_SB in V and device)"},
+               "Refined worst / median (%)", "Floor worst / median (%)", "Starts reached",
+               "Worst at (V_GS, V_DS, V_SB in V and device)", "Junction"},
               lines);
     }
+
+    parameter_tables(out, run, rows, kits);
+    histogram_tables(out, run, rows, kits);
 
     // fits at a limit
     out << heading("Fits that stopped at their iteration count or left a parameter at a bound", '-');
