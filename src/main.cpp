@@ -103,7 +103,7 @@ int main(int argc, char** argv)
     deck->add_option("--class", deck_options.device_class, "device class")->required();
     deck->add_option("--geometry", deck_options.geometry, "W/L in the size unit of the kit file")->required();
     deck->add_option("--analysis", deck_options.analysis,
-                     "diode_transfer, diode, diode_sweep, transfer_lin, transfer_dibl, body or output")
+                     "diode_transfer, diode, diode_sweep, transfer_lin, transfer_dibl, body, output or capacitance")
         ->required();
     auto* deck_temperature = deck->add_option("--temperature", deck_options.temperature,
                                               "the corner's Liberty temperature or 25 (default: the Liberty temperature)");

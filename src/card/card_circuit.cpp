@@ -50,7 +50,10 @@ CardCircuit::CardCircuit(Session& session, const fs::path& deck, const std::stri
                                     {"index", std::to_string(index)},
                                     {"model", model},
                                     {"width", format(geometries[index].width)},
-                                    {"length", format(geometries[index].length)}},
+                                    {"length", format(geometries[index].length)},
+                                    {"junction", geometries[index].junction.empty()
+                                                     ? std::string()
+                                                     : " " + geometries[index].junction}},
                                    "card_fixture");
     }
     std::string text = fill_template(read_template("card_circuit"),
@@ -131,6 +134,48 @@ std::vector<std::vector<std::vector<double>>> CardCircuit::currents(const std::v
             per_geometry.push_back(std::move(currents));
         }
         result.push_back(std::move(per_geometry));
+    }
+    return result;
+}
+
+std::vector<CardCapacitance> CardCircuit::capacitances(const std::vector<double>& gate, double drain,
+                                                       bool drain_excited)
+{
+    require_current();
+    if (gate.size() != geometries_)
+        throw InputError("a card capacitance analysis of " + model_ + " gives " + std::to_string(gate.size()) +
+                         " gate voltages for " + std::to_string(geometries_) + " geometries");
+    constexpr double frequency = 1e6;
+    constexpr double pi = 3.14159265358979323846;
+    double sign = polarity_ == Polarity::p ? -1 : 1;
+    std::string gates;
+    std::vector<std::string> names;
+    for (std::size_t index = 0; index < geometries_; ++index) {
+        gates += "alter vgate" + std::to_string(index) + " dc = " + format(sign * gate[index]) + "\n";
+        gates += "alter vgate" + std::to_string(index) + " acmag = " + (drain_excited ? "0" : "1") + "\n";
+        names.push_back("imag(vgate" + std::to_string(index) + "#branch)");
+        names.push_back("imag(" + sense_vector(index) + ")");
+    }
+    std::string text = fill_template(read_command_script("card_capacitance"),
+                                     {{"frequency", format(frequency)},
+                                      {"temperature", format(temperature_)},
+                                      {"drain", format(sign * drain)},
+                                      {"drain_excitation", drain_excited ? "1" : "0"},
+                                      {"gates", gates}},
+                                     command_script_file("card_capacitance").string());
+    std::vector<std::string> lines = command_lines(text);
+    for (std::size_t j = 0; j + 1 < lines.size(); ++j)
+        session_.command(lines[j]);
+    auto vectors = session_.analysis(lines.back(), 1, names);
+    session_.command("destroy all");
+
+    // the ac source drives the gate or the drain by +1 whatever the polarity
+    std::vector<CardCapacitance> result;
+    for (std::size_t index = 0; index < geometries_; ++index) {
+        double gate_reading = vectors[names[2 * index]].at(0) / (2 * pi * frequency);
+        double drain_reading = vectors[names[2 * index + 1]].at(0) / (2 * pi * frequency);
+        result.push_back(drain_excited ? CardCapacitance{gate_reading, drain_reading}
+                                       : CardCapacitance{-gate_reading, -drain_reading});
     }
     return result;
 }

@@ -13,6 +13,15 @@ struct CardGeometry {
     double width = 0;
     double length = 0;
     std::string label;
+
+    // AD, AS, PD and PS of the instance in m^2 and m, none for the I-V fit
+    std::string junction = {};
+};
+
+// one geometry's reading of an ac analysis, in F
+struct CardCapacitance {
+    double gate = 0;
+    double drain = 0;
 };
 
 // one drain sweep: V_SB and the V_GS of every geometry, magnitudes in V
@@ -34,6 +43,10 @@ public:
     // drain current magnitudes, [sweep][geometry][drain point], drain points
     // from 0 to the end in steps
     std::vector<std::vector<std::vector<double>>> currents(const std::vector<CardSweep>& sweeps);
+
+    // One ac analysis at 1 MHz with V_SB = 0: C_gg and C_dg with the gate
+    // excited, C_gd and C_dd with the drain excited. Magnitudes in V.
+    std::vector<CardCapacitance> capacitances(const std::vector<double>& gate, double drain, bool drain_excited);
 
     std::size_t drain_points() const { return drain_points_; }
     double drain_step() const { return drain_step_; }

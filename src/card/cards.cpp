@@ -1,4 +1,5 @@
 #include "card/cards.h"
+#include "card/capacitance.h"
 #include "card/card_circuit.h"
 #include "error.h"
 #include "extract/two_current.h"
@@ -353,6 +354,7 @@ CardResult fit_card(Session& session, const CardJob& job, double liberty_supply)
     result.card_currents = all_currents(result.card);
     session.set_quiet(false);
     result.check = card_error(result.points, result.card_currents, true);
+    fit_capacitance(session, job, result);
     return result;
 }
 

@@ -2,6 +2,7 @@
 
 #include "card/check_set.h"
 #include "card/level3.h"
+#include "extract/capacitance.h"
 #include "levenberg_marquardt.h"
 #include "spice/session.h"
 
@@ -37,6 +38,13 @@ struct CardDevice {
 
     // [V_SB][V_GS][V_DS]
     std::vector<std::vector<std::vector<double>>> current;
+
+    // kit capacitances of the instance whose junction the card carries, then
+    // of one of the same size with its areas doubled where the netlist gives them
+    std::vector<KitCapacitance> capacitance;
+
+    // where that junction comes from
+    std::string junction;
 };
 
 // the class's own figures at the corner that the start point comes from

@@ -11,6 +11,9 @@ namespace uvt {
 const std::array<const char*, card_parameter_count> card_parameter_names = {
     "vto", "kp", "theta", "eta", "delta", "xj", "gamma", "vmax", "kappa", "nfs", "ld", "wd"};
 
+const std::array<const char*, capacitance_parameter_count> capacitance_parameter_names = {
+    "cgso", "cgdo", "cgbo", "cj", "mj", "pb", "cjsw", "mjsw"};
+
 namespace {
 
 double written_value(const Level3Card& card, std::size_t k)
@@ -59,6 +62,15 @@ std::string card_text(const Level3Card& card, const std::string& comment)
         out << "+ " << card_parameter_names[k] << "=" << significant(written_value(card, k), 10) << "\n";
     for (const auto& parameter : derived_parameters)
         out << "+ " << parameter.name << "=" << significant(parameter.value(card), 10) << "\n";
+    if (card.capacitance_fitted) {
+        for (std::size_t k = 0; k < capacitance_parameter_count; ++k) {
+            double value = card.capacitance[k];
+            if (!std::isfinite(value) || value < 0)
+                throw InputError(std::string("card ") + card.name + " has " + capacitance_parameter_names[k] +
+                                 " = " + significant(value, 6));
+            out << "+ " << capacitance_parameter_names[k] << "=" << significant(value, 10) << "\n";
+        }
+    }
     return out.str();
 }
 
@@ -68,6 +80,7 @@ const std::vector<std::string>& card_file_parameters()
         std::vector<std::string> all(card_parameter_names.begin(), card_parameter_names.end());
         for (const auto& parameter : derived_parameters)
             all.push_back(parameter.name);
+        all.insert(all.end(), capacitance_parameter_names.begin(), capacitance_parameter_names.end());
         return all;
     }();
     return names;

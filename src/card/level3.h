@@ -28,6 +28,11 @@ constexpr std::size_t card_parameter_count = 12;
 // names as ngspice takes them, in the order of CardParameter
 extern const std::array<const char*, card_parameter_count> card_parameter_names;
 
+// the capacitance terms, fitted after the I-V terms; overlaps in F/m, CJ in F/m^2, CJSW in F/m, PB in V
+enum CapacitanceParameter : std::size_t { CGSO, CGDO, CGBO, CJ, MJ, PB, CJSW, MJSW };
+constexpr std::size_t capacitance_parameter_count = 8;
+extern const std::array<const char*, capacitance_parameter_count> capacitance_parameter_names;
+
 // magnitudes in SI units, NFS in cm^-2
 struct Level3Card {
     std::string name;
@@ -35,6 +40,10 @@ struct Level3Card {
     double tox = 0;
     double tnom = 27;  // the fit temperature, at which ngspice then applies no temperature change
     std::array<double, card_parameter_count> values{};
+
+    // a card file carries them; the circuit of the I-V fit runs without them
+    bool capacitance_fitted = false;
+    std::array<double, capacitance_parameter_count> capacitance{};
 };
 
 double oxide_capacitance(double tox);
@@ -42,10 +51,11 @@ double oxide_capacitance(double tox);
 // NSUB in cm^-3 from GAMMA and TOX, NSUB = (GAMMA Cox)^2 / (2 q eps_si)
 double substrate_doping(double gamma, double tox);
 
-// the .model text, one parameter a line, with NSUB and a note that PHI follows from it
+// the .model text, one parameter a line, with NSUB and a note that PHI
+// follows from it, and the capacitance terms once they are fitted
 std::string card_text(const Level3Card& card, const std::string& comment);
 
-// every parameter of a card file in the order card_text writes them
+// every parameter of a card file, capacitance terms included, in the order card_text writes them
 const std::vector<std::string>& card_file_parameters();
 
 // card file check against the polarity that cards.csv records

@@ -1,5 +1,6 @@
 #include "card/stage.h"
 #include "csv.h"
+#include "extract/capacitance.h"
 #include "error.h"
 #include "text.h"
 #include "trend/class_trends.h"
@@ -208,6 +209,74 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
                        " from the cache");
     }
 
+    // capacitance template of every card device, at V_GS 0 and the card's V_GS at V_SB 0
+    std::vector<std::vector<double>> member_gates;
+    for (std::size_t k : members)
+        member_gates.push_back(data[k].gates.front().values);
+    auto kit_capacitance = measure_capacitance(analyses, circuit, corner, members, member_gates, temperature);
+    for (std::size_t m = 0; m < members.size(); ++m) {
+        data[members[m]].capacitance = {kit_capacitance[m]};
+        data[members[m]].junction = "kit default";
+    }
+
+    // and of each cell size whose netlist gives its junction, with a twin of doubled areas that splits area from perimeter
+    std::vector<JunctionInstance> junction_devices;
+    std::vector<std::size_t> junction_members;
+    std::vector<const Geometry*> junction_geometries;
+    std::vector<std::string> junction_cells;
+    for (const auto& cell : kit.cells) {
+        for (const auto& used : cell.geometries) {
+            if (!used.junction.given)
+                continue;
+            for (std::size_t k : members) {
+                const auto& candidate = *instances[k].geometry;
+                if (instances[k].device->name != used.device_class ||
+                    std::fabs(candidate.width - used.width) >= size_tolerance ||
+                    std::fabs(candidate.length - used.length) >= size_tolerance || candidate.fingers != used.fingers ||
+                    std::find(junction_geometries.begin(), junction_geometries.end(), &candidate) !=
+                        junction_geometries.end())
+                    continue;
+                const Junction& junction = used.junction;
+                auto text = [](double drain_area, double source_area, const Junction& given) {
+                    return "ad=" + bias_value(drain_area) + " as=" + bias_value(source_area) +
+                           " pd=" + bias_value(given.drain_perimeter) + " ps=" + bias_value(given.source_perimeter);
+                };
+                junction_devices.push_back({instances[k].device, &candidate,
+                                            text(junction.drain_area, junction.source_area, junction),
+                                            "junction of cell " + cell.name});
+                junction_devices.push_back({instances[k].device, &candidate,
+                                            text(2 * junction.drain_area, 2 * junction.source_area, junction),
+                                            "junction of cell " + cell.name + ", areas doubled"});
+                junction_members.push_back(k);
+                junction_geometries.push_back(&candidate);
+                junction_cells.push_back(cell.name);
+            }
+        }
+    }
+    std::map<const Geometry*, std::pair<std::vector<KitCapacitance>, std::string>> cell_capacitance;
+    if (!junction_devices.empty()) {
+        const KitCircuit junction_circuit = build_junction_circuit(kit, corner, circuit.models, junction_devices);
+        const fs::path deck = folder / "junction_circuit.sp";
+        write_whole_file(deck, [&](std::ostream& out) { out << junction_circuit.text; });
+        std::string context = context_key(junction_circuit.text, read_text(folder / ".spiceinit"), kit.model_folders,
+                                          session.version());
+        auto load = [&]() {
+            progress("load " + std::to_string(junction_devices.size()) + " instances with the cells' junctions");
+            session.load(deck);
+        };
+        Analyses junction_analyses = analyses.for_circuit(context, load, deck);
+        std::vector<std::size_t> chosen;
+        std::vector<std::vector<double>> gates;
+        for (std::size_t k = 0; k < junction_circuit.instances.size(); ++k) {
+            chosen.push_back(k);
+            gates.push_back(data[junction_members[k / 2]].gates.front().values);
+        }
+        auto figures = measure_capacitance(junction_analyses, junction_circuit, corner, chosen, gates, temperature);
+        for (std::size_t k = 0; k < junction_geometries.size(); ++k)
+            cell_capacitance[junction_geometries[k]] = {{figures[2 * k], figures[2 * k + 1]},
+                                                        "netlist of cell " + junction_cells[k]};
+    }
+
     // class card, then the cell cards from it
     auto trends = class_trends(in.rows);
     auto trend_slope = [&](const DeviceClass& device, const std::string& name) {
@@ -309,8 +378,14 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
                 CardJob cell_job = job;
                 cell_job.kind = "cell";
                 cell_job.devices = {data[at]};
+                auto junction = cell_capacitance.find(geometry);
+                if (junction != cell_capacitance.end()) {
+                    cell_job.devices[0].capacitance = junction->second.first;
+                    cell_job.devices[0].junction = junction->second.second;
+                }
                 cell_job.held_out = std::numeric_limits<std::size_t>::max();
                 cell_job.start.card = class_card;
+                cell_job.start.card.capacitance_fitted = false;
                 cell_job.start.card.name = cell_card_name(*device, *geometry, scale);
                 cell_job.start.card.tox = tox[at];
                 cell_job.start.notes = {"starts from the class card and keeps its DELTA and XJ"};

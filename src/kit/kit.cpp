@@ -411,11 +411,24 @@ NetlistDevice read_netlist_device(const std::string& card, const Kit& kit, const
     std::istringstream tokens(std::regex_replace(card, spaced_equals, "="));
     CellGeometry& geometry = used.geometry;
     geometry.width = geometry.length = -1;
+    int junction_terms = 0;
     for (std::string token; tokens >> token;) {
         auto equals = token.find('=');
         if (equals == std::string::npos)
             continue;
         std::string key = lower(token.substr(0, equals));
+
+        // junction terms in the netlist's own units, as the kit's instance takes them
+        if (key == "ad" || key == "as" || key == "pd" || key == "ps") {
+            double value = parse_spice_number(token.substr(equals + 1));
+            if (!(value >= 0) || !std::isfinite(value))
+                throw InputError(at + ": cannot read " + token);
+            Junction& junction = geometry.junction;
+            (key == "ad" ? junction.drain_area : key == "as" ? junction.source_area
+                         : key == "pd" ? junction.drain_perimeter : junction.source_perimeter) = value;
+            ++junction_terms;
+            continue;
+        }
         if (key != "w" && key != "l" && key != "ng")
             continue;
         double value = parse_spice_number(token.substr(equals + 1));
@@ -432,6 +445,10 @@ NetlistDevice read_netlist_device(const std::string& card, const Kit& kit, const
     }
     if (used.device && (geometry.width < 0 || geometry.length < 0))
         throw InputError(at + ": the transistor has no w and l");
+    if (junction_terms != 0 && junction_terms != 4)
+        throw InputError(at + ": the transistor gives " + std::to_string(junction_terms) +
+                         " of ad, as, pd and ps; the capacitance template takes all four or none");
+    geometry.junction.given = junction_terms == 4;
     return used;
 }
 
@@ -491,7 +508,8 @@ std::vector<LibraryCell> read_library_cells(const fs::path& netlist, const std::
                              ", which is no device class of kit " + kit.name);
         if (std::find(open->classes.begin(), open->classes.end(), used.device->name) == open->classes.end())
             open->classes.push_back(used.device->name);
-        const CellGeometry& geometry = used.geometry;
+        CellGeometry& geometry = used.geometry;
+        geometry.cell = open->name;
         bool seen = false;
         for (const auto& other : open->geometries)
             seen = seen || (other.device_class == geometry.device_class && std::fabs(other.width - geometry.width) < size_tolerance &&

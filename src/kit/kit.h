@@ -83,11 +83,24 @@ struct DeviceClass {
     std::vector<Geometry> geometries;
 };
 
+// drain and source junction areas and perimeters as a cell netlist gives them, in its own units
+struct Junction {
+    bool given = false;
+    double drain_area = 0;
+    double source_area = 0;
+    double drain_perimeter = 0;
+    double source_perimeter = 0;
+};
+
 struct CellGeometry {
     std::string device_class;
     double width = 0;
     double length = 0;
     int fingers = 1;
+
+    // of the first transistor of this size in the netlist
+    Junction junction = {};
+    std::string cell = {};
 };
 
 struct LibraryCell {

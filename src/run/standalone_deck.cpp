@@ -1,5 +1,6 @@
 #include "run/standalone_deck.h"
 #include "csv.h"
+#include "extract/capacitance.h"
 #include "error.h"
 #include "extract/results.h"
 #include "extract/thresholds.h"
@@ -21,7 +22,7 @@ namespace fs = std::filesystem;
 namespace uvt {
 
 const std::vector<std::string> deck_analyses = {"diode_transfer", "diode", "diode_sweep", "transfer_lin",
-                                                "transfer_dibl", "body", "output"};
+                                                "transfer_dibl", "body", "output", "capacitance"};
 
 bool needs_measured_bias(const std::string& analysis)
 {
@@ -133,8 +134,8 @@ std::string without_end(const std::string& text)
     return body;
 }
 
-std::vector<DeckData> analysis_blocks(const KitCircuit& circuit, const std::string& analysis, double temperature,
-                                     const TwoCurrentResult* measured)
+std::vector<DeckData> analysis_blocks(const KitCircuit& circuit, const Corner& corner, const std::string& analysis,
+                                     double temperature, const TwoCurrentResult* measured)
 {
     if (needs_measured_bias(analysis) && !measured)
         throw InputError("analysis " + analysis + " needs the measured bias of the device");
@@ -174,6 +175,12 @@ std::vector<DeckData> analysis_blocks(const KitCircuit& circuit, const std::stri
         }
     } else if (analysis == "output") {
         blocks.push_back({analysis, output_request(circuit, temperature, measurements, none), file});
+    } else if (analysis == "capacitance") {
+        const Instance& instance = circuit.instances.at(0);
+        auto gates = capacitance_gate_grid(sweep_end(*instance.device, corner));
+        for (const auto& titled : capacitance_requests(circuit, corner, {0}, {gates}, temperature))
+            blocks.push_back({titled.title, titled.request,
+                              analysis + "_" + std::to_string(blocks.size() + 1) + ".data"});
     } else {
         throw InputError("unknown analysis '" + analysis + "'");
     }
@@ -208,7 +215,7 @@ StandaloneDeck standalone_deck(const Kit& kit, const Corner& corner, const Devic
          << "set wr_vecnames\n"
          << "* wrdata writes 9 significant digits unless numdgt is raised\n"
          << "set numdgt=15\n";
-    deck.data = analysis_blocks(deck.circuit, analysis, temperature, measured);
+    deck.data = analysis_blocks(deck.circuit, corner, analysis, temperature, measured);
     for (const auto& block : deck.data) {
         text << "\n* " << block.title << "\n";
         for (const auto& line : block.request.commands.state)

@@ -44,6 +44,12 @@ public:
 
     void note(const std::string& text) const { progress_(text); }
 
+    // the same session, cache and progress for another circuit, with the context of its own cache keys
+    Analyses for_circuit(std::string context, std::function<void()> load, std::filesystem::path deck) const
+    {
+        return Analyses(session_, cache_, std::move(context), progress_, std::move(load), std::move(deck));
+    }
+
 private:
     void ensure_loaded();
 

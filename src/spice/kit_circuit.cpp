@@ -36,7 +36,7 @@ struct CircuitParts {
 };
 
 void add_instance(KitCircuit& circuit, CircuitParts& parts, const DeviceClass& device, const Geometry& geometry,
-                  int index)
+                  int index, const std::string& junction = "", const std::string& note = "")
 {
     std::string name = "dut" + std::to_string(index);
     bool p_channel = device.polarity == Polarity::p;
@@ -52,9 +52,11 @@ void add_instance(KitCircuit& circuit, CircuitParts& parts, const DeviceClass& d
     if (device.instance.find("{fingers}") != std::string::npos)
         fields["fingers"] = std::to_string(geometry.fingers);
     std::string line = fill_template(device.instance, fields, "instance of class " + device.name);
+    if (!junction.empty())
+        line += " " + junction;
     std::string label = device.name + " W=" + bias_value(geometry.width) + " L=" + bias_value(geometry.length) +
                         (geometry.fingers > 1 ? " ng=" + std::to_string(geometry.fingers) : std::string()) +
-                        " (" + join(geometry.sets, " ") + ")";
+                        " (" + (note.empty() ? join(geometry.sets, " ") : note) + ")";
     parts.body += fill_template(p_channel ? parts.pmos : parts.nmos,
                                 {{"label", label},
                                  {"index", std::to_string(index)},
@@ -67,6 +69,7 @@ void add_instance(KitCircuit& circuit, CircuitParts& parts, const DeviceClass& d
     instance.geometry = &geometry;
     instance.index = index;
     instance.vth_vector = lower(fill_template(device.vth_vector, {{"name", name}}, "vth of " + device.name));
+    instance.junction = junction;
     parts.saves.push_back(instance.vth_vector);
     circuit.instances.push_back(instance);
 }
@@ -74,6 +77,7 @@ void add_instance(KitCircuit& circuit, CircuitParts& parts, const DeviceClass& d
 void finish_circuit(KitCircuit& circuit, const CircuitParts& parts, const Kit& kit, const Corner& corner,
                     const std::string& models)
 {
+    circuit.models = models;
     circuit.supply = highest_supply(kit, corner);
     circuit.points = static_cast<std::size_t>(std::lround(circuit.supply / sweep_step)) + 1;
     circuit.text = fill_template(read_template("kit_circuit"),
@@ -109,6 +113,28 @@ KitCircuit build_device_circuit(const Kit& kit, const Corner& corner, const std:
     add_instance(circuit, parts, device, geometry, 1);
     finish_circuit(circuit, parts, kit, corner, models);
     return circuit;
+}
+
+KitCircuit build_junction_circuit(const Kit& kit, const Corner& corner, const std::string& models,
+                                  const std::vector<JunctionInstance>& devices)
+{
+    KitCircuit circuit;
+    CircuitParts parts;
+    int index = 0;
+    for (const auto& device : devices)
+        add_instance(circuit, parts, *device.device, *device.geometry, ++index, device.junction, device.label);
+    finish_circuit(circuit, parts, kit, corner, models);
+    return circuit;
+}
+
+std::string instance_parameter_vector(const Instance& instance, const std::string& parameter)
+{
+    auto bracket = instance.vth_vector.rfind('[');
+    if (instance.vth_vector.empty() || instance.vth_vector.front() != '@' || bracket == std::string::npos ||
+        instance.vth_vector.back() != ']')
+        throw InputError("the vth vector " + instance.vth_vector + " of class " + instance.device->name +
+                         " is no instance parameter such as @m1[vth], so its " + parameter + " cannot be read");
+    return instance.vth_vector.substr(0, bracket + 1) + parameter + "]";
 }
 
 Fields sweep_fields(const KitCircuit& circuit)

@@ -21,6 +21,9 @@ struct Instance {
     const Geometry* geometry = nullptr;
     int index = 0;
     std::string vth_vector;
+
+    // junction terms appended to the kit's instance line, empty for the kit's defaults
+    std::string junction;
 };
 
 // every device of a kit as its own instance of one circuit
@@ -29,6 +32,7 @@ struct KitCircuit {
     std::vector<Instance> instances;
     double supply = 0;
     std::size_t points = 0;
+    std::string models;
 };
 
 // The sweep runs to the larger of the class's rated supply and the corner's
@@ -43,6 +47,21 @@ KitCircuit build_kit_circuit(const Kit& kit, const Corner& corner, const std::st
 // one device of the kit as instance 1, with the supply and sweep of the whole kit
 KitCircuit build_device_circuit(const Kit& kit, const Corner& corner, const std::string& models,
                                 const DeviceClass& device, const Geometry& geometry);
+
+// a device of the kit with junction terms of its own
+struct JunctionInstance {
+    const DeviceClass* device = nullptr;
+    const Geometry* geometry = nullptr;
+    std::string junction;
+    std::string label;
+};
+
+// the given devices alone, numbered from 1, with the supply and sweep of the whole kit
+KitCircuit build_junction_circuit(const Kit& kit, const Corner& corner, const std::string& models,
+                                  const std::vector<JunctionInstance>& devices);
+
+// the instance vector of a device parameter, as @m.xdut1.mname[ad] beside the vth vector @m.xdut1.mname[vth]
+std::string instance_parameter_vector(const Instance& instance, const std::string& parameter);
 
 // end and step of the gate and drain sweeps
 Fields sweep_fields(const KitCircuit& circuit);

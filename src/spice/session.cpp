@@ -201,17 +201,36 @@ std::map<std::string, std::vector<double>> Session::analysis(const std::string& 
 
     std::map<std::string, std::vector<double>> result;
     for (const auto& name : vectors) {
+        // imag(NAME) and real(NAME) read one part of a complex vector, as wrdata writes them
+        std::string vector = name;
+        int part = -1;
+        for (int k = 0; k < 2; ++k) {
+            const std::string open = k == 0 ? "real(" : "imag(";
+            if (name.size() > open.size() + 1 && name.rfind(open, 0) == 0 && name.back() == ')') {
+                vector = name.substr(open.size(), name.size() - open.size() - 1);
+                part = k;
+            }
+        }
+
         // unqualified names resolve in the current plot, which was just checked to be the new one
-        std::string copy = name;
-        pvector_info info = ngGet_Vec_Info(copy.data());
+        pvector_info info = ngGet_Vec_Info(vector.data());
         if (!info)
-            throw SimulationError("'" + line + "' gave no vector " + name + " in plot " + plot);
+            throw SimulationError("'" + line + "' gave no vector " + vector + " in plot " + plot);
         if (static_cast<std::size_t>(info->v_length) != expected_length)
-            throw SimulationError("'" + line + "' gave vector " + name + " of length " +
+            throw SimulationError("'" + line + "' gave vector " + vector + " of length " +
                                   std::to_string(info->v_length) + ", not " + std::to_string(expected_length));
-        if (!info->v_realdata)
-            throw SimulationError("'" + line + "' gave vector " + name + " without real data");
-        result[name].assign(info->v_realdata, info->v_realdata + info->v_length);
+        auto& values = result[name];
+        if (part < 0) {
+            if (!info->v_realdata)
+                throw SimulationError("'" + line + "' gave vector " + name + " without real data");
+            values.assign(info->v_realdata, info->v_realdata + info->v_length);
+            continue;
+        }
+        if (!info->v_compdata)
+            throw SimulationError("'" + line + "' gave vector " + vector + " without complex data, so " + name +
+                                  " cannot be read");
+        for (int k = 0; k < info->v_length; ++k)
+            values.push_back(part == 0 ? info->v_compdata[k].cx_real : info->v_compdata[k].cx_imag);
     }
     return result;
 }

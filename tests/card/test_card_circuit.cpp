@@ -194,6 +194,8 @@ TEST(CardCircuit, GateCountMustMatchTheGeometries)
 TEST(CardRemeasure, PChannelCardIsMeasuredWithItsRecordedPolarity)
 {
     auto card = reference_card("remeasured_p", Polarity::p);
+    card.capacitance_fitted = true;
+    card.capacitance = {2e-10, 2e-10, 1e-10, 1e-3, 0.4, 0.8, 2e-10, 0.3};
     const fs::path cards = folder() / "remeasured";
     fs::create_directories(cards);
     std::ofstream(cards / "sky130_tt_remeasured_p.lib") << card_text(card, "p card measured again");

@@ -22,6 +22,8 @@ Level3Card card(Polarity polarity)
     result.tox = 4.148e-9;
     result.tnom = 25;
     result.values = {0.7, 1e-4, 0.1, 0.05, 0.5, 1e-7, 0.5, 1e5, 0.2, 1e11, 1e-8, 2e-8};
+    result.capacitance_fitted = true;
+    result.capacitance = {2e-10, 2.5e-10, 1e-10, 1e-3, 0.4, 0.8, 2e-10, 0.3};
     return result;
 }
 
@@ -106,9 +108,50 @@ TEST(CardFile, ParametersFollowTheWriter)
     for (std::size_t at = text.find("\n+ "); at != std::string::npos; at = text.find("\n+ ", at + 1))
         written.push_back(text.substr(at + 3, text.find('=', at) - at - 3));
     EXPECT_EQ(written, card_file_parameters());
-    ASSERT_EQ(card_file_parameters().size(), card_parameter_count + 3);
+    ASSERT_EQ(card_file_parameters().size(), card_parameter_count + 3 + capacitance_parameter_count);
     for (std::size_t k = 0; k < card_parameter_count; ++k)
         EXPECT_EQ(card_file_parameters()[k], card_parameter_names[k]);
+    for (std::size_t k = 0; k < capacitance_parameter_count; ++k)
+        EXPECT_EQ(card_file_parameters()[card_parameter_count + 3 + k], capacitance_parameter_names[k]);
+}
+
+// the capacitance terms come back from the file as they were written
+TEST(CardFile, CapacitanceTermsComeBackFromTheFile)
+{
+    const Level3Card written = card(Polarity::p);
+    const auto text = card_text(written, "hand card");
+    EXPECT_NO_THROW(check_card_text(text, card_file, Polarity::p));
+    for (std::size_t k = 0; k < capacitance_parameter_count; ++k) {
+        const std::string start = std::string("\n+ ") + capacitance_parameter_names[k] + "=";
+        const auto at = text.find(start);
+        ASSERT_NE(at, std::string::npos) << start;
+        const double value = std::stod(text.substr(at + start.size(), text.find('\n', at + 1) - at - start.size()));
+        EXPECT_EQ(value, written.capacitance[k]) << capacitance_parameter_names[k];
+    }
+}
+
+// a card whose capacitance terms are not fitted, as the I-V fit's circuit runs it, is no card file
+TEST(CardFile, CardWithoutCapacitanceTermsFails)
+{
+    Level3Card unfitted = card(Polarity::n);
+    unfitted.capacitance_fitted = false;
+    expect_mentions(card_file_error(card_text(unfitted, "I-V card")),
+                    "the card file " + card_file.string() + " ends after line 18, and cgso to mjsw are missing");
+}
+
+TEST(CardFile, CardWithoutCgdoFails)
+{
+    const auto text = card_text(card(Polarity::n), "hand card");
+    const auto at = text.find("+ cgdo=");
+    const auto without = text.substr(0, at) + text.substr(text.find('\n', at) + 1);
+    expect_message_at(card_file_error(without), card_file, 20, "the card lacks cgdo where the line '+ cgbo=1e-10' stands");
+}
+
+TEST(Level3Card, NegativeCapacitanceTermIsRefused)
+{
+    Level3Card bad = card(Polarity::n);
+    bad.capacitance[CJ] = -1e-3;
+    expect_mentions(input_error_of([&] { card_text(bad, "bad"); }, "a negative CJ"), "cj = -0.001");
 }
 
 TEST(CardFile, WholeCardOfTheRecordedPolarityPasses)
@@ -137,7 +180,7 @@ TEST(CardFile, CutAtEachLineEndNamesFirstMissingParameter)
     for (std::size_t k = 0; k < names.size(); ++k) {
         const auto message = card_file_error(first_lines(text, 3 + k));
         expect_mentions(message, "the card file " + card_file.string() + " ends after line " + std::to_string(3 + k));
-        expect_mentions(message, k + 1 < names.size() ? names[k] + " to tnom are missing" : "tnom is missing");
+        expect_mentions(message, k + 1 < names.size() ? names[k] + " to mjsw are missing" : "mjsw is missing");
     }
     EXPECT_EQ(first_lines(text, 3 + names.size()), text);
     EXPECT_NO_THROW(check_card_text(first_lines(text, 3 + names.size()), card_file, Polarity::n));
@@ -149,15 +192,15 @@ TEST(CardFile, CutInsideVtoNamesKp)
     const auto cut = text.substr(0, text.find("vto=0.") + 6);
     expect_message_at(card_file_error(cut), card_file, 4,
                       "the card file ends inside the line '+ vto=0.', which has no line end, so vto may be cut "
-                      "short and kp to tnom are missing");
+                      "short and kp to mjsw are missing");
 }
 
-TEST(CardFile, CutInsideTnomNamesIt)
+TEST(CardFile, CutInsideMjswNamesIt)
 {
     const auto text = card_text(card(Polarity::n), "hand card");
     const auto message = card_file_error(text.substr(0, text.size() - 1));
-    expect_message_at(message, card_file, 18, "the card file ends inside the line '+ tnom=25'");
-    expect_mentions(message, "so tnom may be cut short");
+    expect_message_at(message, card_file, 26, "the card file ends inside the line '+ mjsw=0.3'");
+    expect_mentions(message, "so mjsw may be cut short");
     EXPECT_EQ(message.find("missing"), std::string::npos) << message;
 }
 
@@ -172,9 +215,9 @@ TEST(CardFile, RemovedParameterLineNamesIt)
 TEST(CardFile, TextAfterTheCardFails)
 {
     const auto text = card_text(card(Polarity::n), "hand card");
-    expect_message_at(card_file_error(text + "+ lambda=0.1\n"), card_file, 19,
-                      "the card ends with tnom, and the file goes on with '+ lambda=0.1'");
-    expect_message_at(card_file_error(text + "\n"), card_file, 19, "the file goes on with ''");
+    expect_message_at(card_file_error(text + "+ lambda=0.1\n"), card_file, 27,
+                      "the card ends with mjsw, and the file goes on with '+ lambda=0.1'");
+    expect_message_at(card_file_error(text + "\n"), card_file, 27, "the file goes on with ''");
 }
 
 TEST(CardFile, GarbledValueFails)
