@@ -144,7 +144,7 @@ A placeholder in a comment line counts as used.
 Analyses
 ~~~~~~~~
 
-Each analysis is filled from one of the seven command scripts diode_transfer, diode, diode_sweep, transfer_lin, transfer_dibl, body and output.
+Each analysis is filled from one of the eight command scripts diode_transfer, diode, diode_sweep, transfer_lin, transfer_dibl, body, output and capacitance.
 A command script sends the whole bias state before its analysis, so that nothing that an earlier analysis left on the shared circuit carries over.
 The state is ``option temp=T``, ``alter vsupply dc = S``, ``alter vdrain dc = D``, ``alter vbody dc = B`` and ``alter vforce dc = 0``, followed by the six lines of ``decks/commands/instance_bias.cmd`` for every instance.
 Those lines alter the resistance of RdriveK, RtieK and RdrainK, the dc value of IbiasK and VoffsetK, and the gain of EdriveK.
@@ -515,6 +515,53 @@ A section begins with ``.lib CORNER`` and ends with ``.endl CORNER``, and it hol
 A card that is not written stays in ``cards/`` beside the library, and a comment line at the head of its corner's section names it with its error.
 A deck loads the cards of one corner as it loads the kit's own model library, for example ``.lib /path/to/RUN/cards/sky130.lib.spice tt``.
 
+Capacitance terms
+~~~~~~~~~~~~~~~~~
+
+The capacitance terms CGSO, CGDO, CGBO, CJ, MJ, PB, CJSW and MJSW of every card are fitted after its I-V terms and do not change them.
+The kit figures come from the capacitance command script, a small-signal ac analysis at 1 MHz of the kit circuit.
+The gate or the drain is driven by an ac source of 1 V, and each capacitance is Im(I) / (2 pi f) of the source in series with the gate (Voffset) or the drain (Vsense), signed so that C_gg, C_gd and C_dd are positive for both polarities.
+Every analysis of a card device runs at V_SB = 0, through the cache like every other analysis.
+
+.. list-table:: Capacitance template
+   :header-rows: 1
+   :widths: 22 18 30 30
+
+   * - Figure
+     - Driven
+     - V_GS
+     - V_DS
+   * - C_gg
+     - gate
+     - 0 and the card's V_GS values at V_SB = 0
+     - 0 and the class's sweep end
+   * - C_gd, the overlap in cut-off
+     - drain
+     - 0
+     - 0, 1/4, 1/2, 3/4 and 1 of the sweep end
+   * - C_dd less C_gd, the drain junction
+     - drain
+     - 0
+     - as C_gd, so that V_DB is V_DS
+
+The junction areas and perimeters of a card are AD, AS, PD and PS as the cell netlist gives them, taken from the first transistor of that size in the order of the cells.
+Where the netlist gives them, as ihp-sg13g2 does, each such size gets two instances in a junction circuit of its own, loaded after the kit circuit: one with the netlist's values and one with both areas doubled, which separates the area from the perimeter.
+The kit circuit itself is not changed, so the extraction results are the same with and without the capacitance template.
+Where the netlist gives none, as sky130 does, and for every class card, the figures are those of the kit circuit's own instance with the kit's defaults.
+The values that the card instance takes are the ones that ngspice reports for the kit instance (``@...[ad]`` and so on), in m^2 and m.
+The ``junction`` column of ``cards.csv`` names the source, ``kit default`` or ``netlist of cell NAME``.
+
+The card side runs in a card circuit of its own with the same AD, AS, PD and PS.
+ngspice's Meyer capacitances of a level-3 card are linear in the three overlaps, so CGSO, CGDO and CGBO are an exact linear least-squares fit of the relative errors of C_gg and C_gd, from one ac run of the card without overlaps and one with each overlap at 1e-10 F/m.
+An overlap that would come out below 0 is held at 0.
+CJ, MJ, PB, CJSW and MJSW are a Levenberg-Marquardt fit of ngspice's level-3 junction formula CJ AD (1 + V_DB / PB)^-MJ + CJSW PD (1 + V_DB / PB)^-MJSW to the kit's C_dd less C_gd, and one more ac run checks the formula against the fitted card to 0.1%.
+A fit that stops at its iteration count, a kit figure that is not a positive number and a formula that ngspice does not follow are errors.
+Where the card has no junction area and no perimeter, as sky130's cells have, CJ and CJSW are 0, and PB = 1 V and MJ = MJSW = 0.5 are written, which then act on nothing.
+The kit's remaining junction at V_DB = 0, which the level-3 card cannot carry, is then named in the card's notes.
+The notes of every card give its worst relative error of C_gg, C_gd and the junction against the kit.
+
+``uvt-kitcheck deck --analysis capacitance`` writes the template of one device as a stand-alone deck, with V_GS in ten equal steps to the sweep end in place of the card's V_GS values, which need a run.
+
 Temperatures
 ~~~~~~~~~~~~
 
@@ -650,7 +697,7 @@ Commands
        ``--merge DIR ...``, run folders that are merged into the ``--run`` folder before the report.
      - Writes a reStructuredText report of a run, as the table of reports gives. With ``--merge`` it first makes the run folder from the run folders of a job list, as described under Job lists.
    * - ``uvt-kitcheck deck``
-     - ``--kit KIT``, ``--corner C``, ``--class X``, ``--geometry W/L`` and ``--analysis A``, all required. W/L is a geometry of the class in the size unit of the kit file, and A is diode_transfer, diode, diode_sweep, transfer_lin, transfer_dibl, body or output.
+     - ``--kit KIT``, ``--corner C``, ``--class X``, ``--geometry W/L`` and ``--analysis A``, all required. W/L is a geometry of the class in the size unit of the kit file, and A is diode_transfer, diode, diode_sweep, transfer_lin, transfer_dibl, body, output or capacitance.
        ``--temperature T``, the corner's Liberty temperature or 25, by default the Liberty temperature.
        ``--run DIR``, the run folder whose ``results.csv`` gives the measured bias, required for diode, diode_sweep and output.
        ``--out DIR``, the folder of the deck, by default ``KIT_CORNER_CLASS_WW_LL_A_TC`` in the current folder, for example ``sky130_tt_nfet_01v8_W1_L0.15_transfer_lin_25C``.
