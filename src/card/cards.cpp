@@ -1,4 +1,5 @@
 #include "card/cards.h"
+#include "card/capacitance.h"
 #include "card/card_circuit.h"
 #include "error.h"
 #include "extract/two_current.h"
@@ -452,6 +453,11 @@ CardResult fit_card(Session& session, const CardJob& job, double liberty_supply)
     for (auto& point : every)
         point.check = true;
     result.every_point = card_error(every, result.card_currents, true);
+
+
+    // the floor is never written, so it carries no capacitance terms
+    if (!job.every_point)
+        fit_capacitance(session, job, result);
     return result;
 }
 

@@ -198,6 +198,8 @@ void card_fields(Visit& visit, const std::string& prefix, Card& card)
     visit(prefix + ".tox", card.tox);
     visit(prefix + ".tnom", card.tnom);
     visit(prefix + ".values", card.values);
+    visit(prefix + ".capacitance_fitted", card.capacitance_fitted);
+    visit(prefix + ".capacitance", card.capacitance);
 }
 
 template <class Visit, class Stage>
@@ -402,6 +404,24 @@ void job_fields(KeyFields& visit, const CardJob& job)
             for (std::size_t j = 0; j < device.current[s].size(); ++j)
                 visit(prefix + ".current." + std::to_string(s) + "." + std::to_string(j), device.current[s][j]);
         }
+        visit(prefix + ".junction", device.junction);
+        visit(prefix + ".capacitance", device.capacitance.size());
+        for (std::size_t c = 0; c < device.capacitance.size(); ++c) {
+            const KitCapacitance& kit = device.capacitance[c];
+            const std::string name = prefix + ".capacitance." + std::to_string(c);
+            visit(name + ".gate", kit.gate);
+            visit(name + ".drain", kit.drain);
+            visit(name + ".gate_total", kit.gate_total.size());
+            for (std::size_t d = 0; d < kit.gate_total.size(); ++d)
+                visit(name + ".gate_total." + std::to_string(d), kit.gate_total[d]);
+            visit(name + ".junction_voltage", kit.junction_voltage);
+            visit(name + ".gate_drain", kit.gate_drain);
+            visit(name + ".drain_total", kit.drain_total);
+            visit(name + ".drain_area", kit.junction.drain_area);
+            visit(name + ".source_area", kit.junction.source_area);
+            visit(name + ".drain_perimeter", kit.junction.drain_perimeter);
+            visit(name + ".source_perimeter", kit.junction.source_perimeter);
+        }
     }
 
     visit("held_out", job.held_out);
@@ -411,7 +431,7 @@ void job_fields(KeyFields& visit, const CardJob& job)
     for (std::size_t k = 0; k < job.given_starts.size(); ++k)
         card_fields(visit, "given_starts." + std::to_string(k), job.given_starts[k]);
     visit("drawn_starts", job.drawn_starts);
-    visit("seed", job.seed);
+    visit("seed", static_cast<std::size_t>(job.seed));
     visit("short_evaluations", job.short_evaluations);
     visit("every_point", job.every_point);
 
@@ -484,6 +504,7 @@ std::string fit_key(const CardJob& job, double liberty_supply, const std::string
     hash.add(card_circuit_text(card.name, card.polarity, card_text(card, "start card"), geometries,
                                card_drain_values(job.devices)));
     hash.add(read_command_script("card_output"));
+    hash.add(read_command_script("card_capacitance"));
     hash.add(encoded(liberty_supply));
     KeyFields fields(hash);
     job_fields(fields, job);

@@ -47,6 +47,12 @@ public:
     // null when the worker runs without a cache
     const Cache* cache() const { return cache_ ? &*cache_ : nullptr; }
 
+    // the same session, cache and progress for another circuit, with the context of its own cache keys
+    Analyses for_circuit(std::string context, std::function<void()> load, std::filesystem::path deck) const
+    {
+        return Analyses(session_, cache_, std::move(context), progress_, std::move(load), std::move(deck));
+    }
+
 private:
     void ensure_loaded();
 

@@ -23,6 +23,8 @@ Level3Card card(Polarity polarity)
     result.tox = 4.148e-9;
     result.tnom = 25;
     result.values = {0.7123456789, 1e-4, 0.1, 0.05, 0.5, 1e-7, 0.5, 1e5, 0.2, 1e11, 1e-8, 2e-8};
+    result.capacitance_fitted = true;
+    result.capacitance = {2.5e-10, 2.4e-10, 1e-10, 1e-3, 0.4, 0.8, 1e-10, 0.3};
     return result;
 }
 

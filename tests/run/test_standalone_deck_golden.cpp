@@ -23,8 +23,12 @@ TEST(StandaloneDeck, EveryAnalysisIsTheWorkersOwn)
     const uvt::ResultRow& row = worker.results.rows.front();
     ASSERT_TRUE(row.ok) << row.reason;
 
+    // The kit names no oxide-thickness parameter, so its worker fits no card and
+    // runs no capacitance analysis, which CapacitanceDeck.* compares instead.
     std::size_t compared = 0;
     for (const auto& analysis : uvt::deck_analyses) {
+        if (analysis == "capacitance")
+            continue;
         const uvt::StandaloneDeck deck = uvt::standalone_deck(kit, corner, kit.classes[0], kit.classes[0].geometries[0],
                                                               analysis, temperature, &row.two_current);
         const auto deck_folder = folder / analysis;
