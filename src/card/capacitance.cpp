@@ -65,7 +65,10 @@ CardReadings card_readings(CardCircuit& circuit, const std::vector<const KitCapa
     }
     std::vector<std::vector<double>> gate_drain(count), drain_total(count);
     for (std::size_t v = 0; v < figures[0]->junction_voltage.size(); ++v) {
-        auto result = circuit.capacitances(std::vector<double>(count, 0.0), figures[0]->junction_voltage[v], true);
+        std::vector<double> gates;
+        for (std::size_t g = 0; g < count; ++g)
+            gates.push_back(figures[g]->cut_off_gate);
+        auto result = circuit.capacitances(gates, figures[0]->junction_voltage[v], true);
         for (std::size_t g = 0; g < count; ++g) {
             gate_drain[g].push_back(result[g].gate);
             drain_total[g].push_back(result[g].drain);

@@ -414,6 +414,7 @@ void job_fields(KeyFields& visit, const CardJob& job)
             visit(name + ".gate_total", kit.gate_total.size());
             for (std::size_t d = 0; d < kit.gate_total.size(); ++d)
                 visit(name + ".gate_total." + std::to_string(d), kit.gate_total[d]);
+            visit(name + ".cut_off_gate", kit.cut_off_gate);
             visit(name + ".junction_voltage", kit.junction_voltage);
             visit(name + ".gate_drain", kit.gate_drain);
             visit(name + ".drain_total", kit.drain_total);

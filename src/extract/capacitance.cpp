@@ -69,6 +69,7 @@ std::vector<PlannedAnalysis> plan(const KitCircuit& circuit, const Corner& corne
             }
             figures[m].drain = {0, end};
             figures[m].gate_total.assign(2, std::vector<double>(figures[m].gate.size(), 0.0));
+            figures[m].cut_off_gate = cut_off_gate_fraction * end;
             for (double fraction : junction_fractions)
                 figures[m].junction_voltage.push_back(fraction * end);
             figures[m].gate_drain.assign(std::size(junction_fractions), 0.0);
@@ -105,11 +106,13 @@ std::vector<PlannedAnalysis> plan(const KitCircuit& circuit, const Corner& corne
         for (std::size_t v = 0; v < std::size(junction_fractions); ++v) {
             PlannedAnalysis analysis;
             double voltage = junction_fractions[v] * end;
-            analysis.titled.title = "capacitance at " + bias_value(temperature) + " C, drain excited, V_GS 0 V, V_DB " +
-                                    bias_value(voltage) + " V";
-            analysis.titled.request =
-                capacitance_request(circuit, positions, temperature, voltage,
-                                    std::vector<double>(circuit.instances.size(), 0.0), Excitation::drain, v == 0);
+            std::vector<double> values(circuit.instances.size(), 0.0);
+            for (std::size_t m : members)
+                values[chosen[m]] = figures[m].cut_off_gate;
+            analysis.titled.title = "capacitance at " + bias_value(temperature) + " C, drain excited, V_GS " +
+                                    bias_value(cut_off_gate_fraction * end) + " V, V_DB " + bias_value(voltage) + " V";
+            analysis.titled.request = capacitance_request(circuit, positions, temperature, voltage, values,
+                                                          Excitation::drain, v == 0);
             analysis.members = members;
             analysis.excitation = Excitation::drain;
             analysis.junction = v;
@@ -230,7 +233,7 @@ std::vector<KitCapacitance> measure_capacitance(Analyses& analyses, const KitCir
                 continue;
             }
             double drain = drain_capacitance(vectors, instance, analysis.excitation);
-            const std::string at = " of " + label(m) + " at V_GS 0 V, V_DB " +
+            const std::string at = " of " + label(m) + " at V_GS " + bias_value(own.cut_off_gate) + " V, V_DB " +
                                    bias_value(own.junction_voltage[analysis.junction]) + " V is ";
             if (!(gate > 0) || !std::isfinite(gate))
                 throw ExtractionError("C_gd" + at + significant(gate, 4) + " F");

@@ -15,6 +15,11 @@ constexpr double capacitance_frequency = 1e6;
 // V_DB of the junction curve, as fractions of the sweep end
 constexpr double junction_fractions[] = {0, 0.25, 0.5, 0.75, 1};
 
+// The drain-excited analyses hold the gate in accumulation, at this fraction of
+// the sweep end below the source, because at V_GS = 0 a long device still has
+// an intrinsic C_gd (sky130 nfet_01v8 W=4 L=6 at ff gives -7e-16 F there).
+constexpr double cut_off_gate_fraction = -1.0 / 3;
+
 // ngspice's effective junction terms of an instance, in m^2 and m
 struct JunctionTerms {
     double drain_area = 0;
@@ -30,7 +35,8 @@ struct KitCapacitance {
     std::vector<double> drain;
     std::vector<std::vector<double>> gate_total;
 
-    // at V_GS = 0 and V_SB = 0, so that V_DB is V_DS
+    // at V_GS = cut_off_gate and V_SB = 0, so that V_DB is V_DS
+    double cut_off_gate = 0;
     std::vector<double> junction_voltage;
     std::vector<double> gate_drain;
     std::vector<double> drain_total;
