@@ -190,10 +190,11 @@ CapacitanceError fit_capacitance(Session& session, const CardJob& job, CardResul
     std::vector<const KitCapacitance*> all;
     std::vector<CardGeometry> geometries;
     std::vector<std::string> sources;
+    std::vector<const CardDevice*> carriers;
     for (const auto& device : job.devices) {
         if (device.capacitance.empty())
-            throw InputError("the " + job.kind + " card of " + job.device_class + " has no kit capacitance of " +
-                             device.label);
+            continue;
+        carriers.push_back(&device);
         own.push_back(&device.capacitance.front());
         for (const auto& figures : device.capacitance) {
             all.push_back(&figures);
@@ -203,6 +204,8 @@ CapacitanceError fit_capacitance(Session& session, const CardJob& job, CardResul
         if (std::find(sources.begin(), sources.end(), device.junction) == sources.end())
             sources.push_back(device.junction);
     }
+    if (carriers.empty())
+        throw InputError("the " + job.kind + " card of " + job.device_class + " has no device with kit capacitances");
     require_same_points(all, card.name);
 
     CardCircuit circuit(session, job.folder / (card.name + "_capacitance.sp"), card.name, card.polarity,
@@ -211,9 +214,9 @@ CapacitanceError fit_capacitance(Session& session, const CardJob& job, CardResul
 
     // the instances of each device's own junction, which the overlap fit reads
     std::vector<std::size_t> own_rows;
-    for (std::size_t g = 0, d = 0; d < job.devices.size(); ++d) {
+    for (std::size_t g = 0, d = 0; d < carriers.size(); ++d) {
         own_rows.push_back(g);
-        g += job.devices[d].capacitance.size();
+        g += carriers[d]->capacitance.size();
     }
     auto own_readings = [&](const Level3Card& trial) {
         for (std::size_t k = 0; k < capacitance_parameter_count; ++k) {

@@ -209,14 +209,23 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
                        " from the cache");
     }
 
-    // capacitance template of every card device, at V_GS 0 and the card's V_GS at V_SB 0
-    std::vector<std::vector<double>> member_gates;
-    for (std::size_t k : members)
-        member_gates.push_back(data[k].gates.front().values);
-    auto kit_capacitance = measure_capacitance(analyses, circuit, corner, members, member_gates, temperature);
-    for (std::size_t m = 0; m < members.size(); ++m) {
-        data[members[m]].capacitance = {kit_capacitance[m]};
-        data[members[m]].junction = "kit default";
+    // Capacitance template of the card devices at the shortest length and of the
+    // cell sizes, at V_GS 0 and the card's V_GS at V_SB 0. A long device carries an
+    // intrinsic C_gd even in accumulation (sky130 nfet_01v8 W=4 L=15 at ss gives
+    // -1.4e-15 F at V_GS -0.6 V), so it would pass for a negative overlap.
+    std::vector<std::size_t> carriers;
+    std::vector<std::vector<double>> carrier_gates;
+    for (std::size_t k : members) {
+        const auto& geometry = *instances[k].geometry;
+        if (in_geometry_set(geometry, "width") || in_geometry_set(geometry, "cell")) {
+            carriers.push_back(k);
+            carrier_gates.push_back(data[k].gates.front().values);
+        }
+    }
+    auto kit_capacitance = measure_capacitance(analyses, circuit, corner, carriers, carrier_gates, temperature);
+    for (std::size_t m = 0; m < carriers.size(); ++m) {
+        data[carriers[m]].capacitance = {kit_capacitance[m]};
+        data[carriers[m]].junction = "kit default";
     }
 
     // and of each cell size whose netlist gives its junction, with a twin of doubled areas that splits area from perimeter
