@@ -239,9 +239,8 @@ Review of the card redesign, the third kit and playback
 
 A review of the changed plan for the cards, the asap7 kit, playback and the stand-alone deck followed a study of the level-3 form on three cell devices, fitted from sixteen starts on every point.
 The study set C5 to C7.
-C5, C6, C7 and C10 belong to the level-3 card step, which adds several starts, iteration counts, capacitance terms, the model-form floor and a fit cache.
+C5, C6, C7, C10 and C12 are built, and C11 is built in part.
 C8 and C9 belong to playback of the cell cards in the kits' cell netlists.
-C12 is built, and C11 is built in part.
 
 .. list-table::
    :header-rows: 1
@@ -257,30 +256,32 @@ C12 is built, and C11 is built in part.
        The same study gave 11.0% on pfet_01v8_hvt 1/0.15 um and 8.5% on sg13_lv_nmos 0.74/0.13 um, always near threshold.
        RS and RD gained at most 1.2 points on sky130, and holding LD and WD fixed gained nothing.
      - high
-     - Not built yet (level-3 card step).
+     - Built.
        The card bound of doc/bounds.rst stays, so cell cards are expected to stand in signoff/pending.
-       The plan reports each cell card with its model-form floor, a fit on the fit set and the check set together that is never written and decides nothing, beside the card's own error.
-       Playback measures every card, so that the error a designer sees is the delay and slew error of each arc.
-     - The floor column of the cards report and the playback report, when built.
-       Until then each cell card that misses stands in a uvt-kitcheck:card row of signoff/pending, and the floor in the row uvt-kitcheck:card:model_form_floor.
+       Each cell card of the main job is reported with its model-form floor, a fit from the same starts on the fit set and the check set together that is never written and decides nothing (fit_card with every_point in src/card/cards.cpp, called from fit_cards in src/card/stage.cpp).
+       In runs RUN_SKY and RUN_IHP the floors are FLOOR_SUMMARY.
+       The study's lower figures came with RS and RD and THETA down to -1, which the cards do not carry.
+       Playback, when built, measures every card, so that the error a designer sees is the delay and slew error of each arc.
+     - The floor column of doc/results/sky130_cards.rst and doc/results/ihp-sg13g2_cards.rst, and the playback report when built.
    * - C6
      - sg13_lv_nmos W/L 0.74/0.13 um at tt, fitted from the single start of the built fitter, ends with VMAX at its lower bound of 1e3 and a worst error of 27.1%.
        12 of 16 starts stay in that minimum, and the best of the 16 reaches 13.8%, or 11.5% with RS and RD.
      - high
-     - Not built yet (level-3 card step).
-       The plan fits from a fixed set of starts, the device's own figures, the class card and six seeded draws inside the parameter bounds.
-       The starts share one evaluation count, and the best two go on to the full count.
-     - A golden-card test in which the device start leads the fit into a known poor minimum and the starts recover the golden card, and the cards report's count of starts that reached the kept card, when built.
-       Pending row uvt-kitcheck:card:starts until then.
+     - Built.
+       Every card is fitted from a fixed set of starts, the device's own figures, the class card for a cell card, and six draws inside the bounds from a fixed seed (drawn_starts in src/card/cards.cpp).
+       The starts share one evaluation count, each runs a short fit, and the two with the least fit-set worst error go on to the full count.
+       In run RUN_IHP the sg13_lv_nmos W/L 0.74/0.13 um card at tt ends at IHP_NMOS_TT, against 27.1% from the single start.
+     - GoldenCard.StartsRecoverTheCardFromAPoorMinimum, in which the device start with VMAX at its lower bound and KAPPA at its upper bound ends above 20% alone and the starts recover the golden card to below 1%.
+       The starts column of the cards reports, and FitRelativeError.EvaluationCountIsNeverPassed.
    * - C7
      - With extreme level-3 values a dc sweep in one session ran for minutes, four times in sixteen starts.
      - medium
-     - Not built yet (level-3 card step).
-       The plan sets .option itl1, itl2, gminsteps and srcsteps in the card circuit.
-       A trial card whose sweep does not converge within those counts is a rejected step of the fit, never an error of the run and never a default value.
+     - Built.
+       The card circuit sets .option itl1=100 itl2=50 gminsteps=10 srcsteps=10 (decks/card_circuit.sp).
+       A trial card whose sweep does not converge within those counts gives no currents (CardCircuit::converged_currents), and the fit rejects that step and counts it in the card's notes, never an error of the run and never a default value.
        No time-out is used.
-     - A test with a card that does not converge, which ends within the counts and is rejected, when built.
-       Pending row uvt-kitcheck:card:iteration_counts until then.
+       No card of runs RUN_SKY and RUN_IHP had a rejected trial, because every node of the card circuit is held by a source, so only an internal node such as the one of a source resistance can fail to converge.
+     - CardCircuit.NonConvergingCardIsRejectedWithinTheCounts, with RS = -10 kOhm, CardCircuit.IterationCountsAreInTheDeck, FitRelativeError.NoSlopeHoldsTheParameterAndCountsTheTrials and FitRelativeError.NonFiniteTrialIsRejected.
    * - C8
      - Every sky130 and ihp-sg13g2 cell card misses the card bound, at 15.9% to 31.4% against floors of 8.5% to 12.9%, so no card on the sky130 path from inv_1 to nand3_2 is written.
        A path gate over the written cards would have nothing to judge, and a path row in signoff/pending would put an accuracy figure there, which CI refuses.
@@ -301,11 +302,12 @@ C12 is built, and C11 is built in part.
        A kit file changed from toxp to eot changes none of the fit inputs of the first key (kit currents, split, starts, bounds and evaluation count), so a warm run would return the card fitted with 2.1 nm, its NSUB 4.4 times off.
        The re-check would read the same stale card and agree.
      - medium
-     - Not built yet (level-3 card step).
-       The built card stage caches no fit, so every run fits every card again and returns no stale card.
-       The plan's key holds the full card-circuit text and every fixed input (TOX, W, L, junction geometry and options), the ngspice version and a hash of the card sources taken at build time.
-     - A test with two fits that differ only in TOX, which must not share an entry, when built.
-       Pending row uvt-kitcheck:card:fit_cache until then.
+     - Built.
+       A card fit is cached like a sweep (cached_fit and fit_key in src/card/fit_cache.cpp).
+       The key holds the card-circuit text with the start card, the card command scripts, the Liberty supply, every field of the fit job (TOX, W, L, the kit currents and capacitances, the junction terms, the split, the starts, the seed, the bounds' inputs and the evaluation counts), the ngspice version and a hash of the card sources taken when the tool is built (cmake/card_sources.cmake).
+       A warm run fits nothing again.
+     - CachedFit.FitsThatDifferOnlyInToxShareNoEntry, FitKey.EachFixedInputChangesTheKey, Command.FitCacheWarmRunEqualsColdRun and Build.CardSourceHashFollowsTheFiles.
+       The warm ihp-sg13g2 run WARM_IHP.
    * - C11
      - No sky130_fd_sc_hd cell uses nfet_01v8_lvt, no ihp-sg13g2 standard cell uses an hv device, and the planned ASAP7 corners named only the INVBUF RVT and SIMPLE SLVT Liberty files.
        Five classes therefore had an empty cell set and no corner-ordering row, which reads the same as a class checked with no contradiction.

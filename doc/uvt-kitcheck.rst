@@ -461,7 +461,8 @@ The kit currents come from the output command script on the kit circuit, through
 Each card device has its own grid at V_SB = 0 and at the V_SB values of the body command script.
 At each V_SB the grid holds 8 V_GS values evenly from the device's maximum-gm V_TH at that V_SB plus 0.1 V to the class's sweep end, and the corner's Liberty supply when it lies between them.
 The V_DS values are every 50 mV up to the sweep end, and the Liberty supply.
-The drain is swept in the coarsest of 50, 10 and 5 mV steps that holds all of them.
+The kit circuit sweeps the drain in the coarsest of 50, 10 and 5 mV steps that holds all of them.
+The card circuit steps its drain through exactly those values, with a table source driven by an index that the dc analysis sweeps, so that an off-grid Liberty supply costs no extra points.
 
 Before the fit the points are split into a fit set and a check set.
 The check set holds every second V_GS value counted down from the top, the Liberty supply as V_GS and as V_DS, and for a class card the middle geometry when the geometries are ordered by length and then width.
@@ -497,12 +498,59 @@ The fit uses only fit points in the same region.
 THETA may be negative, as the measured theta of the sky130 devices is, down to -0.3 1/V, so that 1 + THETA (V_GS - V_TH) stays positive over the sweep.
 A start value outside its bound is moved to the bound, and a roll-off or width term that the level-3 model cannot give puts XJ or DELTA at its lower bound.
 Each such move is a note of the card.
-A cell card starts from the class card of its class and corner, and keeps its DELTA and XJ.
+A cell card starts from the same figures of its own device, with the class trends, and keeps DELTA and XJ of the class card of its class and corner.
 
 The fitter loads a circuit of its own with the card and one instance per geometry, and changes the card with ``altermod``, one parameter a line, because ngspice 45 applies only the first of several parameters on one line.
 Levenberg-Marquardt fits the relative current error, with every parameter but VTO and THETA on a log scale, and then a refinement fits the error raised to the powers 4, 8 and 16, so that its objective approaches the worst error, the objective of the bound.
-The card written is the refined one, and both errors are reported.
-Each stage stops at a count of iterations, 200 for least squares and 80 for each power, and a fit that stops at its count or leaves a parameter at a bound says so in ``cards.csv``.
+With an evaluation count, the least squares may use half of it and each power an equal share of the rest.
+NFS is bounded at 1e12 cm^-2, so that the weak-inversion knee VON of the card lies within about 40 mV of its threshold and below the error region.
+
+Each card is fitted from a fixed set of starts that share one evaluation count.
+
+.. list-table:: Starts of a card
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Start
+     - Values
+   * - Device
+     - The start point above, from the device's own figures.
+   * - Class card
+     - The fitted class card of the class and corner, for a cell card only.
+   * - Six drawn starts
+     - Drawn inside the bounds from the fixed seed 1 of a 32-bit Mersenne Twister, uniform on the fitted scale, so log-uniform for every parameter but VTO and THETA.
+       A parameter that the card keeps fixed keeps its start.
+
+.. list-table:: Evaluation counts
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Card
+     - Short fit of each start
+     - Full count
+   * - Class card
+     - 60
+     - 1000
+   * - Cell card
+     - 120
+     - 1000
+
+Every start runs a short fit.
+The two with the least fit-set worst error go on from where they stopped to the full count, which holds the evaluations of their short fit, and the better of the two on the fit set is the card.
+A start whose currents are not finite at its first point is dropped, and a card none of whose starts gives finite currents is an error.
+``cards.csv`` gives the number of starts and how many of them ended within 0.1 point of the kept card's fit-set worst error, counting each start at the end of its last fit.
+Its evaluation count is the sum over all starts.
+
+The card circuit sets ``.option itl1=100 itl2=50 gminsteps=10 srcsteps=10``, because with extreme level-3 values the default stepping of ngspice 45 can go on for minutes.
+A trial card whose sweep does not converge within those counts gives no currents, and the fit rejects that step as it rejects any step whose residuals are not finite.
+A slope that cannot be had on either side of a parameter is taken as zero, so that the step leaves the parameter where it is.
+The number of rejected trials is a note of the card.
+No time-out is used.
+
+Each cell card of the main job also gets its model-form floor, a fit from the same starts and counts on the fit set and the check set together.
+The floor is the worst error over every point of that fit in the error region.
+It is never written and decides nothing, and it shows how much of a card's miss is the fitter and how much is the level-3 form.
+The card bench fits no floor.
 
 A cell card is written to the card library when its worst check-set error is below the card bound of ``doc/bounds.rst``, both as the fitter recorded it and as measured again.
 After the workers, ``uvt-kitcheck cards check`` runs in a child process with a fresh ngspice session.
@@ -522,6 +570,8 @@ The capacitance terms CGSO, CGDO, CGBO, CJ, MJ, PB, CJSW and MJSW of every card 
 The kit figures come from the capacitance command script, a small-signal ac analysis at 1 MHz of the kit circuit.
 The gate or the drain is driven by an ac source of 1 V, and each capacitance is Im(I) / (2 pi f) of the source in series with the gate (Voffset) or the drain (Vsense), signed so that C_gg, C_gd and C_dd are positive for both polarities.
 Every analysis of a card device runs at V_SB = 0, through the cache like every other analysis.
+The drain-driven analyses hold the gate in accumulation, because a long device still carries an intrinsic C_gd at V_GS = 0.
+For the same reason the template runs only on the card devices at the shortest length and on the cell sizes, and a class card takes its capacitance terms from those devices.
 
 .. list-table:: Capacitance template
    :header-rows: 1
@@ -537,11 +587,11 @@ Every analysis of a card device runs at V_SB = 0, through the cache like every o
      - 0 and the class's sweep end
    * - C_gd, the overlap in cut-off
      - drain
-     - 0
+     - -1/3 of the sweep end
      - 0, 1/4, 1/2, 3/4 and 1 of the sweep end
    * - C_dd less C_gd, the drain junction
      - drain
-     - 0
+     - -1/3 of the sweep end
      - as C_gd, so that V_DB is V_DS
 
 The junction areas and perimeters of a card are AD, AS, PD and PS as the cell netlist gives them, taken from the first transistor of that size in the order of the cells.
@@ -1592,13 +1642,22 @@ Errors are in percent of the kit current, and voltages are magnitudes.
      - The check point of the worst error and its two currents.
    * - ``iterations``, ``evaluations``, ``stopped_at_limit``, ``at_bound``, ``notes``
      -
-     - The fit's iterations and card evaluations, ``yes`` when a stage stopped at its count, the parameters left at a bound, and the start notes.
+     - The kept fit's iterations, the card evaluations of all starts, ``yes`` when a stage of the kept fit stopped at its count, the parameters left at a bound, and the notes of the start, the rejected trials and the capacitance terms.
    * - ``remeasured_worst_pct``
      - %
      - The worst check-set error measured again from the card file, empty until cards check has run.
    * - ``written``
      -
      - ``yes`` or ``no`` for a cell card, ``reported`` for a class card, and ``pending`` before cards check.
+   * - ``starts``, ``starts_reached``
+     -
+     - The starts of the fit, and how many ended within 0.1 point of the kept card's fit-set worst error.
+   * - ``floor_worst_pct``, ``floor_median_pct``
+     - %
+     - The model-form floor of a cell card over every point in the error region, empty for a class card and for the card bench.
+   * - ``junction``
+     -
+     - Where the AD, AS, PD and PS of the capacitance terms come from.
 
 ``card_checks.csv`` holds one row for each check point of each card in the error region, with the kit, corner, model, temperature, width, length, the metres per kit unit, V_SB, V_GS, V_DS, the kit current and the card current.
 

@@ -163,7 +163,9 @@ CardStart start_card(const CardFigures& figures, const std::string& name, Polari
 std::vector<FitParameter> card_parameters(const Level3Card& start, const CardFigures& figures)
 {
     // NFS stays at or below 1e12 cm^-2, so that the weak-inversion knee VON lies
-    // within about 40 mV of the threshold and below the error region.
+    // within about 40 mV of the threshold and below the error region. GAMMA stays
+    // above that of NSUB = 1e15 cm^-3, because ngspice stops the whole session on
+    // a card whose NSUB falls below the intrinsic density.
     const Bound bounds[card_parameter_count] = {
         {0.01, 3.0, false},                          // VTO
         {1e-7, 1e-2, true},                          // KP
@@ -171,7 +173,7 @@ std::vector<FitParameter> card_parameters(const Level3Card& start, const CardFig
         {1e-6, 10, true},                            // ETA
         {1e-4, 20, true},                            // DELTA
         {1e-9, 2e-6, true},                          // XJ
-        {1e-3, 5, true},                             // GAMMA
+        {body_factor(card_least_doping, start.tox), 5, true}, // GAMMA
         {1e3, 1e7, true},                            // VMAX
         {1e-3, 20, true},                            // KAPPA
         {1e8, 1e12, true},                           // NFS

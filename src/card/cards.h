@@ -74,6 +74,9 @@ struct CardStart {
 CardStart start_card(const CardFigures& figures, const std::string& name, Polarity polarity, double tox,
                      double temperature);
 
+// the least NSUB of a card in cm^-3, which sets the lower bound of GAMMA
+constexpr double card_least_doping = 1e15;
+
 // fit bounds of every parameter; LD and WD stay below 40% of the shortest length and least width
 std::vector<FitParameter> card_parameters(const Level3Card& start, const CardFigures& figures);
 

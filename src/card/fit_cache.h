@@ -15,9 +15,8 @@ constexpr int fit_cache_format = 1;
 extern const char card_source_hash[];
 
 // The key of one card fit: the fit format, the card-source hash, the ngspice
-// version, the card circuit text of the start card, the card output command
-// script, the Liberty supply and every field of the job but its folder and
-// progress call.
+// version, the card circuit text of the start card, the card command scripts,
+// the Liberty supply and every field of the job but its folder and progress call.
 std::string fit_key(const CardJob& job, double liberty_supply, const std::string& version);
 
 // Fit entries share the folder of the sweep entries. The payload is the

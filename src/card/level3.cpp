@@ -52,6 +52,11 @@ double substrate_doping(double gamma, double tox)
     return product * product / (2 * electron_charge * silicon_permittivity) * 1e-6;
 }
 
+double body_factor(double doping, double tox)
+{
+    return std::sqrt(2 * electron_charge * silicon_permittivity * doping * 1e6) / oxide_capacitance(tox);
+}
+
 std::string card_text(const Level3Card& card, const std::string& comment)
 {
     std::ostringstream out;

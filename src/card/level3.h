@@ -51,6 +51,9 @@ double oxide_capacitance(double tox);
 // NSUB in cm^-3 from GAMMA and TOX, NSUB = (GAMMA Cox)^2 / (2 q eps_si)
 double substrate_doping(double gamma, double tox);
 
+// GAMMA of the NSUB in cm^-3, the inverse of substrate_doping
+double body_factor(double doping, double tox);
+
 // the .model text, one parameter a line, with NSUB and a note that PHI
 // follows from it, and the capacitance terms once they are fitted
 std::string card_text(const Level3Card& card, const std::string& comment);

@@ -94,6 +94,17 @@ TEST(CardCircuit, NsubAloneGivesTheCurrentOfGammaAndNsub)
     EXPECT_NEAR(derived / given, 1.0, 0.002) << "GAMMA and NSUB " << given << " A, NSUB alone " << derived << " A";
 }
 
+// ngspice ends the session on a card whose NSUB is below the intrinsic density,
+// so the least NSUB of the GAMMA bound must run at the hottest corner
+TEST(CardCircuit, LeastDopingRunsAtTheHottestCorner)
+{
+    auto card = reference_card("least_doping");
+    card.values[GAMMA] = body_factor(card_least_doping, card.tox);
+    auto circuit = CardCircuit(session(), folder() / "least_doping.sp", card.name, card.polarity,
+                               card_text(card, "least doping"), one_device, 125, {0, 0.05, 0.1});
+    EXPECT_GT(circuit.currents({{0.0, {1.0}}})[0][0][2], 1e-7);
+}
+
 TEST(CardCircuit, SeveralAlteredParametersMatchAFreshLoad)
 {
     auto start = reference_card("altered");

@@ -252,6 +252,23 @@ TEST(CardStart, ParameterBounds)
     EXPECT_EQ(parameters[WD].start, parameters[WD].lower);
 }
 
+// the GAMMA bound gives NSUB = 1e15 cm^-3 on either oxide, and a thicker oxide needs a larger GAMMA for it
+TEST(CardStart, GammaBoundGivesTheLeastDoping)
+{
+    const auto class_figures = figures();
+    auto card = start(class_figures).card;
+    for (double tox : {2.2404e-9, 4.148e-9}) {
+        card.tox = tox;
+        const double lower = card_parameters(card, class_figures)[GAMMA].lower;
+        EXPECT_NEAR(substrate_doping(lower, tox) / card_least_doping, 1.0, 1e-12) << tox;
+        EXPECT_LT(substrate_doping(lower * 0.99, tox), card_least_doping) << tox;
+    }
+    card.tox = 2.2404e-9;
+    const double thin = card_parameters(card, class_figures)[GAMMA].lower;
+    card.tox = 4.148e-9;
+    EXPECT_GT(card_parameters(card, class_figures)[GAMMA].lower, thin);
+}
+
 // bias points
 constexpr double liberty = 1.62;
 constexpr double sweep_end = 1.8;

@@ -1,7 +1,7 @@
 # uvt-kitcheck
 
 uvt-kitcheck gives timing and device teams reference numbers for MOS threshold voltage on the open process kits of this machine, measured the same way on each kit, each with a stated error. It drives ngspice 45 through libngspice and extracts V_T of each device by three methods on the same instance: the two-current method and linear regression of *An Accurate and Matching-Free Threshold Voltage Extraction Scheme for MOS Transistors*, and the maximum-gm linear extrapolation of *The parameters mismatch model of threshold voltage for the narrow and short channel MOSFET*.
-The error stated for each V_T is its difference from ngspice's own vth of the same instance at the same bias, which is a bias of the method and not an uncertainty of the value. From the same sweeps it measures the DIBL, width, roll-off and body trends of each class, probes every model-bin edge for a step in V_TH, and reports the device findings and the model-error term of the two-current method beside a reproduction of that document's claims over a ladder of V_ex2. It fits ngspice level-3 cards to the kit currents, a class card over every geometry of a class and a cell card on each geometry that the kit's cells use, and writes a cell card to the run's card library only when its worst check-set current error is below the card bound of [doc/bounds.rst](doc/bounds.rst). This release covers the three sky130 device classes nfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt and the four ihp-sg13g2 device classes sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at the tt, ff and ss corners of each kit, each at its Liberty temperature and at 25 C. Every number comes from the project's own ngspice runs, and sweep results are cached so that a repeated run loads no models.
+The error stated for each V_T is its difference from ngspice's own vth of the same instance at the same bias, which is a bias of the method and not an uncertainty of the value. From the same sweeps it measures the DIBL, width, roll-off and body trends of each class, probes every model-bin edge for a step in V_TH, and reports the device findings and the model-error term of the two-current method beside a reproduction of that document's claims over a ladder of V_ex2. It fits ngspice level-3 cards to the kit currents, a class card over every geometry of a class and a cell card on each geometry that the kit's cells use, and writes a cell card to the run's card library only when its worst check-set current error is below the card bound of [doc/bounds.rst](doc/bounds.rst). Each card is fitted from a fixed set of starts that share one evaluation count, carries capacitance terms fitted to a 1 MHz ac template of the kit device, and each cell card is reported with its model-form floor, a fit on every point that is never written. This release covers the three sky130 device classes nfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt and the four ihp-sg13g2 device classes sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at the tt, ff and ss corners of each kit, each at its Liberty temperature and at 25 C. Every number comes from the project's own ngspice runs, and sweep results and card fits are cached so that a repeated run loads no models and fits no card.
 
 The design is in [doc/uvt-kitcheck.rst](doc/uvt-kitcheck.rst), the review of its faults in [doc/design_review.rst](doc/design_review.rst), the bounds in [doc/bounds.rst](doc/bounds.rst) and the measured results in [doc/results/](doc/results/). What is not built yet stands in [signoff/pending](signoff/pending).
 
