@@ -1049,12 +1049,12 @@ void cards_report(const fs::path& run, std::ostream& out)
     histogram_tables(out, run, rows, kits);
 
     // fits at a limit
-    out << heading("Fits that stopped at their iteration count or left a parameter at a bound", '-');
+    out << heading("Fits that stopped at their count or left a parameter at a bound", '-');
     std::vector<std::string> limited;
     for (const auto& row : rows) {
         std::vector<std::string> events;
         if (row.stopped_at_limit)
-            events.push_back("stopped at the iteration count of a fit stage, after " +
+            events.push_back("stopped at the iteration or evaluation count of a fit stage, after " +
                              std::to_string(row.iterations) + " iterations and " + std::to_string(row.evaluations) +
                              " evaluations in all");
         if (!row.at_bound.empty())
@@ -1063,15 +1063,15 @@ void cards_report(const fs::path& run, std::ostream& out)
             limited.push_back(card_label(row) + " " + join(events, ", and ") + ".");
     }
     if (limited.empty()) {
-        out << "No fit stopped at its iteration count or left a parameter at a bound.\n\n";
+        out << "No fit stopped at its count or left a parameter at a bound.\n\n";
     } else {
         for (const auto& line : limited)
             out << "- " << line << "\n";
         out << "\n";
     }
 
-    // start notes
-    out << heading("Start notes", '-');
+    // notes of the start, the rejected trials and the capacitance terms
+    out << heading("Card notes", '-');
     bool noted = false;
     for (const auto& row : rows) {
         if (row.notes.empty())

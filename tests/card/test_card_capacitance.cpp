@@ -2,6 +2,7 @@
 #include "card/card_circuit.h"
 #include "card/level3.h"
 #include "error.h"
+#include "process_session.h"
 #include "spice/session.h"
 
 #include <gtest/gtest.h>
@@ -10,8 +11,6 @@
 #include <filesystem>
 #include <string>
 
-#include <unistd.h>
-
 namespace fs = std::filesystem;
 using namespace uvt;
 
@@ -19,26 +18,12 @@ namespace {
 
 fs::path folder()
 {
-    static fs::path path = [] {
-        fs::path made = fs::temp_directory_path() / ("uvt_card_capacitance_" + std::to_string(::getpid()));
-        fs::remove_all(made);
-        fs::create_directories(made);
-        return made;
-    }();
-    return path;
+    return process_folder("uvt_card_capacitance_");
 }
 
 Session& session()
 {
-    static bool ready = false;
-    auto& instance = Session::instance();
-    if (!ready) {
-        fs::current_path(folder());
-        ::setenv("HOME", folder().c_str(), 1);
-        instance.initialize(folder() / "ngspice.log");
-        ready = true;
-    }
-    return instance;
+    return process_session(folder());
 }
 
 // W/L 10/2 um, LD 0.1 um and WD 0, so that W_eff is W and L_eff is 1.8 um

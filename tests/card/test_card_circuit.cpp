@@ -3,6 +3,7 @@
 #include "card/level3.h"
 #include "error.h"
 #include "input_error.h"
+#include "process_session.h"
 #include "spice/session.h"
 
 #include <gtest/gtest.h>
@@ -12,8 +13,6 @@
 #include <fstream>
 #include <string>
 
-#include <unistd.h>
-
 namespace fs = std::filesystem;
 using namespace uvt;
 
@@ -21,26 +20,12 @@ namespace {
 
 fs::path folder()
 {
-    static fs::path path = [] {
-        fs::path made = fs::temp_directory_path() / ("uvt_card_circuit_" + std::to_string(::getpid()));
-        fs::remove_all(made);
-        fs::create_directories(made);
-        return made;
-    }();
-    return path;
+    return process_folder("uvt_card_circuit_");
 }
 
 Session& session()
 {
-    static bool ready = false;
-    auto& instance = Session::instance();
-    if (!ready) {
-        fs::current_path(folder());
-        ::setenv("HOME", folder().c_str(), 1);
-        instance.initialize(folder() / "ngspice.log");
-        ready = true;
-    }
-    return instance;
+    return process_session(folder());
 }
 
 // NSUB unit case, W/L 1/0.5 um

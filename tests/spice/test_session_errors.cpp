@@ -1,10 +1,10 @@
 #include "error.h"
+#include "process_session.h"
 #include "spice/session.h"
 
 #include <gtest/gtest.h>
 
 #include <filesystem>
-#include <cstdlib>
 #include <fstream>
 
 namespace fs = std::filesystem;
@@ -13,26 +13,12 @@ namespace {
 
 fs::path folder()
 {
-    static fs::path path = [] {
-        fs::path made = fs::temp_directory_path() / ("uvt_session_" + std::to_string(::getpid()));
-        fs::remove_all(made);
-        fs::create_directories(made);
-        return made;
-    }();
-    return path;
+    return process_folder("uvt_session_");
 }
 
 uvt::Session& session()
 {
-    static bool ready = false;
-    auto& instance = uvt::Session::instance();
-    if (!ready) {
-        fs::current_path(folder());
-        ::setenv("HOME", folder().c_str(), 1);
-        instance.initialize(folder() / "ngspice.log");
-        ready = true;
-    }
-    return instance;
+    return process_session(folder());
 }
 
 uvt::Session& divider()
