@@ -521,22 +521,8 @@ Each card is fitted from a fixed set of starts that share one evaluation count.
      - Drawn inside the bounds from the fixed seed 1 of a 32-bit Mersenne Twister, uniform on the fitted scale, so log-uniform for every parameter but VTO and THETA.
        A parameter that the card keeps fixed keeps its start.
 
-.. list-table:: Evaluation counts
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Card
-     - Short fit of each start
-     - Full count
-   * - Class card
-     - 60
-     - 1000
-   * - Cell card
-     - 120
-     - 1000
-
-Every start runs a short fit.
-The two with the least fit-set worst error go on from where they stopped to the full count, which holds the evaluations of their short fit, and the better of the two on the fit set is the card.
+Every start runs a short fit of 120 evaluations.
+The two with the least fit-set worst error go on from where they stopped to the full count of 1000 evaluations, which holds the evaluations of their short fit, and the better of the two on the fit set is the card.
 A start whose currents are not finite at its first point is dropped, and a card none of whose starts gives finite currents is an error.
 ``cards.csv`` gives the number of starts and how many of them ended within 0.1 point of the kept card's fit-set worst error, counting each start at the end of its last fit.
 Its evaluation count is the sum over all starts.

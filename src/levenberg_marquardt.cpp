@@ -454,7 +454,7 @@ FitOutcome fit_relative_error(const std::vector<FitParameter>& parameters, const
     // least squares
     FitOutcome outcome;
     StageRun least = levenberg_marquardt(problem, start, Weighting{}, limits.least_squares_iterations,
-                                         limits.evaluations == 0 ? 0 : limits.evaluations / 2);
+                                         limits.evaluations == 0 ? 0 : std::max(1, limits.evaluations / 2));
     outcome.least_squares = stage_of(problem, least.point);
     outcome.least_squares.iterations = least.iterations;
     outcome.least_squares.stopped_at_limit = least.stopped_at_limit;

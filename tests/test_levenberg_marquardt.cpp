@@ -400,12 +400,12 @@ TEST(FitRelativeError, NoSlopeHoldsTheParameterAndCountsTheTrials)
 // each difference jacobian costs three evaluations here and a trial one more
 TEST(FitRelativeError, EvaluationCountIsNeverPassed)
 {
-    for (int count : {5, 9, 10, 20}) {
+    for (int count : {1, 5, 9, 10, 20}) {
         FitLimits limits;
         limits.evaluations = count;
         auto outcome = fit_relative_error(exponential_parameters(), exponential_errors, limits);
         EXPECT_LE(outcome.evaluations, count) << count;
-        EXPECT_GE(outcome.evaluations, count - 4) << count;
+        EXPECT_GE(outcome.evaluations, std::max(1, count - 4)) << count;
         EXPECT_TRUE(outcome.least_squares.stopped_at_limit || outcome.refined.stopped_at_limit) << count;
     }
     auto unlimited = fit_relative_error(exponential_parameters(), exponential_errors);

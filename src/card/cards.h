@@ -87,9 +87,6 @@ constexpr std::size_t card_continued_starts = 2;
 constexpr int card_short_evaluations = 120;
 constexpr int card_full_evaluations = 1000;
 
-// a class card's circuit holds every geometry of its class, so its short fits get fewer evaluations
-constexpr int class_card_short_evaluations = 60;
-
 // a start that ends within this much of the kept card's fit-set worst error reached it
 constexpr double card_start_reach = 0.001;
 

@@ -350,7 +350,6 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
         for (std::size_t k : own)
             job.devices.push_back(data[k]);
         job.held_out = own.size() / 2;
-        job.short_evaluations = class_card_short_evaluations;
         job.figures = figures;
         job.start = start_card(figures, lower(device->name) + "_class", device->polarity, tox[longest], temperature);
         job.folder = folder / "cards";
@@ -420,7 +419,6 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
                 cell_job.start.notes.push_back("keeps DELTA and XJ of the class card");
                 cell_job.given_starts = {class_card};
                 cell_job.fixed = {DELTA, XJ};
-                cell_job.short_evaluations = card_short_evaluations;
                 cell_job.progress = [progress, name = cell_card_name(*device, *geometry, scale)](int evaluations,
                                                                                                  double worst) {
                     progress("cell card " + name + ", " + std::to_string(evaluations) +

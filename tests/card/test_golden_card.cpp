@@ -240,16 +240,18 @@ TEST(GoldenCard, CardWrittenWrongIsCaughtWhenMeasuredAgain)
     }
 }
 
-// From VMAX at its lower bound and KAPPA at its upper bound, where velocity
-// saturation caps the current, the device start alone ends in a poor minimum.
+// From VTO at its upper bound of 3 V the device carries no current below the
+// 1.8 V sweep end, every relative error is -1 and no parameter has a slope, so
+// the device start alone stays there. The same device start with a given start
+// 20% away, as a cell card gets its class card, keeps the golden card.
 TEST(GoldenCard, StartsRecoverTheCardFromAPoorMinimum)
 {
     class_card();
     CardJob job = golden_run().results.card_jobs[0];
     for (std::size_t k = 0; k < card_parameter_count; ++k)
         job.start.card.values[k] = golden[k] * (k % 2 == 0 ? 1.2 : 0.8);
-    job.start.card.values[VMAX] = 1e3;
-    job.start.card.values[KAPPA] = 20;
+    Level3Card near = job.start.card;
+    job.start.card.values[VTO] = 3;
     job.start.card.name = "golden_poor";
     job.folder = golden_run().folder / "poor";
     job.progress = {};
@@ -259,14 +261,14 @@ TEST(GoldenCard, StartsRecoverTheCardFromAPoorMinimum)
     single.given_starts.clear();
     auto alone = fit_card(Session::instance(), single, 1.8);
     EXPECT_EQ(alone.starts, 1);
-    EXPECT_GT(alone.check.worst, 0.2) << card_comment(alone);
+    EXPECT_GT(alone.check.worst, 0.9) << card_comment(alone);
 
+    job.given_starts = {near};
     auto several = fit_card(Session::instance(), job, 1.8);
-    EXPECT_EQ(several.starts, 7);
+    EXPECT_EQ(several.starts, 8);
     EXPECT_GE(several.starts_reached, 1);
     EXPECT_LT(several.check.worst, 0.01) << card_comment(several);
     EXPECT_NEAR(several.card.values[VMAX] / golden[VMAX], 1.0, 0.02);
-    EXPECT_LE(several.outcome.evaluations,
-              job.drawn_starts * job.short_evaluations + 1 + 2 * job.limits.evaluations);
+    EXPECT_LE(several.outcome.evaluations, 6 * job.short_evaluations + 2 * job.limits.evaluations);
 }
 
