@@ -259,7 +259,7 @@ C8 and C9 belong to playback of the cell cards in the kits' cell netlists.
      - Built.
        The card bound of doc/bounds.rst stays, so cell cards are expected to stand in signoff/pending.
        Each cell card of the main job is reported with its model-form floor, a fit from the same starts on the fit set and the check set together that is never written and decides nothing (fit_card with every_point in src/card/cards.cpp, called from fit_cards in src/card/stage.cpp).
-       In runs sky130-all-7bcf89b592-001 and ihp-sg13g2-all-7bcf89b592-001 the floors are 12.57% to 18.87% on sky130 and 8.55% to 9.93% on ihp-sg13g2, against cell-card errors of 15.95% to 23.03% and 9.12% to 13.29%.
+       In runs sky130-all-30046f4671-001 and ihp-sg13g2-all-30046f4671-001 the floors are 12.57% to 18.87% on sky130 and 8.32% to 9.93% on ihp-sg13g2, against cell-card errors of 15.95% to 23.03% and 9.01% to 13.29%.
        The study's lower figures came with RS and RD and THETA down to -1, which the cards do not carry.
        Playback, when built, measures every card, so that the error a designer sees is the delay and slew error of each arc.
      - The floor column of doc/results/sky130_cards.rst and doc/results/ihp-sg13g2_cards.rst, and the playback report when built.
@@ -270,7 +270,7 @@ C8 and C9 belong to playback of the cell cards in the kits' cell netlists.
      - Built.
        Every card is fitted from a fixed set of starts, the device's own figures, the class card for a cell card, and six draws inside the bounds from a fixed seed (drawn_starts in src/card/cards.cpp).
        The starts share one evaluation count, each runs a short fit, and the two with the least fit-set worst error go on to the full count.
-       In run ihp-sg13g2-all-7bcf89b592-001 the sg13_lv_nmos W/L 0.74/0.13 um card at tt ends at 9.45% on its check set, against 27.14% from the single start of the previous fitter.
+       In run ihp-sg13g2-all-30046f4671-001 the sg13_lv_nmos W/L 0.74/0.13 um card at tt ends at 9.44% on its check set, against 27.14% from the single start of the previous fitter.
      - GoldenCard.StartsRecoverTheCardFromAPoorMinimum, in which the device start with VMAX at its lower bound and KAPPA at its upper bound ends above 20% alone and the starts recover the golden card to below 1%.
        The starts column of the cards reports, and FitRelativeError.EvaluationCountIsNeverPassed.
    * - C7
@@ -280,7 +280,7 @@ C8 and C9 belong to playback of the cell cards in the kits' cell netlists.
        The card circuit sets .option itl1=100 itl2=50 gminsteps=10 srcsteps=10 (decks/card_circuit.sp).
        A trial card whose sweep does not converge within those counts gives no currents (CardCircuit::converged_currents), and the fit rejects that step and counts it in the card's notes, never an error of the run and never a default value.
        No time-out is used.
-       No card of runs sky130-all-7bcf89b592-001 and ihp-sg13g2-all-7bcf89b592-001 had a rejected trial, because every node of the card circuit is held by a source, so only an internal node such as the one of a source resistance can fail to converge.
+       No card of runs sky130-all-30046f4671-001 and ihp-sg13g2-all-30046f4671-001 had a rejected trial, because every node of the card circuit is held by a source, so only an internal node such as the one of a source resistance can fail to converge.
      - CardCircuit.NonConvergingCardIsRejectedWithinTheCounts, with RS = -10 kOhm, CardCircuit.IterationCountsAreInTheDeck, FitRelativeError.NoSlopeHoldsTheParameterAndCountsTheTrials and FitRelativeError.NonFiniteTrialIsRejected.
    * - C8
      - Every sky130 and ihp-sg13g2 cell card misses the card bound, at 15.9% to 31.4% against floors of 8.5% to 12.9%, so no card on the sky130 path from inv_1 to nand3_2 is written.
@@ -307,7 +307,7 @@ C8 and C9 belong to playback of the cell cards in the kits' cell netlists.
        The key holds the card-circuit text with the start card, the card command scripts, the Liberty supply, every field of the fit job (TOX, W, L, the kit currents and capacitances, the junction terms, the split, the starts, the seed, the bounds' inputs and the evaluation counts), the ngspice version and a hash of the card sources taken when the tool is built (cmake/card_sources.cmake).
        A warm run fits nothing again.
      - CachedFit.FitsThatDifferOnlyInToxShareNoEntry, FitKey.EachFixedInputChangesTheKey, Command.FitCacheWarmRunEqualsColdRun and Build.CardSourceHashFollowsTheFiles.
-       The warm run ihp-sg13g2-all-7bcf89b592-002 took 7.6 s against 664 s for the cold run ihp-sg13g2-all-7bcf89b592-001 with an empty cache, fitted no card, and its cards.csv, card_checks.csv and 25 card files compare equal to the cold run's with cmp.
+       The warm run ihp-sg13g2-all-30046f4671-002 took 6.1 s against 751 s for the cold run ihp-sg13g2-all-30046f4671-001 with an empty cache, fitted no card, and its cards.csv, card_checks.csv and 25 card files compare equal to the cold run's with cmp.
    * - C11
      - No sky130_fd_sc_hd cell uses nfet_01v8_lvt, no ihp-sg13g2 standard cell uses an hv device, and the planned ASAP7 corners named only the INVBUF RVT and SIMPLE SLVT Liberty files.
        Five classes therefore had an empty cell set and no corner-ordering row, which reads the same as a class checked with no contradiction.
