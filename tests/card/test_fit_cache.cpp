@@ -1,10 +1,9 @@
 #include "card/fit_cache.h"
 #include "digest.h"
 #include "input_error.h"
+#include "test_folder.h"
 
 #include <gtest/gtest.h>
-
-#include <unistd.h>
 
 #include <algorithm>
 #include <cstdint>
@@ -29,27 +28,6 @@ const std::string version = "ngspice-45 : Circuit level simulation program";
 constexpr double liberty_supply = 1.8;
 
 // removed with everything in it when the test ends
-class ScratchFolder {
-public:
-    explicit ScratchFolder(const std::string& name)
-        : path_(fs::temp_directory_path() / ("uvt_fit_cache_" + std::to_string(::getpid()) + "_" + name))
-    {
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-
-    ~ScratchFolder()
-    {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
-};
-
 std::uint64_t bits(double value)
 {
     std::uint64_t result;
@@ -503,7 +481,7 @@ struct CountedFit {
 
 TEST(CachedFit, FitsThatDifferOnlyInToxShareNoEntry)
 {
-    ScratchFolder scratch("tox");
+    TestFolder scratch("fit_cache_tox");
     const Cache cache(scratch.path());
     CardJob thick = sample_job();
     CardJob thin = sample_job();
@@ -521,7 +499,7 @@ TEST(CachedFit, FitsThatDifferOnlyInToxShareNoEntry)
 
 TEST(CachedFit, IdenticalJobsShareOneEntry)
 {
-    ScratchFolder scratch("same");
+    TestFolder scratch("fit_cache_same");
     const Cache cache(scratch.path());
     CountedFit fit;
     bool from_cache = true;
@@ -548,7 +526,7 @@ TEST(CachedFit, WithoutCacheEveryCallFits)
 
 TEST(CachedFit, FailedFitIsNotStored)
 {
-    ScratchFolder scratch("failed");
+    TestFolder scratch("fit_cache_failed");
     const Cache cache(scratch.path());
     bool from_cache = true;
     EXPECT_THROW(cached_fit(&cache, fit_key(sample_job(), liberty_supply, version),
@@ -590,7 +568,7 @@ std::string check_finding(const fs::path& folder, const fs::path& file)
 
 TEST(CachedFit, WholeEntryPassesCacheCheck)
 {
-    ScratchFolder scratch("whole");
+    TestFolder scratch("fit_cache_whole");
     const Cache cache(scratch.path());
     std::string key;
     stored_entry(cache, key);
@@ -601,7 +579,7 @@ TEST(CachedFit, WholeEntryPassesCacheCheck)
 
 TEST(CachedFit, CutEntryFailsNamingIt)
 {
-    ScratchFolder scratch("cut");
+    TestFolder scratch("fit_cache_cut");
     const Cache cache(scratch.path());
     std::string key;
     const fs::path file = stored_entry(cache, key);
@@ -615,7 +593,7 @@ TEST(CachedFit, CutEntryFailsNamingIt)
 
 TEST(CachedFit, ChangedByteFailsNamingIt)
 {
-    ScratchFolder scratch("byte");
+    TestFolder scratch("fit_cache_byte");
     const Cache cache(scratch.path());
     std::string key;
     const fs::path file = stored_entry(cache, key);
@@ -636,7 +614,7 @@ void write_fit_entry(const Cache& cache, const std::string& key, const std::stri
 
 TEST(CachedFit, GarbledFieldFailsNamingEntryAndField)
 {
-    ScratchFolder scratch("garbled");
+    TestFolder scratch("fit_cache_garbled");
     const Cache cache(scratch.path());
     const std::string key = fit_key(sample_job(), liberty_supply, version);
     std::string text = card_result_text(sample_result());
@@ -651,7 +629,7 @@ TEST(CachedFit, GarbledFieldFailsNamingEntryAndField)
 
 TEST(CachedFit, MissingFieldFailsNamingEntryAndField)
 {
-    ScratchFolder scratch("missing");
+    TestFolder scratch("fit_cache_missing");
     const Cache cache(scratch.path());
     const std::string key = fit_key(sample_job(), liberty_supply, version);
     std::string text = card_result_text(sample_result());
@@ -665,7 +643,7 @@ TEST(CachedFit, MissingFieldFailsNamingEntryAndField)
 
 TEST(CachedFit, PayloadWithoutSourcesLineFails)
 {
-    ScratchFolder scratch("sources");
+    TestFolder scratch("fit_cache_sources");
     const Cache cache(scratch.path());
     const std::string key = fit_key(sample_job(), liberty_supply, version);
     write_fit_entry(cache, key, card_result_text(sample_result()));
@@ -676,7 +654,7 @@ TEST(CachedFit, PayloadWithoutSourcesLineFails)
 
 TEST(CachedFit, EntryOfOtherCardSourcesIsCheckedLineByLine)
 {
-    ScratchFolder scratch("other_build");
+    TestFolder scratch("fit_cache_other_build");
     const Cache cache(scratch.path());
     const std::string key = fit_key(sample_job(), liberty_supply, version);
     const std::string other = sha256_hex("card sources of another build");
@@ -697,7 +675,7 @@ TEST(CachedFit, EntryOfOtherCardSourcesIsCheckedLineByLine)
 
 TEST(CachedFit, CacheCheckNamesBothTitlesForUnknownTitle)
 {
-    ScratchFolder scratch("title");
+    TestFolder scratch("fit_cache_title");
     const std::string key = sha256_hex("unknown title");
     write_bytes(scratch.path() / (key + ".entry"), "uvt-kitcheck card entry\nformat 1\n");
     expect_mentions(check_finding(scratch.path(), scratch.path() / (key + ".entry")),
@@ -706,7 +684,7 @@ TEST(CachedFit, CacheCheckNamesBothTitlesForUnknownTitle)
 
 TEST(CachedFit, SweepAndFitEntriesShareOneFolder)
 {
-    ScratchFolder scratch("shared");
+    TestFolder scratch("fit_cache_shared");
     const Cache cache(scratch.path());
     const std::string sweep_key = sha256_hex("a sweep");
     cache.write(sweep_key, Vectors{{"i(vd)", {1e-6, 2e-6}}});

@@ -1,12 +1,11 @@
-#include "spice/cache.h"
 #include "error.h"
+#include "spice/cache.h"
+#include "test_folder.h"
 
 #include <gtest/gtest.h>
 
 #include <sys/resource.h>
 #include <sys/wait.h>
-#include <unistd.h>
-
 #include <cerrno>
 #include <cmath>
 #include <csignal>
@@ -33,27 +32,6 @@ const std::string context = sha256_hex("context");
 const std::vector<std::string> names = {"i(vd)", "v(g)"};
 
 // removed with everything in it when the test ends
-class ScratchFolder {
-public:
-    explicit ScratchFolder(const std::string& name)
-        : path_(fs::temp_directory_path() / ("uvt_cache_" + std::to_string(::getpid()) + "_" + name))
-    {
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-
-    ~ScratchFolder()
-    {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
-};
-
 void write_bytes(const fs::path& file, const std::string& bytes)
 {
     std::ofstream out(file, std::ios::binary | std::ios::trunc);
@@ -147,7 +125,7 @@ TEST(CacheKey, Sha256MatchesPublishedVectors)
 
 TEST(CacheKey, FileSha256MatchesStringHash)
 {
-    ScratchFolder scratch("file_hash");
+    TestFolder scratch("cache_file_hash");
     std::string text;
     for (int k = 0; k < 20000; ++k)
         text += ".param p" + std::to_string(k) + " = " + std::to_string(k * 0.001) + "\n";
@@ -214,7 +192,7 @@ TEST(CacheKey, AnalysisLengthAndVectorsChangeKey)
 // context keys
 TEST(CacheKey, ContextFollowsOneModelByte)
 {
-    ScratchFolder scratch("context_byte");
+    TestFolder scratch("cache_context_byte");
     const auto models = scratch.path() / "models";
     fs::create_directories(models / "corners");
     write_bytes(models / "all.lib", ".lib tt\n.include corners/tt.spice\n.endl tt\n");
@@ -233,7 +211,7 @@ TEST(CacheKey, ContextFollowsOneModelByte)
 
 TEST(CacheKey, ContextFollowsVersionDeckAndSpiceinit)
 {
-    ScratchFolder scratch("context_version");
+    TestFolder scratch("cache_context_version");
     write_bytes(scratch.path() / "all.lib", ".lib tt\n.endl tt\n");
 
     const auto base = context_key(deck, spiceinit, {scratch.path()}, version);
@@ -244,7 +222,7 @@ TEST(CacheKey, ContextFollowsVersionDeckAndSpiceinit)
 
 TEST(CacheKey, ContextFollowsFileMovedBetweenFolders)
 {
-    ScratchFolder scratch("context_move");
+    TestFolder scratch("cache_context_move");
     const auto first = scratch.path() / "first";
     const auto second = scratch.path() / "second";
     fs::create_directories(first);
@@ -258,7 +236,7 @@ TEST(CacheKey, ContextFollowsFileMovedBetweenFolders)
 
 TEST(CacheKey, ContextFollowsFileName)
 {
-    ScratchFolder scratch("context_name");
+    TestFolder scratch("cache_context_name");
     write_bytes(scratch.path() / "ff.spice", ".param a = 1\n");
     const auto before = context_key(deck, spiceinit, {scratch.path()}, version);
 
@@ -268,7 +246,7 @@ TEST(CacheKey, ContextFollowsFileName)
 
 TEST(CacheKey, LinkedModelFolderIsFollowed)
 {
-    ScratchFolder scratch("context_link");
+    TestFolder scratch("cache_context_link");
     const auto models = scratch.path() / "models";
     fs::create_directories(models);
     write_bytes(models / "tt.spice", ".param a = 1\n");
@@ -283,7 +261,7 @@ TEST(CacheKey, LinkedModelFolderIsFollowed)
 
 TEST(CacheKey, LinkedFolderInsideModelFolderIsFollowed)
 {
-    ScratchFolder scratch("context_inner_link");
+    TestFolder scratch("cache_context_inner_link");
     const auto outside = scratch.path() / "outside";
     const auto models = scratch.path() / "models";
     fs::create_directories(outside);
@@ -298,7 +276,7 @@ TEST(CacheKey, LinkedFolderInsideModelFolderIsFollowed)
 
 TEST(CacheKey, MissingModelFolderIsNamed)
 {
-    ScratchFolder scratch("context_missing");
+    TestFolder scratch("cache_context_missing");
     const auto missing = scratch.path() / "no_such_models";
     try {
         context_key(deck, spiceinit, {scratch.path(), missing}, version);
@@ -311,7 +289,7 @@ TEST(CacheKey, MissingModelFolderIsNamed)
 // model coverage
 TEST(ModelCoverage, FollowsIncludesLibrariesAndOsdi)
 {
-    ScratchFolder scratch("reach");
+    TestFolder scratch("cache_reach");
     const auto root = fs::canonical(scratch.path());
     fs::create_directories(root / "library");
     fs::create_directories(root / "included");
@@ -330,7 +308,7 @@ TEST(ModelCoverage, FollowsIncludesLibrariesAndOsdi)
 
 TEST(ModelCoverage, FileOutsideEveryFolderIsNamed)
 {
-    ScratchFolder scratch("coverage");
+    TestFolder scratch("cache_coverage");
     const auto root = fs::canonical(scratch.path());
     fs::create_directories(root / "models");
     fs::create_directories(root / "models_extra");
@@ -353,7 +331,7 @@ TEST(ModelCoverage, FileOutsideEveryFolderIsNamed)
 // round trip
 TEST(CacheEntry, RoundTripsEveryBit)
 {
-    ScratchFolder scratch("round_trip");
+    TestFolder scratch("cache_round_trip");
     const Cache cache(scratch.path());
     const auto key = key_of("round trip");
     const auto vectors = sample_vectors();
@@ -369,7 +347,7 @@ TEST(CacheEntry, RoundTripsEveryBit)
 
 TEST(CacheEntry, CreatesFolder)
 {
-    ScratchFolder scratch("creates");
+    TestFolder scratch("cache_creates");
     const auto folder = scratch.path() / "deep" / "cache";
     const Cache cache(folder);
     EXPECT_TRUE(fs::is_directory(folder));
@@ -378,7 +356,7 @@ TEST(CacheEntry, CreatesFolder)
 
 TEST(CacheEntry, UncreatableFolderIsNamed)
 {
-    ScratchFolder scratch("uncreatable");
+    TestFolder scratch("cache_uncreatable");
     write_bytes(scratch.path() / "plain", "not a folder\n");
     const auto folder = scratch.path() / "plain" / "cache";
     try {
@@ -391,14 +369,14 @@ TEST(CacheEntry, UncreatableFolderIsNamed)
 
 TEST(CacheEntry, MissingEntryGivesNoValue)
 {
-    ScratchFolder scratch("missing");
+    TestFolder scratch("cache_missing");
     const Cache cache(scratch.path());
     EXPECT_FALSE(cache.read(key_of("never written")).has_value());
 }
 
 TEST(CacheEntry, InvalidKeyIsRejected)
 {
-    ScratchFolder scratch("invalid_key");
+    TestFolder scratch("cache_invalid_key");
     const Cache cache(scratch.path());
     const auto key = key_of("valid");
     std::string upper = key;
@@ -412,7 +390,7 @@ TEST(CacheEntry, InvalidKeyIsRejected)
 
 TEST(CacheEntry, NewlineInVectorNameIsRejected)
 {
-    ScratchFolder scratch("newline_name");
+    TestFolder scratch("cache_newline_name");
     const Cache cache(scratch.path());
     EXPECT_THROW(cache.write(key_of("newline"), {{"v(g)\nv(d)", {1.0}}}), std::invalid_argument);
 }
@@ -420,7 +398,7 @@ TEST(CacheEntry, NewlineInVectorNameIsRejected)
 // write failures
 TEST(CacheEntry, WriteBeyondFileSizeLimitGivesSystemReason)
 {
-    ScratchFolder scratch("file_size_limit");
+    TestFolder scratch("cache_file_size_limit");
     const Cache cache(scratch.path());
     const auto key = key_of("file size limit");
     int pipe_ends[2];
@@ -468,7 +446,7 @@ TEST(CacheEntry, WriteBeyondFileSizeLimitGivesSystemReason)
 // damaged entries
 TEST(CacheEntry, TruncatedPayloadIsNamed)
 {
-    ScratchFolder scratch("truncated_payload");
+    TestFolder scratch("cache_truncated_payload");
     const Cache cache(scratch.path());
     const auto key = key_of("truncated payload");
     cache.write(key, sample_vectors());
@@ -484,7 +462,7 @@ TEST(CacheEntry, TruncatedPayloadIsNamed)
 
 TEST(CacheEntry, TruncatedHeaderIsNamed)
 {
-    ScratchFolder scratch("truncated_header");
+    TestFolder scratch("cache_truncated_header");
     const Cache cache(scratch.path());
     const auto key = key_of("truncated header");
     cache.write(key, sample_vectors());
@@ -499,7 +477,7 @@ TEST(CacheEntry, TruncatedHeaderIsNamed)
 
 TEST(CacheEntry, ChangedPayloadByteFailsHash)
 {
-    ScratchFolder scratch("changed_byte");
+    TestFolder scratch("cache_changed_byte");
     const Cache cache(scratch.path());
     const auto key = key_of("changed byte");
     cache.write(key, sample_vectors());
@@ -514,7 +492,7 @@ TEST(CacheEntry, ChangedPayloadByteFailsHash)
 
 TEST(CacheEntry, CopiedEntryIsNamed)
 {
-    ScratchFolder scratch("copied");
+    TestFolder scratch("cache_copied");
     const Cache cache(scratch.path());
     const auto original = key_of("original");
     const auto other = key_of("other");
@@ -528,7 +506,7 @@ TEST(CacheEntry, CopiedEntryIsNamed)
 
 TEST(CacheEntry, ChangedKeyByteNamesNoCause)
 {
-    ScratchFolder scratch("changed_key_byte");
+    TestFolder scratch("cache_changed_key_byte");
     const Cache cache(scratch.path());
     const auto key = key_of("changed key byte");
     cache.write(key, sample_vectors());
@@ -548,7 +526,7 @@ TEST(CacheEntry, ChangedKeyByteNamesNoCause)
 
 TEST(CacheEntry, ExtraBytesAreNamed)
 {
-    ScratchFolder scratch("extra");
+    TestFolder scratch("cache_extra");
     const Cache cache(scratch.path());
     const auto key = key_of("extra bytes");
     cache.write(key, sample_vectors());
@@ -561,7 +539,7 @@ TEST(CacheEntry, ExtraBytesAreNamed)
 
 TEST(CacheEntry, WrongHeaderLinesAreNamed)
 {
-    ScratchFolder scratch("header_lines");
+    TestFolder scratch("cache_header_lines");
     const Cache cache(scratch.path());
     const auto key = key_of("header lines");
     cache.write(key, sample_vectors());
@@ -592,7 +570,7 @@ TEST(CacheEntry, WrongHeaderLinesAreNamed)
 
 TEST(CacheEntry, UnparsablePayloadIsNamed)
 {
-    ScratchFolder scratch("unparsable");
+    TestFolder scratch("cache_unparsable");
     const Cache cache(scratch.path());
     const auto key = key_of("unparsable");
 
@@ -617,7 +595,7 @@ TEST(CacheEntry, UnparsablePayloadIsNamed)
 
 TEST(CacheEntry, HandWrittenEntryMatchesWrite)
 {
-    ScratchFolder scratch("hand_written");
+    TestFolder scratch("cache_hand_written");
     const Cache cache(scratch.path());
     const auto key = key_of("hand written");
     const Vectors vectors = {{"v(g)", {1.0, -2.5}}};
@@ -651,7 +629,7 @@ void expect_finding(const CacheCheck& check, const fs::path& file, CacheFinding:
 
 TEST(CacheCheck, WholeFolderHasNoFindings)
 {
-    ScratchFolder scratch("check_whole");
+    TestFolder scratch("cache_check_whole");
     const Cache cache(scratch.path());
     for (const auto& text : {"one", "two", "three"})
         cache.write(key_of(text), sample_vectors());
@@ -663,7 +641,7 @@ TEST(CacheCheck, WholeFolderHasNoFindings)
 
 TEST(CacheCheck, ListsEveryBadFileWithItsCause)
 {
-    ScratchFolder scratch("check_every");
+    TestFolder scratch("cache_check_every");
     const Cache cache(scratch.path());
     for (const auto& text : {"whole one", "whole two", "truncated", "payload byte", "key byte", "folder"})
         cache.write(key_of(text), sample_vectors());
@@ -709,7 +687,7 @@ TEST(CacheCheck, ListsEveryBadFileWithItsCause)
 
 TEST(CacheCheck, TemporaryNameNeedsKeyAndNumbers)
 {
-    ScratchFolder scratch("check_temporary_names");
+    TestFolder scratch("cache_check_temporary_names");
     const auto key = key_of("temporary");
     for (const auto& name : {key + ".entry.tmp.12.0", key + ".entry.tmp.12", key + ".entry.tmp.12.x",
                              key.substr(1) + ".entry.tmp.12.0"})
@@ -725,7 +703,7 @@ TEST(CacheCheck, TemporaryNameNeedsKeyAndNumbers)
 
 TEST(CacheCheck, NamesMissingFolder)
 {
-    ScratchFolder scratch("check_missing");
+    TestFolder scratch("cache_check_missing");
     const auto missing = scratch.path() / "no_such_cache";
     try {
         check_cache(missing);
@@ -752,7 +730,7 @@ int write_many(const Cache& cache, const std::string& key, const Vectors& vector
 
 TEST(CacheEntry, ConcurrentWritersLeaveOneEntry)
 {
-    ScratchFolder scratch("concurrent");
+    TestFolder scratch("cache_concurrent");
     const Cache cache(scratch.path());
     const auto key = key_of("concurrent");
     auto parent_vectors = sample_vectors();
