@@ -456,7 +456,6 @@ CardResult fit_card(Session& session, const CardJob& job, double liberty_supply)
         point.check = true;
     result.every_point = card_error(every, result.card_currents, true);
 
-
     // the floor is never written, so it carries no capacitance terms
     if (!job.every_point)
         fit_capacitance(session, job, result);

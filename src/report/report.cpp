@@ -1087,9 +1087,8 @@ void cards_report(const fs::path& run, std::ostream& out)
         out << "\n";
     }
     if (!noted)
-        out << "No card has a start note.\n\n";
+        out << "No card has a note.\n\n";
 }
-
 
 // the widest device of the shortest length of the width set
 const ResultRow& width_set_device(const std::vector<ResultRow>& rows, const std::string& kit,
