@@ -214,22 +214,16 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
     // intrinsic C_gd even in accumulation (sky130 nfet_01v8 W=4 L=15 at ss gives
     // -1.4e-15 F at V_GS -0.6 V), so it would pass for a negative overlap.
     std::vector<std::size_t> carriers;
-    std::vector<std::vector<double>> carrier_gates;
+    std::vector<JunctionInstance> capacitance_devices;
     for (std::size_t k : members) {
         const auto& geometry = *instances[k].geometry;
         if (in_geometry_set(geometry, "width") || in_geometry_set(geometry, "cell")) {
             carriers.push_back(k);
-            carrier_gates.push_back(data[k].gates.front().values);
+            capacitance_devices.push_back({instances[k].device, &geometry, "", "kit default junction"});
         }
-    }
-    auto kit_capacitance = measure_capacitance(analyses, circuit, corner, carriers, carrier_gates, temperature);
-    for (std::size_t m = 0; m < carriers.size(); ++m) {
-        data[carriers[m]].capacitance = {kit_capacitance[m]};
-        data[carriers[m]].junction = "kit default";
     }
 
     // and of each cell size whose netlist gives its junction, with a twin of doubled areas that splits area from perimeter
-    std::vector<JunctionInstance> junction_devices;
     std::vector<std::size_t> junction_members;
     std::vector<const Geometry*> junction_geometries;
     std::vector<std::string> junction_cells;
@@ -250,40 +244,50 @@ std::vector<CardResult> fit_cards(Analyses& analyses, Session& session, const Ki
                     return "ad=" + bias_value(drain_area) + " as=" + bias_value(source_area) +
                            " pd=" + bias_value(given.drain_perimeter) + " ps=" + bias_value(given.source_perimeter);
                 };
-                junction_devices.push_back({instances[k].device, &candidate,
-                                            text(junction.drain_area, junction.source_area, junction),
-                                            "junction of cell " + cell.name});
-                junction_devices.push_back({instances[k].device, &candidate,
-                                            text(2 * junction.drain_area, 2 * junction.source_area, junction),
-                                            "junction of cell " + cell.name + ", areas doubled"});
+                capacitance_devices.push_back({instances[k].device, &candidate,
+                                               text(junction.drain_area, junction.source_area, junction),
+                                               "junction of cell " + cell.name});
+                capacitance_devices.push_back({instances[k].device, &candidate,
+                                               text(2 * junction.drain_area, 2 * junction.source_area, junction),
+                                               "junction of cell " + cell.name + ", areas doubled"});
                 junction_members.push_back(k);
                 junction_geometries.push_back(&candidate);
                 junction_cells.push_back(cell.name);
             }
         }
     }
+
+    // One circuit of those devices alone, because every analysis of the kit
+    // circuit first sends the bias of all its instances, 2 to 5 s on sky130.
     std::map<const Geometry*, std::pair<std::vector<KitCapacitance>, std::string>> cell_capacitance;
-    if (!junction_devices.empty()) {
-        const KitCircuit junction_circuit = build_junction_circuit(kit, corner, circuit.models, junction_devices);
-        const fs::path deck = folder / "junction_circuit.sp";
-        write_whole_file(deck, [&](std::ostream& out) { out << junction_circuit.text; });
-        std::string context = context_key(junction_circuit.text, read_text(folder / ".spiceinit"), kit.model_folders,
-                                          session.version());
+    if (!capacitance_devices.empty()) {
+        const KitCircuit capacitance_circuit = build_junction_circuit(kit, corner, circuit.models, capacitance_devices);
+        const fs::path deck = folder / "capacitance_circuit.sp";
+        write_whole_file(deck, [&](std::ostream& out) { out << capacitance_circuit.text; });
+        std::string context = context_key(capacitance_circuit.text, read_text(folder / ".spiceinit"),
+                                          kit.model_folders, session.version());
         auto load = [&]() {
-            progress("load " + std::to_string(junction_devices.size()) + " instances with the cells' junctions");
+            progress("load " + std::to_string(capacitance_devices.size()) + " instances for the capacitance template");
             session.load(deck);
         };
-        Analyses junction_analyses = analyses.for_circuit(context, load, deck);
+        Analyses capacitance_analyses = analyses.for_circuit(context, load, deck);
         std::vector<std::size_t> chosen;
         std::vector<std::vector<double>> gates;
-        for (std::size_t k = 0; k < junction_circuit.instances.size(); ++k) {
+        for (std::size_t k = 0; k < capacitance_circuit.instances.size(); ++k) {
             chosen.push_back(k);
-            gates.push_back(data[junction_members[k / 2]].gates.front().values);
+            std::size_t member = k < carriers.size() ? carriers[k] : junction_members[(k - carriers.size()) / 2];
+            gates.push_back(data[member].gates.front().values);
         }
-        auto figures = measure_capacitance(junction_analyses, junction_circuit, corner, chosen, gates, temperature);
+        auto figures =
+            measure_capacitance(capacitance_analyses, capacitance_circuit, corner, chosen, gates, temperature);
+        for (std::size_t m = 0; m < carriers.size(); ++m) {
+            data[carriers[m]].capacitance = {figures[m]};
+            data[carriers[m]].junction = "kit default";
+        }
         for (std::size_t k = 0; k < junction_geometries.size(); ++k)
-            cell_capacitance[junction_geometries[k]] = {{figures[2 * k], figures[2 * k + 1]},
-                                                        "netlist of cell " + junction_cells[k]};
+            cell_capacitance[junction_geometries[k]] = {
+                {figures[carriers.size() + 2 * k], figures[carriers.size() + 2 * k + 1]},
+                "netlist of cell " + junction_cells[k]};
     }
 
     // class card, then the cell cards from it
