@@ -1,10 +1,10 @@
 CI and run times
 ================
 
-These are the stage times that ``.ci/run`` printed on a fresh clone of commit e4e277e4d9, run as ``HOME=EMPTY_FOLDER taskset -c 0,1 env CI=true bash .ci/run`` on this 8-core machine, so on two cores, with an empty HOME.
-Runs of the main job held the other six cores for most of the time, and the page cache was not dropped first.
+These are the stage times that ``.ci/run`` printed on a fresh clone of commit 30046f4671, run as ``HOME=EMPTY_FOLDER taskset -c 6,7 env CI=true bash .ci/run`` on this 8-core machine, so on two cores, with an empty HOME.
+Runs of the main job and builds held other cores for part of the time, and the page cache was not dropped first.
 The Debian packages were already installed, so ``scripts/setup.sh`` ran no apt-get.
-The whole run took 1631 s of wall time against the 60 minutes that CI may take.
+The whole run took 3304 s of wall time against the 60 minutes that CI may take.
 
 .. list-table::
    :header-rows: 1
@@ -12,69 +12,71 @@ The whole run took 1631 s of wall time against the 60 minutes that CI may take.
    * - Stage
      - Ends at
      - Takes
-   * - Set-up, build and the 371 tests of ctest
-     - 324 s
-     - 324 s
+   * - Set-up, build and the 629 tests of ctest
+     - 1121 s
+     - 1121 s, of which ctest 832 s
    * - ``signoff run signoff/sky130.toml``, spec (the threshold bench and the card bench at tt, ff and ss)
      -
-     - 488 s
+     - 993 s
    * - ``signoff run signoff/sky130.toml``, faults (four planted faults and the clean copy, each building golden_devices)
      -
-     - 362 s
+     - 687 s
    * - Whole sky130 signoff run, ending in SIGNOFF PASS
-     - 1176 s
-     - 852 s
+     - 2802 s
+     - 1681 s
    * - ``signoff run signoff/ihp-sg13g2.toml``, spec (the threshold bench and the card bench at tt, ff and ss)
      -
-     - 454 s
+     - 501 s
    * - Whole ihp-sg13g2 signoff run, ending in SIGNOFF PASS
-     - 1631 s
-     - 455 s
+     - 3304 s
+     - 502 s
+
+The longest test is Command.JobListEqualsRun_sky130_inverter, about 390 s, which fits the class, cell and floor cards of its kit at three corners.
 
 The card bench prints its progress to its command log in ``build/signoff/KIT/spec/card/CORNER/``.
-Its card stage runs from the rows written to the cards written, one thread each.
-It holds the card output sweeps of the kit circuit, the class cards of the cells' classes and the cell cards, two on sky130 and four on ihp-sg13g2.
+The table gives its card stage from the oxide thickness line to the last card, one thread each, with the same span of the CI run of commit e55dafa for comparison.
+At commit 30046f4671 the span holds the capacitance template on the kit circuit, then the class and cell cards from their starts.
 
-.. list-table:: Card stage of the card bench in the CI run
+.. list-table:: Card stage of the card bench
    :header-rows: 1
 
    * - Kit and corner
-     - Rows written at
-     - Fits from
-     - Cards written at
-     - Card stage in all
+     - Commit e55dafa
+     - Commit 30046f4671
+     - Of which the capacitance template
    * - sky130 tt
-     - 19.2 s
-     - 44.3 s
-     - 150.5 s
-     - 131.3 s
+     - 127 s
+     - 332 s
+     - 127 s
    * - sky130 ff
-     - 49.4 s
-     - 96.8 s
-     - 191.7 s
-     - 142.3 s
+     - 103 s
+     - 415 s
+     - 142 s
    * - sky130 ss
-     - 47.0 s
-     - 108.3 s
-     - 195.2 s
-     - 148.2 s
+     - 86 s
+     - 457 s
+     - 195 s
    * - ihp-sg13g2 tt
-     - 11.9 s
-     - 15.7 s
-     - 77.4 s
-     - 65.5 s
+     - 62 s
+     - 183 s
+     - 6 s
    * - ihp-sg13g2 ff
-     - 25.2 s
-     - 39.2 s
-     - 301.8 s
-     - 276.6 s
+     - 219 s
+     - 182 s
+     - 9 s
    * - ihp-sg13g2 ss
-     - 26.2 s
-     - 40.8 s
-     - 367.0 s
-     - 340.8 s
+     - 305 s
+     - 251 s
+     - 17 s
+   * - All six
+     - 902 s
+     - 1820 s
+     - 496 s
 
-At ff and ss the ihp-sg13g2 Liberty supply, 1.32 V or 1.08 V, lies off the 50 mV grid of the card drain voltages, so the card circuit sweeps the drain in 10 mV steps and each evaluation of a card takes about five times as long as at tt.
+The six card stages took 2.0 times those of commit e55dafa, above the 1.5 times that the several starts may take, and the row uvt-kitcheck:budget:card_stage of signoff/pending says so.
+A class card now runs 2200 to 2600 evaluations from its seven starts, against 790 to 1680 from one start before, and a sky130 class card evaluation costs about four times a cell card's.
+The capacitance template ran on the whole kit circuit at that commit, where every analysis first sends the bias of all 188 sky130 instances, and the commit after it moves the template to a circuit of the card devices alone.
+On ihp-sg13g2 at ff and ss the card circuit now steps the drain through the card's own values, where it swept 10 mV steps before, so those corners took less time than at commit e55dafa.
 
 The main job's named runs, each started on a fresh clone with the command in the table and on six cores unless the table says otherwise, took these times.
 A worker holds every device of its kit and corner, 188 instances on sky130 and 58 on ihp-sg13g2, and fits the class cards of every class of its kit and the cell cards.
@@ -132,8 +134,25 @@ A worker holds every device of its kit and corner, 188 instances on sky130 and 5
      - the cache of run all-all-837330b208-001
      - not measured
      - not measured
+   * - sky130-all-30046f4671-001
+     - ``build/uvt-kitcheck run --kit sky130 --cache CACHE``
+     - sweeps of earlier commits, no card fit
+     - 8 min 2 s
+     - not measured
+   * - ihp-sg13g2-all-30046f4671-001
+     - ``build/uvt-kitcheck run --kit ihp-sg13g2 --cache CACHE``
+     - empty
+     - 12 min 31 s
+     - not measured
+   * - ihp-sg13g2-all-30046f4671-002
+     - ``build/uvt-kitcheck run --kit ihp-sg13g2 --cache CACHE``
+     - the cache of run ihp-sg13g2-all-30046f4671-001
+     - 6.1 s
+     - not measured
 
-A warm run loads no models, and its time is nearly all card fits.
+A warm run loads no models, and before the fit cache its time was nearly all card fits.
+Since the fit cache a warm run fits no card, and run ihp-sg13g2-all-30046f4671-002 wrote cards.csv, card_checks.csv and card files equal byte for byte to those of run ihp-sg13g2-all-30046f4671-001.
+The runs of commit 30046f4671 came from one fresh clone under ``taskset -c 0-5``, the sky130 run and the cold ihp-sg13g2 run at the same time and a CI run on the other two cores.
 The ihp-sg13g2 extraction of a cold run ends within 40 s at every corner, and its cards take the rest, where the hv class cards at ff and ss on the 10 mV drain grid take the longest.
 The sky130 run sky130-all-e4e277e4d9-001 shared the cores with the ihp-sg13g2 run of the same commit.
 The runs of commit 357678f5b1 came from one fresh clone. The two warm runs of that commit ran at once on six cores, with ``taskset -c 2-7``, while a CI run held the other two, and their times were taken from the first and last progress lines.
