@@ -502,8 +502,11 @@ A cell card starts from the same figures of its own device, with the class trend
 
 The fitter loads a circuit of its own with the card and one instance per geometry, and changes the card with ``altermod``, one parameter a line, because ngspice 45 applies only the first of several parameters on one line.
 Levenberg-Marquardt fits the relative current error, with every parameter but VTO and THETA on a log scale, and then a refinement fits the error raised to the powers 4, 8 and 16, so that its objective approaches the worst error, the objective of the bound.
-With an evaluation count, the least squares may use half of it and each power an equal share of the rest.
+The card written is the refined one, and both errors are reported.
+The least squares may use half of the evaluation count below and each power an equal share of the rest.
+Each stage also stops at a count of iterations, 200 for least squares and 80 for each power, and a fit that stops at a count or leaves a parameter at a bound says so in ``cards.csv``.
 NFS is bounded at 1e12 cm^-2, so that the weak-inversion knee VON of the card lies within about 40 mV of its threshold and below the error region.
+GAMMA is bounded below by the GAMMA of NSUB = 1e15 cm^-3, because ngspice ends the session on a card whose NSUB is below the intrinsic density.
 
 Each card is fitted from a fixed set of starts that share one evaluation count.
 
@@ -553,7 +556,7 @@ Capacitance terms
 ~~~~~~~~~~~~~~~~~
 
 The capacitance terms CGSO, CGDO, CGBO, CJ, MJ, PB, CJSW and MJSW of every card are fitted after its I-V terms and do not change them.
-The kit figures come from the capacitance command script, a small-signal ac analysis at 1 MHz of the kit circuit.
+The kit figures come from the capacitance command script, a small-signal ac analysis at 1 MHz, run on a capacitance circuit of the card devices alone.
 The gate or the drain is driven by an ac source of 1 V, and each capacitance is Im(I) / (2 pi f) of the source in series with the gate (Voffset) or the drain (Vsense), signed so that C_gg, C_gd and C_dd are positive for both polarities.
 Every analysis of a card device runs at V_SB = 0, through the cache like every other analysis.
 The drain-driven analyses hold the gate in accumulation, because a long device still carries an intrinsic C_gd at V_GS = 0.
@@ -580,10 +583,12 @@ For the same reason the template runs only on the card devices at the shortest l
      - -1/3 of the sweep end
      - as C_gd, so that V_DB is V_DS
 
+The capacitance circuit is loaded after the kit circuit, with the kit's models, supply and bias sources, because every analysis of the kit circuit first sends the bias of all its instances.
+It holds the card devices at the shortest length and the cell sizes with the kit's default junction, and two more instances for each cell size whose netlist gives its junction.
 The junction areas and perimeters of a card are AD, AS, PD and PS as the cell netlist gives them, taken from the first transistor of that size in the order of the cells.
-Where the netlist gives them, as ihp-sg13g2 does, each such size gets two instances in a junction circuit of its own, loaded after the kit circuit: one with the netlist's values and one with both areas doubled, which separates the area from the perimeter.
+Where the netlist gives them, as ihp-sg13g2 does, one of the two instances has the netlist's values and the other both areas doubled, which separates the area from the perimeter.
+Where the netlist gives none, as sky130 does, and for every class card, the figures are those of the instance with the kit's defaults.
 The kit circuit itself is not changed, so the extraction results are the same with and without the capacitance template.
-Where the netlist gives none, as sky130 does, and for every class card, the figures are those of the kit circuit's own instance with the kit's defaults.
 The values that the card instance takes are the ones that ngspice reports for the kit instance (``@...[ad]`` and so on), in m^2 and m.
 The ``junction`` column of ``cards.csv`` names the source, ``kit default`` or ``netlist of cell NAME``.
 
@@ -694,7 +699,7 @@ Its key is the SHA-256 of the pieces below in order, each hashed after its lengt
    * - Key
      - Pieces
    * - fit
-     - The fit format number, the card-source hash, the ngspice version, the text of the card circuit with the start card, the text of the card_output command script and the Liberty supply. Then each fixed input of the fit under its name. These are the kit, corner, class, kind and temperature and the drain step, and for each device its label, W, L, size scale, V_SB and V_TH values, V_GS values with their check-set flags, V_DS values and kit currents. After them come the held-out geometry, the start card with its TOX and TNOM, its notes, the class figures that set the start and the bounds, the fixed parameters and the iteration counts.
+     - The fit format number, the card-source hash, the ngspice version, the text of the card circuit with the start card, the texts of the card_output and card_capacitance command scripts and the Liberty supply. Then each fixed input of the fit under its name. These are the kit, corner, class, kind and temperature, and for each device its label, W, L, size scale, V_SB and V_TH values, V_GS values with their check-set flags, V_DS values, kit currents, junction source and kit capacitances with their junction terms. After them come the held-out geometry, the start card with its TOX, TNOM and capacitance terms, its notes, the given starts, the number of drawn starts and their seed, the short count, whether the fit takes every point, the class figures that set the start and the bounds, the fixed parameters, and the iteration and evaluation counts.
 
 The card-source hash is the SHA-256 of the path and the SHA-256 of each file of ``src/card``, ``src/levenberg_marquardt.*``, ``decks/card_*.sp`` and ``decks/commands/card_*.cmd``.
 The build takes it again whenever one of these files changes, so that a changed fitter or card circuit never returns a card of the old one.
@@ -1667,7 +1672,7 @@ Reports
      - The worst error of each method, the findings of the two diode methods and, for each class and corner, a table of every device by the three methods.
    * - ``cards``
      - ``cards.csv``, ``card_checks.csv``, the card files in ``cards/``, ``run.txt``
-     - The cell cards and the class cards with their least-squares, refined, floor and measured-again errors, the starts that reached the kept card, the junction source and whether each cell card is written. Then a table of every card-file parameter with its unit for each kit and corner, a check-set error histogram for each class, the fits that stopped at their count or left a parameter at a bound, and the start notes.
+     - The cell cards and the class cards with their least-squares, refined, floor and measured-again errors, the starts that reached the kept card, the junction source and whether each cell card is written. Then a table of every card-file parameter with its unit for each kit and corner, a check-set error histogram for each class, the fits that stopped at their count or left a parameter at a bound, and the notes of each card.
    * - ``kits``
      - ``results.csv``, ``trends.csv``, ``cards.csv`` when the run has cards, ``run.txt``
      - The kits of the run side by side, for each class and corner at the Liberty temperature, at the widest device of the shortest length: V_T by each method with its error, the class DIBL and the worst cell-card error.
