@@ -15,7 +15,7 @@ On a fresh machine of this kind, one command installs the Debian packages, build
 
 and one command installs, builds and passes the tests:
 
-    sh scripts/setup.sh && ctest --test-dir build --output-on-failure --no-tests=error
+    sh scripts/setup.sh && ctest --test-dir build --parallel "$(nproc)" --output-on-failure --no-tests=error
 
 A first run of one kit at one corner shows the whole flow in a few minutes:
 
