@@ -271,7 +271,8 @@ C8 and C9 belong to playback of the cell cards in the kits' cell netlists.
        Every card is fitted from a fixed set of starts, the device's own figures, the class card for a cell card, and six draws inside the bounds from a fixed seed (drawn_starts in src/card/cards.cpp).
        The starts share one evaluation count, each runs a short fit, and the two with the least fit-set worst error go on to the full count.
        In run ihp-sg13g2-all-30046f4671-001 the sg13_lv_nmos W/L 0.74/0.13 um card at tt ends at 9.44% on its check set, against 27.14% from the single start of the previous fitter.
-     - GoldenCard.StartsRecoverTheCardFromAPoorMinimum, in which the device start with VMAX at its lower bound and KAPPA at its upper bound ends above 20% alone and the starts recover the golden card to below 1%.
+     - GoldenCard.StartsRecoverTheCardFromAPoorMinimum, in which a device start at VTO = 3 V carries no current and stays above 90% alone, and the same start set with the golden card 20% away as a given start, as a cell card gets its class card, recovers the golden card to below 1%.
+       No test shows a drawn start recovering a card, and cards.csv does not record which start was kept.
        The starts column of the cards reports, and FitRelativeError.EvaluationCountIsNeverPassed.
    * - C7
      - With extreme level-3 values a dc sweep in one session ran for minutes, four times in sixteen starts.
