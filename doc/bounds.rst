@@ -6,6 +6,7 @@ sky130
 
 The [[spec]] rows of ``signoff/sky130.toml`` hold the figures that ``uvt-kitcheck bench threshold`` prints at each corner.
 Each V_T bound is an accuracy gate on the worst abs(V_T - reference) of one method over the geometries of one class, at the corner's Liberty temperature and at 25 C.
+The bounds of both kits were set at the default current ratio n = 4 and apply at that ratio.
 The reference is V_THav, the mean of vth at V_GS1 and V_GS2, for the two-current method, the mean of vth at the lowest and the highest of the 20 points for linear regression, and vth at the V_GS of the largest gm for maximum gm.
 Bounds are not widened after they are set.
 

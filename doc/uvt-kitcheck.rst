@@ -738,7 +738,7 @@ Commands
        ``--corner C``, repeated for more corners, by default every corner of the kit.
        ``--jobs N``, the most workers at once, by default the number of CPUs in the affinity mask of the process.
        ``--out DIR``, the run folder, by default ``runs/KIT-CORNER-COMMIT-NNN``.
-       ``--ratio N``, the current ratio n from 1.5 to 100, by default 4.
+       ``--ratio N``, the current ratio n from 1.5 to 100, by default 4. The bounds of ``doc/bounds.rst`` apply at 4. At 100 the lower current lies below threshold, and the two-current error of the sky130 cell devices exceeds the bounds.
        ``--cache DIR``, the cache folder, by default ``cache`` beside the executable.
        ``--no-cache``, no cache, so that every analysis runs and nothing is stored. It cannot be given with ``--cache``.
      - Extracts every device of the kit at the corners, one worker process per kit and corner, merges the results and the ladder, judges the findings, fits the class trends, fits the level-3 cards and prints the run folder's path on standard output. With ``--kit all`` it runs every kit of the kits folder.
