@@ -26,8 +26,9 @@ public:
     // the deck loaded last, which every command and analysis runs on
     const std::filesystem::path& current_deck() const { return current_deck_; }
 
-    // Runs one analysis and returns the named vectors of the plot it made.
-    // The plot must be new and every vector must have the expected length.
+    // Runs one analysis and returns the named vectors of the plot it made,
+    // then drops every plot. The plot must be new and every vector must have
+    // the expected length.
     std::map<std::string, std::vector<double>> analysis(const std::string& line, std::size_t expected_length,
                                                         const std::vector<std::string>& vectors);
 

@@ -4,6 +4,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 
@@ -57,6 +58,27 @@ TEST(SessionErrors, FailedAnalysisAfterGoodOneIsReported)
 
     auto again = spice.analysis("dc v1 0 1 0.1", 11, {"mid"});
     EXPECT_NEAR(again["mid"][10], 0.5, 1e-9);
+}
+
+bool plot_holds_mid(uvt::Session& spice)
+{
+    spice.command("display");
+    const auto& lines = spice.last_output();
+    return std::any_of(lines.begin(), lines.end(),
+                       [](const std::string& line) { return line.find("mid") != std::string::npos; });
+}
+
+TEST(SessionErrors, AnalysisDropsEveryPlotOnceRead)
+{
+    auto& spice = divider();
+    spice.command("op");
+    EXPECT_TRUE(plot_holds_mid(spice));
+
+    auto first = spice.analysis("dc v1 0 1 0.1", 11, {"mid"});
+    EXPECT_FALSE(plot_holds_mid(spice));
+    auto second = spice.analysis("dc v1 0 1 0.1", 11, {"mid"});
+    EXPECT_FALSE(plot_holds_mid(spice));
+    EXPECT_EQ(first["mid"], second["mid"]);
 }
 
 TEST(SessionErrors, WrongLengthIsReported)
