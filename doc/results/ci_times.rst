@@ -1,10 +1,10 @@
 CI and run times
 ================
 
-These are the stage times that ``.ci/run`` printed on a fresh clone of commit 30046f4671, run as ``HOME=EMPTY_FOLDER taskset -c 6,7 env CI=true bash .ci/run`` on this 8-core machine, so on two cores, with an empty HOME.
-Runs of the main job and builds held other cores for part of the time, and the page cache was not dropped first.
+These are the stage times that ``.ci/run`` printed on a fresh clone of commit 6a727fe, run as ``HOME=EMPTY_FOLDER taskset -c 6,7 env CI=true bash .ci/run`` on this 8-core machine, so on two cores, with an empty HOME.
+Nothing else ran on the machine after the first minute, in which a stopped CI run of commit 7a3a387 was still ending.
 The Debian packages were already installed, so ``scripts/setup.sh`` ran no apt-get.
-The whole run took 3304 s of wall time against the 60 minutes that CI may take.
+The whole run took 3092 s of wall time against the 60 minutes that CI may take.
 
 .. list-table::
    :header-rows: 1
@@ -12,30 +12,35 @@ The whole run took 3304 s of wall time against the 60 minutes that CI may take.
    * - Stage
      - Ends at
      - Takes
-   * - Set-up, build and the 629 tests of ctest
-     - 1121 s
-     - 1121 s, of which ctest 832 s
+   * - Set-up, build and the 630 tests of ctest
+     - 1290 s
+     - 1290 s, of which ctest 885 s
    * - ``signoff run signoff/sky130.toml``, spec (the threshold bench and the card bench at tt, ff and ss)
      -
-     - 993 s
-   * - ``signoff run signoff/sky130.toml``, faults (four planted faults and the clean copy, each building golden_devices)
+     - 797 s
+   * - ``signoff run signoff/sky130.toml``, faults (four planted faults and the clean copy, each building golden_devices at -O0)
      -
-     - 687 s
+     - 351 s
    * - Whole sky130 signoff run, ending in SIGNOFF PASS
-     - 2802 s
-     - 1681 s
+     - 2439 s
+     - 1149 s
    * - ``signoff run signoff/ihp-sg13g2.toml``, spec (the threshold bench and the card bench at tt, ff and ss)
      -
-     - 501 s
+     - 652 s
    * - Whole ihp-sg13g2 signoff run, ending in SIGNOFF PASS
-     - 3304 s
-     - 502 s
+     - 3092 s
+     - 653 s
 
-The longest test is Command.JobListEqualsRun_sky130_inverter, about 390 s, which fits the class, cell and floor cards of its kit at three corners.
+The longest test is Command.JobListEqualsRun_sky130_inverter, 765 s, which fits the class, cell and floor cards of its kit at three corners.
+Its ctest cost starts it first, and the other tests run beside it on the second core.
+
+The same command on a fresh clone of commit 7a3a387, whose session kept every plot of the kit circuit, took 1523 s to the end of ctest and 2084 s for the sky130 spec stage, and it was stopped there.
+Builds and extract runs held four other cores for part of that run.
 
 The card bench prints its progress to its command log in ``build/signoff/KIT/spec/card/CORNER/``.
-The table gives its card stage from the oxide thickness line to the last card, one thread each, with the same span of the CI run of commit e55dafa for comparison.
+The table gives its card stage from the oxide thickness line to the last card, one thread each, in the CI runs of three commits.
 At commit 30046f4671 the span holds the capacitance template on the kit circuit, then the class and cell cards from their starts.
+At commit 6a727fe the template runs on a circuit of the card devices alone and takes under 1 s a corner, so the span is the cards.
 
 .. list-table:: Card stage of the card bench
    :header-rows: 1
@@ -43,40 +48,48 @@ At commit 30046f4671 the span holds the capacitance template on the kit circuit,
    * - Kit and corner
      - Commit e55dafa
      - Commit 30046f4671
-     - Of which the capacitance template
+     - Its capacitance template
+     - Commit 6a727fe
    * - sky130 tt
      - 127 s
      - 332 s
      - 127 s
+     - 352 s
    * - sky130 ff
      - 103 s
      - 415 s
      - 142 s
+     - 379 s
    * - sky130 ss
      - 86 s
      - 457 s
      - 195 s
+     - 344 s
    * - ihp-sg13g2 tt
      - 62 s
      - 183 s
      - 6 s
+     - 275 s
    * - ihp-sg13g2 ff
      - 219 s
      - 182 s
      - 9 s
+     - 275 s
    * - ihp-sg13g2 ss
      - 305 s
      - 251 s
      - 17 s
+     - 297 s
    * - All six
      - 902 s
      - 1820 s
      - 496 s
+     - 1922 s
 
-The six card stages took 2.0 times those of commit e55dafa, above the 1.5 times that the several starts may take, and the row uvt-kitcheck:budget:card_stage of signoff/pending says so.
-A class card now runs 2200 to 2600 evaluations from its seven starts, against 790 to 1680 from one start before, and a sky130 class card evaluation costs about four times a cell card's.
-The capacitance template ran on the whole kit circuit at that commit, where every analysis first sends the bias of all 188 sky130 instances, and the commit after it moves the template to a circuit of the card devices alone.
-On ihp-sg13g2 at ff and ss the card circuit now steps the drain through the card's own values, where it swept 10 mV steps before, so those corners took less time than at commit e55dafa.
+The six card stages of commit 6a727fe took 2.1 times those of commit e55dafa, above the 1.5 times that the several starts may take, and the row uvt-kitcheck:budget:card_stage of signoff/pending says so.
+A class card of commit 6a727fe runs 2000 to 2600 evaluations from its seven starts, against 790 to 1680 from one start before, and a sky130 class card evaluation costs about four times a cell card's.
+On ihp-sg13g2 at ff and ss the card circuit steps the drain through the card's own values, where it swept 10 mV steps at commit e55dafa.
+The ihp-sg13g2 card stages of commit 6a727fe are longer than those of commit 30046f4671, and the run does not show why.
 
 The main job's named runs, each started on a fresh clone with the command in the table and on six cores unless the table says otherwise, took these times.
 A worker holds every device of its kit and corner, 188 instances on sky130 and 58 on ihp-sg13g2, and fits the class cards of every class of its kit and the cell cards.
