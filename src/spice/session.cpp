@@ -233,8 +233,8 @@ std::map<std::string, std::vector<double>> Session::analysis(const std::string& 
             values.push_back(part == 0 ? info->v_compdata[k].cx_real : info->v_compdata[k].cx_imag);
     }
 
-    // Drop every plot once its vectors are read, because each analysis of a
-    // large circuit slows as the old plots pile up.
+    // drop every plot once its vectors are read, because each analysis of a
+    // large circuit slows as the old plots pile up
     command("destroy all");
     return result;
 }

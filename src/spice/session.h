@@ -7,18 +7,18 @@
 
 namespace uvt {
 
-// The libngspice session of this process. libngspice keeps one circuit state
-// per process, so there is one session and a worker owns it.
+// libngspice keeps one circuit state per process, so there is one session
+// and a worker owns it
 class Session {
 public:
     static Session& instance();
 
-    // Call from the run folder, with HOME set to it: ngSpice_Init reads
-    // .spiceinit only from there.
+    // call from the run folder, with HOME set to it, because ngSpice_Init reads
+    // .spiceinit only from there
     void initialize(const std::filesystem::path& log_file);
 
-    // Throws SimulationError on any error line, a file that could not be
-    // loaded, a failed measure or a controlled exit.
+    // throws SimulationError on any error line, a file that could not be
+    // loaded, a failed measure or a controlled exit
     void command(const std::string& line);
 
     void load(const std::filesystem::path& deck);
@@ -26,17 +26,16 @@ public:
     // the deck loaded last, which every command and analysis runs on
     const std::filesystem::path& current_deck() const { return current_deck_; }
 
-    // Runs one analysis and returns the named vectors of the plot it made,
-    // then drops every plot. The plot must be new and every vector must have
-    // the expected length.
+    // runs one analysis, checks that it made a new plot whose vectors have the
+    // expected length, returns the named vectors and then drops every plot
     std::map<std::string, std::vector<double>> analysis(const std::string& line, std::size_t expected_length,
                                                         const std::vector<std::string>& vectors);
 
     // the lines that ngspice printed for the last command
     const std::vector<std::string>& last_output() const { return recent_; }
 
-    // Keeps commands and their normal output out of the log, which a card fit
-    // of thousands of sweeps would fill. Error lines are still logged.
+    // keeps commands and their normal output, but not error lines, out of the
+    // log, which a card fit of thousands of sweeps would fill
     void set_quiet(bool quiet) { quiet_ = quiet; }
 
     std::string version() const { return version_; }
