@@ -162,9 +162,6 @@ std::vector<std::vector<std::vector<double>>> CardCircuit::currents(const std::v
             session_.command(lines[j]);
         auto vectors = session_.analysis(lines.back(), drain_.size(), names);
 
-        // old plots are dropped, because a fit runs thousands of sweeps
-        session_.command("destroy all");
-
         std::vector<std::vector<double>> per_geometry;
         for (std::size_t index = 0; index < geometries_; ++index) {
             std::vector<double> currents = vectors[sense_vector(index)];
@@ -206,7 +203,6 @@ std::vector<CardCapacitance> CardCircuit::capacitances(const std::vector<double>
     for (std::size_t j = 0; j + 1 < lines.size(); ++j)
         session_.command(lines[j]);
     auto vectors = session_.analysis(lines.back(), 1, names);
-    session_.command("destroy all");
 
     // the ac source drives the gate or the drain by +1 whatever the polarity
     std::vector<CardCapacitance> result;

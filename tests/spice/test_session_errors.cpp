@@ -31,6 +31,14 @@ uvt::Session& divider()
     return spice;
 }
 
+bool plot_holds_mid(uvt::Session& spice)
+{
+    spice.command("display");
+    const auto& lines = spice.last_output();
+    return std::any_of(lines.begin(), lines.end(),
+                       [](const std::string& line) { return line.find("mid") != std::string::npos; });
+}
+
 }
 
 TEST(SessionErrors, ErrorLinesAreRecognised)
@@ -58,14 +66,6 @@ TEST(SessionErrors, FailedAnalysisAfterGoodOneIsReported)
 
     auto again = spice.analysis("dc v1 0 1 0.1", 11, {"mid"});
     EXPECT_NEAR(again["mid"][10], 0.5, 1e-9);
-}
-
-bool plot_holds_mid(uvt::Session& spice)
-{
-    spice.command("display");
-    const auto& lines = spice.last_output();
-    return std::any_of(lines.begin(), lines.end(),
-                       [](const std::string& line) { return line.find("mid") != std::string::npos; });
 }
 
 TEST(SessionErrors, AnalysisDropsEveryPlotOnceRead)
