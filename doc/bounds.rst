@@ -17,7 +17,7 @@ pfet_01v8_hvt at W/L 4/0.179 um and 4/0.175 um, in the bin below the length edge
 No other probe exceeds the bound of its class and method.
 
 The two pfet_01v8_hvt bounds are unmet inside the class.
-Run sky130-all-a47ac62a4c-001 (``build/uvt-kitcheck run --kit sky130`` at commit a47ac62a4c, a build that is not on main) added devices 1 nm inside the corners of the model bins and measured the errors below.
+Run sky130-all-a47ac62a4c-001 (``build/uvt-kitcheck run --kit sky130`` at commit a47ac62a4c, a build that is not on main) added devices 1 nm inside the corners of the model bins and measured the errors below, each above the bound of its method.
 The errors at 5.001/0.179 um are the worst of the class in that run for both methods.
 These sizes are neither in the kit file nor among the probes, so they are not in the sign-off population and no sign-off row fails on them.
 
@@ -28,22 +28,18 @@ These sizes are neither in the kit file nor among the probes, so they are not in
      - Corner
      - Method
      - Error
-     - Bound
    * - 5.001/0.179 um
      - ss at 100 C
      - two-current
      - 135.11 mV
-     - 85 mV
    * - 5.001/0.179 um
      - ss at 100 C
      - linear regression
      - 132.33 mV
-     - 85 mV
    * - 4.999/0.181 um
      - ff at 25 C
      - two-current
      - 86.65 mV
-     - 85 mV
 
 Each V_T bound is the measured worst plus 5 mV, rounded up to a multiple of 5 mV.
 The bench loads the models through the signoff header, a list of ``.include`` lines, while the run uses the kit's ``.lib`` section, so the 5 mV allows for a change in ngspice's convergence path between the two.
